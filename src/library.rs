@@ -1,0 +1,109 @@
+// ---------------------------------------------------------------------------
+// library.rs: the characterised library as the writers see it
+// ---------------------------------------------------------------------------
+
+use serde::{Deserialize, Serialize};
+
+/// Table in library units: values[i][j] at index_1[i] (input_net_transition)
+/// and index_2[j] (total_output_net_capacitance).
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Table {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+/// One ECSM waveform: crossing times (library time units, from the input's
+/// threshold crossing) at ascending output levels (volts).
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct EcsmWaveform {
+    pub slew: f64,
+    pub load: f64,
+    pub levels: Vec<f64>,
+    pub times: Vec<f64>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Timing {
+    pub related_pin: String,
+    pub timing_type: String,
+    pub timing_sense: String,
+    pub when: Option<String>,
+    pub sdf_cond: Option<String>,
+    pub cell_rise: Option<Table>,
+    pub cell_fall: Option<Table>,
+    pub rise_transition: Option<Table>,
+    pub fall_transition: Option<Table>,
+    /// ecsm_waveform groups written inside rise_transition, one a grid point
+    pub ecsm_rise: Vec<EcsmWaveform>,
+    /// the same inside fall_transition
+    pub ecsm_fall: Vec<EcsmWaveform>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Direction {
+    Input,
+    Output,
+}
+
+/// Pin capacitance in library units.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct PinCapacitance {
+    pub rise: f64,
+    pub fall: f64,
+}
+
+impl PinCapacitance {
+    pub fn mean(&self) -> f64 {
+        0.5 * (self.rise + self.fall)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Pin {
+    pub name: String,
+    pub direction: Direction,
+    pub clock: bool,
+    pub function: Option<String>,
+    pub capacitance: Option<PinCapacitance>,
+    pub timing: Vec<Timing>,
+}
+
+/// ff ("IQ", "IQ_N") group.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Ff {
+    pub names: [String; 2],
+    pub clocked_on: String,
+    pub next_state: String,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+    pub clear_preset_var1: Option<String>,
+    pub clear_preset_var2: Option<String>,
+}
+
+/// latch ("IQ", "IQ_N") group.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Latch {
+    pub names: [String; 2],
+    pub enable: String,
+    pub data_in: String,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Cell {
+    pub name: String,
+    pub area: f64,
+    pub ff: Option<Ff>,
+    pub latch: Option<Latch>,
+    /// pg_pin groups: (name, pg_type, voltage_name), VPWR and VGND primary, VPB and VNB wells
+    pub pg_pins: Vec<(String, String, String)>,
+    pub pins: Vec<Pin>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Library {
+    pub name: String,
+    pub cells: Vec<Cell>,
+}
