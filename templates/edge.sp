@@ -1,0 +1,31 @@
+* {arc} {edge}: event {event} at the grid's slew, load on {out}
+set slew_count = 0
+foreach s {slews}
+  set load_count = 0
+  foreach c {loads}
+    let ramp = $s * {ramp_per_index}
+    let settle = {settle_base} + {settle_per_farad} * $c * {cap_unit}
+    let tpre = {phases_end} + settle
+    let tend = tpre + ramp
+    let t1 = tend + {response} + settle
+    let tstop = t1 + 20e-12
+    let tmax = {tmax_base} + {tmax_per_farad} * $c * {cap_unit}
+    let tmax = tmax < {tmax_max} ? tmax : {tmax_max}
+    {zero_loads}
+    alter cl_{out} = $c * {cap_unit}
+    {alters}
+    tran 1e-12 $&tstop 0 $&tmax
+    meas tran qpre find v({out}) at=$&tpre
+    meas tran tin when v({event_net})={vin} {event_dir}=1 td=$&tpre
+{crossings}
+    meas tran qvdd integ i(vvpwr) from=$&tpre to=$&t1
+    meas tran vq1 find v({out}) at=$&t1
+    echo "POINT cell={cell} arc={arc} edge={edge} slew=$s load=$c tpre=$&tpre t1=$&t1 qpre=$&qpre tin=$&tin {crossing_fields} qvdd=$&qvdd vq1=$&vq1"
+{plot}
+    destroy all
+    let next = $load_count + 1
+    set load_count = $&next
+  end
+  let next = $slew_count + 1
+  set slew_count = $&next
+end
