@@ -3,10 +3,612 @@
 // ---------------------------------------------------------------------------
 
 use crate::liberty::header::Header;
-use crate::library::Library;
+use crate::library::{Cell, Direction, EcsmWaveform, Library, Pin, Table, Timing};
+
+const INDENT: &str = "    ";
 
 /// The whole Liberty file: header values from the kit's header, templates named
 /// for their grids, then every cell.
 pub fn write_library(header: &Header, library: &Library) -> String {
-    todo!("{} {}", header.library, library.name)
+    let templates = Templates::collect(library);
+    let mut out = Out::default();
+    out.open(&format!("library ({})", quote(&library.name)));
+    write_header(&mut out, header);
+    for template in &templates.list {
+        write_template(&mut out, template);
+    }
+    for cell in &library.cells {
+        write_cell(&mut out, &templates, cell);
+    }
+    out.close();
+    out.text
+}
+
+/// Number text: fixed seven decimals, trailing zeros trimmed.
+pub fn number(value: f64) -> String {
+    let text = format!("{value:.7}");
+    let text = if text.contains('.') {
+        text.trim_end_matches('0').trim_end_matches('.')
+    } else {
+        text.as_str()
+    };
+    // tiny negatives round to `-0`
+    if text == "-0" {
+        "0".to_string()
+    } else {
+        text.to_string()
+    }
+}
+
+/// Comma-separated numbers in one quoted string.
+pub fn number_list(values: &[f64]) -> String {
+    let items: Vec<String> = values.iter().map(|v| number(*v)).collect();
+    format!("\"{}\"", items.join(", "))
+}
+
+fn quote(text: &str) -> String {
+    format!("\"{text}\"")
+}
+
+// output buffer
+
+#[derive(Default)]
+struct Out {
+    text: String,
+    depth: usize,
+}
+
+impl Out {
+    fn line(&mut self, text: &str) {
+        for _ in 0..self.depth {
+            self.text.push_str(INDENT);
+        }
+        self.text.push_str(text);
+        self.text.push('\n');
+    }
+
+    fn open(&mut self, head: &str) {
+        self.line(&format!("{head} {{"));
+        self.depth += 1;
+    }
+
+    fn close(&mut self) {
+        self.depth -= 1;
+        self.line("}");
+    }
+
+    fn simple(&mut self, name: &str, value: &str) {
+        self.line(&format!("{name} : {value};"));
+    }
+
+    fn complex(&mut self, name: &str, args: &str) {
+        self.line(&format!("{name} ({args});"));
+    }
+
+    /// values ("row", \ ... "row");
+    fn values(&mut self, rows: &[Vec<f64>]) {
+        let head = "values (";
+        let pad = " ".repeat(head.len());
+        for (i, row) in rows.iter().enumerate() {
+            let first = if i == 0 { head } else { pad.as_str() };
+            let tail = if i + 1 == rows.len() { ");" } else { ", \\" };
+            self.line(&format!("{first}{}{tail}", number_list(row)));
+        }
+        if rows.is_empty() {
+            self.line("values (\"\");");
+        }
+    }
+}
+
+// library header
+
+fn write_header(out: &mut Out, header: &Header) {
+    out.complex("technology", &quote("cmos"));
+    out.simple("delay_model", &header.delay_model);
+    out.simple("time_unit", &quote(&header.time_unit.text));
+    out.simple("voltage_unit", &quote(&header.voltage_unit.text));
+    out.simple("current_unit", &quote(&header.current_unit.text));
+    out.simple(
+        "pulling_resistance_unit",
+        &quote(&header.pulling_resistance_unit.text),
+    );
+    out.simple(
+        "leakage_power_unit",
+        &quote(&header.leakage_power_unit.text),
+    );
+    let load: Vec<&str> = header
+        .capacitive_load_unit
+        .text
+        .split(',')
+        .map(str::trim)
+        .collect();
+    out.complex("capacitive_load_unit", &load.join(", "));
+
+    let t = &header.thresholds;
+    let thresholds = [
+        ("input_threshold_pct_rise", t.input_rise),
+        ("input_threshold_pct_fall", t.input_fall),
+        ("output_threshold_pct_rise", t.output_rise),
+        ("output_threshold_pct_fall", t.output_fall),
+        ("slew_lower_threshold_pct_rise", t.slew_lower_rise),
+        ("slew_lower_threshold_pct_fall", t.slew_lower_fall),
+        ("slew_upper_threshold_pct_rise", t.slew_upper_rise),
+        ("slew_upper_threshold_pct_fall", t.slew_upper_fall),
+    ];
+    for (name, value) in thresholds {
+        out.simple(name, &number(value));
+    }
+    out.simple(
+        "slew_derate_from_library",
+        &number(header.slew_derate_from_library),
+    );
+
+    out.simple("nom_process", &number(header.nom_process));
+    out.simple("nom_voltage", &number(header.nom_voltage));
+    out.simple("nom_temperature", &number(header.nom_temperature));
+    for (name, voltage) in &header.voltage_map {
+        out.complex(
+            "voltage_map",
+            &format!("{}, {}", quote(name), number(*voltage)),
+        );
+    }
+
+    let conditions = &header.operating_conditions;
+    out.open(&format!(
+        "operating_conditions ({})",
+        quote(&conditions.name)
+    ));
+    out.simple("process", &number(conditions.process));
+    out.simple("voltage", &number(conditions.voltage));
+    out.simple("temperature", &number(conditions.temperature));
+    out.simple("tree_type", &quote(&conditions.tree_type));
+    out.close();
+    out.simple(
+        "default_operating_conditions",
+        &quote(&header.default_operating_conditions),
+    );
+}
+
+// table templates
+
+struct Template {
+    name: String,
+    index_1: String,
+    index_2: String,
+    two_axes: bool,
+}
+
+/// Templates in first-use order, keyed by the written index text.
+struct Templates {
+    list: Vec<Template>,
+}
+
+impl Templates {
+    fn collect(library: &Library) -> Templates {
+        let mut templates = Templates { list: Vec::new() };
+        for cell in &library.cells {
+            for pin in &cell.pins {
+                for timing in &pin.timing {
+                    for (_, table) in tables(timing) {
+                        templates.add(table);
+                    }
+                }
+            }
+        }
+        templates
+    }
+
+    fn add(&mut self, table: &Table) {
+        let index_1 = number_list(&table.index_1);
+        let index_2 = number_list(&table.index_2);
+        if self.find(&index_1, &index_2).is_some() {
+            return;
+        }
+        let size = if table.index_2.is_empty() {
+            format!("{}", table.index_1.len())
+        } else {
+            format!("{}x{}", table.index_1.len(), table.index_2.len())
+        };
+        let prefix = format!("delay_{size}_");
+        let count = self
+            .list
+            .iter()
+            .filter(|t| t.name.starts_with(&prefix))
+            .count();
+        self.list.push(Template {
+            name: format!("{prefix}{}", count + 1),
+            index_1,
+            index_2,
+            two_axes: !table.index_2.is_empty(),
+        });
+    }
+
+    fn find(&self, index_1: &str, index_2: &str) -> Option<&Template> {
+        self.list
+            .iter()
+            .find(|t| t.index_1 == index_1 && t.index_2 == index_2)
+    }
+
+    fn name(&self, table: &Table) -> &str {
+        let index_1 = number_list(&table.index_1);
+        let index_2 = number_list(&table.index_2);
+        match self.find(&index_1, &index_2) {
+            Some(template) => &template.name,
+            None => unreachable!("every table's template is collected first"),
+        }
+    }
+}
+
+fn write_template(out: &mut Out, template: &Template) {
+    out.open(&format!("lu_table_template ({})", quote(&template.name)));
+    out.simple("variable_1", "input_net_transition");
+    if template.two_axes {
+        out.simple("variable_2", "total_output_net_capacitance");
+    }
+    out.complex("index_1", &template.index_1);
+    if template.two_axes {
+        out.complex("index_2", &template.index_2);
+    }
+    out.close();
+}
+
+/// The timing's tables in Liberty order.
+fn tables(timing: &Timing) -> Vec<(&'static str, &Table)> {
+    [
+        ("cell_rise", &timing.cell_rise),
+        ("cell_fall", &timing.cell_fall),
+        ("rise_transition", &timing.rise_transition),
+        ("fall_transition", &timing.fall_transition),
+    ]
+    .into_iter()
+    .filter_map(|(name, table)| table.as_ref().map(|t| (name, t)))
+    .collect()
+}
+
+// cells and pins
+
+fn write_cell(out: &mut Out, templates: &Templates, cell: &Cell) {
+    out.open(&format!("cell ({})", quote(&cell.name)));
+    out.simple("area", &number(cell.area));
+    if let Some(ff) = &cell.ff {
+        out.open(&format!(
+            "ff ({}, {})",
+            quote(&ff.names[0]),
+            quote(&ff.names[1])
+        ));
+        out.simple("clocked_on", &quote(&ff.clocked_on));
+        out.simple("next_state", &quote(&ff.next_state));
+        optional(out, "clear", &ff.clear);
+        optional(out, "preset", &ff.preset);
+        optional(out, "clear_preset_var1", &ff.clear_preset_var1);
+        optional(out, "clear_preset_var2", &ff.clear_preset_var2);
+        out.close();
+    }
+    if let Some(latch) = &cell.latch {
+        out.open(&format!(
+            "latch ({}, {})",
+            quote(&latch.names[0]),
+            quote(&latch.names[1])
+        ));
+        out.simple("enable", &quote(&latch.enable));
+        out.simple("data_in", &quote(&latch.data_in));
+        optional(out, "clear", &latch.clear);
+        optional(out, "preset", &latch.preset);
+        out.close();
+    }
+    for (name, pg_type, voltage_name) in &cell.pg_pins {
+        out.open(&format!("pg_pin ({})", quote(name)));
+        out.simple("pg_type", &quote(pg_type));
+        out.simple("voltage_name", &quote(voltage_name));
+        out.close();
+    }
+    for pin in &cell.pins {
+        write_pin(out, templates, pin);
+    }
+    out.close();
+}
+
+fn optional(out: &mut Out, name: &str, value: &Option<String>) {
+    if let Some(value) = value {
+        out.simple(name, &quote(value));
+    }
+}
+
+fn write_pin(out: &mut Out, templates: &Templates, pin: &Pin) {
+    out.open(&format!("pin ({})", quote(&pin.name)));
+    match pin.direction {
+        Direction::Input => out.simple("direction", &quote("input")),
+        Direction::Output => out.simple("direction", &quote("output")),
+    }
+    if let Some(capacitance) = &pin.capacitance {
+        out.simple("capacitance", &number(capacitance.mean()));
+        out.simple("rise_capacitance", &number(capacitance.rise));
+        out.simple("fall_capacitance", &number(capacitance.fall));
+    }
+    if pin.clock {
+        out.simple("clock", &quote("true"));
+    }
+    optional(out, "function", &pin.function);
+    out.simple("related_power_pin", &quote("VPWR"));
+    out.simple("related_ground_pin", &quote("VGND"));
+    for timing in &pin.timing {
+        write_timing(out, templates, timing);
+    }
+    out.close();
+}
+
+fn write_timing(out: &mut Out, templates: &Templates, timing: &Timing) {
+    out.open("timing ()");
+    out.simple("related_pin", &quote(&timing.related_pin));
+    out.simple("timing_type", &quote(&timing.timing_type));
+    out.simple("timing_sense", &quote(&timing.timing_sense));
+    optional(out, "when", &timing.when);
+    optional(out, "sdf_cond", &timing.sdf_cond);
+    for (name, table) in tables(timing) {
+        let waveforms: &[EcsmWaveform] = match name {
+            "rise_transition" => &timing.ecsm_rise,
+            "fall_transition" => &timing.ecsm_fall,
+            _ => &[],
+        };
+        write_table(out, templates, name, table, waveforms);
+    }
+    out.close();
+}
+
+fn write_table(
+    out: &mut Out,
+    templates: &Templates,
+    name: &str,
+    table: &Table,
+    waveforms: &[EcsmWaveform],
+) {
+    out.open(&format!("{name} ({})", quote(templates.name(table))));
+    out.complex("index_1", &number_list(&table.index_1));
+    if !table.index_2.is_empty() {
+        out.complex("index_2", &number_list(&table.index_2));
+    }
+    out.values(&table.values);
+    for (position, waveform) in waveforms.iter().enumerate() {
+        write_ecsm(out, &ecsm_name(table, waveform, position), waveform);
+    }
+    out.close();
+}
+
+/// w_I_J from 1-based grid positions, else w_N from the running number.
+fn ecsm_name(table: &Table, waveform: &EcsmWaveform, position: usize) -> String {
+    let i = table.index_1.iter().position(|s| *s == waveform.slew);
+    let j = table.index_2.iter().position(|c| *c == waveform.load);
+    match (i, j) {
+        (Some(i), Some(j)) => format!("w_{}_{}", i + 1, j + 1),
+        _ => format!("w_{}", position + 1),
+    }
+}
+
+fn write_ecsm(out: &mut Out, name: &str, waveform: &EcsmWaveform) {
+    out.open(&format!("ecsm_waveform ({})", quote(name)));
+    out.complex("index_1", &number_list(&[waveform.slew]));
+    out.complex("index_2", &number_list(&[waveform.load]));
+    out.complex("index_3", &number_list(&waveform.levels));
+    out.complex("values", &number_list(&waveform.times));
+    out.close();
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::header::{OperatingConditions, Thresholds, Unit};
+    use crate::library::{Ff, Latch};
+
+    fn unit(text: &str) -> Unit {
+        Unit {
+            text: text.to_string(),
+            si: 1.0,
+        }
+    }
+
+    fn header() -> Header {
+        Header {
+            library: "unit".to_string(),
+            delay_model: "table_lookup".to_string(),
+            time_unit: unit("1ns"),
+            voltage_unit: unit("1V"),
+            current_unit: unit("1mA"),
+            pulling_resistance_unit: unit("1kohm"),
+            leakage_power_unit: unit("1nW"),
+            capacitive_load_unit: unit("1,pf"),
+            thresholds: Thresholds {
+                input_rise: 50.0,
+                input_fall: 50.0,
+                output_rise: 50.0,
+                output_fall: 50.0,
+                slew_lower_rise: 10.0,
+                slew_lower_fall: 10.0,
+                slew_upper_rise: 90.0,
+                slew_upper_fall: 90.0,
+            },
+            slew_derate_from_library: 0.8,
+            default_operating_conditions: "corner".to_string(),
+            operating_conditions: OperatingConditions {
+                name: "corner".to_string(),
+                process: 1.0,
+                voltage: 1.6,
+                temperature: 40.0,
+                tree_type: "balanced_tree".to_string(),
+            },
+            nom_process: 1.0,
+            nom_voltage: 1.6,
+            nom_temperature: 40.0,
+            voltage_map: vec![("VPWR".to_string(), 1.6), ("VGND".to_string(), 0.0)],
+            driver_model: "ramp".to_string(),
+            grids: Vec::new(),
+        }
+    }
+
+    /// values[i][j] = 10 i + j + 0.125, all different
+    fn table(index_1: &[f64], index_2: &[f64]) -> Table {
+        let values = (0..index_1.len())
+            .map(|i| {
+                (0..index_2.len())
+                    .map(|j| (10 * i + j) as f64 + 0.125)
+                    .collect()
+            })
+            .collect();
+        Table {
+            index_1: index_1.to_vec(),
+            index_2: index_2.to_vec(),
+            values,
+        }
+    }
+
+    fn waveform(slew: f64, load: f64) -> EcsmWaveform {
+        EcsmWaveform {
+            slew,
+            load,
+            levels: vec![0.4, 0.8, 1.2],
+            times: vec![0.03, 0.05, 0.09],
+        }
+    }
+
+    fn timing(delay: Table, ecsm_rise: Vec<EcsmWaveform>) -> Timing {
+        Timing {
+            related_pin: "A".to_string(),
+            timing_type: "combinational".to_string(),
+            timing_sense: "negative_unate".to_string(),
+            when: None,
+            sdf_cond: None,
+            cell_rise: Some(delay.clone()),
+            cell_fall: None,
+            rise_transition: Some(delay),
+            fall_transition: None,
+            ecsm_rise,
+            ecsm_fall: Vec::new(),
+        }
+    }
+
+    fn library(cells: Vec<Cell>) -> Library {
+        Library {
+            name: "unit".to_string(),
+            cells,
+        }
+    }
+
+    fn cell(name: &str, timings: Vec<Timing>) -> Cell {
+        Cell {
+            name: name.to_string(),
+            area: 3.75,
+            ff: None,
+            latch: None,
+            pg_pins: Vec::new(),
+            pins: vec![Pin {
+                name: "Y".to_string(),
+                direction: Direction::Output,
+                clock: false,
+                function: Some("!A".to_string()),
+                capacitance: None,
+                timing: timings,
+            }],
+        }
+    }
+
+    #[test]
+    fn table_rows_in_order() {
+        let delay = table(&[0.01, 0.2], &[0.001, 0.01, 0.1]);
+        let text = write_library(
+            &header(),
+            &library(vec![cell("inv", vec![timing(delay, vec![])])]),
+        );
+        let expected = "values (\"0.125, 1.125, 2.125\", \\\n";
+        let second = "\"10.125, 11.125, 12.125\");\n";
+        let at = text.find(expected).expect("first row");
+        assert!(
+            text[at + expected.len()..].trim_start().starts_with(second),
+            "{text}"
+        );
+        assert!(text.contains("index_1 (\"0.01, 0.2\");"));
+        assert!(text.contains("index_2 (\"0.001, 0.01, 0.1\");"));
+    }
+
+    #[test]
+    fn ecsm_names_from_grid() {
+        let delay = table(&[0.01, 0.2], &[0.001, 0.01, 0.1]);
+        let waveforms = vec![
+            waveform(0.2, 0.01),
+            waveform(0.01, 0.1),
+            waveform(0.05, 0.01),
+        ];
+        let text = write_library(
+            &header(),
+            &library(vec![cell("inv", vec![timing(delay, waveforms)])]),
+        );
+        let names: Vec<&str> = text
+            .lines()
+            .filter_map(|l| l.trim().strip_prefix("ecsm_waveform (\""))
+            .collect();
+        assert_eq!(names, ["w_2_2\") {", "w_1_3\") {", "w_3\") {"]);
+        // ECSM only inside rise_transition, after its values
+        let rise = text.find("rise_transition (").unwrap();
+        assert!(text.find("ecsm_waveform").unwrap() > rise);
+        assert!(text.contains("index_3 (\"0.4, 0.8, 1.2\");"));
+        assert!(text.contains("values (\"0.03, 0.05, 0.09\");"));
+    }
+
+    #[test]
+    fn templates_per_grid() {
+        let first = table(&[0.01, 0.2], &[0.001, 0.01]);
+        let second = table(&[0.02, 0.3], &[0.001, 0.01]);
+        let cells = vec![
+            cell("one", vec![timing(first.clone(), vec![])]),
+            cell("two", vec![timing(second, vec![]), timing(first, vec![])]),
+        ];
+        let text = write_library(&header(), &library(cells.clone()));
+        assert_eq!(text.matches("lu_table_template (").count(), 2);
+        assert!(text.contains("lu_table_template (\"delay_2x2_1\")"));
+        assert!(text.contains("lu_table_template (\"delay_2x2_2\")"));
+        assert_eq!(text.matches("cell_rise (\"delay_2x2_1\")").count(), 2);
+        assert_eq!(text.matches("cell_rise (\"delay_2x2_2\")").count(), 1);
+        assert!(text.contains("capacitive_load_unit (1, pf);"));
+        assert!(text.find("cell (\"one\")").unwrap() < text.find("cell (\"two\")").unwrap());
+        assert_eq!(text, write_library(&header(), &library(cells)));
+    }
+
+    #[test]
+    fn clear_only_when_some() {
+        let mut flop = cell("flop", Vec::new());
+        flop.ff = Some(Ff {
+            names: ["IQ".to_string(), "IQ_N".to_string()],
+            clocked_on: "CLK".to_string(),
+            next_state: "D".to_string(),
+            clear: Some("!RESET_B".to_string()),
+            preset: None,
+            clear_preset_var1: None,
+            clear_preset_var2: None,
+        });
+        let mut latch = cell("latch", Vec::new());
+        latch.latch = Some(Latch {
+            names: ["IQ".to_string(), "IQ_N".to_string()],
+            enable: "GATE".to_string(),
+            data_in: "D".to_string(),
+            clear: None,
+            preset: None,
+        });
+        let text = write_library(&header(), &library(vec![flop, latch]));
+        assert_eq!(text.matches("clear : \"!RESET_B\";").count(), 1);
+        assert_eq!(text.matches("clear :").count(), 1);
+        assert!(!text.contains("preset"));
+        assert!(text.contains("enable : \"GATE\";"));
+    }
+
+    #[test]
+    fn numbers_round_trip() {
+        for value in [
+            0.0, 1.0, -0.25, 0.00174, 0.1224740, 1.23456789, -3.0e-8, 26.2752, 1234.5,
+        ] {
+            let text = number(value);
+            let back: f64 = text.parse().unwrap();
+            assert!((back - value).abs() <= 0.5e-7 + 1e-15, "{value} {text}");
+            assert!(!text.ends_with('0') || text == "0", "{text}");
+        }
+        assert_eq!(number(-3.0e-8), "0");
+        assert_eq!(number_list(&[0.5, 2.0]), "\"0.5, 2\"");
+    }
 }
