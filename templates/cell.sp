@@ -6,7 +6,7 @@
 .lib "{models}" {section}
 .include "{netlist}"
 .option scale={scale}
-.options {options}
+{options}
 .temp {temp}
 
 * supplies

@@ -12,7 +12,8 @@ foreach s {slews}
     let tmax = {tmax_base} + {tmax_per_farad} * $c * {cap_unit}
     let tmax = tmax < {tmax_max} ? tmax : {tmax_max}
     {zero_loads}
-    alter cl_{out} = $c * {cap_unit}
+    let cload = $c * {cap_unit}
+    alter cl_{out} = $&cload
     {alters}
     tran 1e-12 $&tstop 0 $&tmax
     meas tran qpre find v({out}) at=$&tpre

@@ -1,0 +1,342 @@
+// ---------------------------------------------------------------------------
+// deck.rs: ngspice decks from the SPICE deck templates
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+
+use anyhow::{Context, Result, bail};
+
+use crate::cells::{CellDesc, EdgeDesc, Sense};
+use crate::ladder;
+use crate::liberty::header::{ArcGrid, Header};
+
+pub const CELL_TEMPLATE: &str = include_str!("../templates/cell.sp");
+pub const EDGE_TEMPLATE: &str = include_str!("../templates/edge.sp");
+pub const PINCAP_TEMPLATE: &str = include_str!("../templates/pincap.sp");
+
+// init phases and their fast edges
+pub const PHASE_SECONDS: f64 = 0.4e-9;
+pub const FAST_RAMP_SECONDS: f64 = 20e-12;
+
+// settling window, from the output's drive estimate
+pub const SETTLE_BASE_SECONDS: f64 = 0.3e-9;
+pub const SETTLE_TAUS: f64 = 6.0;
+pub const RESPONSE_SECONDS: f64 = 0.5e-9;
+
+// time step bound: about a 40th of the output's 10-90 % time, 1 to 20 ps
+pub const TMAX_MIN_SECONDS: f64 = 1e-12;
+pub const TMAX_MAX_SECONDS: f64 = 20e-12;
+pub const TMAX_PER_TRANSITION: f64 = 1.0 / 40.0;
+
+// pin capacitance ramp and charge window
+pub const PINCAP_RAMP_SECONDS: f64 = 100e-12;
+pub const PINCAP_WINDOW_SECONDS: f64 = 0.6e-9;
+
+/// What the deck needs from outside the cell description.
+pub struct Setup<'a> {
+    pub header: &'a Header,
+    pub models: String,
+    pub section: String,
+    pub netlist: String,
+    pub scale: String,
+    pub options: String,
+    /// subcircuit ports in netlist order
+    pub ports: Vec<String>,
+}
+
+/// One arc and edge of the deck, with the grid it runs over.
+#[derive(Debug, Clone)]
+pub struct EdgeRun {
+    pub arc: String,
+    pub pin: String,
+    pub related_pin: String,
+    pub edge: Sense,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+}
+
+pub struct Deck {
+    pub text: String,
+    pub edges: Vec<EdgeRun>,
+    /// (pin, state) pairs of the pin capacitance runs
+    pub pincaps: Vec<(String, usize)>,
+}
+
+pub fn net(pin: &str) -> String {
+    pin.to_ascii_lowercase()
+}
+
+pub fn fill(template: &str, values: &BTreeMap<&str, String>) -> Result<String> {
+    let mut out = String::with_capacity(template.len() * 2);
+    let mut rest = template;
+    while let Some(open) = rest.find('{') {
+        out.push_str(&rest[..open]);
+        let after = &rest[open + 1..];
+        let close = after.find('}').context("template: unclosed '{'")?;
+        let key = &after[..close];
+        if key.starts_with('$') {
+            // ngspice's own {$var}
+            out.push('{');
+            out.push_str(key);
+            out.push('}');
+        } else {
+            let value = values.get(key).with_context(|| format!("template: no value for {{{key}}}"))?;
+            out.push_str(value);
+        }
+        rest = &after[close + 1..];
+    }
+    out.push_str(rest);
+    Ok(out)
+}
+
+fn seconds(value: f64) -> String {
+    format!("{value:.6e}")
+}
+
+fn list(values: &[f64]) -> String {
+    values.iter().map(|v| format!("{v}")).collect::<Vec<_>>().join(" ")
+}
+
+/// PWL points of one input through the init phases, as (time, volts) text pairs.
+fn phase_points(pin: &str, phases: &[BTreeMap<String, u8>], vdd: f64) -> Result<(Vec<(String, String)>, u8)> {
+    let mut value = *phases[0].get(pin).with_context(|| format!("first phase sets no {pin}"))?;
+    let mut points = vec![("0".to_string(), format!("{}", value as f64 * vdd))];
+    for (k, phase) in phases.iter().enumerate().skip(1) {
+        if let Some(&next) = phase.get(pin) {
+            if next != value {
+                let start = k as f64 * PHASE_SECONDS;
+                points.push((seconds(start), format!("{}", value as f64 * vdd)));
+                points.push((seconds(start + FAST_RAMP_SECONDS), format!("{}", next as f64 * vdd)));
+                value = next;
+            }
+        }
+    }
+    Ok((points, value))
+}
+
+fn pwl(points: &[(String, String)]) -> String {
+    points.iter().map(|(t, v)| format!("{t} {v}")).collect::<Vec<_>>().join(" ")
+}
+
+/// Alter lines for every input source: the init phases, then the event on its pin.
+fn edge_alters(cell: &CellDesc, edge: &EdgeDesc, vdd: f64) -> Result<String> {
+    let event_pin = edge.event_pin();
+    let sense = edge.event_sense()?;
+    let mut text = String::new();
+    for input in &cell.inputs {
+        let (mut points, last) = phase_points(input, &edge.init, vdd)?;
+        if input == event_pin {
+            let (from, to) = match sense {
+                Sense::Rise => (0, 1),
+                Sense::Fall => (1, 0),
+            };
+            if last != from {
+                bail!("{} {}: {input} is {last} before the event {}", cell.cell, edge.out.name(), edge.event);
+            }
+            points.push(("$&tpre".to_string(), format!("{}", from as f64 * vdd)));
+            points.push(("$&tend".to_string(), format!("{}", to as f64 * vdd)));
+        }
+        writeln!(text, "    alter @v{}[pwl] = [ {} ]", net(input), pwl(&points))?;
+    }
+    Ok(text.trim_start().trim_end().to_string())
+}
+
+fn zero_loads(cell: &CellDesc) -> String {
+    cell.outputs.iter().map(|o| format!("alter cl_{} = 0", net(o))).collect::<Vec<_>>().join("\n    ")
+}
+
+fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, levels: &[f64]) -> Result<String> {
+    let header = setup.header;
+    let vdd = header.vdd();
+    let sense = edge.event_sense()?;
+    let rise_in = sense == Sense::Rise;
+    let out = net(&run.pin);
+    let drive_ohm = cell.drive_kohm[&run.pin] * 1e3;
+    let threshold = if rise_in { header.thresholds.input_rise } else { header.thresholds.input_fall } / 100.0;
+
+    let (direction, extreme) = match run.edge {
+        Sense::Rise => ("rise", "min"),
+        Sense::Fall => ("fall", "max"),
+    };
+    let mut crossings = String::new();
+    let mut fields = Vec::new();
+    for (k, volts) in levels.iter().enumerate() {
+        writeln!(crossings, "    meas tran x{k} when v({out})={volts:.6} {direction}=1 td=$&tpre")?;
+        writeln!(crossings, "    meas tran m{k} {extreme} v({out}) from=$&x{k} to=$&t1")?;
+        fields.push(format!("x{k}=$&x{k} m{k}=$&m{k}"));
+    }
+
+    let last_slew = run.index_1.len() - 1;
+    let last_load = run.index_2.len() - 1;
+    let plot = format!(
+        "    if ($slew_count = 0 | $slew_count = {last_slew}) & ($load_count = 0 | $load_count = {last_load})\n      \
+         wrdata wave_{arc}_{edge}_{{$slew_count}}_{{$load_count}}.dat v({out}) v({event})\n    end",
+        arc = run.arc,
+        edge = run.edge.name(),
+        event = net(edge.event_pin()),
+    );
+
+    let transition_per_farad = 2.2 * drive_ohm;
+    let mut values: BTreeMap<&str, String> = BTreeMap::new();
+    values.insert("arc", run.arc.clone());
+    values.insert("edge", run.edge.name().to_string());
+    values.insert("event", edge.event.clone());
+    values.insert("out", out.clone());
+    values.insert("slews", list(&run.index_1));
+    values.insert("loads", list(&run.index_2));
+    values.insert("ramp_per_index", seconds(header.ramp_seconds(1.0, rise_in)));
+    values.insert("cap_unit", format!("{:e}", header.capacitive_load_unit.si));
+    values.insert("settle_base", seconds(SETTLE_BASE_SECONDS));
+    values.insert("settle_per_farad", format!("{:e}", SETTLE_TAUS * drive_ohm));
+    values.insert("phases_end", seconds(edge.init.len() as f64 * PHASE_SECONDS));
+    values.insert("response", seconds(RESPONSE_SECONDS));
+    values.insert("tmax_base", seconds(TMAX_MIN_SECONDS));
+    values.insert("tmax_per_farad", format!("{:e}", transition_per_farad * TMAX_PER_TRANSITION));
+    values.insert("tmax_max", seconds(TMAX_MAX_SECONDS));
+    values.insert("zero_loads", zero_loads(cell));
+    values.insert("alters", edge_alters(cell, edge, vdd)?);
+    values.insert("event_net", net(edge.event_pin()));
+    values.insert("vin", format!("{:.6}", threshold * vdd));
+    values.insert("event_dir", sense.name().to_string());
+    values.insert("crossings", crossings.trim_end().to_string());
+    values.insert("crossing_fields", fields.join(" "));
+    values.insert("cell", cell.cell.clone());
+    values.insert("plot", plot);
+    fill(EDGE_TEMPLATE, &values)
+}
+
+fn pincap_block(setup: &Setup, cell: &CellDesc, pin: &str, state: usize, phases: &[BTreeMap<String, u8>]) -> Result<String> {
+    let vdd = setup.header.vdd();
+    let start = phases.len() as f64 * PHASE_SECONDS + 0.5e-9;
+    let rise_end = start + PINCAP_WINDOW_SECONDS;
+    let fall_start = rise_end;
+    let fall_end = fall_start + PINCAP_WINDOW_SECONDS;
+    let mut alters = String::new();
+    for input in &cell.inputs {
+        let (mut points, last) = phase_points(input, phases, vdd)?;
+        if input == pin {
+            if last != 0 {
+                bail!("{} pincap {pin}: the pin must be low before its ramp", cell.cell);
+            }
+            points.push((seconds(start), "0".to_string()));
+            points.push((seconds(start + PINCAP_RAMP_SECONDS), format!("{vdd}")));
+            points.push((seconds(fall_start), format!("{vdd}")));
+            points.push((seconds(fall_start + PINCAP_RAMP_SECONDS), "0".to_string()));
+        }
+        writeln!(alters, "alter @v{}[pwl] = [ {} ]", net(input), pwl(&points))?;
+    }
+    let mut outputs = String::new();
+    let mut fields = Vec::new();
+    for (k, output) in cell.outputs.iter().enumerate() {
+        writeln!(outputs, "meas tran oa{k} find v({}) at={}", net(output), seconds(start))?;
+        writeln!(outputs, "meas tran ob{k} find v({}) at={}", net(output), seconds(fall_start))?;
+        writeln!(outputs, "meas tran oc{k} find v({}) at={}", net(output), seconds(fall_end))?;
+        fields.push(format!("{output}=$&oa{k},$&ob{k},$&oc{k}"));
+    }
+    let mut values: BTreeMap<&str, String> = BTreeMap::new();
+    values.insert("cell", cell.cell.clone());
+    values.insert("pin", pin.to_string());
+    values.insert("net", net(pin));
+    values.insert("state", state.to_string());
+    values.insert("zero_loads", zero_loads(cell));
+    values.insert("alters", alters.trim_end().to_string());
+    values.insert("tstop", seconds(fall_end + 20e-12));
+    values.insert("rise_from", seconds(start));
+    values.insert("rise_to", seconds(rise_end));
+    values.insert("fall_from", seconds(fall_start));
+    values.insert("fall_to", seconds(fall_end));
+    values.insert("outputs", outputs.trim_end().to_string());
+    values.insert("output_fields", fields.join(" "));
+    fill(PINCAP_TEMPLATE, &values)
+}
+
+/// The whole deck of a cell: every arc and edge over its grid, then the pin
+/// capacitance runs.
+pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<Deck> {
+    let header = setup.header;
+    let vdd = header.vdd();
+    let levels = ladder::volts(header);
+
+    let mut points = String::new();
+    let mut edges = Vec::new();
+    for arc in &cell.arcs {
+        let grid = grids
+            .iter()
+            .find(|g| g.cell == cell.cell && g.pin == arc.pin && g.related_pin == arc.related_pin)
+            .with_context(|| format!("{} {}: no grid", cell.cell, arc.name()))?;
+        for edge in &arc.edges {
+            let run = EdgeRun {
+                arc: arc.name(),
+                pin: arc.pin.clone(),
+                related_pin: arc.related_pin.clone(),
+                edge: edge.out,
+                index_1: grid.index_1.clone(),
+                index_2: grid.index_2.clone(),
+            };
+            points.push_str(&edge_block(setup, cell, &run, edge, &levels)?);
+            edges.push(run);
+        }
+    }
+    let mut pincaps = Vec::new();
+    for pincap in &cell.pincaps {
+        for (state, phases) in pincap.states.iter().enumerate() {
+            points.push_str(&pincap_block(setup, cell, &pincap.pin, state, phases)?);
+            pincaps.push((pincap.pin.clone(), state));
+        }
+    }
+
+    // supplies from the header's voltage map
+    let supply_volts = |name: &str| -> Result<f64> {
+        header
+            .voltage_map
+            .iter()
+            .find(|(n, _)| n == name)
+            .map(|(_, v)| *v)
+            .with_context(|| format!("voltage_map has no {name}"))
+    };
+    let mut supplies = String::new();
+    let mut dut = format!("xdut");
+    for port in &setup.ports {
+        let is_input = cell.inputs.contains(port);
+        let is_output = cell.outputs.contains(port);
+        if !is_input && !is_output {
+            writeln!(supplies, "v{} {} 0 {}", net(port), net(port), supply_volts(port)?)?;
+        }
+        write!(dut, " {}", net(port))?;
+    }
+    write!(dut, " {}", cell.cell)?;
+    for pin in cell.inputs.iter().chain(cell.outputs.iter()) {
+        if !setup.ports.contains(pin) {
+            bail!("{}: pin {pin} is not a port of the subcircuit", cell.cell);
+        }
+    }
+    if !setup.ports.iter().any(|p| p == "VPWR") {
+        bail!("{}: the subcircuit has no VPWR port", cell.cell);
+    }
+    let sources = cell
+        .inputs
+        .iter()
+        .map(|i| format!("v{} {} 0 pwl(0 0 1e-9 0)", net(i), net(i)))
+        .collect::<Vec<_>>()
+        .join("\n");
+    let loads = cell.outputs.iter().map(|o| format!("cl_{} {} 0 0", net(o), net(o))).collect::<Vec<_>>().join("\n");
+
+    let mut values: BTreeMap<&str, String> = BTreeMap::new();
+    values.insert("title", format!("alcurve {} {}", cell.cell, header.operating_conditions.name));
+    values.insert("models", setup.models.clone());
+    values.insert("section", setup.section.clone());
+    values.insert("netlist", setup.netlist.clone());
+    values.insert("scale", setup.scale.clone());
+    let options = if setup.options.trim().is_empty() { String::new() } else { format!(".options {}", setup.options.trim()) };
+    values.insert("options", options);
+    values.insert("temp", format!("{}", header.operating_conditions.temperature));
+    values.insert("supplies", supplies.trim_end().to_string());
+    values.insert("sources", sources);
+    values.insert("dut", dut);
+    values.insert("loads", loads);
+    values.insert("points", points.trim_end().to_string());
+    values.insert("cell", cell.cell.clone());
+    let _ = vdd;
+    Ok(Deck { text: fill(CELL_TEMPLATE, &values)?, edges, pincaps })
+}
