@@ -54,6 +54,10 @@ pub struct EdgeRun {
     pub edge: Sense,
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
+    /// event ramp, 0-100 %, seconds a unit of index_1
+    pub ramp_per_index: f64,
+    /// where the event crosses the input threshold, as a share of its ramp
+    pub threshold_share: f64,
 }
 
 pub struct Deck {
@@ -266,6 +270,8 @@ pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<De
             .find(|g| g.cell == cell.cell && g.pin == arc.pin && g.related_pin == arc.related_pin)
             .with_context(|| format!("{} {}: no grid", cell.cell, arc.name()))?;
         for edge in &arc.edges {
+            let rise_in = edge.event_sense()? == Sense::Rise;
+            let threshold = if rise_in { header.thresholds.input_rise } else { header.thresholds.input_fall } / 100.0;
             let run = EdgeRun {
                 arc: arc.name(),
                 pin: arc.pin.clone(),
@@ -273,6 +279,8 @@ pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<De
                 edge: edge.out,
                 index_1: grid.index_1.clone(),
                 index_2: grid.index_2.clone(),
+                ramp_per_index: header.ramp_seconds(1.0, rise_in),
+                threshold_share: if rise_in { threshold } else { 1.0 - threshold },
             };
             points.push_str(&edge_block(setup, cell, &run, edge, &levels)?);
             edges.push(run);

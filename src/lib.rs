@@ -2,5 +2,13 @@
 // lib.rs: Alcurve characteriser modules
 // ---------------------------------------------------------------------------
 
+pub mod cells;
+pub mod deck;
+pub mod kit;
+pub mod ladder;
 pub mod liberty;
 pub mod library;
+pub mod measure;
+pub mod ngspice;
+pub mod project;
+pub mod tables;

@@ -17,6 +17,9 @@ pub const GLITCH_FRACTION: f64 = 0.002;
 /// The output just before the event must equal the stored state this closely.
 pub const STATE_FRACTION: f64 = 0.01;
 
+/// The measured input threshold crossing must lie this close to the ramp's own.
+pub const TIN_SECONDS: f64 = 0.1e-12;
+
 /// The output at the window's end must be this close to its rail.
 pub const SETTLED_FRACTION: f64 = 0.01;
 
@@ -142,6 +145,10 @@ pub fn read_log(
             let result = &mut edges[index];
             let sense = if result.edge == "rise" { Sense::Rise } else { Sense::Fall };
             let point = read_point(&f, &at, sense, vdd, levels)?;
+            let expected = point.tpre + run_share(&runs[index], point.slew);
+            if (point.tin - expected).abs() > TIN_SECONDS {
+                bail!("{at}: input threshold crossed at {:e} s, the ramp puts it at {expected:e} s", point.tin);
+            }
             result.points.push(point);
         } else if let Some(rest) = trimmed.strip_prefix("PINCAP ") {
             let f = fields(rest);
@@ -196,6 +203,11 @@ pub fn read_log(
         bail!("{cell}: the session did not reach its end");
     }
     Ok(RawCell { cell: cell.to_string(), corner: corner.to_string(), vdd, levels: levels.to_vec(), edges, pincaps: caps })
+}
+
+/// threshold time of the event ramp after its start
+fn run_share(run: &EdgeRun, slew: f64) -> f64 {
+    run.ramp_per_index * slew * run.threshold_share
 }
 
 fn close(a: f64, b: f64) -> bool {

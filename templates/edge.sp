@@ -10,7 +10,7 @@ foreach s {slews}
     let t1 = tend + {response} + settle
     let tstop = t1 + 20e-12
     let tmax = {tmax_base} + {tmax_per_farad} * $c * {cap_unit}
-    let tmax = tmax < {tmax_max} ? tmax : {tmax_max}
+    let tmax = (tmax lt {tmax_max}) * tmax + (tmax ge {tmax_max}) * {tmax_max}
     {zero_loads}
     let cload = $c * {cap_unit}
     alter cl_{out} = $&cload

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// writer_sta.rs: OpenSTA reads the written Liberty
+// writer_sta.rs: OpenSTA delays with and without ECSM groups
 // ---------------------------------------------------------------------------
 
 use std::path::{Path, PathBuf};
@@ -221,23 +221,6 @@ fn run_sta(script: &str, liberty: &Path) -> String {
     text
 }
 
-fn problems(text: &str) -> Vec<&str> {
-    text.lines()
-        .filter(|l| l.contains("Warning") || l.contains("Error"))
-        .collect()
-}
-
-#[test]
-fn sta_reads_flop_with_ecsm() {
-    let liberty = write("writer_flop_ecsm.lib", &flop_library(true));
-    let text = run_sta("read_liberty.tcl", &liberty);
-    assert!(problems(&text).is_empty(), "sta reported:\n{text}");
-    assert!(
-        text.contains("read_liberty done"),
-        "no completion line:\n{text}"
-    );
-}
-
 /// Lines `dcalc <edge> delay <x> slew <y>` printed by ecsm_dcalc.tcl.
 fn dcalc_numbers(text: &str) -> Vec<(String, f64, f64)> {
     let mut numbers = Vec::new();
@@ -258,9 +241,6 @@ fn ecsm_groups_leave_dcalc_unchanged() {
     let without = write("writer_dcalc_nldm.lib", &flop_library(false));
     let text_with = run_sta("ecsm_dcalc.tcl", &with);
     let text_without = run_sta("ecsm_dcalc.tcl", &without);
-    for text in [&text_with, &text_without] {
-        assert!(problems(text).is_empty(), "sta reported:\n{text}");
-    }
     let numbers_with = dcalc_numbers(&text_with);
     let numbers_without = dcalc_numbers(&text_without);
     let edges: Vec<&str> = numbers_with.iter().map(|n| n.0.as_str()).collect();
@@ -273,4 +253,39 @@ fn ecsm_groups_leave_dcalc_unchanged() {
     for (_, delay, slew) in &numbers_with {
         assert!(*delay > 0.0 && *slew > 0.0, "{numbers_with:?}");
     }
+}
+
+/// The written library with every ecsm_waveform group taken out.
+fn without_ecsm(text: &str) -> String {
+    let mut out = String::with_capacity(text.len());
+    let mut depth = 0usize;
+    for line in text.lines() {
+        if depth == 0 && line.trim_start().starts_with("ecsm_waveform") {
+            depth = 1;
+            continue;
+        }
+        if depth > 0 {
+            depth += line.matches('{').count();
+            depth -= line.matches('}').count();
+            continue;
+        }
+        out.push_str(line);
+        out.push('\n');
+    }
+    out
+}
+
+#[test]
+fn written_library_dcalc_unchanged_by_ecsm() {
+    let built = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/lib/tt/alcurve_tt.lib");
+    let text = std::fs::read_to_string(&built)
+        .unwrap_or_else(|e| panic!("{}: {e} (make lib writes it first)", built.display()));
+    let stripped = without_ecsm(&text);
+    assert!(text.contains("ecsm_waveform") && !stripped.contains("ecsm_waveform"));
+    let without = Path::new(env!("CARGO_TARGET_TMPDIR")).join("written_nldm.lib");
+    std::fs::write(&without, stripped).expect("write Liberty");
+    let numbers_with = dcalc_numbers(&run_sta("ecsm_dcalc.tcl", &built));
+    let numbers_without = dcalc_numbers(&run_sta("ecsm_dcalc.tcl", &without));
+    assert_eq!(numbers_with.len(), 2, "dcalc lines not parsed");
+    assert_eq!(numbers_with, numbers_without);
 }

@@ -26,7 +26,10 @@ pub fn write_library(header: &Header, library: &Library) -> String {
 
 /// Number text: fixed seven decimals, trailing zeros trimmed.
 pub fn number(value: f64) -> String {
-    let text = format!("{value:.7}");
+    // eight significant digits, so that small capacitances keep their grid value
+    let magnitude = if value == 0.0 { 0 } else { value.abs().log10().floor() as i32 };
+    let decimals = (7 - magnitude).clamp(0, 15) as usize;
+    let text = format!("{value:.decimals$}");
     let text = if text.contains('.') {
         text.trim_end_matches('0').trim_end_matches('.')
     } else {

@@ -1,0 +1,43 @@
+# ---------------------------------------------------------------------------
+# Makefile: set-up, characterisation and checks
+# ---------------------------------------------------------------------------
+
+SHELL       := /bin/bash
+CORNER      ?= tt
+JOBS        ?= $(shell nproc)
+CHECK_CELLS ?= sky130_fd_sc_hd__dfxbp_2
+
+export RUSTUP_HOME ?= /root/.rustup
+export CARGO_HOME  ?= $(CURDIR)/.cargo-home
+export PATH        := /root/.cargo/bin:$(PATH)
+export PDK_ROOT    ?= /opt/pdk
+export TMPDIR      ?= /tmp
+
+ALCURVE := target/release/alcurve
+
+.PHONY: all setup build sim lib check test
+
+# ---------------------------------------------------------------------------
+# main job: every described cell at the corner
+# ---------------------------------------------------------------------------
+
+all: setup build sim lib
+
+setup:
+	bash scripts/setup.sh
+
+build:
+	cargo build --release --locked
+
+sim: build
+	$(ALCURVE) sim --corner $(CORNER) --jobs $(JOBS)
+
+lib: build
+	$(ALCURVE) lib --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# tests: each step runs, its status kept; the target fails if any failed
+# ---------------------------------------------------------------------------
+
+check: setup
+	@bash scripts/check.sh "$(CORNER)" "$(JOBS)" "$(CHECK_CELLS)"

@@ -1,0 +1,63 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------
+# check.sh: the test steps of make check
+# ---------------------------------------------------------------------------
+set -u
+
+corner=$1
+jobs=$2
+cells=$3
+alcurve=target/release/alcurve
+mkdir -p build/check
+: > build/check/steps.txt
+
+passed=0
+failed=0
+
+# one step: its name, then the command; the status is kept and the run goes on
+step() {
+    local name=$1
+    shift
+    local start=$SECONDS
+    echo "=== $name: $*"
+    "$@"
+    local status=$?
+    local seconds=$((SECONDS - start))
+    if [ $status -eq 0 ]; then
+        passed=$((passed + 1))
+        echo "=== $name: passed in ${seconds} s"
+        echo "$name passed ${seconds}" >> build/check/steps.txt
+    else
+        failed=$((failed + 1))
+        echo "=== $name: FAILED (exit $status) in ${seconds} s"
+        echo "$name failed ${seconds}" >> build/check/steps.txt
+    fi
+}
+
+# accuracy checks may never stand on the pending list
+pending_guard() {
+    if grep -E '^(alcurve:(reference|arcs)|check:)' signoff/pending; then
+        echo "pending: an accuracy check stands on the list"
+        return 1
+    fi
+}
+
+cell_args=()
+for cell in $cells; do
+    cell_args+=(--cell "$cell")
+done
+
+step build        cargo build --release --locked
+step sim          "$alcurve" sim --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
+step lib          "$alcurve" lib --corner "$corner"
+step cargo-test   cargo test --release --locked
+step signoff      signoff run signoff/alcurve.toml
+step pending      pending_guard
+
+echo "=== signoff/pending"
+grep -v -E '^\s*(#|$)' signoff/pending || echo "(empty)"
+
+echo "=== steps"
+cat build/check/steps.txt
+echo "check: $passed passed, $failed failed"
+[ $failed -eq 0 ]

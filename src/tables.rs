@@ -1,0 +1,172 @@
+// ---------------------------------------------------------------------------
+// tables.rs: NLDM and ECSM tables from the same crossings
+// ---------------------------------------------------------------------------
+
+use anyhow::{Context, Result, bail};
+
+use crate::cells::{CellDesc, Sense};
+use crate::ladder;
+use crate::liberty::header::Header;
+use crate::library::{Cell, Direction, EcsmWaveform, Ff, Pin, PinCapacitance, Table, Timing};
+use crate::measure::{EdgeResult, RawCell};
+
+/// The NLDM figures of one edge, in library time units.
+pub struct EdgeTables {
+    pub delay: Table,
+    pub transition: Table,
+    pub ecsm: Vec<EcsmWaveform>,
+}
+
+pub fn edge_tables(header: &Header, raw: &RawCell, result: &EdgeResult) -> Result<EdgeTables> {
+    let t = &header.thresholds;
+    let sense = match result.edge.as_str() {
+        "rise" => Sense::Rise,
+        "fall" => Sense::Fall,
+        other => bail!("{} {}: edge '{other}'", raw.cell, result.arc),
+    };
+    let (output, lower, upper) = match sense {
+        Sense::Rise => (t.output_rise, t.slew_lower_rise, t.slew_upper_rise),
+        Sense::Fall => (t.output_fall, t.slew_lower_fall, t.slew_upper_fall),
+    };
+    let find = |pct: f64| {
+        ladder::position(&raw.levels, pct / 100.0)
+            .with_context(|| format!("{}: the ladder has no {pct} % level", raw.cell))
+    };
+    let (output, lower, upper) = (find(output)?, find(lower)?, find(upper)?);
+    let time_unit = header.time_unit.si;
+    let cap_unit = header.capacitive_load_unit.si;
+    let _ = cap_unit;
+    let volts: Vec<f64> = raw.levels.iter().map(|f| f * raw.vdd).collect();
+
+    let rows = result.index_1.len();
+    let columns = result.index_2.len();
+    if result.points.len() != rows * columns {
+        bail!("{} {} {}: {} points for a {rows} x {columns} grid", raw.cell, result.arc, result.edge, result.points.len());
+    }
+    let mut delay = vec![vec![0.0; columns]; rows];
+    let mut transition = vec![vec![0.0; columns]; rows];
+    let mut ecsm = Vec::with_capacity(rows * columns);
+    for (i, row) in result.points.chunks(columns).enumerate() {
+        for (j, point) in row.iter().enumerate() {
+            let x = &point.crossings;
+            delay[i][j] = x[output] / time_unit;
+            let trip = match sense {
+                Sense::Rise => x[upper] - x[lower],
+                Sense::Fall => x[lower] - x[upper],
+            };
+            transition[i][j] = header.transition_index(trip);
+            ecsm.push(EcsmWaveform {
+                slew: result.index_1[i],
+                load: result.index_2[j],
+                levels: volts.clone(),
+                times: x.iter().map(|t| t / time_unit).collect(),
+            });
+        }
+    }
+    let table = |values| Table { index_1: result.index_1.clone(), index_2: result.index_2.clone(), values };
+    Ok(EdgeTables { delay: table(delay), transition: table(transition), ecsm })
+}
+
+/// The cell as written, leaving out every edge that `left_out` names.
+pub fn cell(
+    header: &Header,
+    desc: &CellDesc,
+    raw: &RawCell,
+    area: f64,
+    left_out: &dyn Fn(&str, &str) -> bool,
+) -> Result<Cell> {
+    let cap_unit = header.capacitive_load_unit.si;
+    let mut pins = Vec::new();
+    for input in &desc.inputs {
+        let caps: Vec<_> = raw.pincaps.iter().filter(|c| &c.pin == input).collect();
+        if caps.is_empty() {
+            bail!("{} {input}: no pin capacitance run", desc.cell);
+        }
+
+        // the largest over the stored states
+        let rise = caps.iter().map(|c| c.rise).fold(f64::MIN, f64::max);
+        let fall = caps.iter().map(|c| c.fall).fold(f64::MIN, f64::max);
+        pins.push(Pin {
+            name: input.clone(),
+            direction: Direction::Input,
+            clock: desc.clocks.contains(input),
+            function: None,
+            capacitance: Some(PinCapacitance { rise: rise / cap_unit, fall: fall / cap_unit }),
+            timing: Vec::new(),
+        });
+    }
+    for output in &desc.outputs {
+        let function = desc
+            .functions
+            .get(output)
+            .with_context(|| format!("{} {output}: no function", desc.cell))?
+            .clone();
+        let mut timing = Vec::new();
+        for arc in desc.arcs.iter().filter(|a| &a.pin == output) {
+            let mut group = Timing {
+                related_pin: arc.related_pin.clone(),
+                timing_type: arc.timing_type.clone(),
+                timing_sense: arc.timing_sense.clone(),
+                when: arc.when.clone(),
+                sdf_cond: arc.sdf_cond.clone(),
+                cell_rise: None,
+                cell_fall: None,
+                rise_transition: None,
+                fall_transition: None,
+                ecsm_rise: Vec::new(),
+                ecsm_fall: Vec::new(),
+            };
+            for edge in &arc.edges {
+                let name = arc.name();
+                if left_out(&name, edge.out.name()) {
+                    continue;
+                }
+                let result = raw
+                    .edges
+                    .iter()
+                    .find(|e| e.arc == name && e.edge == edge.out.name())
+                    .with_context(|| format!("{} {name} {}: no raw results", desc.cell, edge.out.name()))?;
+                let tables = edge_tables(header, raw, result)?;
+                match edge.out {
+                    Sense::Rise => {
+                        group.cell_rise = Some(tables.delay);
+                        group.rise_transition = Some(tables.transition);
+                        group.ecsm_rise = tables.ecsm;
+                    }
+                    Sense::Fall => {
+                        group.cell_fall = Some(tables.delay);
+                        group.fall_transition = Some(tables.transition);
+                        group.ecsm_fall = tables.ecsm;
+                    }
+                }
+            }
+            if group.cell_rise.is_some() || group.cell_fall.is_some() {
+                timing.push(group);
+            }
+        }
+        pins.push(Pin {
+            name: output.clone(),
+            direction: Direction::Output,
+            clock: false,
+            function: Some(function),
+            capacitance: None,
+            timing,
+        });
+    }
+    let ff = desc.ff.as_ref().map(|f| Ff {
+        names: f.names.clone(),
+        clocked_on: f.clocked_on.clone(),
+        next_state: f.next_state.clone(),
+        clear: f.clear.clone(),
+        preset: f.preset.clone(),
+        clear_preset_var1: f.clear_preset_var1.clone(),
+        clear_preset_var2: f.clear_preset_var2.clone(),
+    });
+    let pg_pins = vec![
+        ("VGND".to_string(), "primary_ground".to_string(), "VGND".to_string()),
+        ("VNB".to_string(), "pwell".to_string(), "VNB".to_string()),
+        ("VPB".to_string(), "nwell".to_string(), "VPB".to_string()),
+        ("VPWR".to_string(), "primary_power".to_string(), "VPWR".to_string()),
+    ];
+    Ok(Cell { name: desc.cell.clone(), area, ff, latch: None, pg_pins, pins })
+}
