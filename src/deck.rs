@@ -168,7 +168,10 @@ fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, le
     for (k, volts) in levels.iter().enumerate() {
         writeln!(crossings, "    meas tran x{k} when v({out})={volts:.6} {direction}=1 td=$&tpre")?;
         writeln!(crossings, "    meas tran m{k} {extreme} v({out}) from=$&x{k} to=$&t1")?;
-        fields.push(format!("x{k}=$&x{k} m{k}=$&m{k}"));
+
+        // from the input's threshold crossing, so that echo's six digits hold the delay
+        writeln!(crossings, "    let r{k} = x{k} - tin")?;
+        fields.push(format!("x{k}=$&r{k} m{k}=$&m{k}"));
     }
 
     let last_slew = run.index_1.len() - 1;

@@ -31,7 +31,7 @@ pub struct Point {
     pub tpre: f64,
     pub t1: f64,
     pub tin: f64,
-    /// seconds from tin, one a ladder level
+    /// seconds from tin, one a ladder level (echoed as such)
     pub crossings: Vec<f64>,
     /// coulombs drawn from VPWR over tpre..t1 (positive when drawn)
     pub supply_charge: f64,
@@ -247,7 +247,7 @@ fn read_point(f: &BTreeMap<&str, &str>, at: &str, sense: Sense, vdd: f64, levels
         if glitch {
             bail!("{at}: glitch: the output returns to {extreme:.4} V after crossing {level:.4} V");
         }
-        crossings.push(time - tin);
+        crossings.push(time);
     }
 
     // a rise crosses the ladder upward, a fall downward
@@ -293,4 +293,183 @@ fn read_pincap(f: &BTreeMap<&str, &str>, at: &str, vdd: f64) -> Result<PinCap> {
         }
     }
     Ok(PinCap { pin, state, rise, fall })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const VDD: f64 = 1.8;
+    const LEVELS: [f64; 3] = [0.2, 0.5, 0.8];
+    const SLEWS: [f64; 2] = [0.01, 0.5];
+    const LOADS: [f64; 2] = [0.001, 0.1];
+
+    fn run() -> EdgeRun {
+        EdgeRun {
+            arc: "Q-CLK".into(),
+            pin: "Q".into(),
+            related_pin: "CLK".into(),
+            edge: Sense::Rise,
+            index_1: SLEWS.to_vec(),
+            index_2: LOADS.to_vec(),
+            ramp_per_index: 1e-9 / 0.6,
+            threshold_share: 0.5,
+        }
+    }
+
+    /// One POINT line of a clean rise: crossings 100, 150, 200 ps after tin.
+    fn point(slew: f64, load: f64) -> String {
+        let tpre = 2e-9;
+        let tin = tpre + slew * 1e-9 / 0.6 * 0.5;
+        format!(
+            "POINT cell=c arc=Q-CLK edge=rise slew={slew} load={load} tpre={tpre:e} t1=9e-9 qpre=1e-6 tin={tin:e} \
+             x0=1e-10 m0=0.36 x1=1.5e-10 m1=0.9 x2=2e-10 m2=1.44 qvdd=-3e-14 vq1=1.799"
+        )
+    }
+
+    fn log_lines() -> Vec<String> {
+        let mut lines = vec!["Circuit: alcurve c tt".to_string()];
+        for slew in SLEWS {
+            for load in LOADS {
+                lines.push(point(slew, load));
+            }
+        }
+        lines.push("PINCAP cell=c pin=CLK state=0 qrise=-2.4e-15 qfall=2.4e-15 Q=1.8,1.8,1.8".into());
+        lines.push("DONE cell=c".into());
+        lines
+    }
+
+    fn read(lines: &[String]) -> Result<RawCell> {
+        read_log(&lines.join("\n"), "c", "tt", VDD, &LEVELS, &[run()], &[("CLK".to_string(), 0)])
+    }
+
+    fn error(lines: &[String]) -> String {
+        format!("{:#}", read(lines).expect_err("the log must be refused"))
+    }
+
+    fn replace(lines: &mut [String], index: usize, from: &str, to: &str) {
+        assert!(lines[index].contains(from), "{from} not in {}", lines[index]);
+        lines[index] = lines[index].replace(from, to);
+    }
+
+    #[test]
+    fn clean_log_reads() {
+        let raw = read(&log_lines()).unwrap();
+        let points = &raw.edges[0].points;
+        assert_eq!(points.len(), 4);
+        assert_eq!(points[3].crossings, [1e-10, 1.5e-10, 2e-10]);
+        assert!((points[3].supply_charge - 3e-14).abs() < 1e-20);
+        assert!((raw.pincaps[0].rise - 2.4e-15 / VDD).abs() < 1e-22);
+    }
+
+    #[test]
+    fn one_point_short_fails() {
+        let mut lines = log_lines();
+        lines.remove(4);
+        let text = error(&lines);
+        assert!(text.contains("slew 0.5 load 0.1: point missing"), "{text}");
+    }
+
+    #[test]
+    fn failed_value_fails_naming_point() {
+        let mut lines = log_lines();
+        replace(&mut lines, 2, "x1=1.5e-10", "x1=");
+        let text = error(&lines);
+        assert!(text.contains("c Q-CLK rise slew 0.01 load 0.1: x1 failed"), "{text}");
+    }
+
+    #[test]
+    fn garbled_value_fails() {
+        let mut lines = log_lines();
+        replace(&mut lines, 2, "x1=1.5e-10", "x1=1.5e-1O");
+        assert!(error(&lines).contains("x1 is not a number"));
+    }
+
+    #[test]
+    fn solver_error_names_the_next_point() {
+        let mut lines = log_lines();
+        lines.insert(3, "doAnalyses: TRAN:  Timestep too small; time = 2.1e-09".into());
+        let text = error(&lines);
+        assert!(text.contains("slew 0.5 load 0.001: ngspice: line 4"), "{text}");
+    }
+
+    #[test]
+    fn glitch_just_past_the_limit_fails() {
+        // level 0.9 V; the limit is 0.002 x 1.8 V = 3.6 mV below it
+        let mut lines = log_lines();
+        replace(&mut lines, 1, "m1=0.9", "m1=0.8962");
+        let text = error(&lines);
+        assert!(text.contains("slew 0.01 load 0.001: glitch"), "{text}");
+        let mut lines = log_lines();
+        replace(&mut lines, 1, "m1=0.9", "m1=0.8966");
+        read(&lines).unwrap();
+    }
+
+    #[test]
+    fn fall_glitch_is_a_rise_above() {
+        let mut fall = run();
+        fall.edge = Sense::Fall;
+        let line = "POINT cell=c arc=Q-CLK edge=fall slew=0.01 load=0.001 tpre=2e-9 t1=9e-9 qpre=1.8 \
+                    tin=2.008333e-9 x0=2e-10 m0=0.3637 x1=1.5e-10 m1=0.9 x2=1e-10 m2=1.44 qvdd=-1e-15 vq1=0.001";
+        let f = fields(line.strip_prefix("POINT ").unwrap());
+        let error = read_point(&f, "p", Sense::Fall, VDD, &LEVELS).unwrap_err().to_string();
+        assert!(error.contains("glitch"), "{error}");
+        let fixed = line.replace("m0=0.3637", "m0=0.3633");
+        let f = fields(fixed.strip_prefix("POINT ").unwrap());
+        read_point(&f, "p", Sense::Fall, VDD, &LEVELS).unwrap();
+    }
+
+    #[test]
+    fn state_before_event_within_one_percent() {
+        let mut lines = log_lines();
+        replace(&mut lines, 1, "qpre=1e-6", "qpre=0.0181");
+        assert!(error(&lines).contains("before the event"));
+        let mut lines = log_lines();
+        replace(&mut lines, 1, "qpre=1e-6", "qpre=0.0179");
+        read(&lines).unwrap();
+    }
+
+    #[test]
+    fn unsettled_window_fails() {
+        let mut lines = log_lines();
+        replace(&mut lines, 1, "vq1=1.799", "vq1=1.781");
+        assert!(error(&lines).contains("not settled"));
+    }
+
+    #[test]
+    fn tin_off_the_ramp_fails() {
+        // the ramp of slew 0.01 crosses 50 % at 2.008333 ns
+        let mut lines = log_lines();
+        let good = format!("tin={:e}", 2e-9 + 0.01e-9 / 0.6 * 0.5);
+        let moved = format!("tin={:e}", 2e-9 + 0.01e-9 / 0.6 * 0.5 + 0.2e-12);
+        replace(&mut lines, 1, &good, &moved);
+        assert!(error(&lines).contains("input threshold crossed"));
+    }
+
+    #[test]
+    fn crossings_out_of_order_fail() {
+        let mut lines = log_lines();
+        replace(&mut lines, 1, "x2=2e-10", "x2=1.4e-10");
+        assert!(error(&lines).contains("not monotone"));
+    }
+
+    #[test]
+    fn pincap_wrong_sign_or_switching_output_fails() {
+        let mut lines = log_lines();
+        replace(&mut lines, 5, "qrise=-2.4e-15", "qrise=2.4e-15");
+        assert!(error(&lines).contains("wrong sign"));
+        let mut lines = log_lines();
+        replace(&mut lines, 5, "Q=1.8,1.8,1.8", "Q=1.8,0.2,1.8");
+        assert!(error(&lines).contains("switched"));
+        let mut lines = log_lines();
+        lines.remove(5);
+        assert!(error(&lines).contains("missing from the log"));
+    }
+
+    #[test]
+    fn session_cut_short_fails() {
+        let mut lines = log_lines();
+        lines.pop();
+        assert!(error(&lines).contains("did not reach its end"));
+    }
 }

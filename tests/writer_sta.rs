@@ -3,7 +3,9 @@
 // ---------------------------------------------------------------------------
 
 use std::path::{Path, PathBuf};
-use std::process::Command;
+
+mod common;
+use common::{dcalc_numbers, run_sta};
 
 use alcurve::liberty::header::{Header, OperatingConditions, Thresholds, Unit};
 use alcurve::liberty::write::write_library;
@@ -201,40 +203,6 @@ fn write(name: &str, library: &Library) -> PathBuf {
     path
 }
 
-/// Runs one script of sta/ with ALCURVE_LIB set; a missing sta fails the test.
-fn run_sta(script: &str, liberty: &Path) -> String {
-    let script = Path::new(env!("CARGO_MANIFEST_DIR"))
-        .join("sta")
-        .join(script);
-    let output = Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit"])
-        .arg(&script)
-        .env("ALCURVE_LIB", liberty)
-        .output()
-        .unwrap_or_else(|e| panic!("sta (OpenSTA) is not on PATH or did not start: {e}"));
-    let text = format!(
-        "{}{}",
-        String::from_utf8_lossy(&output.stdout),
-        String::from_utf8_lossy(&output.stderr)
-    );
-    assert!(output.status.success(), "sta failed:\n{text}");
-    text
-}
-
-/// Lines `dcalc <edge> delay <x> slew <y>` printed by ecsm_dcalc.tcl.
-fn dcalc_numbers(text: &str) -> Vec<(String, f64, f64)> {
-    let mut numbers = Vec::new();
-    for line in text.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        if let ["dcalc", edge, "delay", delay, "slew", slew] = words.as_slice() {
-            let delay = delay.parse().unwrap_or_else(|_| panic!("delay in {line}"));
-            let slew = slew.parse().unwrap_or_else(|_| panic!("slew in {line}"));
-            numbers.push((edge.to_string(), delay, slew));
-        }
-    }
-    numbers
-}
-
 #[test]
 fn ecsm_groups_leave_dcalc_unchanged() {
     let with = write("writer_dcalc_ecsm.lib", &flop_library(true));
@@ -253,39 +221,4 @@ fn ecsm_groups_leave_dcalc_unchanged() {
     for (_, delay, slew) in &numbers_with {
         assert!(*delay > 0.0 && *slew > 0.0, "{numbers_with:?}");
     }
-}
-
-/// The written library with every ecsm_waveform group taken out.
-fn without_ecsm(text: &str) -> String {
-    let mut out = String::with_capacity(text.len());
-    let mut depth = 0usize;
-    for line in text.lines() {
-        if depth == 0 && line.trim_start().starts_with("ecsm_waveform") {
-            depth = 1;
-            continue;
-        }
-        if depth > 0 {
-            depth += line.matches('{').count();
-            depth -= line.matches('}').count();
-            continue;
-        }
-        out.push_str(line);
-        out.push('\n');
-    }
-    out
-}
-
-#[test]
-fn written_library_dcalc_unchanged_by_ecsm() {
-    let built = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/lib/tt/alcurve_tt.lib");
-    let text = std::fs::read_to_string(&built)
-        .unwrap_or_else(|e| panic!("{}: {e} (make lib writes it first)", built.display()));
-    let stripped = without_ecsm(&text);
-    assert!(text.contains("ecsm_waveform") && !stripped.contains("ecsm_waveform"));
-    let without = Path::new(env!("CARGO_TARGET_TMPDIR")).join("written_nldm.lib");
-    std::fs::write(&without, stripped).expect("write Liberty");
-    let numbers_with = dcalc_numbers(&run_sta("ecsm_dcalc.tcl", &built));
-    let numbers_without = dcalc_numbers(&run_sta("ecsm_dcalc.tcl", &without));
-    assert_eq!(numbers_with.len(), 2, "dcalc lines not parsed");
-    assert_eq!(numbers_with, numbers_without);
 }

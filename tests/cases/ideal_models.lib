@@ -1,0 +1,3 @@
+* ideal_models.lib: an empty model section for decks of ideal elements
+.lib tt
+.endl tt
