@@ -117,7 +117,7 @@ impl CellDesc {
     pub fn from_text(text: &str, origin: &str) -> Result<CellDesc> {
         let desc: CellDesc =
             toml::from_str(text).with_context(|| format!("{origin}: cell description"))?;
-        desc.check().with_context(|| format!("{origin}"))?;
+        desc.check().with_context(|| origin.to_string())?;
         Ok(desc)
     }
 

@@ -107,13 +107,13 @@ fn phase_points(pin: &str, phases: &[BTreeMap<String, u8>], vdd: f64) -> Result<
     let mut value = *phases[0].get(pin).with_context(|| format!("first phase sets no {pin}"))?;
     let mut points = vec![("0".to_string(), format!("{}", value as f64 * vdd))];
     for (k, phase) in phases.iter().enumerate().skip(1) {
-        if let Some(&next) = phase.get(pin) {
-            if next != value {
-                let start = k as f64 * PHASE_SECONDS;
-                points.push((seconds(start), format!("{}", value as f64 * vdd)));
-                points.push((seconds(start + FAST_RAMP_SECONDS), format!("{}", next as f64 * vdd)));
-                value = next;
-            }
+        if let Some(&next) = phase.get(pin)
+            && next != value
+        {
+            let start = k as f64 * PHASE_SECONDS;
+            points.push((seconds(start), format!("{}", value as f64 * vdd)));
+            points.push((seconds(start + FAST_RAMP_SECONDS), format!("{}", next as f64 * vdd)));
+            value = next;
         }
     }
     Ok((points, value))
@@ -262,7 +262,6 @@ fn pincap_block(setup: &Setup, cell: &CellDesc, pin: &str, state: usize, phases:
 /// capacitance runs.
 pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<Deck> {
     let header = setup.header;
-    let vdd = header.vdd();
     let levels = ladder::volts(header);
 
     let mut points = String::new();
@@ -307,7 +306,7 @@ pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<De
             .with_context(|| format!("voltage_map has no {name}"))
     };
     let mut supplies = String::new();
-    let mut dut = format!("xdut");
+    let mut dut = String::from("xdut");
     for port in &setup.ports {
         let is_input = cell.inputs.contains(port);
         let is_output = cell.outputs.contains(port);
@@ -348,6 +347,5 @@ pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<De
     values.insert("loads", loads);
     values.insert("points", points.trim_end().to_string());
     values.insert("cell", cell.cell.clone());
-    let _ = vdd;
     Ok(Deck { text: fill(CELL_TEMPLATE, &values)?, edges, pincaps })
 }

@@ -2,6 +2,7 @@
 // lib.rs: Alcurve characteriser modules
 // ---------------------------------------------------------------------------
 
+pub mod assemble;
 pub mod cells;
 pub mod deck;
 pub mod kit;

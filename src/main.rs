@@ -7,17 +7,16 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 use clap::{Parser, Subcommand};
 
+use alcurve::assemble;
 use alcurve::cells::{self, CellDesc};
 use alcurve::deck::{self, Setup};
 use alcurve::kit::{self, Kit};
 use alcurve::ladder;
 use alcurve::liberty::header::Header;
 use alcurve::liberty::write::write_library;
-use alcurve::library::Library;
 use alcurve::measure::{self, RawCell};
 use alcurve::ngspice::{self, Session};
 use alcurve::project::{self, Settings};
-use alcurve::tables;
 
 #[derive(Parser)]
 #[command(name = "alcurve", about = "Characterises sky130_fd_sc_hd cells with ngspice")]
@@ -192,41 +191,17 @@ fn lib_command(context: &Context_, build: &Path) -> Result<()> {
     let pending_text = std::fs::read_to_string(project::PENDING).context("signoff/pending: cannot read")?;
     let pending = project::read_pending(&pending_text)?;
     let corner = context.corner.name;
-
-    // every arc row must name an arc of the cell descriptions
-    for row in pending.iter().filter(|r| r.key.starts_with("arc:")) {
-        let known = context.cells.iter().any(|c| {
-            c.arcs.iter().any(|a| {
-                a.edges.iter().any(|e| row.key == project::arc_key(&c.cell, &a.name(), e.out.name()))
-            })
-        });
-        if !known {
-            bail!("signoff/pending: '{}' names no arc and edge of cells/*.toml", row.key);
-        }
-    }
-    let listed = |key: &str| pending.iter().any(|r| r.key == key);
-
     let lef_text = kit::read(&context.kit.lef())?;
     let lef_origin = context.kit.lef().display().to_string();
-    let mut library = Library { name: format!("alcurve_{corner}"), cells: Vec::new() };
-    for desc in &context.cells {
-        if listed(&project::cell_key(&desc.cell, corner)) {
-            eprintln!("{}: left out, listed as not present", desc.cell);
-            continue;
-        }
+    let raw = |desc: &CellDesc| -> Result<RawCell> {
         let path = raw_path(build, corner, &desc.cell);
         let text = std::fs::read_to_string(&path)
             .with_context(|| format!("{}: no raw results (run alcurve sim)", path.display()))?;
-        let raw: RawCell = serde_json::from_str(&text).with_context(|| format!("{}: garbled", path.display()))?;
-        let area = kit::lef_area(&lef_text, &desc.cell, &lef_origin)?;
-        let left_out = |arc: &str, edge: &str| listed(&project::arc_key(&desc.cell, arc, edge));
-        let cell = tables::cell(&context.header, desc, &raw, area, &left_out)?;
-        let written: usize = cell.pins.iter().map(|p| p.timing.len()).sum();
-        if written == 0 {
-            bail!("{}: no arc left to write", desc.cell);
-        }
-        library.cells.push(cell);
-    }
+        serde_json::from_str(&text).with_context(|| format!("{}: garbled", path.display()))
+    };
+    let area = |desc: &CellDesc| kit::lef_area(&lef_text, &desc.cell, &lef_origin);
+    let library = assemble::library(&context.header, corner, &context.cells, &pending, &raw, &area)?;
+
     let text = write_library(&context.header, &library);
     let path = build.join("lib").join(corner).join(format!("alcurve_{corner}.lib"));
     std::fs::create_dir_all(path.parent().unwrap())?;

@@ -50,7 +50,7 @@ pub fn run_session(session: &Session) -> Result<String> {
         let line = line.context("ngspice: unreadable output")?;
         if line.starts_with("POINT ") || line.starts_with("PINCAP ") {
             done += 1;
-            if done % step == 0 || done == session.points {
+            if done.is_multiple_of(step) || done == session.points {
                 eprintln!("  {}: {done}/{} points", session.name, session.points);
             }
         }

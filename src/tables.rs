@@ -34,8 +34,6 @@ pub fn edge_tables(header: &Header, raw: &RawCell, result: &EdgeResult) -> Resul
     };
     let (output, lower, upper) = (find(output)?, find(lower)?, find(upper)?);
     let time_unit = header.time_unit.si;
-    let cap_unit = header.capacitive_load_unit.si;
-    let _ = cap_unit;
     let volts: Vec<f64> = raw.levels.iter().map(|f| f * raw.vdd).collect();
 
     let rows = result.index_1.len();

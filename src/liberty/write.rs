@@ -608,10 +608,13 @@ mod tests {
         ] {
             let text = number(value);
             let back: f64 = text.parse().unwrap();
-            assert!((back - value).abs() <= 0.5e-7 + 1e-15, "{value} {text}");
+            assert!((back - value).abs() <= 0.5e-7 * value.abs() + 1e-15, "{value} {text}");
             assert!(!text.ends_with('0') || text == "0", "{text}");
         }
-        assert_eq!(number(-3.0e-8), "0");
+
+        // eight significant digits, also on small capacitances
+        assert_eq!(number(0.00144562), "0.00144562");
+        assert_eq!(number(-3.0e-8), "-0.00000003");
         assert_eq!(number_list(&[0.5, 2.0]), "\"0.5, 2\"");
     }
 }

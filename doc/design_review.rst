@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any design work, in two rounds, by readers who had only the
+requirements and the plan. The table keeps each failing case with its severity, the fix and
+the test or run that covers it. Status per finding is kept in the project's review table
+(Review table, section 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - dfxbp_2 CLK to Q rise after a first capture: the measure finds the setup edge
+     - high
+     - every measure anchored at the event time; state before the event checked
+     - engine::every_measure_is_anchored_at_the_event; tin check in alcurve sim
+   * - DR-2
+     - alcurve lib dropped arcs before any check had run
+     - high
+     - alcurve lib writes all but the arcs listed by name in signoff/pending
+     - assemble tests
+   * - DR-3
+     - unseen points equal to the refinement's own midpoints
+     - high
+     - fixed-seed draw kept 1 % of an axis step from every grid and refine point
+     - not built yet (alcurve direct)
+   * - DR-4
+     - counter without a clock gate; STA with an ideal clock
+     - medium
+     - clockgate before dfflibmap; propagated clock and a port slew of 0.05 ns
+     - not built yet (counter flow)
+   * - DR-5
+     - derate 0.5 gives ramps and transitions 4 times off
+     - high
+     - ramp = index x derate / (upper - lower); transition = trip time / derate
+     - liberty::header::tests::derate_half_ramp
+   * - DR-6
+     - a failed run at the largest point left out silently
+     - high
+     - alcurve sim fails naming cell, arc, edge, slew and load
+     - measure tests
+   * - DR-7
+     - internal energy 0.01 C VDD squared low at large loads
+     - medium
+     - subtract C times the output voltage at the window's end
+     - not built yet (internal power)
+   * - DR-8
+     - planted faults caught only at a favourable point
+     - medium
+     - shift and clean residual recorded at signoff's points for each fault
+     - Review table, section 3
+   * - DR-9
+     - refinement left intervals above the bound
+     - medium
+     - split at half the bound; exit non-zero at the budget
+     - not built yet (alcurve refine)
+   * - DR-10
+     - levels typed for 1.8 V
+     - medium
+     - levels computed from the corner's VDD
+     - engine::levels_scale_with_the_corner_voltage
+   * - DR-11
+     - refinement multiplied every later step
+     - medium
+     - a point budget for the whole library
+     - not built yet (alcurve refine)
+   * - DR-12
+     - playback cost five times the budget
+     - medium
+     - ECSM and playback for the 17 sequential edges only
+     - not built yet (alcurve check playback)
+   * - DR-13
+     - one TMAX for the whole transient
+     - medium
+     - TMAX and stop time per point; second run at half TMAX
+     - per-point TMAX built; half-TMAX run not built yet
+   * - DR-14
+     - fault runs repeated the direct simulations
+     - low
+     - direct runs once, keyed by netlist, deck and grid
+     - not built yet (alcurve direct)
+   * - DR-15
+     - fault copies recompiled cold and copied gigabytes of waveforms
+     - medium
+     - monotonicity measured in the control block; four plot points an arc
+     - the load_index_x1000 fault run
+   * - Second review, case 1
+     - dfxbp_2 capture energy written in both the Q and the Q_N groups, so a power tool counts it twice
+     - medium
+     - divide a capture's internal energy between Q and Q_N; hold their sum against one capture's supply energy
+     - not built yet (internal power)
+   * - Second review, case 2
+     - the reversed-ladder fault fails alcurve lib, so check ecsm never sees a faulty library
+     - medium
+     - order check of written waveforms in an alcurve check step that CI always runs; alcurve lib checks no order
+     - not built yet (alcurve check ecsm)
