@@ -8,17 +8,7 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 
-#[derive(Debug, Clone, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct FfDesc {
-    pub names: [String; 2],
-    pub clocked_on: String,
-    pub next_state: String,
-    pub clear: Option<String>,
-    pub preset: Option<String>,
-    pub clear_preset_var1: Option<String>,
-    pub clear_preset_var2: Option<String>,
-}
+use crate::library::Ff;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "lowercase")]
@@ -99,7 +89,7 @@ pub struct CellDesc {
     pub outputs: Vec<String>,
     #[serde(default)]
     pub clocks: Vec<String>,
-    pub ff: Option<FfDesc>,
+    pub ff: Option<Ff>,
     pub functions: BTreeMap<String, String>,
     /// output drive resistance estimate, for the settling window only
     pub drive_kohm: BTreeMap<String, f64>,

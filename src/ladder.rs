@@ -12,20 +12,8 @@ pub const LADDER: [f64; 13] = [
 /// The ladder joined with the header's input, output and slew thresholds,
 /// ascending, as fractions of VDD.
 pub fn fractions(header: &Header) -> Vec<f64> {
-    let t = &header.thresholds;
     let mut all: Vec<f64> = LADDER.to_vec();
-    for pct in [
-        t.input_rise,
-        t.input_fall,
-        t.output_rise,
-        t.output_fall,
-        t.slew_lower_rise,
-        t.slew_lower_fall,
-        t.slew_upper_rise,
-        t.slew_upper_fall,
-    ] {
-        all.push(pct / 100.0);
-    }
+    all.extend(header.thresholds.named().iter().map(|(_, pct)| pct / 100.0));
     all.sort_by(|a, b| a.total_cmp(b));
 
     // joined levels closer than 1e-9 of VDD are one level

@@ -71,6 +71,7 @@ pub struct Pin {
 
 /// ff ("IQ", "IQ_N") group.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Ff {
     pub names: [String; 2],
     pub clocked_on: String,

@@ -7,7 +7,7 @@ use anyhow::{Context, Result, bail};
 use crate::cells::{CellDesc, Sense};
 use crate::ladder;
 use crate::liberty::header::Header;
-use crate::library::{Cell, Direction, EcsmWaveform, Ff, Pin, PinCapacitance, Table, Timing};
+use crate::library::{Cell, Direction, EcsmWaveform, Pin, PinCapacitance, Table, Timing};
 use crate::measure::{EdgeResult, RawCell};
 
 /// The NLDM figures of one edge, in library time units.
@@ -151,20 +151,11 @@ pub fn cell(
             timing,
         });
     }
-    let ff = desc.ff.as_ref().map(|f| Ff {
-        names: f.names.clone(),
-        clocked_on: f.clocked_on.clone(),
-        next_state: f.next_state.clone(),
-        clear: f.clear.clone(),
-        preset: f.preset.clone(),
-        clear_preset_var1: f.clear_preset_var1.clone(),
-        clear_preset_var2: f.clear_preset_var2.clone(),
-    });
     let pg_pins = vec![
         ("VGND".to_string(), "primary_ground".to_string(), "VGND".to_string()),
         ("VNB".to_string(), "pwell".to_string(), "VNB".to_string()),
         ("VPB".to_string(), "nwell".to_string(), "VPB".to_string()),
         ("VPWR".to_string(), "primary_power".to_string(), "VPWR".to_string()),
     ];
-    Ok(Cell { name: desc.cell.clone(), area, ff, latch: None, pg_pins, pins })
+    Ok(Cell { name: desc.cell.clone(), area, ff: desc.ff.clone(), latch: None, pg_pins, pins })
 }

@@ -255,18 +255,24 @@ fn capacitive_load_unit(library: &Group) -> Result<Unit> {
     Ok(Unit { text: format!("{count},{}", symbol.trim()), si: count * scale })
 }
 
+impl Thresholds {
+    /// Each threshold under its Liberty attribute name.
+    pub fn named(&self) -> [(&'static str, f64); 8] {
+        [
+            ("input_threshold_pct_rise", self.input_rise),
+            ("input_threshold_pct_fall", self.input_fall),
+            ("output_threshold_pct_rise", self.output_rise),
+            ("output_threshold_pct_fall", self.output_fall),
+            ("slew_lower_threshold_pct_rise", self.slew_lower_rise),
+            ("slew_lower_threshold_pct_fall", self.slew_lower_fall),
+            ("slew_upper_threshold_pct_rise", self.slew_upper_rise),
+            ("slew_upper_threshold_pct_fall", self.slew_upper_fall),
+        ]
+    }
+}
+
 fn check_thresholds(t: &Thresholds) -> Result<()> {
-    let named = [
-        ("input_threshold_pct_rise", t.input_rise),
-        ("input_threshold_pct_fall", t.input_fall),
-        ("output_threshold_pct_rise", t.output_rise),
-        ("output_threshold_pct_fall", t.output_fall),
-        ("slew_lower_threshold_pct_rise", t.slew_lower_rise),
-        ("slew_lower_threshold_pct_fall", t.slew_lower_fall),
-        ("slew_upper_threshold_pct_rise", t.slew_upper_rise),
-        ("slew_upper_threshold_pct_fall", t.slew_upper_fall),
-    ];
-    for (name, value) in named {
+    for (name, value) in t.named() {
         if !(value > 0.0 && value < 100.0) {
             bail!("{name}: {value} is not between 0 and 100 %");
         }

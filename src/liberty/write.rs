@@ -127,18 +127,7 @@ fn write_header(out: &mut Out, header: &Header) {
         .collect();
     out.complex("capacitive_load_unit", &load.join(", "));
 
-    let t = &header.thresholds;
-    let thresholds = [
-        ("input_threshold_pct_rise", t.input_rise),
-        ("input_threshold_pct_fall", t.input_fall),
-        ("output_threshold_pct_rise", t.output_rise),
-        ("output_threshold_pct_fall", t.output_fall),
-        ("slew_lower_threshold_pct_rise", t.slew_lower_rise),
-        ("slew_lower_threshold_pct_fall", t.slew_lower_fall),
-        ("slew_upper_threshold_pct_rise", t.slew_upper_rise),
-        ("slew_upper_threshold_pct_fall", t.slew_upper_fall),
-    ];
-    for (name, value) in thresholds {
+    for (name, value) in header.thresholds.named() {
         out.simple(name, &number(value));
     }
     out.simple(
