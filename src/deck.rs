@@ -58,6 +58,8 @@ pub struct EdgeRun {
     pub ramp_per_index: f64,
     /// where the event crosses the input threshold, as a share of its ramp
     pub threshold_share: f64,
+    /// the other outputs just before the event, volts
+    pub states: Vec<(String, f64)>,
 }
 
 pub struct Deck {
@@ -185,7 +187,16 @@ fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, le
     );
 
     let transition_per_farad = 2.2 * drive_ohm;
+    let mut states = String::new();
+    let mut state_fields = Vec::new();
+    for (k, (pin, _)) in run.states.iter().enumerate() {
+        writeln!(states, "    meas tran s{k} find v({}) at=$&tpre", net(pin))?;
+        state_fields.push(format!("state_{pin}=$&s{k}"));
+    }
+
     let mut values: BTreeMap<&str, String> = BTreeMap::new();
+    values.insert("states", states.trim_end().to_string());
+    values.insert("state_fields", state_fields.join(" "));
     values.insert("arc", run.arc.clone());
     values.insert("edge", run.edge.name().to_string());
     values.insert("event", edge.event.clone());
@@ -283,6 +294,12 @@ pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<De
                 index_2: grid.index_2.clone(),
                 ramp_per_index: header.ramp_seconds(1.0, rise_in),
                 threshold_share: if rise_in { threshold } else { 1.0 - threshold },
+                states: edge
+                    .before
+                    .iter()
+                    .filter(|(pin, _)| **pin != arc.pin)
+                    .map(|(pin, value)| (pin.clone(), *value as f64 * header.vdd()))
+                    .collect(),
             };
             points.push_str(&edge_block(setup, cell, &run, edge, &levels)?);
             edges.push(run);

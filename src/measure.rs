@@ -145,6 +145,12 @@ pub fn read_log(
             let result = &mut edges[index];
             let sense = if result.edge == "rise" { Sense::Rise } else { Sense::Fall };
             let point = read_point(&f, &at, sense, vdd, levels)?;
+            for (pin, volts) in &runs[index].states {
+                let state = number(&f, &format!("state_{pin}"), &at)?;
+                if (state - volts).abs() > STATE_FRACTION * vdd {
+                    bail!("{at}: {pin} at {state:.4} V before the event, not the stored {volts} V");
+                }
+            }
             let expected = point.tpre + run_share(&runs[index], point.slew);
             if (point.tin - expected).abs() > TIN_SECONDS {
                 bail!("{at}: input threshold crossed at {:e} s, the ramp puts it at {expected:e} s", point.tin);
@@ -314,6 +320,7 @@ mod tests {
             index_2: LOADS.to_vec(),
             ramp_per_index: 1e-9 / 0.6,
             threshold_share: 0.5,
+            states: vec![("Q_N".into(), 1.8)],
         }
     }
 
@@ -322,7 +329,7 @@ mod tests {
         let tpre = 2e-9;
         let tin = tpre + slew * 1e-9 / 0.6 * 0.5;
         format!(
-            "POINT cell=c arc=Q-CLK edge=rise slew={slew} load={load} tpre={tpre:e} t1=9e-9 qpre=1e-6 tin={tin:e} \
+            "POINT cell=c arc=Q-CLK edge=rise slew={slew} load={load} tpre={tpre:e} t1=9e-9 qpre=1e-6 state_Q_N=1.8 tin={tin:e} \
              x0=1e-10 m0=0.36 x1=1.5e-10 m1=0.9 x2=2e-10 m2=1.44 qvdd=-3e-14 vq1=1.799"
         )
     }
@@ -427,6 +434,17 @@ mod tests {
         let mut lines = log_lines();
         replace(&mut lines, 1, "qpre=1e-6", "qpre=0.0179");
         read(&lines).unwrap();
+    }
+
+    #[test]
+    fn other_output_in_the_wrong_state_fails() {
+        let mut lines = log_lines();
+        replace(&mut lines, 3, "state_Q_N=1.8", "state_Q_N=1.7819");
+        let text = error(&lines);
+        assert!(text.contains("slew 0.5 load 0.001: Q_N at 1.7819 V before the event"), "{text}");
+        let mut lines = log_lines();
+        replace(&mut lines, 3, "state_Q_N=1.8", "state_Q_N=");
+        assert!(error(&lines).contains("state_Q_N failed"));
     }
 
     #[test]

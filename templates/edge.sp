@@ -17,11 +17,12 @@ foreach s {slews}
     {alters}
     tran 1e-12 $&tstop 0 $&tmax
     meas tran qpre find v({out}) at=$&tpre
+{states}
     meas tran tin when v({event_net})={vin} {event_dir}=1 td=$&tpre
 {crossings}
     meas tran qvdd integ i(vvpwr) from=$&tpre to=$&t1
     meas tran vq1 find v({out}) at=$&t1
-    echo "POINT cell={cell} arc={arc} edge={edge} slew=$s load=$c tpre=$&tpre t1=$&t1 qpre=$&qpre tin=$&tin {crossing_fields} qvdd=$&qvdd vq1=$&vq1"
+    echo "POINT cell={cell} arc={arc} edge={edge} slew=$s load=$c tpre=$&tpre t1=$&t1 qpre=$&qpre {state_fields} tin=$&tin {crossing_fields} qvdd=$&qvdd vq1=$&vq1"
 {plot}
     destroy all
     let next = $load_count + 1
