@@ -36,7 +36,11 @@ step() {
 
 # accuracy checks may never stand on the pending list
 pending_guard() {
-    if grep -E '^(alcurve:(reference|arcs)|check:)' signoff/pending; then
+    if [ ! -f signoff/pending ]; then
+        echo "pending: signoff/pending is missing"
+        return 1
+    fi
+    if grep -E '^\s*(alcurve:(reference|arcs)|check:)' signoff/pending; then
         echo "pending: an accuracy check stands on the list"
         return 1
     fi

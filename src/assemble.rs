@@ -37,7 +37,13 @@ pub fn library(
     let mut library = Library { name: format!("alcurve_{corner}"), cells: Vec::new() };
     for desc in cells {
         if listed(&project::cell_key(&desc.cell, corner)) {
+            eprintln!("{}: left out, listed in signoff/pending", desc.cell);
             continue;
+        }
+        for arc in &desc.arcs {
+            for edge in arc.edges.iter().filter(|e| listed(&project::arc_key(&desc.cell, &arc.name(), e.out.name()))) {
+                eprintln!("{} {} {}: left out, listed in signoff/pending", desc.cell, arc.name(), edge.out.name());
+            }
         }
         let raw = raw(desc)?;
         let left_out = |arc: &str, edge: &str| listed(&project::arc_key(&desc.cell, arc, edge));
@@ -187,6 +193,17 @@ mod tests {
     fn an_edge_neither_written_nor_listed_fails() {
         let error = format!("{:#}", run(&[], &["rise"]).unwrap_err());
         assert!(error.contains("Y-A fall: no raw results"), "{error}");
+    }
+
+    #[test]
+    fn a_missing_table_is_neither_written_nor_listed() {
+        let (header, cells) = setup();
+        let raw_cell = raw(&header, &["rise", "fall"]);
+        let mut cell = tables::cell(&header, &cells[0], &raw_cell, 2.5, &|_, _| false).unwrap();
+        let output = cell.pins.iter_mut().find(|p| p.name == "Y").unwrap();
+        output.timing[0].fall_transition = None;
+        let error = check_written(&cells[0], &cell, &|_, _| false).unwrap_err().to_string();
+        assert!(error.contains("Y-A fall: neither written nor listed"), "{error}");
     }
 
     #[test]

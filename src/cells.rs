@@ -128,8 +128,11 @@ impl CellDesc {
                 bail!("{}: drive_kohm has no entry for {output}", self.cell);
             }
         }
-        for arc in &self.arcs {
+        for (k, arc) in self.arcs.iter().enumerate() {
             let arc_name = format!("{} {}", self.cell, arc.name());
+            if self.arcs[..k].iter().any(|a| a.name() == arc.name()) {
+                bail!("{arc_name}: a second arc on the same pins (arcs split by when are not supported yet)");
+            }
             if !is_output(&arc.pin) || !is_input(&arc.related_pin) {
                 bail!("{arc_name}: pin must be an output and related_pin an input");
             }

@@ -158,7 +158,8 @@ fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, le
     let sense = edge.event_sense()?;
     let rise_in = sense == Sense::Rise;
     let out = net(&run.pin);
-    let drive_ohm = cell.drive_kohm[&run.pin] * 1e3;
+    // every output carries the arc's load, so the slowest output sets the window
+    let drive_ohm = cell.drive_kohm.values().fold(0.0_f64, |a, b| a.max(*b)) * 1e3;
     let threshold = if rise_in { header.thresholds.input_rise } else { header.thresholds.input_fall } / 100.0;
 
     let (direction, extreme) = match run.edge {
@@ -206,13 +207,13 @@ fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, le
     values.insert("ramp_per_index", seconds(header.ramp_seconds(1.0, rise_in)));
     values.insert("cap_unit", format!("{:e}", header.capacitive_load_unit.si));
     values.insert("settle_base", seconds(SETTLE_BASE_SECONDS));
-    values.insert("settle_per_farad", format!("{:e}", SETTLE_TAUS * drive_ohm));
+    values.insert("settle_per_farad", format!("{:.6e}", SETTLE_TAUS * drive_ohm));
     values.insert("phases_end", seconds(edge.init.len() as f64 * PHASE_SECONDS));
     values.insert("response", seconds(RESPONSE_SECONDS));
     values.insert("tmax_base", seconds(TMAX_MIN_SECONDS));
-    values.insert("tmax_per_farad", format!("{:e}", transition_per_farad * TMAX_PER_TRANSITION));
+    values.insert("tmax_per_farad", format!("{:.6e}", transition_per_farad * TMAX_PER_TRANSITION));
     values.insert("tmax_max", seconds(TMAX_MAX_SECONDS));
-    values.insert("zero_loads", zero_loads(cell));
+    values.insert("output_loads", cell.outputs.iter().map(|o| format!("alter cl_{} = $&cload", net(o))).collect::<Vec<_>>().join("\n    "));
     values.insert("alters", edge_alters(cell, edge, vdd)?);
     values.insert("event_net", net(edge.event_pin()));
     values.insert("vin", format!("{:.6}", threshold * vdd));
@@ -282,6 +283,9 @@ pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<De
             .iter()
             .find(|g| g.cell == cell.cell && g.pin == arc.pin && g.related_pin == arc.related_pin)
             .with_context(|| format!("{} {}: no grid", cell.cell, arc.name()))?;
+        if grid.index_1.iter().any(|s| *s <= 0.0) || grid.index_2.iter().any(|c| *c < 0.0) {
+            bail!("{} {}: a slew index of zero or less, or a negative load, in the grid", cell.cell, arc.name());
+        }
         for edge in &arc.edges {
             let rise_in = edge.event_sense()? == Sense::Rise;
             let threshold = if rise_in { header.thresholds.input_rise } else { header.thresholds.input_fall } / 100.0;

@@ -38,6 +38,8 @@ pub fn run_session(session: &Session) -> Result<String> {
         .arg("-c")
         .arg("exec stdbuf -oL -eL ngspice -b deck.sp 2>&1")
         .current_dir(&session.folder)
+        // no user's .spiceinit: HOME is the run folder
+        .env("HOME", &session.folder)
         .stdin(Stdio::null())
         .stdout(Stdio::piped())
         .spawn()

@@ -1,4 +1,4 @@
-* {arc} {edge}: event {event} at the grid's slew, load on {out}
+* {arc} {edge}: event {event} at the grid's slew, the grid's load on every output
 set slew_count = 0
 foreach s {slews}
   set load_count = 0
@@ -11,9 +11,8 @@ foreach s {slews}
     let tstop = t1 + 20e-12
     let tmax = {tmax_base} + {tmax_per_farad} * $c * {cap_unit}
     let tmax = (tmax lt {tmax_max}) * tmax + (tmax ge {tmax_max}) * {tmax_max}
-    {zero_loads}
     let cload = $c * {cap_unit}
-    alter cl_{out} = $&cload
+    {output_loads}
     {alters}
     tran 1e-12 $&tstop 0 $&tmax
     meas tran qpre find v({out}) at=$&tpre

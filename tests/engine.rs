@@ -51,20 +51,34 @@ fn flop_deck(header: &Header) -> deck::Deck {
 #[test]
 fn every_measure_is_anchored_at_the_event() {
     let deck = flop_deck(&header());
-    let measures: Vec<&str> = deck.text.lines().map(str::trim).filter(|l| l.starts_with("meas tran")).collect();
-    assert!(!measures.is_empty());
-    for line in measures.iter().filter(|l| !l.contains(" integ i(v")) {
-        let crossing = line.contains(" when ") && line.contains("td=$&tpre");
+    let mut edge_measures = 0;
+    let mut in_pincap = false;
+    for line in deck.text.lines().map(str::trim) {
+        if line.starts_with("* pin capacitance") {
+            in_pincap = true;
+        } else if line.starts_with("* ") && line.contains(": event ") {
+            in_pincap = false;
+        }
+        if !line.starts_with("meas tran") {
+            continue;
+        }
+        if in_pincap {
+            // pin charge over literal ramp windows, outputs at literal times
+            let charge = line.contains(" integ i(vclk)") || line.contains(" integ i(vd)");
+            let output = line.contains(" find v(q") && !line.contains('$');
+            assert!(charge || output, "pin capacitance measure: {line}");
+            continue;
+        }
+        edge_measures += 1;
+        let crossing = line.contains(" when ") && line.ends_with("td=$&tpre");
         let after_crossing = (line.contains(" min ") || line.contains(" max ")) && line.contains("from=$&x");
-        let at_event = line.contains(" find ") && (line.contains("at=$&tpre") || line.contains("at=$&t1"));
-        let pin_state = line.contains(" find ") && !line.contains('$');
-        assert!(crossing || after_crossing || at_event || pin_state, "not anchored: {line}");
+        let at_event = line.contains(" find ") && (line.ends_with("at=$&tpre") || line.ends_with("at=$&t1"));
+        let window = line.contains(" integ i(vvpwr) from=$&tpre to=$&t1");
+        assert!(crossing || after_crossing || at_event || window, "not anchored: {line}");
     }
 
-    // supply charge over the edge window, pin charge over the pin ramps
-    for line in measures.iter().filter(|l| l.contains(" integ i(v")) {
-        assert!(line.contains("from=$&tpre to=$&t1") || line.contains("i(vclk)") || line.contains("i(vd)"), "{line}");
-    }
+    // 4 edges: qpre, the other output, tin, 13 crossings and their extremes, charge, end
+    assert_eq!(edge_measures, 4 * (3 + 2 * 13 + 2));
 
     // the event ramp of CLK starts at tpre, after the last init phase
     let events: Vec<&str> = deck.text.lines().filter(|l| l.contains("alter @vclk[pwl]") && l.contains("$&tpre")).collect();
@@ -96,17 +110,15 @@ fn derate_half_header_ramp_in_the_deck() {
 }
 
 /// The ideal cell through the whole engine: deck, one ngspice session, log.
-#[test]
-fn ideal_cell_session() {
-    let header = header();
+fn ideal_session(header: &Header, folder: &str) -> alcurve::measure::RawCell {
     let cell = CellDesc::from_file(&case("ideal_and.toml")).unwrap();
     let spice = kit::read(&case("ideal_cell.spice")).unwrap();
     let subcircuit = kit::subcircuit(&spice, "ideal_and", "ideal_cell.spice").unwrap();
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("ideal_and");
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(folder);
     std::fs::create_dir_all(&folder).unwrap();
     std::fs::write(folder.join("netlist.sp"), &subcircuit.text).unwrap();
     let setup = Setup {
-        header: &header,
+        header,
         models: case("ideal_models.lib").display().to_string(),
         section: "tt".into(),
         netlist: "netlist.sp".into(),
@@ -118,8 +130,13 @@ fn ideal_cell_session() {
     let deck = deck::cell_deck(&setup, &cell, &grids).unwrap();
     let session = Session { name: "ideal_and".into(), folder, deck: deck.text.clone(), points: 10 };
     let log = ngspice::run_session(&session).expect("ngspice must run");
-    let raw = measure::read_log(&log, "ideal_and", "tt", 1.8, &ladder::fractions(&header), &deck.edges, &deck.pincaps)
-        .unwrap_or_else(|e| panic!("{e:#}\n{log}"));
+    measure::read_log(&log, "ideal_and", "tt", header.vdd(), &ladder::fractions(header), &deck.edges, &deck.pincaps)
+        .unwrap_or_else(|e| panic!("{e:#}\n{log}"))
+}
+
+#[test]
+fn ideal_cell_pin_capacitance() {
+    let raw = ideal_session(&header(), "ideal_and");
 
     // charge over swing of ideal capacitors, to 1 %
     let cap = |pin: &str| raw.pincaps.iter().find(|c| c.pin == pin).unwrap().clone();
@@ -129,9 +146,58 @@ fn ideal_cell_session() {
         assert!((measured.fall / farads - 1.0).abs() < 0.01, "{pin} fall {:e}", measured.fall);
     }
 
-    // both edges present, rise and fall crossings in their own order
-    assert_eq!(raw.edges.len(), 2);
+}
+
+/// Output of an RC low-pass driven by a 0-to-1 ramp of length `ramp`, at `t`
+/// from the ramp's start.
+fn rc_ramp_response(t: f64, ramp: f64, tau: f64) -> f64 {
+    if t <= ramp {
+        (t - tau * (1.0 - (-t / tau).exp())) / ramp
+    } else {
+        1.0 - tau / ramp * ((ramp / tau).exp() - 1.0) * (-t / tau).exp()
+    }
+}
+
+/// Time at which the rising response reaches `level`, by bisection.
+fn rc_crossing(level: f64, ramp: f64, tau: f64) -> f64 {
+    let (mut low, mut high) = (0.0, ramp + 40.0 * tau);
+    for _ in 0..200 {
+        let middle = 0.5 * (low + high);
+        if rc_ramp_response(middle, ramp, tau) < level { low = middle } else { high = middle }
+    }
+    0.5 * (low + high)
+}
+
+/// The ideal cell (a buffer through 10 kohm into the load) under a header whose
+/// rise and fall thresholds all differ and whose derate is 0.6: every NLDM entry
+/// against the closed-form response of an RC to a ramp, to 0.5 %.
+#[test]
+fn ideal_cell_tables_match_the_closed_form() {
+    let header = Header::from_file(&case("header_asym.lib")).unwrap();
+    let raw = ideal_session(&header, "ideal_asym");
+    let t = &header.thresholds;
     for edge in &raw.edges {
-        assert_eq!(edge.points.len(), 4);
+        let tables = alcurve::tables::edge_tables(&header, &raw, edge).unwrap();
+        let rise = edge.edge == "rise";
+        for (i, slew) in edge.index_1.iter().enumerate() {
+            for (j, load) in edge.index_2.iter().enumerate() {
+                let ramp = header.ramp_seconds(*slew, rise);
+                let tau = 10e3 * load * 1e-12;
+
+                // a falling output is one minus the rising response
+                let cross = |pct: f64| if rise { rc_crossing(pct / 100.0, ramp, tau) } else { rc_crossing(1.0 - pct / 100.0, ramp, tau) };
+                let (input, output, lower, upper) = if rise {
+                    (t.input_rise / 100.0, t.output_rise, t.slew_lower_rise, t.slew_upper_rise)
+                } else {
+                    (1.0 - t.input_fall / 100.0, t.output_fall, t.slew_lower_fall, t.slew_upper_fall)
+                };
+                let delay = (cross(output) - input * ramp) / 1e-9;
+                let transition = (cross(upper) - cross(lower)).abs() / 0.6 / 1e-9;
+                let table_delay = tables.delay.values[i][j];
+                let table_transition = tables.transition.values[i][j];
+                assert!((table_delay / delay - 1.0).abs() < 0.005, "{} {slew} {load}: delay {table_delay} ns, closed form {delay} ns", edge.edge);
+                assert!((table_transition / transition - 1.0).abs() < 0.005, "{} {slew} {load}: transition {table_transition} ns, closed form {transition} ns", edge.edge);
+            }
+        }
     }
 }

@@ -52,7 +52,27 @@ The `alcurve` command line runs from the project's root.
 error, a glitch after a crossing, a wrong state before the event, an unsettled window or a
 missing point. `alcurve lib` writes every arc except those listed by name in `signoff/pending`.
 
-## 4. Repository
+## 4. Method
+
+Each edge of an arc is simulated at every point of the kit's index grid for that arc. Init
+phases from the cell description set the stored state with fast edges, the output is left to
+settle, and the event input then ramps at the grid's slew. The ramp runs 0 to 100 % in
+index x slew_derate_from_library / (upper - lower slew threshold), so that the time between
+the slew thresholds is the index times the derate. Every output of the cell carries the grid's
+load during the edge, because the re-simulation of `signoff` loads them so too.
+
+The output's crossing times are measured at a fixed ladder of levels (2, 5, 10, 20 to 80 in
+steps of 10, 90, 95 and 98 % of VDD, joined with the header's thresholds), each from the
+event input's threshold crossing. A `min` (rise) or `max` (fall) measure after each crossing
+proves that the output does not come back. The NLDM delay is the crossing at the output
+threshold; the transition is the time between the slew thresholds divided by the derate. The
+ECSM waveform of a point is the list of its crossing times against the ladder in volts.
+
+Pin capacitance is the charge that the pin's source delivers over a 100 ps ramp, divided by
+VDD, rise and fall apart, with the cell in a state where the pin switches no output. A clock
+pin is taken in both stored states and the larger value is kept.
+
+## 5. Repository
 
 | path | holds |
 |---|---|
