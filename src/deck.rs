@@ -148,6 +148,11 @@ fn edge_alters(cell: &CellDesc, edge: &EdgeDesc, vdd: f64) -> Result<String> {
     Ok(text.trim_start().trim_end().to_string())
 }
 
+/// The input threshold for an event of this sense, as a fraction of VDD.
+fn input_threshold(header: &Header, rise_in: bool) -> f64 {
+    (if rise_in { header.thresholds.input_rise } else { header.thresholds.input_fall }) / 100.0
+}
+
 fn zero_loads(cell: &CellDesc) -> String {
     cell.outputs.iter().map(|o| format!("alter cl_{} = 0", net(o))).collect::<Vec<_>>().join("\n    ")
 }
@@ -160,7 +165,7 @@ fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, le
     let out = net(&run.pin);
     // every output carries the arc's load, so the slowest output sets the window
     let drive_ohm = cell.drive_kohm.values().fold(0.0_f64, |a, b| a.max(*b)) * 1e3;
-    let threshold = if rise_in { header.thresholds.input_rise } else { header.thresholds.input_fall } / 100.0;
+    let threshold = input_threshold(header, rise_in);
 
     let (direction, extreme) = match run.edge {
         Sense::Rise => ("rise", "min"),
@@ -288,7 +293,7 @@ pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<De
         }
         for edge in &arc.edges {
             let rise_in = edge.event_sense()? == Sense::Rise;
-            let threshold = if rise_in { header.thresholds.input_rise } else { header.thresholds.input_fall } / 100.0;
+            let threshold = input_threshold(header, rise_in);
             let run = EdgeRun {
                 arc: arc.name(),
                 pin: arc.pin.clone(),

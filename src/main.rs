@@ -48,14 +48,14 @@ enum Command {
     Lib,
 }
 
-struct Context_ {
+struct Inputs {
     kit: Kit,
     corner: &'static kit::Corner,
     header: Header,
     cells: Vec<CellDesc>,
 }
 
-fn load(corner: &str) -> Result<Context_> {
+fn load(corner: &str) -> Result<Inputs> {
     let kit = Kit::from_env()?;
     let corner = kit::corner(corner)?;
     let header = Header::from_file(&kit.liberty(corner))?;
@@ -63,10 +63,10 @@ fn load(corner: &str) -> Result<Context_> {
     if cells.is_empty() {
         bail!("cells/: no cell description");
     }
-    Ok(Context_ { kit, corner, header, cells })
+    Ok(Inputs { kit, corner, header, cells })
 }
 
-fn header_command(context: &Context_) -> Result<()> {
+fn header_command(context: &Inputs) -> Result<()> {
     let h = &context.header;
     let t = &h.thresholds;
     println!("library                  {}", h.library);
@@ -120,7 +120,7 @@ fn raw_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
     build.join(corner).join("raw").join(format!("{cell}.json"))
 }
 
-fn sim_command(context: &Context_, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
+fn sim_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
     let settings = Settings::read(Path::new("."), &context.kit)?;
     let netlist_text = kit::read(&settings.netlist)?;
     let origin = settings.netlist.display().to_string();
@@ -187,7 +187,7 @@ fn sim_command(context: &Context_, build: &Path, names: &[String], jobs: Option<
     Ok(())
 }
 
-fn lib_command(context: &Context_, build: &Path) -> Result<()> {
+fn lib_command(context: &Inputs, build: &Path) -> Result<()> {
     let pending_text = std::fs::read_to_string(project::PENDING).context("signoff/pending: cannot read")?;
     let pending = project::read_pending(&pending_text)?;
     let corner = context.corner.name;
