@@ -15,7 +15,7 @@ export TMPDIR      ?= /tmp
 
 ALCURVE := target/release/alcurve
 
-.PHONY: all setup build sim lib check test
+.PHONY: all setup build sim lib rc direct check-ecsm plots check
 
 # ---------------------------------------------------------------------------
 # main job: every described cell at the corner
@@ -34,6 +34,22 @@ sim: build
 
 lib: build
 	$(ALCURVE) lib --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# proofs, one at a time
+# ---------------------------------------------------------------------------
+
+rc: build
+	$(ALCURVE) rc --corner $(CORNER)
+
+direct: build
+	$(ALCURVE) direct --corner $(CORNER) --jobs $(JOBS)
+
+check-ecsm: build
+	$(ALCURVE) check ecsm --corner $(CORNER)
+
+plots:
+	python3 scripts/plot_ecsm.py --build build --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
 # tests: each step runs, its status kept; the target fails if any failed

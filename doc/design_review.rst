@@ -28,7 +28,7 @@ the test or run that covers it. Status per finding is kept in the project's revi
      - unseen points equal to the refinement's own midpoints
      - high
      - fixed-seed draw kept 1 % of an axis step from every grid and refine point
-     - not built yet (alcurve direct)
+     - direct::tests (the draw refuses a point within the margin, and a refine point)
    * - DR-4
      - counter without a clock gate; STA with an ideal clock
      - medium
@@ -83,7 +83,7 @@ the test or run that covers it. Status per finding is kept in the project's revi
      - fault runs repeated the direct simulations
      - low
      - direct runs once, keyed by netlist, deck and grid
-     - not built yet (alcurve direct)
+     - direct::tests::the_key_follows_every_part; the reversed_ladder fault rebuilds with alcurve lib only
    * - DR-15
      - fault copies recompiled cold and copied gigabytes of waveforms
      - medium

@@ -52,8 +52,12 @@ for cell in $cells; do
 done
 
 step build        cargo build --release --locked
+step rc           "$alcurve" rc --corner "$corner"
 step sim          "$alcurve" sim --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
+step direct       "$alcurve" direct --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step lib          "$alcurve" lib --corner "$corner"
+step check-ecsm   "$alcurve" check ecsm --corner "$corner" "${cell_args[@]}"
+step plots        python3 scripts/plot_ecsm.py --build build --corner "$corner"
 step cargo-test   cargo test --release --locked
 step signoff      signoff run signoff/alcurve.toml
 step pending      pending_guard

@@ -26,6 +26,11 @@ if [ ! -f "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" ];
     missing=1
 fi
 
+# matplotlib, for the plots only
+if ! python3 -c 'import matplotlib' >/dev/null 2>&1; then
+    python3 -m pip install -q matplotlib || missing=1
+fi
+
 # crates into the clone's own CARGO_HOME
 cargo fetch --locked -q || missing=1
 exit $missing

@@ -60,6 +60,19 @@ pub struct EdgeRun {
     pub threshold_share: f64,
     /// the other outputs just before the event, volts
     pub states: Vec<(String, f64)>,
+    /// (slew, load) pairs in deck order: the whole grid, or unseen points
+    pub points: Vec<(f64, f64)>,
+}
+
+/// Every (slew, load) of a grid, index_1 major.
+pub fn grid_points(index_1: &[f64], index_2: &[f64]) -> Vec<(f64, f64)> {
+    index_1.iter().flat_map(|s| index_2.iter().map(move |c| (*s, *c))).collect()
+}
+
+/// Where a deck runs each arc: over its grid, or at listed points by arc name.
+pub enum Sample<'a> {
+    Grid,
+    Points(&'a BTreeMap<String, Vec<(f64, f64)>>),
 }
 
 pub struct Deck {
@@ -157,7 +170,7 @@ fn zero_loads(cell: &CellDesc) -> String {
     cell.outputs.iter().map(|o| format!("alter cl_{} = 0", net(o))).collect::<Vec<_>>().join("\n    ")
 }
 
-fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, levels: &[f64]) -> Result<String> {
+fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, levels: &[f64], grid: bool) -> Result<String> {
     let header = setup.header;
     let vdd = header.vdd();
     let sense = edge.event_sense()?;
@@ -226,8 +239,20 @@ fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, le
     values.insert("crossings", crossings.trim_end().to_string());
     values.insert("crossing_fields", fields.join(" "));
     values.insert("cell", cell.cell.clone());
-    values.insert("plot", plot);
-    fill(EDGE_TEMPLATE, &values)
+    if grid {
+        values.insert("plot", plot);
+        return fill(EDGE_TEMPLATE, &values);
+    }
+
+    // listed points: a loop of one slew and one load each, and no plot
+    let mut text = String::new();
+    for (slew, load) in &run.points {
+        values.insert("slews", format!("{slew}"));
+        values.insert("loads", format!("{load}"));
+        values.insert("plot", String::new());
+        text.push_str(&fill(EDGE_TEMPLATE, &values)?);
+    }
+    Ok(text)
 }
 
 fn pincap_block(setup: &Setup, cell: &CellDesc, pin: &str, state: usize, phases: &[BTreeMap<String, u8>]) -> Result<String> {
@@ -278,10 +303,20 @@ fn pincap_block(setup: &Setup, cell: &CellDesc, pin: &str, state: usize, phases:
 /// The whole deck of a cell: every arc and edge over its grid, then the pin
 /// capacitance runs.
 pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<Deck> {
+    deck(setup, cell, grids, &Sample::Grid)
+}
+
+/// Every arc and edge at the points listed for its arc, and no pin
+/// capacitance run.
+pub fn points_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], points: &BTreeMap<String, Vec<(f64, f64)>>) -> Result<Deck> {
+    deck(setup, cell, grids, &Sample::Points(points))
+}
+
+fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample) -> Result<Deck> {
     let header = setup.header;
     let levels = ladder::volts(header);
 
-    let mut points = String::new();
+    let mut blocks = String::new();
     let mut edges = Vec::new();
     for arc in &cell.arcs {
         let grid = grids
@@ -294,6 +329,16 @@ pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<De
         for edge in &arc.edges {
             let rise_in = edge.event_sense()? == Sense::Rise;
             let threshold = input_threshold(header, rise_in);
+            let points = match sample {
+                Sample::Grid => grid_points(&grid.index_1, &grid.index_2),
+                Sample::Points(listed) => listed
+                    .get(&arc.name())
+                    .with_context(|| format!("{} {}: no points listed", cell.cell, arc.name()))?
+                    .clone(),
+            };
+            if points.is_empty() {
+                bail!("{} {}: no point to run", cell.cell, arc.name());
+            }
             let run = EdgeRun {
                 arc: arc.name(),
                 pin: arc.pin.clone(),
@@ -309,15 +354,18 @@ pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<De
                     .filter(|(pin, _)| **pin != arc.pin)
                     .map(|(pin, value)| (pin.clone(), *value as f64 * header.vdd()))
                     .collect(),
+                points,
             };
-            points.push_str(&edge_block(setup, cell, &run, edge, &levels)?);
+            let grid = matches!(sample, Sample::Grid);
+            blocks.push_str(&edge_block(setup, cell, &run, edge, &levels, grid)?);
             edges.push(run);
         }
     }
     let mut pincaps = Vec::new();
-    for pincap in &cell.pincaps {
+    let pincap_runs = if matches!(sample, Sample::Grid) { cell.pincaps.as_slice() } else { &[] };
+    for pincap in pincap_runs {
         for (state, phases) in pincap.states.iter().enumerate() {
-            points.push_str(&pincap_block(setup, cell, &pincap.pin, state, phases)?);
+            blocks.push_str(&pincap_block(setup, cell, &pincap.pin, state, phases)?);
             pincaps.push((pincap.pin.clone(), state));
         }
     }
@@ -371,7 +419,7 @@ pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<De
     values.insert("sources", sources);
     values.insert("dut", dut);
     values.insert("loads", loads);
-    values.insert("points", points.trim_end().to_string());
+    values.insert("points", blocks.trim_end().to_string());
     values.insert("cell", cell.cell.clone());
     Ok(Deck { text: fill(CELL_TEMPLATE, &values)?, edges, pincaps })
 }

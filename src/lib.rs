@@ -5,6 +5,9 @@
 pub mod assemble;
 pub mod cells;
 pub mod deck;
+pub mod direct;
+pub mod ecsm;
+pub mod interp;
 pub mod kit;
 pub mod ladder;
 pub mod liberty;
@@ -12,4 +15,5 @@ pub mod library;
 pub mod measure;
 pub mod ngspice;
 pub mod project;
+pub mod rc;
 pub mod tables;

@@ -10,13 +10,18 @@ use clap::{Parser, Subcommand};
 use alcurve::assemble;
 use alcurve::cells::{self, CellDesc};
 use alcurve::deck::{self, Setup};
+use alcurve::direct::{self, DirectCell};
+use alcurve::ecsm;
 use alcurve::kit::{self, Kit};
 use alcurve::ladder;
 use alcurve::liberty::header::Header;
+use alcurve::liberty::parse::parse_liberty;
 use alcurve::liberty::write::write_library;
 use alcurve::measure::{self, RawCell};
 use alcurve::ngspice::{self, Session};
-use alcurve::project::{self, Settings};
+use alcurve::project::{self, PendingRow, Settings};
+use alcurve::rc;
+use alcurve::tables;
 
 #[derive(Parser)]
 #[command(name = "alcurve", about = "Characterises sky130_fd_sc_hd cells with ngspice")]
@@ -46,6 +51,32 @@ enum Command {
     },
     /// Write BUILD/lib/CORNER/alcurve_CORNER.lib from the raw results
     Lib,
+    /// Judge an ideal RC through the engine against its closed form, into BUILD/CORNER/rc/
+    Rc,
+    /// Simulate each arc at unseen points into BUILD/CORNER/direct/
+    Direct {
+        /// cells by full or short name (default: every cells/*.toml)
+        #[arg(long)]
+        cell: Vec<String>,
+        /// sessions at once (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Hold the written library against direct runs
+    Check {
+        #[command(subcommand)]
+        what: CheckCommand,
+    },
+}
+
+#[derive(Subcommand)]
+enum CheckCommand {
+    /// ECSM crossing times at the unseen points, and monotone waveforms
+    Ecsm {
+        /// cells by full or short name (default: every cells/*.toml)
+        #[arg(long)]
+        cell: Vec<String>,
+    },
 }
 
 struct Inputs {
@@ -120,6 +151,27 @@ fn raw_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
     build.join(corner).join("raw").join(format!("{cell}.json"))
 }
 
+fn setup<'a>(context: &'a Inputs, settings: &Settings, ports: &[String]) -> Setup<'a> {
+    Setup {
+        header: &context.header,
+        models: context.kit.models().display().to_string(),
+        section: context.corner.section.to_string(),
+        netlist: "netlist.sp".to_string(),
+        scale: settings.scale.clone(),
+        options: settings.options.clone(),
+        ports: ports.to_vec(),
+    }
+}
+
+/// An emptied run folder holding the cell's netlist.
+fn fresh_folder(folder: &Path, netlist: &str) -> Result<()> {
+    if folder.exists() {
+        std::fs::remove_dir_all(folder).with_context(|| format!("{}: cannot empty", folder.display()))?;
+    }
+    std::fs::create_dir_all(folder).with_context(|| format!("{}: cannot make", folder.display()))?;
+    std::fs::write(folder.join("netlist.sp"), netlist).with_context(|| format!("{}: cannot write the netlist", folder.display()))
+}
+
 fn sim_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
     let settings = Settings::read(Path::new("."), &context.kit)?;
     let netlist_text = kit::read(&settings.netlist)?;
@@ -130,22 +182,10 @@ fn sim_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<us
     let mut decks = Vec::new();
     for cell in &chosen {
         let folder = ngspice::folder(build, context.corner.name, &cell.cell);
-        if folder.exists() {
-            std::fs::remove_dir_all(&folder).with_context(|| format!("{}: cannot empty", folder.display()))?;
-        }
-        std::fs::create_dir_all(&folder).with_context(|| format!("{}: cannot make", folder.display()))?;
         let subcircuit = kit::subcircuit(&netlist_text, &cell.cell, &origin)?;
-        std::fs::write(folder.join("netlist.sp"), &subcircuit.text)?;
-        let setup = Setup {
-            header: &context.header,
-            models: context.kit.models().display().to_string(),
-            section: context.corner.section.to_string(),
-            netlist: "netlist.sp".to_string(),
-            scale: settings.scale.clone(),
-            options: settings.options.clone(),
-            ports: subcircuit.ports.clone(),
-        };
+        let setup = setup(context, &settings, &subcircuit.ports);
         let deck = deck::cell_deck(&setup, cell, &context.header.grids)?;
+        fresh_folder(&folder, &subcircuit.text)?;
         let points = deck.edges.iter().map(|e| e.index_1.len() * e.index_2.len()).sum::<usize>() + deck.pincaps.len();
         eprintln!("{}: {points} points", cell.cell);
         sessions.push(Session { name: cell.cell.clone(), folder, deck: deck.text.clone(), points });
@@ -210,12 +250,222 @@ fn lib_command(context: &Inputs, build: &Path) -> Result<()> {
     Ok(())
 }
 
+fn direct_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
+    build.join(corner).join("direct").join(format!("{cell}.json"))
+}
+
+fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
+    let settings = Settings::read(Path::new("."), &context.kit)?;
+    let netlist_text = kit::read(&settings.netlist)?;
+    let origin = settings.netlist.display().to_string();
+    let corner = context.corner.name;
+
+    let mut sessions = Vec::new();
+    let mut runs = Vec::new();
+    for cell in select(&context.cells, names)? {
+        let mut grids = Vec::new();
+        for arc in &cell.arcs {
+            let grid = context.header.grid(&cell.cell, &arc.pin, &arc.related_pin)?;
+            grids.push((arc.name(), grid.index_1.clone(), grid.index_2.clone()));
+        }
+        let points = direct::cell_points(&cell.cell, &grids)?;
+        let subcircuit = kit::subcircuit(&netlist_text, &cell.cell, &origin)?;
+        let setup = setup(context, &settings, &subcircuit.ports);
+        let deck = deck::points_deck(&setup, cell, &context.header.grids, &points)?;
+        let key = direct::hash(&[&subcircuit.text, &deck.text, &format!("{grids:?}")]);
+
+        // runs of the same netlist, deck and grid are not made again
+        let path = direct_path(build, corner, &cell.cell);
+        if let Ok(old) = DirectCell::read(&path)
+            && old.key == key
+        {
+            eprintln!("{}: direct runs up to date ({})", cell.cell, path.display());
+            continue;
+        }
+        let folder = build.join(corner).join("direct").join("run").join(&cell.cell);
+        fresh_folder(&folder, &subcircuit.text)?;
+        let count = deck.edges.iter().map(|e| e.points.len()).sum::<usize>();
+        eprintln!("{}: {count} unseen points", cell.cell);
+        sessions.push(ngspice::Session { name: cell.cell.clone(), folder, deck: deck.text.clone(), points: count });
+        runs.push((cell, deck, key, path));
+    }
+
+    let outcomes = ngspice::run_all(&sessions, jobs.unwrap_or_else(ngspice::default_jobs));
+    let levels = ladder::fractions(&context.header);
+    let mut failures = Vec::new();
+    for (outcome, (cell, deck, key, path)) in outcomes.iter().zip(&runs) {
+        let raw = outcome.result.as_ref().map_err(|e| anyhow::anyhow!("{e:#}")).and_then(|_| {
+            measure::read_log(&outcome.log, &cell.cell, corner, context.header.vdd(), &levels, &deck.edges, &[])
+        });
+        match raw {
+            Ok(raw) => {
+                let direct = DirectCell {
+                    key: key.clone(),
+                    cell: raw.cell,
+                    corner: raw.corner,
+                    vdd: raw.vdd,
+                    levels: raw.levels,
+                    edges: raw.edges,
+                };
+                std::fs::create_dir_all(path.parent().unwrap())?;
+                std::fs::write(path, serde_json::to_string_pretty(&direct)?)?;
+                eprintln!("{}: direct runs in {}", cell.cell, path.display());
+            }
+            Err(error) => failures.push(format!("{}: {error:#}", outcome.name)),
+        }
+    }
+    if !failures.is_empty() {
+        for failure in &failures {
+            eprintln!("FAIL {failure}");
+        }
+        bail!("alcurve direct: {} of {} cells failed", failures.len(), runs.len());
+    }
+    Ok(())
+}
+
+/// ECSM of an edge: from the written library, or from the raw results when
+/// the pending list leaves it out.
+fn edge_ecsm(
+    context: &Inputs,
+    library: &alcurve::liberty::parse::Group,
+    time_unit: f64,
+    raw: &RawCell,
+    arc: &cells::ArcDesc,
+    edge: cells::Sense,
+    listed: bool,
+) -> Result<ecsm::EdgeEcsm> {
+    if listed {
+        let result = raw
+            .edges
+            .iter()
+            .find(|e| e.arc == arc.name() && e.edge == edge.name())
+            .with_context(|| format!("{} {}: no raw results", arc.name(), edge.name()))?;
+        let tables = tables::edge_tables(&context.header, raw, result)?;
+        return ecsm::from_waveforms(&result.index_1, &result.index_2, &tables.ecsm, context.header.time_unit.si);
+    }
+    ecsm::from_library(library, time_unit, &raw.cell, &arc.pin, &arc.related_pin, edge)?
+        .with_context(|| "not in the written library, and not listed in signoff/pending".to_string())
+}
+
+fn check_ecsm_command(context: &Inputs, build: &Path, names: &[String]) -> Result<()> {
+    let corner = context.corner.name;
+    let lib_path = build.join("lib").join(corner).join(format!("alcurve_{corner}.lib"));
+    let text = std::fs::read_to_string(&lib_path).with_context(|| format!("{}: no library (run alcurve lib)", lib_path.display()))?;
+    let library = parse_liberty(&text).with_context(|| lib_path.display().to_string())?;
+    let time_unit = alcurve::liberty::header::time_unit(&library).with_context(|| lib_path.display().to_string())?.si;
+    let pending_text = std::fs::read_to_string(project::PENDING).context("signoff/pending: cannot read")?;
+    let pending: Vec<PendingRow> = project::read_pending(&pending_text)?;
+    let listed = |key: &str| pending.iter().any(|r| r.key == key);
+
+    let mut csv = String::from("cell,arc,edge,slew,load,level_v,reference_ps,model_ps,error_ps,bound_ps,listed\n");
+    let mut failures = Vec::new();
+    let mut judged = 0;
+    for cell in select(&context.cells, names)? {
+        if listed(&project::cell_key(&cell.cell, corner)) {
+            println!("{}: not characterised, listed in signoff/pending", cell.cell);
+            continue;
+        }
+        let outcome = (|| -> Result<()> {
+            let direct = DirectCell::read(&direct_path(build, corner, &cell.cell))?;
+            let raw_path = raw_path(build, corner, &cell.cell);
+            let raw: RawCell = serde_json::from_str(
+                &std::fs::read_to_string(&raw_path).with_context(|| format!("{}: no raw results", raw_path.display()))?,
+            )
+            .with_context(|| format!("{}: garbled", raw_path.display()))?;
+            let direct_levels: Vec<f64> = direct.levels.iter().map(|f| f * direct.vdd).collect();
+            for arc in &cell.arcs {
+                for edge in &arc.edges {
+                    let name = format!("{} {}->{} {}", cell.cell, arc.related_pin, arc.pin, edge.out.name());
+                    let is_listed = listed(&project::arc_key(&cell.cell, &arc.name(), edge.out.name()));
+                    let judged_edge = (|| -> Result<Vec<String>> {
+                        let model = edge_ecsm(context, &library, time_unit, &raw, arc, edge.out, is_listed)?;
+                        let mut misses = Vec::new();
+                        if let Err(error) = ecsm::monotone(&model, edge.out) {
+                            misses.push(format!("{error}"));
+                        }
+                        let comparisons = ecsm::compare(&model, direct.edge(&arc.name(), edge.out.name())?, &direct_levels)?;
+                        for c in &comparisons {
+                            csv.push_str(&format!(
+                                "{},{},{},{},{},{:.4},{:.4},{:.4},{:.4},{:.4},{}\n",
+                                cell.cell,
+                                arc.name(),
+                                edge.out.name(),
+                                c.slew,
+                                c.load,
+                                c.level,
+                                c.reference * 1e12,
+                                c.model * 1e12,
+                                c.error() * 1e12,
+                                ecsm::bound(c.reference) * 1e12,
+                                is_listed
+                            ));
+                        }
+                        let worst = ecsm::worst(&comparisons).context("no comparison")?;
+                        let figure = format!(
+                            "worst {:.3} ps against a bound of {:.3} ps ({:.2} of it) at slew {} load {} level {:.4} V \
+                             (direct {:.2} ps, ECSM {:.2} ps); {} comparisons",
+                            worst.error() * 1e12,
+                            ecsm::bound(worst.reference) * 1e12,
+                            worst.ratio(),
+                            worst.slew,
+                            worst.load,
+                            worst.level,
+                            worst.reference * 1e12,
+                            worst.model * 1e12,
+                            comparisons.len()
+                        );
+                        if worst.ratio() > 1.0 {
+                            misses.push(format!("out of tolerance: {figure}"));
+                        } else {
+                            println!("{name}: {figure}{}", if is_listed { "; passes now, so its pending row can go" } else { "" });
+                        }
+                        Ok(misses)
+                    })();
+                    judged += 1;
+                    match judged_edge {
+                        Ok(misses) if misses.is_empty() => {}
+                        Ok(misses) if is_listed => {
+                            for miss in misses {
+                                println!("{name}: listed in signoff/pending, still {miss}");
+                            }
+                        }
+                        Ok(misses) => failures.extend(misses.into_iter().map(|m| format!("{name}: {m}"))),
+                        Err(error) => failures.push(format!("{name}: {error:#}")),
+                    }
+                }
+            }
+            Ok(())
+        })();
+        if let Err(error) = outcome {
+            failures.push(format!("{}: {error:#}", cell.cell));
+        }
+    }
+    let csv_path = build.join("check").join(format!("ecsm_{corner}.csv"));
+    std::fs::create_dir_all(csv_path.parent().unwrap())?;
+    std::fs::write(&csv_path, csv)?;
+    println!("comparisons in {}", csv_path.display());
+    if judged == 0 && failures.is_empty() {
+        bail!("alcurve check ecsm: no arc was judged");
+    }
+    if !failures.is_empty() {
+        for failure in &failures {
+            println!("FAIL {failure}");
+        }
+        bail!("alcurve check ecsm: {} misses", failures.len());
+    }
+    println!("alcurve check ecsm: {judged} edges within the bound");
+    Ok(())
+}
+
 fn main() {
     let cli = Cli::parse();
     let result = load(&cli.corner).and_then(|context| match &cli.command {
         Command::Header => header_command(&context),
         Command::Sim { cell, jobs } => sim_command(&context, &cli.build, cell, *jobs),
         Command::Lib => lib_command(&context, &cli.build),
+        Command::Rc => rc::command(&context.kit, context.corner, &context.header, &cli.build),
+        Command::Direct { cell, jobs } => direct_command(&context, &cli.build, cell, *jobs),
+        Command::Check { what: CheckCommand::Ecsm { cell } } => check_ecsm_command(&context, &cli.build, cell),
     });
     if let Err(error) = result {
         eprintln!("alcurve: {error:#}");

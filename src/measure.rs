@@ -174,12 +174,8 @@ pub fn read_log(
     }
 
     // every expected point, in deck order
-    for result in &edges {
-        let expected: Vec<(f64, f64)> = result
-            .index_1
-            .iter()
-            .flat_map(|s| result.index_2.iter().map(move |c| (*s, *c)))
-            .collect();
+    for (result, run) in edges.iter().zip(runs) {
+        let expected = &run.points;
         let found: Vec<(f64, f64)> = result.points.iter().map(|p| (p.slew, p.load)).collect();
         for (k, (slew, load)) in expected.iter().enumerate() {
             let same = found.get(k).is_some_and(|(s, c)| close(*s, *slew) && close(*c, *load));
@@ -321,6 +317,7 @@ mod tests {
             ramp_per_index: 1e-9 / 0.6,
             threshold_share: 0.5,
             states: vec![("Q_N".into(), 1.8)],
+            points: crate::deck::grid_points(&SLEWS, &LOADS),
         }
     }
 

@@ -201,3 +201,43 @@ fn ideal_cell_tables_match_the_closed_form() {
         }
     }
 }
+
+/// The ideal cell at listed points: one block a point, no plot and no pin
+/// capacitance run, and every point back from the log in order.
+#[test]
+fn listed_points_run_through_the_engine() {
+    let header = header();
+    let cell = CellDesc::from_file(&case("ideal_and.toml")).unwrap();
+    let spice = kit::read(&case("ideal_cell.spice")).unwrap();
+    let subcircuit = kit::subcircuit(&spice, "ideal_and", "ideal_cell.spice").unwrap();
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("ideal_points");
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("netlist.sp"), &subcircuit.text).unwrap();
+    let setup = Setup {
+        header: &header,
+        models: case("ideal_models.lib").display().to_string(),
+        section: "tt".into(),
+        netlist: "netlist.sp".into(),
+        scale: "1.0u".into(),
+        options: "reltol=1e-4".into(),
+        ports: subcircuit.ports.clone(),
+    };
+    let grids = [grid("ideal_and", "Y", "A", &[0.05, 0.2], &[0.01, 0.05])];
+    let points = [("Y-A".to_string(), vec![(0.0731, 0.01), (0.2, 0.0377), (0.1113, 0.0212)])].into_iter().collect();
+    let deck = deck::points_deck(&setup, &cell, &grids, &points).unwrap();
+    assert!(!deck.text.contains("wrdata") && !deck.text.contains("PINCAP"));
+    assert!(deck.pincaps.is_empty());
+
+    let session = Session { name: "ideal_points".into(), folder, deck: deck.text.clone(), points: 6 };
+    let log = ngspice::run_session(&session).expect("ngspice must run");
+    let raw = measure::read_log(&log, "ideal_and", "tt", header.vdd(), &ladder::fractions(&header), &deck.edges, &deck.pincaps)
+        .unwrap_or_else(|e| panic!("{e:#}\n{log}"));
+    for edge in &raw.edges {
+        let got: Vec<(f64, f64)> = edge.points.iter().map(|p| (p.slew, p.load)).collect();
+        assert_eq!(got, points["Y-A"], "{}", edge.edge);
+    }
+
+    // a listed point lost from the log fails
+    let cut = log.replacen("slew=0.2 load=0.0377", "slew=0.2 load=0.0378", 1);
+    assert!(measure::read_log(&cut, "ideal_and", "tt", header.vdd(), &ladder::fractions(&header), &deck.edges, &deck.pincaps).is_err());
+}

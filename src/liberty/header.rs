@@ -236,6 +236,11 @@ fn simple_unit(library: &Group, name: &str, base: &str) -> Result<Unit> {
     unit(name, text_attribute(library, name)?, base)
 }
 
+/// time_unit of a library group, as written ("1ns").
+pub fn time_unit(library: &Group) -> Result<Unit> {
+    simple_unit(library, "time_unit", "s")
+}
+
 /// capacitive_load_unit (1, pf)
 fn capacitive_load_unit(library: &Group) -> Result<Unit> {
     let name = "capacitive_load_unit";

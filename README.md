@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 | command | does |
 |---|---|
 | `make` | installs what is missing, builds, characterises every cell in `cells/` at tt and writes `build/lib/tt/alcurve_tt.lib` |
-| `make check` | the tests: the build, the characterisation of the check cells, `cargo test`, `signoff run signoff/alcurve.toml`, then the pending list |
+| `make check` | the tests: the build, the RC proof, the characterisation of the check cells, their direct runs at unseen points, the library, the ECSM check, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, then the pending list |
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`.
@@ -29,6 +29,7 @@ The flow calls the following tools, which are on the machine and are not install
 | OpenSTA (`sta`) | delay calculation on the written library in the tests |
 | `signoff` | sign-off of the written library |
 | cargo (rustup in `/root/.rustup`) | the build; crates go into `.cargo-home/` of the clone |
+| python3 with matplotlib | the plots only; `scripts/setup.sh` installs matplotlib from PyPI where it is missing |
 
 The kit is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 
@@ -47,6 +48,10 @@ The `alcurve` command line runs from the project's root.
 | `alcurve header` | the kit's tt Liberty | prints units, thresholds, derate, conditions, ladder and grids |
 | `alcurve sim [--cell C] [--jobs N]` | `cells/*.toml`, the netlist of `signoff/alcurve.toml` | `build/tt/run/CELL/` (deck, log), `build/tt/raw/CELL.json` |
 | `alcurve lib` | `build/tt/raw/`, `signoff/pending`, the kit's LEF | `build/lib/tt/alcurve_tt.lib` |
+| `alcurve rc` | the kit's tt Liberty and models, `templates/rc.sp` | `build/tt/rc/` (deck, log, waveforms, `rc.json`); prints each crossing, the 50 %, 10-90 % and energy figures against the closed form of an ideal RC, and fails naming every miss |
+| `alcurve direct [--cell C] [--jobs N]` | as `alcurve sim` | `build/tt/direct/run/CELL/`, `build/tt/direct/CELL.json` |
+| `alcurve check ecsm [--cell C]` | the written library, `build/tt/direct/`, `build/tt/raw/`, `signoff/pending` | prints each edge's worst error; `build/check/ecsm_tt.csv` |
+| `scripts/plot_ecsm.py` | `build/tt/raw/`, the plot waveforms of `build/tt/run/`, `build/tt/rc/rc.json` | `build/plots/*.png` |
 
 `alcurve sim` fails, naming cell, arc, edge, slew and load, on a failed measurement, an ngspice
 error, a glitch after a crossing, a wrong state before the event, an unsettled window or a
@@ -68,6 +73,23 @@ proves that the output does not come back. The NLDM delay is the crossing at the
 threshold; the transition is the time between the slew thresholds divided by the derate. The
 ECSM waveform of a point is the list of its crossing times against the ladder in volts.
 
+The engine is proved on an ideal resistor that charges a load capacitor from VPWR, with a
+conductance that follows the input ramp (`templates/rc.sp`). `alcurve rc` runs it through the
+same deck templates, runner and log reader as the cells, with R = 10 kohm, loads of 0.1 and
+0.2 pF (RC of 1 and 2 ns) and input ramps of 5 and 9 ps. Every ladder crossing must lie within
+1 % of the closed-form response of an RC to a ramp, the 50 % crossing within 1 % of ln2·RC,
+the 10-90 % time within 1 % of ln9·RC, and the supply energy within 2 % of C·VDD².
+
+The ECSM waveforms are held against direct ngspice runs at points that no grid holds.
+`alcurve direct` draws 24 points an arc with a fixed seed: 6 off the grid in slew only, 6 in
+load only, 8 in both axes, and 2 in the last interval of each axis. An off-grid coordinate
+keeps at least 1 % of its interval from every grid value. The runs are keyed by a hash of the
+netlist, the deck and the grid, and are not made again while the key holds. `alcurve check
+ecsm` interpolates each level's crossing time bilinearly in slew and load, as OpenSTA reads a
+table, and compares it with the direct run. The worst error of an edge must not exceed 5 % of
+the direct crossing's magnitude or 2 ps, whichever is larger. The check also fails on a
+written waveform that is not monotone, and names each edge that misses.
+
 Pin capacitance is the charge that the pin's source delivers over a 100 ps ramp, divided by
 VDD, rise and fall apart, with the cell in a state where the pin switches no output. A clock
 pin is taken in both stored states and the larger value is kept.
@@ -82,4 +104,6 @@ pin is taken in both stored states and the larger value is kept.
 | `sta/` | OpenSTA Tcl scripts of the tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/cases/` | test inputs written by the project |
+| `tests/faults/` | patches that plant a deliberate test bug, one a `[[fault]]` of the sign-off configuration |
+| `scripts/` | set-up, the steps of `make check`, and the plots |
 | `docs/` | the review table and the CI budget |
