@@ -109,8 +109,8 @@ fn derate_half_header_ramp_in_the_deck() {
     assert!(deck.text.contains("let ramp = $s * 1.250000e-9"), "ramp not in the deck");
 }
 
-/// The ideal cell through the whole engine: deck, one ngspice session, log.
-fn ideal_session(header: &Header, folder: &str) -> alcurve::measure::RawCell {
+/// The ideal cell, its run folder holding the netlist, and the deck setup.
+fn ideal_parts<'a>(header: &'a Header, folder: &str) -> (CellDesc, PathBuf, Setup<'a>) {
     let cell = CellDesc::from_file(&case("ideal_and.toml")).unwrap();
     let spice = kit::read(&case("ideal_cell.spice")).unwrap();
     let subcircuit = kit::subcircuit(&spice, "ideal_and", "ideal_cell.spice").unwrap();
@@ -126,6 +126,12 @@ fn ideal_session(header: &Header, folder: &str) -> alcurve::measure::RawCell {
         options: "reltol=1e-4".into(),
         ports: subcircuit.ports.clone(),
     };
+    (cell, folder, setup)
+}
+
+/// The ideal cell through the whole engine: deck, one ngspice session, log.
+fn ideal_session(header: &Header, folder: &str) -> alcurve::measure::RawCell {
+    let (cell, folder, setup) = ideal_parts(header, folder);
     let grids = [grid("ideal_and", "Y", "A", &[0.05, 0.2], &[0.01, 0.05])];
     let deck = deck::cell_deck(&setup, &cell, &grids).unwrap();
     let session = Session { name: "ideal_and".into(), folder, deck: deck.text.clone(), points: 10 };
@@ -207,21 +213,7 @@ fn ideal_cell_tables_match_the_closed_form() {
 #[test]
 fn listed_points_run_through_the_engine() {
     let header = header();
-    let cell = CellDesc::from_file(&case("ideal_and.toml")).unwrap();
-    let spice = kit::read(&case("ideal_cell.spice")).unwrap();
-    let subcircuit = kit::subcircuit(&spice, "ideal_and", "ideal_cell.spice").unwrap();
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("ideal_points");
-    std::fs::create_dir_all(&folder).unwrap();
-    std::fs::write(folder.join("netlist.sp"), &subcircuit.text).unwrap();
-    let setup = Setup {
-        header: &header,
-        models: case("ideal_models.lib").display().to_string(),
-        section: "tt".into(),
-        netlist: "netlist.sp".into(),
-        scale: "1.0u".into(),
-        options: "reltol=1e-4".into(),
-        ports: subcircuit.ports.clone(),
-    };
+    let (cell, folder, setup) = ideal_parts(&header, "ideal_points");
     let grids = [grid("ideal_and", "Y", "A", &[0.05, 0.2], &[0.01, 0.05])];
     let points = [("Y-A".to_string(), vec![(0.0731, 0.01), (0.2, 0.0377), (0.1113, 0.0212)])].into_iter().collect();
     let deck = deck::points_deck(&setup, &cell, &grids, &points).unwrap();
