@@ -8,6 +8,7 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 
+use crate::liberty::header::{ArcGrid, Header};
 use crate::library::Ff;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
@@ -81,6 +82,19 @@ pub struct PinCapDesc {
     pub states: Vec<Vec<BTreeMap<String, u8>>>,
 }
 
+/// A grid chosen for one arc in place of the kit's, and the points that
+/// chose it (kept clear of by the unseen points).
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct GridDesc {
+    /// arc name, PIN-RELATED
+    pub arc: String,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    #[serde(default)]
+    pub refine_points: Vec<[f64; 2]>,
+}
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CellDesc {
@@ -97,6 +111,8 @@ pub struct CellDesc {
     pub arcs: Vec<ArcDesc>,
     #[serde(rename = "pincap")]
     pub pincaps: Vec<PinCapDesc>,
+    #[serde(default, rename = "grid")]
+    pub grids: Vec<GridDesc>,
 }
 
 impl CellDesc {
@@ -115,6 +131,31 @@ impl CellDesc {
         let text = std::fs::read_to_string(path)
             .with_context(|| format!("{}: cannot read", path.display()))?;
         CellDesc::from_text(&text, &path.display().to_string())
+    }
+
+    /// Each arc's grid: the committed one where the cell file has it, else
+    /// the kit's.
+    pub fn arc_grids(&self, header: &Header) -> Result<Vec<ArcGrid>> {
+        let mut grids = Vec::new();
+        for arc in &self.arcs {
+            let grid = match self.grids.iter().find(|g| g.arc == arc.name()) {
+                Some(chosen) => ArcGrid {
+                    cell: self.cell.clone(),
+                    pin: arc.pin.clone(),
+                    related_pin: arc.related_pin.clone(),
+                    index_1: chosen.index_1.clone(),
+                    index_2: chosen.index_2.clone(),
+                },
+                None => header.grid(&self.cell, &arc.pin, &arc.related_pin)?.clone(),
+            };
+            grids.push(grid);
+        }
+        Ok(grids)
+    }
+
+    /// refine's own points of an arc
+    pub fn refine_points(&self, arc: &str) -> Vec<(f64, f64)> {
+        self.grids.iter().filter(|g| g.arc == arc).flat_map(|g| g.refine_points.iter().map(|p| (p[0], p[1]))).collect()
     }
 
     fn check(&self) -> Result<()> {
@@ -177,6 +218,17 @@ impl CellDesc {
                 bail!("{}: no pincap state for input {input}", self.cell);
             }
         }
+        for (k, grid) in self.grids.iter().enumerate() {
+            let what = format!("{} grid {}", self.cell, grid.arc);
+            if !self.arcs.iter().any(|a| a.name() == grid.arc) || self.grids[..k].iter().any(|g| g.arc == grid.arc) {
+                bail!("{what}: names no arc, or a second grid for the arc");
+            }
+            for axis in [&grid.index_1, &grid.index_2] {
+                if axis.len() < 2 || axis[0] <= 0.0 || axis.windows(2).any(|w| w[1] <= w[0]) {
+                    bail!("{what}: an index must hold two or more values above zero, ascending");
+                }
+            }
+        }
         Ok(())
     }
 
@@ -207,4 +259,42 @@ pub fn load_all(folder: &Path) -> Result<Vec<CellDesc>> {
         .collect();
     paths.sort();
     paths.iter().map(|p| CellDesc::from_file(p)).collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn ideal(extra: &str) -> Result<CellDesc> {
+        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/ideal_and.toml")).unwrap();
+        CellDesc::from_text(&format!("{text}\n{extra}"), "ideal_and.toml")
+    }
+
+    #[test]
+    fn a_committed_grid_replaces_the_kits() {
+        let cell = ideal("[[grid]]\narc = \"Y-A\"\nindex_1 = [0.01, 0.1, 0.5]\nindex_2 = [0.001, 0.01]\nrefine_points = [[0.1, 0.001]]\n").unwrap();
+        assert_eq!(cell.refine_points("Y-A"), [(0.1, 0.001)]);
+        assert!(cell.refine_points("Y-B").is_empty());
+        let header = Header::from_file(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/header_kit_like.lib"))).unwrap();
+        let grids = cell.arc_grids(&header).unwrap();
+        assert_eq!((grids[0].index_1.as_slice(), grids[0].index_2.as_slice()), (&[0.01, 0.1, 0.5][..], &[0.001, 0.01][..]));
+
+        // no committed grid, and no kit grid for the cell
+        assert!(ideal("").unwrap().arc_grids(&header).is_err());
+    }
+
+    #[test]
+    fn garbled_grids_fail() {
+        assert!(ideal("[[grid]]\narc = \"Y-B\"\nindex_1 = [0.01, 0.1]\nindex_2 = [0.001, 0.01]\n").is_err());
+        assert!(ideal("[[grid]]\narc = \"Y-A\"\nindex_1 = [0.1, 0.01]\nindex_2 = [0.001, 0.01]\n").is_err());
+        assert!(ideal("[[grid]]\narc = \"Y-A\"\nindex_1 = [0.0, 0.01]\nindex_2 = [0.001, 0.01]\n").is_err());
+        assert!(ideal("[[grid]]\narc = \"Y-A\"\nindex_1 = [0.01]\nindex_2 = [0.001, 0.01]\n").is_err());
+        assert!(ideal("[[grid]]\narc = \"Y-A\"\nindex_1 = [0.01, 0.1]\nindex_2 = [0.001, 0.01]\n[[grid]]\narc = \"Y-A\"\nindex_1 = [0.01, 0.1]\nindex_2 = [0.001, 0.01]\n").is_err());
+    }
+
+    #[test]
+    fn missing_or_garbled_cell_files_fail() {
+        assert!(CellDesc::from_file(Path::new("/nonexistent/cell.toml")).is_err());
+        assert!(CellDesc::from_text("cell = \"c\"\ninputs = [", "garbled.toml").is_err());
+    }
 }

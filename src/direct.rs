@@ -8,6 +8,8 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
+use crate::cells::CellDesc;
+use crate::liberty::header::ArcGrid;
 use crate::measure::EdgeResult;
 
 /// An off-grid coordinate keeps this share of its interval from every grid
@@ -226,12 +228,16 @@ impl DirectCell {
     }
 }
 
-/// Points of every arc of a cell by arc name, drawn on each arc's grid.
-pub fn cell_points(cell: &str, grids: &[(String, Vec<f64>, Vec<f64>)]) -> Result<BTreeMap<String, Vec<(f64, f64)>>> {
+/// Points of every arc of a cell by arc name, drawn on each arc's grid and
+/// clear of refine's points.
+pub fn cell_points(cell: &CellDesc, grids: &[ArcGrid]) -> Result<BTreeMap<String, Vec<(f64, f64)>>> {
     let mut points = BTreeMap::new();
-    for (arc, index_1, index_2) in grids {
-        let drawn = draw_points(index_1, index_2, &[], arc_seed(cell, arc)).with_context(|| format!("{cell} {arc}"))?;
-        points.insert(arc.clone(), drawn);
+    for (arc, grid) in cell.arcs.iter().zip(grids) {
+        let name = arc.name();
+        let refine = cell.refine_points(&name);
+        let drawn = draw_points(&grid.index_1, &grid.index_2, &refine, arc_seed(&cell.cell, &name))
+            .with_context(|| format!("{} {name}", cell.cell))?;
+        points.insert(name, drawn);
     }
     Ok(points)
 }

@@ -184,7 +184,7 @@ fn sim_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<us
         let folder = ngspice::folder(build, context.corner.name, &cell.cell);
         let subcircuit = kit::subcircuit(&netlist_text, &cell.cell, &origin)?;
         let setup = setup(context, &settings, &subcircuit.ports);
-        let deck = deck::cell_deck(&setup, cell, &context.header.grids)?;
+        let deck = deck::cell_deck(&setup, cell, &cell.arc_grids(&context.header)?)?;
         fresh_folder(&folder, &subcircuit.text)?;
         let points = deck.edges.iter().map(|e| e.index_1.len() * e.index_2.len()).sum::<usize>() + deck.pincaps.len();
         eprintln!("{}: {points} points", cell.cell);
@@ -263,16 +263,12 @@ fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option
     let mut sessions = Vec::new();
     let mut runs = Vec::new();
     for cell in select(&context.cells, names)? {
-        let mut grids = Vec::new();
-        for arc in &cell.arcs {
-            let grid = context.header.grid(&cell.cell, &arc.pin, &arc.related_pin)?;
-            grids.push((arc.name(), grid.index_1.clone(), grid.index_2.clone()));
-        }
-        let points = direct::cell_points(&cell.cell, &grids)?;
+        let arc_grids = cell.arc_grids(&context.header)?;
+        let points = direct::cell_points(cell, &arc_grids)?;
         let subcircuit = kit::subcircuit(&netlist_text, &cell.cell, &origin)?;
         let setup = setup(context, &settings, &subcircuit.ports);
-        let deck = deck::points_deck(&setup, cell, &context.header.grids, &points)?;
-        let key = direct::hash(&[&subcircuit.text, &deck.text, &format!("{grids:?}")]);
+        let deck = deck::points_deck(&setup, cell, &arc_grids, &points)?;
+        let key = direct::hash(&[&subcircuit.text, &deck.text, &format!("{arc_grids:?}")]);
 
         // runs of the same netlist, deck and grid are not made again
         let path = direct_path(build, corner, &cell.cell);
