@@ -127,6 +127,7 @@ mod tests {
             index_1: vec![0.05, 0.2],
             index_2: vec![0.01, 0.05],
             points,
+            side_states: None,
         }
     }
 

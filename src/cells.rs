@@ -39,9 +39,29 @@ pub struct EdgeDesc {
     pub before: BTreeMap<String, u8>,
     /// "PIN rise" or "PIN fall"
     pub event: String,
+    /// side states that all give the edge, each the last phases before the
+    /// event; the slowest is characterised
+    #[serde(default)]
+    pub states: Vec<Vec<BTreeMap<String, u8>>>,
 }
 
 impl EdgeDesc {
+    /// The edge with side state `state` as its last init phase.
+    pub fn in_state(&self, state: Option<usize>) -> Result<EdgeDesc> {
+        let mut edge = self.clone();
+        edge.states.clear();
+        match (state, self.states.is_empty()) {
+            (None, true) => {}
+            (Some(k), false) => {
+                let phases = self.states.get(k).with_context(|| format!("edge {}: no side state {k}", self.out.name()))?;
+                edge.init.extend(phases.iter().cloned());
+            }
+            (None, false) => bail!("edge {}: {} side states and none chosen", self.out.name(), self.states.len()),
+            (Some(k), true) => bail!("edge {}: side state {k} chosen, but the edge has none", self.out.name()),
+        }
+        Ok(edge)
+    }
+
     pub fn event_pin(&self) -> &str {
         self.event.split_whitespace().next().unwrap_or("")
     }
@@ -82,6 +102,17 @@ pub struct PinCapDesc {
     pub states: Vec<Vec<BTreeMap<String, u8>>>,
 }
 
+/// The scan flop seen without its scan mux, for the test_cell group.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TestCellDesc {
+    /// the functional next state
+    pub next_state: String,
+    pub scan_in: String,
+    pub scan_enable: String,
+    pub scan_out: String,
+}
+
 /// A grid chosen for one arc in place of the kit's, and the points that
 /// chose it (kept clear of by the unseen points).
 #[derive(Debug, Clone, Deserialize)]
@@ -105,6 +136,10 @@ pub struct CellDesc {
     pub clocks: Vec<String>,
     pub ff: Option<Ff>,
     pub functions: BTreeMap<String, String>,
+    /// Liberty nextstate_type of inputs (data, scan_in, scan_enable)
+    #[serde(default)]
+    pub nextstate_type: BTreeMap<String, String>,
+    pub test_cell: Option<TestCellDesc>,
     /// output drive resistance estimate, for the settling window only
     pub drive_kohm: BTreeMap<String, f64>,
     #[serde(rename = "arc")]
@@ -187,6 +222,20 @@ impl CellDesc {
                 }
                 edge.event_sense().with_context(|| edge_name.clone())?;
                 self.check_phases(&edge.init, &edge_name)?;
+                if edge.states.len() == 1 {
+                    bail!("{edge_name}: one side state; put it in init");
+                }
+                for state in &edge.states {
+                    if state.is_empty() {
+                        bail!("{edge_name}: a side state with no phase");
+                    }
+                    let mut phases = edge.init.clone();
+                    phases.extend(state.iter().cloned());
+                    self.check_phases(&phases, &edge_name)?;
+                    if state.iter().any(|phase| phase.contains_key(edge.event_pin())) {
+                        bail!("{edge_name}: a side state sets the event pin {}", edge.event_pin());
+                    }
+                }
                 for (pin, value) in &edge.before {
                     if !is_output(pin) || *value > 1 {
                         bail!("{edge_name}: before {pin} = {value}");
@@ -216,6 +265,17 @@ impl CellDesc {
         for input in &self.inputs {
             if !self.pincaps.iter().any(|p| &p.pin == input) {
                 bail!("{}: no pincap state for input {input}", self.cell);
+            }
+        }
+        for (pin, kind) in &self.nextstate_type {
+            if !is_input(pin) || !["data", "scan_in", "scan_enable"].contains(&kind.as_str()) {
+                bail!("{}: nextstate_type {pin} = {kind}", self.cell);
+            }
+        }
+        if let Some(test_cell) = &self.test_cell {
+            let scan_pins = [&test_cell.scan_in, &test_cell.scan_enable];
+            if self.ff.is_none() || !scan_pins.iter().all(|p| is_input(p)) || !is_output(&test_cell.scan_out) {
+                bail!("{}: test_cell needs an ff, scan inputs and a scan output of the cell", self.cell);
             }
         }
         for (k, grid) in self.grids.iter().enumerate() {

@@ -73,6 +73,18 @@ pub fn grid_points(index_1: &[f64], index_2: &[f64]) -> Vec<(f64, f64)> {
 pub enum Sample<'a> {
     Grid,
     Points(&'a BTreeMap<String, Vec<(f64, f64)>>),
+    /// every side state of each edge that has them, at the grid's four corners
+    Corners,
+}
+
+/// Key of an edge's chosen side state: ARC/EDGE.
+pub fn state_key(arc: &str, edge: Sense) -> String {
+    format!("{arc}/{}", edge.name())
+}
+
+/// Name under which a side state's corner runs are echoed.
+pub fn state_label(arc: &str, state: usize) -> String {
+    format!("{arc}~{state}")
 }
 
 pub struct Deck {
@@ -303,16 +315,18 @@ fn pincap_block(setup: &Setup, cell: &CellDesc, pin: &str, state: usize, phases:
 /// The whole deck of a cell: every arc and edge over its grid, then the pin
 /// capacitance runs.
 pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<Deck> {
-    deck(setup, cell, grids, &Sample::Grid)
+    deck(setup, cell, grids, &Sample::Grid, &BTreeMap::new())
 }
 
 /// Every arc and edge at the points listed for its arc, and no pin
 /// capacitance run.
 pub fn points_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], points: &BTreeMap<String, Vec<(f64, f64)>>) -> Result<Deck> {
-    deck(setup, cell, grids, &Sample::Points(points))
+    deck(setup, cell, grids, &Sample::Points(points), &BTreeMap::new())
 }
 
-fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample) -> Result<Deck> {
+/// A deck over `sample`, each edge with side states in the state that
+/// `chosen` names under its state_key.
+pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample, chosen: &BTreeMap<String, usize>) -> Result<Deck> {
     let header = setup.header;
     let levels = ladder::volts(header);
 
@@ -335,30 +349,51 @@ fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample) -> R
                     .get(&arc.name())
                     .with_context(|| format!("{} {}: no points listed", cell.cell, arc.name()))?
                     .clone(),
+                Sample::Corners => {
+                    let (slews, loads) = (&grid.index_1, &grid.index_2);
+                    let (first, last) = ((slews[0], loads[0]), (slews[slews.len() - 1], loads[loads.len() - 1]));
+                    vec![first, (first.0, last.1), (last.0, first.1), last]
+                }
             };
             if points.is_empty() {
                 bail!("{} {}: no point to run", cell.cell, arc.name());
             }
-            let run = EdgeRun {
-                arc: arc.name(),
-                pin: arc.pin.clone(),
-                related_pin: arc.related_pin.clone(),
-                edge: edge.out,
-                index_1: grid.index_1.clone(),
-                index_2: grid.index_2.clone(),
-                ramp_per_index: header.ramp_seconds(1.0, rise_in),
-                threshold_share: if rise_in { threshold } else { 1.0 - threshold },
-                states: edge
-                    .before
-                    .iter()
-                    .filter(|(pin, _)| **pin != arc.pin)
-                    .map(|(pin, value)| (pin.clone(), *value as f64 * header.vdd()))
-                    .collect(),
-                points,
+
+            // (name echoed, the edge as run): the chosen state, or each state at the corners
+            let key = state_key(&arc.name(), edge.out);
+            let variants: Vec<(String, EdgeDesc)> = match (sample, edge.states.is_empty()) {
+                (Sample::Corners, true) => Vec::new(),
+                (Sample::Corners, false) => (0..edge.states.len())
+                    .map(|k| Ok((state_label(&arc.name(), k), edge.in_state(Some(k))?)))
+                    .collect::<Result<_>>()?,
+                (_, true) => vec![(arc.name(), edge.in_state(None)?)],
+                (_, false) => {
+                    let k = chosen.get(&key).with_context(|| format!("{} {key}: no side state chosen", cell.cell))?;
+                    vec![(arc.name(), edge.in_state(Some(*k)).with_context(|| format!("{} {key}", cell.cell))?)]
+                }
             };
-            let grid = matches!(sample, Sample::Grid);
-            blocks.push_str(&edge_block(setup, cell, &run, edge, &levels, grid)?);
-            edges.push(run);
+            for (name, edge) in &variants {
+                let run = EdgeRun {
+                    arc: name.clone(),
+                    pin: arc.pin.clone(),
+                    related_pin: arc.related_pin.clone(),
+                    edge: edge.out,
+                    index_1: grid.index_1.clone(),
+                    index_2: grid.index_2.clone(),
+                    ramp_per_index: header.ramp_seconds(1.0, rise_in),
+                    threshold_share: if rise_in { threshold } else { 1.0 - threshold },
+                    states: edge
+                        .before
+                        .iter()
+                        .filter(|(pin, _)| **pin != arc.pin)
+                        .map(|(pin, value)| (pin.clone(), *value as f64 * header.vdd()))
+                        .collect(),
+                    points: points.clone(),
+                };
+                let grid = matches!(sample, Sample::Grid);
+                blocks.push_str(&edge_block(setup, cell, &run, edge, &levels, grid)?);
+                edges.push(run);
+            }
         }
     }
     let mut pincaps = Vec::new();

@@ -66,6 +66,8 @@ pub struct Pin {
     pub clock: bool,
     pub function: Option<String>,
     pub capacitance: Option<PinCapacitance>,
+    /// data, scan_in or scan_enable, on the inputs of a scan flop
+    pub nextstate_type: Option<String>,
     pub timing: Vec<Timing>,
 }
 
@@ -92,12 +94,22 @@ pub struct Latch {
     pub preset: Option<String>,
 }
 
+/// test_cell group of a scan flop: the flop without its scan mux, and the
+/// signal_type of each scan pin.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct TestCell {
+    pub ff: Ff,
+    /// (pin, direction, function, signal_type) in the cell's pin order
+    pub pins: Vec<(String, Direction, Option<String>, Option<String>)>,
+}
+
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Cell {
     pub name: String,
     pub area: f64,
     pub ff: Option<Ff>,
     pub latch: Option<Latch>,
+    pub test_cell: Option<TestCell>,
     /// pg_pin groups: (name, pg_type, voltage_name), VPWR and VGND primary, VPB and VNB wells
     pub pg_pins: Vec<(String, String, String)>,
     pub pins: Vec<Pin>,

@@ -2,6 +2,7 @@
 // main.rs: alcurve command line
 // ---------------------------------------------------------------------------
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
@@ -9,7 +10,7 @@ use clap::{Parser, Subcommand};
 
 use alcurve::assemble;
 use alcurve::cells::{self, CellDesc};
-use alcurve::deck::{self, Setup};
+use alcurve::deck::{self, Sample, Setup};
 use alcurve::direct::{self, DirectCell};
 use alcurve::ecsm;
 use alcurve::kit::{self, Kit};
@@ -21,6 +22,7 @@ use alcurve::measure::{self, RawCell};
 use alcurve::ngspice::{self, Session};
 use alcurve::project::{self, PendingRow, Settings};
 use alcurve::rc;
+use alcurve::states::{self, SideStates};
 use alcurve::tables;
 
 #[derive(Parser)]
@@ -172,57 +174,106 @@ fn fresh_folder(folder: &Path, netlist: &str) -> Result<()> {
     std::fs::write(folder.join("netlist.sp"), netlist).with_context(|| format!("{}: cannot write the netlist", folder.display()))
 }
 
+/// One session a deck on `jobs` workers, each log read into raw results.
+fn run_decks(context: &Inputs, runs: &[(&CellDesc, deck::Deck, PathBuf)], jobs: usize) -> Vec<Result<RawCell>> {
+    let sessions: Vec<Session> = runs
+        .iter()
+        .map(|(cell, deck, folder)| {
+            let points = deck.edges.iter().map(|e| e.points.len()).sum::<usize>() + deck.pincaps.len();
+            eprintln!("{}: {points} points", cell.cell);
+            Session { name: cell.cell.clone(), folder: folder.clone(), deck: deck.text.clone(), points }
+        })
+        .collect();
+    let levels = ladder::fractions(&context.header);
+    ngspice::run_all(&sessions, jobs)
+        .iter()
+        .zip(runs)
+        .map(|(outcome, (cell, deck, _))| {
+            outcome.result.as_ref().map_err(|e| anyhow::anyhow!("{e:#}"))?;
+            measure::read_log(&outcome.log, &cell.cell, context.corner.name, context.header.vdd(), &levels, &deck.edges, &deck.pincaps)
+        })
+        .collect()
+}
+
 fn sim_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
     let settings = Settings::read(Path::new("."), &context.kit)?;
     let netlist_text = kit::read(&settings.netlist)?;
     let origin = settings.netlist.display().to_string();
-    let chosen = select(&context.cells, names)?;
+    let corner = context.corner.name;
+    let jobs = jobs.unwrap_or_else(ngspice::default_jobs);
+    let mut failures = Vec::new();
+    let netlist_of = |cell: &CellDesc| kit::subcircuit(&netlist_text, &cell.cell, &origin);
 
-    let mut sessions = Vec::new();
-    let mut decks = Vec::new();
-    for cell in &chosen {
-        let folder = ngspice::folder(build, context.corner.name, &cell.cell);
-        let subcircuit = kit::subcircuit(&netlist_text, &cell.cell, &origin)?;
+    // side states: every state at the grid's corners, then the slowest over the grid
+    let mut probes = Vec::new();
+    for cell in select(&context.cells, names)? {
+        if cell.arcs.iter().all(|a| a.edges.iter().all(|e| e.states.is_empty())) {
+            continue;
+        }
+        let subcircuit = netlist_of(cell)?;
         let setup = setup(context, &settings, &subcircuit.ports);
-        let deck = deck::cell_deck(&setup, cell, &cell.arc_grids(&context.header)?)?;
+        let deck = deck::deck(&setup, cell, &cell.arc_grids(&context.header)?, &Sample::Corners, &BTreeMap::new())?;
+        let folder = build.join(corner).join("states").join(&cell.cell);
         fresh_folder(&folder, &subcircuit.text)?;
-        let points = deck.edges.iter().map(|e| e.index_1.len() * e.index_2.len()).sum::<usize>() + deck.pincaps.len();
-        eprintln!("{}: {points} points", cell.cell);
-        sessions.push(Session { name: cell.cell.clone(), folder, deck: deck.text.clone(), points });
-        decks.push(deck);
+        probes.push((cell, deck, folder));
+    }
+    let mut side_states: BTreeMap<String, BTreeMap<String, SideStates>> = BTreeMap::new();
+    for ((cell, _, _), probe) in probes.iter().zip(run_decks(context, &probes, jobs)) {
+        match probe.and_then(|raw| states::choose(&context.header, cell, &raw)) {
+            Ok(choice) => {
+                for (key, record) in &choice {
+                    let delays: Vec<String> = record
+                        .delays
+                        .iter()
+                        .map(|d| d.iter().map(|t| format!("{:.1}", t * 1e12)).collect::<Vec<_>>().join("/"))
+                        .collect();
+                    eprintln!(
+                        "{} {key}: side state {} {:?} is the slowest; corner delays (ps) by state {}; spread {:.2} %",
+                        cell.cell,
+                        record.chosen,
+                        record.phases,
+                        delays.join(", "),
+                        record.spread * 100.0
+                    );
+                }
+                side_states.insert(cell.cell.clone(), choice);
+            }
+            Err(error) => failures.push(format!("{} side states: {error:#}", cell.cell)),
+        }
     }
 
-    let jobs = jobs.unwrap_or_else(ngspice::default_jobs);
-    let outcomes = ngspice::run_all(&sessions, jobs);
-    let levels = ladder::fractions(&context.header);
-    let mut failures = Vec::new();
-    for ((outcome, deck), cell) in outcomes.iter().zip(&decks).zip(&chosen) {
-        let raw = outcome.result.as_ref().map_err(|e| anyhow::anyhow!("{e:#}")).and_then(|_| {
-            measure::read_log(
-                &outcome.log,
-                &cell.cell,
-                context.corner.name,
-                context.header.vdd(),
-                &levels,
-                &deck.edges,
-                &deck.pincaps,
-            )
-        });
+    let mut runs = Vec::new();
+    for cell in select(&context.cells, names)? {
+        let choice = side_states.get(&cell.cell);
+        if !probes.iter().any(|(c, _, _)| c.cell == cell.cell) || choice.is_some() {
+            let chosen: BTreeMap<String, usize> = choice.into_iter().flatten().map(|(k, r)| (k.clone(), r.chosen)).collect();
+            let subcircuit = netlist_of(cell)?;
+            let setup = setup(context, &settings, &subcircuit.ports);
+            let deck = deck::deck(&setup, cell, &cell.arc_grids(&context.header)?, &Sample::Grid, &chosen)?;
+            let folder = ngspice::folder(build, corner, &cell.cell);
+            fresh_folder(&folder, &subcircuit.text)?;
+            runs.push((cell, deck, folder));
+        }
+    }
+    for ((cell, _, _), raw) in runs.iter().zip(run_decks(context, &runs, jobs)) {
         match raw {
-            Ok(raw) => {
-                let path = raw_path(build, context.corner.name, &cell.cell);
+            Ok(mut raw) => {
+                for edge in &mut raw.edges {
+                    edge.side_states = side_states.get(&cell.cell).and_then(|c| c.get(&format!("{}/{}", edge.arc, edge.edge))).cloned();
+                }
+                let path = raw_path(build, corner, &cell.cell);
                 std::fs::create_dir_all(path.parent().unwrap())?;
                 std::fs::write(&path, serde_json::to_string_pretty(&raw)?)?;
                 eprintln!("{}: raw results in {}", cell.cell, path.display());
             }
-            Err(error) => failures.push(format!("{}: {error:#}", outcome.name)),
+            Err(error) => failures.push(format!("{}: {error:#}", cell.cell)),
         }
     }
     if !failures.is_empty() {
         for failure in &failures {
             eprintln!("FAIL {failure}");
         }
-        bail!("alcurve sim: {} of {} cells failed", failures.len(), chosen.len());
+        bail!("alcurve sim: {} failures", failures.len());
     }
     Ok(())
 }
@@ -233,12 +284,7 @@ fn lib_command(context: &Inputs, build: &Path) -> Result<()> {
     let corner = context.corner.name;
     let lef_text = kit::read(&context.kit.lef())?;
     let lef_origin = context.kit.lef().display().to_string();
-    let raw = |desc: &CellDesc| -> Result<RawCell> {
-        let path = raw_path(build, corner, &desc.cell);
-        let text = std::fs::read_to_string(&path)
-            .with_context(|| format!("{}: no raw results (run alcurve sim)", path.display()))?;
-        serde_json::from_str(&text).with_context(|| format!("{}: garbled", path.display()))
-    };
+    let raw = |desc: &CellDesc| read_raw(build, corner, &desc.cell);
     let area = |desc: &CellDesc| kit::lef_area(&lef_text, &desc.cell, &lef_origin);
     let library = assemble::library(&context.header, corner, &context.cells, &pending, &raw, &area)?;
 
@@ -254,20 +300,30 @@ fn direct_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
     build.join(corner).join("direct").join(format!("{cell}.json"))
 }
 
+fn read_raw(build: &Path, corner: &str, cell: &str) -> Result<RawCell> {
+    let path = raw_path(build, corner, cell);
+    let text = std::fs::read_to_string(&path).with_context(|| format!("{}: no raw results (run alcurve sim)", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("{}: garbled", path.display()))
+}
+
 fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
     let settings = Settings::read(Path::new("."), &context.kit)?;
     let netlist_text = kit::read(&settings.netlist)?;
     let origin = settings.netlist.display().to_string();
     let corner = context.corner.name;
 
-    let mut sessions = Vec::new();
     let mut runs = Vec::new();
+    let mut keys = Vec::new();
     for cell in select(&context.cells, names)? {
         let arc_grids = cell.arc_grids(&context.header)?;
         let points = direct::cell_points(cell, &arc_grids)?;
         let subcircuit = kit::subcircuit(&netlist_text, &cell.cell, &origin)?;
         let setup = setup(context, &settings, &subcircuit.ports);
-        let deck = deck::points_deck(&setup, cell, &arc_grids, &points)?;
+
+        // edges with side states run in the state that sim chose
+        let has_states = cell.arcs.iter().any(|a| a.edges.iter().any(|e| !e.states.is_empty()));
+        let chosen = if has_states { states::chosen_in(&read_raw(build, corner, &cell.cell)?) } else { BTreeMap::new() };
+        let deck = deck::deck(&setup, cell, &arc_grids, &Sample::Points(&points), &chosen)?;
         let key = direct::hash(&[&subcircuit.text, &deck.text, &format!("{arc_grids:?}")]);
 
         // runs of the same netlist, deck and grid are not made again
@@ -280,19 +336,13 @@ fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option
         }
         let folder = build.join(corner).join("direct").join("run").join(&cell.cell);
         fresh_folder(&folder, &subcircuit.text)?;
-        let count = deck.edges.iter().map(|e| e.points.len()).sum::<usize>();
-        eprintln!("{}: {count} unseen points", cell.cell);
-        sessions.push(ngspice::Session { name: cell.cell.clone(), folder, deck: deck.text.clone(), points: count });
-        runs.push((cell, deck, key, path));
+        runs.push((cell, deck, folder));
+        keys.push((key, path));
     }
 
-    let outcomes = ngspice::run_all(&sessions, jobs.unwrap_or_else(ngspice::default_jobs));
-    let levels = ladder::fractions(&context.header);
     let mut failures = Vec::new();
-    for (outcome, (cell, deck, key, path)) in outcomes.iter().zip(&runs) {
-        let raw = outcome.result.as_ref().map_err(|e| anyhow::anyhow!("{e:#}")).and_then(|_| {
-            measure::read_log(&outcome.log, &cell.cell, corner, context.header.vdd(), &levels, &deck.edges, &[])
-        });
+    let outcomes = run_decks(context, &runs, jobs.unwrap_or_else(ngspice::default_jobs));
+    for ((raw, (key, path)), (cell, _, _)) in outcomes.into_iter().zip(&keys).zip(&runs) {
         match raw {
             Ok(raw) => {
                 let direct = DirectCell {
@@ -307,7 +357,7 @@ fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option
                 std::fs::write(path, serde_json::to_string_pretty(&direct)?)?;
                 eprintln!("{}: direct runs in {}", cell.cell, path.display());
             }
-            Err(error) => failures.push(format!("{}: {error:#}", outcome.name)),
+            Err(error) => failures.push(format!("{}: {error:#}", cell.cell)),
         }
     }
     if !failures.is_empty() {
@@ -363,11 +413,7 @@ fn check_ecsm_command(context: &Inputs, build: &Path, names: &[String]) -> Resul
         }
         let outcome = (|| -> Result<()> {
             let direct = DirectCell::read(&direct_path(build, corner, &cell.cell))?;
-            let raw_path = raw_path(build, corner, &cell.cell);
-            let raw: RawCell = serde_json::from_str(
-                &std::fs::read_to_string(&raw_path).with_context(|| format!("{}: no raw results", raw_path.display()))?,
-            )
-            .with_context(|| format!("{}: garbled", raw_path.display()))?;
+            let raw = read_raw(build, corner, &cell.cell)?;
             let direct_levels: Vec<f64> = direct.levels.iter().map(|f| f * direct.vdd).collect();
             for arc in &cell.arcs {
                 for edge in &arc.edges {

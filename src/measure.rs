@@ -9,6 +9,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::cells::Sense;
 use crate::deck::EdgeRun;
+use crate::states::SideStates;
 
 /// A waveform that comes back past a level it crossed by more than this
 /// share of VDD is a glitch; less is solver noise.
@@ -49,6 +50,9 @@ pub struct EdgeResult {
     pub index_2: Vec<f64>,
     /// index_1 major, index_2 minor
     pub points: Vec<Point>,
+    /// the side states that the corner runs compared, where the edge has them
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub side_states: Option<SideStates>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -118,6 +122,7 @@ pub fn read_log(
             index_1: r.index_1.clone(),
             index_2: r.index_2.clone(),
             points: Vec::new(),
+            side_states: None,
         })
         .collect();
     let mut caps = Vec::new();

@@ -7,7 +7,7 @@ use anyhow::{Context, Result, bail};
 use crate::cells::{CellDesc, Sense};
 use crate::ladder;
 use crate::liberty::header::Header;
-use crate::library::{Cell, Direction, EcsmWaveform, Pin, PinCapacitance, Table, Timing};
+use crate::library::{Cell, Direction, EcsmWaveform, Pin, PinCapacitance, Table, TestCell, Timing};
 use crate::measure::{EdgeResult, RawCell};
 
 /// The NLDM figures of one edge, in library time units.
@@ -90,6 +90,7 @@ pub fn cell(
             clock: desc.clocks.contains(input),
             function: None,
             capacitance: Some(PinCapacitance { rise: rise / cap_unit, fall: fall / cap_unit }),
+            nextstate_type: desc.nextstate_type.get(input).cloned(),
             timing: Vec::new(),
         });
     }
@@ -148,6 +149,7 @@ pub fn cell(
             clock: false,
             function: Some(function),
             capacitance: None,
+            nextstate_type: None,
             timing,
         });
     }
@@ -157,5 +159,29 @@ pub fn cell(
         ("VPB".to_string(), "nwell".to_string(), "VPB".to_string()),
         ("VPWR".to_string(), "primary_power".to_string(), "VPWR".to_string()),
     ];
-    Ok(Cell { name: desc.cell.clone(), area, ff: desc.ff.clone(), latch: None, pg_pins, pins })
+    Ok(Cell { name: desc.cell.clone(), area, ff: desc.ff.clone(), latch: None, test_cell: test_cell(desc), pg_pins, pins })
+}
+
+/// The test_cell of a scan flop: its ff on the functional next state, and
+/// the signal_type of each scan pin.
+fn test_cell(desc: &CellDesc) -> Option<TestCell> {
+    let scan = desc.test_cell.as_ref()?;
+    let mut ff = desc.ff.clone()?;
+    ff.next_state = scan.next_state.clone();
+    let mut pins = Vec::new();
+    for input in &desc.inputs {
+        let signal_type = if input == &scan.scan_in {
+            Some("test_scan_in".to_string())
+        } else if input == &scan.scan_enable {
+            Some("test_scan_enable".to_string())
+        } else {
+            None
+        };
+        pins.push((input.clone(), Direction::Input, None, signal_type));
+    }
+    for output in &desc.outputs {
+        let signal_type = (output == &scan.scan_out).then(|| "test_scan_out".to_string());
+        pins.push((output.clone(), Direction::Output, desc.functions.get(output).cloned(), signal_type));
+    }
+    Some(TestCell { ff, pins })
 }

@@ -147,6 +147,7 @@ fn input(name: &str, clock: bool, rise: f64, fall: f64) -> Pin {
         clock,
         function: None,
         capacitance: Some(PinCapacitance { rise, fall }),
+        nextstate_type: None,
         timing: Vec::new(),
     }
 }
@@ -158,6 +159,7 @@ fn output(name: &str, function: &str, timing: Timing) -> Pin {
         clock: false,
         function: Some(function.to_string()),
         capacitance: None,
+        nextstate_type: None,
         timing: vec![timing],
     }
 }
@@ -178,6 +180,7 @@ fn flop_library(ecsm: bool) -> Library {
             clear_preset_var2: None,
         }),
         latch: None,
+        test_cell: None,
         pg_pins: vec![
             pg_pin("VGND", "primary_ground"),
             pg_pin("VNB", "pwell"),

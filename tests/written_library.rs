@@ -53,11 +53,16 @@ fn written_library_dcalc_unchanged_by_ecsm() {
     assert_eq!(numbers_with, numbers_without);
 }
 
-/// A table's values[i][j] from the written library.
-fn entry(library: &Group, cell: &str, pin: &str, table: &str, i: usize, j: usize) -> f64 {
+/// The timing group of a pin on a related pin in the written library.
+fn timing<'a>(library: &'a Group, cell: &str, pin: &str, related_pin: &str) -> &'a Group {
     let cell = library.groups("cell").find(|c| c.args == [cell]).expect("cell");
     let pin = cell.groups("pin").find(|p| p.args == [pin]).expect("pin");
-    let timing = pin.groups("timing").next().expect("timing");
+    pin.groups("timing").find(|t| t.simple("related_pin") == Some(related_pin)).expect("timing")
+}
+
+/// A table's values[i][j] from the written library.
+fn entry(library: &Group, cell: &str, pin: &str, related_pin: &str, table: &str, i: usize, j: usize) -> f64 {
+    let timing = timing(library, cell, pin, related_pin);
     let table = timing.groups(table).next().unwrap_or_else(|| panic!("no {table}"));
     let rows = table.complex("values").expect("values");
     numbers(&rows[i]).unwrap()[j]
@@ -78,8 +83,8 @@ fn crossing(samples: &[(f64, f64, f64)], column: usize, level: f64, rise: bool, 
 }
 
 /// (time, output, event input) of a plot sample written by the session.
-fn waveform(name: &str) -> Vec<(f64, f64, f64)> {
-    let path = root().join("build/tt/run/sky130_fd_sc_hd__dfxbp_2").join(name);
+fn waveform(cell: &str, name: &str) -> Vec<(f64, f64, f64)> {
+    let path = root().join("build/tt/run").join(cell).join(name);
     let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
     text.lines()
         .map(|line| {
@@ -89,25 +94,64 @@ fn waveform(name: &str) -> Vec<(f64, f64, f64)> {
         .collect()
 }
 
-/// One delay and one transition of each edge against a reading of the plotted
-/// waveform of the same point, to 0.5 ps: rise and fall differ by 10 ps at
-/// the fastest point, so a swapped edge or a factor of 2 cannot pass.
-#[test]
-fn nldm_entries_match_a_reading_of_their_waveforms() {
+/// Delay and transition of a plot sample read off its waveform at the kit's
+/// thresholds (50 % in and out, 20 % and 80 % slew), in seconds.
+fn reading(cell: &str, file: &str, event_rise: bool, rise: bool) -> (f64, f64) {
+    let vdd = 1.8;
+    let samples = waveform(cell, file);
+    let before_event = |s: &&(f64, f64, f64)| if event_rise { s.2 < 0.5 * vdd } else { s.2 > 0.5 * vdd };
+    let event = samples.iter().rev().find(before_event).expect("event").0;
+    let tin = crossing(&samples, 2, 0.5 * vdd, event_rise, event);
+    let half = crossing(&samples, 1, 0.5 * vdd, rise, tin - 1e-9);
+    let low = crossing(&samples, 1, 0.2 * vdd, rise, tin - 1e-9);
+    let high = crossing(&samples, 1, 0.8 * vdd, rise, tin - 1e-9);
+    (half - tin, (high - low).abs())
+}
+
+/// One entry of each named table against a reading of the plotted waveform
+/// of the same point, to 0.5 ps.
+fn check_entries(cell: &str, pin: &str, related_pin: &str, cases: &[(&str, bool, bool, usize, usize)]) {
     let (_, text) = built_library();
     let library = parse_liberty(&text).unwrap();
-    let vdd = 1.8;
-    for (file, rise, i, j) in [("wave_Q-CLK_rise_0_0.dat", true, 0, 0), ("wave_Q-CLK_fall_6_6.dat", false, 6, 6)] {
-        let samples = waveform(file);
-        let event = samples.iter().rev().find(|s| s.2 < 0.5 * vdd).expect("event").0;
-        let tin = crossing(&samples, 2, 0.5 * vdd, true, event);
-        let half = crossing(&samples, 1, 0.5 * vdd, rise, tin - 1e-9);
-        let low = crossing(&samples, 1, 0.2 * vdd, rise, tin - 1e-9);
-        let high = crossing(&samples, 1, 0.8 * vdd, rise, tin - 1e-9);
-        let (delay_table, transition_table) = if rise { ("cell_rise", "rise_transition") } else { ("cell_fall", "fall_transition") };
-        let delay = entry(&library, "sky130_fd_sc_hd__dfxbp_2", "Q", delay_table, i, j) * 1e-9;
-        let transition = entry(&library, "sky130_fd_sc_hd__dfxbp_2", "Q", transition_table, i, j) * 1e-9;
-        assert!((delay - (half - tin)).abs() < 0.5e-12, "{file}: table {delay:e} s, waveform {:e} s", half - tin);
-        assert!((transition - (high - low).abs()).abs() < 0.5e-12, "{file}: table {transition:e} s, waveform {:e} s", (high - low).abs());
+    for (file, event_rise, rise, i, j) in cases {
+        let (delay_read, transition_read) = reading(cell, file, *event_rise, *rise);
+        let (delay_table, transition_table) = if *rise { ("cell_rise", "rise_transition") } else { ("cell_fall", "fall_transition") };
+        let delay = entry(&library, cell, pin, related_pin, delay_table, *i, *j) * 1e-9;
+        let transition = entry(&library, cell, pin, related_pin, transition_table, *i, *j) * 1e-9;
+        assert!((delay - delay_read).abs() < 0.5e-12, "{cell} {file}: table {delay:e} s, waveform {delay_read:e} s");
+        assert!((transition - transition_read).abs() < 0.5e-12, "{cell} {file}: table {transition:e} s, waveform {transition_read:e} s");
     }
+}
+
+/// dfxbp_2 CLK to Q: rise and fall differ by 10 ps at the fastest point, so a
+/// swapped edge or a factor of 2 cannot pass.
+#[test]
+fn nldm_entries_match_a_reading_of_their_waveforms() {
+    let cases = [("wave_Q-CLK_rise_0_0.dat", true, true, 0, 0), ("wave_Q-CLK_fall_6_6.dat", true, false, 6, 6)];
+    check_entries("sky130_fd_sc_hd__dfxbp_2", "Q", "CLK", &cases);
+}
+
+/// dfrtp_4 CLK to Q at slew 0.01 ns and load 0.0005 pF: cell_rise and
+/// cell_fall each against its own waveform, and far enough apart that a swap
+/// of the two would miss by more than the bound.
+#[test]
+fn dfrtp4_rise_and_fall_each_match_their_own_waveform() {
+    let cell = "sky130_fd_sc_hd__dfrtp_4";
+    check_entries(cell, "Q", "CLK", &[("wave_Q-CLK_rise_0_0.dat", true, true, 0, 0), ("wave_Q-CLK_fall_0_0.dat", true, false, 0, 0)]);
+    let (rise, _) = reading(cell, "wave_Q-CLK_rise_0_0.dat", true, true);
+    let (fall, _) = reading(cell, "wave_Q-CLK_fall_0_0.dat", true, false);
+    assert!((rise - fall).abs() > 0.05 * rise.max(fall), "rise {rise:e} s and fall {fall:e} s within 5 %");
+}
+
+/// dfrtp_4's clear arc as written: timing_type clear, positive_unate, a fall
+/// only, and one entry against a reading of its waveform.
+#[test]
+fn dfrtp4_clear_arc_as_written() {
+    let (_, text) = built_library();
+    let library = parse_liberty(&text).unwrap();
+    let clear = timing(&library, "sky130_fd_sc_hd__dfrtp_4", "Q", "RESET_B");
+    assert_eq!(clear.simple("timing_type"), Some("clear"));
+    assert_eq!(clear.simple("timing_sense"), Some("positive_unate"));
+    assert!(clear.groups("cell_rise").next().is_none() && clear.groups("rise_transition").next().is_none());
+    check_entries("sky130_fd_sc_hd__dfrtp_4", "Q", "RESET_B", &[("wave_Q-RESET_B_fall_6_6.dat", false, false, 6, 6)]);
 }

@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use crate::liberty::header::Header;
-use crate::library::{Cell, Direction, EcsmWaveform, Library, Pin, Table, Timing};
+use crate::library::{Cell, Direction, EcsmWaveform, Ff, Library, Pin, Table, TestCell, Timing};
 
 const INDENT: &str = "    ";
 
@@ -263,18 +263,7 @@ fn write_cell(out: &mut Out, templates: &Templates, cell: &Cell) {
     out.open(&format!("cell ({})", quote(&cell.name)));
     out.simple("area", &number(cell.area));
     if let Some(ff) = &cell.ff {
-        out.open(&format!(
-            "ff ({}, {})",
-            quote(&ff.names[0]),
-            quote(&ff.names[1])
-        ));
-        out.simple("clocked_on", &quote(&ff.clocked_on));
-        out.simple("next_state", &quote(&ff.next_state));
-        optional(out, "clear", &ff.clear);
-        optional(out, "preset", &ff.preset);
-        optional(out, "clear_preset_var1", &ff.clear_preset_var1);
-        optional(out, "clear_preset_var2", &ff.clear_preset_var2);
-        out.close();
+        write_ff(out, ff);
     }
     if let Some(latch) = &cell.latch {
         out.open(&format!(
@@ -297,7 +286,41 @@ fn write_cell(out: &mut Out, templates: &Templates, cell: &Cell) {
     for pin in &cell.pins {
         write_pin(out, templates, pin);
     }
+    if let Some(test_cell) = &cell.test_cell {
+        write_test_cell(out, test_cell);
+    }
     out.close();
+}
+
+fn write_ff(out: &mut Out, ff: &Ff) {
+    out.open(&format!("ff ({}, {})", quote(&ff.names[0]), quote(&ff.names[1])));
+    out.simple("clocked_on", &quote(&ff.clocked_on));
+    out.simple("next_state", &quote(&ff.next_state));
+    optional(out, "clear", &ff.clear);
+    optional(out, "preset", &ff.preset);
+    optional(out, "clear_preset_var1", &ff.clear_preset_var1);
+    optional(out, "clear_preset_var2", &ff.clear_preset_var2);
+    out.close();
+}
+
+fn write_test_cell(out: &mut Out, test_cell: &TestCell) {
+    out.open("test_cell ()");
+    write_ff(out, &test_cell.ff);
+    for (name, direction, function, signal_type) in &test_cell.pins {
+        out.open(&format!("pin ({})", quote(name)));
+        out.simple("direction", &quote(direction_name(*direction)));
+        optional(out, "function", function);
+        optional(out, "signal_type", signal_type);
+        out.close();
+    }
+    out.close();
+}
+
+fn direction_name(direction: Direction) -> &'static str {
+    match direction {
+        Direction::Input => "input",
+        Direction::Output => "output",
+    }
 }
 
 fn optional(out: &mut Out, name: &str, value: &Option<String>) {
@@ -308,10 +331,7 @@ fn optional(out: &mut Out, name: &str, value: &Option<String>) {
 
 fn write_pin(out: &mut Out, templates: &Templates, pin: &Pin) {
     out.open(&format!("pin ({})", quote(&pin.name)));
-    match pin.direction {
-        Direction::Input => out.simple("direction", &quote("input")),
-        Direction::Output => out.simple("direction", &quote("output")),
-    }
+    out.simple("direction", &quote(direction_name(pin.direction)));
     if let Some(capacitance) = &pin.capacitance {
         out.simple("capacitance", &number(capacitance.mean()));
         out.simple("rise_capacitance", &number(capacitance.rise));
@@ -321,6 +341,7 @@ fn write_pin(out: &mut Out, templates: &Templates, pin: &Pin) {
         out.simple("clock", &quote("true"));
     }
     optional(out, "function", &pin.function);
+    optional(out, "nextstate_type", &pin.nextstate_type);
     out.simple("related_power_pin", &quote("VPWR"));
     out.simple("related_ground_pin", &quote("VGND"));
     for timing in &pin.timing {
@@ -490,6 +511,7 @@ mod tests {
             area: 3.75,
             ff: None,
             latch: None,
+            test_cell: None,
             pg_pins: Vec::new(),
             pins: vec![Pin {
                 name: "Y".to_string(),
@@ -497,6 +519,7 @@ mod tests {
                 clock: false,
                 function: Some("!A".to_string()),
                 capacitance: None,
+                nextstate_type: None,
                 timing: timings,
             }],
         }

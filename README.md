@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 | command | does |
 |---|---|
 | `make` | installs what is missing, builds, characterises every cell in `cells/` at tt and writes `build/lib/tt/alcurve_tt.lib` |
-| `make check` | the tests: the build, the RC proof, the characterisation of the check cells, their direct runs at unseen points, the library, the ECSM check, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, then the pending list |
+| `make check` | the tests: the build, the RC proof, the characterisation of the four flops (`CHECK_CELLS`), their direct runs at unseen points, the library, the ECSM check, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, then the pending list |
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`.
@@ -57,7 +57,24 @@ The `alcurve` command line runs from the project's root.
 error, a glitch after a crossing, a wrong state before the event, an unsettled window or a
 missing point. `alcurve lib` writes every arc except those listed by name in `signoff/pending`.
 
-## 4. Method
+## 4. Cells
+
+The cells below are described in `cells/` and written to the library. Every edge carries NLDM
+tables and ECSM waveforms. The other cells of the statement of work stand in `signoff/pending`.
+
+| cell | pin | related_pin | timing_type | timing_sense | edges | side states |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_4 | Q | CLK | rising_edge | non_unate | rise, fall | none |
+| sky130_fd_sc_hd__dfrtp_4 | Q | RESET_B | clear | positive_unate | fall | CLK and D, four states |
+| sky130_fd_sc_hd__dfxbp_2 | Q, Q_N | CLK | rising_edge | non_unate | rise, fall | none |
+| sky130_fd_sc_hd__edfxtp_1 | Q | CLK | rising_edge | non_unate | rise, fall | none (only DE = 1 moves Q) |
+| sky130_fd_sc_hd__sdfxtp_1 | Q | CLK | rising_edge | non_unate | rise, fall | D, SCD and SCE, four states an edge |
+
+The ff group of each flop carries the project's own next_state (and clear for dfrtp_4), which
+the logic check of `signoff` holds against the transistors. The scan pins of sdfxtp_1 carry
+`nextstate_type`, and the cell has a `test_cell` group that holds the flop without its scan mux.
+
+## 5. Method
 
 Each edge of an arc is simulated at every point of the kit's index grid for that arc. Init
 phases from the cell description set the stored state with fast edges, the output is left to
@@ -90,11 +107,18 @@ table, and compares it with the direct run. The worst error of an edge must not 
 the direct crossing's magnitude or 2 ps, whichever is larger. The check also fails on a
 written waveform that is not monotone, and names each edge that misses.
 
+Where several side states give the same edge (the other inputs of a scan flop, the clock and
+data while a clear is asserted), `alcurve sim` first runs every state at the four corners of
+the grid in a session of its own. The state with the largest sum of the four delays is then
+characterised over the whole grid, and `alcurve direct` runs it too. The log names the chosen
+state, each state's corner delays and the largest spread between states at a corner. These
+figures are kept in the raw results beside the edge.
+
 Pin capacitance is the charge that the pin's source delivers over a 100 ps ramp, divided by
 VDD, rise and fall apart, with the cell in a state where the pin switches no output. A clock
 pin is taken in both stored states and the larger value is kept.
 
-## 5. Repository
+## 6. Repository
 
 | path | holds |
 |---|---|

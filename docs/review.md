@@ -17,7 +17,7 @@ The table gives, for each finding, the test or run that covers it.
 | DR-5 derate the wrong way round | `liberty::header::tests::derate_half_ramp` (derate 0.5, thresholds 30/70, hand values); `engine::derate_half_header_ramp_in_the_deck`; `engine::ideal_cell_tables_match_the_closed_form` (every rise and fall threshold different, derate 0.6, each NLDM entry of an ideal RC cell against the closed-form ramp response to 0.5 %) | built |
 | DR-6 a failed run shipped as a smaller library | `alcurve sim` fails naming cell, arc, edge, slew and load: `measure::tests::one_point_short_fails`, `failed_value_fails_naming_point`, `solver_error_names_the_next_point`, `glitch_just_past_the_limit_fails`, `unsettled_window_fails`, `session_cut_short_fails`; a non-zero exit of ngspice fails the session | built |
 | DR-7 internal energy low by 0.01·C·VDD² | not built yet: internal power; the raw results keep the supply charge and the output at the window's end | open (`release3:internal-power`, `release3:energy-check`) |
-| DR-8 faults caught only at the right point | `load_index_x1000` and `reversed_ladder` recorded below; the other three faults are not built yet | partly built |
+| DR-8 faults caught only at the right point | `load_index_x1000`, `reversed_ladder`, `swapped_rise_fall` and `doubled_length_dfrtp4` recorded below, each with its shift and the clean residual at the same point; every catch lies more than 1 ps beyond the bound. The doubled length is written `l=300000u` and the patch fails when X5 is not found. The latch fault is not built yet | partly built (`fault:negative-unate-latch-d`) |
 | DR-9 refinement at its limits | not built yet: `alcurve refine` | open (`release2:grid-refinement`) |
 | DR-10 levels typed for tt | `engine::levels_scale_with_the_corner_voltage` (a 1.6 V header gives 0.032 V to 1.568 V); every level in the deck is computed from the header's VDD | built |
 | DR-11 refinement multiplied every later step | not built yet: `alcurve refine` with its point budget | open (`release2:grid-refinement`) |
@@ -45,3 +45,5 @@ read from that command's log in the fault's folder under `build/signoff/alcurve/
 |---|---|---|---|---|
 | load_index_x1000 | arcs: dfxbp_2 delay CLK-Q_N fall, slew 282.3 ps | table 320.8 ps at 500 fF, ngspice 1144 ps (−71.9 %, allowed 57.2 ps) | 320.8 ps against 320.8 ps at 0.5 fF (under 0.01 %) | `signoff run signoff/alcurve.toml --only faults`, 2026-12-19 |
 | reversed_ladder | `alcurve check ecsm --cell sky130_fd_sc_hd__dfxbp_2`: CLK->Q rise out of tolerance (also not monotone), and so are the other three edges | 1985 ps off at slew 0.01914, load 0.167 pF, 0.036 V (direct 214.7 ps, ECSM 2199.8 ps), 185 times the 10.7 ps bound | worst 4.54 ps against 14.6 ps (0.31 of the bound) on CLK->Q rise | `signoff run signoff/alcurve.toml --only faults`, 2026-12-19 |
+| swapped_rise_fall | arcs: dfrtp_4 delay CLK-Q fall, slew 650.7 ps, load 16.6 fF | table 372.8 ps, ngspice 428.3 ps (−13.0 %, allowed 21.4 ps), 34 ps beyond the bound | 428.4 ps against 428.3 ps | `signoff run signoff/alcurve.toml`, 2026-12-19, commit after 1a8bf7b with the four flops |
+| doubled_length_dfrtp4 | arcs: dfrtp_4 delay CLK-Q rise, slew 23.05 ps, load 53.35 fF | table 383.6 ps, ngspice 358.5 ps (+7.0 %, allowed 17.9 ps), 7.2 ps beyond the bound | 358.1 ps against 358.4 ps | the same run |
