@@ -30,8 +30,9 @@ fn grid(cell: &str, pin: &str, related: &str, index_1: &[f64], index_2: &[f64]) 
     }
 }
 
-fn flop_deck(header: &Header) -> deck::Deck {
-    let cell = CellDesc::from_file(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/cells/sky130_fd_sc_hd__dfxbp_2.toml"))).unwrap();
+/// A kit cell's description and a deck setup for its ports, for deck text only.
+fn kit_cell<'a>(header: &'a Header, cell: &str, ports: &[&str]) -> (CellDesc, Setup<'a>) {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{cell}.toml"));
     let setup = Setup {
         header,
         models: "models.lib".into(),
@@ -39,8 +40,14 @@ fn flop_deck(header: &Header) -> deck::Deck {
         netlist: "netlist.sp".into(),
         scale: "1.0u".into(),
         options: "reltol=1e-4".into(),
-        ports: ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"].map(String::from).to_vec(),
+        ports: ports.iter().map(|p| p.to_string()).collect(),
     };
+    (CellDesc::from_file(&path).unwrap(), setup)
+}
+
+fn flop_deck(header: &Header) -> deck::Deck {
+    let ports = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"];
+    let (cell, setup) = kit_cell(header, "sky130_fd_sc_hd__dfxbp_2", &ports);
     let grids = [
         grid(&cell.cell, "Q", "CLK", &[0.01, 0.5], &[0.001, 0.1]),
         grid(&cell.cell, "Q_N", "CLK", &[0.01, 0.5], &[0.001, 0.1]),
@@ -240,16 +247,8 @@ fn listed_points_run_through_the_engine() {
 #[test]
 fn clear_arc_deck_events_and_side_states() {
     let header = header();
-    let cell = CellDesc::from_file(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/cells/sky130_fd_sc_hd__dfrtp_4.toml"))).unwrap();
-    let setup = Setup {
-        header: &header,
-        models: "models.lib".into(),
-        section: "tt".into(),
-        netlist: "netlist.sp".into(),
-        scale: "1.0u".into(),
-        options: "reltol=1e-4".into(),
-        ports: ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"].map(String::from).to_vec(),
-    };
+    let ports = ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"];
+    let (cell, setup) = kit_cell(&header, "sky130_fd_sc_hd__dfrtp_4", &ports);
     let grids = [
         grid(&cell.cell, "Q", "CLK", &[0.01, 0.5], &[0.001, 0.1]),
         grid(&cell.cell, "Q", "RESET_B", &[0.01, 0.5], &[0.001, 0.1]),
