@@ -58,7 +58,7 @@ the test or run that covers it. Status per finding is kept in the project's revi
      - refinement left intervals above the bound
      - medium
      - split at half the bound; exit non-zero at the budget
-     - not built yet (alcurve refine)
+     - refine::tests (a split at 0.6 of the bound and none at 0.4; the budget names the interval)
    * - DR-10
      - levels typed for 1.8 V
      - medium
@@ -68,7 +68,7 @@ the test or run that covers it. Status per finding is kept in the project's revi
      - refinement multiplied every later step
      - medium
      - a point budget for the whole library
-     - not built yet (alcurve refine)
+     - refine::tests (worst interval first; the budget reached; runs kept in build/tt/refine)
    * - DR-12
      - playback cost five times the budget
      - medium

@@ -16,4 +16,5 @@ pub mod measure;
 pub mod ngspice;
 pub mod project;
 pub mod rc;
+pub mod refine;
 pub mod tables;

@@ -21,6 +21,7 @@ use alcurve::measure::{self, RawCell};
 use alcurve::ngspice::{self, Session};
 use alcurve::project::{self, PendingRow, Settings};
 use alcurve::rc;
+use alcurve::refine;
 use alcurve::tables;
 
 #[derive(Parser)]
@@ -55,6 +56,15 @@ enum Command {
     Rc,
     /// Simulate each arc at unseen points into BUILD/CORNER/direct/
     Direct {
+        /// cells by full or short name (default: every cells/*.toml)
+        #[arg(long)]
+        cell: Vec<String>,
+        /// sessions at once (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Split grid intervals whose midpoints miss half the ECSM bound, into cells/CELL.toml
+    Refine {
         /// cells by full or short name (default: every cells/*.toml)
         #[arg(long)]
         cell: Vec<String>,
@@ -319,6 +329,26 @@ fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option
     Ok(())
 }
 
+fn refine_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
+    let settings = Settings::read(Path::new("."), &context.kit)?;
+    let netlist_text = kit::read(&settings.netlist)?;
+    let origin = settings.netlist.display().to_string();
+    let mut inputs = Vec::new();
+    for cell in select(&context.cells, names)? {
+        let subcircuit = kit::subcircuit(&netlist_text, &cell.cell, &origin)?;
+        inputs.push(refine::CellInput {
+            desc: cell,
+            path: Path::new("cells").join(format!("{}.toml", cell.cell)),
+            setup: setup(context, &settings, &subcircuit.ports),
+            netlist: subcircuit.text,
+            raw: raw_path(build, context.corner.name, &cell.cell),
+        });
+    }
+    let command_line = std::iter::once("alcurve".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
+    let jobs = jobs.unwrap_or_else(ngspice::default_jobs);
+    refine::command(&context.header, context.corner.name, build, &inputs, jobs, &command_line)
+}
+
 /// ECSM of an edge: from the written library, or from the raw results when
 /// the pending list leaves it out.
 fn edge_ecsm(
@@ -461,6 +491,7 @@ fn main() {
         Command::Lib => lib_command(&context, &cli.build),
         Command::Rc => rc::command(&context.kit, context.corner, &context.header, &cli.build),
         Command::Direct { cell, jobs } => direct_command(&context, &cli.build, cell, *jobs),
+        Command::Refine { cell, jobs } => refine_command(&context, &cli.build, cell, *jobs),
         Command::Check { what: CheckCommand::Ecsm { cell } } => check_ecsm_command(&context, &cli.build, cell),
     });
     if let Err(error) = result {

@@ -50,6 +50,7 @@ The `alcurve` command line runs from the project's root.
 | `alcurve lib` | `build/tt/raw/`, `signoff/pending`, the kit's LEF | `build/lib/tt/alcurve_tt.lib` |
 | `alcurve rc` | the kit's tt Liberty and models, `templates/rc.sp` | `build/tt/rc/` (deck, log, waveforms, `rc.json`); prints each crossing, the 50 %, 10-90 % and energy figures against the closed form of an ideal RC, and fails naming every miss |
 | `alcurve direct [--cell C] [--jobs N]` | as `alcurve sim` | `build/tt/direct/run/CELL/`, `build/tt/direct/CELL.json` |
+| `alcurve refine [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/` | `build/tt/refine/CELL.json` (every run refine made), `build/tt/refine/intervals.csv`, the `[[grid]]` tables at the end of `cells/CELL.toml`; prints a line a round and a table per arc, and fails at the point budget naming the interval it did not split |
 | `alcurve check ecsm [--cell C]` | the written library, `build/tt/direct/`, `build/tt/raw/`, `signoff/pending` | prints each edge's worst error; `build/check/ecsm_tt.csv` |
 | `scripts/plot_ecsm.py` | `build/tt/raw/`, the plot waveforms of `build/tt/run/`, `build/tt/rc/rc.json` | `build/plots/*.png` |
 
@@ -89,6 +90,28 @@ ecsm` interpolates each level's crossing time bilinearly in slew and load, as Op
 table, and compares it with the direct run. The worst error of an edge must not exceed 5 % of
 the direct crossing's magnitude or 2 ps, whichever is larger. The check also fails on a
 written waveform that is not monotone, and names each edge that misses.
+
+`alcurve refine` chooses each arc's grid. Its test points are the midpoint of every slew
+interval at each grid load and the midpoint of every load interval at each grid slew. At each
+test point, level and edge, the crossing time interpolated bilinearly from the grid is held
+against a direct run. An interval whose worst error exceeds half the ECSM bound gets its
+midpoint added to its axis (the new row or column was already run as test points), and the
+rounds go on until no interval exceeds half the bound. The midpoint is the arithmetic one,
+rounded to six digits as the kit's indices are. The kit's axes step roughly geometrically,
+but the table is interpolated linearly in the index, and the error of a linear interpolation
+of a smooth curve peaks at the arithmetic midpoint of its interval; a geometric midpoint would
+sit at about a third of a kit interval and miss that peak. Splits are spent worst first across
+the cells given, under a budget of 64 grid points a table on average over the edges refined,
+for the whole library. When the next split would pass it, refine writes what it chose and
+fails naming the cell, arc, axis and interval. Every run is kept in `build/tt/refine/CELL.json`,
+keyed like the direct runs, so that no point is simulated twice, and the grid points come from
+`build/tt/raw/` where its grid is the arc's. The chosen grids and every test point run (as
+`refine_points`, which the unseen points keep clear of) go below a ruled line at the end of the
+cell file, which names the date, the command, the worst ratio left and the points used; the
+text above that line is kept byte for byte. For dfxbp_2 the kit's 7x7 grids already hold every
+interval within half the bound (worst 0.41 on CLK->Q, slew 0.6507..1.5 ns;
+`alcurve refine --cell sky130_fd_sc_hd__dfxbp_2 --jobs 4`, 2026-12-19), so its cell file holds
+the kit's indices and 84 refine points an arc, and 196 of the 256 points of its budget are used.
 
 Pin capacitance is the charge that the pin's source delivers over a 100 ps ramp, divided by
 VDD, rise and fall apart, with the cell in a state where the pin switches no output. A clock
