@@ -16,5 +16,6 @@ pub mod measure;
 pub mod ngspice;
 pub mod project;
 pub mod rc;
+pub mod refine;
 pub mod states;
 pub mod tables;
