@@ -125,10 +125,11 @@ keyed like the direct runs, so that no point is simulated twice, and the grid po
 `build/tt/raw/` where its grid is the arc's. The chosen grids and every test point run (as
 `refine_points`, which the unseen points keep clear of) go below a ruled line at the end of the
 cell file, which names the date, the command, the worst ratio left and the points used; the
-text above that line is kept byte for byte. For dfxbp_2 the kit's 7x7 grids already hold every
-interval within half the bound (worst 0.41 on CLK->Q, slew 0.6507..1.5 ns;
-`alcurve refine --cell sky130_fd_sc_hd__dfxbp_2 --jobs 4`, 2026-12-19), so its cell file holds
-the kit's indices and 84 refine points an arc, and 196 of the 256 points of its budget are used.
+text above that line is kept byte for byte. For the four flops the kit's 7x7 grids already
+hold every interval within half the bound (worst 0.48, edfxtp_1 CLK->Q, slew 0.6507..1.5 ns;
+`alcurve refine --jobs 4`, 2026-12-19, 924 runs in one round of 95 s on four cores). Each cell
+file therefore holds the kit's indices and 84 refine points an arc, and 539 of the 704 points
+of the budget are used.
 
 Where several side states give the same edge (the other inputs of a scan flop, the clock and
 data while a clear is asserted), `alcurve sim` first runs every state at the four corners of

@@ -12,15 +12,15 @@ The table gives, for each finding, the test or run that covers it.
 |---|---|---|
 | DR-1 measures timed from the setup edge | `engine::every_measure_is_anchored_at_the_event` (every `when` measure has `td=$&tpre`, every min/max starts at its crossing); `alcurve sim` refuses a point whose input threshold crossing is more than 0.1 ps from the ramp's own (`measure::tests::tin_off_the_ramp_fails`; rise and fall events run in `engine::ideal_cell_tables_match_the_closed_form`); `qpre` within 1 % of VDD (`measure::tests::state_before_event_within_one_percent`) | built |
 | DR-2 the library decided misses it could not see | `alcurve lib` writes every edge except those listed by name; `assemble::tests::a_listed_edge_is_left_out`, `an_edge_neither_written_nor_listed_fails`, `a_listed_edge_that_is_written_fails`, `a_cell_with_every_edge_listed_fails`, `a_row_naming_no_arc_fails` | built |
-| DR-3 unseen points were the refinement's own points | `alcurve direct` draws 24 points an arc with a fixed seed (6 off the grid in slew only, 6 in load only, 8 in both, 2 in the last slew interval, 2 in the last load interval), each off-grid coordinate at least 1 % of its interval from every grid and refine value of its axis, and checks every point before the deck is written: `direct::tests::a_point_within_the_margin_of_a_grid_value_is_refused`, `a_refine_point_is_refused`, `grid_points_and_outside_points_are_refused`, `the_draw_covers_every_kind_and_both_last_intervals`, `the_draw_keeps_clear_of_refine_points`. The runs also keep clear of the 84 refine points an arc that `cells/sky130_fd_sc_hd__dfxbp_2.toml` lists | built |
+| DR-3 unseen points were the refinement's own points | `alcurve direct` draws 24 points an arc with a fixed seed (6 off the grid in slew only, 6 in load only, 8 in both, 2 in the last slew interval, 2 in the last load interval), each off-grid coordinate at least 1 % of its interval from every grid and refine value of its axis, and checks every point before the deck is written: `direct::tests::a_point_within_the_margin_of_a_grid_value_is_refused`, `a_refine_point_is_refused`, `grid_points_and_outside_points_are_refused`, `the_draw_covers_every_kind_and_both_last_intervals`, `the_draw_keeps_clear_of_refine_points`. The runs also keep clear of the 84 refine points an arc that the cell files list | built |
 | DR-4 no clock gate in the counter, ideal clock in STA | not built yet: the counter flow | open (`release3:counter`) |
 | DR-5 derate the wrong way round | `liberty::header::tests::derate_half_ramp` (derate 0.5, thresholds 30/70, hand values); `engine::derate_half_header_ramp_in_the_deck`; `engine::ideal_cell_tables_match_the_closed_form` (every rise and fall threshold different, derate 0.6, each NLDM entry of an ideal RC cell against the closed-form ramp response to 0.5 %) | built |
 | DR-6 a failed run shipped as a smaller library | `alcurve sim` fails naming cell, arc, edge, slew and load: `measure::tests::one_point_short_fails`, `failed_value_fails_naming_point`, `solver_error_names_the_next_point`, `glitch_just_past_the_limit_fails`, `unsettled_window_fails`, `session_cut_short_fails`; a non-zero exit of ngspice fails the session | built |
 | DR-7 internal energy low by 0.01·C·VDD² | not built yet: internal power; the raw results keep the supply charge and the output at the window's end | open (`release3:internal-power`, `release3:energy-check`) |
 | DR-8 faults caught only at the right point | `load_index_x1000`, `reversed_ladder`, `swapped_rise_fall` and `doubled_length_dfrtp4` recorded below, each with its shift and the clean residual at the same point; every catch lies more than 1 ps beyond the bound. The doubled length is written `l=300000u` and the patch fails when X5 is not found. The latch fault is not built yet | partly built (`fault:negative-unate-latch-d`) |
-| DR-9 refinement at its limits | `alcurve refine` splits every interval whose worst test point (its arithmetic midpoint at each grid value of the other axis, every level and edge) exceeds half the ECSM bound, and repeats until none does: `refine::tests::an_interval_over_half_the_bound_is_split_and_one_under_is_not`, `judged_intervals_carry_the_worst_edge_and_level`, `a_three_by_three_grid_has_six_slew_and_six_load_test_points`. On dfxbp_2 the kit's grids leave no interval above half the bound (worst 0.41, CLK->Q slew 0.6507..1.5 ns; `alcurve refine --cell sky130_fd_sc_hd__dfxbp_2 --jobs 4`, 2026-12-19) | built |
+| DR-9 refinement at its limits | `alcurve refine` splits every interval whose worst test point (its arithmetic midpoint at each grid value of the other axis, every level and edge) exceeds half the ECSM bound, and repeats until none does: `refine::tests::an_interval_over_half_the_bound_is_split_and_one_under_is_not`, `judged_intervals_carry_the_worst_edge_and_level`, `a_three_by_three_grid_has_six_slew_and_six_load_test_points`. On the four flops the kit's grids leave no interval above half the bound (worst 0.48, edfxtp_1 CLK->Q slew 0.6507..1.5 ns; `alcurve refine --jobs 4`, 2026-12-19) | built |
 | DR-10 levels typed for tt | `engine::levels_scale_with_the_corner_voltage` (a 1.6 V header gives 0.032 V to 1.568 V); every level in the deck is computed from the header's VDD | built |
-| DR-11 refinement multiplied every later step | a budget of 64 grid points a table on average over the edges refined, for the whole library, spent worst interval first; at the budget refine writes what it chose and fails naming cell, arc, axis and interval; no point is simulated twice (`build/tt/refine/CELL.json`): `refine::tests::the_worse_interval_is_split_first_in_either_order`, `the_budget_reached_names_the_interval`, `a_garbled_store_fails_and_another_key_starts_afresh`, `missing_or_garbled_cell_files_fail`, `the_rewritten_cell_file_keeps_the_text_above_and_reads_back`. dfxbp_2 uses 196 of its 256 points (same run) | built |
+| DR-11 refinement multiplied every later step | a budget of 64 grid points a table on average over the edges refined, for the whole library, spent worst interval first; at the budget refine writes what it chose and fails naming cell, arc, axis and interval; no point is simulated twice (`build/tt/refine/CELL.json`): `refine::tests::the_worse_interval_is_split_first_in_either_order`, `the_budget_reached_names_the_interval`, `a_garbled_store_fails_and_another_key_starts_afresh`, `missing_or_garbled_cell_files_fail`, `the_rewritten_cell_file_keeps_the_text_above_and_reads_back`. the four flops use 539 of their 704 points (same run) | built |
 | DR-12 playback undercounted | not built yet: `alcurve check playback` | open (`release2:playback`) |
 | DR-13 the 2 ps step was missing from the budget | TMAX is set per point from the load (1 to 20 ps) and the stop time from the slew and the load; the second run at half TMAX is not built yet | partly built (`proof:half-tmax`) |
 | DR-14 fault runs repeated the direct simulations | `alcurve direct` runs once after `sim` into `build/tt/direct/CELL.json`, keyed by a hash of the netlist, the deck and the grid, and runs a cell again only when its key changes (`direct::tests::the_key_follows_every_part`); `alcurve check ecsm` only reads the written library and the stored runs, so the reversed-ladder fault rebuilds with `alcurve lib` alone and its check takes under a second | built |
