@@ -15,7 +15,7 @@ export TMPDIR      ?= /tmp
 
 ALCURVE := target/release/alcurve
 
-.PHONY: all setup build sim lib rc direct check-ecsm plots check
+.PHONY: all setup build sim lib rc direct refine check-ecsm check-tmax plots check
 
 # ---------------------------------------------------------------------------
 # main job: every described cell at the corner
@@ -45,8 +45,14 @@ rc: build
 direct: build
 	$(ALCURVE) direct --corner $(CORNER) --jobs $(JOBS)
 
+refine: build
+	$(ALCURVE) refine --corner $(CORNER) --jobs $(JOBS)
+
 check-ecsm: build
 	$(ALCURVE) check ecsm --corner $(CORNER)
+
+check-tmax: build
+	$(ALCURVE) check tmax --corner $(CORNER) --jobs $(JOBS) --cell sky130_fd_sc_hd__dfrtp_4
 
 plots:
 	python3 scripts/plot_ecsm.py --build build --corner $(CORNER)

@@ -78,7 +78,7 @@ the test or run that covers it. Status per finding is kept in the project's revi
      - one TMAX for the whole transient
      - medium
      - TMAX and stop time per point; second run at half TMAX
-     - per-point TMAX built; half-TMAX run not built yet
+     - step::tests; alcurve check tmax on dfrtp_4 (the cap went from 20 ps to 10 ps when the first proof run failed)
    * - DR-14
      - fault runs repeated the direct simulations
      - low

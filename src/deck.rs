@@ -24,9 +24,11 @@ pub const SETTLE_BASE_SECONDS: f64 = 0.3e-9;
 pub const SETTLE_TAUS: f64 = 6.0;
 pub const RESPONSE_SECONDS: f64 = 0.5e-9;
 
-// time step bound: about a 40th of the output's 10-90 % time, 1 to 20 ps
+// time step bound: about a 40th of the output's 10-90 % time, 1 to 10 ps.
+// At 20 ps the first crossing of dfrtp_4 CLK-Q fall at its slowest point
+// moved by 2.4 ps at half the step, past a tenth of the bound.
 pub const TMAX_MIN_SECONDS: f64 = 1e-12;
-pub const TMAX_MAX_SECONDS: f64 = 20e-12;
+pub const TMAX_MAX_SECONDS: f64 = 10e-12;
 pub const TMAX_PER_TRANSITION: f64 = 1.0 / 40.0;
 
 // pin capacitance ramp and charge window
@@ -43,6 +45,8 @@ pub struct Setup<'a> {
     pub options: String,
     /// subcircuit ports in netlist order
     pub ports: Vec<String>,
+    /// TMAX of every point times this; 1 but for the step proof
+    pub tmax_scale: f64,
 }
 
 /// One arc and edge of the deck, with the grid it runs over.
@@ -240,9 +244,13 @@ fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, le
     values.insert("settle_per_farad", format!("{:.6e}", SETTLE_TAUS * drive_ohm));
     values.insert("phases_end", seconds(edge.init.len() as f64 * PHASE_SECONDS));
     values.insert("response", seconds(RESPONSE_SECONDS));
-    values.insert("tmax_base", seconds(TMAX_MIN_SECONDS));
-    values.insert("tmax_per_farad", format!("{:.6e}", transition_per_farad * TMAX_PER_TRANSITION));
-    values.insert("tmax_max", seconds(TMAX_MAX_SECONDS));
+    let scale = setup.tmax_scale;
+    if !(scale > 0.0 && scale <= 1.0) {
+        bail!("{}: TMAX scale {scale} is not in (0, 1]", cell.cell);
+    }
+    values.insert("tmax_base", seconds(TMAX_MIN_SECONDS * scale));
+    values.insert("tmax_per_farad", format!("{:.6e}", transition_per_farad * TMAX_PER_TRANSITION * scale));
+    values.insert("tmax_max", seconds(TMAX_MAX_SECONDS * scale));
     values.insert("output_loads", cell.outputs.iter().map(|o| format!("alter cl_{} = $&cload", net(o))).collect::<Vec<_>>().join("\n    "));
     values.insert("alters", edge_alters(cell, edge, vdd)?);
     values.insert("event_net", net(edge.event_pin()));

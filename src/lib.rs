@@ -18,4 +18,5 @@ pub mod project;
 pub mod rc;
 pub mod refine;
 pub mod states;
+pub mod step;
 pub mod tables;

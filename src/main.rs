@@ -24,6 +24,7 @@ use alcurve::project::{self, PendingRow, Settings};
 use alcurve::rc;
 use alcurve::refine;
 use alcurve::states::{self, SideStates};
+use alcurve::step;
 use alcurve::tables;
 
 #[derive(Parser)]
@@ -88,6 +89,15 @@ enum CheckCommand {
         /// cells by full or short name (default: every cells/*.toml)
         #[arg(long)]
         cell: Vec<String>,
+    },
+    /// Numerical error: each arc's fastest and slowest points again at half TMAX
+    Tmax {
+        /// cells by full or short name (default: every cells/*.toml)
+        #[arg(long)]
+        cell: Vec<String>,
+        /// sessions at once (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
     },
 }
 
@@ -172,6 +182,7 @@ fn setup<'a>(context: &'a Inputs, settings: &Settings, ports: &[String]) -> Setu
         scale: settings.scale.clone(),
         options: settings.options.clone(),
         ports: ports.to_vec(),
+        tmax_scale: 1.0,
     }
 }
 
@@ -532,6 +543,68 @@ fn check_ecsm_command(context: &Inputs, build: &Path, names: &[String]) -> Resul
     Ok(())
 }
 
+fn check_tmax_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
+    let settings = Settings::read(Path::new("."), &context.kit)?;
+    let netlist_text = kit::read(&settings.netlist)?;
+    let origin = settings.netlist.display().to_string();
+    let corner = context.corner.name;
+
+    let mut runs = Vec::new();
+    let mut raws = Vec::new();
+    for cell in select(&context.cells, names)? {
+        let raw = read_raw(build, corner, &cell.cell)?;
+        let grids = cell.arc_grids(&context.header)?;
+        let named: Vec<(String, _)> = cell.arcs.iter().map(|a| a.name()).zip(grids.iter().cloned()).collect();
+        let points = step::extreme_points(&named);
+        let subcircuit = kit::subcircuit(&netlist_text, &cell.cell, &origin)?;
+        let mut setup = setup(context, &settings, &subcircuit.ports);
+        setup.tmax_scale = step::TMAX_SCALE;
+        let deck = deck::deck(&setup, cell, &grids, &Sample::Points(&points), &states::chosen_in(&raw))?;
+        let folder = build.join(corner).join("step").join(&cell.cell);
+        fresh_folder(&folder, &subcircuit.text)?;
+        runs.push((cell, deck, folder));
+        raws.push(raw);
+    }
+
+    let volts = ladder::volts(&context.header);
+    let mut failures = Vec::new();
+    for ((half, raw), (cell, _, _)) in run_decks(context, &runs, jobs.unwrap_or_else(ngspice::default_jobs)).into_iter().zip(&raws).zip(&runs) {
+        let judged = half.and_then(|half| {
+            for (grid, half) in step::pairs(raw, &half)? {
+                let comparisons = step::compare(grid, half, &volts)?;
+                let worst = ecsm::worst(&comparisons).context("no comparison")?;
+                let share = worst.ratio() / step::SHARE_OF_BOUND;
+                let name = format!("{} {}->{} {}", cell.cell, half.related_pin, half.pin, half.edge);
+                let line = format!(
+                    "{name}: half TMAX moves a crossing by at most {:.3} ps, {:.2} of a tenth of the bound, at slew {} load {} level {:.4} V ({:.2} ps at half TMAX)",
+                    worst.error() * 1e12,
+                    share,
+                    worst.slew,
+                    worst.load,
+                    worst.level,
+                    worst.reference * 1e12
+                );
+                if share > 1.0 {
+                    failures.push(format!("{line}: out of tolerance"));
+                } else {
+                    println!("{line}");
+                }
+            }
+            Ok(())
+        });
+        if let Err(error) = judged {
+            failures.push(format!("{}: {error:#}", cell.cell));
+        }
+    }
+    if !failures.is_empty() {
+        for failure in &failures {
+            println!("FAIL {failure}");
+        }
+        bail!("alcurve check tmax: {} misses", failures.len());
+    }
+    Ok(())
+}
+
 fn main() {
     let cli = Cli::parse();
     let result = load(&cli.corner).and_then(|context| match &cli.command {
@@ -542,6 +615,7 @@ fn main() {
         Command::Direct { cell, jobs } => direct_command(&context, &cli.build, cell, *jobs),
         Command::Refine { cell, jobs } => refine_command(&context, &cli.build, cell, *jobs),
         Command::Check { what: CheckCommand::Ecsm { cell } } => check_ecsm_command(&context, &cli.build, cell),
+        Command::Check { what: CheckCommand::Tmax { cell, jobs } } => check_tmax_command(&context, &cli.build, cell, *jobs),
     });
     if let Err(error) = result {
         eprintln!("alcurve: {error:#}");

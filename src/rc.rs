@@ -343,6 +343,7 @@ pub fn simulate(header: &Header, corner: &str, solver: &Solver, folder: &Path) -
         scale: solver.scale.clone(),
         options: solver.options.clone(),
         ports: subcircuit.ports.clone(),
+        tmax_scale: 1.0,
     };
     let deck = deck::cell_deck(&setup, &cell, std::slice::from_ref(&grid))?;
     let session = Session {

@@ -41,6 +41,7 @@ fn kit_cell<'a>(header: &'a Header, cell: &str, ports: &[&str]) -> (CellDesc, Se
         scale: "1.0u".into(),
         options: "reltol=1e-4".into(),
         ports: ports.iter().map(|p| p.to_string()).collect(),
+        tmax_scale: 1.0,
     };
     (CellDesc::from_file(&path).unwrap(), setup)
 }
@@ -132,6 +133,7 @@ fn ideal_parts<'a>(header: &'a Header, folder: &str) -> (CellDesc, PathBuf, Setu
         scale: "1.0u".into(),
         options: "reltol=1e-4".into(),
         ports: subcircuit.ports.clone(),
+        tmax_scale: 1.0,
     };
     (cell, folder, setup)
 }

@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 | command | does |
 |---|---|
 | `make` | installs what is missing, builds, characterises every cell in `cells/` at tt and writes `build/lib/tt/alcurve_tt.lib` |
-| `make check` | the tests: the build, the RC proof, the characterisation of the four flops (`CHECK_CELLS`), their direct runs at unseen points, the library, the ECSM check, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, then the pending list |
+| `make check` | the tests: the build, the RC proof, the characterisation of the four flops (`CHECK_CELLS`), their direct runs at unseen points, the library, the ECSM check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, then the pending list |
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`.
@@ -51,6 +51,7 @@ The `alcurve` command line runs from the project's root.
 | `alcurve rc` | the kit's tt Liberty and models, `templates/rc.sp` | `build/tt/rc/` (deck, log, waveforms, `rc.json`); prints each crossing, the 50 %, 10-90 % and energy figures against the closed form of an ideal RC, and fails naming every miss |
 | `alcurve direct [--cell C] [--jobs N]` | as `alcurve sim` | `build/tt/direct/run/CELL/`, `build/tt/direct/CELL.json` |
 | `alcurve refine [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/` | `build/tt/refine/CELL.json` (every run refine made), `build/tt/refine/intervals.csv`, the `[[grid]]` tables at the end of `cells/CELL.toml`; prints a line a round and a table per arc, and fails at the point budget naming the interval it did not split |
+| `alcurve check tmax [--cell C] [--jobs N]` | as `alcurve direct` | `build/tt/step/CELL/`; prints each edge's largest move of a crossing at half TMAX, and fails past a tenth of the ECSM bound |
 | `alcurve check ecsm [--cell C]` | the written library, `build/tt/direct/`, `build/tt/raw/`, `signoff/pending` | prints each edge's worst error; `build/check/ecsm_tt.csv` |
 | `scripts/plot_ecsm.py` | `build/tt/raw/`, the plot waveforms of `build/tt/run/`, `build/tt/rc/rc.json` | `build/plots/*.png` |
 
@@ -127,7 +128,8 @@ keyed like the direct runs, so that no point is simulated twice, and the grid po
 cell file, which names the date, the command, the worst ratio left and the points used; the
 text above that line is kept byte for byte. For the four flops the kit's 7x7 grids already
 hold every interval within half the bound (worst 0.48, edfxtp_1 CLK->Q, slew 0.6507..1.5 ns;
-`alcurve refine --jobs 4`, 2026-12-19, 924 runs in one round of 95 s on four cores). Each cell
+`alcurve refine --jobs 4`, 2026-12-19, 924 runs in one round of 107 s on four cores, TMAX
+capped at 10 ps). Each cell
 file therefore holds the kit's indices and 84 refine points an arc, and 539 of the 704 points
 of the budget are used.
 
@@ -137,6 +139,13 @@ the grid in a session of its own. The state with the largest sum of the four del
 characterised over the whole grid, and `alcurve direct` runs it too. The log names the chosen
 state, each state's corner delays and the largest spread between states at a corner. These
 figures are kept in the raw results beside the edge.
+
+Each point's transient runs with a step bound TMAX of a 40th of the output's expected 10-90 %
+time, from 1 to 10 ps. `alcurve check tmax` proves the numerical error: it runs the fastest
+and the slowest point of every arc of dfrtp_4 again at half TMAX, and every crossing must stay
+within a tenth of the ECSM bound of the first run. A cap of 20 ps failed this proof (2.4 ps at
+the first crossing of CLK->Q fall at slew 1.5 ns and 0.551 pF, against 2.2 ps allowed), so the
+cap is 10 ps.
 
 Pin capacitance is the charge that the pin's source delivers over a 100 ps ramp, divided by
 VDD, rise and fall apart, with the cell in a state where the pin switches no output. A clock
