@@ -173,6 +173,35 @@ fn raw_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
     build.join(corner).join("raw").join(format!("{cell}.json"))
 }
 
+/// The netlist that the decks and signoff share, and the solver settings.
+struct Netlist {
+    settings: Settings,
+    text: String,
+    origin: String,
+}
+
+impl Netlist {
+    fn open(context: &Inputs) -> Result<Netlist> {
+        let settings = Settings::read(Path::new("."), &context.kit)?;
+        let text = kit::read(&settings.netlist)?;
+        let origin = settings.netlist.display().to_string();
+        Ok(Netlist { settings, text, origin })
+    }
+
+    fn of(&self, cell: &CellDesc) -> Result<kit::Subcircuit> {
+        kit::subcircuit(&self.text, &cell.cell, &self.origin)
+    }
+}
+
+/// Side states that sim chose, for a cell that has them.
+fn chosen_states(build: &Path, corner: &str, cell: &CellDesc) -> Result<BTreeMap<String, usize>> {
+    let has_states = cell.arcs.iter().any(|a| a.edges.iter().any(|e| !e.states.is_empty()));
+    if !has_states {
+        return Ok(BTreeMap::new());
+    }
+    Ok(states::chosen_in(&read_raw(build, corner, &cell.cell)?))
+}
+
 fn setup<'a>(context: &'a Inputs, settings: &Settings, ports: &[String]) -> Setup<'a> {
     Setup {
         header: &context.header,
@@ -217,13 +246,12 @@ fn run_decks(context: &Inputs, runs: &[(&CellDesc, deck::Deck, PathBuf)], jobs: 
 }
 
 fn sim_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
-    let settings = Settings::read(Path::new("."), &context.kit)?;
-    let netlist_text = kit::read(&settings.netlist)?;
-    let origin = settings.netlist.display().to_string();
+    let netlist = Netlist::open(context)?;
+    let settings = &netlist.settings;
     let corner = context.corner.name;
     let jobs = jobs.unwrap_or_else(ngspice::default_jobs);
     let mut failures = Vec::new();
-    let netlist_of = |cell: &CellDesc| kit::subcircuit(&netlist_text, &cell.cell, &origin);
+    let netlist_of = |cell: &CellDesc| netlist.of(cell);
 
     // side states: every state at the grid's corners, then the slowest over the grid
     let mut probes = Vec::new();
@@ -232,7 +260,7 @@ fn sim_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<us
             continue;
         }
         let subcircuit = netlist_of(cell)?;
-        let setup = setup(context, &settings, &subcircuit.ports);
+        let setup = setup(context, settings, &subcircuit.ports);
         let deck = deck::deck(&setup, cell, &cell.arc_grids(&context.header)?, &Sample::Corners, &BTreeMap::new())?;
         let folder = build.join(corner).join("states").join(&cell.cell);
         fresh_folder(&folder, &subcircuit.text)?;
@@ -269,7 +297,7 @@ fn sim_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<us
         if !probes.iter().any(|(c, _, _)| c.cell == cell.cell) || choice.is_some() {
             let chosen: BTreeMap<String, usize> = choice.into_iter().flatten().map(|(k, r)| (k.clone(), r.chosen)).collect();
             let subcircuit = netlist_of(cell)?;
-            let setup = setup(context, &settings, &subcircuit.ports);
+            let setup = setup(context, settings, &subcircuit.ports);
             let deck = deck::deck(&setup, cell, &cell.arc_grids(&context.header)?, &Sample::Grid, &chosen)?;
             let folder = ngspice::folder(build, corner, &cell.cell);
             fresh_folder(&folder, &subcircuit.text)?;
@@ -328,9 +356,7 @@ fn read_raw(build: &Path, corner: &str, cell: &str) -> Result<RawCell> {
 }
 
 fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
-    let settings = Settings::read(Path::new("."), &context.kit)?;
-    let netlist_text = kit::read(&settings.netlist)?;
-    let origin = settings.netlist.display().to_string();
+    let netlist = Netlist::open(context)?;
     let corner = context.corner.name;
 
     let mut runs = Vec::new();
@@ -338,12 +364,11 @@ fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option
     for cell in select(&context.cells, names)? {
         let arc_grids = cell.arc_grids(&context.header)?;
         let points = direct::cell_points(cell, &arc_grids)?;
-        let subcircuit = kit::subcircuit(&netlist_text, &cell.cell, &origin)?;
-        let setup = setup(context, &settings, &subcircuit.ports);
+        let subcircuit = netlist.of(cell)?;
+        let setup = setup(context, &netlist.settings, &subcircuit.ports);
 
         // edges with side states run in the state that sim chose
-        let has_states = cell.arcs.iter().any(|a| a.edges.iter().any(|e| !e.states.is_empty()));
-        let chosen = if has_states { states::chosen_in(&read_raw(build, corner, &cell.cell)?) } else { BTreeMap::new() };
+        let chosen = chosen_states(build, corner, cell)?;
         let deck = deck::deck(&setup, cell, &arc_grids, &Sample::Points(&points), &chosen)?;
         let key = direct::hash(&[&subcircuit.text, &deck.text, &format!("{arc_grids:?}")]);
 
@@ -391,18 +416,15 @@ fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option
 }
 
 fn refine_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
-    let settings = Settings::read(Path::new("."), &context.kit)?;
-    let netlist_text = kit::read(&settings.netlist)?;
-    let origin = settings.netlist.display().to_string();
+    let netlist = Netlist::open(context)?;
     let mut inputs = Vec::new();
     for cell in select(&context.cells, names)? {
-        let subcircuit = kit::subcircuit(&netlist_text, &cell.cell, &origin)?;
-        let has_states = cell.arcs.iter().any(|a| a.edges.iter().any(|e| !e.states.is_empty()));
-        let chosen = if has_states { states::chosen_in(&read_raw(build, context.corner.name, &cell.cell)?) } else { BTreeMap::new() };
+        let subcircuit = netlist.of(cell)?;
+        let chosen = chosen_states(build, context.corner.name, cell)?;
         inputs.push(refine::CellInput {
             desc: cell,
             path: Path::new("cells").join(format!("{}.toml", cell.cell)),
-            setup: setup(context, &settings, &subcircuit.ports),
+            setup: setup(context, &netlist.settings, &subcircuit.ports),
             netlist: subcircuit.text,
             raw: raw_path(build, context.corner.name, &cell.cell),
             chosen,
@@ -544,9 +566,7 @@ fn check_ecsm_command(context: &Inputs, build: &Path, names: &[String]) -> Resul
 }
 
 fn check_tmax_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
-    let settings = Settings::read(Path::new("."), &context.kit)?;
-    let netlist_text = kit::read(&settings.netlist)?;
-    let origin = settings.netlist.display().to_string();
+    let netlist = Netlist::open(context)?;
     let corner = context.corner.name;
 
     let mut runs = Vec::new();
@@ -556,8 +576,8 @@ fn check_tmax_command(context: &Inputs, build: &Path, names: &[String], jobs: Op
         let grids = cell.arc_grids(&context.header)?;
         let named: Vec<(String, _)> = cell.arcs.iter().map(|a| a.name()).zip(grids.iter().cloned()).collect();
         let points = step::extreme_points(&named);
-        let subcircuit = kit::subcircuit(&netlist_text, &cell.cell, &origin)?;
-        let mut setup = setup(context, &settings, &subcircuit.ports);
+        let subcircuit = netlist.of(cell)?;
+        let mut setup = setup(context, &netlist.settings, &subcircuit.ports);
         setup.tmax_scale = step::TMAX_SCALE;
         let deck = deck::deck(&setup, cell, &grids, &Sample::Points(&points), &states::chosen_in(&raw))?;
         let folder = build.join(corner).join("step").join(&cell.cell);

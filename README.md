@@ -144,8 +144,8 @@ Each point's transient runs with a step bound TMAX of a 40th of the output's exp
 time, from 1 to 10 ps. `alcurve check tmax` proves the numerical error: it runs the fastest
 and the slowest point of every arc of dfrtp_4 again at half TMAX, and every crossing must stay
 within a tenth of the ECSM bound of the first run. A cap of 20 ps failed this proof (2.4 ps at
-the first crossing of CLK->Q fall at slew 1.5 ns and 0.551 pF, against 2.2 ps allowed), so the
-cap is 10 ps.
+the first crossing of CLK->Q fall at slew 1.5 ns and 0.551 pF, against 2.2 ps allowed;
+`alcurve check tmax --cell sky130_fd_sc_hd__dfrtp_4`, 2026-12-19), so the cap is 10 ps.
 
 Pin capacitance is the charge that the pin's source delivers over a 100 ps ramp, divided by
 VDD, rise and fall apart, with the cell in a state where the pin switches no output. A clock
