@@ -44,6 +44,6 @@ read from that command's log in the fault's folder under `build/signoff/alcurve/
 | fault | item that caught it | faulted | clean residual at the same arc | run |
 |---|---|---|---|---|
 | load_index_x1000 | arcs: dfxbp_2 delay CLK-Q_N fall, slew 282.3 ps | table 320.8 ps at 500 fF, ngspice 1144 ps (−71.9 %, allowed 57.2 ps) | 320.8 ps against 320.8 ps at 0.5 fF (under 0.01 %) | `signoff run signoff/alcurve.toml --only faults`, 2026-12-19 |
-| reversed_ladder | `alcurve check ecsm --cell sky130_fd_sc_hd__dfxbp_2`: CLK->Q rise out of tolerance (also not monotone), and so are the other three edges | 1985 ps off at slew 0.01914, load 0.167 pF, 0.036 V (direct 214.7 ps, ECSM 2199.8 ps), 185 times the 10.7 ps bound | worst 4.54 ps against 14.6 ps (0.31 of the bound) on CLK->Q rise | `signoff run signoff/alcurve.toml --only faults`, 2026-12-19 |
-| swapped_rise_fall | arcs: dfrtp_4 delay CLK-Q fall, slew 650.7 ps, load 16.6 fF | table 372.8 ps, ngspice 428.3 ps (−13.0 %, allowed 21.4 ps), 34 ps beyond the bound | 428.4 ps against 428.3 ps | `signoff run signoff/alcurve.toml` on the tree of commit 2397556, 2026-12-19 |
+| reversed_ladder | `alcurve check ecsm --cell sky130_fd_sc_hd__dfxbp_2`: CLK->Q rise out of tolerance (also not monotone), and so are the other three edges | 3063 ps off at slew 0.01, load 0.2587 pF, 0.036 V (direct 224.7 ps, ECSM 3287.5 ps), 273 times the 11.2 ps bound | worst 5.14 ps against 14.5 ps (0.35 of the bound) on CLK->Q rise | `signoff run signoff/alcurve.toml --only faults` on the tree of b39764a, 2026-12-19 |
+| swapped_rise_fall | arcs: dfrtp_4 delay CLK-Q fall, slew 650.7 ps, load 16.6 fF | table 372.8 ps, ngspice 428.3 ps (−13.0 %, allowed 21.4 ps), 34 ps beyond the bound | 428.4 ps against 428.3 ps | `signoff run signoff/alcurve.toml` on the tree of commit 2397556, 2026-12-19; the same figures on the tree of b39764a |
 | doubled_length_dfrtp4 | arcs: dfrtp_4 delay CLK-Q rise, slew 23.05 ps, load 53.35 fF | table 383.6 ps, ngspice 358.5 ps (+7.0 %, allowed 17.9 ps), 7.2 ps beyond the bound | 358.1 ps against 358.4 ps | the same run |
