@@ -8,6 +8,7 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
+use crate::axis::{on_axis, round_significant};
 use crate::cells::CellDesc;
 use crate::liberty::header::ArcGrid;
 use crate::measure::EdgeResult;
@@ -76,22 +77,12 @@ pub fn hash(parts: &[&str]) -> String {
     format!("{h:016x}")
 }
 
-fn round(value: f64) -> f64 {
-    let scale = 10f64.powi(DIGITS - 1 - value.abs().log10().floor() as i32);
-    (value * scale).round() / scale
-}
-
 /// Interval of an ascending axis that holds x (the last holds its upper end).
 fn interval_of(axis: &[f64], x: f64) -> Option<usize> {
     if axis.len() < 2 || x < axis[0] || x > axis[axis.len() - 1] {
         return None;
     }
     axis.windows(2).position(|w| x <= w[1])
-}
-
-/// Is `x` a value of the grid axis itself?
-fn on_axis(axis: &[f64], x: f64) -> bool {
-    axis.iter().any(|a| (a - x).abs() <= 1e-12 * a.abs().max(1e-30))
 }
 
 /// An off-grid coordinate must keep MARGIN_SHARE of its interval from every
@@ -136,7 +127,7 @@ fn inside(draw: &mut Draw, axis: &[f64], refine: &[f64], k: usize, name: &str) -
     let (low, high) = (axis[k], axis[k + 1]);
     for _ in 0..100 {
         let share = MARGIN_SHARE + (1.0 - 2.0 * MARGIN_SHARE) * draw.unit();
-        let x = round(low + share * (high - low));
+        let x = round_significant(low + share * (high - low), DIGITS);
         if clear_of(axis, refine, x, name).is_ok() {
             return Ok(x);
         }

@@ -4,6 +4,7 @@
 
 use anyhow::{Context, Result, bail};
 
+use crate::axis::position;
 use crate::cells::Sense;
 use crate::interp;
 use crate::liberty::parse::{Group, numbers};
@@ -45,10 +46,6 @@ fn one_number(group: &Group, name: &str) -> Result<f64> {
 fn number_list(group: &Group, name: &str) -> Result<Vec<f64>> {
     let args = group.complex(name).with_context(|| format!("{} {:?}: no {name}", group.kind, group.args))?;
     numbers(&args.join(",")).with_context(|| format!("{} {:?}: {name}", group.kind, group.args))
-}
-
-fn position(axis: &[f64], value: f64) -> Option<usize> {
-    axis.iter().position(|a| (a - value).abs() <= 1e-9 * a.abs().max(1e-30))
 }
 
 /// The ECSM of an arc and edge as written in a library, or None when the

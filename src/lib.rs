@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 pub mod assemble;
+pub mod axis;
 pub mod cells;
 pub mod deck;
 pub mod direct;

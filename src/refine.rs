@@ -10,6 +10,7 @@ use std::time::Instant;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
+use crate::axis::{on_axis, round_significant, same};
 use crate::cells::CellDesc;
 use crate::deck::{self, Sample, Setup};
 use crate::direct;
@@ -49,27 +50,9 @@ impl Axis {
     }
 }
 
-fn round(value: f64, digits: i32) -> f64 {
-    if value == 0.0 || !value.is_finite() {
-        return value;
-    }
-    let scale = 10f64.powi(digits - 1 - value.abs().log10().floor() as i32);
-    (value * scale).round() / scale
-}
-
 /// Arithmetic midpoint of an interval, to the kit's six digits.
 pub fn midpoint(low: f64, high: f64) -> f64 {
-    round(0.5 * (low + high), DIGITS)
-}
-
-/// Same coordinate: every value is printed and read back unchanged, so only
-/// rounding noise is allowed.
-fn same(a: f64, b: f64) -> bool {
-    (a - b).abs() <= 1e-12 * a.abs().max(b.abs()).max(1e-30)
-}
-
-fn on_axis(axis: &[f64], x: f64) -> bool {
-    axis.iter().any(|a| same(*a, x))
+    round_significant(0.5 * (low + high), DIGITS)
 }
 
 /// A point where interpolation is held against a direct run: the midpoint
@@ -122,7 +105,7 @@ impl ArcPlan {
 
     pub fn interval_text(&self, axis: Axis, interval: usize) -> String {
         let values = self.axis(axis);
-        format!("{} interval {}..{}", axis.name(), round(values[interval], 4), round(values[interval + 1], 4))
+        format!("{} interval {}..{}", axis.name(), round_significant(values[interval], 4), round_significant(values[interval + 1], 4))
     }
 }
 

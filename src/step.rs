@@ -6,6 +6,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
+use crate::axis::same;
 use crate::ecsm::Comparison;
 use crate::liberty::header::ArcGrid;
 use crate::measure::{EdgeResult, RawCell};
@@ -36,7 +37,6 @@ pub fn compare(grid: &EdgeResult, half: &EdgeResult, volts: &[f64]) -> Result<Ve
     }
     let mut comparisons = Vec::new();
     for point in &half.points {
-        let same = |a: f64, b: f64| (a - b).abs() <= 1e-9 * a.abs().max(b.abs());
         let run = grid
             .points
             .iter()
