@@ -9,7 +9,7 @@ use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 
 use crate::liberty::header::{ArcGrid, Header};
-use crate::library::Ff;
+use crate::library::{Ff, Latch, Statetable};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "lowercase")]
@@ -113,6 +113,15 @@ pub struct TestCellDesc {
     pub scan_out: String,
 }
 
+/// The pins of an integrated clock gate, for clock_gate_*_pin.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ClockGateDesc {
+    pub clock: String,
+    pub enable: String,
+    pub out: String,
+}
+
 /// A grid chosen for one arc in place of the kit's, and the points that
 /// chose it (kept clear of by the unseen points).
 #[derive(Debug, Clone, Deserialize)]
@@ -135,7 +144,16 @@ pub struct CellDesc {
     #[serde(default)]
     pub clocks: Vec<String>,
     pub ff: Option<Ff>,
+    pub latch: Option<Latch>,
+    /// Liberty clock_gating_integrated_cell, with the pins it names
+    pub clock_gating_integrated_cell: Option<String>,
+    pub clock_gate: Option<ClockGateDesc>,
+    /// internal nodes and their table, read by state_function
+    pub statetable: Option<Statetable>,
+    #[serde(default)]
     pub functions: BTreeMap<String, String>,
+    #[serde(default)]
+    pub state_functions: BTreeMap<String, String>,
     /// Liberty nextstate_type of inputs (data, scan_in, scan_enable)
     #[serde(default)]
     pub nextstate_type: BTreeMap<String, String>,
@@ -203,7 +221,16 @@ impl CellDesc {
             if !self.drive_kohm.contains_key(output) {
                 bail!("{}: drive_kohm has no entry for {output}", self.cell);
             }
+            if self.functions.contains_key(output) == self.state_functions.contains_key(output) {
+                bail!("{}: {output} needs a function or a state_function, not both", self.cell);
+            }
         }
+        for pin in self.functions.keys().chain(self.state_functions.keys()) {
+            if !is_output(pin) {
+                bail!("{}: a function on {pin}, not an output", self.cell);
+            }
+        }
+        self.check_storage()?;
         for (k, arc) in self.arcs.iter().enumerate() {
             let arc_name = format!("{} {}", self.cell, arc.name());
             if self.arcs[..k].iter().any(|a| a.name() == arc.name()) {
@@ -288,6 +315,47 @@ impl CellDesc {
                     bail!("{what}: an index must hold two or more values above zero, ascending");
                 }
             }
+        }
+        Ok(())
+    }
+
+    /// ff, latch and clock gate groups: one storage kind, on the cell's own pins
+    fn check_storage(&self) -> Result<()> {
+        let is_input = |p: &str| self.inputs.iter().any(|i| i == p);
+        let is_output = |p: &str| self.outputs.iter().any(|o| o == p);
+        let kinds = [self.ff.is_some(), self.latch.is_some(), self.clock_gating_integrated_cell.is_some()];
+        if kinds.iter().filter(|k| **k).count() > 1 {
+            bail!("{}: more than one of ff, latch and clock_gating_integrated_cell", self.cell);
+        }
+        if self.clock_gating_integrated_cell.is_some() != self.clock_gate.is_some() {
+            bail!("{}: clock_gating_integrated_cell and clock_gate go together", self.cell);
+        }
+        if let Some(gate) = &self.clock_gate
+            && !(is_input(&gate.clock) && is_input(&gate.enable) && is_output(&gate.out))
+        {
+            bail!("{}: clock_gate names {}, {} and {}, not two inputs and an output", self.cell, gate.clock, gate.enable, gate.out);
+        }
+        match &self.statetable {
+            Some(table) => {
+                if table.inputs.is_empty() || table.nodes.is_empty() || table.table.is_empty() {
+                    bail!("{}: statetable needs inputs, nodes and rows", self.cell);
+                }
+                if let Some(pin) = table.inputs.iter().find(|p| !is_input(p)) {
+                    bail!("{}: statetable input {pin} is not an input", self.cell);
+                }
+                if let Some(node) = table.nodes.iter().find(|n| is_input(n) || is_output(n)) {
+                    bail!("{}: statetable node {node} is a pin of the cell", self.cell);
+                }
+                let columns = table.inputs.len() + 2 * table.nodes.len();
+                for row in &table.table {
+                    let words = row.split(':').map(|part| part.split_whitespace().count()).sum::<usize>();
+                    if row.split(':').count() != 3 || words != columns {
+                        bail!("{}: statetable row '{row}' is not inputs : nodes : next nodes", self.cell);
+                    }
+                }
+            }
+            None if !self.state_functions.is_empty() => bail!("{}: a state_function without a statetable", self.cell),
+            None => {}
         }
         Ok(())
     }

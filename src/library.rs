@@ -44,6 +44,7 @@ pub struct Timing {
 pub enum Direction {
     Input,
     Output,
+    Internal,
 }
 
 /// Pin capacitance in library units.
@@ -65,6 +66,12 @@ pub struct Pin {
     pub direction: Direction,
     pub clock: bool,
     pub function: Option<String>,
+    /// an output of a statetable cell
+    pub state_function: Option<String>,
+    /// an internal pin's node
+    pub internal_node: Option<String>,
+    /// clock_gate_clock_pin, clock_gate_enable_pin or clock_gate_out_pin
+    pub clock_gate_pin: Option<String>,
     pub capacitance: Option<PinCapacitance>,
     /// data, scan_in or scan_enable, on the inputs of a scan flop
     pub nextstate_type: Option<String>,
@@ -86,12 +93,22 @@ pub struct Ff {
 
 /// latch ("IQ", "IQ_N") group.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Latch {
     pub names: [String; 2],
     pub enable: String,
     pub data_in: String,
     pub clear: Option<String>,
     pub preset: Option<String>,
+}
+
+/// statetable ("CLK GATE", "M0"): rows of inputs : nodes : next nodes.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Statetable {
+    pub inputs: Vec<String>,
+    pub nodes: Vec<String>,
+    pub table: Vec<String>,
 }
 
 /// test_cell group of a scan flop: the flop without its scan mux, and the
@@ -109,6 +126,8 @@ pub struct Cell {
     pub area: f64,
     pub ff: Option<Ff>,
     pub latch: Option<Latch>,
+    pub clock_gating_integrated_cell: Option<String>,
+    pub statetable: Option<Statetable>,
     pub test_cell: Option<TestCell>,
     /// pg_pin groups: (name, pg_type, voltage_name), VPWR and VGND primary, VPB and VNB wells
     pub pg_pins: Vec<(String, String, String)>,

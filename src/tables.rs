@@ -89,17 +89,20 @@ pub fn cell(
             direction: Direction::Input,
             clock: desc.clocks.contains(input),
             function: None,
+            state_function: None,
+            internal_node: None,
+            clock_gate_pin: clock_gate_pin(desc, input),
             capacitance: Some(PinCapacitance { rise: rise / cap_unit, fall: fall / cap_unit }),
             nextstate_type: desc.nextstate_type.get(input).cloned(),
             timing: Vec::new(),
         });
     }
     for output in &desc.outputs {
-        let function = desc
-            .functions
-            .get(output)
-            .with_context(|| format!("{} {output}: no function", desc.cell))?
-            .clone();
+        let function = desc.functions.get(output).cloned();
+        let state_function = desc.state_functions.get(output).cloned();
+        if function.is_none() && state_function.is_none() {
+            bail!("{} {output}: no function", desc.cell);
+        }
         let mut timing = Vec::new();
         for arc in desc.arcs.iter().filter(|a| &a.pin == output) {
             let mut group = Timing {
@@ -147,10 +150,27 @@ pub fn cell(
             name: output.clone(),
             direction: Direction::Output,
             clock: false,
-            function: Some(function),
+            function,
+            state_function,
+            internal_node: None,
+            clock_gate_pin: clock_gate_pin(desc, output),
             capacitance: None,
             nextstate_type: None,
             timing,
+        });
+    }
+    for node in desc.statetable.iter().flat_map(|t| t.nodes.iter()) {
+        pins.push(Pin {
+            name: node.clone(),
+            direction: Direction::Internal,
+            clock: false,
+            function: None,
+            state_function: None,
+            internal_node: Some(node.clone()),
+            clock_gate_pin: None,
+            capacitance: None,
+            nextstate_type: None,
+            timing: Vec::new(),
         });
     }
     let pg_pins = vec![
@@ -159,7 +179,32 @@ pub fn cell(
         ("VPB".to_string(), "nwell".to_string(), "VPB".to_string()),
         ("VPWR".to_string(), "primary_power".to_string(), "VPWR".to_string()),
     ];
-    Ok(Cell { name: desc.cell.clone(), area, ff: desc.ff.clone(), latch: None, test_cell: test_cell(desc), pg_pins, pins })
+    Ok(Cell {
+        name: desc.cell.clone(),
+        area,
+        ff: desc.ff.clone(),
+        latch: desc.latch.clone(),
+        clock_gating_integrated_cell: desc.clock_gating_integrated_cell.clone(),
+        statetable: desc.statetable.clone(),
+        test_cell: test_cell(desc),
+        pg_pins,
+        pins,
+    })
+}
+
+/// clock_gate_clock_pin, _enable_pin or _out_pin where the pin has that role
+fn clock_gate_pin(desc: &CellDesc, pin: &str) -> Option<String> {
+    let gate = desc.clock_gate.as_ref()?;
+    let role = if pin == gate.clock {
+        "clock"
+    } else if pin == gate.enable {
+        "enable"
+    } else if pin == gate.out {
+        "out"
+    } else {
+        return None;
+    };
+    Some(format!("clock_gate_{role}_pin"))
 }
 
 /// The test_cell of a scan flop: its ff on the functional next state, and

@@ -155,3 +155,35 @@ fn dfrtp4_clear_arc_as_written() {
     assert!(clear.groups("cell_rise").next().is_none() && clear.groups("rise_transition").next().is_none());
     check_entries("sky130_fd_sc_hd__dfrtp_4", "Q", "RESET_B", &[("wave_Q-RESET_B_fall_6_6.dat", false, false, 6, 6)]);
 }
+
+/// The alter line of one input in the deck block of an arc and edge.
+fn deck_alter(cell: &str, arc: &str, edge: &str, input: &str) -> String {
+    let path = root().join("build/tt/run").join(cell).join("deck.sp");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    let block = text.split(&format!("* {arc} {edge}:")).nth(1).unwrap_or_else(|| panic!("no {arc} {edge} block"));
+    let prefix = format!("alter @v{input}[pwl]");
+    block.lines().map(str::trim).find(|l| l.starts_with(&prefix)).unwrap_or_else(|| panic!("no {prefix}")).to_string()
+}
+
+/// dlxtn_1 D to Q: GATE_N stays low through both D edges, Q sits at the
+/// stored level before D moves and follows it to the other rail, and one
+/// cell_rise and rise_transition entry matches a reading of its waveform.
+#[test]
+fn latch_output_follows_d_while_gate_n_is_low() {
+    let cell = "sky130_fd_sc_hd__dlxtn_1";
+    for edge in ["rise", "fall"] {
+        assert_eq!(deck_alter(cell, "Q-D", edge, "gate_n"), "alter @vgate_n[pwl] = [ 0 0 ]");
+    }
+    let vdd = 1.8;
+    for (file, rise) in [("wave_Q-D_rise_0_0.dat", true), ("wave_Q-D_fall_0_0.dat", false)] {
+        let samples = waveform(cell, file);
+        let moved = |v: f64| if rise { v > 0.01 * vdd } else { v < 0.99 * vdd };
+        let event = samples.iter().find(|s| moved(s.2)).expect("D moves").0;
+        let before = samples.iter().rev().find(|s| s.0 < event).expect("a sample before D moves");
+        let last = samples.last().unwrap();
+        let (stored, end) = if rise { (0.0, vdd) } else { (vdd, 0.0) };
+        assert!((before.1 - stored).abs() < 0.01 * vdd, "{file}: Q {} V before D moves", before.1);
+        assert!((last.1 - end).abs() < 0.01 * vdd, "{file}: Q {} V at the end", last.1);
+    }
+    check_entries(cell, "Q", "D", &[("wave_Q-D_rise_0_0.dat", true, true, 0, 0)]);
+}

@@ -262,6 +262,7 @@ fn tables(timing: &Timing) -> Vec<(&'static str, &Table)> {
 fn write_cell(out: &mut Out, templates: &Templates, cell: &Cell) {
     out.open(&format!("cell ({})", quote(&cell.name)));
     out.simple("area", &number(cell.area));
+    optional(out, "clock_gating_integrated_cell", &cell.clock_gating_integrated_cell);
     if let Some(ff) = &cell.ff {
         write_ff(out, ff);
     }
@@ -285,6 +286,15 @@ fn write_cell(out: &mut Out, templates: &Templates, cell: &Cell) {
     }
     for pin in &cell.pins {
         write_pin(out, templates, pin);
+    }
+    if let Some(statetable) = &cell.statetable {
+        out.open(&format!(
+            "statetable ({}, {})",
+            quote(&statetable.inputs.join(" ")),
+            quote(&statetable.nodes.join(" "))
+        ));
+        out.simple("table", &quote(&statetable.table.join(", ")));
+        out.close();
     }
     if let Some(test_cell) = &cell.test_cell {
         write_test_cell(out, test_cell);
@@ -320,6 +330,7 @@ fn direction_name(direction: Direction) -> &'static str {
     match direction {
         Direction::Input => "input",
         Direction::Output => "output",
+        Direction::Internal => "internal",
     }
 }
 
@@ -340,7 +351,12 @@ fn write_pin(out: &mut Out, templates: &Templates, pin: &Pin) {
     if pin.clock {
         out.simple("clock", &quote("true"));
     }
+    if let Some(role) = &pin.clock_gate_pin {
+        out.simple(role, &quote("true"));
+    }
     optional(out, "function", &pin.function);
+    optional(out, "state_function", &pin.state_function);
+    optional(out, "internal_node", &pin.internal_node);
     optional(out, "nextstate_type", &pin.nextstate_type);
     out.simple("related_power_pin", &quote("VPWR"));
     out.simple("related_ground_pin", &quote("VGND"));
@@ -410,7 +426,7 @@ fn write_ecsm(out: &mut Out, name: &str, waveform: &EcsmWaveform) {
 mod tests {
     use super::*;
     use crate::liberty::header::{OperatingConditions, Thresholds, Unit};
-    use crate::library::{Ff, Latch};
+    use crate::library::{Ff, Latch, Statetable};
 
     fn unit(text: &str) -> Unit {
         Unit {
@@ -511,6 +527,8 @@ mod tests {
             area: 3.75,
             ff: None,
             latch: None,
+            clock_gating_integrated_cell: None,
+            statetable: None,
             test_cell: None,
             pg_pins: Vec::new(),
             pins: vec![Pin {
@@ -518,6 +536,9 @@ mod tests {
                 direction: Direction::Output,
                 clock: false,
                 function: Some("!A".to_string()),
+                state_function: None,
+                internal_node: None,
+                clock_gate_pin: None,
                 capacitance: None,
                 nextstate_type: None,
                 timing: timings,
@@ -611,6 +632,36 @@ mod tests {
         assert_eq!(text.matches("clear :").count(), 1);
         assert!(!text.contains("preset"));
         assert!(text.contains("enable : \"GATE\";"));
+    }
+
+    #[test]
+    fn clock_gate_groups() {
+        let mut gate = cell("gate", Vec::new());
+        gate.clock_gating_integrated_cell = Some("latch_posedge".to_string());
+        gate.statetable = Some(Statetable {
+            inputs: vec!["CLK".to_string(), "GATE".to_string()],
+            nodes: vec!["M0".to_string()],
+            table: vec!["L L : - : L".to_string(), "H - : - : N".to_string()],
+        });
+        gate.pins[0].function = None;
+        gate.pins[0].state_function = Some("CLK & M0".to_string());
+        gate.pins[0].clock_gate_pin = Some("clock_gate_out_pin".to_string());
+        let mut node = gate.pins[0].clone();
+        node.name = "M0".to_string();
+        node.direction = Direction::Internal;
+        node.state_function = None;
+        node.clock_gate_pin = None;
+        node.internal_node = Some("M0".to_string());
+        gate.pins.push(node);
+        let text = write_library(&header(), &library(vec![gate]));
+        assert!(text.contains("clock_gating_integrated_cell : \"latch_posedge\";"));
+        assert!(text.contains("statetable (\"CLK GATE\", \"M0\") {"));
+        assert!(text.contains("table : \"L L : - : L, H - : - : N\";"));
+        assert!(text.contains("clock_gate_out_pin : \"true\";"));
+        assert!(text.contains("state_function : \"CLK & M0\";"));
+        assert!(text.contains("direction : \"internal\";"));
+        assert!(text.contains("internal_node : \"M0\";"));
+        assert!(!text.contains("function : \"!A\""));
     }
 
     #[test]

@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 | command | does |
 |---|---|
 | `make` | installs what is missing, builds, characterises every cell in `cells/` at tt and writes `build/lib/tt/alcurve_tt.lib` |
-| `make check` | the tests: the build, the RC proof, the characterisation of the four flops (`CHECK_CELLS`), their direct runs at unseen points, the library, the ECSM check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, then the pending list |
+| `make check` | the tests: the build, the RC proof, the characterisation of the six central cells (`CHECK_CELLS`), their direct runs at unseen points, the library, the ECSM check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, then the pending list |
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`.
@@ -71,6 +71,18 @@ tables and ECSM waveforms. The other cells of the statement of work stand in `si
 | sky130_fd_sc_hd__dfxbp_2 | Q, Q_N | CLK | rising_edge | non_unate | rise, fall | none |
 | sky130_fd_sc_hd__edfxtp_1 | Q | CLK | rising_edge | non_unate | rise, fall | none (only DE = 1 moves Q) |
 | sky130_fd_sc_hd__sdfxtp_1 | Q | CLK | rising_edge | non_unate | rise, fall | D, SCD and SCE, four states an edge |
+| sky130_fd_sc_hd__dlxtn_1 | Q | D | combinational | positive_unate | rise, fall | none (GATE_N low) |
+| sky130_fd_sc_hd__dlxtn_1 | Q | GATE_N | falling_edge | non_unate | rise, fall | none (D opposite to the stored Q) |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK | CLK | combinational | positive_unate | rise, fall | the fall with GATE high or low, two states |
+
+dlxtn_1 carries a `latch ("IQ", "IQ_N")` group with enable `!GATE_N` and data_in `D`, and
+GATE_N is its clock pin. dlclkp_1 is written as Yosys's `clockgate -liberty` and OpenSTA read
+an integrated clock gate: `clock_gating_integrated_cell : "latch_posedge"`, the attributes
+clock_gate_clock_pin, clock_gate_enable_pin and clock_gate_out_pin on CLK, GATE and GCLK, an
+internal pin M0 for the latch node, a statetable that makes M0 follow GATE while CLK is low
+and hold while it is high, and GCLK's state_function `CLK & M0`. Its rising edge is taken with
+the enable latched high. A test maps one register with enable through `clockgate -liberty` on
+the written library and finds exactly one dlclkp_1.
 
 The ff group of each flop carries the project's own next_state (and clear for dfrtp_4), which
 the logic check of `signoff` holds against the transistors. The scan pins of sdfxtp_1 carry
@@ -126,12 +138,13 @@ keyed like the direct runs, so that no point is simulated twice, and the grid po
 `build/tt/raw/` where its grid is the arc's. The chosen grids and every test point run (as
 `refine_points`, which the unseen points keep clear of) go below a ruled line at the end of the
 cell file, which names the date, the command, the worst ratio left and the points used; the
-text above that line is kept byte for byte. For the four flops the kit's 7x7 grids already
-hold every interval within half the bound (worst 0.48, edfxtp_1 CLK->Q, slew 0.6507..1.5 ns;
-`alcurve refine --jobs 4`, 2026-12-19, 924 runs in one round of 107 s on four cores, TMAX
-capped at 10 ps). Each cell
-file therefore holds the kit's indices and 84 refine points an arc, and 539 of the 704 points
-of the budget are used.
+text above that line is kept byte for byte. Over the six central cells (`alcurve refine --jobs 4`,
+2026-12-19, TMAX capped at 10 ps), the first round of 504 runs split two slew intervals of
+dlclkp_1 CLK->GCLK, 0.6507..1.5 ns (0.76 of the bound) and 0.2823..0.6507 ns (0.58). The
+second round of 80 runs split nothing, and its worst interval is 0.48 of the bound (edfxtp_1
+CLK->Q, slew 0.6507..1.5 ns). dlclkp_1 therefore has a 9x7 grid, and every other arc keeps the
+kit's 7x7 indices. The cell files hold 84 refine points an arc (126 for dlclkp_1), and 861 of
+the 1088 points of the budget are used.
 
 Where several side states give the same edge (the other inputs of a scan flop, the clock and
 data while a clear is asserted), `alcurve sim` first runs every state at the four corners of
