@@ -8,6 +8,7 @@ pub mod cells;
 pub mod deck;
 pub mod direct;
 pub mod ecsm;
+pub mod histo;
 pub mod interp;
 pub mod kit;
 pub mod ladder;

@@ -13,6 +13,7 @@ use alcurve::cells::{self, CellDesc};
 use alcurve::deck::{self, Sample, Setup};
 use alcurve::direct::{self, DirectCell};
 use alcurve::ecsm;
+use alcurve::histo;
 use alcurve::kit::{self, Kit};
 use alcurve::ladder;
 use alcurve::liberty::header::Header;
@@ -79,6 +80,15 @@ enum Command {
     Check {
         #[command(subcommand)]
         what: CheckCommand,
+    },
+    /// Error histograms per arc class into BUILD/check/histo_CORNER.txt and .csv
+    Histo {
+        /// also write the histograms to this file, under a line naming the run
+        #[arg(long, requires = "run")]
+        report: Option<PathBuf>,
+        /// the run that the report names
+        #[arg(long, requires = "report")]
+        run: Option<String>,
     },
 }
 
@@ -625,9 +635,14 @@ fn check_tmax_command(context: &Inputs, build: &Path, names: &[String], jobs: Op
     Ok(())
 }
 
-fn main() {
-    let cli = Cli::parse();
-    let result = load(&cli.corner).and_then(|context| match &cli.command {
+fn run(cli: &Cli) -> Result<()> {
+    // histo reads the build folder only, not the kit
+    if let Command::Histo { report, run } = &cli.command {
+        let corner = kit::corner(&cli.corner)?;
+        return histo::command(&cli.build, corner.name, report.as_deref().zip(run.as_deref()));
+    }
+    let context = load(&cli.corner)?;
+    match &cli.command {
         Command::Header => header_command(&context),
         Command::Sim { cell, jobs } => sim_command(&context, &cli.build, cell, *jobs),
         Command::Lib => lib_command(&context, &cli.build),
@@ -636,8 +651,13 @@ fn main() {
         Command::Refine { cell, jobs } => refine_command(&context, &cli.build, cell, *jobs),
         Command::Check { what: CheckCommand::Ecsm { cell } } => check_ecsm_command(&context, &cli.build, cell),
         Command::Check { what: CheckCommand::Tmax { cell, jobs } } => check_tmax_command(&context, &cli.build, cell, *jobs),
-    });
-    if let Err(error) = result {
+        Command::Histo { .. } => unreachable!("histo runs before the kit is loaded"),
+    }
+}
+
+fn main() {
+    let cli = Cli::parse();
+    if let Err(error) = run(&cli) {
         eprintln!("alcurve: {error:#}");
         std::process::exit(1);
     }

@@ -1,0 +1,226 @@
+// ---------------------------------------------------------------------------
+// histo.rs: error histograms on hand-made inputs
+// ---------------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use alcurve::histo::{self, ArcClass, ArcTable, Inputs, Sample, Source};
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/histo").join(name)
+}
+
+fn inputs(report: &str, reference: &str, ecsm: &str) -> Inputs {
+    Inputs { report: case(report), reference: case(reference), ecsm: case(ecsm), library: case("library.lib") }
+}
+
+fn table() -> ArcTable {
+    ArcTable::read(&case("library.lib")).unwrap()
+}
+
+fn text(name: &str) -> String {
+    std::fs::read_to_string(case(name)).unwrap()
+}
+
+fn of(samples: &[Sample], class: ArcClass, source: Source) -> Vec<&Sample> {
+    samples.iter().filter(|s| s.class == class && s.source == source).collect()
+}
+
+fn close(value: f64, expected: f64) -> bool {
+    (value - expected).abs() < 1e-9
+}
+
+fn error_of(message: impl std::fmt::Display) -> String {
+    message.to_string()
+}
+
+#[test]
+fn histo_counts_and_medians_match_hand_values() {
+    let samples = histo::gather(&inputs("report.json", "reference.tt.csv", "ecsm_tt.csv"), "tt").unwrap();
+
+    // flop arcs: +1 %, -2 % (98 against the 100 end), +0.4 % (100.4 against the 100 end); the ss item is left out
+    let flop = of(&samples, ArcClass::Flop, Source::Arcs);
+    let summary = histo::summarise(&flop, Source::Arcs.bins()).unwrap();
+    assert_eq!(summary.count, 3);
+    assert!(close(summary.median_abs, 1.0), "{}", summary.median_abs);
+    assert!(close(summary.median_signed, 0.4), "{}", summary.median_signed);
+    assert!(close(summary.worst.error_pct, -2.0));
+    assert_eq!(summary.worst.point, "slew");
+    // bins: -2 in [-2.0, -1.5), 0.4 in [0.0, 0.5), 1 in [1.0, 1.5)
+    assert_eq!((summary.bins[7], summary.bins[11], summary.bins[13]), (1, 1, 1));
+
+    // clear arcs: +3 % (a fail), -0.5 %
+    let clear = of(&samples, ArcClass::Clear, Source::Arcs);
+    let summary = histo::summarise(&clear, Source::Arcs.bins()).unwrap();
+    assert_eq!(summary.count, 2);
+    assert!(close(summary.median_abs, 1.75), "{}", summary.median_abs);
+    assert!(close(summary.median_signed, 1.25), "{}", summary.median_signed);
+    assert_eq!(clear.iter().filter(|s| s.miss.is_some()).count(), 1);
+
+    // one arc each in the other classes
+    for (class, error) in [
+        (ArcClass::LatchData, 1.0),
+        (ArcClass::LatchEnable, -1.0),
+        (ArcClass::ClockGate, 0.5),
+        (ArcClass::Combinational, 0.0),
+    ] {
+        let these = of(&samples, class, Source::Arcs);
+        assert_eq!(these.len(), 1, "{class:?}");
+        assert!(close(these[0].error_pct, error), "{class:?} {}", these[0].error_pct);
+    }
+
+    // flop reference: -20 % and +10 %
+    let reference = of(&samples, ArcClass::Flop, Source::Reference);
+    let summary = histo::summarise(&reference, Source::Reference.bins()).unwrap();
+    assert_eq!(summary.count, 2);
+    assert!(close(summary.median_abs, 15.0));
+    assert!(close(summary.median_signed, -5.0));
+    assert!(reference.iter().all(|s| s.miss.is_none()));
+
+    // flop ECSM: one edge misses once, at 2.0001 ps against 2 ps
+    let ecsm = of(&samples, ArcClass::Flop, Source::Ecsm);
+    assert_eq!(ecsm.len(), 3);
+    assert_eq!(of(&samples, ArcClass::Clear, Source::Ecsm).len(), 1);
+    assert_eq!(histo::miss_count(&samples), 2);
+}
+
+#[test]
+fn histo_the_worst_arc_is_found_in_both_orders() {
+    let samples = histo::gather(&inputs("report.json", "reference.tt.csv", "ecsm_tt.csv"), "tt").unwrap();
+    let mut clear = of(&samples, ArcClass::Clear, Source::Arcs);
+    for _ in 0..2 {
+        let summary = histo::summarise(&clear, Source::Arcs.bins()).unwrap();
+        assert!(close(summary.worst.error_pct, 3.0), "{}", summary.worst.error_pct);
+        assert_eq!(summary.worst.point, "delay");
+        clear.reverse();
+    }
+}
+
+#[test]
+fn histo_the_worst_side_state_end_is_taken() {
+    let samples = histo::read_arcs(&text("report.json"), "report.json", "tt", &table()).unwrap();
+    // [100, 99] against 98: the first end; [100.2, 100] against 100.4: the second end
+    let slew = samples.iter().find(|s| s.point == "slew" && s.related_pin == "CLK").unwrap();
+    assert!(close(slew.error_pct, -2.0), "{}", slew.error_pct);
+    let between = samples.iter().find(|s| s.point == "delay/between").unwrap();
+    assert!(close(between.error_pct, 0.4), "{}", between.error_pct);
+}
+
+#[test]
+fn histo_an_ecsm_error_just_past_the_bound_misses() {
+    let samples = histo::read_ecsm(&text("ecsm_tt.csv"), "ecsm_tt.csv", &table()).unwrap();
+    // 2.0001 ps misses; 1.9999 ps and exactly 2 ps against a bound of 2 ps do not
+    let misses: Vec<bool> = samples.iter().map(|s| s.miss.is_some()).collect();
+    assert_eq!(misses, [true, false, false, false]);
+    assert!(close(samples[0].error_pct, 2.0001 / 40.0 * 100.0));
+    assert!(close(samples[3].error_pct, -1.0), "sign of model below reference");
+    let lines = histo::miss_lines(&samples.iter().collect::<Vec<_>>(), true);
+    assert_eq!(lines.len(), 1);
+    assert!(lines[0].contains("CLK->Q rise") && lines[0].contains("1 of 3 points"), "{}", lines[0]);
+}
+
+#[test]
+fn histo_missing_or_garbled_inputs_fail() {
+    let error = error_of(histo::gather(&inputs("absent.json", "reference.tt.csv", "ecsm_tt.csv"), "tt").unwrap_err());
+    assert!(error.contains("absent.json") && error.contains("cannot read"), "{error}");
+
+    let error = format!("{:#}", histo::gather(&inputs("report_garbled.json", "reference.tt.csv", "ecsm_tt.csv"), "tt").unwrap_err());
+    assert!(error.contains("report_garbled.json") && error.contains("garbled JSON") && error.contains("line"), "{error}");
+
+    let error = error_of(histo::read_arcs(&text("report_bad_range.json"), "report_bad_range.json", "tt", &table()).unwrap_err());
+    assert!(error.contains("ngspice_ps") && error.contains("CLK-Q/rise"), "{error}");
+
+    let error = error_of(histo::read_reference(&text("reference_garbled.csv"), "reference_garbled.csv", &table()).unwrap_err());
+    assert!(error.contains("reference_garbled.csv line 3") && error.contains("11o.0"), "{error}");
+
+    let error = error_of(histo::read_ecsm(&text("ecsm_short_row.csv"), "ecsm_short_row.csv", &table()).unwrap_err());
+    assert!(error.contains("ecsm_short_row.csv line 3"), "{error}");
+
+    let error = error_of(histo::read_ecsm(&text("ecsm_bad_header.csv"), "ecsm_bad_header.csv", &table()).unwrap_err());
+    assert!(error.contains("ecsm_bad_header.csv line 1"), "{error}");
+
+    let error = format!("{:#}", ArcTable::from_text("library (l) {\n  cell (c) {\n", "broken.lib").unwrap_err());
+    assert!(error.contains("broken.lib") && error.contains("line 2"), "{error}");
+}
+
+#[test]
+fn histo_an_arc_of_no_known_class_fails() {
+    let error = format!("{:#}", histo::read_reference(&text("reference_unknown_class.csv"), "unknown.csv", &table()).unwrap_err());
+    assert!(error.contains("unknown.csv line 3") && error.contains("odd_edge_1 A->Y"), "{error}");
+
+    let error = format!("{:#}", histo::read_reference(&text("reference_two_kinds.csv"), "two.csv", &table()).unwrap_err());
+    assert!(error.contains("odd_ff_latch_1") && error.contains("an ff group and a latch group"), "{error}");
+
+    let error = format!("{:#}", histo::read_ecsm(&text("ecsm_not_in_library.csv"), "absent.csv", &table()).unwrap_err());
+    assert!(error.contains("sky130_fd_sc_hd__nand2_1 A->Y") && error.contains("no such arc"), "{error}");
+}
+
+/// A scratch build folder holding the given inputs at their build paths.
+fn build(name: &str, report: Option<&str>, ecsm: &str) -> PathBuf {
+    let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    if root.exists() {
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+    let paths = Inputs::in_build(&root, "tt");
+    let mut files = vec![(Some("library.lib"), paths.library), (Some("reference.tt.csv"), paths.reference), (Some(ecsm), paths.ecsm)];
+    files.push((report, paths.report));
+    for (source, target) in files {
+        std::fs::create_dir_all(target.parent().unwrap()).unwrap();
+        if let Some(source) = source {
+            std::fs::copy(case(source), &target).unwrap();
+        }
+    }
+    root
+}
+
+fn alcurve(build: &Path, extra: &[&str]) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_alcurve"))
+        .args(["histo", "--corner", "tt", "--build"])
+        .arg(build)
+        .args(extra)
+        .output()
+        .unwrap();
+    (output.status.success(), format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr)))
+}
+
+#[test]
+fn histo_command_writes_histograms_and_fails_on_misses() {
+    let root = build("histo_misses", Some("report.json"), "ecsm_tt.csv");
+    let report = root.join("report.md");
+    let report_text = report.display().to_string();
+    let (passed, output) = alcurve(&root, &["--report", &report_text, "--run", "case 1"]);
+    assert!(!passed, "{output}");
+    assert!(output.contains("MISS sky130_fd_sc_hd__dfrtp_4 RESET_B->Q fall, delay"), "{output}");
+    assert!(output.contains("== latch-d\n"), "{output}");
+    assert!(output.contains("alcurve histo: 2 misses"), "{output}");
+    let text = std::fs::read_to_string(root.join("check/histo_tt.txt")).unwrap();
+    let csv = std::fs::read_to_string(root.join("check/histo_tt.csv")).unwrap();
+    assert!(csv.starts_with("class,source,cell,arc,edge,point,error_pct,miss\n"));
+    assert_eq!(csv.lines().count(), 1 + 9 + 4 + 4);
+    let written = std::fs::read_to_string(&report).unwrap();
+    let (first, rest) = written.split_once('\n').unwrap();
+    assert!(first.contains("alcurve histo") && first.contains("case 1"), "{first}");
+    assert_eq!(rest.trim_start(), text);
+}
+
+#[test]
+fn histo_command_passes_without_misses_and_prints_empty_classes() {
+    let root = build("histo_pass", Some("report_pass.json"), "ecsm_pass.csv");
+    let (passed, output) = alcurve(&root, &[]);
+    assert!(passed, "{output}");
+    assert!(output.contains("== clock-gate: no arcs"), "{output}");
+    assert!(output.contains("-- clear / arcs: no arcs"), "{output}");
+}
+
+#[test]
+fn histo_command_fails_on_a_missing_report_and_leaves_no_output() {
+    let root = build("histo_absent", Some("report.json"), "ecsm_tt.csv");
+    assert!(!alcurve(&root, &[]).0);
+    assert!(root.join("check/histo_tt.txt").is_file());
+    std::fs::remove_file(Inputs::in_build(&root, "tt").report).unwrap();
+    let (passed, output) = alcurve(&root, &[]);
+    assert!(!passed);
+    assert!(output.contains("report.json: cannot read"), "{output}");
+    assert!(!root.join("check/histo_tt.txt").exists() && !root.join("check/histo_tt.csv").exists());
+}
