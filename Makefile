@@ -15,7 +15,7 @@ export TMPDIR      ?= /tmp
 
 ALCURVE := target/release/alcurve
 
-.PHONY: all setup build sim lib rc direct refine check-ecsm check-tmax plots check
+.PHONY: all setup build sim lib rc direct refine check-ecsm check-tmax plots histo check
 
 # ---------------------------------------------------------------------------
 # main job: every described cell at the corner
@@ -56,6 +56,11 @@ check-tmax: build
 
 plots:
 	python3 scripts/plot_ecsm.py --build build --corner $(CORNER)
+
+# the plots are drawn even when histo lists a miss; the target keeps its status
+histo: build
+	$(ALCURVE) histo --corner $(CORNER); status=$$?; \
+	python3 scripts/plot_histograms.py --build build --corner $(CORNER) && exit $$status
 
 # ---------------------------------------------------------------------------
 # tests: each step runs, its status kept; the target fails if any failed

@@ -61,6 +61,8 @@ step check-tmax   "$alcurve" check tmax --corner "$corner" --jobs "$jobs" --cell
 step plots        python3 scripts/plot_ecsm.py --build build --corner "$corner"
 step cargo-test   cargo test --release --locked
 step signoff      signoff run signoff/alcurve.toml
+step histo        "$alcurve" histo --corner "$corner"
+step plot-histo   python3 scripts/plot_histograms.py --build build --corner "$corner"
 step pending      pending_guard
 
 echo "=== signoff/pending"

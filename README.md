@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 | command | does |
 |---|---|
 | `make` | installs what is missing, builds, characterises every cell in `cells/` at tt and writes `build/lib/tt/alcurve_tt.lib` |
-| `make check` | the tests: the build, the RC proof, the characterisation of the four flops (`CHECK_CELLS`), their direct runs at unseen points, the library, the ECSM check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, then the pending list |
+| `make check` | the tests: the build, the RC proof, the characterisation of the four flops (`CHECK_CELLS`), their direct runs at unseen points, the library, the ECSM check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`.
@@ -54,6 +54,8 @@ The `alcurve` command line runs from the project's root.
 | `alcurve check tmax [--cell C] [--jobs N]` | as `alcurve direct` | `build/tt/step/CELL/`; prints each edge's largest move of a crossing at half TMAX, and fails past a tenth of the ECSM bound |
 | `alcurve check ecsm [--cell C]` | the written library, `build/tt/direct/`, `build/tt/raw/`, `signoff/pending` | prints each edge's worst error; `build/check/ecsm_tt.csv` |
 | `scripts/plot_ecsm.py` | `build/tt/raw/`, the plot waveforms of `build/tt/run/`, `build/tt/rc/rc.json` | `build/plots/*.png` |
+| `alcurve histo [--report PATH --run TEXT]` | the written library, `build/signoff/alcurve/report.json`, `build/signoff/alcurve/models/reference.tt.csv`, `build/check/ecsm_tt.csv` | prints a histogram of signed errors for each arc class and source with its count, medians and worst; `build/check/histo_tt.txt`, `build/check/histo_tt.csv`, and with `--report` the same text in PATH under a line naming the run; fails naming every miss, and on a missing or garbled input or an arc of no class |
+| `scripts/plot_histograms.py` | `build/check/histo_tt.csv` | `build/plots/histo_CLASS.png`, one panel a source |
 
 `alcurve sim` fails, naming cell, arc, edge, slew and load, on a failed measurement, an ngspice
 error, a glitch after a crossing, a wrong state before the event, an unsettled window or a
@@ -146,6 +148,25 @@ and the slowest point of every arc of dfrtp_4 again at half TMAX, and every cros
 within a tenth of the ECSM bound of the first run. A cap of 20 ps failed this proof (2.4 ps at
 the first crossing of CLK->Q fall at slew 1.5 ns and 0.551 pF, against 2.2 ps allowed;
 `alcurve check tmax --cell sky130_fd_sc_hd__dfrtp_4`, 2026-12-19), so the cap is 10 ps.
+
+Errors are reported for each arc class. The class of an arc comes from the written library.
+An arc of timing_type rising_edge or falling_edge in a cell with an ff group is a `flop` arc;
+an arc of timing_type clear or preset in a cell with an ff or latch group is a `clear` arc; in
+a cell with a latch group a combinational arc is `latch-d` and an edge arc `latch-enable`; a
+combinational arc of a cell with clock_gating_integrated_cell is `clock-gate`; and a
+combinational arc of a cell with none of these is `combinational`. A cell with more than one
+of them, and any other combination, has no class. `alcurve histo` takes signed errors, in
+percent of the reference's magnitude, from three sources: the arc checks of `signoff`,
+(table - ngspice) / ngspice, against the end of ngspice's range over side states that gives the
+larger error; the reference comparison of `signoff`, (own - kit) / kit over every table entry;
+and the ECSM check, (ECSM - direct) / direct at every unseen point and level. The bins are
+0.5 % wide from -5 to +5 % for the arc checks and the ECSM check, and 5 % wide from -60 to
++60 % for the reference comparison, each with an underflow and an overflow bin; the last bin
+holds its upper edge. The median of an even count is the mean of the two middle values. An arc
+misses where the status of `signoff` for it is not pass, or where an ECSM crossing's error
+exceeds its bound (an error at the bound is within); each ECSM edge that misses is named once,
+at its largest error against the bound. The reference comparison names no misses here: its
+gate is the kit median of `signoff`.
 
 Pin capacitance is the charge that the pin's source delivers over a 100 ps ramp, divided by
 VDD, rise and fall apart, with the cell in a state where the pin switches no output. A clock
