@@ -5,7 +5,7 @@
 SHELL       := /bin/bash
 CORNER      ?= tt
 JOBS        ?= $(shell nproc)
-CHECK_CELLS ?= sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfxbp_2 sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1
+CHECK_CELLS ?= sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfxbp_2 sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1
 
 export RUSTUP_HOME ?= /root/.rustup
 export CARGO_HOME  ?= $(CURDIR)/.cargo-home
@@ -15,7 +15,7 @@ export TMPDIR      ?= /tmp
 
 ALCURVE := target/release/alcurve
 
-.PHONY: all setup build sim lib rc direct refine check-ecsm check-tmax plots histo check
+.PHONY: all setup build sim lib rc direct refine check-ecsm check-playback check-tmax plots histo check
 
 # ---------------------------------------------------------------------------
 # main job: every described cell at the corner
@@ -50,6 +50,9 @@ refine: build
 
 check-ecsm: build
 	$(ALCURVE) check ecsm --corner $(CORNER)
+
+check-playback: build
+	$(ALCURVE) check playback --corner $(CORNER) --jobs $(JOBS)
 
 check-tmax: build
 	$(ALCURVE) check tmax --corner $(CORNER) --jobs $(JOBS) --cell sky130_fd_sc_hd__dfrtp_4

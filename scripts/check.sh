@@ -57,6 +57,7 @@ step sim          "$alcurve" sim --corner "$corner" --jobs "$jobs" "${cell_args[
 step direct       "$alcurve" direct --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step lib          "$alcurve" lib --corner "$corner"
 step check-ecsm   "$alcurve" check ecsm --corner "$corner" "${cell_args[@]}"
+step playback     "$alcurve" check playback --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step check-tmax   "$alcurve" check tmax --corner "$corner" --jobs "$jobs" --cell sky130_fd_sc_hd__dfrtp_4
 step plots        python3 scripts/plot_ecsm.py --build build --corner "$corner"
 step cargo-test   cargo test --release --locked

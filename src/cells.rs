@@ -100,6 +100,10 @@ pub struct PinCapDesc {
     pub pin: String,
     /// the other inputs, and the phases that set the stored state
     pub states: Vec<Vec<BTreeMap<String, u8>>>,
+    /// the outputs follow the ramp (a buffer or inverter has no state that
+    /// holds them), so they are not required to hold
+    #[serde(default)]
+    pub outputs_follow: bool,
 }
 
 /// The scan flop seen without its scan mux, for the test_cell group.
@@ -160,12 +164,19 @@ pub struct CellDesc {
     pub test_cell: Option<TestCellDesc>,
     /// output drive resistance estimate, for the settling window only
     pub drive_kohm: BTreeMap<String, f64>,
+    /// ECSM waveforms beside the NLDM tables; false for a support cell
+    #[serde(default = "ecsm_written")]
+    pub ecsm: bool,
     #[serde(rename = "arc")]
     pub arcs: Vec<ArcDesc>,
     #[serde(rename = "pincap")]
     pub pincaps: Vec<PinCapDesc>,
     #[serde(default, rename = "grid")]
     pub grids: Vec<GridDesc>,
+}
+
+fn ecsm_written() -> bool {
+    true
 }
 
 impl CellDesc {

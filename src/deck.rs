@@ -7,7 +7,7 @@ use std::fmt::Write as _;
 
 use anyhow::{Context, Result, bail};
 
-use crate::cells::{CellDesc, EdgeDesc, Sense};
+use crate::cells::{CellDesc, EdgeDesc, PinCapDesc, Sense};
 use crate::ladder;
 use crate::liberty::header::{ArcGrid, Header};
 
@@ -125,7 +125,7 @@ pub fn fill(template: &str, values: &BTreeMap<&str, String>) -> Result<String> {
     Ok(out)
 }
 
-fn seconds(value: f64) -> String {
+pub(crate) fn seconds(value: f64) -> String {
     format!("{value:.6e}")
 }
 
@@ -155,7 +155,7 @@ fn pwl(points: &[(String, String)]) -> String {
 }
 
 /// Alter lines for every input source: the init phases, then the event on its pin.
-fn edge_alters(cell: &CellDesc, edge: &EdgeDesc, vdd: f64) -> Result<String> {
+pub(crate) fn edge_alters(cell: &CellDesc, edge: &EdgeDesc, vdd: f64) -> Result<String> {
     let event_pin = edge.event_pin();
     let sense = edge.event_sense()?;
     let mut text = String::new();
@@ -178,7 +178,7 @@ fn edge_alters(cell: &CellDesc, edge: &EdgeDesc, vdd: f64) -> Result<String> {
 }
 
 /// The input threshold for an event of this sense, as a fraction of VDD.
-fn input_threshold(header: &Header, rise_in: bool) -> f64 {
+pub(crate) fn input_threshold(header: &Header, rise_in: bool) -> f64 {
     (if rise_in { header.thresholds.input_rise } else { header.thresholds.input_fall }) / 100.0
 }
 
@@ -275,7 +275,8 @@ fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, le
     Ok(text)
 }
 
-fn pincap_block(setup: &Setup, cell: &CellDesc, pin: &str, state: usize, phases: &[BTreeMap<String, u8>]) -> Result<String> {
+fn pincap_block(setup: &Setup, cell: &CellDesc, pincap: &PinCapDesc, state: usize, phases: &[BTreeMap<String, u8>]) -> Result<String> {
+    let pin = pincap.pin.as_str();
     let vdd = setup.header.vdd();
     let start = phases.len() as f64 * PHASE_SECONDS + 0.5e-9;
     let rise_end = start + PINCAP_WINDOW_SECONDS;
@@ -297,7 +298,8 @@ fn pincap_block(setup: &Setup, cell: &CellDesc, pin: &str, state: usize, phases:
     }
     let mut outputs = String::new();
     let mut fields = Vec::new();
-    for (k, output) in cell.outputs.iter().enumerate() {
+    let held = if pincap.outputs_follow { &[][..] } else { cell.outputs.as_slice() };
+    for (k, output) in held.iter().enumerate() {
         writeln!(outputs, "meas tran oa{k} find v({}) at={}", net(output), seconds(start))?;
         writeln!(outputs, "meas tran ob{k} find v({}) at={}", net(output), seconds(fall_start))?;
         writeln!(outputs, "meas tran oc{k} find v({}) at={}", net(output), seconds(fall_end))?;
@@ -408,7 +410,7 @@ pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample, 
     let pincap_runs = if matches!(sample, Sample::Grid) { cell.pincaps.as_slice() } else { &[] };
     for pincap in pincap_runs {
         for (state, phases) in pincap.states.iter().enumerate() {
-            blocks.push_str(&pincap_block(setup, cell, &pincap.pin, state, phases)?);
+            blocks.push_str(&pincap_block(setup, cell, pincap, state, phases)?);
             pincaps.push((pincap.pin.clone(), state));
         }
     }

@@ -16,6 +16,7 @@ pub mod liberty;
 pub mod library;
 pub mod measure;
 pub mod ngspice;
+pub mod playback;
 pub mod project;
 pub mod rc;
 pub mod refine;

@@ -21,6 +21,7 @@ use alcurve::liberty::parse::parse_liberty;
 use alcurve::liberty::write::write_library;
 use alcurve::measure::{self, RawCell};
 use alcurve::ngspice::{self, Session};
+use alcurve::playback::{self, PlaybackEdge};
 use alcurve::project::{self, PendingRow, Settings};
 use alcurve::rc;
 use alcurve::refine;
@@ -100,6 +101,15 @@ enum CheckCommand {
         #[arg(long)]
         cell: Vec<String>,
     },
+    /// Each ECSM waveform played back through buf_2 into a flop, against the transistor path
+    Playback {
+        /// cells by full or short name (default: every cell with ECSM)
+        #[arg(long)]
+        cell: Vec<String>,
+        /// sessions at once (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// Numerical error: each arc's fastest and slowest points again at half TMAX
     Tmax {
         /// cells by full or short name (default: every cells/*.toml)
@@ -177,6 +187,23 @@ fn select<'a>(cells: &'a [CellDesc], names: &[String]) -> Result<Vec<&'a CellDes
                 .with_context(|| format!("cell '{n}': no cells/*.toml describes it"))
         })
         .collect()
+}
+
+/// The cells that carry ECSM, of those named (default: every cell). A
+/// named cell without ECSM is left out with a line saying so; none left fails.
+fn select_ecsm<'a>(cells: &'a [CellDesc], names: &[String]) -> Result<Vec<&'a CellDesc>> {
+    let mut chosen = Vec::new();
+    for cell in select(cells, names)? {
+        if cell.ecsm {
+            chosen.push(cell);
+        } else if !names.is_empty() {
+            println!("{}: NLDM only (ecsm = false in its cell file), no ECSM to run or check", cell.cell);
+        }
+    }
+    if chosen.is_empty() {
+        bail!("no cell with ECSM among those given");
+    }
+    Ok(chosen)
 }
 
 fn raw_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
@@ -371,7 +398,7 @@ fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option
 
     let mut runs = Vec::new();
     let mut keys = Vec::new();
-    for cell in select(&context.cells, names)? {
+    for cell in select_ecsm(&context.cells, names)? {
         let arc_grids = cell.arc_grids(&context.header)?;
         let points = direct::cell_points(cell, &arc_grids)?;
         let subcircuit = netlist.of(cell)?;
@@ -428,7 +455,7 @@ fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option
 fn refine_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
     let netlist = Netlist::open(context)?;
     let mut inputs = Vec::new();
-    for cell in select(&context.cells, names)? {
+    for cell in select_ecsm(&context.cells, names)? {
         let subcircuit = netlist.of(cell)?;
         let chosen = chosen_states(build, context.corner.name, cell)?;
         inputs.push(refine::CellInput {
@@ -471,10 +498,7 @@ fn edge_ecsm(
 
 fn check_ecsm_command(context: &Inputs, build: &Path, names: &[String]) -> Result<()> {
     let corner = context.corner.name;
-    let lib_path = build.join("lib").join(corner).join(format!("alcurve_{corner}.lib"));
-    let text = std::fs::read_to_string(&lib_path).with_context(|| format!("{}: no library (run alcurve lib)", lib_path.display()))?;
-    let library = parse_liberty(&text).with_context(|| lib_path.display().to_string())?;
-    let time_unit = alcurve::liberty::header::time_unit(&library).with_context(|| lib_path.display().to_string())?.si;
+    let (library, time_unit) = written_library(build, corner)?;
     let pending_text = std::fs::read_to_string(project::PENDING).context("signoff/pending: cannot read")?;
     let pending: Vec<PendingRow> = project::read_pending(&pending_text)?;
     let listed = |key: &str| pending.iter().any(|r| r.key == key);
@@ -482,7 +506,7 @@ fn check_ecsm_command(context: &Inputs, build: &Path, names: &[String]) -> Resul
     let mut csv = String::from("cell,arc,edge,slew,load,level_v,reference_ps,model_ps,error_ps,bound_ps,listed\n");
     let mut failures = Vec::new();
     let mut judged = 0;
-    for cell in select(&context.cells, names)? {
+    for cell in select_ecsm(&context.cells, names)? {
         if listed(&project::cell_key(&cell.cell, corner)) {
             println!("{}: not characterised, listed in signoff/pending", cell.cell);
             continue;
@@ -581,7 +605,7 @@ fn check_tmax_command(context: &Inputs, build: &Path, names: &[String], jobs: Op
 
     let mut runs = Vec::new();
     let mut raws = Vec::new();
-    for cell in select(&context.cells, names)? {
+    for cell in select_ecsm(&context.cells, names)? {
         let raw = read_raw(build, corner, &cell.cell)?;
         let grids = cell.arc_grids(&context.header)?;
         let named: Vec<(String, _)> = cell.arcs.iter().map(|a| a.name()).zip(grids.iter().cloned()).collect();
@@ -650,9 +674,145 @@ fn run(cli: &Cli) -> Result<()> {
         Command::Direct { cell, jobs } => direct_command(&context, &cli.build, cell, *jobs),
         Command::Refine { cell, jobs } => refine_command(&context, &cli.build, cell, *jobs),
         Command::Check { what: CheckCommand::Ecsm { cell } } => check_ecsm_command(&context, &cli.build, cell),
+        Command::Check { what: CheckCommand::Playback { cell, jobs } } => check_playback_command(&context, &cli.build, cell, *jobs),
         Command::Check { what: CheckCommand::Tmax { cell, jobs } } => check_tmax_command(&context, &cli.build, cell, *jobs),
         Command::Histo { .. } => unreachable!("histo runs before the kit is loaded"),
     }
+}
+
+/// The written library, parsed, and its time unit in seconds.
+fn written_library(build: &Path, corner: &str) -> Result<(alcurve::liberty::parse::Group, f64)> {
+    let lib_path = build.join("lib").join(corner).join(format!("alcurve_{corner}.lib"));
+    let text = std::fs::read_to_string(&lib_path).with_context(|| format!("{}: no library (run alcurve lib)", lib_path.display()))?;
+    let library = parse_liberty(&text).with_context(|| lib_path.display().to_string())?;
+    let time_unit = alcurve::liberty::header::time_unit(&library).with_context(|| lib_path.display().to_string())?.si;
+    Ok((library, time_unit))
+}
+
+/// A pin's capacitance in the written library, in library units.
+fn written_capacitance(library: &alcurve::liberty::parse::Group, cell: &str, pin: &str) -> Result<f64> {
+    let cell_group = library
+        .groups("cell")
+        .find(|g| g.args.first().map(String::as_str) == Some(cell))
+        .with_context(|| format!("{cell}: not in the written library"))?;
+    let pin_group = cell_group
+        .groups("pin")
+        .find(|g| g.args.first().map(String::as_str) == Some(pin))
+        .with_context(|| format!("{cell} {pin}: no such pin in the written library"))?;
+    let text = pin_group.simple("capacitance").with_context(|| format!("{cell} {pin}: no capacitance"))?;
+    text.parse().with_context(|| format!("{cell} {pin}: capacitance '{text}'"))
+}
+
+fn check_playback_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
+    let netlist = Netlist::open(context)?;
+    let corner = context.corner.name;
+    let (library, time_unit) = written_library(build, corner)?;
+    let pending_text = std::fs::read_to_string(project::PENDING).context("signoff/pending: cannot read")?;
+    let pending: Vec<PendingRow> = project::read_pending(&pending_text)?;
+    let listed = |key: &str| pending.iter().any(|r| r.key == key);
+    let buffer_load = written_capacitance(&library, playback::BUFFER, "A")?;
+    let buffer = kit::subcircuit(&netlist.text, playback::BUFFER, &netlist.origin)?;
+    let receiver = kit::subcircuit(&netlist.text, playback::RECEIVER, &netlist.origin)?;
+    let vdd = context.header.vdd();
+    let cap_unit = context.header.capacitive_load_unit.si;
+
+    let mut runs = Vec::new();
+    let mut sessions = Vec::new();
+    for cell in select_ecsm(&context.cells, names)? {
+        if listed(&project::cell_key(&cell.cell, corner)) {
+            println!("{}: not characterised, listed in signoff/pending", cell.cell);
+            continue;
+        }
+        let chosen = chosen_states(build, corner, cell)?;
+        let mut edges = Vec::new();
+        for arc in &cell.arcs {
+            for edge in &arc.edges {
+                let name = format!("{} {}->{} {}", cell.cell, arc.related_pin, arc.pin, edge.out.name());
+                if listed(&project::arc_key(&cell.cell, &arc.name(), edge.out.name())) {
+                    println!("{name}: left out of the library, listed in signoff/pending");
+                    continue;
+                }
+                let ecsm = ecsm::from_library(&library, time_unit, &cell.cell, &arc.pin, &arc.related_pin, edge.out)?
+                    .with_context(|| format!("{name}: no ECSM in the written library"))?;
+                let state = chosen.get(&deck::state_key(&arc.name(), edge.out)).copied();
+                let points = playback::edge_points(&ecsm, edge.out, vdd, cap_unit, buffer_load).with_context(|| name.clone())?;
+                edges.push(PlaybackEdge {
+                    arc: arc.name(),
+                    pin: arc.pin.clone(),
+                    related_pin: arc.related_pin.clone(),
+                    edge: edge.out,
+                    desc: edge.in_state(state).with_context(|| name.clone())?,
+                    points,
+                });
+            }
+        }
+        let subcircuit = netlist.of(cell)?;
+        let setup = setup(context, &netlist.settings, &subcircuit.ports);
+        let deck = playback::deck(&setup, cell, &edges, &buffer, &receiver)?;
+
+        // the cell, buf_2 and the receiving flop, each once
+        let mut text = subcircuit.text.clone();
+        for other in [&buffer, &receiver] {
+            if other.name != cell.cell {
+                text.push_str(&other.text);
+            }
+        }
+        let folder = build.join(corner).join("playback").join("run").join(&cell.cell);
+        fresh_folder(&folder, &text)?;
+        let points = edges.iter().map(|e| e.points.len()).sum();
+        sessions.push(ngspice::Session { name: cell.cell.clone(), folder, deck, points });
+        runs.push((cell, edges));
+    }
+    if runs.is_empty() {
+        bail!("alcurve check playback: no cell to play back");
+    }
+
+    let mut rows = Vec::new();
+    let mut failures = Vec::new();
+    for (outcome, (cell, edges)) in ngspice::run_all(&sessions, jobs.unwrap_or_else(ngspice::default_jobs)).iter().zip(&runs) {
+        let read = outcome.result.as_ref().map_err(|e| anyhow::anyhow!("{e:#}")).and_then(|_| playback::read_log(&outcome.log, &cell.cell, vdd, edges));
+        match read {
+            Ok(cell_rows) => rows.extend(cell_rows),
+            Err(error) => failures.push(format!("{}: {error:#}", cell.cell)),
+        }
+    }
+    let csv_path = build.join("check").join("playback.csv");
+    std::fs::create_dir_all(csv_path.parent().unwrap())?;
+    std::fs::write(&csv_path, playback::csv(&rows))?;
+
+    for worst in playback::worst_by_edge(&rows) {
+        let edge_rows: Vec<_> = rows.iter().filter(|r| r.edge_name() == worst.edge_name()).collect();
+        let alone: Vec<String> = edge_rows.iter().filter(|r| r.alone).map(|r| format!("{}/{}", r.slew, r.load)).collect();
+        let misses = edge_rows.iter().filter(|r| r.misses()).count();
+        let line = format!(
+            "{}: worst {:+.2} % of the transistor path at slew {} load {} (transistor {:.1} ps, played back {:.1} ps; buf_2 stage {:.1} against {:.1} ps){}; {} points{}",
+            worst.edge_name(),
+            worst.error() * 100.0,
+            worst.slew,
+            worst.load,
+            worst.transistor * 1e12,
+            worst.playback * 1e12,
+            worst.stage_transistor * 1e12,
+            worst.stage_playback * 1e12,
+            if worst.alone { ", buf_2 alone" } else { "" },
+            edge_rows.len(),
+            if alone.is_empty() { String::new() } else { format!(", buf_2 alone at {}", alone.join(" ")) }
+        );
+        if misses > 0 {
+            failures.push(format!("{line}; {misses} points beyond {:.0} %", playback::BOUND_SHARE * 100.0));
+        } else {
+            println!("{line}");
+        }
+    }
+    println!("rows in {}", csv_path.display());
+    if !failures.is_empty() {
+        for failure in &failures {
+            println!("FAIL {failure}");
+        }
+        bail!("alcurve check playback: {} failures", failures.len());
+    }
+    println!("alcurve check playback: {} edges, {} points within {:.0} %", playback::worst_by_edge(&rows).len(), rows.len(), playback::BOUND_SHARE * 100.0);
+    Ok(())
 }
 
 fn main() {

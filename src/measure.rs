@@ -76,13 +76,13 @@ pub struct RawCell {
 }
 
 /// key=value fields of one echoed line; an empty value stays empty
-fn fields(line: &str) -> BTreeMap<&str, &str> {
+pub(crate) fn fields(line: &str) -> BTreeMap<&str, &str> {
     line.split_whitespace()
         .filter_map(|w| w.split_once('='))
         .collect()
 }
 
-fn number(fields: &BTreeMap<&str, &str>, key: &str, at: &str) -> Result<f64> {
+pub(crate) fn number(fields: &BTreeMap<&str, &str>, key: &str, at: &str) -> Result<f64> {
     let text = fields.get(key).with_context(|| format!("{at}: no {key}"))?;
     if text.is_empty() {
         bail!("{at}: {key} failed");
@@ -93,7 +93,7 @@ fn number(fields: &BTreeMap<&str, &str>, key: &str, at: &str) -> Result<f64> {
         .with_context(|| format!("{at}: {key} is not a number: '{text}'"))
 }
 
-fn is_error_line(line: &str) -> bool {
+pub(crate) fn is_error_line(line: &str) -> bool {
     let lower = line.to_ascii_lowercase();
     ["error", "abort", "timestep too small", "failed", "singular matrix", "no convergence"]
         .iter()

@@ -128,7 +128,10 @@ pub fn cell(
                     .iter()
                     .find(|e| e.arc == name && e.edge == edge.out.name())
                     .with_context(|| format!("{} {name} {}: no raw results", desc.cell, edge.out.name()))?;
-                let tables = edge_tables(header, raw, result)?;
+                let mut tables = edge_tables(header, raw, result)?;
+                if !desc.ecsm {
+                    tables.ecsm.clear();
+                }
                 match edge.out {
                     Sense::Rise => {
                         group.cell_rise = Some(tables.delay);

@@ -187,3 +187,52 @@ fn latch_output_follows_d_while_gate_n_is_low() {
     }
     check_entries(cell, "Q", "D", &[("wave_Q-D_rise_0_0.dat", true, true, 0, 0)]);
 }
+
+/// A table group's indices and values from the written library.
+fn table_of(library: &Group, cell: &str, pin: &str, related_pin: &str, name: &str) -> (Vec<f64>, Vec<f64>, Vec<Vec<f64>>) {
+    let timing = timing(library, cell, pin, related_pin);
+    let table = timing.groups(name).next().unwrap_or_else(|| panic!("{cell} {name}"));
+    let list = |key: &str| numbers(&table.complex(key).expect(key).join(",")).unwrap();
+    let values = table.complex("values").expect("values").iter().map(|row| numbers(row).unwrap()).collect();
+    (list("index_1"), list("index_2"), values)
+}
+
+/// dfrtp_4 CLK to Q at the first slew and third load of its grid: the
+/// transistor path of `alcurve check playback` against the cell's written
+/// delay plus buf_2's written delay at the cell's written transition into
+/// dfxbp_2's D capacitance, to 5 %. Rise and fall sums differ by more than
+/// twice that, so a swapped edge or a factor of 2 cannot pass.
+#[test]
+fn playback_path_against_two_written_delays() {
+    let (_, text) = built_library();
+    let library = parse_liberty(&text).unwrap();
+    let path = root().join("build/check/playback.csv");
+    let rows = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e} (alcurve check playback writes it)", path.display()));
+    let cell = "sky130_fd_sc_hd__dfrtp_4";
+    let receiver = library.groups("cell").find(|c| c.args == ["sky130_fd_sc_hd__dfxbp_2"]).expect("dfxbp_2");
+    let d_pin = receiver.groups("pin").find(|p| p.args == ["D"]).expect("D");
+    let d_load: f64 = d_pin.simple("capacitance").expect("capacitance").parse().unwrap();
+
+    let mut sums = Vec::new();
+    for (edge, delay_name, transition_name) in [("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition")] {
+        let (slews, loads, delays) = table_of(&library, cell, "Q", "CLK", delay_name);
+        let (_, _, transitions) = table_of(&library, cell, "Q", "CLK", transition_name);
+        let (slew, load) = (slews[0], loads[2]);
+        let (buffer_slews, buffer_loads, buffer_delays) = table_of(&library, "sky130_fd_sc_hd__buf_2", "X", "A", delay_name);
+        let buffer = alcurve::interp::bilinear(&buffer_slews, &buffer_loads, &buffer_delays, transitions[0][2], d_load).unwrap();
+        let sum = delays[0][2] + buffer;
+
+        let transistor_ps: f64 = rows
+            .lines()
+            .map(|l| l.split(',').collect::<Vec<_>>())
+            .find(|f| f[0] == cell && f[1] == "Q-CLK" && f[2] == edge && f[3].parse::<f64>().ok() == Some(slew) && f[4].parse::<f64>().ok() == Some(load))
+            .unwrap_or_else(|| panic!("{}: no {edge} row at slew {slew} load {load}", path.display()))[6]
+            .parse()
+            .unwrap();
+        let transistor = transistor_ps * 1e-3;
+        assert!((transistor - sum).abs() < 0.05 * transistor, "{edge}: path {transistor} ns, written delays add to {sum} ns");
+        sums.push((transistor, sum));
+    }
+    let (rise, fall) = (sums[0], sums[1]);
+    assert!((rise.0 - fall.1).abs() > 0.1 * rise.0 && (fall.0 - rise.1).abs() > 0.1 * fall.0, "rise {rise:?} and fall {fall:?} too close to tell apart");
+}

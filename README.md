@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 | command | does |
 |---|---|
 | `make` | installs what is missing, builds, characterises every cell in `cells/` at tt and writes `build/lib/tt/alcurve_tt.lib` |
-| `make check` | the tests: the build, the RC proof, the characterisation of the six central cells (`CHECK_CELLS`), their direct runs at unseen points, the library, the ECSM check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
+| `make check` | the tests: the build, the RC proof, the characterisation of the six central cells and buf_2 (`CHECK_CELLS`), their direct runs at unseen points, the library, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`.
@@ -53,6 +53,7 @@ The `alcurve` command line runs from the project's root.
 | `alcurve refine [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/` | `build/tt/refine/CELL.json` (every run refine made), `build/tt/refine/intervals.csv`, the `[[grid]]` tables at the end of `cells/CELL.toml`; prints a line a round and a table per arc, and fails at the point budget naming the interval it did not split |
 | `alcurve check tmax [--cell C] [--jobs N]` | as `alcurve direct` | `build/tt/step/CELL/`; prints each edge's largest move of a crossing at half TMAX, and fails past a tenth of the ECSM bound |
 | `alcurve check ecsm [--cell C]` | the written library, `build/tt/direct/`, `build/tt/raw/`, `signoff/pending` | prints each edge's worst error; `build/check/ecsm_tt.csv` |
+| `alcurve check playback [--cell C] [--jobs N]` | the written library, as `alcurve direct`, the netlists of buf_2 and dfxbp_2 | `build/tt/playback/run/CELL/` (deck, log), `build/check/playback.csv`; prints each edge's worst error and where, and the points where buf_2 was driven alone, and fails naming every edge that misses |
 | `scripts/plot_ecsm.py` | `build/tt/raw/`, the plot waveforms of `build/tt/run/`, `build/tt/rc/rc.json` | `build/plots/*.png` |
 | `alcurve histo [--report PATH --run TEXT]` | the written library, `build/signoff/alcurve/report.json`, `build/signoff/alcurve/models/reference.tt.csv`, `build/check/ecsm_tt.csv` | prints a histogram of signed errors for each arc class and source with its count, medians and worst; `build/check/histo_tt.txt`, `build/check/histo_tt.csv`, and with `--report` the same text in PATH under a line naming the run; fails naming every miss, and on a missing or garbled input or an arc of no class |
 | `scripts/plot_histograms.py` | `build/check/histo_tt.csv` | `build/plots/histo_CLASS.png`, one panel a source |
@@ -73,6 +74,7 @@ tables and ECSM waveforms. The other cells of the statement of work stand in `si
 | sky130_fd_sc_hd__dfxbp_2 | Q, Q_N | CLK | rising_edge | non_unate | rise, fall | none |
 | sky130_fd_sc_hd__edfxtp_1 | Q | CLK | rising_edge | non_unate | rise, fall | none (only DE = 1 moves Q) |
 | sky130_fd_sc_hd__sdfxtp_1 | Q | CLK | rising_edge | non_unate | rise, fall | D, SCD and SCE, four states an edge |
+| sky130_fd_sc_hd__buf_2 | X | A | combinational | positive_unate | rise, fall, NLDM only | none |
 | sky130_fd_sc_hd__dlxtn_1 | Q | D | combinational | positive_unate | rise, fall | none (GATE_N low) |
 | sky130_fd_sc_hd__dlxtn_1 | Q | GATE_N | falling_edge | non_unate | rise, fall | none (D opposite to the stored Q) |
 | sky130_fd_sc_hd__dlclkp_1 | GCLK | CLK | combinational | positive_unate | rise, fall | the fall with GATE high or low, two states |
@@ -147,6 +149,22 @@ second round of 80 runs split nothing, and its worst interval is 0.48 of the bou
 CLK->Q, slew 0.6507..1.5 ns). dlclkp_1 therefore has a 9x7 grid, and every other arc keeps the
 kit's 7x7 indices. The cell files hold 84 refine points an arc (126 for dlclkp_1), and 861 of
 the 1088 points of the budget are used.
+
+Each ECSM waveform is played back in ngspice against the transistor netlist, because neither
+OpenSTA nor Yosys reads it. `alcurve check playback` runs one session a cell over every grid
+point of every ECSM edge, with the cell's stimulus and chosen side state. Each output of the
+cell drives the A pin of a buf_2 and a capacitor that makes up the grid load (the grid load
+less buf_2's A capacitance in the written library), and each buf_2 drives the D pin of a
+dfxbp_2 held with CLK low. Beside it in the same transient, a PWL source drives another buf_2
+and dfxbp_2. Its breakpoints are the point's ECSM crossing times, placed from the event input's
+threshold crossing, with a rail point before the first level and after the last on the line
+through the two nearest crossings. Where the grid load is below buf_2's input capacitance, no
+capacitor is added and the waveform is the ECSM interpolated bilinearly at that capacitance;
+the check names these points. The path delay runs from the event input's threshold crossing
+to buf_2's X at the output threshold, and the played-back path must lie within 10 % of the
+transistor path's. The buf_2 stage alone (its input at the output threshold to X at the
+output threshold) is reported beside each path. buf_2 is characterised as a support cell,
+with NLDM tables only and its A capacitance taken while X follows the ramp.
 
 Where several side states give the same edge (the other inputs of a scan flop, the clock and
 data while a clear is asserted), `alcurve sim` first runs every state at the four corners of
