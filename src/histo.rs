@@ -195,9 +195,10 @@ pub enum Source {
     Arcs,
     Reference,
     Ecsm,
+    Playback,
 }
 
-pub const SOURCES: [Source; 3] = [Source::Arcs, Source::Reference, Source::Ecsm];
+pub const SOURCES: [Source; 4] = [Source::Arcs, Source::Reference, Source::Ecsm, Source::Playback];
 
 /// Fixed histogram bins: `count` bins of `width` from `low`, and an
 /// underflow and an overflow bin.
@@ -246,6 +247,7 @@ impl Source {
             Source::Arcs => "arcs",
             Source::Reference => "reference",
             Source::Ecsm => "ecsm",
+            Source::Playback => "playback",
         }
     }
 
@@ -253,6 +255,7 @@ impl Source {
         match self {
             Source::Arcs | Source::Ecsm => Bins { low: -5.0, width: 0.5, count: 20 },
             Source::Reference => Bins { low: -60.0, width: 5.0, count: 24 },
+            Source::Playback => Bins { low: -PLAYBACK_BOUND_PCT, width: 1.0, count: 20 },
         }
     }
 
@@ -261,12 +264,13 @@ impl Source {
             Source::Arcs => "(table - ngspice) / |ngspice| at signoff's points, worst side state",
             Source::Reference => "(own - kit) / |kit| over the table entries",
             Source::Ecsm => "(ECSM - direct) / |direct| over the unseen points and levels",
+            Source::Playback => "(playback - transistor) / |transistor| path delay over the ECSM grid",
         }
     }
 
     /// Whether a miss is listed once an edge (its worst) rather than once a sample.
     fn misses_by_edge(self) -> bool {
-        matches!(self, Source::Ecsm)
+        matches!(self, Source::Ecsm | Source::Playback)
     }
 
     /// Whether histo lists misses for this source at all.
@@ -529,14 +533,84 @@ pub fn read_ecsm(text: &str, origin: &str, table: &ArcTable) -> Result<Vec<Sampl
     Ok(samples)
 }
 
+pub const PLAYBACK_HEADER: &str =
+    "cell,arc,edge,slew,load,buf2_alone,transistor_ps,playback_ps,error_pct,stage_transistor_ps,stage_playback_ps";
+
+/// The playback check's bound: a share of the transistor path delay.
+pub const PLAYBACK_BOUND_PCT: f64 = 10.0;
+
+/// Largest gap between the written error_pct and the one from the times.
+pub const PLAYBACK_AGREEMENT_PCT: f64 = 0.001;
+
+/// The playback check's CSV: ECSM playback against the transistor path.
+pub fn read_playback(text: &str, origin: &str, table: &ArcTable) -> Result<Vec<Sample>> {
+    let mut samples = Vec::new();
+    for (line, fields) in csv_rows(text, origin, PLAYBACK_HEADER)? {
+        let [cell, arc, edge, slew, load, alone, transistor, playback, written, stage_transistor, stage_playback] =
+            fields.as_slice()
+        else {
+            unreachable!("csv_rows holds the width");
+        };
+        let at = format!("{origin} line {line}");
+        // the check names arcs PIN-RELATED
+        let (pin, related_pin) = split_arc(arc).with_context(|| format!("{at}: arc '{arc}' is not PIN-RELATED"))?;
+        let edge = edge_name(edge).with_context(|| format!("{at}: edge '{edge}' is not rise or fall"))?;
+        let numbers = [(slew, "slew"), (load, "load"), (stage_transistor, "stage_transistor_ps"), (stage_playback, "stage_playback_ps")];
+        for (text, what) in numbers {
+            csv_number(text, what, origin, line)?;
+        }
+        let alone = match *alone {
+            "true" => true,
+            "false" => false,
+            other => bail!("{at}: buf2_alone '{other}' is not true or false"),
+        };
+        let transistor = csv_number(transistor, "transistor_ps", origin, line)?;
+        let playback = csv_number(playback, "playback_ps", origin, line)?;
+        let written = csv_number(written, "error_pct", origin, line)?;
+        let class = table.class(cell, related_pin, pin).with_context(|| at.clone())?;
+        let error_pct = percent(playback, transistor).with_context(|| format!("{at}: transistor_ps is zero"))?;
+        // kept to 1e-9 % against float noise: the times carry 3 decimals, and
+        // an error of exactly the bound must stay within and in the last bin
+        let error_pct = (error_pct * 1e9).round() / 1e9;
+        if (written - error_pct).abs() > PLAYBACK_AGREEMENT_PCT {
+            bail!(
+                "{at}: error_pct {written} disagrees with {error_pct:.4} from transistor_ps and playback_ps \
+                 by more than {PLAYBACK_AGREEMENT_PCT}"
+            );
+        }
+        let buf2 = if alone { "buf_2 alone" } else { "buf_2 not alone" };
+        let miss = (error_pct.abs() > PLAYBACK_BOUND_PCT).then(|| Miss {
+            note: format!(
+                "{:.3} ps against a bound of {:.3} ps, {buf2}",
+                (playback - transistor).abs(),
+                transistor.abs() * PLAYBACK_BOUND_PCT / 100.0
+            ),
+            weight: error_pct.abs() / PLAYBACK_BOUND_PCT,
+        });
+        samples.push(Sample {
+            class,
+            source: Source::Playback,
+            cell: cell.to_string(),
+            related_pin: related_pin.to_string(),
+            pin: pin.to_string(),
+            edge: edge.to_string(),
+            point: format!("slew {} load {}{}", slew.trim(), load.trim(), if alone { " buf_2 alone" } else { "" }),
+            error_pct,
+            miss,
+        });
+    }
+    Ok(samples)
+}
+
 // inputs of a build
 
-/// The three error sources and the written library.
+/// The four error sources and the written library.
 #[derive(Debug, Clone)]
 pub struct Inputs {
     pub report: PathBuf,
     pub reference: PathBuf,
     pub ecsm: PathBuf,
+    pub playback: PathBuf,
     pub library: PathBuf,
 }
 
@@ -547,12 +621,13 @@ impl Inputs {
             report: signoff.join("report.json"),
             reference: signoff.join("models").join(format!("reference.{corner}.csv")),
             ecsm: build.join("check").join(format!("ecsm_{corner}.csv")),
+            playback: build.join("check").join("playback.csv"),
             library: build.join("lib").join(corner).join(format!("alcurve_{corner}.lib")),
         }
     }
 }
 
-/// Every sample of the three sources; any input fault fails.
+/// Every sample of the four sources; any input fault fails.
 pub fn gather(inputs: &Inputs, corner: &str) -> Result<Vec<Sample>> {
     let table = ArcTable::read(&inputs.library)?;
     let mut samples = read_arcs(
@@ -567,6 +642,11 @@ pub fn gather(inputs: &Inputs, corner: &str) -> Result<Vec<Sample>> {
         &table,
     )?);
     samples.extend(read_ecsm(&read_input(&inputs.ecsm, "alcurve check ecsm")?, &inputs.ecsm.display().to_string(), &table)?);
+    samples.extend(read_playback(
+        &read_input(&inputs.playback, "alcurve check playback")?,
+        &inputs.playback.display().to_string(),
+        &table,
+    )?);
     Ok(samples)
 }
 
@@ -674,7 +754,12 @@ pub fn render(samples: &[Sample], corner: &str, inputs: &Inputs) -> String {
     let mut out = String::new();
     let _ = writeln!(out, "error histograms per arc class, corner {corner}");
     let _ = writeln!(out, "library    {}", inputs.library.display());
-    for (source, path) in [(Source::Arcs, &inputs.report), (Source::Reference, &inputs.reference), (Source::Ecsm, &inputs.ecsm)] {
+    for (source, path) in [
+        (Source::Arcs, &inputs.report),
+        (Source::Reference, &inputs.reference),
+        (Source::Ecsm, &inputs.ecsm),
+        (Source::Playback, &inputs.playback),
+    ] {
         let count = samples.iter().filter(|s| s.source == source).count();
         let _ = writeln!(out, "{:<10} {} ({count} errors)", source.name(), path.display());
     }
@@ -737,7 +822,7 @@ pub fn csv(samples: &[Sample]) -> Result<String> {
     Ok(out)
 }
 
-/// Counted misses: every arcs miss, each ECSM edge once.
+/// Counted misses: every arcs miss, each ECSM and playback edge once.
 pub fn miss_count(samples: &[Sample]) -> usize {
     let mut count = 0;
     for class in CLASSES {
@@ -839,6 +924,15 @@ mod tests {
         assert_eq!(bins.label(0), "< -60.0");
         assert_eq!(bins.label(24), "[55.0, 60.0]");
         assert_eq!(bins.label(25), "> 60.0");
+        let bins = Source::Playback.bins();
+        assert_eq!(bins.place(-10.0), 1);
+        assert_eq!(bins.place(-10.000001), 0);
+        assert_eq!(bins.place(10.0), 20);
+        assert_eq!(bins.place(10.000001), 21);
+        assert_eq!(bins.place(0.0), 11);
+        assert_eq!(bins.label(0), "< -10.0");
+        assert_eq!(bins.label(20), "[9.0, 10.0]");
+        assert_eq!(bins.label(21), "> 10.0");
     }
 
     #[test]

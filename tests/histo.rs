@@ -11,8 +11,18 @@ fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/histo").join(name)
 }
 
-fn inputs(report: &str, reference: &str, ecsm: &str) -> Inputs {
-    Inputs { report: case(report), reference: case(reference), ecsm: case(ecsm), library: case("library.lib") }
+fn inputs(report: &str, reference: &str, ecsm: &str, playback: &str) -> Inputs {
+    Inputs {
+        report: case(report),
+        reference: case(reference),
+        ecsm: case(ecsm),
+        playback: case(playback),
+        library: case("library.lib"),
+    }
+}
+
+fn all_inputs() -> Inputs {
+    inputs("report.json", "reference.tt.csv", "ecsm_tt.csv", "playback.csv")
 }
 
 fn table() -> ArcTable {
@@ -37,7 +47,7 @@ fn error_of(message: impl std::fmt::Display) -> String {
 
 #[test]
 fn histo_counts_and_medians_match_hand_values() {
-    let samples = histo::gather(&inputs("report.json", "reference.tt.csv", "ecsm_tt.csv"), "tt").unwrap();
+    let samples = histo::gather(&all_inputs(), "tt").unwrap();
 
     // flop arcs: +1 %, -2 % (98 against the 100 end), +0.4 % (100.4 against the 100 end); the ss item is left out
     let flop = of(&samples, ArcClass::Flop, Source::Arcs);
@@ -82,12 +92,37 @@ fn histo_counts_and_medians_match_hand_values() {
     let ecsm = of(&samples, ArcClass::Flop, Source::Ecsm);
     assert_eq!(ecsm.len(), 3);
     assert_eq!(of(&samples, ArcClass::Clear, Source::Ecsm).len(), 1);
-    assert_eq!(histo::miss_count(&samples), 2);
+
+    // latch-d playback: +1 % (written 1.0009, within the agreement), -1 %, +2 %
+    let latch_d = of(&samples, ArcClass::LatchData, Source::Playback);
+    let summary = histo::summarise(&latch_d, Source::Playback.bins()).unwrap();
+    assert_eq!(summary.count, 3);
+    assert!(close(summary.median_abs, 1.0), "{}", summary.median_abs);
+    assert!(close(summary.median_signed, 1.0), "{}", summary.median_signed);
+    assert!(close(summary.worst.error_pct, 2.0));
+    assert!(latch_d.iter().all(|s| s.miss.is_none()));
+
+    // latch-enable playback: +12 % and -11 % miss, 0 % and +9 % do not
+    let latch_enable = of(&samples, ArcClass::LatchEnable, Source::Playback);
+    let summary = histo::summarise(&latch_enable, Source::Playback.bins()).unwrap();
+    assert_eq!(summary.count, 4);
+    assert!(close(summary.median_abs, 10.0), "{}", summary.median_abs);
+    assert!(close(summary.median_signed, 4.5), "{}", summary.median_signed);
+    assert!(close(summary.worst.error_pct, 12.0));
+    assert_eq!(summary.worst.point, "slew 0.1 load 0.0005");
+    // bins: -11 under, 0 in [0, 1), 9 in [9, 10], 12 over
+    assert_eq!((summary.bins[0], summary.bins[11], summary.bins[20], summary.bins[21]), (1, 1, 1, 1));
+    assert_eq!(summary.bins.iter().sum::<usize>(), 4);
+    assert_eq!(latch_enable.iter().filter(|s| s.miss.is_some()).count(), 2);
+    assert_eq!(of(&samples, ArcClass::Flop, Source::Playback).len(), 1);
+
+    // arcs 1, ECSM 1, playback 1 (one edge)
+    assert_eq!(histo::miss_count(&samples), 3);
 }
 
 #[test]
 fn histo_the_worst_arc_is_found_in_both_orders() {
-    let samples = histo::gather(&inputs("report.json", "reference.tt.csv", "ecsm_tt.csv"), "tt").unwrap();
+    let samples = histo::gather(&all_inputs(), "tt").unwrap();
     let mut clear = of(&samples, ArcClass::Clear, Source::Arcs);
     for _ in 0..2 {
         let summary = histo::summarise(&clear, Source::Arcs.bins()).unwrap();
@@ -120,12 +155,86 @@ fn histo_an_ecsm_error_just_past_the_bound_misses() {
     assert!(lines[0].contains("CLK->Q rise") && lines[0].contains("1 of 3 points"), "{}", lines[0]);
 }
 
+fn playback(name: &str) -> Vec<Sample> {
+    histo::read_playback(&text(name), name, &table()).unwrap()
+}
+
+/// The body lines of a CSV file in reverse order, under its header.
+fn reversed(name: &str) -> String {
+    let text = text(name);
+    let mut lines: Vec<&str> = text.lines().collect();
+    lines[1..].reverse();
+    lines.join("\n") + "\n"
+}
+
+#[test]
+fn histo_a_playback_error_just_past_the_bound_misses() {
+    let samples = playback("playback_bound.csv");
+    // 400 ps against 440.04 (+10.01 %) and 359.96 (-10.01 %) miss; 439.96,
+    // 360.04 (9.99 %) and 100.1 against 110.11 (exactly 10 %) do not
+    let misses: Vec<bool> = samples.iter().map(|s| s.miss.is_some()).collect();
+    assert_eq!(misses, [true, false, false, true, false]);
+    assert!(close(samples[0].error_pct, 10.01), "{}", samples[0].error_pct);
+    assert!(close(samples[1].error_pct, 9.99), "{}", samples[1].error_pct);
+    assert_eq!(samples[2].error_pct, 10.0);
+    assert!(close(samples[3].error_pct, -10.01), "sign of playback below transistor");
+    // exactly 10 % stays in the last bin
+    assert_eq!(Source::Playback.bins().place(samples[2].error_pct), 20);
+    assert_eq!(samples[2].point, "slew 0.3 load 0.01 buf_2 alone");
+    let lines = histo::miss_lines(&samples.iter().collect::<Vec<_>>(), true);
+    assert_eq!(lines.len(), 2, "{lines:?}");
+    assert!(lines[0].contains("CLK->Q fall") && lines[0].contains("1 of 2 points"), "{}", lines[0]);
+    assert!(lines[1].contains("CLK->Q rise") && lines[1].contains("1 of 3 points"), "{}", lines[1]);
+    assert!(lines[1].contains("40.040 ps against a bound of 40.000 ps, buf_2 not alone"), "{}", lines[1]);
+}
+
+#[test]
+fn histo_the_worst_playback_miss_of_an_edge_is_found_in_both_orders() {
+    let forward = playback("playback.csv");
+    let backward = histo::read_playback(&reversed("playback.csv"), "reversed", &table()).unwrap();
+    for samples in [&forward, &backward] {
+        let enable: Vec<&Sample> = samples.iter().filter(|s| s.class == ArcClass::LatchEnable).collect();
+        let lines = histo::miss_lines(&enable, true);
+        assert_eq!(lines.len(), 1, "{lines:?}");
+        assert!(lines[0].starts_with("sky130_fd_sc_hd__dlxtn_1 GATE_N->Q fall: worst +12.000 %"), "{}", lines[0]);
+        assert!(lines[0].contains("2 of 3 points miss"), "{}", lines[0]);
+    }
+    // the error comes from the times, not from error_pct
+    assert!(close(forward[0].error_pct, 1.0), "{}", forward[0].error_pct);
+}
+
+#[test]
+fn histo_bad_playback_inputs_fail() {
+    let error = error_of(histo::read_playback(&text("playback_garbled.csv"), "playback_garbled.csv", &table()).unwrap_err());
+    assert!(error.contains("playback_garbled.csv line 3") && error.contains("27o.500"), "{error}");
+
+    let error = error_of(histo::read_playback(&text("playback_short_row.csv"), "playback_short_row.csv", &table()).unwrap_err());
+    assert!(error.contains("playback_short_row.csv line 3") && error.contains("10 fields"), "{error}");
+
+    let error = error_of(histo::read_playback(&text("playback_bad_header.csv"), "playback_bad_header.csv", &table()).unwrap_err());
+    assert!(error.contains("playback_bad_header.csv line 1") && error.contains("header"), "{error}");
+
+    // 1.0009 against 1 % is within the agreement, 1.0011 is not
+    let error = error_of(histo::read_playback(&text("playback_disagrees.csv"), "playback_disagrees.csv", &table()).unwrap_err());
+    assert!(error.contains("playback_disagrees.csv line 3") && error.contains("error_pct 1.0011 disagrees"), "{error}");
+
+    let error = error_of(histo::read_playback(&text("playback_bad_buf2.csv"), "playback_bad_buf2.csv", &table()).unwrap_err());
+    assert!(error.contains("playback_bad_buf2.csv line 2") && error.contains("buf2_alone 'yes'"), "{error}");
+
+    let error = error_of(histo::read_playback(&text("playback_empty.csv"), "playback_empty.csv", &table()).unwrap_err());
+    assert!(error.contains("playback_empty.csv") && error.contains("empty file"), "{error}");
+
+    let error = error_of(histo::gather(&inputs("report.json", "reference.tt.csv", "ecsm_tt.csv", "absent.csv"), "tt").unwrap_err());
+    assert!(error.contains("absent.csv") && error.contains("cannot read") && error.contains("alcurve check playback"), "{error}");
+}
+
 #[test]
 fn histo_missing_or_garbled_inputs_fail() {
-    let error = error_of(histo::gather(&inputs("absent.json", "reference.tt.csv", "ecsm_tt.csv"), "tt").unwrap_err());
+    let error = error_of(histo::gather(&inputs("absent.json", "reference.tt.csv", "ecsm_tt.csv", "playback.csv"), "tt").unwrap_err());
     assert!(error.contains("absent.json") && error.contains("cannot read"), "{error}");
 
-    let error = format!("{:#}", histo::gather(&inputs("report_garbled.json", "reference.tt.csv", "ecsm_tt.csv"), "tt").unwrap_err());
+    let garbled = inputs("report_garbled.json", "reference.tt.csv", "ecsm_tt.csv", "playback.csv");
+    let error = format!("{:#}", histo::gather(&garbled, "tt").unwrap_err());
     assert!(error.contains("report_garbled.json") && error.contains("garbled JSON") && error.contains("line"), "{error}");
 
     let error = error_of(histo::read_arcs(&text("report_bad_range.json"), "report_bad_range.json", "tt", &table()).unwrap_err());
@@ -157,13 +266,18 @@ fn histo_an_arc_of_no_known_class_fails() {
 }
 
 /// A scratch build folder holding the given inputs at their build paths.
-fn build(name: &str, report: Option<&str>, ecsm: &str) -> PathBuf {
+fn build(name: &str, report: Option<&str>, ecsm: &str, playback: &str) -> PathBuf {
     let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
     if root.exists() {
         std::fs::remove_dir_all(&root).unwrap();
     }
     let paths = Inputs::in_build(&root, "tt");
-    let mut files = vec![(Some("library.lib"), paths.library), (Some("reference.tt.csv"), paths.reference), (Some(ecsm), paths.ecsm)];
+    let mut files = vec![
+        (Some("library.lib"), paths.library),
+        (Some("reference.tt.csv"), paths.reference),
+        (Some(ecsm), paths.ecsm),
+        (Some(playback), paths.playback),
+    ];
     files.push((report, paths.report));
     for (source, target) in files {
         std::fs::create_dir_all(target.parent().unwrap()).unwrap();
@@ -186,18 +300,28 @@ fn alcurve(build: &Path, extra: &[&str]) -> (bool, String) {
 
 #[test]
 fn histo_command_writes_histograms_and_fails_on_misses() {
-    let root = build("histo_misses", Some("report.json"), "ecsm_tt.csv");
+    let root = build("histo_misses", Some("report.json"), "ecsm_tt.csv", "playback.csv");
     let report = root.join("report.md");
     let report_text = report.display().to_string();
     let (passed, output) = alcurve(&root, &["--report", &report_text, "--run", "case 1"]);
     assert!(!passed, "{output}");
     assert!(output.contains("MISS sky130_fd_sc_hd__dfrtp_4 RESET_B->Q fall, delay"), "{output}");
     assert!(output.contains("== latch-d\n"), "{output}");
-    assert!(output.contains("alcurve histo: 2 misses"), "{output}");
+    assert!(
+        output.contains(
+            "MISS sky130_fd_sc_hd__dlxtn_1 GATE_N->Q fall: worst +12.000 % (12.000 ps against a bound of 10.000 ps, \
+             buf_2 not alone) at slew 0.1 load 0.0005; 2 of 3 points miss"
+        ),
+        "{output}"
+    );
+    assert!(output.contains("-- latch-d / playback: "), "{output}");
+    assert!(output.contains("alcurve histo: 3 misses"), "{output}");
     let text = std::fs::read_to_string(root.join("check/histo_tt.txt")).unwrap();
     let csv = std::fs::read_to_string(root.join("check/histo_tt.csv")).unwrap();
     assert!(csv.starts_with("class,source,cell,arc,edge,point,error_pct,miss\n"));
-    assert_eq!(csv.lines().count(), 1 + 9 + 4 + 4);
+    assert_eq!(csv.lines().count(), 1 + 9 + 4 + 4 + 8);
+    let row = "latch-enable,playback,sky130_fd_sc_hd__dlxtn_1,GATE_N->Q,fall,slew 0.1 load 0.0013 buf_2 alone,-11.000000,true";
+    assert!(csv.contains(&format!("\n{row}\n")), "{csv}");
     let written = std::fs::read_to_string(&report).unwrap();
     let (first, rest) = written.split_once('\n').unwrap();
     assert!(first.contains("alcurve histo") && first.contains("case 1"), "{first}");
@@ -206,7 +330,7 @@ fn histo_command_writes_histograms_and_fails_on_misses() {
 
 #[test]
 fn histo_command_passes_without_misses_and_prints_empty_classes() {
-    let root = build("histo_pass", Some("report_pass.json"), "ecsm_pass.csv");
+    let root = build("histo_pass", Some("report_pass.json"), "ecsm_pass.csv", "playback_pass.csv");
     let (passed, output) = alcurve(&root, &[]);
     assert!(passed, "{output}");
     assert!(output.contains("== clock-gate: no arcs"), "{output}");
@@ -215,12 +339,23 @@ fn histo_command_passes_without_misses_and_prints_empty_classes() {
 
 #[test]
 fn histo_command_fails_on_a_missing_report_and_leaves_no_output() {
-    let root = build("histo_absent", Some("report.json"), "ecsm_tt.csv");
+    let root = build("histo_absent", Some("report.json"), "ecsm_tt.csv", "playback.csv");
     assert!(!alcurve(&root, &[]).0);
     assert!(root.join("check/histo_tt.txt").is_file());
     std::fs::remove_file(Inputs::in_build(&root, "tt").report).unwrap();
     let (passed, output) = alcurve(&root, &[]);
     assert!(!passed);
     assert!(output.contains("report.json: cannot read"), "{output}");
+    assert!(!root.join("check/histo_tt.txt").exists() && !root.join("check/histo_tt.csv").exists());
+}
+
+#[test]
+fn histo_command_fails_on_a_missing_playback_csv() {
+    let root = build("histo_no_playback", Some("report_pass.json"), "ecsm_pass.csv", "playback_pass.csv");
+    assert!(alcurve(&root, &[]).0);
+    std::fs::remove_file(Inputs::in_build(&root, "tt").playback).unwrap();
+    let (passed, output) = alcurve(&root, &[]);
+    assert!(!passed);
+    assert!(output.contains("check/playback.csv: cannot read (run alcurve check playback)"), "{output}");
     assert!(!root.join("check/histo_tt.txt").exists() && !root.join("check/histo_tt.csv").exists());
 }
