@@ -24,11 +24,13 @@ BINS = {
     "arcs": (-5.0, 0.5, 20),
     "reference": (-60.0, 5.0, 24),
     "ecsm": (-5.0, 0.5, 20),
+    "playback": (-10.0, 1.0, 20),
 }
 DEFINITIONS = {
     "arcs": "signoff arcs: (table - ngspice) / |ngspice|",
     "reference": "reference: (own - kit) / |kit|",
     "ecsm": "ECSM unseen points: (ECSM - direct) / |direct|",
+    "playback": "ECSM playback: (playback - transistor) / |transistor| path delay",
 }
 
 
@@ -139,8 +141,12 @@ def empty_panel(axes, source):
 
 
 def class_plot(name, samples, corner, out, written):
-    figure, panels = plt.subplots(1, len(BINS), figsize=(5.0 * len(BINS), 4.2))
-    for axes, source in zip(panels, BINS):
+    # two panels a row
+    rows = math.ceil(len(BINS) / 2)
+    figure, panels = plt.subplots(rows, 2, figsize=(10.0, 4.2 * rows), squeeze=False)
+    for axes in panels.flat[len(BINS):]:
+        axes.set_axis_off()
+    for axes, source in zip(panels.flat, BINS):
         these = [s for s in samples if s["source"] == source]
         if these:
             panel(axes, source, these)

@@ -54,7 +54,7 @@ The `alcurve` command line runs from the project's root.
 | `alcurve check tmax [--cell C] [--jobs N]` | as `alcurve direct` | `build/tt/step/CELL/`; prints each edge's largest move of a crossing at half TMAX, and fails past a tenth of the ECSM bound |
 | `alcurve check ecsm [--cell C]` | the written library, `build/tt/direct/`, `build/tt/raw/`, `signoff/pending` | prints each edge's worst error; `build/check/ecsm_tt.csv` |
 | `scripts/plot_ecsm.py` | `build/tt/raw/`, the plot waveforms of `build/tt/run/`, `build/tt/rc/rc.json` | `build/plots/*.png` |
-| `alcurve histo [--report PATH --run TEXT]` | the written library, `build/signoff/alcurve/report.json`, `build/signoff/alcurve/models/reference.tt.csv`, `build/check/ecsm_tt.csv` | prints a histogram of signed errors for each arc class and source with its count, medians and worst; `build/check/histo_tt.txt`, `build/check/histo_tt.csv`, and with `--report` the same text in PATH under a line naming the run; fails naming every miss, and on a missing or garbled input or an arc of no class |
+| `alcurve histo [--report PATH --run TEXT]` | the written library, `build/signoff/alcurve/report.json`, `build/signoff/alcurve/models/reference.tt.csv`, `build/check/ecsm_tt.csv`, `build/check/playback.csv` | prints a histogram of signed errors for each arc class and source with its count, medians and worst; `build/check/histo_tt.txt`, `build/check/histo_tt.csv`, and with `--report` the same text in PATH under a line naming the run; fails naming every miss, and on a missing or garbled input or an arc of no class |
 | `scripts/plot_histograms.py` | `build/check/histo_tt.csv` | `build/plots/histo_CLASS.png`, one panel a source |
 
 `alcurve sim` fails, naming cell, arc, edge, slew and load, on a failed measurement, an ngspice
@@ -179,7 +179,12 @@ holds its upper edge. The median of an even count is the mean of the two middle 
 misses where the status of `signoff` for it is not pass, or where an ECSM crossing's error
 exceeds its bound (an error at the bound is within); each ECSM edge that misses is named once,
 at its largest error against the bound. The reference comparison names no misses here: its
-gate is the kit median of `signoff`.
+gate is the kit median of `signoff`. A fourth source is the playback check, (playback -
+transistor) / transistor path delay at every grid point of every ECSM edge, computed from the
+two delays of `build/check/playback.csv` and binned 1 % wide from -10 to +10 % with an
+underflow and an overflow bin. A playback point misses where its error exceeds 10 % of the
+transistor path delay (10 % is within), and each playback edge that misses is named once, at
+its largest error, with its point and whether buf_2 was driven alone.
 
 Pin capacitance is the charge that the pin's source delivers over a 100 ps ramp, divided by
 VDD, rise and fall apart, with the cell in a state where the pin switches no output. A clock
