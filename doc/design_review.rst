@@ -73,7 +73,7 @@ the test or run that covers it. Status per finding is kept in the project's revi
      - playback cost five times the budget
      - medium
      - ECSM and playback for the 17 sequential edges only
-     - not built yet (alcurve check playback)
+     - alcurve check playback (861 points in 625 s on two cores); playback::tests
    * - DR-13
      - one TMAX for the whole transient
      - medium

@@ -533,11 +533,10 @@ pub fn read_ecsm(text: &str, origin: &str, table: &ArcTable) -> Result<Vec<Sampl
     Ok(samples)
 }
 
-pub const PLAYBACK_HEADER: &str =
-    "cell,arc,edge,slew,load,buf2_alone,transistor_ps,playback_ps,error_pct,stage_transistor_ps,stage_playback_ps";
+pub const PLAYBACK_HEADER: &str = crate::playback::CSV_HEADER;
 
 /// The playback check's bound: a share of the transistor path delay.
-pub const PLAYBACK_BOUND_PCT: f64 = 10.0;
+pub const PLAYBACK_BOUND_PCT: f64 = crate::playback::BOUND_SHARE * 100.0;
 
 /// Largest gap between the written error_pct and the one from the times.
 pub const PLAYBACK_AGREEMENT_PCT: f64 = 0.001;
@@ -569,8 +568,8 @@ pub fn read_playback(text: &str, origin: &str, table: &ArcTable) -> Result<Vec<S
         let written = csv_number(written, "error_pct", origin, line)?;
         let class = table.class(cell, related_pin, pin).with_context(|| at.clone())?;
         let error_pct = percent(playback, transistor).with_context(|| format!("{at}: transistor_ps is zero"))?;
-        // kept to 1e-9 % against float noise: the times carry 3 decimals, and
-        // an error of exactly the bound must stay within and in the last bin
+        // kept to 1e-9 % against float noise: an error of exactly the bound
+        // must stay within and in the last bin
         let error_pct = (error_pct * 1e9).round() / 1e9;
         if (written - error_pct).abs() > PLAYBACK_AGREEMENT_PCT {
             bail!(

@@ -61,7 +61,7 @@ enum Command {
     Rc,
     /// Simulate each arc at unseen points into BUILD/CORNER/direct/
     Direct {
-        /// cells by full or short name (default: every cells/*.toml)
+        /// cells by full or short name (default: every cell with ECSM)
         #[arg(long)]
         cell: Vec<String>,
         /// sessions at once (default: the number of cores)
@@ -70,7 +70,7 @@ enum Command {
     },
     /// Split grid intervals whose midpoints miss half the ECSM bound, into cells/CELL.toml
     Refine {
-        /// cells by full or short name (default: every cells/*.toml)
+        /// cells by full or short name (default: every cell with ECSM)
         #[arg(long)]
         cell: Vec<String>,
         /// sessions at once (default: the number of cores)
@@ -97,7 +97,7 @@ enum Command {
 enum CheckCommand {
     /// ECSM crossing times at the unseen points, and monotone waveforms
     Ecsm {
-        /// cells by full or short name (default: every cells/*.toml)
+        /// cells by full or short name (default: every cell with ECSM)
         #[arg(long)]
         cell: Vec<String>,
     },
@@ -112,7 +112,7 @@ enum CheckCommand {
     },
     /// Numerical error: each arc's fastest and slowest points again at half TMAX
     Tmax {
-        /// cells by full or short name (default: every cells/*.toml)
+        /// cells by full or short name (default: every cell with ECSM)
         #[arg(long)]
         cell: Vec<String>,
         /// sessions at once (default: the number of cores)

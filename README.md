@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 | command | does |
 |---|---|
 | `make` | installs what is missing, builds, characterises every cell in `cells/` at tt and writes `build/lib/tt/alcurve_tt.lib` |
-| `make check` | the tests: the build, the RC proof, the characterisation of the six central cells and buf_2 (`CHECK_CELLS`), their direct runs at unseen points, the library, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
+| `make check` | the tests: the build, the RC proof, the characterisation of the six central cells and buf_2 (`CHECK_CELLS`), the direct runs of the six at unseen points, the library, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`.
@@ -163,7 +163,9 @@ capacitor is added and the waveform is the ECSM interpolated bilinearly at that 
 the check names these points. The path delay runs from the event input's threshold crossing
 to buf_2's X at the output threshold, and the played-back path must lie within 10 % of the
 transistor path's. The buf_2 stage alone (its input at the output threshold to X at the
-output threshold) is reported beside each path. buf_2 is characterised as a support cell,
+output threshold) is reported beside each path. Each point's step bound is the cell deck's,
+and its window ends 0.3 ns after the played-back waveform reaches its rail, which is well
+after X crosses its threshold. buf_2 is characterised as a support cell,
 with NLDM tables only and its A capacitance taken while X follows the ramp.
 
 Where several side states give the same edge (the other inputs of a scan flop, the clock and
