@@ -415,7 +415,18 @@ pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample, 
         }
     }
 
-    // supplies from the header's voltage map
+    let mut values = head_values(setup, cell, &format!("alcurve {} {}", cell.cell, header.operating_conditions.name))?;
+    let loads = cell.outputs.iter().map(|o| format!("cl_{} {} 0 0", net(o), net(o))).collect::<Vec<_>>().join("\n");
+    values.insert("loads", loads);
+    values.insert("points", blocks.trim_end().to_string());
+    Ok(Deck { text: fill(CELL_TEMPLATE, &values)?, edges, pincaps })
+}
+
+/// What every deck of a cell opens with: title, models, netlist, options,
+/// supplies from the header's voltage map, one PWL source an input, and the
+/// cell as xdut.
+pub(crate) fn head_values(setup: &Setup, cell: &CellDesc, title: &str) -> Result<BTreeMap<&'static str, String>> {
+    let header = setup.header;
     let supply_volts = |name: &str| -> Result<f64> {
         header
             .voltage_map
@@ -449,10 +460,9 @@ pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample, 
         .map(|i| format!("v{} {} 0 pwl(0 0 1e-9 0)", net(i), net(i)))
         .collect::<Vec<_>>()
         .join("\n");
-    let loads = cell.outputs.iter().map(|o| format!("cl_{} {} 0 0", net(o), net(o))).collect::<Vec<_>>().join("\n");
 
-    let mut values: BTreeMap<&str, String> = BTreeMap::new();
-    values.insert("title", format!("alcurve {} {}", cell.cell, header.operating_conditions.name));
+    let mut values: BTreeMap<&'static str, String> = BTreeMap::new();
+    values.insert("title", title.to_string());
     values.insert("models", setup.models.clone());
     values.insert("section", setup.section.clone());
     values.insert("netlist", setup.netlist.clone());
@@ -463,8 +473,6 @@ pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample, 
     values.insert("supplies", supplies.trim_end().to_string());
     values.insert("sources", sources);
     values.insert("dut", dut);
-    values.insert("loads", loads);
-    values.insert("points", blocks.trim_end().to_string());
     values.insert("cell", cell.cell.clone());
-    Ok(Deck { text: fill(CELL_TEMPLATE, &values)?, edges, pincaps })
+    Ok(values)
 }

@@ -82,6 +82,12 @@ pub(crate) fn fields(line: &str) -> BTreeMap<&str, &str> {
         .collect()
 }
 
+/// Cell, arc, edge, slew and load of an echoed point, for messages.
+pub(crate) fn point_label(cell: &str, f: &BTreeMap<&str, &str>) -> String {
+    let get = |key: &str| *f.get(key).unwrap_or(&"?");
+    format!("{cell} {} {} slew {} load {}", get("arc"), get("edge"), get("slew"), get("load"))
+}
+
 pub(crate) fn number(fields: &BTreeMap<&str, &str>, key: &str, at: &str) -> Result<f64> {
     let text = fields.get(key).with_context(|| format!("{at}: no {key}"))?;
     if text.is_empty() {
@@ -133,13 +139,7 @@ pub fn read_log(
         let trimmed = line.trim();
         if let Some(rest) = trimmed.strip_prefix("POINT ") {
             let f = fields(rest);
-            let at = format!(
-                "{cell} {} {} slew {} load {}",
-                f.get("arc").unwrap_or(&"?"),
-                f.get("edge").unwrap_or(&"?"),
-                f.get("slew").unwrap_or(&"?"),
-                f.get("load").unwrap_or(&"?")
-            );
+            let at = point_label(cell, &f);
             if !pending_errors.is_empty() {
                 bail!("{at}: ngspice: {}", pending_errors.join(" | "));
             }

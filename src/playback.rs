@@ -208,24 +208,6 @@ pub fn deck(setup: &Setup, cell: &CellDesc, edges: &[PlaybackEdge], buffer: &Sub
         }
     }
 
-    // supplies, stimuli and the cell, as in the characterisation deck
-    let mut supplies = String::new();
-    let mut dut = String::from("xdut");
-    for port in &setup.ports {
-        if !cell.inputs.contains(port) && !cell.outputs.contains(port) {
-            let volts = header
-                .voltage_map
-                .iter()
-                .find(|(n, _)| n == port)
-                .map(|(_, v)| *v)
-                .with_context(|| format!("voltage_map has no {port}"))?;
-            writeln!(supplies, "v{} {} 0 {volts}", net(port), net(port))?;
-        }
-        write!(dut, " {}", net(port))?;
-    }
-    write!(dut, " {}", cell.cell)?;
-    let sources = cell.inputs.iter().map(|i| format!("v{} {} 0 pwl(0 0 1e-9 0)", net(i), net(i))).collect::<Vec<_>>().join("\n");
-
     // every output: buf_2, the make-up load, and a flop held with CLK low
     let mut receivers = String::new();
     for output in &cell.outputs {
@@ -251,22 +233,10 @@ pub fn deck(setup: &Setup, cell: &CellDesc, edges: &[PlaybackEdge], buffer: &Sub
     ]);
     writeln!(playback, "{}", instance("rcv_play", receiver, &flop_nets)?)?;
 
-    let mut values: BTreeMap<&str, String> = BTreeMap::new();
-    values.insert("title", format!("alcurve playback {} {}", cell.cell, header.operating_conditions.name));
-    values.insert("models", setup.models.clone());
-    values.insert("section", setup.section.clone());
-    values.insert("netlist", setup.netlist.clone());
-    values.insert("scale", setup.scale.clone());
-    let options = if setup.options.trim().is_empty() { String::new() } else { format!(".options {}", setup.options.trim()) };
-    values.insert("options", options);
-    values.insert("temp", format!("{}", header.operating_conditions.temperature));
-    values.insert("supplies", supplies.trim_end().to_string());
-    values.insert("sources", sources);
-    values.insert("dut", dut);
+    let mut values = deck::head_values(setup, cell, &format!("alcurve playback {} {}", cell.cell, header.operating_conditions.name))?;
     values.insert("receivers", receivers.trim_end().to_string());
     values.insert("playback", playback.trim_end().to_string());
     values.insert("points", blocks.trim_end().to_string());
-    values.insert("cell", cell.cell.clone());
     fill(DECK_TEMPLATE, &values)
 }
 
@@ -316,13 +286,7 @@ pub fn read_log(log: &str, cell: &str, vdd: f64, edges: &[PlaybackEdge]) -> Resu
         let trimmed = line.trim();
         if let Some(rest) = trimmed.strip_prefix("PLAYBACK ") {
             let f = measure::fields(rest);
-            let at = format!(
-                "{cell} {} {} slew {} load {}",
-                f.get("arc").unwrap_or(&"?"),
-                f.get("edge").unwrap_or(&"?"),
-                f.get("slew").unwrap_or(&"?"),
-                f.get("load").unwrap_or(&"?")
-            );
+            let at = measure::point_label(cell, &f);
             if !errors.is_empty() {
                 bail!("{at}: ngspice: {}", errors.join(" | "));
             }
