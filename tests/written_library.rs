@@ -200,8 +200,9 @@ fn table_of(library: &Group, cell: &str, pin: &str, related_pin: &str, name: &st
 /// dfrtp_4 CLK to Q at the first slew and third load of its grid: the
 /// transistor path of `alcurve check playback` against the cell's written
 /// delay plus buf_2's written delay at the cell's written transition into
-/// dfxbp_2's D capacitance, to 5 %. Rise and fall sums differ by more than
-/// twice that, so a swapped edge or a factor of 2 cannot pass.
+/// dfxbp_2's D capacitance, to 5 %, and the buf_2 stage alone against that
+/// buf_2 delay. Rise and fall sums differ by more than twice that, so a
+/// swapped edge or a factor of 2 cannot pass.
 #[test]
 fn playback_path_against_two_written_delays() {
     let (_, text) = built_library();
@@ -222,15 +223,17 @@ fn playback_path_against_two_written_delays() {
         let buffer = alcurve::interp::bilinear(&buffer_slews, &buffer_loads, &buffer_delays, transitions[0][2], d_load).unwrap();
         let sum = delays[0][2] + buffer;
 
-        let transistor_ps: f64 = rows
+        let row: Vec<f64> = rows
             .lines()
             .map(|l| l.split(',').collect::<Vec<_>>())
             .find(|f| f[0] == cell && f[1] == "Q-CLK" && f[2] == edge && f[3].parse::<f64>().ok() == Some(slew) && f[4].parse::<f64>().ok() == Some(load))
-            .unwrap_or_else(|| panic!("{}: no {edge} row at slew {slew} load {load}", path.display()))[6]
-            .parse()
-            .unwrap();
-        let transistor = transistor_ps * 1e-3;
+            .unwrap_or_else(|| panic!("{}: no {edge} row at slew {slew} load {load}", path.display()))[6..]
+            .iter()
+            .map(|v| v.parse().unwrap())
+            .collect();
+        let (transistor, stage) = (row[0] * 1e-3, row[3] * 1e-3);
         assert!((transistor - sum).abs() < 0.05 * transistor, "{edge}: path {transistor} ns, written delays add to {sum} ns");
+        assert!((stage - buffer).abs() < 0.05 * stage, "{edge}: buf_2 stage {stage} ns, its written delay {buffer} ns");
         sums.push((transistor, sum));
     }
     let (rise, fall) = (sums[0], sums[1]);
