@@ -48,5 +48,7 @@ transistors of the cell alone. With each point's window ending 0.3 ns after the 
 waveform reaches its rail, the six sessions took 241 s (dfrtp_4, 147 points), 373 s (dfxbp_2,
 196 points, two outputs), 87 s (dlclkp_1, 126), 181 s (dlxtn_1, 196), 146 s (edfxtp_1, 98)
 and 115 s (sdfxtp_1, 98), 625 s in all on two cores (`alcurve check playback --jobs 2`,
-2026-12-20). With the cell deck's window, which ends six drive time constants after the
-event's ramp, dlclkp_1 took 134 s instead of 87 s.
+2026-12-20, pinned to two cores). With the cell deck's window, which ends six drive time
+constants after the event's ramp, the dlclkp_1 session took 134 s with four sessions running on
+four cores; with the shorter window it took 79 s alone on one core. The two figures were taken
+under different loads of the machine, so they show the size of the saving only roughly.
