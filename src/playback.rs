@@ -12,7 +12,7 @@ use crate::deck::{self, Setup, fill, net, seconds};
 use crate::ecsm::EdgeEcsm;
 use crate::interp;
 use crate::kit::Subcircuit;
-use crate::measure::{self, STATE_FRACTION};
+use crate::measure::{self, STATE_FRACTION, TIN_SECONDS};
 
 pub const DECK_TEMPLATE: &str = include_str!("../templates/playback.sp");
 pub const POINT_TEMPLATE: &str = include_str!("../templates/playback_point.sp");
@@ -277,8 +277,9 @@ impl Row {
 }
 
 /// The rows of a session's log, one for each expected point in deck order.
-/// A failed measure, a solver error, a wrong state before the event or a
-/// missing point fails. `before` is the stored level of each edge's output.
+/// A failed measure, a solver error, an output not at the rail its edge
+/// leaves, an input crossing away from the played-back origin or a missing
+/// point fails.
 pub fn read_log(log: &str, cell: &str, vdd: f64, edges: &[PlaybackEdge]) -> Result<Vec<Row>> {
     let mut rows = Vec::new();
     let mut errors: Vec<String> = Vec::new();
@@ -313,6 +314,12 @@ pub fn read_log(log: &str, cell: &str, vdd: f64, edges: &[PlaybackEdge]) -> Resu
                 bail!("{at}: {} at {qpre:.4} V before the event, not the stored {stored} V", edge.pin);
             }
             let (tin, tq, tx, tp, tpx) = (number("tin")?, number("tq")?, number("tx")?, number("tp")?, number("tpx")?);
+
+            // both paths must share the time origin
+            let origin = number("torigin")?;
+            if (tin - origin).abs() > TIN_SECONDS {
+                bail!("{at}: input threshold crossed at {tin:e} s, the played-back waveform starts from {origin:e} s");
+            }
             let transistor = tx - tin;
             if !(transistor > 0.0) {
                 bail!("{at}: transistor path delay {transistor:e} s is not above zero");
@@ -482,6 +489,9 @@ mod tests {
         assert!(read_log(&format!("Error: timestep too small\n{GOOD}"), "c", VDD, &edges).is_err());
         // the output not at its stored level before the event
         assert!(read_log(&GOOD.replace("qpre=0.001", "qpre=0.9"), "c", VDD, &edges).is_err());
+        // the input crossing 0.2 ps away from the played-back origin, and 0.05 ps
+        assert!(read_log(&GOOD.replace("tin=1.05e-09", "tin=1.0502e-09"), "c", VDD, &edges).is_err());
+        assert!(read_log(&GOOD.replace("tin=1.05e-09", "tin=1.05005e-09"), "c", VDD, &edges).is_ok());
     }
 
     #[test]
