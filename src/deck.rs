@@ -186,14 +186,36 @@ fn zero_loads(cell: &CellDesc) -> String {
     cell.outputs.iter().map(|o| format!("alter cl_{} = 0", net(o))).collect::<Vec<_>>().join("\n    ")
 }
 
+/// The event's ramp, the settling time and the step bound of a point, from
+/// the slew and load that the deck's loop sets: every deck of an edge takes
+/// them from here.
+pub(crate) fn window_values(setup: &Setup, cell: &CellDesc, edge: &EdgeDesc, rise_in: bool) -> Result<Vec<(&'static str, String)>> {
+    let header = setup.header;
+    // every output carries the arc's load, so the slowest output sets the window
+    let drive_ohm = cell.drive_kohm.values().fold(0.0_f64, |a, b| a.max(*b)) * 1e3;
+    let transition_per_farad = 2.2 * drive_ohm;
+    let scale = setup.tmax_scale;
+    if !(scale > 0.0 && scale <= 1.0) {
+        bail!("{}: TMAX scale {scale} is not in (0, 1]", cell.cell);
+    }
+    Ok(vec![
+        ("ramp_per_index", seconds(header.ramp_seconds(1.0, rise_in))),
+        ("cap_unit", format!("{:e}", header.capacitive_load_unit.si)),
+        ("settle_base", seconds(SETTLE_BASE_SECONDS)),
+        ("settle_per_farad", format!("{:.6e}", SETTLE_TAUS * drive_ohm)),
+        ("phases_end", seconds(edge.init.len() as f64 * PHASE_SECONDS)),
+        ("tmax_base", seconds(TMAX_MIN_SECONDS * scale)),
+        ("tmax_per_farad", format!("{:.6e}", transition_per_farad * TMAX_PER_TRANSITION * scale)),
+        ("tmax_max", seconds(TMAX_MAX_SECONDS * scale)),
+    ])
+}
+
 fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, levels: &[f64], grid: bool) -> Result<String> {
     let header = setup.header;
     let vdd = header.vdd();
     let sense = edge.event_sense()?;
     let rise_in = sense == Sense::Rise;
     let out = net(&run.pin);
-    // every output carries the arc's load, so the slowest output sets the window
-    let drive_ohm = cell.drive_kohm.values().fold(0.0_f64, |a, b| a.max(*b)) * 1e3;
     let threshold = input_threshold(header, rise_in);
 
     let (direction, extreme) = match run.edge {
@@ -221,7 +243,6 @@ fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, le
         event = net(edge.event_pin()),
     );
 
-    let transition_per_farad = 2.2 * drive_ohm;
     let mut states = String::new();
     let mut state_fields = Vec::new();
     for (k, (pin, _)) in run.states.iter().enumerate() {
@@ -238,19 +259,8 @@ fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, le
     values.insert("out", out.clone());
     values.insert("slews", list(&run.index_1));
     values.insert("loads", list(&run.index_2));
-    values.insert("ramp_per_index", seconds(header.ramp_seconds(1.0, rise_in)));
-    values.insert("cap_unit", format!("{:e}", header.capacitive_load_unit.si));
-    values.insert("settle_base", seconds(SETTLE_BASE_SECONDS));
-    values.insert("settle_per_farad", format!("{:.6e}", SETTLE_TAUS * drive_ohm));
-    values.insert("phases_end", seconds(edge.init.len() as f64 * PHASE_SECONDS));
+    values.extend(window_values(setup, cell, edge, rise_in)?);
     values.insert("response", seconds(RESPONSE_SECONDS));
-    let scale = setup.tmax_scale;
-    if !(scale > 0.0 && scale <= 1.0) {
-        bail!("{}: TMAX scale {scale} is not in (0, 1]", cell.cell);
-    }
-    values.insert("tmax_base", seconds(TMAX_MIN_SECONDS * scale));
-    values.insert("tmax_per_farad", format!("{:.6e}", transition_per_farad * TMAX_PER_TRANSITION * scale));
-    values.insert("tmax_max", seconds(TMAX_MAX_SECONDS * scale));
     values.insert("output_loads", cell.outputs.iter().map(|o| format!("alter cl_{} = $&cload", net(o))).collect::<Vec<_>>().join("\n    "));
     values.insert("alters", edge_alters(cell, edge, vdd)?);
     values.insert("event_net", net(edge.event_pin()));

@@ -150,8 +150,6 @@ fn instance(name: &str, subcircuit: &Subcircuit, nets: &BTreeMap<&str, String>) 
 pub fn deck(setup: &Setup, cell: &CellDesc, edges: &[PlaybackEdge], buffer: &Subcircuit, receiver: &Subcircuit) -> Result<String> {
     let header = setup.header;
     let vdd = header.vdd();
-    let cap_unit = header.capacitive_load_unit.si;
-    let drive_ohm = cell.drive_kohm.values().fold(0.0_f64, |a, b| a.max(*b)) * 1e3;
     let mut blocks = String::new();
     for edge in edges {
         let sense = edge.desc.event_sense()?;
@@ -162,6 +160,7 @@ pub fn deck(setup: &Setup, cell: &CellDesc, edges: &[PlaybackEdge], buffer: &Sub
             Sense::Fall => header.thresholds.output_fall,
         } / 100.0;
         let alters = deck::edge_alters(cell, &edge.desc, vdd)?;
+        let window = deck::window_values(setup, cell, &edge.desc, rise_in)?;
         for point in &edge.points {
             let mut breakpoints = String::new();
             let mut pwl_text = vec![format!("0 {}", point.breakpoints[0].1)];
@@ -182,16 +181,9 @@ pub fn deck(setup: &Setup, cell: &CellDesc, edges: &[PlaybackEdge], buffer: &Sub
             values.insert("load", format!("{}", point.load));
             values.insert("makeup", format!("{:e}", point.makeup));
             values.insert("alone", if point.alone { "; buf_2 alone, the waveform at its capacitance".to_string() } else { String::new() });
-            values.insert("ramp_per_index", seconds(header.ramp_seconds(1.0, rise_in)));
-            values.insert("cap_unit", format!("{:e}", cap_unit));
-            values.insert("settle_base", seconds(deck::SETTLE_BASE_SECONDS));
-            values.insert("settle_per_farad", format!("{:.6e}", deck::SETTLE_TAUS * drive_ohm));
-            values.insert("phases_end", seconds(edge.desc.init.len() as f64 * deck::PHASE_SECONDS));
+            values.extend(window.iter().cloned());
             values.insert("rail_end", seconds(point.breakpoints.last().map_or(0.0, |b| b.0)));
             values.insert("tail", seconds(TAIL_SECONDS));
-            values.insert("tmax_base", seconds(deck::TMAX_MIN_SECONDS * setup.tmax_scale));
-            values.insert("tmax_per_farad", format!("{:.6e}", 2.2 * drive_ohm * deck::TMAX_PER_TRANSITION * setup.tmax_scale));
-            values.insert("tmax_max", seconds(deck::TMAX_MAX_SECONDS * setup.tmax_scale));
             values.insert("threshold_share", format!("{}", if rise_in { threshold } else { 1.0 - threshold }));
             values.insert("breakpoints", breakpoints.trim_end().to_string());
             values.insert("makeup_loads", makeup_loads);
