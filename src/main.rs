@@ -8,26 +8,27 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 use clap::{Parser, Subcommand};
 
-use alcurve::assemble;
-use alcurve::cells::{self, CellDesc};
-use alcurve::deck::{self, Sample, Setup};
-use alcurve::direct::{self, DirectCell};
-use alcurve::ecsm;
-use alcurve::histo;
+use alcurve::data::cells::{self, CellDesc};
+use alcurve::data::ladder;
+use alcurve::data::raw::{RawCell, SideStates};
 use alcurve::kit::{self, Kit};
-use alcurve::ladder;
 use alcurve::liberty::header::Header;
 use alcurve::liberty::parse::parse_liberty;
-use alcurve::liberty::write::write_library;
-use alcurve::measure::{self, RawCell};
-use alcurve::ngspice::{self, Session};
-use alcurve::playback::{self, PlaybackEdge};
+use alcurve::library::assemble;
+use alcurve::library::tables;
 use alcurve::project::{self, PendingRow, Settings};
-use alcurve::rc;
-use alcurve::refine;
-use alcurve::states::{self, SideStates};
-use alcurve::step;
-use alcurve::tables;
+use alcurve::proofs::direct::{self, DirectCell};
+use alcurve::proofs::ecsm;
+use alcurve::proofs::histo;
+use alcurve::proofs::playback::{self, PlaybackEdge};
+use alcurve::proofs::rc;
+use alcurve::proofs::refine;
+use alcurve::proofs::step;
+use alcurve::simulation::deck::{self, Sample, Setup};
+use alcurve::simulation::measure;
+use alcurve::simulation::ngspice::{self, Session};
+use alcurve::simulation::states;
+use alcurve::writers::liberty::write_library;
 
 #[derive(Parser)]
 #[command(name = "alcurve", about = "Characterises sky130_fd_sc_hd cells with ngspice")]

@@ -4,13 +4,13 @@
 
 use std::path::{Path, PathBuf};
 
-use alcurve::cells::CellDesc;
-use alcurve::deck::{self, Setup};
+use alcurve::data::cells::CellDesc;
+use alcurve::simulation::deck::{self, Setup};
 use alcurve::kit;
-use alcurve::ladder;
+use alcurve::data::ladder;
 use alcurve::liberty::header::{ArcGrid, Header};
-use alcurve::measure;
-use alcurve::ngspice::{self, Session};
+use alcurve::simulation::measure;
+use alcurve::simulation::ngspice::{self, Session};
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
@@ -139,7 +139,7 @@ fn ideal_parts<'a>(header: &'a Header, folder: &str) -> (CellDesc, PathBuf, Setu
 }
 
 /// The ideal cell through the whole engine: deck, one ngspice session, log.
-fn ideal_session(header: &Header, folder: &str) -> alcurve::measure::RawCell {
+fn ideal_session(header: &Header, folder: &str) -> alcurve::data::raw::RawCell {
     let (cell, folder, setup) = ideal_parts(header, folder);
     let grids = [grid("ideal_and", "Y", "A", &[0.05, 0.2], &[0.01, 0.05])];
     let deck = deck::cell_deck(&setup, &cell, &grids).unwrap();
@@ -192,7 +192,7 @@ fn ideal_cell_tables_match_the_closed_form() {
     let raw = ideal_session(&header, "ideal_asym");
     let t = &header.thresholds;
     for edge in &raw.edges {
-        let tables = alcurve::tables::edge_tables(&header, &raw, edge).unwrap();
+        let tables = alcurve::library::tables::edge_tables(&header, &raw, edge).unwrap();
         let rise = edge.edge == "rise";
         for (i, slew) in edge.index_1.iter().enumerate() {
             for (j, load) in edge.index_2.iter().enumerate() {
@@ -259,7 +259,7 @@ fn clear_arc_deck_events_and_side_states() {
     // no side state chosen for the clear edge
     assert!(deck::cell_deck(&setup, &cell, &grids).is_err());
 
-    let chosen = [(deck::state_key("Q-RESET_B", alcurve::cells::Sense::Fall), 3)].into_iter().collect();
+    let chosen = [(deck::state_key("Q-RESET_B", alcurve::data::cells::Sense::Fall), 3)].into_iter().collect();
     let full = deck::deck(&setup, &cell, &grids, &deck::Sample::Grid, &chosen).unwrap();
     let block = full.text.split("* Q-RESET_B fall").nth(1).expect("clear block");
     let block = block.split("* Q-CLK").next().unwrap().split("* pin capacitance").next().unwrap();

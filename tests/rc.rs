@@ -5,7 +5,7 @@
 use std::path::{Path, PathBuf};
 
 use alcurve::liberty::header::Header;
-use alcurve::rc::{self, Solver};
+use alcurve::proofs::rc::{self, Solver};
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)

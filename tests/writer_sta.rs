@@ -8,8 +8,8 @@ mod common;
 use common::{dcalc_numbers, run_sta};
 
 use alcurve::liberty::header::{Header, OperatingConditions, Thresholds, Unit};
-use alcurve::liberty::write::write_library;
-use alcurve::library::{
+use alcurve::writers::liberty::write_library;
+use alcurve::data::model::{
     Cell, Direction, EcsmWaveform, Ff, Library, Pin, PinCapacitance, Table, Timing,
 };
 

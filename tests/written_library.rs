@@ -220,7 +220,7 @@ fn playback_path_against_two_written_delays() {
         let (_, _, transitions) = table_of(&library, cell, "Q", "CLK", transition_name);
         let (slew, load) = (slews[0], loads[2]);
         let (buffer_slews, buffer_loads, buffer_delays) = table_of(&library, "sky130_fd_sc_hd__buf_2", "X", "A", delay_name);
-        let buffer = alcurve::interp::bilinear(&buffer_slews, &buffer_loads, &buffer_delays, transitions[0][2], d_load).unwrap();
+        let buffer = alcurve::data::interp::bilinear(&buffer_slews, &buffer_loads, &buffer_delays, transitions[0][2], d_load).unwrap();
         let sum = delays[0][2] + buffer;
 
         let row: Vec<f64> = rows

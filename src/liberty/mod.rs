@@ -1,7 +1,6 @@
 // ---------------------------------------------------------------------------
-// liberty/mod.rs: Liberty reader, header and writer
+// liberty/mod.rs: Liberty reader and kit header
 // ---------------------------------------------------------------------------
 
 pub mod header;
 pub mod parse;
-pub mod write;

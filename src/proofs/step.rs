@@ -6,10 +6,10 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
-use crate::axis::same;
-use crate::ecsm::Comparison;
+use crate::data::axis::same;
+use crate::data::raw::{EdgeResult, RawCell};
 use crate::liberty::header::ArcGrid;
-use crate::measure::{EdgeResult, RawCell};
+use crate::proofs::ecsm::Comparison;
 
 /// TMAX of the second run, as a share of the first's.
 pub const TMAX_SCALE: f64 = 0.5;
@@ -70,7 +70,7 @@ pub fn pairs<'a>(raw: &'a RawCell, half: &'a RawCell) -> Result<Vec<(&'a EdgeRes
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::measure::Point;
+    use crate::data::raw::Point;
 
     fn result(points: &[(f64, f64, Vec<f64>)]) -> EdgeResult {
         EdgeResult {
@@ -115,10 +115,10 @@ mod tests {
         let grid = result(&[(0.01, 0.0005, vec![30e-12]), (1.5, 0.5, vec![400e-12])]);
         let half = result(&[(1.5, 0.5, vec![400.5e-12]), (0.01, 0.0005, vec![30.1e-12])]);
         let comparisons = compare(&grid, &half, &[0.9]).unwrap();
-        let worst = crate::ecsm::worst(&comparisons).unwrap();
+        let worst = crate::proofs::ecsm::worst(&comparisons).unwrap();
         assert_eq!((worst.slew, worst.load), (0.01, 0.0005));
         let reversed: Vec<Comparison> = comparisons.into_iter().rev().collect();
-        assert_eq!(crate::ecsm::worst(&reversed).unwrap().slew, 0.01);
+        assert_eq!(crate::proofs::ecsm::worst(&reversed).unwrap().slew, 0.01);
     }
 
     #[test]

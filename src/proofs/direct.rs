@@ -8,10 +8,10 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
-use crate::axis::{on_axis, round_significant};
-use crate::cells::CellDesc;
+use crate::data::axis::{on_axis, round_significant};
+use crate::data::cells::CellDesc;
+use crate::data::raw::EdgeResult;
 use crate::liberty::header::ArcGrid;
-use crate::measure::EdgeResult;
 
 /// An off-grid coordinate keeps this share of its interval from every grid
 /// and refine value of its axis.

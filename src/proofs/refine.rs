@@ -10,16 +10,17 @@ use std::time::Instant;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
-use crate::axis::{on_axis, round_significant, same};
-use crate::cells::CellDesc;
-use crate::deck::{self, Sample, Setup};
-use crate::direct;
-use crate::ecsm::Comparison;
-use crate::interp;
-use crate::ladder;
+use crate::data::axis::{on_axis, round_significant, same};
+use crate::data::cells::CellDesc;
+use crate::data::interp;
+use crate::data::ladder;
+use crate::data::raw::RawCell;
 use crate::liberty::header::{ArcGrid, Header};
-use crate::measure::{self, RawCell};
-use crate::ngspice::{self, Session};
+use crate::proofs::direct;
+use crate::proofs::ecsm::Comparison;
+use crate::simulation::deck::{self, Sample, Setup};
+use crate::simulation::measure;
+use crate::simulation::ngspice::{self, Session};
 
 /// DR-9: an interval whose worst test point passes this share of the ECSM
 /// bound is split at its midpoint.

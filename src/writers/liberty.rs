@@ -2,8 +2,8 @@
 // liberty/write.rs: Liberty text from the characterised library
 // ---------------------------------------------------------------------------
 
+use crate::data::model::{Cell, Direction, EcsmWaveform, Ff, Library, Pin, Table, TestCell, Timing};
 use crate::liberty::header::Header;
-use crate::library::{Cell, Direction, EcsmWaveform, Ff, Library, Pin, Table, TestCell, Timing};
 
 const INDENT: &str = "    ";
 
@@ -425,8 +425,8 @@ fn write_ecsm(out: &mut Out, name: &str, waveform: &EcsmWaveform) {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::data::model::{Ff, Latch, Statetable};
     use crate::liberty::header::{OperatingConditions, Thresholds, Unit};
-    use crate::library::{Ff, Latch, Statetable};
 
     fn unit(text: &str) -> Unit {
         Unit {

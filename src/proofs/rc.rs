@@ -8,16 +8,17 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 use serde::Serialize;
 
-use crate::cells::CellDesc;
-use crate::deck::{self, Setup};
+use crate::data::cells::CellDesc;
+use crate::data::ladder;
+use crate::data::raw::Point;
 use crate::kit::{self, Corner, Kit};
-use crate::ladder;
 use crate::liberty::header::{ArcGrid, Header};
-use crate::measure::{self, Point};
-use crate::ngspice::{self, Session};
 use crate::project::Settings;
+use crate::simulation::deck::{self, Setup};
+use crate::simulation::measure;
+use crate::simulation::ngspice::{self, Session};
 
-pub const TEMPLATE: &str = include_str!("../templates/rc.sp");
+pub const TEMPLATE: &str = include_str!("../../templates/rc.sp");
 
 /// subcircuit name in templates/rc.sp
 pub const CELL: &str = "rc";

@@ -7,15 +7,15 @@ use std::fmt::Write as _;
 
 use anyhow::{Context, Result, bail};
 
-use crate::cells::{CellDesc, Sense};
-use crate::deck::{self, Setup, fill, net, seconds};
-use crate::ecsm::EdgeEcsm;
-use crate::interp;
+use crate::data::cells::{CellDesc, Sense};
+use crate::data::interp;
 use crate::kit::Subcircuit;
-use crate::measure::{self, STATE_FRACTION, TIN_SECONDS};
+use crate::proofs::ecsm::EdgeEcsm;
+use crate::simulation::deck::{self, Setup, fill, net, seconds};
+use crate::simulation::measure::{self, STATE_FRACTION, TIN_SECONDS};
 
-pub const DECK_TEMPLATE: &str = include_str!("../templates/playback.sp");
-pub const POINT_TEMPLATE: &str = include_str!("../templates/playback_point.sp");
+pub const DECK_TEMPLATE: &str = include_str!("../../templates/playback.sp");
+pub const POINT_TEMPLATE: &str = include_str!("../../templates/playback_point.sp");
 
 /// Played-back path delay against the transistor path: this share of the
 /// transistor path's delay at most.
@@ -126,7 +126,7 @@ pub struct PlaybackEdge {
     pub related_pin: String,
     pub edge: Sense,
     /// the edge as characterised, its chosen side state included
-    pub desc: crate::cells::EdgeDesc,
+    pub desc: crate::data::cells::EdgeDesc,
     pub points: Vec<PlaybackPoint>,
 }
 
@@ -449,7 +449,7 @@ mod tests {
     }
 
     fn one_point_edge() -> Vec<PlaybackEdge> {
-        let desc: crate::cells::EdgeDesc = toml::from_str(
+        let desc: crate::data::cells::EdgeDesc = toml::from_str(
             "out = \"rise\"\ninit = [{ A = 0 }]\nbefore = { Y = 0 }\nevent = \"A rise\"\n",
         )
         .unwrap();

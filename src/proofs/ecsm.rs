@@ -4,12 +4,12 @@
 
 use anyhow::{Context, Result, bail};
 
-use crate::axis::position;
-use crate::cells::Sense;
-use crate::interp;
+use crate::data::axis::position;
+use crate::data::cells::Sense;
+use crate::data::interp;
+use crate::data::model::EcsmWaveform;
+use crate::data::raw::EdgeResult;
 use crate::liberty::parse::{Group, numbers};
-use crate::library::EcsmWaveform;
-use crate::measure::EdgeResult;
 
 /// Worst error allowed: this share of the reference's magnitude, or the floor,
 /// whichever is larger.
@@ -219,8 +219,8 @@ pub fn worst(comparisons: &[Comparison]) -> Option<&Comparison> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::data::raw::Point;
     use crate::liberty::parse::parse_liberty;
-    use crate::measure::Point;
 
     fn comparison(reference_ps: f64, model_ps: f64) -> Comparison {
         Comparison { slew: 0.1, load: 0.01, level: 0.9, reference: reference_ps * 1e-12, model: model_ps * 1e-12 }

@@ -4,11 +4,11 @@
 
 use anyhow::{Context, Result, bail};
 
-use crate::cells::{CellDesc, Sense};
-use crate::ladder;
+use crate::data::cells::{CellDesc, Sense};
+use crate::data::ladder;
+use crate::data::model::{Cell, Direction, EcsmWaveform, Pin, PinCapacitance, Table, TestCell, Timing};
+use crate::data::raw::{EdgeResult, RawCell};
 use crate::liberty::header::Header;
-use crate::library::{Cell, Direction, EcsmWaveform, Pin, PinCapacitance, Table, TestCell, Timing};
-use crate::measure::{EdgeResult, RawCell};
 
 /// The NLDM figures of one edge, in library time units.
 pub struct EdgeTables {

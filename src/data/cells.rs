@@ -8,8 +8,8 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 
+use crate::data::model::{Ff, Latch, Statetable};
 use crate::liberty::header::{ArcGrid, Header};
-use crate::library::{Ff, Latch, Statetable};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "lowercase")]

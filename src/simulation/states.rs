@@ -5,25 +5,11 @@
 use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
-use serde::{Deserialize, Serialize};
-
-use crate::cells::{CellDesc, Sense};
-use crate::deck;
-use crate::ladder;
+use crate::data::cells::{CellDesc, Sense};
+use crate::data::ladder;
+use crate::data::raw::{RawCell, SideStates};
 use crate::liberty::header::Header;
-use crate::measure::RawCell;
-
-/// What the corner runs of an edge's side states gave, and the one chosen.
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-pub struct SideStates {
-    pub chosen: usize,
-    /// the chosen state's last phases
-    pub phases: Vec<BTreeMap<String, u8>>,
-    /// delay at the output threshold, seconds, [state][corner]
-    pub delays: Vec<Vec<f64>>,
-    /// largest difference between states at a corner, share of the slowest
-    pub spread: f64,
-}
+use crate::simulation::deck;
 
 /// The state with the largest sum of corner delays; on a tie the first.
 pub fn slowest(delays: &[Vec<f64>]) -> Result<usize> {

@@ -5,11 +5,9 @@
 use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
-use serde::{Deserialize, Serialize};
-
-use crate::cells::Sense;
-use crate::deck::EdgeRun;
-use crate::states::SideStates;
+use crate::data::cells::Sense;
+use crate::data::raw::{EdgeResult, PinCap, Point, RawCell};
+use crate::simulation::deck::EdgeRun;
 
 /// A waveform that comes back past a level it crossed by more than this
 /// share of VDD is a glitch; less is solver noise.
@@ -23,57 +21,6 @@ pub const TIN_SECONDS: f64 = 0.1e-12;
 
 /// The output at the window's end must be this close to its rail.
 pub const SETTLED_FRACTION: f64 = 0.01;
-
-#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
-pub struct Point {
-    pub slew: f64,
-    pub load: f64,
-    /// seconds, absolute
-    pub tpre: f64,
-    pub t1: f64,
-    pub tin: f64,
-    /// seconds from tin, one a ladder level (echoed as such)
-    pub crossings: Vec<f64>,
-    /// coulombs drawn from VPWR over tpre..t1 (positive when drawn)
-    pub supply_charge: f64,
-    /// output volts at t1
-    pub output_end: f64,
-}
-
-#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
-pub struct EdgeResult {
-    pub arc: String,
-    pub pin: String,
-    pub related_pin: String,
-    pub edge: String,
-    pub index_1: Vec<f64>,
-    pub index_2: Vec<f64>,
-    /// index_1 major, index_2 minor
-    pub points: Vec<Point>,
-    /// the side states that the corner runs compared, where the edge has them
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub side_states: Option<SideStates>,
-}
-
-#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
-pub struct PinCap {
-    pub pin: String,
-    pub state: usize,
-    /// farads
-    pub rise: f64,
-    pub fall: f64,
-}
-
-#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
-pub struct RawCell {
-    pub cell: String,
-    pub corner: String,
-    pub vdd: f64,
-    /// ladder fractions of VDD, ascending
-    pub levels: Vec<f64>,
-    pub edges: Vec<EdgeResult>,
-    pub pincaps: Vec<PinCap>,
-}
 
 /// key=value fields of one echoed line; an empty value stays empty
 pub(crate) fn fields(line: &str) -> BTreeMap<&str, &str> {
@@ -322,7 +269,7 @@ mod tests {
             ramp_per_index: 1e-9 / 0.6,
             threshold_share: 0.5,
             states: vec![("Q_N".into(), 1.8)],
-            points: crate::deck::grid_points(&SLEWS, &LOADS),
+            points: crate::simulation::deck::grid_points(&SLEWS, &LOADS),
         }
     }
 

@@ -533,10 +533,10 @@ pub fn read_ecsm(text: &str, origin: &str, table: &ArcTable) -> Result<Vec<Sampl
     Ok(samples)
 }
 
-pub const PLAYBACK_HEADER: &str = crate::playback::CSV_HEADER;
+pub const PLAYBACK_HEADER: &str = crate::proofs::playback::CSV_HEADER;
 
 /// The playback check's bound: a share of the transistor path delay.
-pub const PLAYBACK_BOUND_PCT: f64 = crate::playback::BOUND_SHARE * 100.0;
+pub const PLAYBACK_BOUND_PCT: f64 = crate::proofs::playback::BOUND_SHARE * 100.0;
 
 /// Largest gap between the written error_pct and the one from the times.
 pub const PLAYBACK_AGREEMENT_PCT: f64 = 0.001;

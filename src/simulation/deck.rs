@@ -7,13 +7,13 @@ use std::fmt::Write as _;
 
 use anyhow::{Context, Result, bail};
 
-use crate::cells::{CellDesc, EdgeDesc, PinCapDesc, Sense};
-use crate::ladder;
+use crate::data::cells::{CellDesc, EdgeDesc, PinCapDesc, Sense};
+use crate::data::ladder;
 use crate::liberty::header::{ArcGrid, Header};
 
-pub const CELL_TEMPLATE: &str = include_str!("../templates/cell.sp");
-pub const EDGE_TEMPLATE: &str = include_str!("../templates/edge.sp");
-pub const PINCAP_TEMPLATE: &str = include_str!("../templates/pincap.sp");
+pub const CELL_TEMPLATE: &str = include_str!("../../templates/cell.sp");
+pub const EDGE_TEMPLATE: &str = include_str!("../../templates/edge.sp");
+pub const PINCAP_TEMPLATE: &str = include_str!("../../templates/pincap.sp");
 
 // init phases and their fast edges
 pub const PHASE_SECONDS: f64 = 0.4e-9;

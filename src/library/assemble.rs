@@ -4,12 +4,12 @@
 
 use anyhow::{Result, bail};
 
-use crate::cells::CellDesc;
+use crate::data::cells::CellDesc;
+use crate::data::model::{Cell, Library};
+use crate::data::raw::RawCell;
 use crate::liberty::header::Header;
-use crate::library::{Cell, Library};
-use crate::measure::RawCell;
+use crate::library::tables;
 use crate::project::{self, PendingRow};
-use crate::tables;
 
 /// Every arc and edge of the cell descriptions, written or left out by name.
 /// A pending arc row that names no arc, a cell left with no arc, or an arc
@@ -90,8 +90,8 @@ mod tests {
     use std::path::Path;
 
     use super::*;
-    use crate::ladder;
-    use crate::measure::{EdgeResult, PinCap, Point};
+    use crate::data::ladder;
+    use crate::data::raw::{EdgeResult, PinCap, Point};
 
     fn case(name: &str) -> std::path::PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
@@ -157,7 +157,7 @@ mod tests {
         library(&header, "tt", &cells, pending, &|_| Ok(raw_cell.clone()), &|_| Ok(2.5))
     }
 
-    fn timing(library: &Library) -> &crate::library::Timing {
+    fn timing(library: &Library) -> &crate::data::model::Timing {
         &library.cells[0].pins.iter().find(|p| p.name == "Y").unwrap().timing[0]
     }
 

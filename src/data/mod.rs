@@ -1,0 +1,10 @@
+// ---------------------------------------------------------------------------
+// data/mod.rs: cell descriptions, raw results, library model
+// ---------------------------------------------------------------------------
+
+pub mod axis;
+pub mod cells;
+pub mod interp;
+pub mod ladder;
+pub mod model;
+pub mod raw;

@@ -1,0 +1,70 @@
+// ---------------------------------------------------------------------------
+// raw.rs: raw results of the ngspice sessions
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+
+use serde::{Deserialize, Serialize};
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Point {
+    pub slew: f64,
+    pub load: f64,
+    /// seconds, absolute
+    pub tpre: f64,
+    pub t1: f64,
+    pub tin: f64,
+    /// seconds from tin, one a ladder level (echoed as such)
+    pub crossings: Vec<f64>,
+    /// coulombs drawn from VPWR over tpre..t1 (positive when drawn)
+    pub supply_charge: f64,
+    /// output volts at t1
+    pub output_end: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct EdgeResult {
+    pub arc: String,
+    pub pin: String,
+    pub related_pin: String,
+    pub edge: String,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    /// index_1 major, index_2 minor
+    pub points: Vec<Point>,
+    /// the side states that the corner runs compared, where the edge has them
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub side_states: Option<SideStates>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct PinCap {
+    pub pin: String,
+    pub state: usize,
+    /// farads
+    pub rise: f64,
+    pub fall: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct RawCell {
+    pub cell: String,
+    pub corner: String,
+    pub vdd: f64,
+    /// ladder fractions of VDD, ascending
+    pub levels: Vec<f64>,
+    pub edges: Vec<EdgeResult>,
+    pub pincaps: Vec<PinCap>,
+}
+
+/// What the corner runs of an edge's side states gave, and the one chosen.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct SideStates {
+    pub chosen: usize,
+    /// the chosen state's last phases
+    pub phases: Vec<BTreeMap<String, u8>>,
+    /// delay at the output threshold, seconds, [state][corner]
+    pub delays: Vec<Vec<f64>>,
+    /// largest difference between states at a corner, share of the slowest
+    pub spread: f64,
+}

@@ -1,0 +1,11 @@
+// ---------------------------------------------------------------------------
+// proofs/mod.rs: checks of the engine and the models
+// ---------------------------------------------------------------------------
+
+pub mod direct;
+pub mod ecsm;
+pub mod histo;
+pub mod playback;
+pub mod rc;
+pub mod refine;
+pub mod step;

@@ -1,0 +1,8 @@
+// ---------------------------------------------------------------------------
+// simulation/mod.rs: decks, ngspice sessions and their logs
+// ---------------------------------------------------------------------------
+
+pub mod deck;
+pub mod measure;
+pub mod ngspice;
+pub mod states;

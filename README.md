@@ -214,7 +214,13 @@ pin is taken in both stored states and the larger value is kept.
 
 | path | holds |
 |---|---|
-| `src/` | the Rust crate |
+| `src/main.rs`, `src/kit.rs`, `src/project.rs` | the command line, the kit's files, the project's settings and pending list |
+| `src/liberty/` | the Liberty reader and the kit header |
+| `src/data/` | cell descriptions, raw results, the ladder, axes, interpolation and the library's data types |
+| `src/simulation/` | decks, ngspice sessions, log reading and side states |
+| `src/library/` | NLDM and ECSM tables, and the library assembled from raw results and the pending list |
+| `src/writers/` | the Liberty writer |
+| `src/proofs/` | the RC proof, unseen points, the ECSM check, playback, the half-TMAX proof, refine and the histograms |
 | `templates/` | SPICE deck templates |
 | `cells/` | cell descriptions, one TOML file a cell |
 | `sta/` | OpenSTA Tcl scripts of the tests |
