@@ -91,6 +91,13 @@ def read_raw(path):
             numbers(field(point, "crossings", place), f"{place}: crossings", len(levels))
             if not close(point["slew"], slews[i]) or not close(point["load"], loads[j]):
                 raise PlotError(f"{place}: slew {point['slew']} load {point['load']} off the grid order")
+        side = edge.get("side_states")
+        if side is not None:
+            count = len(field(side, "states", at))
+            chosen = field(side, "chosen", at)
+            if (not isinstance(chosen, list) or len(chosen) != len(points)
+                    or any(not isinstance(k, int) or not 0 <= k < count for k in chosen)):
+                raise PlotError(f"{at}: side_states.chosen is not one of {count} states a point")
     if not isinstance(cell, str):
         raise PlotError(f"{where}: cell is not a string")
     return raw, vdd, levels
@@ -171,7 +178,13 @@ def waves(raw, vdd, levels, edge, run, out, written, missing):
         point = edge["points"][i * len(loads) + j]
         tin = point["tin"]
         crossings = np.array(point["crossings"]) * PICOSECONDS_PER_SECOND
-        path = run / f"wave_{edge['arc']}_{edge['edge']}_{i}_{j}.dat"
+        label = edge["arc"]
+
+        # every side state wrote its own waveform; the point's is the slowest
+        side = edge.get("side_states")
+        if side is not None:
+            label = f"{label}~{side['chosen'][i * len(loads) + j]}"
+        path = run / f"wave_{label}_{edge['edge']}_{i}_{j}.dat"
         title = f"slew {slews[i]:.4g} ns, load {loads[j]:.4g} pF"
         first, last = crossings.min(), crossings.max()
         low, high = first - 0.5 * (last - first), last + 0.25 * (last - first)

@@ -2,7 +2,6 @@
 // main.rs: alcurve command line
 // ---------------------------------------------------------------------------
 
-use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
@@ -231,15 +230,6 @@ impl Netlist {
     }
 }
 
-/// Side states that sim chose, for a cell that has them.
-fn chosen_states(build: &Path, corner: &str, cell: &CellDesc) -> Result<BTreeMap<String, usize>> {
-    let has_states = cell.arcs.iter().any(|a| a.edges.iter().any(|e| !e.states.is_empty()));
-    if !has_states {
-        return Ok(BTreeMap::new());
-    }
-    Ok(states::chosen_in(&read_raw(build, corner, &cell.cell)?))
-}
-
 fn setup<'a>(context: &'a Inputs, settings: &Settings, ports: &[String]) -> Setup<'a> {
     Setup {
         header: &context.header,
@@ -262,7 +252,8 @@ fn fresh_folder(folder: &Path, netlist: &str) -> Result<()> {
     std::fs::write(folder.join("netlist.sp"), netlist).with_context(|| format!("{}: cannot write the netlist", folder.display()))
 }
 
-/// One session a deck on `jobs` workers, each log read into raw results.
+/// One session a deck on `jobs` workers, each log read into raw results with
+/// every edge's side states folded point by point.
 fn run_decks(context: &Inputs, runs: &[(&CellDesc, deck::Deck, PathBuf)], jobs: usize) -> Vec<Result<RawCell>> {
     let sessions: Vec<Session> = runs
         .iter()
@@ -278,76 +269,39 @@ fn run_decks(context: &Inputs, runs: &[(&CellDesc, deck::Deck, PathBuf)], jobs: 
         .zip(runs)
         .map(|(outcome, (cell, deck, _))| {
             outcome.result.as_ref().map_err(|e| anyhow::anyhow!("{e:#}"))?;
-            measure::read_log(&outcome.log, &cell.cell, context.corner.name, context.header.vdd(), &levels, &deck.edges, &deck.pincaps)
+            let raw = measure::read_log(&outcome.log, &cell.cell, context.corner.name, context.header.vdd(), &levels, &deck.edges, &deck.pincaps)?;
+            states::merge(&context.header, cell, raw)
         })
         .collect()
 }
 
 fn sim_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
     let netlist = Netlist::open(context)?;
-    let settings = &netlist.settings;
     let corner = context.corner.name;
     let jobs = jobs.unwrap_or_else(ngspice::default_jobs);
-    let mut failures = Vec::new();
-    let netlist_of = |cell: &CellDesc| netlist.of(cell);
-
-    // side states: every state at the grid's corners, then the slowest over the grid
-    let mut probes = Vec::new();
-    for cell in select(&context.cells, names)? {
-        if cell.arcs.iter().all(|a| a.edges.iter().all(|e| e.states.is_empty())) {
-            continue;
-        }
-        let subcircuit = netlist_of(cell)?;
-        let setup = setup(context, settings, &subcircuit.ports);
-        let deck = deck::deck(&setup, cell, &cell.arc_grids(&context.header)?, &Sample::Corners, &BTreeMap::new())?;
-        let folder = build.join(corner).join("states").join(&cell.cell);
-        fresh_folder(&folder, &subcircuit.text)?;
-        probes.push((cell, deck, folder));
-    }
-    let mut side_states: BTreeMap<String, BTreeMap<String, SideStates>> = BTreeMap::new();
-    for ((cell, _, _), probe) in probes.iter().zip(run_decks(context, &probes, jobs)) {
-        match probe.and_then(|raw| states::choose(&context.header, cell, &raw)) {
-            Ok(choice) => {
-                for (key, record) in &choice {
-                    let delays: Vec<String> = record
-                        .delays
-                        .iter()
-                        .map(|d| d.iter().map(|t| format!("{:.1}", t * 1e12)).collect::<Vec<_>>().join("/"))
-                        .collect();
-                    eprintln!(
-                        "{} {key}: side state {} {:?} is the slowest; corner delays (ps) by state {}; spread {:.2} %",
-                        cell.cell,
-                        record.chosen,
-                        record.phases,
-                        delays.join(", "),
-                        record.spread * 100.0
-                    );
-                }
-                side_states.insert(cell.cell.clone(), choice);
-            }
-            Err(error) => failures.push(format!("{} side states: {error:#}", cell.cell)),
-        }
-    }
 
     let mut runs = Vec::new();
+    let mut keys = Vec::new();
     for cell in select(&context.cells, names)? {
-        let choice = side_states.get(&cell.cell);
-        if !probes.iter().any(|(c, _, _)| c.cell == cell.cell) || choice.is_some() {
-            let chosen: BTreeMap<String, usize> = choice.into_iter().flatten().map(|(k, r)| (k.clone(), r.chosen)).collect();
-            let subcircuit = netlist_of(cell)?;
-            let setup = setup(context, settings, &subcircuit.ports);
-            let deck = deck::deck(&setup, cell, &cell.arc_grids(&context.header)?, &Sample::Grid, &chosen)?;
-            let folder = ngspice::folder(build, corner, &cell.cell);
-            fresh_folder(&folder, &subcircuit.text)?;
-            runs.push((cell, deck, folder));
-        }
+        let subcircuit = netlist.of(cell)?;
+        let setup = setup(context, &netlist.settings, &subcircuit.ports);
+        let (deck, key) = deck::grid_deck(&setup, cell, &cell.arc_grids(&context.header)?, &subcircuit.text)?;
+        let folder = ngspice::folder(build, corner, &cell.cell);
+        fresh_folder(&folder, &subcircuit.text)?;
+        runs.push((cell, deck, folder));
+        keys.push(key);
     }
-    for ((cell, _, _), raw) in runs.iter().zip(run_decks(context, &runs, jobs)) {
+
+    let mut failures = Vec::new();
+    for (((cell, _, _), raw), key) in runs.iter().zip(run_decks(context, &runs, jobs)).zip(keys) {
         match raw {
             Ok(mut raw) => {
-                for edge in &mut raw.edges {
-                    edge.side_states = side_states.get(&cell.cell).and_then(|c| c.get(&format!("{}/{}", edge.arc, edge.edge))).cloned();
+                for edge in &raw.edges {
+                    if let Some(side) = &edge.side_states {
+                        eprintln!("{} {} {}: {}", cell.cell, edge.arc, edge.edge, side_state_summary(side));
+                    }
                 }
+                raw.key = key;
                 let path = raw_path(build, corner, &cell.cell);
                 std::fs::create_dir_all(path.parent().unwrap())?;
                 std::fs::write(&path, serde_json::to_string_pretty(&raw)?)?;
@@ -363,6 +317,17 @@ fn sim_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<us
         bail!("alcurve sim: {} failures", failures.len());
     }
     Ok(())
+}
+
+/// How often each side state was the slowest, and the largest spread.
+fn side_state_summary(side: &SideStates) -> String {
+    let counts: Vec<String> = (0..side.states.len())
+        .map(|state| {
+            let count = side.chosen.iter().filter(|k| **k == state).count();
+            format!("state {state} {:?} slowest at {count}", side.states[state])
+        })
+        .collect();
+    format!("{} of {} points; largest spread {:.2} %", counts.join(", "), side.chosen.len(), side.spread * 100.0)
 }
 
 fn lib_command(context: &Inputs, build: &Path) -> Result<()> {
@@ -405,10 +370,9 @@ fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option
         let subcircuit = netlist.of(cell)?;
         let setup = setup(context, &netlist.settings, &subcircuit.ports);
 
-        // edges with side states run in the state that sim chose
-        let chosen = chosen_states(build, corner, cell)?;
-        let deck = deck::deck(&setup, cell, &arc_grids, &Sample::Points(&points), &chosen)?;
-        let key = direct::hash(&[&subcircuit.text, &deck.text, &format!("{arc_grids:?}")]);
+        // every side state at every point; the slowest is kept
+        let deck = deck::deck(&setup, cell, &arc_grids, &Sample::Points(&points))?;
+        let key = deck::hash(&[&subcircuit.text, &deck.text, &format!("{arc_grids:?}")]);
 
         // runs of the same netlist, deck and grid are not made again
         let path = direct_path(build, corner, &cell.cell);
@@ -458,14 +422,12 @@ fn refine_command(context: &Inputs, build: &Path, names: &[String], jobs: Option
     let mut inputs = Vec::new();
     for cell in select_ecsm(&context.cells, names)? {
         let subcircuit = netlist.of(cell)?;
-        let chosen = chosen_states(build, context.corner.name, cell)?;
         inputs.push(refine::CellInput {
             desc: cell,
             path: Path::new("cells").join(format!("{}.toml", cell.cell)),
             setup: setup(context, &netlist.settings, &subcircuit.ports),
             netlist: subcircuit.text,
             raw: raw_path(build, context.corner.name, &cell.cell),
-            chosen,
         });
     }
     let command_line = std::iter::once("alcurve".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
@@ -614,7 +576,7 @@ fn check_tmax_command(context: &Inputs, build: &Path, names: &[String], jobs: Op
         let subcircuit = netlist.of(cell)?;
         let mut setup = setup(context, &netlist.settings, &subcircuit.ports);
         setup.tmax_scale = step::TMAX_SCALE;
-        let deck = deck::deck(&setup, cell, &grids, &Sample::Points(&points), &states::chosen_in(&raw))?;
+        let deck = deck::deck(&setup, cell, &grids, &Sample::Points(&points))?;
         let folder = build.join(corner).join("step").join(&cell.cell);
         fresh_folder(&folder, &subcircuit.text)?;
         runs.push((cell, deck, folder));
@@ -724,7 +686,7 @@ fn check_playback_command(context: &Inputs, build: &Path, names: &[String], jobs
             println!("{}: not characterised, listed in signoff/pending", cell.cell);
             continue;
         }
-        let chosen = chosen_states(build, corner, cell)?;
+        let raw = read_raw(build, corner, &cell.cell)?;
         let mut edges = Vec::new();
         for arc in &cell.arcs {
             for edge in &arc.edges {
@@ -735,14 +697,23 @@ fn check_playback_command(context: &Inputs, build: &Path, names: &[String], jobs
                 }
                 let ecsm = ecsm::from_library(&library, time_unit, &cell.cell, &arc.pin, &arc.related_pin, edge.out)?
                     .with_context(|| format!("{name}: no ECSM in the written library"))?;
-                let state = chosen.get(&deck::state_key(&arc.name(), edge.out)).copied();
-                let points = playback::edge_points(&ecsm, edge.out, vdd, cap_unit, buffer_load).with_context(|| name.clone())?;
+                let mut points = playback::edge_points(&ecsm, edge.out, vdd, cap_unit, buffer_load).with_context(|| name.clone())?;
+
+                // the transistor path in the side state characterised at each point
+                let result = raw
+                    .edges
+                    .iter()
+                    .find(|e| e.arc == arc.name() && e.edge == edge.out.name())
+                    .with_context(|| format!("{name}: no raw results"))?;
+                for point in &mut points {
+                    point.state = states::chosen_at(result, point.slew, point.load).with_context(|| name.clone())?;
+                }
                 edges.push(PlaybackEdge {
                     arc: arc.name(),
                     pin: arc.pin.clone(),
                     related_pin: arc.related_pin.clone(),
                     edge: edge.out,
-                    desc: edge.in_state(state).with_context(|| name.clone())?,
+                    desc: edge.clone(),
                     points,
                 });
             }

@@ -243,9 +243,9 @@ fn listed_points_run_through_the_engine() {
     assert!(measure::read_log(&cut, "ideal_and", "tt", header.vdd(), &ladder::fractions(&header), &deck.edges, &deck.pincaps).is_err());
 }
 
-/// dfrtp_4's clear arc: RESET_B falls from a stored 1, in the chosen side
-/// state, with the output checked before the event; the corner deck runs
-/// every side state under its own name.
+/// dfrtp_4's clear arc: RESET_B falls from a stored 1 in every side state,
+/// each under its own name at every grid point, with the output checked
+/// before the event.
 #[test]
 fn clear_arc_deck_events_and_side_states() {
     let header = header();
@@ -256,25 +256,25 @@ fn clear_arc_deck_events_and_side_states() {
         grid(&cell.cell, "Q", "RESET_B", &[0.01, 0.5], &[0.001, 0.1]),
     ];
 
-    // no side state chosen for the clear edge
-    assert!(deck::cell_deck(&setup, &cell, &grids).is_err());
+    let full = deck::cell_deck(&setup, &cell, &grids).unwrap();
+    let names: Vec<&str> = full.edges.iter().map(|e| e.arc.as_str()).collect();
+    assert_eq!(names, ["Q-CLK", "Q-CLK", "Q-RESET_B~0", "Q-RESET_B~1", "Q-RESET_B~2", "Q-RESET_B~3"]);
+    let every_point = [(0.01, 0.001), (0.01, 0.1), (0.5, 0.001), (0.5, 0.1)];
+    assert!(full.edges.iter().all(|e| e.points == every_point));
 
-    let chosen = [(deck::state_key("Q-RESET_B", alcurve::data::cells::Sense::Fall), 3)].into_iter().collect();
-    let full = deck::deck(&setup, &cell, &grids, &deck::Sample::Grid, &chosen).unwrap();
-    let block = full.text.split("* Q-RESET_B fall").nth(1).expect("clear block");
-    let block = block.split("* Q-CLK").next().unwrap().split("* pin capacitance").next().unwrap();
+    let block = full.text.split("* Q-RESET_B~3 fall").nth(1).expect("clear block, state 3");
+    let block = block.split("* Q-").next().unwrap().split("* pin capacitance").next().unwrap();
     assert!(block.contains("alter @vreset_b[pwl] = [ 0 1.8 $&tpre 1.8 $&tend 0 ]"), "{block}");
     assert!(block.contains("meas tran qpre find v(q) at=$&tpre"));
     assert!(block.contains("meas tran tin when v(reset_b)=0.900000 fall=1 td=$&tpre"));
 
     // state 3: CLK rises, then D falls, before the event
     assert!(block.contains("alter @vclk[pwl] = [ 0 0 4.000000e-10 0 4.200000e-10 1.8 8.000000e-10 1.8 8.200000e-10 0 1.200000e-9 0 1.220000e-9 1.8 ]"), "{block}");
-    let run = full.edges.iter().find(|e| e.arc == "Q-RESET_B").unwrap();
+    let run = full.edges.iter().find(|e| e.arc == "Q-RESET_B~3").unwrap();
     assert_eq!(run.threshold_share, 0.5);
 
-    let corners = deck::deck(&setup, &cell, &grids, &deck::Sample::Corners, &Default::default()).unwrap();
-    let names: Vec<&str> = corners.edges.iter().map(|e| e.arc.as_str()).collect();
-    assert_eq!(names, ["Q-RESET_B~0", "Q-RESET_B~1", "Q-RESET_B~2", "Q-RESET_B~3"]);
-    assert!(corners.edges.iter().all(|e| e.points == [(0.01, 0.001), (0.01, 0.1), (0.5, 0.001), (0.5, 0.1)]));
-    assert!(corners.pincaps.is_empty());
+    // state 0 leaves CLK low and moves D only
+    let first = full.text.split("* Q-RESET_B~0 fall").nth(1).expect("clear block, state 0");
+    let first = first.split("* Q-").next().unwrap();
+    assert!(first.contains("alter @vclk[pwl] = [ 0 0 4.000000e-10 0 4.200000e-10 1.8 8.000000e-10 1.8 8.200000e-10 0 ]"), "{first}");
 }

@@ -32,7 +32,7 @@ pub struct EdgeResult {
     pub index_2: Vec<f64>,
     /// index_1 major, index_2 minor
     pub points: Vec<Point>,
-    /// the side states that the corner runs compared, where the edge has them
+    /// every side state's delays and the state chosen at each point, where the edge has them
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub side_states: Option<SideStates>,
 }
@@ -48,6 +48,9 @@ pub struct PinCap {
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct RawCell {
+    /// hash of netlist, deck and grids; empty in results made before keys
+    #[serde(default)]
+    pub key: String,
     pub cell: String,
     pub corner: String,
     pub vdd: f64,
@@ -57,14 +60,16 @@ pub struct RawCell {
     pub pincaps: Vec<PinCap>,
 }
 
-/// What the corner runs of an edge's side states gave, and the one chosen.
+/// Every side state of an edge run at each of its points, and the slowest
+/// at each point, whose figures the point carries.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct SideStates {
-    pub chosen: usize,
-    /// the chosen state's last phases
-    pub phases: Vec<BTreeMap<String, u8>>,
-    /// delay at the output threshold, seconds, [state][corner]
+    /// each state's last phases, as the cell file lists them
+    pub states: Vec<Vec<BTreeMap<String, u8>>>,
+    /// the state chosen at each point, in point order
+    pub chosen: Vec<usize>,
+    /// delay at the output threshold, seconds, [state][point]
     pub delays: Vec<Vec<f64>>,
-    /// largest difference between states at a corner, share of the slowest
+    /// largest difference between states at a point, share of the slowest
     pub spread: f64,
 }

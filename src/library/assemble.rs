@@ -135,6 +135,7 @@ mod tests {
         let levels = ladder::fractions(header);
         let count = levels.len();
         RawCell {
+            key: String::new(),
             cell: "ideal_and".into(),
             corner: "tt".into(),
             vdd: 1.8,

@@ -12,6 +12,7 @@ use crate::data::axis::{on_axis, round_significant};
 use crate::data::cells::CellDesc;
 use crate::data::raw::EdgeResult;
 use crate::liberty::header::ArcGrid;
+use crate::simulation::deck::hash;
 
 /// An off-grid coordinate keeps this share of its interval from every grid
 /// and refine value of its axis.
@@ -63,18 +64,6 @@ impl Draw {
     fn below(&mut self, n: usize) -> usize {
         (self.next() % n as u64) as usize
     }
-}
-
-/// FNV-1a, 64 bits, as hex.
-pub fn hash(parts: &[&str]) -> String {
-    let mut h: u64 = 0xcbf2_9ce4_8422_2325;
-    for part in parts {
-        for byte in part.bytes().chain(std::iter::once(0u8)) {
-            h ^= byte as u64;
-            h = h.wrapping_mul(0x0100_0000_01b3);
-        }
-    }
-    format!("{h:016x}")
 }
 
 /// Interval of an ascending axis that holds x (the last holds its upper end).

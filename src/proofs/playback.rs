@@ -96,6 +96,8 @@ pub struct PlaybackPoint {
     pub alone: bool,
     /// seconds from the input threshold crossing, volts
     pub breakpoints: Vec<(f64, f64)>,
+    /// side state of the transistor path, the one characterised at this point
+    pub state: Option<usize>,
 }
 
 /// Every grid point of an edge: the make-up load, and the waveform to play.
@@ -112,7 +114,7 @@ pub fn edge_points(ecsm: &EdgeEcsm, edge: Sense, vdd: f64, cap_unit: f64, buffer
                 .with_context(|| format!("slew {slew} load {load}"))?;
             let breakpoints = pwl(&ecsm.levels, &times, vdd, edge).with_context(|| format!("slew {slew} load {load}"))?;
             let makeup = if alone { 0.0 } else { (*load - buffer_load) * cap_unit };
-            points.push(PlaybackPoint { slew: *slew, load: *load, makeup, alone, breakpoints });
+            points.push(PlaybackPoint { slew: *slew, load: *load, makeup, alone, breakpoints, state: None });
         }
     }
     Ok(points)
@@ -125,7 +127,7 @@ pub struct PlaybackEdge {
     pub pin: String,
     pub related_pin: String,
     pub edge: Sense,
-    /// the edge as characterised, its chosen side state included
+    /// the edge as the cell file describes it, side states and all
     pub desc: crate::data::cells::EdgeDesc,
     pub points: Vec<PlaybackPoint>,
 }
@@ -159,9 +161,10 @@ pub fn deck(setup: &Setup, cell: &CellDesc, edges: &[PlaybackEdge], buffer: &Sub
             Sense::Rise => header.thresholds.output_rise,
             Sense::Fall => header.thresholds.output_fall,
         } / 100.0;
-        let alters = deck::edge_alters(cell, &edge.desc, vdd)?;
-        let window = deck::window_values(setup, cell, &edge.desc, rise_in)?;
         for point in &edge.points {
+            let desc = edge.desc.in_state(point.state).with_context(|| format!("{} {} slew {} load {}", edge.arc, edge.edge.name(), point.slew, point.load))?;
+            let alters = deck::edge_alters(cell, &desc, vdd)?;
+            let window = deck::window_values(setup, cell, &desc, rise_in)?;
             let mut breakpoints = String::new();
             let mut pwl_text = vec![format!("0 {}", point.breakpoints[0].1)];
             for (k, (time, volts)) in point.breakpoints.iter().enumerate() {
@@ -187,7 +190,7 @@ pub fn deck(setup: &Setup, cell: &CellDesc, edges: &[PlaybackEdge], buffer: &Sub
             values.insert("threshold_share", format!("{}", if rise_in { threshold } else { 1.0 - threshold }));
             values.insert("breakpoints", breakpoints.trim_end().to_string());
             values.insert("makeup_loads", makeup_loads);
-            values.insert("alters", alters.clone());
+            values.insert("alters", alters);
             values.insert("pwl", pwl_text.join(" "));
             values.insert("out", net(&edge.pin));
             values.insert("event_net", net(&edge.related_pin));
@@ -453,7 +456,7 @@ mod tests {
             "out = \"rise\"\ninit = [{ A = 0 }]\nbefore = { Y = 0 }\nevent = \"A rise\"\n",
         )
         .unwrap();
-        let point = PlaybackPoint { slew: 0.1, load: 0.01, makeup: 8e-15, alone: false, breakpoints: Vec::new() };
+        let point = PlaybackPoint { slew: 0.1, load: 0.01, makeup: 8e-15, alone: false, breakpoints: Vec::new(), state: None };
         vec![PlaybackEdge { arc: "Y-A".into(), pin: "Y".into(), related_pin: "A".into(), edge: Sense::Rise, desc, points: vec![point] }]
     }
 

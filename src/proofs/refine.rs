@@ -16,11 +16,11 @@ use crate::data::interp;
 use crate::data::ladder;
 use crate::data::raw::RawCell;
 use crate::liberty::header::{ArcGrid, Header};
-use crate::proofs::direct;
 use crate::proofs::ecsm::Comparison;
 use crate::simulation::deck::{self, Sample, Setup};
 use crate::simulation::measure;
 use crate::simulation::ngspice::{self, Session};
+use crate::simulation::states;
 
 /// DR-9: an interval whose worst test point passes this share of the ECSM
 /// bound is split at its midpoint.
@@ -409,8 +409,6 @@ pub struct CellInput<'a> {
     pub setup: Setup<'a>,
     /// build/CORNER/raw/CELL.json
     pub raw: PathBuf,
-    /// side state of each edge that has them, as sim chose it
-    pub chosen: BTreeMap<String, usize>,
 }
 
 fn arc_grid(desc: &CellDesc, plan: &ArcPlan) -> Result<ArcGrid> {
@@ -428,31 +426,36 @@ fn arc_grid(desc: &CellDesc, plan: &ArcPlan) -> Result<ArcGrid> {
 /// which holds the models, options, ladder and edges but no grid.
 fn store_key(input: &CellInput, grids: &[ArcGrid]) -> Result<String> {
     let fixed: BTreeMap<String, Vec<(f64, f64)>> = input.desc.arcs.iter().map(|a| (a.name(), vec![(1.0, 1.0)])).collect();
-    let deck = deck::deck(&input.setup, input.desc, grids, &Sample::Points(&fixed), &input.chosen)?;
-    Ok(direct::hash(&[&input.netlist, &deck.text]))
+    let deck = deck::deck(&input.setup, input.desc, grids, &Sample::Points(&fixed))?;
+    Ok(deck::hash(&[&input.netlist, &deck.text]))
 }
 
-/// Grid runs of the raw results whose grid is the arc's, into the store.
-fn import_raw(input: &CellInput, plans: &[&ArcPlan], store: &mut Store) -> Result<()> {
-    let cell = &input.desc.cell;
-    let text = match std::fs::read_to_string(&input.raw) {
+/// Grid runs of the raw results whose grid is the arc's, into the store. Only
+/// results whose key is `sim_key`, that of the deck sim would write today,
+/// are taken.
+fn import_raw(cell: &str, raw_path: &Path, sim_key: &str, plans: &[&ArcPlan], store: &mut Store) -> Result<usize> {
+    let text = match std::fs::read_to_string(raw_path) {
         Ok(text) => text,
         Err(error) if error.kind() == std::io::ErrorKind::NotFound => {
-            println!("{cell}: no raw results ({}); grid points are simulated", input.raw.display());
-            return Ok(());
+            println!("{cell}: no raw results ({}); grid points are simulated", raw_path.display());
+            return Ok(0);
         }
-        Err(error) => return Err(error).with_context(|| format!("{}: cannot read", input.raw.display())),
+        Err(error) => return Err(error).with_context(|| format!("{}: cannot read", raw_path.display())),
     };
-    let raw: RawCell = serde_json::from_str(&text).with_context(|| format!("{}: garbled", input.raw.display()))?;
-    if raw.cell != *cell || raw.corner != store.corner || raw.levels != store.levels {
-        println!("{cell}: {} is of another cell, corner or ladder; not used", input.raw.display());
-        return Ok(());
+    let raw: RawCell = serde_json::from_str(&text).with_context(|| format!("{}: garbled", raw_path.display()))?;
+    if raw.cell != cell || raw.corner != store.corner || raw.levels != store.levels {
+        println!("{cell}: {} is of another cell, corner or ladder; not used", raw_path.display());
+        return Ok(0);
+    }
+    if raw.key != sim_key {
+        println!("{cell}: {} was made by another netlist, deck or grid (key '{}', today's '{sim_key}'); not used", raw_path.display(), raw.key);
+        return Ok(0);
     }
     let mut taken = 0;
     for plan in plans {
         for edge in &plan.edges {
             let Some(result) = raw.edges.iter().find(|e| e.arc == plan.arc && &e.edge == edge) else {
-                println!("{cell} {} {edge}: not in {}", plan.arc, input.raw.display());
+                println!("{cell} {} {edge}: not in {}", plan.arc, raw_path.display());
                 continue;
             };
             let same_grid = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| same(*x, *y));
@@ -468,8 +471,8 @@ fn import_raw(input: &CellInput, plans: &[&ArcPlan], store: &mut Store) -> Resul
             }
         }
     }
-    println!("{cell}: {taken} grid runs taken from {}", input.raw.display());
-    Ok(())
+    println!("{cell}: {taken} grid runs taken from {}", raw_path.display());
+    Ok(taken)
 }
 
 /// Points of an arc, grid and test, that the store lacks for some edge.
@@ -519,7 +522,7 @@ fn simulate(
         let mut part = input.desc.clone();
         part.arcs.retain(|a| points.contains_key(&a.name()));
         let grids = plans.iter().filter(|p| &p.cell == cell && points.contains_key(&p.arc)).map(|p| arc_grid(input.desc, p)).collect::<Result<Vec<_>>>()?;
-        let deck = deck::deck(&input.setup, &part, &grids, &Sample::Points(&points), &input.chosen)?;
+        let deck = deck::deck(&input.setup, &part, &grids, &Sample::Points(&points))?;
         let folder = build.join(corner).join("refine").join("run").join(cell);
         if folder.exists() {
             std::fs::remove_dir_all(&folder).with_context(|| format!("{}: cannot empty", folder.display()))?;
@@ -528,7 +531,7 @@ fn simulate(
         std::fs::write(folder.join("netlist.sp"), &input.netlist).with_context(|| format!("{}: cannot write the netlist", folder.display()))?;
         let count = deck.edges.iter().map(|e| e.points.len()).sum::<usize>();
         sessions.push(Session { name: cell.clone(), folder, deck: deck.text.clone(), points: count });
-        runs.push((number, deck));
+        runs.push((number, deck, part));
     }
     if sessions.is_empty() {
         return Ok(0);
@@ -536,13 +539,16 @@ fn simulate(
     let outcomes = ngspice::run_all(&sessions, jobs);
     let mut made = 0;
     let mut failures = Vec::new();
-    for (outcome, (number, deck)) in outcomes.iter().zip(&runs) {
+    for (outcome, (number, deck, part)) in outcomes.iter().zip(&runs) {
         let cell = &inputs[*number].desc.cell;
+
+        // every side state ran; each point keeps the slowest
         let raw = outcome
             .result
             .as_ref()
             .map_err(|e| anyhow::anyhow!("{e:#}"))
-            .and_then(|_| measure::read_log(&outcome.log, cell, corner, header.vdd(), &levels, &deck.edges, &[]));
+            .and_then(|_| measure::read_log(&outcome.log, cell, corner, header.vdd(), &levels, &deck.edges, &[]))
+            .and_then(|raw| states::merge(header, part, raw));
         match raw {
             Ok(raw) => {
                 for edge in raw.edges {
@@ -623,7 +629,8 @@ pub fn command(header: &Header, corner: &str, build: &Path, inputs: &[CellInput]
         let path = build.join(corner).join("refine").join(format!("{}.json", desc.cell));
         let mut store = Store::read(&path, &key, &desc.cell, corner, &levels)?;
         let own: Vec<&ArcPlan> = plans[first..].iter().collect();
-        import_raw(input, &own, &mut store)?;
+        let (_, sim_key) = deck::grid_deck(&input.setup, desc, &grids, &input.netlist)?;
+        import_raw(&desc.cell, &input.raw, &sim_key, &own, &mut store)?;
         store.write(&path)?;
         stores.push(store);
         store_paths.push(path);

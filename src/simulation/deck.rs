@@ -77,16 +77,9 @@ pub fn grid_points(index_1: &[f64], index_2: &[f64]) -> Vec<(f64, f64)> {
 pub enum Sample<'a> {
     Grid,
     Points(&'a BTreeMap<String, Vec<(f64, f64)>>),
-    /// every side state of each edge that has them, at the grid's four corners
-    Corners,
 }
 
-/// Key of an edge's chosen side state: ARC/EDGE.
-pub fn state_key(arc: &str, edge: Sense) -> String {
-    format!("{arc}/{}", edge.name())
-}
-
-/// Name under which a side state's corner runs are echoed.
+/// Name under which a side state's runs are echoed.
 pub fn state_label(arc: &str, state: usize) -> String {
     format!("{arc}~{state}")
 }
@@ -335,18 +328,38 @@ fn pincap_block(setup: &Setup, cell: &CellDesc, pincap: &PinCapDesc, state: usiz
 /// The whole deck of a cell: every arc and edge over its grid, then the pin
 /// capacitance runs.
 pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<Deck> {
-    deck(setup, cell, grids, &Sample::Grid, &BTreeMap::new())
+    deck(setup, cell, grids, &Sample::Grid)
+}
+
+/// The grid deck of a cell and the key of its raw results: a hash of the
+/// netlist, the deck and the grids.
+pub fn grid_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], netlist: &str) -> Result<(Deck, String)> {
+    let deck = cell_deck(setup, cell, grids)?;
+    let key = hash(&[netlist, &deck.text, &format!("{grids:?}")]);
+    Ok((deck, key))
+}
+
+/// FNV-1a, 64 bits, as hex.
+pub fn hash(parts: &[&str]) -> String {
+    let mut h: u64 = 0xcbf2_9ce4_8422_2325;
+    for part in parts {
+        for byte in part.bytes().chain(std::iter::once(0u8)) {
+            h ^= byte as u64;
+            h = h.wrapping_mul(0x0100_0000_01b3);
+        }
+    }
+    format!("{h:016x}")
 }
 
 /// Every arc and edge at the points listed for its arc, and no pin
 /// capacitance run.
 pub fn points_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], points: &BTreeMap<String, Vec<(f64, f64)>>) -> Result<Deck> {
-    deck(setup, cell, grids, &Sample::Points(points), &BTreeMap::new())
+    deck(setup, cell, grids, &Sample::Points(points))
 }
 
-/// A deck over `sample`, each edge with side states in the state that
-/// `chosen` names under its state_key.
-pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample, chosen: &BTreeMap<String, usize>) -> Result<Deck> {
+/// A deck over `sample`. An edge with side states runs every state at every
+/// point, each under its own label, for states::merge to fold.
+pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample) -> Result<Deck> {
     let header = setup.header;
     let levels = ladder::volts(header);
 
@@ -369,28 +382,18 @@ pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample, 
                     .get(&arc.name())
                     .with_context(|| format!("{} {}: no points listed", cell.cell, arc.name()))?
                     .clone(),
-                Sample::Corners => {
-                    let (slews, loads) = (&grid.index_1, &grid.index_2);
-                    let (first, last) = ((slews[0], loads[0]), (slews[slews.len() - 1], loads[loads.len() - 1]));
-                    vec![first, (first.0, last.1), (last.0, first.1), last]
-                }
             };
             if points.is_empty() {
                 bail!("{} {}: no point to run", cell.cell, arc.name());
             }
 
-            // (name echoed, the edge as run): the chosen state, or each state at the corners
-            let key = state_key(&arc.name(), edge.out);
-            let variants: Vec<(String, EdgeDesc)> = match (sample, edge.states.is_empty()) {
-                (Sample::Corners, true) => Vec::new(),
-                (Sample::Corners, false) => (0..edge.states.len())
+            // (name echoed, the edge as run)
+            let variants: Vec<(String, EdgeDesc)> = if edge.states.is_empty() {
+                vec![(arc.name(), edge.in_state(None)?)]
+            } else {
+                (0..edge.states.len())
                     .map(|k| Ok((state_label(&arc.name(), k), edge.in_state(Some(k))?)))
-                    .collect::<Result<_>>()?,
-                (_, true) => vec![(arc.name(), edge.in_state(None)?)],
-                (_, false) => {
-                    let k = chosen.get(&key).with_context(|| format!("{} {key}: no side state chosen", cell.cell))?;
-                    vec![(arc.name(), edge.in_state(Some(*k)).with_context(|| format!("{} {key}", cell.cell))?)]
-                }
+                    .collect::<Result<_>>()?
             };
             for (name, edge) in &variants {
                 let run = EdgeRun {

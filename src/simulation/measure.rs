@@ -156,7 +156,7 @@ pub fn read_log(
     if !done {
         bail!("{cell}: the session did not reach its end");
     }
-    Ok(RawCell { cell: cell.to_string(), corner: corner.to_string(), vdd, levels: levels.to_vec(), edges, pincaps: caps })
+    Ok(RawCell { key: String::new(), cell: cell.to_string(), corner: corner.to_string(), vdd, levels: levels.to_vec(), edges, pincaps: caps })
 }
 
 /// threshold time of the event ramp after its start

@@ -1,36 +1,43 @@
 // ---------------------------------------------------------------------------
-// states.rs: the slowest side state of each edge
+// states.rs: the slowest side state at every point
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
+
+use crate::data::axis::same;
 use crate::data::cells::{CellDesc, Sense};
 use crate::data::ladder;
-use crate::data::raw::{RawCell, SideStates};
+use crate::data::raw::{EdgeResult, RawCell, SideStates};
 use crate::liberty::header::Header;
 use crate::simulation::deck;
 
-/// The state with the largest sum of corner delays; on a tie the first.
-pub fn slowest(delays: &[Vec<f64>]) -> Result<usize> {
-    if delays.is_empty() || delays.iter().any(|d| d.is_empty() || d.len() != delays[0].len() || d.iter().any(|t| !t.is_finite())) {
-        bail!("side states: corner delays missing or garbled: {delays:?}");
+/// At each point, the state whose delay is the largest; on a tie the first.
+/// `delays` is [state][point].
+pub fn slowest(delays: &[Vec<f64>]) -> Result<Vec<usize>> {
+    let points = delays.first().map_or(0, |d| d.len());
+    if points == 0 || delays.iter().any(|d| d.len() != points || d.iter().any(|t| !t.is_finite())) {
+        bail!("side states: delays missing or garbled: {delays:?}");
     }
-    let sums: Vec<f64> = delays.iter().map(|d| d.iter().sum()).collect();
-    let mut best = 0;
-    for (k, sum) in sums.iter().enumerate() {
-        if *sum > sums[best] {
-            best = k;
+    let mut chosen = Vec::with_capacity(points);
+    for point in 0..points {
+        let mut best = 0;
+        for (state, d) in delays.iter().enumerate() {
+            if d[point] > delays[best][point] {
+                best = state;
+            }
         }
+        chosen.push(best);
     }
-    Ok(best)
+    Ok(chosen)
 }
 
-/// Largest spread between states at any corner, as a share of the slowest.
+/// Largest spread between states at any point, as a share of the slowest.
 pub fn spread(delays: &[Vec<f64>]) -> f64 {
     (0..delays.first().map_or(0, |d| d.len()))
-        .map(|corner| {
-            let at: Vec<f64> = delays.iter().map(|d| d[corner]).collect();
+        .map(|point| {
+            let at: Vec<f64> = delays.iter().map(|d| d[point]).collect();
             let high = at.iter().cloned().fold(f64::MIN, f64::max);
             let low = at.iter().cloned().fold(f64::MAX, f64::min);
             (high - low) / high.abs()
@@ -38,61 +45,99 @@ pub fn spread(delays: &[Vec<f64>]) -> f64 {
         .fold(0.0, f64::max)
 }
 
-/// The chosen state of every edge that has side states, from the corner
-/// runs of `probe`, keyed by deck::state_key.
-pub fn choose(header: &Header, cell: &CellDesc, probe: &RawCell) -> Result<BTreeMap<String, SideStates>> {
-    let mut chosen = BTreeMap::new();
+/// The raw results with each edge's side states folded into one edge: every
+/// point takes all its figures from the state that is slowest there. The
+/// states' own results (ARC~k) leave the record; their delays stay in the
+/// edge's SideStates.
+pub fn merge(header: &Header, cell: &CellDesc, mut raw: RawCell) -> Result<RawCell> {
+    let mut merged = Vec::new();
     for arc in &cell.arcs {
         for edge in arc.edges.iter().filter(|e| !e.states.is_empty()) {
             let pct = match edge.out {
                 Sense::Rise => header.thresholds.output_rise,
                 Sense::Fall => header.thresholds.output_fall,
             };
-            let output = ladder::position(&probe.levels, pct / 100.0).context("no output threshold level")?;
-            let mut delays = Vec::new();
+            let output = ladder::position(&raw.levels, pct / 100.0).context("no output threshold level")?;
+            let mut runs: Vec<EdgeResult> = Vec::new();
             for state in 0..edge.states.len() {
                 let label = deck::state_label(&arc.name(), state);
-                let result = probe
-                    .edges
-                    .iter()
-                    .find(|e| e.arc == label && e.edge == edge.out.name())
-                    .with_context(|| format!("{} {label} {}: no corner runs", cell.cell, edge.out.name()))?;
-                delays.push(result.points.iter().map(|p| p.crossings[output]).collect::<Vec<f64>>());
+                let position = raw.edges.iter().position(|e| e.arc == label && e.edge == edge.out.name());
+                let k = position.with_context(|| format!("{} {label} {}: no results for this side state", cell.cell, edge.out.name()))?;
+                runs.push(raw.edges.remove(k));
             }
-            let key = deck::state_key(&arc.name(), edge.out);
-            let best = slowest(&delays).with_context(|| format!("{} {key}", cell.cell))?;
-            let record = SideStates { chosen: best, phases: edge.states[best].clone(), spread: spread(&delays), delays };
-            chosen.insert(key, record);
+            let name = format!("{} {} {}", cell.cell, arc.name(), edge.out.name());
+            merged.push(fold(&name, &arc.name(), edge.states.clone(), runs, output)?);
         }
     }
-    Ok(chosen)
+    if let Some(left) = raw.edges.iter().find(|e| e.arc.contains('~')) {
+        bail!("{} {} {}: side state results of no edge with side states", raw.cell, left.arc, left.edge);
+    }
+    raw.edges.extend(merged);
+    Ok(raw)
 }
 
-/// Chosen states by key, from the side-state records of raw results.
-pub fn chosen_in(raw: &RawCell) -> BTreeMap<String, usize> {
-    raw.edges
+/// One edge from its states' runs, point by point.
+fn fold(name: &str, arc: &str, states: Vec<Vec<BTreeMap<String, u8>>>, runs: Vec<EdgeResult>, output: usize) -> Result<EdgeResult> {
+    let first = &runs[0];
+    for run in &runs {
+        let same_points = run.points.len() == first.points.len()
+            && run.points.iter().zip(&first.points).all(|(a, b)| same(a.slew, b.slew) && same(a.load, b.load));
+        if !same_points {
+            bail!("{name}: the side states were run at different points");
+        }
+    }
+    let delays: Vec<Vec<f64>> = runs
         .iter()
-        .filter_map(|e| e.side_states.as_ref().map(|s| (format!("{}/{}", e.arc, e.edge), s.chosen)))
-        .collect()
+        .map(|r| r.points.iter().map(|p| p.crossings.get(output).copied().unwrap_or(f64::NAN)).collect())
+        .collect();
+    let chosen = slowest(&delays).with_context(|| name.to_string())?;
+    let points = chosen.iter().enumerate().map(|(k, state)| runs[*state].points[k].clone()).collect();
+    let spread = spread(&delays);
+    Ok(EdgeResult {
+        arc: arc.to_string(),
+        pin: first.pin.clone(),
+        related_pin: first.related_pin.clone(),
+        edge: first.edge.clone(),
+        index_1: first.index_1.clone(),
+        index_2: first.index_2.clone(),
+        points,
+        side_states: Some(SideStates { states, chosen, delays, spread }),
+    })
+}
+
+/// The side state chosen at (slew, load) of an edge, where it has them.
+pub fn chosen_at(result: &EdgeResult, slew: f64, load: f64) -> Result<Option<usize>> {
+    let Some(record) = &result.side_states else {
+        return Ok(None);
+    };
+    let k = result
+        .points
+        .iter()
+        .position(|p| same(p.slew, slew) && same(p.load, load))
+        .with_context(|| format!("{} {} slew {slew} load {load}: not a point of the raw results", result.arc, result.edge))?;
+    let state = record.chosen.get(k).with_context(|| format!("{} {}: side state record shorter than its points", result.arc, result.edge))?;
+    Ok(Some(*state))
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::data::raw::Point;
 
     #[test]
-    fn the_slowest_state_is_chosen_in_either_order() {
-        let fast = vec![100e-12, 200e-12, 300e-12, 400e-12];
-        let slow = vec![101e-12, 200e-12, 301e-12, 400e-12];
-        assert_eq!(slowest(&[fast.clone(), slow.clone()]).unwrap(), 1);
-        assert_eq!(slowest(&[slow.clone(), fast.clone()]).unwrap(), 0);
+    fn the_slowest_state_is_chosen_at_each_point_in_either_order() {
+        // the two states cross between the second and third point
+        let early = vec![100e-12, 200e-12, 301e-12, 400e-12];
+        let late = vec![101e-12, 201e-12, 300e-12, 399e-12];
+        assert_eq!(slowest(&[early.clone(), late.clone()]).unwrap(), [1, 1, 0, 0]);
+        assert_eq!(slowest(&[late.clone(), early.clone()]).unwrap(), [0, 0, 1, 1]);
 
         // a tie keeps the first
-        assert_eq!(slowest(&[fast.clone(), fast.clone()]).unwrap(), 0);
+        assert_eq!(slowest(&[early.clone(), early.clone()]).unwrap(), [0, 0, 0, 0]);
     }
 
     #[test]
-    fn spread_is_the_worst_corner() {
+    fn spread_is_the_worst_point() {
         let a = vec![100e-12, 200e-12];
         let b = vec![90e-12, 198e-12];
         assert!((spread(&[a.clone(), b.clone()]) - 0.1).abs() < 1e-12);
@@ -100,9 +145,74 @@ mod tests {
     }
 
     #[test]
-    fn missing_or_garbled_corner_delays_fail() {
+    fn missing_or_garbled_delays_fail() {
         assert!(slowest(&[]).is_err());
+        assert!(slowest(&[vec![]]).is_err());
         assert!(slowest(&[vec![1.0, 2.0], vec![1.0]]).is_err());
         assert!(slowest(&[vec![1.0, f64::NAN]]).is_err());
+    }
+
+    fn point(slew: f64, load: f64, delay: f64) -> Point {
+        Point {
+            slew,
+            load,
+            tpre: 1e-9,
+            t1: 3e-9,
+            tin: 1.1e-9,
+            crossings: vec![delay - 20e-12, delay, delay + 20e-12],
+            supply_charge: delay * 1e-3,
+            output_end: 1.8,
+        }
+    }
+
+    fn run(label: &str, delays: &[f64]) -> EdgeResult {
+        let grid = [(0.01, 0.001), (0.01, 0.1), (1.5, 0.001), (1.5, 0.1)];
+        EdgeResult {
+            arc: label.into(),
+            pin: "Q".into(),
+            related_pin: "CLK".into(),
+            edge: "rise".into(),
+            index_1: vec![0.01, 1.5],
+            index_2: vec![0.001, 0.1],
+            points: grid.iter().zip(delays).map(|((s, c), d)| point(*s, *c, *d)).collect(),
+            side_states: None,
+        }
+    }
+
+    fn phases(pin: &str) -> Vec<BTreeMap<String, u8>> {
+        vec![BTreeMap::from([(pin.to_string(), 1)])]
+    }
+
+    #[test]
+    fn each_point_takes_every_figure_from_its_slowest_state() {
+        let fast_then_slow = run("Q-CLK~0", &[200e-12, 300e-12, 410e-12, 520e-12]);
+        let slow_then_fast = run("Q-CLK~1", &[210e-12, 305e-12, 400e-12, 500e-12]);
+        for (order, expected) in [([0, 1], [1, 1, 0, 0]), ([1, 0], [0, 0, 1, 1])] {
+            let runs: Vec<EdgeResult> = order.iter().map(|k| [&fast_then_slow, &slow_then_fast][*k].clone()).collect();
+            let states = order.iter().map(|k| phases(["D", "SCD"][*k])).collect();
+            let edge = fold("c Q-CLK rise", "Q-CLK", states, runs.clone(), 1).unwrap();
+            let record = edge.side_states.as_ref().unwrap();
+            assert_eq!(record.chosen, expected);
+            for (k, state) in expected.iter().enumerate() {
+                assert_eq!(edge.points[k], runs[*state].points[k], "point {k}");
+            }
+            assert_eq!(edge.arc, "Q-CLK");
+            assert_eq!(edge.points[2].crossings[1], 410e-12);
+            assert!((record.spread - 10e-12 / 210e-12).abs() < 1e-12);
+            assert_eq!(chosen_at(&edge, 1.5, 0.001).unwrap(), Some(expected[2]));
+            assert!(chosen_at(&edge, 0.7, 0.001).is_err());
+        }
+    }
+
+    #[test]
+    fn states_run_at_other_points_fail() {
+        let a = run("Q-CLK~0", &[200e-12, 300e-12, 410e-12, 520e-12]);
+        let mut b = run("Q-CLK~1", &[210e-12, 305e-12, 400e-12, 500e-12]);
+        b.points[3].load = 0.2;
+        let error = fold("c Q-CLK rise", "Q-CLK", vec![phases("D"), phases("SCD")], vec![a.clone(), b], 1).unwrap_err();
+        assert!(format!("{error:#}").contains("different points"));
+        let mut short = a.clone();
+        short.points.pop();
+        assert!(fold("c Q-CLK rise", "Q-CLK", vec![phases("D"), phases("SCD")], vec![a, short], 1).is_err());
     }
 }
