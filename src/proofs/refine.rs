@@ -922,6 +922,52 @@ mod tests {
     }
 
     #[test]
+    fn raw_results_under_another_key_are_not_imported() {
+        use crate::data::raw::{EdgeResult, Point, RawCell};
+
+        let folder = std::env::temp_dir().join(format!("alcurve-import-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("c.json");
+        let point = |slew: f64, load: f64| Point { slew, load, tpre: 1e-9, t1: 2e-9, tin: 1.1e-9, crossings: vec![1e-10], supply_charge: 0.0, output_end: 1.8 };
+        let edge = EdgeResult {
+            arc: "Q-CLK".into(),
+            pin: "Q".into(),
+            related_pin: "CLK".into(),
+            edge: "rise".into(),
+            index_1: vec![0.01, 1.5],
+            index_2: vec![0.001, 0.1],
+            points: deck::grid_points(&[0.01, 1.5], &[0.001, 0.1]).iter().map(|(s, c)| point(*s, *c)).collect(),
+            side_states: None,
+        };
+        let raw = RawCell { key: "sim-1".into(), cell: "c".into(), corner: "tt".into(), vdd: 1.8, levels: vec![0.5], edges: vec![edge], pincaps: Vec::new() };
+        std::fs::write(&path, serde_json::to_string(&raw).unwrap()).unwrap();
+        let plan = plan("Q-CLK", &[0.01, 1.5], &[0.001, 0.1]);
+        let fresh = || Store::read(&folder.join("store.json"), "k", "c", "tt", &[0.5]).unwrap();
+
+        // today's deck has another key: nothing is taken
+        let mut store = fresh();
+        assert_eq!(import_raw("c", &path, "sim-2", &[&plan], &mut store).unwrap(), 0);
+        assert!(store.runs.is_empty());
+
+        // a file from before keys has none, and is not taken either
+        let mut keyless = serde_json::to_value(&raw).unwrap();
+        keyless.as_object_mut().unwrap().remove("key");
+        std::fs::write(&path, keyless.to_string()).unwrap();
+        assert_eq!(import_raw("c", &path, "sim-1", &[&plan], &mut fresh()).unwrap(), 0);
+
+        // the same key: every grid point of the edge
+        std::fs::write(&path, serde_json::to_string(&raw).unwrap()).unwrap();
+        let mut store = fresh();
+        assert_eq!(import_raw("c", &path, "sim-1", &[&plan], &mut store).unwrap(), 4);
+        assert_eq!(store.runs.len(), 4);
+
+        // a garbled file fails
+        std::fs::write(&path, "{ \"key\": \"sim-1\", \"edges\": [").unwrap();
+        assert!(import_raw("c", &path, "sim-1", &[&plan], &mut fresh()).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
     fn a_garbled_store_fails_and_another_key_starts_afresh() {
         let folder = std::env::temp_dir().join(format!("alcurve-store-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();

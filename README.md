@@ -138,8 +138,10 @@ sit at about a third of a kit interval and miss that peak. Splits are spent wors
 the cells given, under a budget of 64 grid points a table on average over the edges refined,
 for the whole library. When the next split would pass it, refine writes what it chose and
 fails naming the cell, arc, axis and interval. Every run is kept in `build/tt/refine/CELL.json`,
-keyed like the direct runs, so that no point is simulated twice, and the grid points come from
-`build/tt/raw/` where its grid is the arc's. The chosen grids and every test point run (as
+keyed like the direct runs, so that no point is simulated twice. The grid points come from
+`build/tt/raw/` where the raw results carry the key of the deck that `alcurve sim` would write
+today (a hash of the netlist, the deck and the grids) and their grid is the arc's. Raw results
+under another key, or from before keys, are not used. The chosen grids and every test point run (as
 `refine_points`, which the unseen points keep clear of) go below a ruled line at the end of the
 cell file, which names the date, the command, the worst ratio left and the points used; the
 text above that line is kept byte for byte. Over the six central cells (`alcurve refine --jobs 4`,
@@ -152,7 +154,8 @@ the 1088 points of the budget are used.
 
 Each ECSM waveform is played back in ngspice against the transistor netlist, because neither
 OpenSTA nor Yosys reads it. `alcurve check playback` runs one session a cell over every grid
-point of every ECSM edge, with the cell's stimulus and chosen side state. Each output of the
+point of every ECSM edge, with the cell's stimulus and the side state characterised at that
+point. Each output of the
 cell drives the A pin of a buf_2 and a capacitor that makes up the grid load (the grid load
 less buf_2's A capacitance in the written library), and each buf_2 drives the D pin of a
 dfxbp_2 held with CLK low. Beside it in the same transient, a PWL source drives another buf_2
@@ -169,11 +172,15 @@ after X crosses its threshold. buf_2 is characterised as a support cell,
 with NLDM tables only and its A capacitance taken while X follows the ramp.
 
 Where several side states give the same edge (the other inputs of a scan flop, the clock and
-data while a clear is asserted), `alcurve sim` first runs every state at the four corners of
-the grid in a session of its own. The state with the largest sum of the four delays is then
-characterised over the whole grid, and `alcurve direct` runs it too. The log names the chosen
-state, each state's corner delays and the largest spread between states at a corner. These
-figures are kept in the raw results beside the edge.
+data while a clear is asserted, the enable while a clock gate's output falls), every state is
+run at every grid point in the cell's session. At each point the state whose output crosses the
+output threshold last is the slowest, and the point takes all its figures (delay, transition
+and ECSM waveform) from that state. The raw results keep each state's delay at every point, the
+state chosen at each point and the largest spread between states at a point, and the log of
+`alcurve sim` prints how often each state was the slowest. `alcurve direct`, `alcurve refine`
+and `alcurve check tmax` run every state at their own points and keep the slowest in the same
+way. Raw results carry a key, a hash of the netlist, the deck and the grids, as the direct
+runs do.
 
 Each point's transient runs with a step bound TMAX of a 40th of the output's expected 10-90 %
 time, from 1 to 10 ps. `alcurve check tmax` proves the numerical error: it runs the fastest
