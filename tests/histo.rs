@@ -120,6 +120,40 @@ fn histo_counts_and_medians_match_hand_values() {
     assert_eq!(histo::miss_count(&samples), 3);
 }
 
+/// Label and count of the histogram rows under a class and source title.
+fn report_rows(report: &str, title: &str) -> Vec<(String, usize)> {
+    report
+        .lines()
+        .skip_while(|line| !line.starts_with(title))
+        .skip(1)
+        .take_while(|line| !line.starts_with("  misses"))
+        .filter_map(|line| line.split_once(" % | "))
+        .map(|(label, rest)| (label.trim().to_string(), rest.split_whitespace().next().unwrap().parse().unwrap()))
+        .collect()
+}
+
+#[test]
+fn histo_report_rows_run_from_the_first_to_the_last_sample() {
+    let samples = histo::gather(&all_inputs(), "tt").unwrap();
+    let report = histo::render(&samples, "tt", &all_inputs());
+
+    // flop arcs: -2, +0.4 and +1 % with empty bins between
+    let labels = ["[-2.0, -1.5)", "[-1.5, -1.0)", "[-1.0, -0.5)", "[-0.5, 0.0)", "[0.0, 0.5)", "[0.5, 1.0)", "[1.0, 1.5)"];
+    let counts = [1, 0, 0, 0, 1, 0, 1];
+    let expected: Vec<(String, usize)> = labels.iter().map(|l| l.to_string()).zip(counts).collect();
+    assert_eq!(report_rows(&report, "-- flop / arcs:"), expected, "{report}");
+
+    // latch-enable playback: the underflow and the overflow hold samples, so all 22 rows are shown
+    let rows = report_rows(&report, "-- latch-enable / playback:");
+    assert_eq!(rows.len(), 22, "{report}");
+    assert_eq!(rows[0], ("< -10.0".to_string(), 1));
+    assert_eq!(rows[20], ("[9.0, 10.0]".to_string(), 1));
+    assert_eq!(rows[21], ("> 10.0".to_string(), 1));
+
+    // the CSV still holds every sample
+    assert_eq!(histo::csv(&samples).unwrap().lines().count(), 1 + samples.len());
+}
+
 #[test]
 fn histo_the_worst_arc_is_found_in_both_orders() {
     let samples = histo::gather(&all_inputs(), "tt").unwrap();

@@ -737,11 +737,23 @@ pub fn miss_lines(samples: &[&Sample], by_edge: bool) -> Vec<String> {
 
 const BAR_WIDTH: usize = 50;
 
+/// Rows from the first to the last non-empty bin, the empty bins between
+/// them included.
 fn histogram(out: &mut String, summary: &Summary, bins: Bins) {
     let largest = summary.bins.iter().copied().max().unwrap_or(0).max(1);
     let labels: Vec<String> = (0..summary.bins.len()).map(|k| bins.label(k)).collect();
+
+    // Width is taken over every label, shown or not, so that the rows of a
+    // source line up in every class.
     let label_width = labels.iter().map(String::len).max().unwrap_or(0);
-    for (label, count) in labels.iter().zip(&summary.bins) {
+
+    // occupied span
+    let Some(first) = summary.bins.iter().position(|&count| count > 0) else {
+        return;
+    };
+    let last = summary.bins.iter().rposition(|&count| count > 0).unwrap_or(first);
+
+    for (label, count) in labels[first..=last].iter().zip(&summary.bins[first..=last]) {
         let bar = (count * BAR_WIDTH).div_ceil(largest);
         let bar = if bar == 0 { String::new() } else { format!(" {}", "#".repeat(bar)) };
         let _ = writeln!(out, "  {label:>label_width$} % | {count:>6}{bar}");
@@ -977,6 +989,65 @@ mod tests {
             assert_eq!(lines.len(), 1);
             assert!(lines[0].contains("+2.000 %") && lines[0].contains("2 of 2 points"), "{}", lines[0]);
         }
+    }
+
+    /// Label and count of every histogram row of some arcs errors.
+    fn rows(errors: &[f64]) -> Vec<(String, usize)> {
+        let samples: Vec<Sample> = errors.iter().map(|&error| sample(error)).collect();
+        let refs: Vec<&Sample> = samples.iter().collect();
+        let summary = summarise(&refs, Source::Arcs.bins()).unwrap();
+        let mut out = String::new();
+        histogram(&mut out, &summary, Source::Arcs.bins());
+        out.lines()
+            .map(|line| {
+                let (label, rest) = line.split_once(" % | ").unwrap();
+                let count = rest.split_whitespace().next().unwrap().parse().unwrap();
+                (label.trim().to_string(), count)
+            })
+            .collect()
+    }
+
+    fn row(label: &str, count: usize) -> (String, usize) {
+        (label.to_string(), count)
+    }
+
+    #[test]
+    fn histogram_rows_span_the_samples() {
+        // two occupied bins with five empty ones between
+        let expected = vec![
+            row("[-2.0, -1.5)", 1),
+            row("[-1.5, -1.0)", 0),
+            row("[-1.0, -0.5)", 0),
+            row("[-0.5, 0.0)", 0),
+            row("[0.0, 0.5)", 0),
+            row("[0.5, 1.0)", 0),
+            row("[1.0, 1.5)", 2),
+        ];
+        assert_eq!(rows(&[-2.0, 1.0, 1.2]), expected);
+        assert_eq!(rows(&[1.2, -2.0, 1.0]), expected);
+
+        // one occupied bin
+        assert_eq!(rows(&[-0.2, -0.4]), vec![row("[-0.5, 0.0)", 2)]);
+
+        // underflow or overflow alone
+        assert_eq!(rows(&[-7.0, -5.5]), vec![row("< -5.0", 2)]);
+        assert_eq!(rows(&[9.0]), vec![row("> 5.0", 1)]);
+
+        // both ends hold samples, so every row is shown
+        let all = rows(&[-6.0, 6.0]);
+        assert_eq!(all.len(), 22);
+        assert_eq!((all[0].clone(), all[21].clone()), (row("< -5.0", 1), row("> 5.0", 1)));
+        assert!(all[1..21].iter().all(|(_, count)| *count == 0));
+    }
+
+    #[test]
+    fn histogram_rows_keep_the_bin_edges() {
+        assert_eq!(rows(&[5.0]), vec![row("[4.5, 5.0]", 1)]);
+        assert_eq!(rows(&[5.000001]), vec![row("> 5.0", 1)]);
+        assert_eq!(rows(&[-5.0]), vec![row("[-5.0, -4.5)", 1)]);
+        assert_eq!(rows(&[-5.000001]), vec![row("< -5.0", 1)]);
+        assert_eq!(rows(&[0.5]), vec![row("[0.5, 1.0)", 1)]);
+        assert_eq!(rows(&[0.499999]), vec![row("[0.0, 0.5)", 1)]);
     }
 
     #[test]

@@ -204,7 +204,8 @@ transistor) / transistor path delay at every grid point of every ECSM edge, comp
 two delays of `build/check/playback.csv` and binned 1 % wide from -10 to +10 % with an
 underflow and an overflow bin. A playback point misses where its error exceeds 10 % of the
 transistor path delay (10 % is within), and each playback edge that misses is named once, at
-its largest error, with its point and whether buf_2 was driven alone.
+its largest error, with its point and whether buf_2 was driven alone. In the text report, the
+rows of each class and source run from the first non-empty bin to the last.
 
 Pin capacitance is the charge that the pin's source delivers over a 100 ps ramp, divided by
 VDD, rise and fall apart, with the cell in a state where the pin switches no output. A clock
