@@ -14,6 +14,7 @@ export PDK_ROOT    ?= /opt/pdk
 export TMPDIR      ?= /tmp
 
 ALCURVE := target/release/alcurve
+PYTHON  := .venv/bin/python
 
 .PHONY: all setup build sim lib rc direct refine check-ecsm check-playback check-tmax plots histo check
 
@@ -58,12 +59,12 @@ check-tmax: build
 	$(ALCURVE) check tmax --corner $(CORNER) --jobs $(JOBS) --cell sky130_fd_sc_hd__dfrtp_4
 
 plots:
-	python3 scripts/plot_ecsm.py --build build --corner $(CORNER)
+	$(PYTHON) scripts/plot_ecsm.py --build build --corner $(CORNER)
 
 # the plots are drawn even when histo lists a miss; the target keeps its status
 histo: build
 	$(ALCURVE) histo --corner $(CORNER); status=$$?; \
-	python3 scripts/plot_histograms.py --build build --corner $(CORNER) && exit $$status
+	$(PYTHON) scripts/plot_histograms.py --build build --corner $(CORNER) && exit $$status
 
 # ---------------------------------------------------------------------------
 # tests: each step runs, its status kept; the target fails if any failed

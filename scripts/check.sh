@@ -8,6 +8,7 @@ corner=$1
 jobs=$2
 cells=$3
 alcurve=target/release/alcurve
+python=.venv/bin/python
 mkdir -p build/check
 : > build/check/steps.txt
 
@@ -59,11 +60,11 @@ step lib          "$alcurve" lib --corner "$corner"
 step check-ecsm   "$alcurve" check ecsm --corner "$corner" "${cell_args[@]}"
 step playback     "$alcurve" check playback --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step check-tmax   "$alcurve" check tmax --corner "$corner" --jobs "$jobs" --cell sky130_fd_sc_hd__dfrtp_4
-step plots        python3 scripts/plot_ecsm.py --build build --corner "$corner"
+step plots        "$python" scripts/plot_ecsm.py --build build --corner "$corner"
 step cargo-test   cargo test --release --locked
 step signoff      signoff run signoff/alcurve.toml
 step histo        "$alcurve" histo --corner "$corner"
-step plot-histo   python3 scripts/plot_histograms.py --build build --corner "$corner"
+step plot-histo   "$python" scripts/plot_histograms.py --build build --corner "$corner"
 step pending      pending_guard
 
 echo "=== signoff/pending"

@@ -3,13 +3,22 @@
 # setup.sh: install or find what the flow calls
 # ---------------------------------------------------------------------------
 set -u
+cd "$(dirname "$0")/.."
 
 missing=0
+
+# the plots' interpreter: a virtual environment in the clone
+venv=.venv
+python=$venv/bin/python
 
 # Debian packages, installed where absent
 apt_packages=()
 command -v stdbuf >/dev/null 2>&1 || apt_packages+=(coreutils)
 command -v make >/dev/null 2>&1 || apt_packages+=(make)
+# Debian's python3 makes a virtual environment only with ensurepip, from python3-venv
+if ! "$python" -c '' >/dev/null 2>&1 && ! python3 -c 'import ensurepip' >/dev/null 2>&1; then
+    apt_packages+=(python3-venv)
+fi
 if [ ${#apt_packages[@]} -gt 0 ]; then
     apt-get update -q && apt-get install -y -q "${apt_packages[@]}" || missing=1
 fi
@@ -26,9 +35,17 @@ if [ ! -f "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" ];
     missing=1
 fi
 
-# matplotlib, for the plots only
-if ! python3 -c 'import matplotlib' >/dev/null 2>&1; then
-    python3 -m pip install -q matplotlib || missing=1
+# matplotlib, for the plots only, into the clone's virtual environment
+if ! "$python" -c 'import matplotlib' >/dev/null 2>&1; then
+    # a virtual environment whose interpreter no longer runs is made anew
+    if ! "$python" -c '' >/dev/null 2>&1; then
+        python3 -m venv --clear "$venv" || missing=1
+    fi
+    "$python" -m pip install -q matplotlib || missing=1
+    if ! "$python" -c 'import matplotlib' >/dev/null 2>&1; then
+        echo "setup: matplotlib is not in $venv" >&2
+        missing=1
+    fi
 fi
 
 # crates into the clone's own CARGO_HOME

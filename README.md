@@ -29,7 +29,7 @@ The flow calls the following tools, which are on the machine and are not install
 | OpenSTA (`sta`) | delay calculation on the written library in the tests |
 | `signoff` | sign-off of the written library |
 | cargo (rustup in `/root/.rustup`) | the build; crates go into `.cargo-home/` of the clone |
-| python3 with matplotlib | the plots only; `scripts/setup.sh` installs matplotlib from PyPI where it is missing |
+| python3 with matplotlib | the plots only, run by `.venv/bin/python` of the clone; `scripts/setup.sh` makes `.venv` with `python3 -m venv` (on Debian's python3 with the package `python3-venv`, installed where missing) and installs matplotlib into it from PyPI |
 
 The kit is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 
