@@ -5,6 +5,11 @@
 set -u
 cd "$(dirname "$0")/.."
 
+# as the Makefile sets them, for a run of this script alone
+export RUSTUP_HOME="${RUSTUP_HOME:-/root/.rustup}"
+export CARGO_HOME="${CARGO_HOME:-$PWD/.cargo-home}"
+export PATH="/root/.cargo/bin:$PATH"
+
 missing=0
 
 # the plots' interpreter: a virtual environment in the clone
