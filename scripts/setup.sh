@@ -46,7 +46,7 @@ if ! "$python" -c 'import matplotlib' >/dev/null 2>&1; then
     if ! "$python" -c '' >/dev/null 2>&1; then
         python3 -m venv --clear "$venv" || missing=1
     fi
-    "$python" -m pip install -q matplotlib || missing=1
+    "$python" -m pip install -q --disable-pip-version-check matplotlib || missing=1
     if ! "$python" -c 'import matplotlib' >/dev/null 2>&1; then
         echo "setup: matplotlib is not in $venv" >&2
         missing=1
