@@ -68,16 +68,24 @@ pub fn run_session(session: &Session) -> Result<String> {
     Ok(log)
 }
 
-/// Runs every session on at most `jobs` workers; the outcomes come back in the
-/// sessions' order.
+/// Sessions by the number of points, most first; equal counts keep their order.
+pub fn start_order(points: &[usize]) -> Vec<usize> {
+    let mut order: Vec<usize> = (0..points.len()).collect();
+    order.sort_by_key(|k| std::cmp::Reverse(points[*k]));
+    order
+}
+
+/// Runs every session on at most `jobs` workers, the longest first so that it
+/// does not finish last alone; the outcomes come back in the sessions' order.
 pub fn run_all(sessions: &[Session], jobs: usize) -> Vec<Outcome> {
+    let order = start_order(&sessions.iter().map(|s| s.points).collect::<Vec<_>>());
     let next = AtomicUsize::new(0);
     let outcomes: Mutex<Vec<Option<Outcome>>> = Mutex::new((0..sessions.len()).map(|_| None).collect());
     std::thread::scope(|scope| {
         for _ in 0..jobs.max(1).min(sessions.len().max(1)) {
             scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(session) = sessions.get(index) else { break };
+                let Some(&index) = order.get(next.fetch_add(1, Ordering::SeqCst)) else { break };
+                let session = &sessions[index];
                 let outcome = match run_session(session) {
                     Ok(log) => Outcome { name: session.name.clone(), log, result: Ok(()) },
                     Err(error) => Outcome { name: session.name.clone(), log: String::new(), result: Err(error) },
@@ -96,4 +104,20 @@ pub fn default_jobs() -> usize {
 
 pub fn folder(build: &Path, corner: &str, cell: &str) -> PathBuf {
     build.join(corner).join("run").join(cell)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_longest_session_starts_first_in_either_order() {
+        assert_eq!(start_order(&[99, 397, 199]), [1, 2, 0]);
+        assert_eq!(start_order(&[397, 199, 99]), [0, 1, 2]);
+        assert_eq!(start_order(&[99, 199, 397]), [2, 1, 0]);
+
+        // equal counts keep their order
+        assert_eq!(start_order(&[199, 397, 199]), [1, 0, 2]);
+        assert!(start_order(&[]).is_empty());
+    }
 }
