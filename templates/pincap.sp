@@ -1,4 +1,4 @@
-* pin capacitance of {pin}, state {state}: charge over the swing, rise then fall
+* pin capacitance of {pin}, state {state} ({phases}): charge over the swing, rise then fall
     {zero_loads}
     {alters}
     tran 1e-12 {tstop} 0 2e-12

@@ -104,6 +104,17 @@ pub struct PinCapDesc {
     /// holds them), so they are not required to hold
     #[serde(default)]
     pub outputs_follow: bool,
+    /// clock levels at which the pin moves an output by the cell's logic,
+    /// left out of the runs
+    #[serde(default)]
+    pub skip_clock_levels: BTreeMap<String, Vec<u8>>,
+    /// one line on why the levels are left out
+    pub skip_reason: Option<String>,
+}
+
+/// The level at which `phases` leave `pin`, if any phase sets it.
+fn final_level(phases: &[BTreeMap<String, u8>], pin: &str) -> Option<u8> {
+    phases.iter().rev().find_map(|phase| phase.get(pin).copied())
 }
 
 /// The scan flop seen without its scan mux, for the test_cell group.
@@ -217,6 +228,48 @@ impl CellDesc {
         Ok(grids)
     }
 
+    /// The stored states in which a pin's capacitance is run, skips aside:
+    /// each listed state with every other clock at 0 and at 1, a phase
+    /// appended where the state leaves the clock at the other level. Equal
+    /// states are kept once.
+    fn pincap_variants(&self, pincap: &PinCapDesc) -> Vec<Vec<BTreeMap<String, u8>>> {
+        let clocks: Vec<&String> = self.clocks.iter().filter(|c| **c != pincap.pin).collect();
+        let mut states: Vec<Vec<BTreeMap<String, u8>>> = Vec::new();
+        for listed in &pincap.states {
+            let mut variants = Vec::new();
+            if clocks.is_empty() {
+                variants.push(listed.clone());
+            }
+            for clock in &clocks {
+                for level in [0, 1] {
+                    let mut phases = listed.clone();
+                    if final_level(listed, clock) != Some(level) {
+                        phases.push(BTreeMap::from([(clock.to_string(), level)]));
+                    }
+                    variants.push(phases);
+                }
+            }
+            for variant in variants {
+                if !states.contains(&variant) {
+                    states.push(variant);
+                }
+            }
+        }
+        states
+    }
+
+    /// The stored states in which a pin's capacitance is run: the variants
+    /// less those that end with a skipped clock at a skipped level.
+    pub fn pincap_states(&self, pincap: &PinCapDesc) -> Vec<Vec<BTreeMap<String, u8>>> {
+        let skipped = |phases: &Vec<BTreeMap<String, u8>>| {
+            pincap
+                .skip_clock_levels
+                .iter()
+                .any(|(clock, levels)| final_level(phases, clock).is_some_and(|level| levels.contains(&level)))
+        };
+        self.pincap_variants(pincap).into_iter().filter(|phases| !skipped(phases)).collect()
+    }
+
     /// refine's own points of an arc
     pub fn refine_points(&self, arc: &str) -> Vec<(f64, f64)> {
         self.grids.iter().filter(|g| g.arc == arc).flat_map(|g| g.refine_points.iter().map(|p| (p[0], p[1]))).collect()
@@ -296,8 +349,17 @@ impl CellDesc {
             if !is_input(&pincap.pin) {
                 bail!("{}: pincap on {}, not an input", self.cell, pincap.pin);
             }
+            let what = format!("{} pincap {}", self.cell, pincap.pin);
             for phases in &pincap.states {
-                self.check_phases(phases, &format!("{} pincap {}", self.cell, pincap.pin))?;
+                self.check_phases(phases, &what)?;
+            }
+            self.check_pincap_skips(pincap, &what)?;
+            let states = self.pincap_states(pincap);
+            if states.is_empty() {
+                bail!("{what}: every state is skipped");
+            }
+            for phases in &states {
+                self.check_phases(phases, &what)?;
             }
         }
         for input in &self.inputs {
@@ -371,6 +433,39 @@ impl CellDesc {
         Ok(())
     }
 
+    /// skip_clock_levels: other clocks of the cell at 0 or 1, each leaving
+    /// out a state, and a one-line reason exactly when there is a skip
+    fn check_pincap_skips(&self, pincap: &PinCapDesc, what: &str) -> Result<()> {
+        let variants = self.pincap_variants(pincap);
+        for (clock, levels) in &pincap.skip_clock_levels {
+            if !self.clocks.contains(clock) || *clock == pincap.pin {
+                bail!("{what}: skip_clock_levels names {clock}, not another clock of the cell");
+            }
+            if levels.is_empty() {
+                bail!("{what}: skip_clock_levels of {clock} lists no level");
+            }
+            for (k, level) in levels.iter().enumerate() {
+                if *level > 1 || levels[..k].contains(level) {
+                    bail!("{what}: skip_clock_levels {clock} = {level} is not a single 0 or 1");
+                }
+                if !variants.iter().any(|phases| final_level(phases, clock) == Some(*level)) {
+                    bail!("{what}: skip_clock_levels {clock} = {level} leaves out no state");
+                }
+            }
+        }
+        let reason = pincap.skip_reason.as_deref().map(str::trim);
+        match (pincap.skip_clock_levels.is_empty(), reason) {
+            (true, None) => {}
+            (true, Some(_)) => bail!("{what}: skip_reason without skip_clock_levels"),
+            (false, None) => bail!("{what}: skip_clock_levels without skip_reason"),
+            (false, Some(text)) if text.is_empty() || text.contains('\n') => {
+                bail!("{what}: skip_reason must be one line of text")
+            }
+            (false, Some(_)) => {}
+        }
+        Ok(())
+    }
+
     fn check_phases(&self, phases: &[BTreeMap<String, u8>], what: &str) -> Result<()> {
         let first = phases.first().with_context(|| format!("{what}: no init phase"))?;
         for input in &self.inputs {
@@ -429,6 +524,64 @@ mod tests {
         assert!(ideal("[[grid]]\narc = \"Y-A\"\nindex_1 = [0.0, 0.01]\nindex_2 = [0.001, 0.01]\n").is_err());
         assert!(ideal("[[grid]]\narc = \"Y-A\"\nindex_1 = [0.01]\nindex_2 = [0.001, 0.01]\n").is_err());
         assert!(ideal("[[grid]]\narc = \"Y-A\"\nindex_1 = [0.01, 0.1]\nindex_2 = [0.001, 0.01]\n[[grid]]\narc = \"Y-A\"\nindex_1 = [0.01, 0.1]\nindex_2 = [0.001, 0.01]\n").is_err());
+    }
+
+    fn kit_cell(name: &str) -> String {
+        std::fs::read_to_string(format!("{}/cells/sky130_fd_sc_hd__{name}.toml", env!("CARGO_MANIFEST_DIR"))).unwrap()
+    }
+
+    fn phases(text: &str) -> Vec<Vec<BTreeMap<String, u8>>> {
+        #[derive(Deserialize)]
+        struct Wrap {
+            s: Vec<Vec<BTreeMap<String, u8>>>,
+        }
+        toml::from_str::<Wrap>(&format!("s = {text}")).unwrap().s
+    }
+
+    fn states(cell: &CellDesc, pin: &str) -> Vec<Vec<BTreeMap<String, u8>>> {
+        cell.pincap_states(cell.pincaps.iter().find(|p| p.pin == pin).unwrap())
+    }
+
+    #[test]
+    fn flop_data_pin_runs_at_both_clock_levels() {
+        // the listed state leaves CLK low already; CLK high takes one more phase
+        let cell = CellDesc::from_text(&kit_cell("dfxbp_2"), "dfxbp_2").unwrap();
+        assert_eq!(states(&cell, "D"), phases("[[{ CLK = 0, D = 0 }], [{ CLK = 0, D = 0 }, { CLK = 1 }]]"));
+
+        // the clock's own level is the ramp
+        assert_eq!(states(&cell, "CLK"), cell.pincaps.iter().find(|p| p.pin == "CLK").unwrap().states);
+    }
+
+    #[test]
+    fn transparent_latch_level_is_skipped() {
+        let cell = CellDesc::from_text(&kit_cell("dlxtn_1"), "dlxtn_1").unwrap();
+        assert_eq!(states(&cell, "D"), phases("[[{ D = 0, GATE_N = 0 }, { GATE_N = 1 }]]"));
+        assert_eq!(states(&cell, "GATE_N").len(), 2);
+    }
+
+    #[test]
+    fn bad_skips_are_refused() {
+        let text = kit_cell("dlxtn_1");
+        let skip = "skip_clock_levels = { GATE_N = [0] }";
+        assert!(text.contains(skip));
+        for bad in [
+            "skip_clock_levels = { D = [0] }",
+            "skip_clock_levels = { Q = [0] }",
+            "skip_clock_levels = { GATE_N = [2] }",
+            "skip_clock_levels = { GATE_N = [0, 0] }",
+            "skip_clock_levels = { GATE_N = [] }",
+            "skip_clock_levels = { GATE_N = [0, 1] }",
+        ] {
+            assert!(CellDesc::from_text(&text.replace(skip, bad), "dlxtn_1").is_err(), "{bad}");
+        }
+        let reason = text.lines().find(|l| l.starts_with("skip_reason")).unwrap();
+        assert!(CellDesc::from_text(&text.replace(reason, ""), "dlxtn_1").is_err());
+        assert!(CellDesc::from_text(&text.replace(reason, "skip_reason = \" \""), "dlxtn_1").is_err());
+        assert!(CellDesc::from_text(&text.replace(skip, ""), "dlxtn_1").is_err());
+
+        // GATE_N is the pin's own clock on its own entry
+        let own = text.replace("pin = \"GATE_N\"\n", &format!("pin = \"GATE_N\"\n{skip}\n{reason}\n"));
+        assert!(CellDesc::from_text(&own, "dlxtn_1").is_err());
     }
 
     #[test]

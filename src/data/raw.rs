@@ -40,10 +40,13 @@ pub struct EdgeResult {
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct PinCap {
     pub pin: String,
+    /// the run's number among the pin's states, as echoed
     pub state: usize,
     /// farads
     pub rise: f64,
     pub fall: f64,
+    /// the phases run before the ramp, which set the state
+    pub phases: Vec<BTreeMap<String, u8>>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]

@@ -142,7 +142,7 @@ mod tests {
             edges: edges.iter().map(|e| edge(e, count)).collect(),
             pincaps: ["A", "B"]
                 .iter()
-                .map(|p| PinCap { pin: p.to_string(), state: 0, rise: 1e-15, fall: 1.1e-15 })
+                .map(|p| PinCap { pin: p.to_string(), state: 0, rise: 1e-15, fall: 1.1e-15, phases: Vec::new() })
                 .collect(),
         }
     }

@@ -7,7 +7,7 @@ use anyhow::{Context, Result, bail};
 use crate::data::cells::{CellDesc, Sense};
 use crate::data::ladder;
 use crate::data::model::{Cell, Direction, EcsmWaveform, Pin, PinCapacitance, Table, TestCell, Timing};
-use crate::data::raw::{EdgeResult, RawCell};
+use crate::data::raw::{EdgeResult, PinCap, RawCell};
 use crate::liberty::header::Header;
 
 /// The NLDM figures of one edge, in library time units.
@@ -76,14 +76,9 @@ pub fn cell(
     let cap_unit = header.capacitive_load_unit.si;
     let mut pins = Vec::new();
     for input in &desc.inputs {
-        let caps: Vec<_> = raw.pincaps.iter().filter(|c| &c.pin == input).collect();
-        if caps.is_empty() {
-            bail!("{} {input}: no pin capacitance run", desc.cell);
-        }
-
-        // the largest over the stored states
-        let rise = caps.iter().map(|c| c.rise).fold(f64::MIN, f64::max);
-        let fall = caps.iter().map(|c| c.fall).fold(f64::MIN, f64::max);
+        let written = largest_mean(raw.pincaps.iter().filter(|c| &c.pin == input))
+            .with_context(|| format!("{} {input}: no pin capacitance run", desc.cell))?;
+        let (rise, fall) = (written.rise, written.fall);
         pins.push(Pin {
             name: input.clone(),
             direction: Direction::Input,
@@ -195,6 +190,15 @@ pub fn cell(
     })
 }
 
+/// The state with the largest mean of rise and fall, the first of equal
+/// means. Its rise and fall are written as a pair, never from two states.
+fn largest_mean<'a>(caps: impl Iterator<Item = &'a PinCap>) -> Option<&'a PinCap> {
+    caps.fold(None, |best, cap| match best {
+        Some(kept) if kept.rise + kept.fall >= cap.rise + cap.fall => Some(kept),
+        _ => Some(cap),
+    })
+}
+
 /// clock_gate_clock_pin, _enable_pin or _out_pin where the pin has that role
 fn clock_gate_pin(desc: &CellDesc, pin: &str) -> Option<String> {
     let gate = desc.clock_gate.as_ref()?;
@@ -232,4 +236,47 @@ fn test_cell(desc: &CellDesc) -> Option<TestCell> {
         pins.push((output.clone(), Direction::Output, desc.functions.get(output).cloned(), signal_type));
     }
     Some(TestCell { ff, pins })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn cap(state: usize, rise: f64, fall: f64) -> PinCap {
+        PinCap { pin: "D".into(), state, rise: rise * 1e-15, fall: fall * 1e-15, phases: Vec::new() }
+    }
+
+    #[test]
+    fn largest_mean_state_is_written_whole() {
+        // means 1.5 and 1.6 fF, in both orders
+        let low = cap(0, 1.4, 1.6);
+        let high = cap(1, 1.5, 1.7);
+        assert_eq!(largest_mean([&low, &high].into_iter()).unwrap().state, 1);
+        assert_eq!(largest_mean([&high, &low].into_iter()).unwrap().state, 1);
+
+        // the larger rise in one state, the larger fall and mean in the other
+        let rise_heavy = cap(0, 2.0, 1.0);
+        let fall_heavy = cap(1, 1.2, 2.0);
+        for order in [[&rise_heavy, &fall_heavy], [&fall_heavy, &rise_heavy]] {
+            let written = largest_mean(order.into_iter()).unwrap();
+            assert_eq!((written.rise, written.fall), (1.2e-15, 2.0e-15));
+        }
+    }
+
+    #[test]
+    fn pin_without_a_run_fails() {
+        assert!(largest_mean([].into_iter()).is_none());
+        let header = Header::from_file(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/header_kit_like.lib"))).unwrap();
+        let desc = CellDesc::from_file(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/ideal_and.toml"))).unwrap();
+        let raw = RawCell {
+            cell: "ideal_and".into(),
+            corner: "tt".into(),
+            vdd: 1.8,
+            levels: Vec::new(),
+            edges: Vec::new(),
+            pincaps: vec![PinCap { pin: "A".into(), ..cap(0, 1.0, 1.0) }],
+        };
+        let error = cell(&header, &desc, &raw, 1.0, &|_, _| true).unwrap_err().to_string();
+        assert!(error.contains("B: no pin capacitance run"), "{error}");
+    }
 }

@@ -94,8 +94,8 @@ pub fn state_label(arc: &str, state: usize) -> String {
 pub struct Deck {
     pub text: String,
     pub edges: Vec<EdgeRun>,
-    /// (pin, state) pairs of the pin capacitance runs
-    pub pincaps: Vec<(String, usize)>,
+    /// the pin capacitance runs, in deck order
+    pub pincaps: Vec<PinCapRun>,
 }
 
 pub fn net(pin: &str) -> String {
@@ -285,6 +285,20 @@ fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, le
     Ok(text)
 }
 
+/// One pin capacitance run: the pin, its state's number and phases.
+#[derive(Debug, Clone)]
+pub struct PinCapRun {
+    pub pin: String,
+    pub state: usize,
+    pub phases: Vec<BTreeMap<String, u8>>,
+}
+
+/// Phases as text for the deck, `CLK=0 D=0, CLK=1`.
+fn phases_text(phases: &[BTreeMap<String, u8>]) -> String {
+    let phase = |p: &BTreeMap<String, u8>| p.iter().map(|(pin, level)| format!("{pin}={level}")).collect::<Vec<_>>().join(" ");
+    phases.iter().map(phase).collect::<Vec<_>>().join(", ")
+}
+
 fn pincap_block(setup: &Setup, cell: &CellDesc, pincap: &PinCapDesc, state: usize, phases: &[BTreeMap<String, u8>]) -> Result<String> {
     let pin = pincap.pin.as_str();
     let vdd = setup.header.vdd();
@@ -320,6 +334,7 @@ fn pincap_block(setup: &Setup, cell: &CellDesc, pincap: &PinCapDesc, state: usiz
     values.insert("pin", pin.to_string());
     values.insert("net", net(pin));
     values.insert("state", state.to_string());
+    values.insert("phases", phases_text(phases));
     values.insert("zero_loads", zero_loads(cell));
     values.insert("alters", alters.trim_end().to_string());
     values.insert("tstop", seconds(fall_end + 20e-12));
@@ -419,9 +434,9 @@ pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample, 
     let mut pincaps = Vec::new();
     let pincap_runs = if matches!(sample, Sample::Grid) { cell.pincaps.as_slice() } else { &[] };
     for pincap in pincap_runs {
-        for (state, phases) in pincap.states.iter().enumerate() {
-            blocks.push_str(&pincap_block(setup, cell, pincap, state, phases)?);
-            pincaps.push((pincap.pin.clone(), state));
+        for (state, phases) in cell.pincap_states(pincap).into_iter().enumerate() {
+            blocks.push_str(&pincap_block(setup, cell, pincap, state, &phases)?);
+            pincaps.push(PinCapRun { pin: pincap.pin.clone(), state, phases });
         }
     }
 

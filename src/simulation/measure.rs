@@ -7,7 +7,7 @@ use std::collections::BTreeMap;
 use anyhow::{Context, Result, bail};
 use crate::data::cells::Sense;
 use crate::data::raw::{EdgeResult, PinCap, Point, RawCell};
-use crate::simulation::deck::EdgeRun;
+use crate::simulation::deck::{EdgeRun, PinCapRun};
 
 /// A waveform that comes back past a level it crossed by more than this
 /// share of VDD is a glitch; less is solver noise.
@@ -63,7 +63,7 @@ pub fn read_log(
     vdd: f64,
     levels: &[f64],
     runs: &[EdgeRun],
-    pincaps: &[(String, usize)],
+    pincaps: &[PinCapRun],
 ) -> Result<RawCell> {
     let mut edges: Vec<EdgeResult> = runs
         .iter()
@@ -145,10 +145,15 @@ pub fn read_log(
             bail!("{cell} {} {}: {} points in the log, {} expected", result.arc, result.edge, found.len(), expected.len());
         }
     }
-    for (pin, state) in pincaps {
-        if !caps.iter().any(|c: &PinCap| &c.pin == pin && c.state == *state) {
-            bail!("{cell} pin capacitance {pin} state {state}: missing from the log");
-        }
+    // each run with the phases that set its state
+    let mut states = Vec::with_capacity(pincaps.len());
+    for run in pincaps {
+        let (pin, state) = (&run.pin, run.state);
+        let found = caps
+            .iter()
+            .find(|c: &&PinCap| &c.pin == pin && c.state == state)
+            .with_context(|| format!("{cell} pin capacitance {pin} state {state}: missing from the log"))?;
+        states.push(PinCap { phases: run.phases.clone(), ..found.clone() });
     }
     if caps.len() != pincaps.len() {
         bail!("{cell}: {} pin capacitance lines, {} expected", caps.len(), pincaps.len());
@@ -156,7 +161,7 @@ pub fn read_log(
     if !done {
         bail!("{cell}: the session did not reach its end");
     }
-    Ok(RawCell { cell: cell.to_string(), corner: corner.to_string(), vdd, levels: levels.to_vec(), edges, pincaps: caps })
+    Ok(RawCell { cell: cell.to_string(), corner: corner.to_string(), vdd, levels: levels.to_vec(), edges, pincaps: states })
 }
 
 /// threshold time of the event ramp after its start
@@ -246,7 +251,7 @@ fn read_pincap(f: &BTreeMap<&str, &str>, at: &str, vdd: f64) -> Result<PinCap> {
             }
         }
     }
-    Ok(PinCap { pin, state, rise, fall })
+    Ok(PinCap { pin, state, rise, fall, phases: Vec::new() })
 }
 
 #[cfg(test)]
@@ -296,7 +301,8 @@ mod tests {
     }
 
     fn read(lines: &[String]) -> Result<RawCell> {
-        read_log(&lines.join("\n"), "c", "tt", VDD, &LEVELS, &[run()], &[("CLK".to_string(), 0)])
+        let pincap = PinCapRun { pin: "CLK".into(), state: 0, phases: vec![BTreeMap::from([("CLK".to_string(), 0)])] };
+        read_log(&lines.join("\n"), "c", "tt", VDD, &LEVELS, &[run()], &[pincap])
     }
 
     fn error(lines: &[String]) -> String {
@@ -316,6 +322,7 @@ mod tests {
         assert_eq!(points[3].crossings, [1e-10, 1.5e-10, 2e-10]);
         assert!((points[3].supply_charge - 3e-14).abs() < 1e-20);
         assert!((raw.pincaps[0].rise - 2.4e-15 / VDD).abs() < 1e-22);
+        assert_eq!(raw.pincaps[0].phases[0]["CLK"], 0);
     }
 
     #[test]

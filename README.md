@@ -207,8 +207,18 @@ transistor path delay (10 % is within), and each playback edge that misses is na
 its largest error, with its point and whether buf_2 was driven alone.
 
 Pin capacitance is the charge that the pin's source delivers over a 100 ps ramp, divided by
-VDD, rise and fall apart, with the cell in a state where the pin switches no output. A clock
-pin is taken in both stored states and the larger value is kept.
+VDD, rise and fall apart, with the cell in a state where the pin switches no output. Each input
+is taken in every stored state that its cell file lists, once with each other clock pin of the
+cell at 0 and once at 1. Where the listed state leaves the clock at the other level, one more
+phase sets it, and equal states are run once. A clock's own level is the ramp, so a cell's only
+clock is taken in its listed states alone. A clock level at which the pin's ramp would move an
+output by the cell's logic is left out in the cell file (`skip_clock_levels`), with a one-line
+`skip_reason`. The only such level is GATE_N low for D of dlxtn_1, where the latch is
+transparent. No state is left out on a simulation result, and a run fails where an output,
+sampled before the rise, before the fall and after it, moves by more than 1 % of VDD. The state
+with the largest mean of rise and fall is written, its `rise_capacitance` and
+`fall_capacitance` with it, and every state stays in the raw results with the phases that set
+it.
 
 ## 6. Repository
 
