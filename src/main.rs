@@ -91,6 +91,19 @@ enum Command {
         #[arg(long, requires = "report")]
         run: Option<String>,
     },
+    /// Largest change of each edge's delay, transition and ECSM between two written libraries
+    Compare {
+        /// the library written before the change
+        old: PathBuf,
+        /// the library written after it
+        new: PathBuf,
+        /// also write the comparison to this file, under a line naming the run
+        #[arg(long, requires = "run")]
+        report: Option<PathBuf>,
+        /// the run that the report names
+        #[arg(long, requires = "report")]
+        run: Option<String>,
+    },
 }
 
 #[derive(Subcommand)]
@@ -628,6 +641,9 @@ fn run(cli: &Cli) -> Result<()> {
         let corner = kit::corner(&cli.corner)?;
         return histo::command(&cli.build, corner.name, report.as_deref().zip(run.as_deref()));
     }
+    if let Command::Compare { old, new, report, run } = &cli.command {
+        return alcurve::proofs::compare::command(old, new, report.as_deref().zip(run.as_deref()));
+    }
     let context = load(&cli.corner)?;
     match &cli.command {
         Command::Header => header_command(&context),
@@ -640,6 +656,7 @@ fn run(cli: &Cli) -> Result<()> {
         Command::Check { what: CheckCommand::Playback { cell, jobs } } => check_playback_command(&context, &cli.build, cell, *jobs),
         Command::Check { what: CheckCommand::Tmax { cell, jobs } } => check_tmax_command(&context, &cli.build, cell, *jobs),
         Command::Histo { .. } => unreachable!("histo runs before the kit is loaded"),
+        Command::Compare { .. } => unreachable!("compare runs before the kit is loaded"),
     }
 }
 

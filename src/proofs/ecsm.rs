@@ -68,6 +68,14 @@ pub fn from_library(library: &Group, time_unit: f64, cell: &str, pin: &str, rela
         return Ok(None);
     };
     let at = format!("{cell} {related_pin}->{pin} {kind}");
+    let ecsm = from_table(table, time_unit, &at)?;
+    ecsm.with_context(|| format!("{at}: no ecsm_waveform")).map(Some)
+}
+
+/// The ECSM waveforms inside one transition table, or None when it holds
+/// none. `at` names the table in messages.
+pub fn from_table(table: &Group, time_unit: f64, at: &str) -> Result<Option<EdgeEcsm>> {
+    let at = at.to_string();
     let index_1 = number_list(table, "index_1").with_context(|| at.clone())?;
     let index_2 = number_list(table, "index_2").with_context(|| at.clone())?;
 
@@ -94,7 +102,9 @@ pub fn from_library(library: &Group, time_unit: f64, cell: &str, pin: &str, rela
         }
         times[i][j] = Some(values.iter().map(|t| t * time_unit).collect());
     }
-    let levels = levels.with_context(|| format!("{at}: no ecsm_waveform"))?;
+    let Some(levels) = levels else {
+        return Ok(None);
+    };
     if levels.windows(2).any(|w| w[1] <= w[0]) {
         bail!("{at}: index_3 not ascending");
     }

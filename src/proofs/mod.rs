@@ -2,6 +2,7 @@
 // proofs/mod.rs: checks of the engine and the models
 // ---------------------------------------------------------------------------
 
+pub mod compare;
 pub mod direct;
 pub mod ecsm;
 pub mod histo;

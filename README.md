@@ -57,10 +57,17 @@ The `alcurve` command line runs from the project's root.
 | `scripts/plot_ecsm.py` | `build/tt/raw/`, the plot waveforms of `build/tt/run/`, `build/tt/rc/rc.json` | `build/plots/*.png` |
 | `alcurve histo [--report PATH --run TEXT]` | the written library, `build/signoff/alcurve/report.json`, `build/signoff/alcurve/models/reference.tt.csv`, `build/check/ecsm_tt.csv`, `build/check/playback.csv` | prints a histogram of signed errors for each arc class and source with its count, medians and worst; `build/check/histo_tt.txt`, `build/check/histo_tt.csv`, and with `--report` the same text in PATH under a line naming the run; fails naming every miss, and on a missing or garbled input or an arc of no class |
 | `scripts/plot_histograms.py` | `build/check/histo_tt.csv` | `build/plots/histo_CLASS.png`, one panel a source |
+| `alcurve compare OLD NEW [--report PATH --run TEXT]` | two written libraries | prints, for each edge in both, the largest change of delay, transition and ECSM crossing with its point and how many entries changed, and names the edges of one library only; with `--report` the same text in PATH under a line naming the run; fails on a grid that differs, a table that one library lacks, time units that differ, and a missing or garbled library |
 
 `alcurve sim` fails, naming cell, arc, edge, slew and load, on a failed measurement, an ngspice
 error, a glitch after a crossing, a wrong state before the event, an unsettled window or a
 missing point. `alcurve lib` writes every arc except those listed by name in `signoff/pending`.
+
+`alcurve compare` matches timing groups by cell, pin, related_pin, timing_type and `when`, and
+ECSM crossings by grid point and level index. Index values within a relative 1e-9 of each other
+are one grid value. The relative change is taken over |old|, because an ECSM fall crossing can
+precede the input threshold and so be negative. An entry counts as changed where |new - old|
+exceeds 0.0005 ps, which is beyond print rounding.
 
 ## 4. Cells
 
@@ -228,7 +235,7 @@ pin is taken in both stored states and the larger value is kept.
 | `src/simulation/` | decks, ngspice sessions, log reading and side states |
 | `src/library/` | NLDM and ECSM tables, and the library assembled from raw results and the pending list |
 | `src/writers/` | the Liberty writer |
-| `src/proofs/` | the RC proof, unseen points, the ECSM check, playback, the half-TMAX proof, refine and the histograms |
+| `src/proofs/` | the RC proof, unseen points, the ECSM check, playback, the half-TMAX proof, refine, the histograms and the library comparison |
 | `templates/` | SPICE deck templates |
 | `cells/` | cell descriptions, one TOML file a cell |
 | `sta/` | OpenSTA Tcl scripts of the tests |
