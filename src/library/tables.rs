@@ -269,6 +269,7 @@ mod tests {
         let header = Header::from_file(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/header_kit_like.lib"))).unwrap();
         let desc = CellDesc::from_file(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/ideal_and.toml"))).unwrap();
         let raw = RawCell {
+            key: String::new(),
             cell: "ideal_and".into(),
             corner: "tt".into(),
             vdd: 1.8,
