@@ -157,7 +157,11 @@ dlclkp_1 CLK->GCLK, 0.6507..1.5 ns (0.76 of the bound) and 0.2823..0.6507 ns (0.
 second round of 80 runs split nothing, and its worst interval is 0.48 of the bound (edfxtp_1
 CLK->Q, slew 0.6507..1.5 ns). dlclkp_1 therefore has a 9x7 grid, and every other arc keeps the
 kit's 7x7 indices. The cell files hold 84 refine points an arc (126 for dlclkp_1), and 861 of
-the 1088 points of the budget are used.
+the 1088 points of the budget are used. After the side-state rule below took the slowest state
+at every point, `alcurve refine --jobs 5` (2026-12-20) judged these grids again in one round of
+1480 runs, every side state included. No interval exceeded half the bound, so no grid changed.
+The worst interval is still 0.48 of the bound (edfxtp_1 CLK->Q), and dfrtp_4 RESET_B->Q rose
+from 0.38 to 0.44.
 
 Each ECSM waveform is played back in ngspice against the transistor netlist, because neither
 OpenSTA nor Yosys reads it. `alcurve check playback` runs one session a cell over every grid
