@@ -160,8 +160,8 @@ kit's 7x7 indices. The cell files hold 84 refine points an arc (126 for dlclkp_1
 the 1088 points of the budget are used. After the side-state rule below took the slowest state
 at every point, `alcurve refine --jobs 5` (2026-12-20) judged these grids again in one round of
 1480 runs, every side state included. No interval exceeded half the bound, so no grid changed.
-The worst interval is still 0.48 of the bound (edfxtp_1 CLK->Q), and dfrtp_4 RESET_B->Q rose
-from 0.38 to 0.44.
+The worst interval is still 0.48 of the bound (edfxtp_1 CLK->Q). The worst of dfrtp_4 rose from
+0.38 to 0.44 of the bound, now on RESET_B->Q.
 
 Each ECSM waveform is played back in ngspice against the transistor netlist, because neither
 OpenSTA nor Yosys reads it. `alcurve check playback` runs one session a cell over every grid
