@@ -144,16 +144,35 @@ fn dfrtp4_rise_and_fall_each_match_their_own_waveform() {
 }
 
 /// dfrtp_4's clear arc as written: timing_type clear, positive_unate, a fall
-/// only, and one entry against a reading of its waveform.
+/// only. At two corners of the grid the entry matches a reading of the
+/// waveform of the side state chosen there, and no other state's waveform
+/// crosses 50 % later.
 #[test]
 fn dfrtp4_clear_arc_as_written() {
+    let cell = "sky130_fd_sc_hd__dfrtp_4";
     let (_, text) = built_library();
     let library = parse_liberty(&text).unwrap();
-    let clear = timing(&library, "sky130_fd_sc_hd__dfrtp_4", "Q", "RESET_B");
+    let clear = timing(&library, cell, "Q", "RESET_B");
     assert_eq!(clear.simple("timing_type"), Some("clear"));
     assert_eq!(clear.simple("timing_sense"), Some("positive_unate"));
     assert!(clear.groups("cell_rise").next().is_none() && clear.groups("rise_transition").next().is_none());
-    check_entries("sky130_fd_sc_hd__dfrtp_4", "Q", "RESET_B", &[("wave_Q-RESET_B_fall_6_6.dat", false, false, 6, 6)]);
+
+    let path = root().join("build/tt/raw").join(format!("{cell}.json"));
+    let raw: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+    let edge = raw["edges"].as_array().unwrap().iter().find(|e| e["arc"] == "Q-RESET_B").expect("clear edge");
+    let side = &edge["side_states"];
+    let states = side["states"].as_array().unwrap().len();
+    let loads = edge["index_2"].as_array().unwrap().len();
+    for (i, j) in [(0, 0), (6, 6)] {
+        let chosen = side["chosen"][i * loads + j].as_u64().unwrap() as usize;
+        let file = |state: usize| format!("wave_Q-RESET_B~{state}_fall_{i}_{j}.dat");
+        check_entries(cell, "Q", "RESET_B", &[(&file(chosen), false, false, i, j)]);
+        let slowest = reading(cell, &file(chosen), false, false).0;
+        for state in 0..states {
+            let delay = reading(cell, &file(state), false, false).0;
+            assert!(delay <= slowest + 0.5e-12, "point {i},{j}: state {state} crosses at {delay:e} s, the chosen {chosen} at {slowest:e} s");
+        }
+    }
 }
 
 /// The alter line of one input in the deck block of an arc and edge.
