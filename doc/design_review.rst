@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work, in two rounds, by readers who had only the
-requirements and the plan. The table keeps each failing case with its severity, the fix and
-the test or run that covers it. Status per finding is kept in the project's review table
+requirements and the plan, and the built Release 2 was reviewed again on a fresh clone. The
+table keeps each failing case with its severity, the fix and the test or run that covers it. Status per finding is kept in the project's review table
 (Review table, section 1).
 
 .. list-table::
@@ -98,4 +98,29 @@ the test or run that covers it. Status per finding is kept in the project's revi
      - the reversed-ladder fault fails alcurve lib, so check ecsm never sees a faulty library
      - medium
      - order check of written waveforms in an alcurve check step that CI always runs; alcurve lib checks no order
-     - not built yet (alcurve check ecsm)
+     - ecsm::tests::a_reversed_waveform_is_not_monotone; the check-ecsm step of make check
+   * - Release 2 review, item 1
+     - a new user's PATH puts Debian's externally managed python3 first, so pip refuses matplotlib and make check never starts
+     - high
+     - matplotlib in a virtual environment of the clone, which every plot step runs
+     - .ci/run on fresh clones with PATH=/usr/local/bin:/usr/bin:/bin and with the usual PATH (CI budget, section 1)
+   * - Release 2 review, item 2
+     - one side state chosen for a whole edge from its four corners: dfrtp_4 RESET_B to Q written 0.8 % fast at fast slews
+     - medium
+     - every side state at every point; each point takes all its figures from the state whose output crosses the output threshold last
+     - states::tests; engine::clear_arc_deck_events_and_side_states; written_library::dfrtp4_clear_arc_as_written
+   * - Release 2 review, item 3
+     - dlclkp_1 GATE capacitance taken with CLK low only
+     - low
+     - every input with each other clock at each level in each listed state; the state of largest mean written whole
+     - cells::tests (clock levels, skips); tables::tests::largest_mean_state_is_written_whole
+   * - Release 2 review, item 4
+     - refine imported raw results made by an older netlist or deck
+     - medium
+     - raw results keyed by a hash of netlist, deck and grids; refine imports only today's key
+     - refine::tests::raw_results_under_another_key_are_not_imported
+   * - Release 2 review, item 5
+     - 22 source files in one folder, with an import circle between the log reader and the side states
+     - low
+     - folders by stage; raw result types in a module of their own
+     - the use lines of src/ (no stage folder imports a later one)

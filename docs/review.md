@@ -48,3 +48,18 @@ read from that command's log in the fault's folder under `build/signoff/alcurve/
 | swapped_rise_fall | arcs: dfrtp_4 delay CLK-Q fall, slew 650.7 ps, load 16.6 fF | table 372.8 ps, ngspice 428.3 ps (−13.0 %, allowed 21.4 ps), 34 ps beyond the bound | 428.4 ps against 428.3 ps | `signoff run signoff/alcurve.toml` on the tree of commit 2397556, 2026-12-19; the same figures on the tree of b39764a |
 | doubled_length_dfrtp4 | arcs: dfrtp_4 delay CLK-Q rise, slew 23.05 ps, load 53.35 fF | table 383.6 ps, ngspice 358.5 ps (+7.0 %, allowed 17.9 ps), 7.2 ps beyond the bound | 358.1 ps against 358.4 ps | the same run |
 | negative_unate_latch_d | liberty: dlxtn_1 senses, "2 arcs go against the function: D-Q is combinational negative_unate, and by the function Q rises as D rises", and the same for the fall | timing_sense negative_unate on D->Q | the clean library's dlxtn_1 senses item passes | `signoff run signoff/alcurve.toml --only faults`, 2026-12-19 |
+
+## 4. Repairs from the review of Release 2
+
+The review of the built Release 2 found five defects. Each repair is listed below with its test
+or run. The runs are the fresh-clone `.ci/run` of commit 027c6bd on two cores with an empty HOME,
+once with `PATH=/usr/local/bin:/usr/bin:/bin` and once with the usual PATH (both green,
+2026-12-20), and the figures are those of Release 2 repairs at tt (`reports/release2-repairs-tt.md`).
+
+| repair | test or run | status |
+|---|---|---|
+| matplotlib in a virtual environment of the clone (`.venv`), made by `scripts/setup.sh`; every plot step runs its interpreter | the two runs above; the plots and plot-histo steps passed in both | built |
+| every side state at every point, each point's figures from the state whose output crosses the output threshold last; direct, refine and the half-TMAX proof keep the slowest at their points; playback runs the state chosen at its grid point | `states::tests::the_slowest_state_is_chosen_at_each_point_in_either_order` (two states that cross inside the grid, both orders), `each_point_takes_every_figure_from_its_slowest_state`, `states_run_at_other_points_fail`, `missing_or_garbled_delays_fail`; `engine::clear_arc_deck_events_and_side_states`; `written_library::dfrtp4_clear_arc_as_written` (two corners, each against the waveform of its chosen state, no state slower). signoff arcs: dfrtp_4 RESET_B-Q fall 263.1 ps against 260.7 to 262.0 ps over the states, where the review measured the table 0.8 % fast | built |
+| every input's capacitance with each other clock at each level in each listed state, the state of largest mean written with its own rise and fall | `cells::tests::flop_data_pin_runs_at_both_clock_levels`, `transparent_latch_level_is_skipped`, `bad_skips_are_refused`; `tables::tests::largest_mean_state_is_written_whole` (both orders), `pin_without_a_run_fails`. dlclkp_1 GATE: 1.2752 fF with CLK low, 1.1729 fF with CLK high | built |
+| raw results keyed by a hash of the netlist, the deck and the grids; refine imports only results under today's key | `refine::tests::raw_results_under_another_key_are_not_imported` (another key, a file from before keys, the same key, a garbled file) | built |
+| the source tree by stage (`liberty`, `data`, `simulation`, `library`, `writers`, `proofs`), the raw result types in `data/raw.rs` so that the log reader and the side states no longer import each other; the histogram report prints a class's bins from its first to its last sample | no stage folder imports a later one (read from the `use crate::` lines of every file); `histo::tests::histogram_rows_span_the_samples`, `histogram_rows_keep_the_bin_edges`, `histo::histo_report_rows_run_from_the_first_to_the_last_sample`; the histogram report of the first run is 246 lines, against 620 before | built |
