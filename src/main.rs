@@ -385,7 +385,7 @@ fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option
 
         // every side state at every point; the slowest is kept
         let deck = deck::deck(&setup, cell, &arc_grids, &Sample::Points(&points))?;
-        let key = deck::hash(&[&subcircuit.text, &deck.text, &format!("{arc_grids:?}")]);
+        let key = deck::run_key(&subcircuit.text, &deck, &arc_grids);
 
         // runs of the same netlist, deck and grid are not made again
         let path = direct_path(build, corner, &cell.cell);

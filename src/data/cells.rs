@@ -11,7 +11,7 @@ use serde::Deserialize;
 use crate::data::model::{Ff, Latch, Statetable};
 use crate::liberty::header::{ArcGrid, Header};
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Deserialize)]
 #[serde(rename_all = "lowercase")]
 pub enum Sense {
     Rise,

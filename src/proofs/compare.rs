@@ -8,6 +8,7 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 
+use crate::data::cells::Sense;
 use crate::liberty::header::{Unit, time_unit};
 use crate::liberty::parse::{Group, numbers, parse_liberty};
 use crate::proofs::ecsm::{self, EdgeEcsm};
@@ -19,34 +20,19 @@ pub const ROUNDING_PS: f64 = 0.0005;
 /// Index values, levels and time units within this share of their size are one.
 pub const GRID_SHARE: f64 = 1e-9;
 
-// edges of a written library
+// table names of an edge
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
-pub enum Edge {
-    Rise,
-    Fall,
+fn delay_table(edge: Sense) -> &'static str {
+    match edge {
+        Sense::Rise => "cell_rise",
+        Sense::Fall => "cell_fall",
+    }
 }
 
-impl Edge {
-    pub fn name(self) -> &'static str {
-        match self {
-            Edge::Rise => "rise",
-            Edge::Fall => "fall",
-        }
-    }
-
-    fn delay(self) -> &'static str {
-        match self {
-            Edge::Rise => "cell_rise",
-            Edge::Fall => "cell_fall",
-        }
-    }
-
-    fn transition(self) -> &'static str {
-        match self {
-            Edge::Rise => "rise_transition",
-            Edge::Fall => "fall_transition",
-        }
+fn transition_table(edge: Sense) -> &'static str {
+    match edge {
+        Sense::Rise => "rise_transition",
+        Sense::Fall => "fall_transition",
     }
 }
 
@@ -58,7 +44,7 @@ pub struct EdgeKey {
     pub pin: String,
     pub timing_type: String,
     pub when: Option<String>,
-    pub edge: Edge,
+    pub edge: Sense,
 }
 
 impl EdgeKey {
@@ -128,13 +114,13 @@ fn single<'g>(timing: &'g Group, kind: &'static str, at: &str) -> Result<Option<
     Ok(first)
 }
 
-fn edge_tables(timing: &Group, edge: Edge, time_unit: f64, at: &str) -> Result<EdgeTables> {
+fn edge_tables(timing: &Group, edge: Sense, time_unit: f64, at: &str) -> Result<EdgeTables> {
     let mut tables = EdgeTables::default();
-    if let Some(group) = single(timing, edge.delay(), at)? {
-        tables.delay = Some(read_table(group, time_unit, &format!("{at} {}", edge.delay()))?);
+    if let Some(group) = single(timing, delay_table(edge), at)? {
+        tables.delay = Some(read_table(group, time_unit, &format!("{at} {}", delay_table(edge)))?);
     }
-    if let Some(group) = single(timing, edge.transition(), at)? {
-        let at = format!("{at} {}", edge.transition());
+    if let Some(group) = single(timing, transition_table(edge), at)? {
+        let at = format!("{at} {}", transition_table(edge));
         tables.transition = Some(read_table(group, time_unit, &at)?);
         tables.ecsm = ecsm::from_table(group, time_unit, &at)?;
     }
@@ -164,7 +150,7 @@ impl Written {
                     // Liberty's default timing_type
                     let timing_type = timing.simple("timing_type").unwrap_or("combinational");
                     let when = timing.simple("when");
-                    for edge in [Edge::Rise, Edge::Fall] {
+                    for edge in [Sense::Rise, Sense::Fall] {
                         let tables = edge_tables(timing, edge, unit.si, &at)?;
                         if tables.delay.is_none() && tables.transition.is_none() {
                             continue;
@@ -359,8 +345,8 @@ pub fn compare(old: &Written, new: &Written) -> Result<Changes> {
         };
         edges.push(EdgeChange {
             key: key.clone(),
-            delay: figure(key.edge.delay(), old_tables.delay.as_ref(), new_tables.delay.as_ref(), table_entries),
-            transition: figure(key.edge.transition(), old_tables.transition.as_ref(), new_tables.transition.as_ref(), table_entries),
+            delay: figure(delay_table(key.edge), old_tables.delay.as_ref(), new_tables.delay.as_ref(), table_entries),
+            transition: figure(transition_table(key.edge), old_tables.transition.as_ref(), new_tables.transition.as_ref(), table_entries),
             ecsm: figure("ecsm_waveform", old_tables.ecsm.as_ref(), new_tables.ecsm.as_ref(), ecsm_entries),
         });
     }
@@ -472,7 +458,7 @@ mod tests {
         (a - b).abs() < 1e-9
     }
 
-    fn edge<'c>(changes: &'c Changes, related_pin: &str, edge: Edge) -> &'c EdgeChange {
+    fn edge<'c>(changes: &'c Changes, related_pin: &str, edge: Sense) -> &'c EdgeChange {
         changes.edges.iter().find(|e| e.key.related_pin == related_pin && e.key.edge == edge).unwrap()
     }
 
@@ -492,7 +478,7 @@ mod tests {
     fn hand_checked_delay_change() {
         // cell_rise at slew 0.01 load 0.0005: 200 ps to 203 ps
         let changes = compare(&written("old.lib"), &written("new.lib")).unwrap();
-        let clock = edge(&changes, "CLK", Edge::Rise);
+        let clock = edge(&changes, "CLK", Sense::Rise);
         let Figure::Compared { largest, changed, count } = &clock.delay else { panic!("{:?}", clock.delay) };
         assert!(near(largest.change() * 1e12, 3.0) && near(largest.relative().unwrap() * 100.0, 1.5), "{largest:?}");
         assert_eq!((largest.slew, largest.load, *changed, *count), (0.01, 0.0005, 2, 4));
@@ -507,7 +493,7 @@ mod tests {
     fn negative_crossing_is_taken_against_its_magnitude() {
         // -40 ps to -42 ps is 2 ps earlier: -5 % of |old|, where old itself would give +5 %
         let changes = compare(&written("old.lib"), &written("new.lib")).unwrap();
-        let Figure::Compared { largest, changed, count } = &edge(&changes, "CLK", Edge::Fall).ecsm else { panic!() };
+        let Figure::Compared { largest, changed, count } = &edge(&changes, "CLK", Sense::Fall).ecsm else { panic!() };
         assert!(near(largest.change() * 1e12, -2.0) && near(largest.relative().unwrap() * 100.0, -5.0), "{largest:?}");
         assert_eq!((largest.slew, largest.load, largest.level, *changed, *count), (1.5, 0.3, Some(1.44), 1, 12));
     }
@@ -534,7 +520,7 @@ mod tests {
     fn grids_that_differ_fail() {
         let changes = compare(&written("old.lib"), &written("grid.lib")).unwrap();
         assert_eq!(changes.faults(), 1);
-        let line = edge_line(edge(&changes, "CLK", Edge::Rise));
+        let line = edge_line(edge(&changes, "CLK", Sense::Rise));
         assert!(line.contains("delay FAIL cell_rise grids differ, index_2 value 2 is 0.3 in old and 0.31 in new"), "{line}");
 
         // a third load, and a level of its own

@@ -350,8 +350,13 @@ pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<De
 /// netlist, the deck and the grids.
 pub fn grid_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], netlist: &str) -> Result<(Deck, String)> {
     let deck = cell_deck(setup, cell, grids)?;
-    let key = hash(&[netlist, &deck.text, &format!("{grids:?}")]);
+    let key = run_key(netlist, &deck, grids);
     Ok((deck, key))
+}
+
+/// Key of the runs of a deck, raw or direct: netlist, deck text and grids.
+pub fn run_key(netlist: &str, deck: &Deck, grids: &[ArcGrid]) -> String {
+    hash(&[netlist, &deck.text, &format!("{grids:?}")])
 }
 
 /// FNV-1a, 64 bits, as hex.
