@@ -8,6 +8,7 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 
+use crate::data::axis::same;
 use crate::data::cells::Sense;
 use crate::liberty::header::{Unit, time_unit};
 use crate::liberty::parse::{Group, numbers, parse_liberty};
@@ -16,9 +17,6 @@ use crate::proofs::histo;
 
 /// A change up to this size is print rounding, in ps.
 pub const ROUNDING_PS: f64 = 0.0005;
-
-/// Index values, levels and time units within this share of their size are one.
-pub const GRID_SHARE: f64 = 1e-9;
 
 // table names of an edge
 
@@ -216,10 +214,6 @@ pub fn largest(entries: &[Entry]) -> Option<&Entry> {
         Some(l) if l.change().abs() >= e.change().abs() => Some(l),
         _ => Some(e),
     })
-}
-
-fn same(a: f64, b: f64) -> bool {
-    (a - b).abs() <= GRID_SHARE * a.abs().max(b.abs())
 }
 
 /// Why two axes differ, or None where they are one.
@@ -533,9 +527,13 @@ mod tests {
         let shifted = EdgeEcsm { levels: vec![0.36, 0.9, 1.45], ..ecsm.clone() };
         assert!(ecsm_entries(&ecsm, &shifted).unwrap_err().contains("index_3 value 3"));
 
-        // within a billionth the grids are one
-        ecsm.index_2[1] *= 1.0 + 1e-10;
-        assert!(ecsm_entries(&old.edges.values().next().unwrap().ecsm.clone().unwrap(), &ecsm).is_ok());
+        // rounding noise keeps the grids one, a hundred times more does not
+        let written_ecsm = old.edges.values().next().unwrap().ecsm.clone().unwrap();
+        let mut noise = written_ecsm.clone();
+        noise.index_2[1] *= 1.0 + 1e-13;
+        assert!(ecsm_entries(&written_ecsm, &noise).is_ok());
+        ecsm.index_2[1] *= 1.0 + 1e-11;
+        assert!(ecsm_entries(&written_ecsm, &ecsm).unwrap_err().contains("index_2 value 2"));
 
         let error = command(&case("old.lib"), &case("grid.lib"), None).unwrap_err().to_string();
         assert!(error.contains("1 tables"), "{error}");

@@ -64,8 +64,8 @@ error, a glitch after a crossing, a wrong state before the event, an unsettled w
 missing point. `alcurve lib` writes every arc except those listed by name in `signoff/pending`.
 
 `alcurve compare` matches timing groups by cell, pin, related_pin, timing_type and `when`, and
-ECSM crossings by grid point and level index. Index values within a relative 1e-9 of each other
-are one grid value. The relative change is taken over |old|, because an ECSM fall crossing can
+ECSM crossings by grid point and level index. Index values, levels and time units are compared
+as every other command compares index values, allowing rounding noise only. The relative change is taken over |old|, because an ECSM fall crossing can
 precede the input threshold and so be negative. An entry counts as changed where |new - old|
 exceeds 0.0005 ps, which is beyond print rounding.
 
