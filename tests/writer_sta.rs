@@ -137,6 +137,8 @@ fn clock_timing(offset: f64, ecsm: bool) -> Timing {
         fall_transition: Some(fall_transition),
         ecsm_rise,
         ecsm_fall,
+        rise_energy: None,
+        fall_energy: None,
     }
 }
 
@@ -152,6 +154,7 @@ fn input(name: &str, clock: bool, rise: f64, fall: f64) -> Pin {
         capacitance: Some(PinCapacitance { rise, fall }),
         nextstate_type: None,
         timing: Vec::new(),
+        internal_power: Vec::new(),
     }
 }
 
@@ -167,6 +170,7 @@ fn output(name: &str, function: &str, timing: Timing) -> Pin {
         capacitance: None,
         nextstate_type: None,
         timing: vec![timing],
+        internal_power: Vec::new(),
     }
 }
 
@@ -201,6 +205,8 @@ fn flop_library(ecsm: bool) -> Library {
             output("Q", "IQ", clock_timing(0.0, ecsm)),
             output("Q_N", "IQ_N", clock_timing(0.06, ecsm)),
         ],
+        cell_leakage_power: None,
+        leakage_power: Vec::new(),
     };
     Library {
         name: "alcurve_test".to_string(),

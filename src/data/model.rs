@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// library.rs: the characterised library as the writers see it
+// model.rs: the characterised library as the writers see it
 // ---------------------------------------------------------------------------
 
 use serde::{Deserialize, Serialize};
@@ -38,6 +38,28 @@ pub struct Timing {
     pub ecsm_rise: Vec<EcsmWaveform>,
     /// the same inside fall_transition
     pub ecsm_fall: Vec<EcsmWaveform>,
+    /// energy drawn from VPWR per output rise, loads included, in the
+    /// library's energy unit; read by the datasheet, not written to Liberty
+    pub rise_energy: Option<Table>,
+    pub fall_energy: Option<Table>,
+}
+
+/// internal_power group in the library's energy unit (voltage_unit times
+/// capacitive_load_unit). On an output, one a related input, on the timing
+/// grid; on an input, indexed by input transition alone (index_2 empty, one
+/// row of values).
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct InternalPower {
+    pub related_pin: Option<String>,
+    pub rise_power: Option<Table>,
+    pub fall_power: Option<Table>,
+}
+
+/// leakage_power group, in leakage_power_unit
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct LeakagePower {
+    pub when: String,
+    pub value: f64,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
@@ -76,6 +98,7 @@ pub struct Pin {
     /// data, scan_in or scan_enable, on the inputs of a scan flop
     pub nextstate_type: Option<String>,
     pub timing: Vec<Timing>,
+    pub internal_power: Vec<InternalPower>,
 }
 
 /// ff ("IQ", "IQ_N") group.
@@ -132,6 +155,9 @@ pub struct Cell {
     /// pg_pin groups: (name, pg_type, voltage_name), VPWR and VGND primary, VPB and VNB wells
     pub pg_pins: Vec<(String, String, String)>,
     pub pins: Vec<Pin>,
+    /// leakage_power_unit; the mean over leakage_power's states
+    pub cell_leakage_power: Option<f64>,
+    pub leakage_power: Vec<LeakagePower>,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]

@@ -90,6 +90,7 @@ pub fn cell(
             capacitance: Some(PinCapacitance { rise: rise / cap_unit, fall: fall / cap_unit }),
             nextstate_type: desc.nextstate_type.get(input).cloned(),
             timing: Vec::new(),
+            internal_power: Vec::new(),
         });
     }
     for output in &desc.outputs {
@@ -112,6 +113,8 @@ pub fn cell(
                 fall_transition: None,
                 ecsm_rise: Vec::new(),
                 ecsm_fall: Vec::new(),
+                rise_energy: None,
+                fall_energy: None,
             };
             for edge in &arc.edges {
                 let name = arc.name();
@@ -155,6 +158,7 @@ pub fn cell(
             capacitance: None,
             nextstate_type: None,
             timing,
+            internal_power: Vec::new(),
         });
     }
     for node in desc.statetable.iter().flat_map(|t| t.nodes.iter()) {
@@ -169,6 +173,7 @@ pub fn cell(
             capacitance: None,
             nextstate_type: None,
             timing: Vec::new(),
+            internal_power: Vec::new(),
         });
     }
     let pg_pins = vec![
@@ -187,6 +192,8 @@ pub fn cell(
         test_cell: test_cell(desc),
         pg_pins,
         pins,
+        cell_leakage_power: None,
+        leakage_power: Vec::new(),
     })
 }
 

@@ -511,6 +511,8 @@ mod tests {
             fall_transition: None,
             ecsm_rise,
             ecsm_fall: Vec::new(),
+            rise_energy: None,
+            fall_energy: None,
         }
     }
 
@@ -542,7 +544,10 @@ mod tests {
                 capacitance: None,
                 nextstate_type: None,
                 timing: timings,
+                internal_power: Vec::new(),
             }],
+            cell_leakage_power: None,
+            leakage_power: Vec::new(),
         }
     }
 
