@@ -14,10 +14,12 @@ use alcurve::kit::{self, Kit};
 use alcurve::liberty::header::Header;
 use alcurve::liberty::parse::parse_liberty;
 use alcurve::library::assemble;
+use alcurve::library::power;
 use alcurve::library::tables;
 use alcurve::project::{self, PendingRow, Settings};
 use alcurve::proofs::direct::{self, DirectCell};
 use alcurve::proofs::ecsm;
+use alcurve::proofs::energy;
 use alcurve::proofs::histo;
 use alcurve::proofs::playback::{self, PlaybackEdge};
 use alcurve::proofs::rc;
@@ -117,6 +119,15 @@ enum CheckCommand {
     /// Each ECSM waveform played back through buf_2 into a flop, against the transistor path
     Playback {
         /// cells by full or short name (default: every cell with ECSM)
+        #[arg(long)]
+        cell: Vec<String>,
+        /// sessions at once (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Internal energy against a window three times as long, and the written groups against one event
+    Energy {
+        /// cells by full or short name (default: every cell)
         #[arg(long)]
         cell: Vec<String>,
         /// sessions at once (default: the number of cores)
@@ -253,6 +264,7 @@ fn setup<'a>(context: &'a Inputs, settings: &Settings, ports: &[String]) -> Setu
         options: settings.options.clone(),
         ports: ports.to_vec(),
         tmax_scale: 1.0,
+        window_scale: 1.0,
     }
 }
 
@@ -271,7 +283,9 @@ fn run_decks(context: &Inputs, runs: &[(&CellDesc, deck::Deck, PathBuf)], jobs: 
     let sessions: Vec<Session> = runs
         .iter()
         .map(|(cell, deck, folder)| {
-            let points = deck.edges.iter().map(|e| e.points.len()).sum::<usize>() + deck.pincaps.len();
+            let points = deck.edges.iter().map(|e| e.points.len()).sum::<usize>()
+                + deck.pincaps.len()
+                + deck.inputs.iter().map(|i| i.slews.len()).sum::<usize>();
             eprintln!("{}: {points} points", cell.cell);
             Session { name: cell.cell.clone(), folder: folder.clone(), deck: deck.text.clone(), points }
         })
@@ -282,7 +296,7 @@ fn run_decks(context: &Inputs, runs: &[(&CellDesc, deck::Deck, PathBuf)], jobs: 
         .zip(runs)
         .map(|(outcome, (cell, deck, _))| {
             outcome.result.as_ref().map_err(|e| anyhow::anyhow!("{e:#}"))?;
-            let raw = measure::read_log(&outcome.log, &cell.cell, context.corner.name, context.header.vdd(), &levels, &deck.edges, &deck.pincaps)?;
+            let raw = measure::read_log(&outcome.log, &cell.cell, context.corner.name, context.header.vdd(), &levels, &deck.edges, &deck.pincaps, &deck.inputs)?;
             states::merge(&context.header, cell, raw)
         })
         .collect()
@@ -635,6 +649,117 @@ fn check_tmax_command(context: &Inputs, build: &Path, names: &[String], jobs: Op
     Ok(())
 }
 
+fn check_energy_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
+    let netlist = Netlist::open(context)?;
+    let corner = context.corner.name;
+    let (library, _) = written_library(build, corner)?;
+    let energy_unit = alcurve::liberty::header::energy_unit(&library)?;
+    let pending_text = std::fs::read_to_string(project::PENDING).context("signoff/pending: cannot read")?;
+    let pending: Vec<PendingRow> = project::read_pending(&pending_text)?;
+    let vdd = context.header.vdd();
+    let cap_unit = context.header.capacitive_load_unit.si;
+
+    let mut runs = Vec::new();
+    let mut raws = Vec::new();
+    for cell in select(&context.cells, names)? {
+        if pending.iter().any(|r| r.key == project::cell_key(&cell.cell, corner)) {
+            println!("{}: not characterised, listed in signoff/pending", cell.cell);
+            continue;
+        }
+        let raw = read_raw(build, corner, &cell.cell)?;
+        let (part, grids, points) = energy::check_part(cell, &cell.arc_grids(&context.header)?)?;
+        let subcircuit = netlist.of(cell)?;
+        let mut setup = setup(context, &netlist.settings, &subcircuit.ports);
+        setup.window_scale = energy::WINDOW_SCALE;
+        let deck = deck::deck(&setup, &part, &grids, &Sample::Points(&points))?;
+        let folder = build.join(corner).join("energy").join(&cell.cell);
+        fresh_folder(&folder, &subcircuit.text)?;
+        runs.push((part, deck, folder));
+        raws.push(raw);
+    }
+    if runs.is_empty() {
+        bail!("alcurve check energy: no cell to check");
+    }
+    let sessions: Vec<Session> = runs
+        .iter()
+        .map(|(cell, deck, folder)| Session {
+            name: cell.cell.clone(),
+            folder: folder.clone(),
+            deck: deck.text.clone(),
+            points: deck.edges.iter().map(|e| e.points.len()).sum(),
+        })
+        .collect();
+    let levels = ladder::fractions(&context.header);
+
+    let mut rows = Vec::new();
+    let mut failures = Vec::new();
+    for ((outcome, (part, deck, _)), raw) in ngspice::run_all(&sessions, jobs.unwrap_or_else(ngspice::default_jobs)).iter().zip(&runs).zip(&raws) {
+        let judged = (|| -> Result<Vec<energy::Row>> {
+            outcome.result.as_ref().map_err(|e| anyhow::anyhow!("{e:#}"))?;
+
+            // every side state is kept: the check takes the state that the grid run chose
+            let long = measure::read_log(&outcome.log, &part.cell, corner, vdd, &levels, &deck.edges, &[], &[])?;
+            let arc = &part.arcs[0];
+            let edge = &arc.edges[0];
+            let grid = raw
+                .edges
+                .iter()
+                .find(|e| e.arc == arc.name() && e.edge == edge.out.name())
+                .with_context(|| format!("{} {}: no raw results", arc.name(), edge.out.name()))?;
+            let leakage = power::leakage_lookup(raw);
+            let mut cell_rows = Vec::new();
+            // every side state runs at the same points
+            let points = &deck.edges.first().context("no edge in the deck")?.points;
+            for (slew, load) in points {
+                let grid_point = energy::find_point(grid, *slew, *load)?;
+                let long_point = energy::long_point(&long.edges, grid, *slew, *load)?;
+                let k = grid.points.iter().position(|p| std::ptr::eq(p, grid_point)).context("grid point")?;
+                let chosen = grid.side_states.as_ref().map(|s| s.chosen[k]);
+                let phases = edge.in_state(chosen)?.init;
+                let capacitance = load * cap_unit;
+                let internal = |point: &alcurve::data::raw::Point| -> Result<f64> {
+                    let state = power::state_before(&phases, &point.outputs, vdd);
+                    power::internal_energy(vdd, capacitance, point, leakage(&state)?)
+                };
+                let (written, terms) = energy::written_sum(&library, energy_unit, &part.cell, edge.event_pin(), edge.event_sense()?, *slew, *load, &long_point.outputs, vdd)?;
+                cell_rows.push(energy::Row {
+                    name: format!("{} {}->{} {}", part.cell, arc.related_pin, arc.pin, edge.out.name()),
+                    slew: *slew,
+                    load: *load,
+                    grid: internal(grid_point)?,
+                    long: internal(long_point)?,
+                    written,
+                    terms,
+                });
+            }
+            Ok(cell_rows)
+        })();
+        match judged {
+            Ok(cell_rows) => rows.extend(cell_rows),
+            Err(error) => failures.push(format!("{}: {error:#}", part.cell)),
+        }
+    }
+    let csv_path = build.join("check").join(format!("energy_{corner}.csv"));
+    std::fs::create_dir_all(csv_path.parent().unwrap())?;
+    std::fs::write(&csv_path, energy::csv(&rows))?;
+    for row in &rows {
+        let misses = row.misses();
+        if misses.is_empty() {
+            println!("{}", row.line());
+        }
+        failures.extend(misses);
+    }
+    println!("rows in {}", csv_path.display());
+    if !failures.is_empty() {
+        for failure in &failures {
+            println!("FAIL {failure}");
+        }
+        bail!("alcurve check energy: {} misses", failures.len());
+    }
+    println!("alcurve check energy: {} points within {:.0} fJ", rows.len(), energy::BOUND_JOULES * 1e15);
+    Ok(())
+}
+
 fn run(cli: &Cli) -> Result<()> {
     // histo reads the build folder only, not the kit
     if let Command::Histo { report, run } = &cli.command {
@@ -655,6 +780,7 @@ fn run(cli: &Cli) -> Result<()> {
         Command::Check { what: CheckCommand::Ecsm { cell } } => check_ecsm_command(&context, &cli.build, cell),
         Command::Check { what: CheckCommand::Playback { cell, jobs } } => check_playback_command(&context, &cli.build, cell, *jobs),
         Command::Check { what: CheckCommand::Tmax { cell, jobs } } => check_tmax_command(&context, &cli.build, cell, *jobs),
+        Command::Check { what: CheckCommand::Energy { cell, jobs } } => check_energy_command(&context, &cli.build, cell, *jobs),
         Command::Histo { .. } => unreachable!("histo runs before the kit is loaded"),
         Command::Compare { .. } => unreachable!("compare runs before the kit is loaded"),
     }

@@ -8,7 +8,7 @@ foreach s {slews}
     let tpre = {phases_end} + settle
     let tend = tpre + ramp
     let t1 = tend + {response} + settle
-    let tstop = t1 + 20e-12
+    let tstop = tpre + {window_scale} * (t1 - tpre) + 20e-12
     let tmax = {tmax_base} + {tmax_per_farad} * $c * {cap_unit}
     let tmax = (tmax lt {tmax_max}) * tmax + (tmax ge {tmax_max}) * {tmax_max}
     let cload = $c * {cap_unit}
@@ -19,9 +19,13 @@ foreach s {slews}
 {states}
     meas tran tin when v({event_net})={vin} {event_dir}=1 td=$&tpre
 {crossings}
-    meas tran qvdd integ i(vvpwr) from=$&tpre to=$&t1
+    let te = tend
+{settled}
+    let tw = tpre + {window_scale} * (te - tpre)
+    meas tran qvdd integ i(vvpwr) from=$&tpre to=$&tw
+{window_levels}
     meas tran vq1 find v({out}) at=$&t1
-    echo "POINT cell={cell} arc={arc} edge={edge} slew=$s load=$c tpre=$&tpre t1=$&t1 qpre=$&qpre {state_fields} tin=$&tin {crossing_fields} qvdd=$&qvdd vq1=$&vq1"
+    echo "POINT cell={cell} arc={arc} edge={edge} slew=$s load=$c tpre=$&tpre t1=$&t1 qpre=$&qpre {state_fields} tin=$&tin {crossing_fields} qvdd=$&qvdd te=$&te tw=$&tw vq1=$&vq1 {output_fields}"
 {plot}
     destroy all
     let next = $load_count + 1

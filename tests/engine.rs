@@ -42,6 +42,7 @@ fn kit_cell<'a>(header: &'a Header, cell: &str, ports: &[&str]) -> (CellDesc, Se
         options: "reltol=1e-4".into(),
         ports: ports.iter().map(|p| p.to_string()).collect(),
         tmax_scale: 1.0,
+        window_scale: 1.0,
     };
     (CellDesc::from_file(&path).unwrap(), setup)
 }
@@ -134,6 +135,7 @@ fn ideal_parts<'a>(header: &'a Header, folder: &str) -> (CellDesc, PathBuf, Setu
         options: "reltol=1e-4".into(),
         ports: subcircuit.ports.clone(),
         tmax_scale: 1.0,
+        window_scale: 1.0,
     };
     (cell, folder, setup)
 }
@@ -145,7 +147,7 @@ fn ideal_session(header: &Header, folder: &str) -> alcurve::data::raw::RawCell {
     let deck = deck::cell_deck(&setup, &cell, &grids).unwrap();
     let session = Session { name: "ideal_and".into(), folder, deck: deck.text.clone(), points: 10 };
     let log = ngspice::run_session(&session).expect("ngspice must run");
-    measure::read_log(&log, "ideal_and", "tt", header.vdd(), &ladder::fractions(header), &deck.edges, &deck.pincaps)
+    measure::read_log(&log, "ideal_and", "tt", header.vdd(), &ladder::fractions(header), &deck.edges, &deck.pincaps, &deck.inputs)
         .unwrap_or_else(|e| panic!("{e:#}\n{log}"))
 }
 
@@ -231,7 +233,7 @@ fn listed_points_run_through_the_engine() {
 
     let session = Session { name: "ideal_points".into(), folder, deck: deck.text.clone(), points: 6 };
     let log = ngspice::run_session(&session).expect("ngspice must run");
-    let raw = measure::read_log(&log, "ideal_and", "tt", header.vdd(), &ladder::fractions(&header), &deck.edges, &deck.pincaps)
+    let raw = measure::read_log(&log, "ideal_and", "tt", header.vdd(), &ladder::fractions(&header), &deck.edges, &deck.pincaps, &deck.inputs)
         .unwrap_or_else(|e| panic!("{e:#}\n{log}"));
     for edge in &raw.edges {
         let got: Vec<(f64, f64)> = edge.points.iter().map(|p| (p.slew, p.load)).collect();
@@ -240,7 +242,7 @@ fn listed_points_run_through_the_engine() {
 
     // a listed point lost from the log fails
     let cut = log.replacen("slew=0.2 load=0.0377", "slew=0.2 load=0.0378", 1);
-    assert!(measure::read_log(&cut, "ideal_and", "tt", header.vdd(), &ladder::fractions(&header), &deck.edges, &deck.pincaps).is_err());
+    assert!(measure::read_log(&cut, "ideal_and", "tt", header.vdd(), &ladder::fractions(&header), &deck.edges, &deck.pincaps, &deck.inputs).is_err());
 }
 
 /// dfrtp_4's clear arc: RESET_B falls from a stored 1 in every side state,

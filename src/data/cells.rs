@@ -270,6 +270,29 @@ impl CellDesc {
         self.pincap_variants(pincap).into_iter().filter(|phases| !skipped(phases)).collect()
     }
 
+    /// The slews of an input's internal_power table: the index_1 values of
+    /// every arc related to the pin, or of every arc of the cell where no arc
+    /// is, merged and ascending. `grids` are the arcs' grids in arc order.
+    pub fn input_power_index(&self, pin: &str, grids: &[ArcGrid]) -> Vec<f64> {
+        let own: Vec<&ArcGrid> = grids.iter().filter(|g| g.cell == self.cell).collect();
+        let related: Vec<&ArcGrid> = own.iter().copied().filter(|g| g.related_pin == pin).collect();
+        let chosen = if related.is_empty() { own } else { related };
+        let mut index: Vec<f64> = Vec::new();
+        for value in chosen.iter().flat_map(|g| g.index_1.iter()) {
+            if !crate::data::axis::on_axis(&index, *value) {
+                index.push(*value);
+            }
+        }
+        index.sort_by(f64::total_cmp);
+        index
+    }
+
+    /// The inputs whose events can move no output, each with its states: every
+    /// pin capacitance entry but those whose outputs follow the pin.
+    pub fn input_energy_states(&self) -> Vec<(&PinCapDesc, Vec<Vec<BTreeMap<String, u8>>>)> {
+        self.pincaps.iter().filter(|p| !p.outputs_follow).map(|p| (p, self.pincap_states(p))).collect()
+    }
+
     /// refine's own points of an arc
     pub fn refine_points(&self, arc: &str) -> Vec<(f64, f64)> {
         self.grids.iter().filter(|g| g.arc == arc).flat_map(|g| g.refine_points.iter().map(|p| (p[0], p[1]))).collect()
@@ -582,6 +605,33 @@ mod tests {
         // GATE_N is the pin's own clock on its own entry
         let own = text.replace("pin = \"GATE_N\"\n", &format!("pin = \"GATE_N\"\n{skip}\n{reason}\n"));
         assert!(CellDesc::from_text(&own, "dlxtn_1").is_err());
+    }
+
+    #[test]
+    fn input_power_index_merges_related_arcs() {
+        let grid = |pin: &str, related: &str, index_1: &[f64]| ArcGrid {
+            cell: "sky130_fd_sc_hd__dfxbp_2".into(),
+            pin: pin.into(),
+            related_pin: related.into(),
+            index_1: index_1.to_vec(),
+            index_2: vec![0.001, 0.01],
+        };
+        let cell = CellDesc::from_text(&kit_cell("dfxbp_2"), "dfxbp_2").unwrap();
+        let grids = [grid("Q", "CLK", &[0.01, 0.5, 1.5]), grid("Q_N", "CLK", &[0.01, 0.2, 1.5])];
+        assert_eq!(cell.input_power_index("CLK", &grids), [0.01, 0.2, 0.5, 1.5]);
+
+        // D is related to no arc: every arc's slews
+        let grids = [grid("Q", "CLK", &[0.01, 0.5]), grid("Q_N", "CLK", &[0.02, 0.5])];
+        assert_eq!(cell.input_power_index("D", &grids), [0.01, 0.02, 0.5]);
+    }
+
+    #[test]
+    fn buffer_input_has_no_energy_state() {
+        let cell = CellDesc::from_text(&kit_cell("buf_2"), "buf_2").unwrap();
+        assert!(cell.input_energy_states().is_empty());
+        let cell = CellDesc::from_text(&kit_cell("dfrtp_4"), "dfrtp_4").unwrap();
+        let pins: Vec<&str> = cell.input_energy_states().iter().map(|(p, _)| p.pin.as_str()).collect();
+        assert_eq!(pins, ["D", "CLK", "RESET_B"]);
     }
 
     #[test]

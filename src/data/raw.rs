@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 
 use serde::{Deserialize, Serialize};
 
-#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[derive(Debug, Clone, Default, Serialize, Deserialize, PartialEq)]
 pub struct Point {
     pub slew: f64,
     pub load: f64,
@@ -16,10 +16,41 @@ pub struct Point {
     pub tin: f64,
     /// seconds from tin, one a ladder level (echoed as such)
     pub crossings: Vec<f64>,
-    /// coulombs drawn from VPWR over tpre..t1 (positive when drawn)
+    /// coulombs drawn from VPWR over tpre..window_end (positive when drawn)
     pub supply_charge: f64,
     /// output volts at t1
     pub output_end: f64,
+    /// seconds, absolute: the later of the ramp's end and the last entry of
+    /// every switching output into 1 % of its rail
+    #[serde(default)]
+    pub settled: f64,
+    /// seconds, absolute: the end of the supply integral, `settled` but in
+    /// the long-window energy check
+    #[serde(default)]
+    pub window_end: f64,
+    /// every output of the cell, in the cell's order
+    #[serde(default)]
+    pub outputs: Vec<OutputLevels>,
+}
+
+/// One output's volts before the event, at t1 and at the window's end.
+#[derive(Debug, Clone, Default, Serialize, Deserialize, PartialEq)]
+pub struct OutputLevels {
+    pub pin: String,
+    pub before: f64,
+    pub end: f64,
+    pub window_end: f64,
+}
+
+impl OutputLevels {
+    /// moved by more than half of VDD over the event
+    pub fn switched(&self, vdd: f64) -> bool {
+        (self.end - self.before).abs() > 0.5 * vdd
+    }
+
+    pub fn rose(&self, vdd: f64) -> bool {
+        self.end - self.before > 0.5 * vdd
+    }
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -49,7 +80,7 @@ pub struct PinCap {
     pub phases: Vec<BTreeMap<String, u8>>,
 }
 
-#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[derive(Debug, Clone, Default, Serialize, Deserialize, PartialEq)]
 pub struct RawCell {
     /// hash of netlist, deck and grids; empty in results made before keys
     #[serde(default)]
@@ -61,6 +92,9 @@ pub struct RawCell {
     pub levels: Vec<f64>,
     pub edges: Vec<EdgeResult>,
     pub pincaps: Vec<PinCap>,
+    /// each input's no-output events, state by state
+    #[serde(default)]
+    pub input_energies: Vec<InputEnergy>,
 }
 
 /// Every side state of an edge run at each of its points, and the slowest
@@ -75,4 +109,31 @@ pub struct SideStates {
     pub delays: Vec<Vec<f64>>,
     /// largest difference between states at a point, share of the slowest
     pub spread: f64,
+}
+
+/// The energy of one input's rise and fall in a state where no output
+/// moves, at every slew of the pin's power index.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct InputEnergy {
+    pub pin: String,
+    /// the run's number among the pin's states, as echoed
+    pub state: usize,
+    /// the phases run before the first ramp, which set the state
+    pub phases: Vec<BTreeMap<String, u8>>,
+    /// every output's volts where the first rise starts
+    pub outputs: BTreeMap<String, f64>,
+    /// one a slew, in index order
+    pub events: Vec<InputEvent>,
+}
+
+#[derive(Debug, Clone, Default, Serialize, Deserialize, PartialEq)]
+pub struct InputEvent {
+    /// index_1 value, library time units
+    pub slew: f64,
+    /// coulombs drawn from VPWR from each ramp's start to the window's end
+    pub rise_charge: f64,
+    pub fall_charge: f64,
+    /// seconds
+    pub rise_window: f64,
+    pub fall_window: f64,
 }

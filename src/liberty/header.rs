@@ -241,6 +241,12 @@ pub fn time_unit(library: &Group) -> Result<Unit> {
     simple_unit(library, "time_unit", "s")
 }
 
+/// Joules in one unit of a library group's internal_power tables:
+/// voltage_unit times capacitive_load_unit, as written.
+pub fn energy_unit(library: &Group) -> Result<f64> {
+    Ok(simple_unit(library, "voltage_unit", "V")?.si * capacitive_load_unit(library)?.si)
+}
+
 /// capacitive_load_unit (1, pf)
 fn capacitive_load_unit(library: &Group) -> Result<Unit> {
     let name = "capacitive_load_unit";

@@ -47,7 +47,8 @@ pub fn library(
         }
         let raw = raw(desc)?;
         let left_out = |arc: &str, edge: &str| listed(&project::arc_key(&desc.cell, arc, edge));
-        let cell = tables::cell(header, desc, &raw, area(desc)?, &left_out)?;
+        let leakage = crate::library::power::leakage_lookup(&raw);
+        let cell = tables::cell(header, desc, &raw, area(desc)?, &left_out, &leakage)?;
         check_written(desc, &cell, &left_out)?;
         library.cells.push(cell);
     }
@@ -87,11 +88,12 @@ fn check_written(desc: &CellDesc, cell: &Cell, left_out: &dyn Fn(&str, &str) -> 
 
 #[cfg(test)]
 mod tests {
+    use std::collections::BTreeMap;
     use std::path::Path;
 
     use super::*;
     use crate::data::ladder;
-    use crate::data::raw::{EdgeResult, PinCap, Point};
+    use crate::data::raw::{EdgeResult, InputEnergy, InputEvent, OutputLevels, PinCap, Point};
 
     fn case(name: &str) -> std::path::PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
@@ -117,6 +119,14 @@ mod tests {
                     .collect(),
                 supply_charge: 1e-14,
                 output_end: if rise { 1.8 } else { 0.0 },
+                window_end: 3e-9,
+                outputs: vec![OutputLevels {
+                    pin: "Y".into(),
+                    before: if rise { 0.0 } else { 1.8 },
+                    end: if rise { 1.8 } else { 0.0 },
+                    window_end: if rise { 1.782 } else { 0.018 },
+                }],
+                ..Default::default()
             })
             .collect();
         EdgeResult {
@@ -144,6 +154,19 @@ mod tests {
             pincaps: ["A", "B"]
                 .iter()
                 .map(|p| PinCap { pin: p.to_string(), state: 0, rise: 1e-15, fall: 1.1e-15, phases: Vec::new() })
+                .collect(),
+            input_energies: ["A", "B"]
+                .iter()
+                .map(|p| InputEnergy {
+                    pin: p.to_string(),
+                    state: 0,
+                    phases: vec![BTreeMap::from([("A".to_string(), 0), ("B".to_string(), 0)])],
+                    outputs: BTreeMap::from([("Y".to_string(), 0.0)]),
+                    events: [0.05, 0.2]
+                        .iter()
+                        .map(|slew| InputEvent { slew: *slew, rise_charge: 1e-15, fall_charge: 2e-15, rise_window: 1e-9, fall_window: 1e-9 })
+                        .collect(),
+                })
                 .collect(),
         }
     }
@@ -201,7 +224,7 @@ mod tests {
     fn a_missing_table_is_neither_written_nor_listed() {
         let (header, cells) = setup();
         let raw_cell = raw(&header, &["rise", "fall"]);
-        let mut cell = tables::cell(&header, &cells[0], &raw_cell, 2.5, &|_, _| false).unwrap();
+        let mut cell = tables::cell(&header, &cells[0], &raw_cell, 2.5, &|_, _| false, &|_| Ok(0.0)).unwrap();
         let output = cell.pins.iter_mut().find(|p| p.name == "Y").unwrap();
         output.timing[0].fall_transition = None;
         let error = check_written(&cells[0], &cell, &|_, _| false).unwrap_err().to_string();
@@ -218,7 +241,7 @@ mod tests {
     fn a_listed_edge_that_is_written_fails() {
         let (header, cells) = setup();
         let raw_cell = raw(&header, &["rise", "fall"]);
-        let cell = tables::cell(&header, &cells[0], &raw_cell, 2.5, &|_, _| false).unwrap();
+        let cell = tables::cell(&header, &cells[0], &raw_cell, 2.5, &|_, _| false, &|_| Ok(0.0)).unwrap();
         let error = check_written(&cells[0], &cell, &|_, edge| edge == "rise").unwrap_err().to_string();
         assert!(error.contains("listed in signoff/pending and written"), "{error}");
     }

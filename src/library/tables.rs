@@ -4,10 +4,13 @@
 
 use anyhow::{Context, Result, bail};
 
-use crate::data::cells::{CellDesc, Sense};
+use std::collections::BTreeMap;
+
+use crate::data::cells::{CellDesc, EdgeDesc, Sense};
 use crate::data::ladder;
-use crate::data::model::{Cell, Direction, EcsmWaveform, Pin, PinCapacitance, Table, TestCell, Timing};
+use crate::data::model::{Cell, Direction, EcsmWaveform, InternalPower, Pin, PinCapacitance, Table, TestCell, Timing};
 use crate::data::raw::{EdgeResult, PinCap, RawCell};
+use crate::library::power::{self, InputGroup, Leakage};
 use crate::liberty::header::Header;
 
 /// The NLDM figures of one edge, in library time units.
@@ -65,6 +68,67 @@ pub fn edge_tables(header: &Header, raw: &RawCell, result: &EdgeResult) -> Resul
     Ok(EdgeTables { delay: table(delay), transition: table(transition), ecsm })
 }
 
+/// The energy figures of one edge in the library's energy unit: the supply
+/// energy of each point, loads included, and the output's internal_power
+/// entry (the event's internal energy less its related input's no-output
+/// energy at the same slew, shared among the outputs that switched).
+pub struct EdgeEnergy {
+    pub supply: Table,
+    pub internal: Table,
+}
+
+pub fn edge_energy(header: &Header, edge: &EdgeDesc, raw: &RawCell, result: &EdgeResult, input: Option<&InputGroup>, leakage: Leakage) -> Result<EdgeEnergy> {
+    let vdd = raw.vdd;
+    let unit = power::energy_unit(header);
+    let cap_unit = header.capacitive_load_unit.si;
+    let event_rise = edge.event_sense()? == Sense::Rise;
+    let rows = result.index_1.len();
+    let columns = result.index_2.len();
+    if result.points.len() != rows * columns {
+        bail!("{} {} {}: {} points for a {rows} x {columns} grid", raw.cell, result.arc, result.edge, result.points.len());
+    }
+    let mut supply = vec![vec![0.0; columns]; rows];
+    let mut internal = vec![vec![0.0; columns]; rows];
+    for (k, point) in result.points.iter().enumerate() {
+        let (i, j) = (k / columns, k % columns);
+        let at = || format!("{} {} {} slew {} load {}", raw.cell, result.arc, result.edge, point.slew, point.load);
+        let chosen = result.side_states.as_ref().map(|s| s.chosen.get(k).copied().with_context(|| format!("{}: no side state chosen", at()))).transpose()?;
+        let phases = edge.in_state(chosen)?.init;
+        let state = power::state_before(&phases, &point.outputs, vdd);
+        let event = power::internal_energy(vdd, point.load * cap_unit, point, leakage(&state).with_context(at)?).with_context(at)?;
+        let no_output = match input {
+            Some(group) => group.at(point.slew, event_rise).with_context(at)?,
+            None => 0.0,
+        };
+        supply[i][j] = power::supply_energy(vdd, point) / unit;
+        internal[i][j] = power::output_share(event, no_output, power::switched(vdd, point)).with_context(at)? / unit;
+    }
+    let table = |values| Table { index_1: result.index_1.clone(), index_2: result.index_2.clone(), values };
+    Ok(EdgeEnergy { supply: table(supply), internal: table(internal) })
+}
+
+/// Every input group of the cell, by pin: the pins that have a no-output event.
+pub fn input_groups(desc: &CellDesc, raw: &RawCell, leakage: Leakage) -> Result<BTreeMap<String, InputGroup>> {
+    let mut groups = BTreeMap::new();
+    for (pincap, _) in desc.input_energy_states() {
+        let pin = pincap.pin.as_str();
+        let runs: Vec<_> = raw.input_energies.iter().filter(|e| e.pin == pin).collect();
+        if runs.is_empty() {
+            bail!("{} {pin}: no input energy run in the raw results", desc.cell);
+        }
+        let group = power::input_group(raw.vdd, pin, &runs, leakage).with_context(|| desc.cell.clone())?;
+        groups.insert(pin.to_string(), group);
+    }
+    Ok(groups)
+}
+
+/// A one-axis table of an input's group, in the library's energy unit.
+fn input_power(header: &Header, group: &InputGroup) -> InternalPower {
+    let unit = power::energy_unit(header);
+    let table = |values: &[f64]| Table { index_1: group.slews.clone(), index_2: Vec::new(), values: vec![values.iter().map(|e| e / unit).collect()] };
+    InternalPower { related_pin: None, rise_power: Some(table(&group.rise)), fall_power: Some(table(&group.fall)) }
+}
+
 /// The cell as written, leaving out every edge that `left_out` names.
 pub fn cell(
     header: &Header,
@@ -72,6 +136,7 @@ pub fn cell(
     raw: &RawCell,
     area: f64,
     left_out: &dyn Fn(&str, &str) -> bool,
+    leakage: Leakage,
 ) -> Result<Cell> {
     let cap_unit = header.capacitive_load_unit.si;
     let mut pins = Vec::new();
@@ -93,6 +158,10 @@ pub fn cell(
             internal_power: Vec::new(),
         });
     }
+    let groups = input_groups(desc, raw, leakage)?;
+    for pin in pins.iter_mut() {
+        pin.internal_power = groups.get(&pin.name).map(|g| input_power(header, g)).into_iter().collect();
+    }
     for output in &desc.outputs {
         let function = desc.functions.get(output).cloned();
         let state_function = desc.state_functions.get(output).cloned();
@@ -100,7 +169,9 @@ pub fn cell(
             bail!("{} {output}: no function", desc.cell);
         }
         let mut timing = Vec::new();
+        let mut internal_power = Vec::new();
         for arc in desc.arcs.iter().filter(|a| &a.pin == output) {
+            let mut energy = InternalPower { related_pin: Some(arc.related_pin.clone()), rise_power: None, fall_power: None };
             let mut group = Timing {
                 related_pin: arc.related_pin.clone(),
                 timing_type: arc.timing_type.clone(),
@@ -130,21 +201,27 @@ pub fn cell(
                 if !desc.ecsm {
                     tables.ecsm.clear();
                 }
+                let energies = edge_energy(header, edge, raw, result, groups.get(&arc.related_pin), leakage)?;
                 match edge.out {
                     Sense::Rise => {
                         group.cell_rise = Some(tables.delay);
                         group.rise_transition = Some(tables.transition);
                         group.ecsm_rise = tables.ecsm;
+                        group.rise_energy = Some(energies.supply);
+                        energy.rise_power = Some(energies.internal);
                     }
                     Sense::Fall => {
                         group.cell_fall = Some(tables.delay);
                         group.fall_transition = Some(tables.transition);
                         group.ecsm_fall = tables.ecsm;
+                        group.fall_energy = Some(energies.supply);
+                        energy.fall_power = Some(energies.internal);
                     }
                 }
             }
             if group.cell_rise.is_some() || group.cell_fall.is_some() {
                 timing.push(group);
+                internal_power.push(energy);
             }
         }
         pins.push(Pin {
@@ -158,7 +235,7 @@ pub fn cell(
             capacitance: None,
             nextstate_type: None,
             timing,
-            internal_power: Vec::new(),
+            internal_power,
         });
     }
     for node in desc.statetable.iter().flat_map(|t| t.nodes.iter()) {
@@ -283,8 +360,9 @@ mod tests {
             levels: Vec::new(),
             edges: Vec::new(),
             pincaps: vec![PinCap { pin: "A".into(), ..cap(0, 1.0, 1.0) }],
+            ..Default::default()
         };
-        let error = cell(&header, &desc, &raw, 1.0, &|_, _| true).unwrap_err().to_string();
+        let error = cell(&header, &desc, &raw, 1.0, &|_, _| true, &|_| Ok(0.0)).unwrap_err().to_string();
         assert!(error.contains("B: no pin capacitance run"), "{error}");
     }
 }

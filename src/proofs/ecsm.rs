@@ -294,7 +294,7 @@ mod tests {
             edge: "rise".into(),
             index_1: vec![0.1, 0.5],
             index_2: vec![0.01, 0.1],
-            points: vec![Point { slew, load, tpre: 0.0, t1: 1e-9, tin: 0.0, crossings, supply_charge: 0.0, output_end: 1.8 }],
+            points: vec![Point { slew, load, tpre: 0.0, t1: 1e-9, tin: 0.0, crossings, supply_charge: 0.0, output_end: 1.8, ..Default::default() }],
             side_states: None,
         }
     }

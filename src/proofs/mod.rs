@@ -5,6 +5,7 @@
 pub mod compare;
 pub mod direct;
 pub mod ecsm;
+pub mod energy;
 pub mod histo;
 pub mod playback;
 pub mod rc;

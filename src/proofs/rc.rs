@@ -345,6 +345,7 @@ pub fn simulate(header: &Header, corner: &str, solver: &Solver, folder: &Path) -
         options: solver.options.clone(),
         ports: subcircuit.ports.clone(),
         tmax_scale: 1.0,
+        window_scale: 1.0,
     };
     let deck = deck::cell_deck(&setup, &cell, std::slice::from_ref(&grid))?;
     let session = Session {
@@ -355,7 +356,7 @@ pub fn simulate(header: &Header, corner: &str, solver: &Solver, folder: &Path) -
     };
     let log = ngspice::run_session(&session)?;
     let levels = ladder::fractions(header);
-    let raw = measure::read_log(&log, CELL, corner, header.vdd(), &levels, &deck.edges, &deck.pincaps)?;
+    let raw = measure::read_log(&log, CELL, corner, header.vdd(), &levels, &deck.edges, &deck.pincaps, &deck.inputs)?;
     let points = raw.edges.iter().flat_map(|e| &e.points).map(|p| point_report(header, &levels, p)).collect();
     Ok(Report { command: "alcurve rc".to_string(), vdd: header.vdd(), levels, points })
 }
@@ -415,6 +416,7 @@ mod tests {
             crossings,
             supply_charge: 0.1e-12 * header.vdd(),
             output_end: header.vdd(),
+            ..Default::default()
         }
     }
 

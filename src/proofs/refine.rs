@@ -547,7 +547,7 @@ fn simulate(
             .result
             .as_ref()
             .map_err(|e| anyhow::anyhow!("{e:#}"))
-            .and_then(|_| measure::read_log(&outcome.log, cell, corner, header.vdd(), &levels, &deck.edges, &[]))
+            .and_then(|_| measure::read_log(&outcome.log, cell, corner, header.vdd(), &levels, &deck.edges, &[], &[]))
             .and_then(|raw| states::merge(header, part, raw));
         match raw {
             Ok(raw) => {
@@ -928,7 +928,7 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("alcurve-import-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         let path = folder.join("c.json");
-        let point = |slew: f64, load: f64| Point { slew, load, tpre: 1e-9, t1: 2e-9, tin: 1.1e-9, crossings: vec![1e-10], supply_charge: 0.0, output_end: 1.8 };
+        let point = |slew: f64, load: f64| Point { slew, load, tpre: 1e-9, t1: 2e-9, tin: 1.1e-9, crossings: vec![1e-10], supply_charge: 0.0, output_end: 1.8, ..Default::default() };
         let edge = EdgeResult {
             arc: "Q-CLK".into(),
             pin: "Q".into(),
@@ -939,7 +939,7 @@ mod tests {
             points: deck::grid_points(&[0.01, 1.5], &[0.001, 0.1]).iter().map(|(s, c)| point(*s, *c)).collect(),
             side_states: None,
         };
-        let raw = RawCell { key: "sim-1".into(), cell: "c".into(), corner: "tt".into(), vdd: 1.8, levels: vec![0.5], edges: vec![edge], pincaps: Vec::new() };
+        let raw = RawCell { key: "sim-1".into(), cell: "c".into(), corner: "tt".into(), vdd: 1.8, levels: vec![0.5], edges: vec![edge], pincaps: Vec::new(), ..Default::default() };
         std::fs::write(&path, serde_json::to_string(&raw).unwrap()).unwrap();
         let plan = plan("Q-CLK", &[0.01, 1.5], &[0.001, 0.1]);
         let fresh = || Store::read(&folder.join("store.json"), "k", "c", "tt", &[0.5]).unwrap();

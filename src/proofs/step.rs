@@ -91,6 +91,7 @@ mod tests {
                     crossings: crossings.clone(),
                     supply_charge: 0.0,
                     output_end: 1.8,
+                    ..Default::default()
                 })
                 .collect(),
             side_states: None,

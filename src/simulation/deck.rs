@@ -14,6 +14,7 @@ use crate::liberty::header::{ArcGrid, Header};
 pub const CELL_TEMPLATE: &str = include_str!("../../templates/cell.sp");
 pub const EDGE_TEMPLATE: &str = include_str!("../../templates/edge.sp");
 pub const PINCAP_TEMPLATE: &str = include_str!("../../templates/pincap.sp");
+pub const INPUT_TEMPLATE: &str = include_str!("../../templates/input_energy.sp");
 
 // init phases and their fast edges
 pub const PHASE_SECONDS: f64 = 0.4e-9;
@@ -31,6 +32,13 @@ pub const TMAX_MIN_SECONDS: f64 = 1e-12;
 pub const TMAX_MAX_SECONDS: f64 = 10e-12;
 pub const TMAX_PER_TRANSITION: f64 = 1.0 / 40.0;
 
+// energy window: an output is settled within this share of VDD of its rail
+pub const SETTLED_SHARE: f64 = 0.01;
+
+// an input's no-output events: settling after each ramp, and the step bound
+pub const INPUT_SETTLE_SECONDS: f64 = 0.5e-9;
+pub const INPUT_TMAX_SECONDS: f64 = 2e-12;
+
 // pin capacitance ramp and charge window
 pub const PINCAP_RAMP_SECONDS: f64 = 100e-12;
 pub const PINCAP_WINDOW_SECONDS: f64 = 0.6e-9;
@@ -47,6 +55,8 @@ pub struct Setup<'a> {
     pub ports: Vec<String>,
     /// TMAX of every point times this; 1 but for the step proof
     pub tmax_scale: f64,
+    /// the energy window times this; 1 but for the long-window energy check
+    pub window_scale: f64,
 }
 
 /// One arc and edge of the deck, with the grid it runs over.
@@ -66,6 +76,8 @@ pub struct EdgeRun {
     pub states: Vec<(String, f64)>,
     /// (slew, load) pairs in deck order: the whole grid, or unseen points
     pub points: Vec<(f64, f64)>,
+    /// every output of the cell, each echoed with its levels
+    pub outputs: Vec<String>,
 }
 
 /// Every (slew, load) of a grid, index_1 major.
@@ -89,6 +101,8 @@ pub struct Deck {
     pub edges: Vec<EdgeRun>,
     /// the pin capacitance runs, in deck order
     pub pincaps: Vec<PinCapRun>,
+    /// the inputs' no-output events, in deck order
+    pub inputs: Vec<InputRun>,
 }
 
 pub fn net(pin: &str) -> String {
@@ -191,6 +205,9 @@ pub(crate) fn window_values(setup: &Setup, cell: &CellDesc, edge: &EdgeDesc, ris
     if !(scale > 0.0 && scale <= 1.0) {
         bail!("{}: TMAX scale {scale} is not in (0, 1]", cell.cell);
     }
+    if !(1.0..=10.0).contains(&setup.window_scale) {
+        bail!("{}: window scale {} is not in [1, 10]", cell.cell, setup.window_scale);
+    }
     Ok(vec![
         ("ramp_per_index", seconds(header.ramp_seconds(1.0, rise_in))),
         ("cap_unit", format!("{:e}", header.capacitive_load_unit.si)),
@@ -200,6 +217,7 @@ pub(crate) fn window_values(setup: &Setup, cell: &CellDesc, edge: &EdgeDesc, ris
         ("tmax_base", seconds(TMAX_MIN_SECONDS * scale)),
         ("tmax_per_farad", format!("{:.6e}", transition_per_farad * TMAX_PER_TRANSITION * scale)),
         ("tmax_max", seconds(TMAX_MAX_SECONDS * scale)),
+        ("window_scale", format!("{}", setup.window_scale)),
     ])
 }
 
@@ -243,7 +261,12 @@ fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, le
         state_fields.push(format!("state_{pin}=$&s{k}"));
     }
 
+    let (settled, window_levels, output_fields) = energy_window(cell, vdd)?;
+
     let mut values: BTreeMap<&str, String> = BTreeMap::new();
+    values.insert("settled", settled);
+    values.insert("window_levels", window_levels);
+    values.insert("output_fields", output_fields);
     values.insert("states", states.trim_end().to_string());
     values.insert("state_fields", state_fields.join(" "));
     values.insert("arc", run.arc.clone());
@@ -276,6 +299,33 @@ fn edge_block(setup: &Setup, cell: &CellDesc, run: &EdgeRun, edge: &EdgeDesc, le
         text.push_str(&fill(EDGE_TEMPLATE, &values)?);
     }
     Ok(text)
+}
+
+/// The energy window of a point, as deck text: each output's level before
+/// the event and at t1; every output that moved by more than half of VDD
+/// pushes the window's end `te` out to its last entry into its rail's band;
+/// then each output's level at the end of the integration `tw`. Returns the
+/// settling text, the level text and the echoed fields (`out_PIN=before,t1,tw`).
+fn energy_window(cell: &CellDesc, vdd: f64) -> Result<(String, String, String)> {
+    let half = 0.5 * vdd;
+    let high = (1.0 - SETTLED_SHARE) * vdd;
+    let low = SETTLED_SHARE * vdd;
+    let mut settled = String::new();
+    let mut levels = String::new();
+    let mut fields = Vec::new();
+    for output in &cell.outputs {
+        let n = net(output);
+        writeln!(settled, "    meas tran ob_{n} find v({n}) at=$&tpre")?;
+        writeln!(settled, "    meas tran oe_{n} find v({n}) at=$&t1")?;
+        writeln!(settled, "    if abs(oe_{n} - ob_{n}) gt {half:.6}")?;
+        writeln!(settled, "      let level = (oe_{n} gt {half:.6}) * {high:.6} + (oe_{n} le {half:.6}) * {low:.6}")?;
+        writeln!(settled, "      meas tran os_{n} when v({n})=$&level cross=last")?;
+        writeln!(settled, "      let te = (os_{n} gt te) * os_{n} + (os_{n} le te) * te")?;
+        writeln!(settled, "    end")?;
+        writeln!(levels, "    meas tran ow_{n} find v({n}) at=$&tw")?;
+        fields.push(format!("out_{output}=$&ob_{n},$&oe_{n},$&ow_{n}"));
+    }
+    Ok((settled.trim_end().to_string(), levels.trim_end().to_string(), fields.join(" ")))
 }
 
 /// One pin capacitance run: the pin, its state's number and phases.
@@ -340,8 +390,63 @@ fn pincap_block(setup: &Setup, cell: &CellDesc, pincap: &PinCapDesc, state: usiz
     fill(PINCAP_TEMPLATE, &values)
 }
 
+/// One input's no-output events in one state, at every slew of its index.
+#[derive(Debug, Clone)]
+pub struct InputRun {
+    pub pin: String,
+    pub state: usize,
+    pub phases: Vec<BTreeMap<String, u8>>,
+    pub slews: Vec<f64>,
+    /// every output of the cell, each echoed with its levels
+    pub outputs: Vec<String>,
+}
+
+fn input_block(setup: &Setup, cell: &CellDesc, run: &InputRun) -> Result<String> {
+    let header = setup.header;
+    let vdd = header.vdd();
+    let start = run.phases.len() as f64 * PHASE_SECONDS + 0.5e-9;
+    let mut alters = String::new();
+    for input in &cell.inputs {
+        let (mut points, last) = phase_points(input, &run.phases, vdd)?;
+        if *input == run.pin {
+            if last != 0 {
+                bail!("{} input energy {}: the pin must be low before its rise", cell.cell, run.pin);
+            }
+            points.push(("$&tr0".to_string(), "0".to_string()));
+            points.push(("$&tr1".to_string(), format!("{vdd}")));
+            points.push(("$&tf0".to_string(), format!("{vdd}")));
+            points.push(("$&tf1".to_string(), "0".to_string()));
+        }
+        writeln!(alters, "    alter @v{}[pwl] = [ {} ]", net(input), pwl(&points))?;
+    }
+    let mut outputs = String::new();
+    let mut fields = Vec::new();
+    for (k, output) in cell.outputs.iter().enumerate() {
+        writeln!(outputs, "    meas tran oa{k} find v({}) at=$&tr0", net(output))?;
+        writeln!(outputs, "    meas tran ob{k} find v({}) at=$&tf0", net(output))?;
+        writeln!(outputs, "    meas tran oc{k} find v({}) at=$&tf2", net(output))?;
+        fields.push(format!("{output}=$&oa{k},$&ob{k},$&oc{k}"));
+    }
+    let mut values: BTreeMap<&str, String> = BTreeMap::new();
+    values.insert("cell", cell.cell.clone());
+    values.insert("pin", run.pin.clone());
+    values.insert("state", run.state.to_string());
+    values.insert("phases", phases_text(&run.phases));
+    values.insert("slews", list(&run.slews));
+    values.insert("rise_per_index", seconds(header.ramp_seconds(1.0, true)));
+    values.insert("fall_per_index", seconds(header.ramp_seconds(1.0, false)));
+    values.insert("start", seconds(start));
+    values.insert("settle", seconds(INPUT_SETTLE_SECONDS));
+    values.insert("tmax", seconds(INPUT_TMAX_SECONDS));
+    values.insert("zero_loads", zero_loads(cell));
+    values.insert("alters", alters.trim().to_string());
+    values.insert("outputs", outputs.trim().to_string());
+    values.insert("output_fields", fields.join(" "));
+    fill(INPUT_TEMPLATE, &values)
+}
+
 /// The whole deck of a cell: every arc and edge over its grid, then the pin
-/// capacitance runs.
+/// capacitance runs and the inputs' no-output events.
 pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<Deck> {
     deck(setup, cell, grids, &Sample::Grid)
 }
@@ -432,6 +537,7 @@ pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample) 
                         .map(|(pin, value)| (pin.clone(), *value as f64 * header.vdd()))
                         .collect(),
                     points: points.clone(),
+                    outputs: cell.outputs.clone(),
                 };
                 let grid = matches!(sample, Sample::Grid);
                 blocks.push_str(&edge_block(setup, cell, &run, edge, &levels, grid)?);
@@ -447,12 +553,23 @@ pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample) 
             pincaps.push(PinCapRun { pin: pincap.pin.clone(), state, phases });
         }
     }
+    let mut inputs = Vec::new();
+    if matches!(sample, Sample::Grid) {
+        for (pincap, states) in cell.input_energy_states() {
+            let slews = cell.input_power_index(&pincap.pin, grids);
+            for (state, phases) in states.into_iter().enumerate() {
+                let run = InputRun { pin: pincap.pin.clone(), state, phases, slews: slews.clone(), outputs: cell.outputs.clone() };
+                blocks.push_str(&input_block(setup, cell, &run)?);
+                inputs.push(run);
+            }
+        }
+    }
 
     let mut values = head_values(setup, cell, &format!("alcurve {} {}", cell.cell, header.operating_conditions.name))?;
     let loads = cell.outputs.iter().map(|o| format!("cl_{} {} 0 0", net(o), net(o))).collect::<Vec<_>>().join("\n");
     values.insert("loads", loads);
     values.insert("points", blocks.trim_end().to_string());
-    Ok(Deck { text: fill(CELL_TEMPLATE, &values)?, edges, pincaps })
+    Ok(Deck { text: fill(CELL_TEMPLATE, &values)?, edges, pincaps, inputs })
 }
 
 /// What every deck of a cell opens with: title, models, netlist, options,

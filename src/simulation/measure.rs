@@ -6,8 +6,8 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 use crate::data::cells::Sense;
-use crate::data::raw::{EdgeResult, PinCap, Point, RawCell};
-use crate::simulation::deck::{EdgeRun, PinCapRun};
+use crate::data::raw::{EdgeResult, InputEnergy, InputEvent, OutputLevels, PinCap, Point, RawCell};
+use crate::simulation::deck::{EdgeRun, InputRun, PinCapRun};
 
 /// A waveform that comes back past a level it crossed by more than this
 /// share of VDD is a glitch; less is solver noise.
@@ -21,6 +21,10 @@ pub const TIN_SECONDS: f64 = 0.1e-12;
 
 /// The output at the window's end must be this close to its rail.
 pub const SETTLED_FRACTION: f64 = 0.01;
+
+/// A switching output at the end of the energy window may lie past its
+/// band by this share of VDD: the measure interpolates between steps.
+pub const BAND_SLACK_FRACTION: f64 = 1e-4;
 
 /// key=value fields of one echoed line; an empty value stays empty
 pub(crate) fn fields(line: &str) -> BTreeMap<&str, &str> {
@@ -64,6 +68,7 @@ pub fn read_log(
     levels: &[f64],
     runs: &[EdgeRun],
     pincaps: &[PinCapRun],
+    inputs: &[InputRun],
 ) -> Result<RawCell> {
     let mut edges: Vec<EdgeResult> = runs
         .iter()
@@ -79,6 +84,8 @@ pub fn read_log(
         })
         .collect();
     let mut caps = Vec::new();
+    let mut input_energies: Vec<InputEnergy> =
+        inputs.iter().map(|r| InputEnergy { pin: r.pin.clone(), state: r.state, phases: r.phases.clone(), outputs: BTreeMap::new(), events: Vec::new() }).collect();
     let mut pending_errors: Vec<String> = Vec::new();
     let mut done = false;
 
@@ -96,7 +103,7 @@ pub fn read_log(
                 .with_context(|| format!("{at}: not an arc and edge of the deck"))?;
             let result = &mut edges[index];
             let sense = if result.edge == "rise" { Sense::Rise } else { Sense::Fall };
-            let point = read_point(&f, &at, sense, vdd, levels)?;
+            let point = read_point(&f, &at, sense, vdd, levels, &runs[index].outputs)?;
             for (pin, volts) in &runs[index].states {
                 let state = number(&f, &format!("state_{pin}"), &at)?;
                 if (state - volts).abs() > STATE_FRACTION * vdd {
@@ -115,6 +122,30 @@ pub fn read_log(
                 bail!("{at}: ngspice: {}", pending_errors.join(" | "));
             }
             caps.push(read_pincap(&f, &at, vdd)?);
+        } else if let Some(rest) = trimmed.strip_prefix("INPUT ") {
+            let f = fields(rest);
+            let at = format!(
+                "{cell} input energy {} state {} slew {}",
+                f.get("pin").unwrap_or(&"?"),
+                f.get("state").unwrap_or(&"?"),
+                f.get("slew").unwrap_or(&"?")
+            );
+            if !pending_errors.is_empty() {
+                bail!("{at}: ngspice: {}", pending_errors.join(" | "));
+            }
+            let index = input_energies
+                .iter()
+                .position(|e| Some(&e.pin.as_str()) == f.get("pin") && f.get("state").and_then(|s| s.parse().ok()) == Some(e.state))
+                .with_context(|| format!("{at}: not an input run of the deck"))?;
+            let energy = &mut input_energies[index];
+            energy.events.push(read_input_event(&f, &at, vdd)?);
+            if energy.events.len() == 1 {
+                for output in &inputs[index].outputs {
+                    let levels = f.get(output.as_str()).with_context(|| format!("{at}: no {output}"))?;
+                    let first = levels.split(',').next().and_then(|v| v.parse::<f64>().ok());
+                    energy.outputs.insert(output.clone(), first.with_context(|| format!("{at}: {output} garbled"))?);
+                }
+            }
         } else if trimmed.starts_with("DONE ") {
             done = true;
         } else if is_error_line(trimmed) {
@@ -158,10 +189,26 @@ pub fn read_log(
     if caps.len() != pincaps.len() {
         bail!("{cell}: {} pin capacitance lines, {} expected", caps.len(), pincaps.len());
     }
+    for (energy, run) in input_energies.iter().zip(inputs) {
+        let found: Vec<f64> = energy.events.iter().map(|e| e.slew).collect();
+        let same = found.len() == run.slews.len() && found.iter().zip(&run.slews).all(|(a, b)| close(*a, *b));
+        if !same {
+            bail!("{cell} input energy {} state {}: slews {found:?} in the log, {:?} expected", run.pin, run.state, run.slews);
+        }
+    }
     if !done {
         bail!("{cell}: the session did not reach its end");
     }
-    Ok(RawCell { key: String::new(), cell: cell.to_string(), corner: corner.to_string(), vdd, levels: levels.to_vec(), edges, pincaps: states })
+    Ok(RawCell {
+        key: String::new(),
+        cell: cell.to_string(),
+        corner: corner.to_string(),
+        vdd,
+        levels: levels.to_vec(),
+        edges,
+        pincaps: states,
+        input_energies,
+    })
 }
 
 /// threshold time of the event ramp after its start
@@ -173,7 +220,7 @@ fn close(a: f64, b: f64) -> bool {
     (a - b).abs() <= 1e-9 * a.abs().max(b.abs()).max(1e-30)
 }
 
-fn read_point(f: &BTreeMap<&str, &str>, at: &str, sense: Sense, vdd: f64, levels: &[f64]) -> Result<Point> {
+fn read_point(f: &BTreeMap<&str, &str>, at: &str, sense: Sense, vdd: f64, levels: &[f64], outputs: &[String]) -> Result<Point> {
     let slew = number(f, "slew", at)?;
     let load = number(f, "load", at)?;
     let tpre = number(f, "tpre", at)?;
@@ -181,7 +228,10 @@ fn read_point(f: &BTreeMap<&str, &str>, at: &str, sense: Sense, vdd: f64, levels
     let tin = number(f, "tin", at)?;
     let qpre = number(f, "qpre", at)?;
     let supply = number(f, "qvdd", at)?;
+    let settled = number(f, "te", at)?;
+    let window_end = number(f, "tw", at)?;
     let output_end = number(f, "vq1", at)?;
+    let outputs = output_levels(f, at, outputs)?;
 
     let (start, end) = match sense {
         Sense::Rise => (0.0, vdd),
@@ -220,8 +270,109 @@ fn read_point(f: &BTreeMap<&str, &str>, at: &str, sense: Sense, vdd: f64, levels
         }
     }
 
+    check_window(at, vdd, tpre, t1, settled, window_end, &outputs)?;
+
     // i(vvpwr) is negative while the supply delivers charge
-    Ok(Point { slew, load, tpre, t1, tin, crossings, supply_charge: -supply, output_end })
+    Ok(Point {
+        slew,
+        load,
+        tpre,
+        t1,
+        tin,
+        crossings,
+        supply_charge: -supply,
+        output_end,
+        settled,
+        window_end,
+        outputs,
+    })
+}
+
+/// `out_PIN=before,t1,window_end` of every output, in the cell's order.
+fn output_levels(f: &BTreeMap<&str, &str>, at: &str, outputs: &[String]) -> Result<Vec<OutputLevels>> {
+    let mut levels = Vec::with_capacity(outputs.len());
+    for pin in outputs {
+        let key = format!("out_{pin}");
+        let text = f.get(key.as_str()).with_context(|| format!("{at}: no {key}"))?;
+        let values: Vec<f64> = text
+            .split(',')
+            .map(|v| v.parse::<f64>().ok().filter(|v| v.is_finite()))
+            .collect::<Option<Vec<f64>>>()
+            .with_context(|| format!("{at}: {key} failed or garbled: '{text}'"))?;
+        let [before, end, window_end] = values[..] else {
+            bail!("{at}: {key} holds {} values, not 3: '{text}'", values.len());
+        };
+        levels.push(OutputLevels { pin: pin.clone(), before, end, window_end });
+    }
+    Ok(levels)
+}
+
+/// The energy window: it opens before the event and closes by t1, every
+/// output is at a rail at both ends, and each output that switched is within
+/// its rail's band where the window closes, or later.
+fn check_window(at: &str, vdd: f64, tpre: f64, t1: f64, settled: f64, window_end: f64, outputs: &[OutputLevels]) -> Result<()> {
+    if !(settled > tpre && settled <= t1) {
+        bail!("{at}: the outputs settle at {settled:e} s, outside the window {tpre:e} to {t1:e} s");
+    }
+    if window_end < settled {
+        bail!("{at}: the energy window ends at {window_end:e} s, before the outputs settle at {settled:e} s");
+    }
+    let band = SETTLED_FRACTION * vdd;
+    let rail = |v: f64| if v > 0.5 * vdd { vdd } else { 0.0 };
+    for output in outputs {
+        for (what, volts) in [("before the event", output.before), ("at t1", output.end)] {
+            if (volts - rail(volts)).abs() > band {
+                bail!("{at}: output {} at {volts:.4} V {what}, not at a rail", output.pin);
+            }
+        }
+        if output.switched(vdd) && (output.window_end - rail(output.end)).abs() > band + BAND_SLACK_FRACTION * vdd {
+            bail!(
+                "{at}: output {} at {:.4} V where the energy window ends, not yet within {:.0} % of its rail",
+                output.pin,
+                output.window_end,
+                SETTLED_FRACTION * 100.0
+            );
+        }
+    }
+    Ok(())
+}
+
+/// An input's rise and fall in one state at one slew; every output holds.
+fn read_input_event(f: &BTreeMap<&str, &str>, at: &str, vdd: f64) -> Result<InputEvent> {
+    let slew = number(f, "slew", at)?;
+    let tr0 = number(f, "tr0", at)?;
+    let tf0 = number(f, "tf0", at)?;
+    let tf2 = number(f, "tf2", at)?;
+    let qrise = number(f, "qrise", at)?;
+    let qfall = number(f, "qfall", at)?;
+    if !(tr0 < tf0 && tf0 < tf2) {
+        bail!("{at}: windows out of order ({tr0:e}, {tf0:e}, {tf2:e} s)");
+    }
+    outputs_hold(f, at, vdd)?;
+    Ok(InputEvent {
+        slew,
+        rise_charge: -qrise,
+        fall_charge: -qfall,
+        rise_window: tf0 - tr0,
+        fall_window: tf2 - tf0,
+    })
+}
+
+/// Every `PIN=a,b,c` field: the output at three times, none moving.
+fn outputs_hold(f: &BTreeMap<&str, &str>, at: &str, vdd: f64) -> Result<()> {
+    for (key, value) in f {
+        if let Some((a, rest)) = value.split_once(',') {
+            let (b, c) = rest.split_once(',').with_context(|| format!("{at}: {key} garbled"))?;
+            let parse = |t: &str| -> Result<f64> {
+                t.parse::<f64>().with_context(|| format!("{at}: {key} failed or garbled: '{value}'"))
+            };
+            let (a, b, c) = (parse(a)?, parse(b)?, parse(c)?);
+            if (a - b).abs() > STATE_FRACTION * vdd || (a - c).abs() > STATE_FRACTION * vdd {
+                bail!("{at}: output {key} switched ({a:.3}, {b:.3}, {c:.3} V)");
+            }
+        }
+    }
+    Ok(())
 }
 
 fn read_pincap(f: &BTreeMap<&str, &str>, at: &str, vdd: f64) -> Result<PinCap> {
@@ -239,18 +390,7 @@ fn read_pincap(f: &BTreeMap<&str, &str>, at: &str, vdd: f64) -> Result<PinCap> {
     if rise <= 0.0 || fall <= 0.0 {
         bail!("{at}: charge of the wrong sign (rise {qrise:e} C, fall {qfall:e} C)");
     }
-    for (key, value) in f {
-        if let Some((a, rest)) = value.split_once(',') {
-            let (b, c) = rest.split_once(',').with_context(|| format!("{at}: {key} garbled"))?;
-            let parse = |t: &str| -> Result<f64> {
-                t.parse::<f64>().with_context(|| format!("{at}: {key} failed or garbled: '{value}'"))
-            };
-            let (a, b, c) = (parse(a)?, parse(b)?, parse(c)?);
-            if (a - b).abs() > STATE_FRACTION * vdd || (a - c).abs() > STATE_FRACTION * vdd {
-                bail!("{at}: output {key} switched ({a:.3}, {b:.3}, {c:.3} V)");
-            }
-        }
-    }
+    outputs_hold(f, at, vdd)?;
     Ok(PinCap { pin, state, rise, fall, phases: Vec::new() })
 }
 
@@ -275,6 +415,7 @@ mod tests {
             threshold_share: 0.5,
             states: vec![("Q_N".into(), 1.8)],
             points: crate::simulation::deck::grid_points(&SLEWS, &LOADS),
+            outputs: vec!["Q".into(), "Q_N".into()],
         }
     }
 
@@ -284,7 +425,8 @@ mod tests {
         let tin = tpre + slew * 1e-9 / 0.6 * 0.5;
         format!(
             "POINT cell=c arc=Q-CLK edge=rise slew={slew} load={load} tpre={tpre:e} t1=9e-9 qpre=1e-6 state_Q_N=1.8 tin={tin:e} \
-             x0=1e-10 m0=0.36 x1=1.5e-10 m1=0.9 x2=2e-10 m2=1.44 qvdd=-3e-14 vq1=1.799"
+             x0=1e-10 m0=0.36 x1=1.5e-10 m1=0.9 x2=2e-10 m2=1.44 qvdd=-3e-14 te=4e-9 tw=4e-9 vq1=1.799 \
+             out_Q=1e-6,1.799,1.782 out_Q_N=1.8,1e-4,0.018"
         )
     }
 
@@ -296,13 +438,25 @@ mod tests {
             }
         }
         lines.push("PINCAP cell=c pin=CLK state=0 qrise=-2.4e-15 qfall=2.4e-15 Q=1.8,1.8,1.8".into());
+        for slew in SLEWS {
+            lines.push(format!(
+                "INPUT cell=c pin=D state=0 slew={slew} tr0=2.1e-9 tf0=3e-9 tf2=4e-9 qrise=-3e-15 qfall=-1e-15 Q=1.8,1.8,1.8"
+            ));
+        }
         lines.push("DONE cell=c".into());
         lines
     }
 
     fn read(lines: &[String]) -> Result<RawCell> {
         let pincap = PinCapRun { pin: "CLK".into(), state: 0, phases: vec![BTreeMap::from([("CLK".to_string(), 0)])] };
-        read_log(&lines.join("\n"), "c", "tt", VDD, &LEVELS, &[run()], &[pincap])
+        let input = InputRun {
+            pin: "D".into(),
+            state: 0,
+            phases: vec![BTreeMap::from([("D".to_string(), 0)])],
+            slews: vec![0.01, 0.5],
+            outputs: vec!["Q".into()],
+        };
+        read_log(&lines.join("\n"), "c", "tt", VDD, &LEVELS, &[run()], &[pincap], &[input])
     }
 
     fn error(lines: &[String]) -> String {
@@ -373,13 +527,15 @@ mod tests {
         let mut fall = run();
         fall.edge = Sense::Fall;
         let line = "POINT cell=c arc=Q-CLK edge=fall slew=0.01 load=0.001 tpre=2e-9 t1=9e-9 qpre=1.8 \
-                    tin=2.008333e-9 x0=2e-10 m0=0.3637 x1=1.5e-10 m1=0.9 x2=1e-10 m2=1.44 qvdd=-1e-15 vq1=0.001";
+                    tin=2.008333e-9 x0=2e-10 m0=0.3637 x1=1.5e-10 m1=0.9 x2=1e-10 m2=1.44 qvdd=-1e-15 \
+                    te=3e-9 tw=3e-9 vq1=0.001 out_Q=1.8,0.001,0.018";
+        let outputs = ["Q".to_string()];
         let f = fields(line.strip_prefix("POINT ").unwrap());
-        let error = read_point(&f, "p", Sense::Fall, VDD, &LEVELS).unwrap_err().to_string();
+        let error = read_point(&f, "p", Sense::Fall, VDD, &LEVELS, &outputs).unwrap_err().to_string();
         assert!(error.contains("glitch"), "{error}");
         let fixed = line.replace("m0=0.3637", "m0=0.3633");
         let f = fields(fixed.strip_prefix("POINT ").unwrap());
-        read_point(&f, "p", Sense::Fall, VDD, &LEVELS).unwrap();
+        read_point(&f, "p", Sense::Fall, VDD, &LEVELS, &outputs).unwrap();
     }
 
     #[test]
@@ -411,6 +567,69 @@ mod tests {
     }
 
     #[test]
+    fn energy_fields_read() {
+        let raw = read(&log_lines()).unwrap();
+        let point = &raw.edges[0].points[0];
+        assert_eq!((point.settled, point.window_end), (4e-9, 4e-9));
+        assert_eq!(point.outputs.len(), 2);
+        assert!(point.outputs[0].rose(VDD) && !point.outputs[1].rose(VDD) && point.outputs[1].switched(VDD));
+    }
+
+    #[test]
+    fn window_closing_before_an_output_settles_fails() {
+        // Q's band ends at 1.782 V, and the slack takes it to 1.78182 V
+        let mut lines = log_lines();
+        replace(&mut lines, 1, "out_Q=1e-6,1.799,1.782", "out_Q=1e-6,1.799,1.7819");
+        read(&lines).unwrap();
+        let mut lines = log_lines();
+        replace(&mut lines, 1, "out_Q=1e-6,1.799,1.782", "out_Q=1e-6,1.799,1.7817");
+        let text = error(&lines);
+        assert!(text.contains("slew 0.01 load 0.001: output Q at 1.7817 V where the energy window ends"), "{text}");
+
+        // the other output, falling, past its band
+        let mut lines = log_lines();
+        replace(&mut lines, 2, "out_Q_N=1.8,1e-4,0.018", "out_Q_N=1.8,1e-4,0.0185");
+        assert!(error(&lines).contains("output Q_N at 0.0185 V where the energy window ends"));
+
+        // settling after t1, or a window that closes before the settling
+        let mut lines = log_lines();
+        replace(&mut lines, 1, "te=4e-9 tw=4e-9", "te=9.1e-9 tw=9.1e-9");
+        assert!(error(&lines).contains("outside the window"));
+        let mut lines = log_lines();
+        replace(&mut lines, 1, "te=4e-9 tw=4e-9", "te=4e-9 tw=3.9e-9");
+        assert!(error(&lines).contains("before the outputs settle"));
+    }
+
+    #[test]
+    fn missing_or_garbled_supply_measure_fails() {
+        let mut lines = log_lines();
+        replace(&mut lines, 3, "qvdd=-3e-14", "qvdd=");
+        assert!(error(&lines).contains("slew 0.5 load 0.001: qvdd failed"));
+        let mut lines = log_lines();
+        replace(&mut lines, 3, "qvdd=-3e-14", "qvdd=-3e-1x");
+        assert!(error(&lines).contains("qvdd is not a number"));
+        let mut lines = log_lines();
+        replace(&mut lines, 3, " qvdd=-3e-14", "");
+        assert!(error(&lines).contains("no qvdd"));
+    }
+
+    #[test]
+    fn garbled_output_levels_fail() {
+        let mut lines = log_lines();
+        replace(&mut lines, 1, "out_Q_N=1.8,1e-4,0.018", "out_Q_N=1.8,,0.018");
+        assert!(error(&lines).contains("out_Q_N failed or garbled"));
+        let mut lines = log_lines();
+        replace(&mut lines, 1, "out_Q_N=1.8,1e-4,0.018", "out_Q_N=1.8,1e-4");
+        assert!(error(&lines).contains("out_Q_N holds 2 values"));
+        let mut lines = log_lines();
+        replace(&mut lines, 1, " out_Q_N=1.8,1e-4,0.018", "");
+        assert!(error(&lines).contains("no out_Q_N"));
+        let mut lines = log_lines();
+        replace(&mut lines, 1, "out_Q_N=1.8,1e-4,0.018", "out_Q_N=1.8,0.9,0.018");
+        assert!(error(&lines).contains("output Q_N at 0.9000 V at t1, not at a rail"));
+    }
+
+    #[test]
     fn tin_off_the_ramp_fails() {
         // the ramp of slew 0.01 crosses 50 % at 2.008333 ns
         let mut lines = log_lines();
@@ -438,6 +657,28 @@ mod tests {
         let mut lines = log_lines();
         lines.remove(5);
         assert!(error(&lines).contains("missing from the log"));
+    }
+
+    #[test]
+    fn input_events_read_and_fail_when_short_or_moving() {
+        let raw = read(&log_lines()).unwrap();
+        let events = &raw.input_energies[0].events;
+        assert_eq!(events.len(), 2);
+        assert!((events[1].rise_charge - 3e-15).abs() < 1e-24 && (events[1].fall_charge - 1e-15).abs() < 1e-24);
+        assert!((events[0].rise_window - 0.9e-9).abs() < 1e-18 && (events[0].fall_window - 1e-9).abs() < 1e-18);
+
+        let mut lines = log_lines();
+        lines.remove(7);
+        assert!(error(&lines).contains("input energy D state 0: slews [0.01] in the log"));
+        let mut lines = log_lines();
+        replace(&mut lines, 6, "Q=1.8,1.8,1.8", "Q=1.8,1.8,1.78");
+        assert!(error(&lines).contains("input energy D state 0 slew 0.01: output Q switched"));
+        let mut lines = log_lines();
+        replace(&mut lines, 7, "qfall=-1e-15", "qfall=");
+        assert!(error(&lines).contains("slew 0.5: qfall failed"));
+        let mut lines = log_lines();
+        replace(&mut lines, 7, "state=0", "state=1");
+        assert!(error(&lines).contains("not an input run of the deck"));
     }
 
     #[test]

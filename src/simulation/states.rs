@@ -162,6 +162,7 @@ mod tests {
             crossings: vec![delay - 20e-12, delay, delay + 20e-12],
             supply_charge: delay * 1e-3,
             output_end: 1.8,
+            ..Default::default()
         }
     }
 

@@ -2,7 +2,7 @@
 // liberty/write.rs: Liberty text from the characterised library
 // ---------------------------------------------------------------------------
 
-use crate::data::model::{Cell, Direction, EcsmWaveform, Ff, Library, Pin, Table, TestCell, Timing};
+use crate::data::model::{Cell, Direction, EcsmWaveform, Ff, InternalPower, Library, Pin, Table, TestCell, Timing};
 use crate::liberty::header::Header;
 
 const INDENT: &str = "    ";
@@ -163,7 +163,16 @@ fn write_header(out: &mut Out, header: &Header) {
 
 // table templates
 
+/// Timing tables take lu_table_template, internal_power tables
+/// power_lut_template.
+#[derive(Clone, Copy, PartialEq)]
+enum Kind {
+    Delay,
+    Power,
+}
+
 struct Template {
+    kind: Kind,
     name: String,
     index_1: String,
     index_2: String,
@@ -182,7 +191,12 @@ impl Templates {
             for pin in &cell.pins {
                 for timing in &pin.timing {
                     for (_, table) in tables(timing) {
-                        templates.add(table);
+                        templates.add(Kind::Delay, table);
+                    }
+                }
+                for group in &pin.internal_power {
+                    for (_, table) in power_tables(group) {
+                        templates.add(Kind::Power, table);
                     }
                 }
             }
@@ -190,10 +204,10 @@ impl Templates {
         templates
     }
 
-    fn add(&mut self, table: &Table) {
+    fn add(&mut self, kind: Kind, table: &Table) {
         let index_1 = number_list(&table.index_1);
         let index_2 = number_list(&table.index_2);
-        if self.find(&index_1, &index_2).is_some() {
+        if self.find(kind, &index_1, &index_2).is_some() {
             return;
         }
         let size = if table.index_2.is_empty() {
@@ -201,13 +215,17 @@ impl Templates {
         } else {
             format!("{}x{}", table.index_1.len(), table.index_2.len())
         };
-        let prefix = format!("delay_{size}_");
+        let prefix = match kind {
+            Kind::Delay => format!("delay_{size}_"),
+            Kind::Power => format!("power_{size}_"),
+        };
         let count = self
             .list
             .iter()
             .filter(|t| t.name.starts_with(&prefix))
             .count();
         self.list.push(Template {
+            kind,
             name: format!("{prefix}{}", count + 1),
             index_1,
             index_2,
@@ -215,16 +233,16 @@ impl Templates {
         });
     }
 
-    fn find(&self, index_1: &str, index_2: &str) -> Option<&Template> {
+    fn find(&self, kind: Kind, index_1: &str, index_2: &str) -> Option<&Template> {
         self.list
             .iter()
-            .find(|t| t.index_1 == index_1 && t.index_2 == index_2)
+            .find(|t| t.kind == kind && t.index_1 == index_1 && t.index_2 == index_2)
     }
 
-    fn name(&self, table: &Table) -> &str {
+    fn name(&self, kind: Kind, table: &Table) -> &str {
         let index_1 = number_list(&table.index_1);
         let index_2 = number_list(&table.index_2);
-        match self.find(&index_1, &index_2) {
+        match self.find(kind, &index_1, &index_2) {
             Some(template) => &template.name,
             None => unreachable!("every table's template is collected first"),
         }
@@ -232,8 +250,12 @@ impl Templates {
 }
 
 fn write_template(out: &mut Out, template: &Template) {
-    out.open(&format!("lu_table_template ({})", quote(&template.name)));
-    out.simple("variable_1", "input_net_transition");
+    let (group, variable_1) = match template.kind {
+        Kind::Delay => ("lu_table_template", "input_net_transition"),
+        Kind::Power => ("power_lut_template", "input_transition_time"),
+    };
+    out.open(&format!("{group} ({})", quote(&template.name)));
+    out.simple("variable_1", variable_1);
     if template.two_axes {
         out.simple("variable_2", "total_output_net_capacitance");
     }
@@ -255,6 +277,14 @@ fn tables(timing: &Timing) -> Vec<(&'static str, &Table)> {
     .into_iter()
     .filter_map(|(name, table)| table.as_ref().map(|t| (name, t)))
     .collect()
+}
+
+/// The internal_power group's tables in Liberty order.
+fn power_tables(group: &InternalPower) -> Vec<(&'static str, &Table)> {
+    [("rise_power", &group.rise_power), ("fall_power", &group.fall_power)]
+        .into_iter()
+        .filter_map(|(name, table)| table.as_ref().map(|t| (name, t)))
+        .collect()
 }
 
 // cells and pins
@@ -360,6 +390,14 @@ fn write_pin(out: &mut Out, templates: &Templates, pin: &Pin) {
     optional(out, "nextstate_type", &pin.nextstate_type);
     out.simple("related_power_pin", &quote("VPWR"));
     out.simple("related_ground_pin", &quote("VGND"));
+    for group in &pin.internal_power {
+        out.open("internal_power ()");
+        optional(out, "related_pin", &group.related_pin);
+        for (name, table) in power_tables(group) {
+            write_table(out, templates, Kind::Power, name, table, &[]);
+        }
+        out.close();
+    }
     for timing in &pin.timing {
         write_timing(out, templates, timing);
     }
@@ -379,7 +417,7 @@ fn write_timing(out: &mut Out, templates: &Templates, timing: &Timing) {
             "fall_transition" => &timing.ecsm_fall,
             _ => &[],
         };
-        write_table(out, templates, name, table, waveforms);
+        write_table(out, templates, Kind::Delay, name, table, waveforms);
     }
     out.close();
 }
@@ -387,11 +425,12 @@ fn write_timing(out: &mut Out, templates: &Templates, timing: &Timing) {
 fn write_table(
     out: &mut Out,
     templates: &Templates,
+    kind: Kind,
     name: &str,
     table: &Table,
     waveforms: &[EcsmWaveform],
 ) {
-    out.open(&format!("{name} ({})", quote(templates.name(table))));
+    out.open(&format!("{name} ({})", quote(templates.name(kind, table))));
     out.complex("index_1", &number_list(&table.index_1));
     if !table.index_2.is_empty() {
         out.complex("index_2", &number_list(&table.index_2));
