@@ -27,6 +27,7 @@ use alcurve::simulation::deck::{self, Sample, Setup};
 use alcurve::simulation::measure;
 use alcurve::simulation::ngspice::{self, Session};
 use alcurve::simulation::states;
+use alcurve::writers::datasheet;
 use alcurve::writers::liberty::write_library;
 
 #[derive(Parser)]
@@ -89,6 +90,12 @@ enum Command {
         report: Option<PathBuf>,
         /// the run that the report names
         #[arg(long, requires = "report")]
+        run: Option<String>,
+    },
+    /// Datasheet of the library as alcurve lib writes it, into docs/datasheet-CORNER.md and BUILD/check/
+    Datasheet {
+        /// the run that the datasheet names
+        #[arg(long)]
         run: Option<String>,
     },
     /// Largest change of each edge's delay, transition and ECSM between two written libraries
@@ -359,6 +366,23 @@ fn lib_command(context: &Inputs, build: &Path) -> Result<()> {
     std::fs::write(&path, text)?;
     eprintln!("{}: {} cells", path.display(), library.cells.len());
     Ok(())
+}
+
+fn datasheet_command(context: &Inputs, build: &Path, run: Option<&str>) -> Result<()> {
+    let corner = context.corner.name;
+    let paths = datasheet::Paths::new(build, corner);
+    paths.clear()?;
+
+    // the library exactly as alcurve lib assembles it
+    let pending_text = std::fs::read_to_string(project::PENDING).context("signoff/pending: cannot read")?;
+    let pending = project::read_pending(&pending_text)?;
+    let lef_text = kit::read(&context.kit.lef())?;
+    let lef_origin = context.kit.lef().display().to_string();
+    let raw = |desc: &CellDesc| read_raw(build, corner, &desc.cell);
+    let area = |desc: &CellDesc| kit::lef_area(&lef_text, &desc.cell, &lef_origin);
+    let library = assemble::library(&context.header, corner, &context.cells, &pending, &raw, &area)?;
+
+    datasheet::write(&context.header, &library, corner, run.unwrap_or("not named"), &paths)
 }
 
 fn direct_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
@@ -655,6 +679,7 @@ fn run(cli: &Cli) -> Result<()> {
         Command::Check { what: CheckCommand::Ecsm { cell } } => check_ecsm_command(&context, &cli.build, cell),
         Command::Check { what: CheckCommand::Playback { cell, jobs } } => check_playback_command(&context, &cli.build, cell, *jobs),
         Command::Check { what: CheckCommand::Tmax { cell, jobs } } => check_tmax_command(&context, &cli.build, cell, *jobs),
+        Command::Datasheet { run } => datasheet_command(&context, &cli.build, run.as_deref()),
         Command::Histo { .. } => unreachable!("histo runs before the kit is loaded"),
         Command::Compare { .. } => unreachable!("compare runs before the kit is loaded"),
     }

@@ -2,4 +2,5 @@
 // writers/mod.rs: views written from the library
 // ---------------------------------------------------------------------------
 
+pub mod datasheet;
 pub mod liberty;
