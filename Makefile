@@ -16,7 +16,7 @@ export TMPDIR      ?= /tmp
 ALCURVE := target/release/alcurve
 PYTHON  := .venv/bin/python
 
-.PHONY: all setup build sim lib rc direct refine check-ecsm check-playback check-tmax plots histo check
+.PHONY: all setup build sim lib rc direct refine check-ecsm check-playback check-tmax plots histo datasheet plot-energy check
 
 # ---------------------------------------------------------------------------
 # main job: every described cell at the corner
@@ -65,6 +65,13 @@ plots:
 histo: build
 	$(ALCURVE) histo --corner $(CORNER); status=$$?; \
 	$(PYTHON) scripts/plot_histograms.py --build build --corner $(CORNER) && exit $$status
+
+# RUN names the run in the datasheet
+datasheet: build
+	$(ALCURVE) datasheet --corner $(CORNER) $(if $(RUN),--run "$(RUN)")
+
+plot-energy:
+	$(PYTHON) scripts/plot_energy.py --build build --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
 # tests: each step runs, its status kept; the target fails if any failed

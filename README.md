@@ -57,6 +57,8 @@ The `alcurve` command line runs from the project's root.
 | `scripts/plot_ecsm.py` | `build/tt/raw/`, the plot waveforms of `build/tt/run/`, `build/tt/rc/rc.json` | `build/plots/*.png` |
 | `alcurve histo [--report PATH --run TEXT]` | the written library, `build/signoff/alcurve/report.json`, `build/signoff/alcurve/models/reference.tt.csv`, `build/check/ecsm_tt.csv`, `build/check/playback.csv` | prints a histogram of signed errors for each arc class and source with its count, medians and worst; `build/check/histo_tt.txt`, `build/check/histo_tt.csv`, and with `--report` the same text in PATH under a line naming the run; fails naming every miss, and on a missing or garbled input or an arc of no class |
 | `scripts/plot_histograms.py` | `build/check/histo_tt.csv` | `build/plots/histo_CLASS.png`, one panel a source |
+| `alcurve datasheet [--run TEXT]` | as `alcurve lib` | `docs/datasheet-tt.md`, whose first line names the command and the run; `build/check/datasheet_tt.csv`; fails naming every arc with a missing table |
+| `scripts/plot_energy.py` | `build/check/datasheet_tt.csv` | `build/plots/energy_CLASS.png`, one panel an arc and edge |
 | `alcurve compare OLD NEW [--report PATH --run TEXT]` | two written libraries | prints, for each edge in both, the largest change of delay, transition and ECSM crossing with its point and how many entries changed, and names the edges of one library only; with `--report` the same text in PATH under a line naming the run; fails on a grid that differs, a table that one library lacks, time units that differ, and a missing or garbled library |
 
 `alcurve sim` fails, naming cell, arc, edge, slew and load, on a failed measurement, an ngspice
