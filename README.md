@@ -250,7 +250,7 @@ it.
 | `src/data/` | cell descriptions, raw results, the ladder, axes, interpolation and the library's data types |
 | `src/simulation/` | decks, ngspice sessions, log reading and side states |
 | `src/library/` | NLDM and ECSM tables, and the library assembled from raw results and the pending list |
-| `src/writers/` | the Liberty writer |
+| `src/writers/` | the Liberty writer and the datasheet |
 | `src/proofs/` | the RC proof, unseen points, the ECSM check, playback, the half-TMAX proof, refine, the histograms and the library comparison |
 | `templates/` | SPICE deck templates |
 | `cells/` | cell descriptions, one TOML file a cell |
@@ -259,4 +259,4 @@ it.
 | `tests/cases/` | test inputs written by the project |
 | `tests/faults/` | patches that plant a deliberate test bug, one a `[[fault]]` of the sign-off configuration |
 | `scripts/` | set-up, the steps of `make check`, and the plots |
-| `docs/` | the review table and the CI budget |
+| `docs/` | the review table, the CI budget and the generated datasheet |
