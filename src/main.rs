@@ -29,6 +29,7 @@ use alcurve::simulation::deck::{self, Sample, Setup};
 use alcurve::simulation::measure;
 use alcurve::simulation::ngspice::{self, Session};
 use alcurve::simulation::states;
+use alcurve::writers::datasheet;
 use alcurve::writers::liberty::write_library;
 
 #[derive(Parser)]
@@ -91,6 +92,12 @@ enum Command {
         report: Option<PathBuf>,
         /// the run that the report names
         #[arg(long, requires = "report")]
+        run: Option<String>,
+    },
+    /// Datasheet of the library as alcurve lib writes it, into docs/datasheet-CORNER.md and BUILD/check/
+    Datasheet {
+        /// the run that the datasheet names
+        #[arg(long)]
         run: Option<String>,
     },
     /// Largest change of each edge's delay, transition and ECSM between two written libraries
@@ -357,7 +364,8 @@ fn side_state_summary(side: &SideStates) -> String {
     format!("{} of {} points; largest spread {:.2} %", counts.join(", "), side.chosen.len(), side.spread * 100.0)
 }
 
-fn lib_command(context: &Inputs, build: &Path) -> Result<()> {
+/// The library from the raw results and the pending list, as written.
+fn assembled_library(context: &Inputs, build: &Path) -> Result<alcurve::data::model::Library> {
     let pending_text = std::fs::read_to_string(project::PENDING).context("signoff/pending: cannot read")?;
     let pending = project::read_pending(&pending_text)?;
     let corner = context.corner.name;
@@ -365,14 +373,27 @@ fn lib_command(context: &Inputs, build: &Path) -> Result<()> {
     let lef_origin = context.kit.lef().display().to_string();
     let raw = |desc: &CellDesc| read_raw(build, corner, &desc.cell);
     let area = |desc: &CellDesc| kit::lef_area(&lef_text, &desc.cell, &lef_origin);
-    let library = assemble::library(&context.header, corner, &context.cells, &pending, &raw, &area)?;
+    assemble::library(&context.header, corner, &context.cells, &pending, &raw, &area)
+}
 
+fn lib_command(context: &Inputs, build: &Path) -> Result<()> {
+    let corner = context.corner.name;
+    let library = assembled_library(context, build)?;
     let text = write_library(&context.header, &library);
     let path = build.join("lib").join(corner).join(format!("alcurve_{corner}.lib"));
     std::fs::create_dir_all(path.parent().unwrap())?;
     std::fs::write(&path, text)?;
     eprintln!("{}: {} cells", path.display(), library.cells.len());
     Ok(())
+}
+
+fn datasheet_command(context: &Inputs, build: &Path, run: Option<&str>) -> Result<()> {
+    let corner = context.corner.name;
+    let paths = datasheet::Paths::new(build, corner);
+    paths.clear()?;
+
+    let library = assembled_library(context, build)?;
+    datasheet::write(&context.header, &library, corner, run.unwrap_or("not named"), &paths)
 }
 
 fn direct_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
@@ -781,6 +802,7 @@ fn run(cli: &Cli) -> Result<()> {
         Command::Check { what: CheckCommand::Playback { cell, jobs } } => check_playback_command(&context, &cli.build, cell, *jobs),
         Command::Check { what: CheckCommand::Tmax { cell, jobs } } => check_tmax_command(&context, &cli.build, cell, *jobs),
         Command::Check { what: CheckCommand::Energy { cell, jobs } } => check_energy_command(&context, &cli.build, cell, *jobs),
+        Command::Datasheet { run } => datasheet_command(&context, &cli.build, run.as_deref()),
         Command::Histo { .. } => unreachable!("histo runs before the kit is loaded"),
         Command::Compare { .. } => unreachable!("compare runs before the kit is loaded"),
     }

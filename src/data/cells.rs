@@ -110,6 +110,10 @@ pub struct PinCapDesc {
     pub skip_clock_levels: BTreeMap<String, Vec<u8>>,
     /// one line on why the levels are left out
     pub skip_reason: Option<String>,
+    /// states for the pin's no-output events where they are more than the
+    /// capacitance states (a select at both levels), run as listed
+    #[serde(default)]
+    pub energy_states: Vec<Vec<BTreeMap<String, u8>>>,
 }
 
 /// The level at which `phases` leave `pin`, if any phase sets it.
@@ -290,7 +294,11 @@ impl CellDesc {
     /// The inputs whose events can move no output, each with its states: every
     /// pin capacitance entry but those whose outputs follow the pin.
     pub fn input_energy_states(&self) -> Vec<(&PinCapDesc, Vec<Vec<BTreeMap<String, u8>>>)> {
-        self.pincaps.iter().filter(|p| !p.outputs_follow).map(|p| (p, self.pincap_states(p))).collect()
+        self.pincaps
+            .iter()
+            .filter(|p| !p.outputs_follow)
+            .map(|p| (p, if p.energy_states.is_empty() { self.pincap_states(p) } else { p.energy_states.clone() }))
+            .collect()
     }
 
     /// refine's own points of an arc
@@ -383,6 +391,15 @@ impl CellDesc {
             }
             for phases in &states {
                 self.check_phases(phases, &what)?;
+            }
+            if pincap.outputs_follow && !pincap.energy_states.is_empty() {
+                bail!("{what}: energy_states on a pin whose outputs follow it");
+            }
+            for (k, phases) in pincap.energy_states.iter().enumerate() {
+                self.check_phases(phases, &what)?;
+                if final_level(phases, &pincap.pin) != Some(0) || pincap.energy_states[..k].contains(phases) {
+                    bail!("{what}: energy state {k} must leave the pin low and differ from the others");
+                }
             }
         }
         for input in &self.inputs {
@@ -632,6 +649,24 @@ mod tests {
         let cell = CellDesc::from_text(&kit_cell("dfrtp_4"), "dfrtp_4").unwrap();
         let pins: Vec<&str> = cell.input_energy_states().iter().map(|(p, _)| p.pin.as_str()).collect();
         assert_eq!(pins, ["D", "CLK", "RESET_B"]);
+    }
+
+    #[test]
+    fn energy_states_replace_the_capacitance_states() {
+        let cell = CellDesc::from_text(&kit_cell("sdfxtp_1"), "sdfxtp_1").unwrap();
+        let states = cell.input_energy_states();
+        let scd = &states.iter().find(|(p, _)| p.pin == "SCD").unwrap().1;
+        assert_eq!(scd.len(), 4);
+        assert!(scd.iter().any(|phases| final_level(phases, "SCE") == Some(0)));
+
+        // a state that leaves the pin high, or one listed twice
+        let text = kit_cell("sdfxtp_1");
+        let first = "    [{ CLK = 0, D = 0, SCD = 0, SCE = 0 }],\n";
+        assert!(text.contains(&format!("energy_states = [\n{first}")));
+        let high = text.replacen(&format!("energy_states = [\n{first}"), "energy_states = [\n    [{ CLK = 0, D = 1, SCD = 0, SCE = 0 }],\n", 1);
+        assert!(CellDesc::from_text(&high, "sdfxtp_1").is_err());
+        let twice = text.replacen(&format!("energy_states = [\n{first}"), &format!("energy_states = [\n{first}{first}"), 1);
+        assert!(CellDesc::from_text(&twice, "sdfxtp_1").is_err());
     }
 
     #[test]
