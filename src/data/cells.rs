@@ -112,6 +112,15 @@ pub struct PinCapDesc {
     pub skip_reason: Option<String>,
 }
 
+/// Leakage runs: the phases that set each stored value, then the inputs set
+/// to every vector one pin a phase, in `order`.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LeakageDesc {
+    pub store: Vec<Vec<BTreeMap<String, u8>>>,
+    pub order: Vec<String>,
+}
+
 /// The level at which `phases` leave `pin`, if any phase sets it.
 fn final_level(phases: &[BTreeMap<String, u8>], pin: &str) -> Option<u8> {
     phases.iter().rev().find_map(|phase| phase.get(pin).copied())
@@ -184,6 +193,7 @@ pub struct CellDesc {
     pub pincaps: Vec<PinCapDesc>,
     #[serde(default, rename = "grid")]
     pub grids: Vec<GridDesc>,
+    pub leakage: Option<LeakageDesc>,
 }
 
 fn ecsm_written() -> bool {
@@ -367,6 +377,9 @@ impl CellDesc {
                 bail!("{}: no pincap state for input {input}", self.cell);
             }
         }
+        if let Some(leakage) = &self.leakage {
+            self.check_leakage(leakage)?;
+        }
         for (pin, kind) in &self.nextstate_type {
             if !is_input(pin) || !["data", "scan_in", "scan_enable"].contains(&kind.as_str()) {
                 bail!("{}: nextstate_type {pin} = {kind}", self.cell);
@@ -462,6 +475,33 @@ impl CellDesc {
                 bail!("{what}: skip_reason must be one line of text")
             }
             (false, Some(_)) => {}
+        }
+        Ok(())
+    }
+
+    /// every stored recipe a full phase list, listed once; every input in
+    /// the order exactly once
+    fn check_leakage(&self, leakage: &LeakageDesc) -> Result<()> {
+        let what = format!("{} leakage", self.cell);
+        if leakage.store.is_empty() {
+            bail!("{what}: store lists no recipe");
+        }
+        for (k, recipe) in leakage.store.iter().enumerate() {
+            self.check_phases(recipe, &format!("{what} store {k}"))?;
+            if leakage.store[..k].contains(recipe) {
+                bail!("{what}: store {k} repeats an earlier recipe");
+            }
+        }
+        for (k, pin) in leakage.order.iter().enumerate() {
+            if !self.inputs.contains(pin) {
+                bail!("{what}: order names {pin}, not an input");
+            }
+            if leakage.order[..k].contains(pin) {
+                bail!("{what}: order names {pin} twice");
+            }
+        }
+        if let Some(missing) = self.inputs.iter().find(|i| !leakage.order.contains(i)) {
+            bail!("{what}: order leaves out {missing}");
         }
         Ok(())
     }
@@ -582,6 +622,56 @@ mod tests {
         // GATE_N is the pin's own clock on its own entry
         let own = text.replace("pin = \"GATE_N\"\n", &format!("pin = \"GATE_N\"\n{skip}\n{reason}\n"));
         assert!(CellDesc::from_text(&own, "dlxtn_1").is_err());
+    }
+
+    /// dfrtp_4 with one text of its [leakage] table replaced
+    fn dfrtp_leakage(from: &str, to: &str) -> Result<CellDesc> {
+        let text = kit_cell("dfrtp_4");
+        let at = text.find("[leakage]").unwrap();
+        let (head, tail) = text.split_at(at);
+        assert!(tail.contains(from), "{from}");
+        CellDesc::from_text(&format!("{head}{}", tail.replacen(from, to, 1)), "dfrtp_4")
+    }
+
+    #[test]
+    fn leakage_recipe_reads() {
+        let cell = CellDesc::from_text(&kit_cell("dfrtp_4"), "dfrtp_4").unwrap();
+        let leakage = cell.leakage.unwrap();
+        assert_eq!(leakage.order, ["CLK", "D", "RESET_B"]);
+        assert_eq!(leakage.store[1], phases("[[{ CLK = 0, D = 1, RESET_B = 1 }, { CLK = 1 }, { CLK = 0 }]]")[0]);
+        for name in ["buf_2", "dfxbp_2", "dlclkp_1", "dlxtn_1", "edfxtp_1", "sdfxtp_1"] {
+            let cell = CellDesc::from_text(&kit_cell(name), name).unwrap();
+            assert!(cell.leakage.is_some(), "{name}");
+        }
+    }
+
+    #[test]
+    fn garbled_leakage_recipes_fail() {
+        let order = "order = [\"CLK\", \"D\", \"RESET_B\"]";
+        let first = "[{ CLK = 0, D = 0, RESET_B = 1 }, { CLK = 1 }, { CLK = 0 }],";
+        let second = "[{ CLK = 0, D = 1, RESET_B = 1 }, { CLK = 1 }, { CLK = 0 }],";
+        for (from, to) in [
+            // order: a pin left out, named twice, not an input, none
+            (order, "order = [\"CLK\", \"D\"]"),
+            (order, "order = [\"CLK\", \"D\", \"RESET_B\", \"D\"]"),
+            (order, "order = [\"CLK\", \"D\", \"RESET_B\", \"Q\"]"),
+            (order, "order = []"),
+            (order, ""),
+            (order, "order = \"CLK D RESET_B\""),
+            // an unknown key
+            (order, &format!("{order}\nsettle = 1e-3")),
+            // store: a first phase without RESET_B, a level of 2, an output,
+            // an empty recipe, no recipe, a repeated recipe
+            (first, "[{ CLK = 0, D = 0 }, { CLK = 1 }, { CLK = 0 }],"),
+            (first, "[{ CLK = 0, D = 0, RESET_B = 1 }, { CLK = 2 }, { CLK = 0 }],"),
+            (first, "[{ CLK = 0, D = 0, RESET_B = 1 }, { Q = 1 }, { CLK = 0 }],"),
+            (first, "[],"),
+            (first, second),
+            (&format!("    {first}\n    {second}\n"), ""),
+        ] {
+            assert!(dfrtp_leakage(from, to).is_err(), "{from} -> {to}");
+        }
+        dfrtp_leakage(order, "order = [\"D\", \"RESET_B\", \"CLK\"]").unwrap();
     }
 
     #[test]
