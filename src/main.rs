@@ -271,7 +271,7 @@ fn run_decks(context: &Inputs, runs: &[(&CellDesc, deck::Deck, PathBuf)], jobs: 
     let sessions: Vec<Session> = runs
         .iter()
         .map(|(cell, deck, folder)| {
-            let points = deck.edges.iter().map(|e| e.points.len()).sum::<usize>() + deck.pincaps.len();
+            let points = deck.edges.iter().map(|e| e.points.len()).sum::<usize>() + deck.pincaps.len() + deck.leakages.len();
             eprintln!("{}: {points} points", cell.cell);
             Session { name: cell.cell.clone(), folder: folder.clone(), deck: deck.text.clone(), points }
         })
@@ -282,7 +282,7 @@ fn run_decks(context: &Inputs, runs: &[(&CellDesc, deck::Deck, PathBuf)], jobs: 
         .zip(runs)
         .map(|(outcome, (cell, deck, _))| {
             outcome.result.as_ref().map_err(|e| anyhow::anyhow!("{e:#}"))?;
-            let raw = measure::read_log(&outcome.log, &cell.cell, context.corner.name, context.header.vdd(), &levels, &deck.edges, &deck.pincaps)?;
+            let raw = measure::read_log(&outcome.log, &cell.cell, context.corner.name, context.header.vdd(), &levels, &deck.edges, &deck.pincaps, &deck.leakages)?;
             states::merge(&context.header, cell, raw)
         })
         .collect()
@@ -313,6 +313,11 @@ fn sim_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<us
                     if let Some(side) = &edge.side_states {
                         eprintln!("{} {} {}: {}", cell.cell, edge.arc, edge.edge, side_state_summary(side));
                     }
+                }
+                let runs = raw.leakage.iter().map(|s| s.runs).sum::<usize>();
+                eprintln!("{}: {} leakage states from {runs} runs", cell.cell, raw.leakage.len());
+                for state in &raw.leakage {
+                    eprintln!("{} leakage {}: {} runs, VPWR {:.4e} A, VPB {:.4e} A", cell.cell, state.when, state.runs, state.vpwr, state.vpb);
                 }
                 raw.key = key;
                 let path = raw_path(build, corner, &cell.cell);

@@ -61,13 +61,25 @@ fn every_measure_is_anchored_at_the_event() {
     let deck = flop_deck(&header());
     let mut edge_measures = 0;
     let mut in_pincap = false;
+    let mut in_leakage = false;
+    let mut leakage_measures = 0;
     for line in deck.text.lines().map(str::trim) {
         if line.starts_with("* pin capacitance") {
             in_pincap = true;
+        } else if line.starts_with("* leakage") {
+            (in_pincap, in_leakage) = (false, true);
         } else if line.starts_with("* ") && line.contains(": event ") {
             in_pincap = false;
         }
         if !line.starts_with("meas tran") {
+            continue;
+        }
+        if in_leakage {
+            // supply currents over a literal window, every pin at its end
+            let current = line.contains(" avg i(vvpwr) from=") || line.contains(" avg i(vvpb) from=");
+            let pin = line.contains(" find v(") && line.contains(" at=");
+            assert!((current || pin) && !line.contains('$'), "leakage measure: {line}");
+            leakage_measures += 1;
             continue;
         }
         if in_pincap {
@@ -87,6 +99,9 @@ fn every_measure_is_anchored_at_the_event() {
 
     // 4 edges: qpre, the other output, tin, 13 crossings and their extremes, charge, end
     assert_eq!(edge_measures, 4 * (3 + 2 * 13 + 2));
+
+    // 8 leakage runs: two currents and four pins
+    assert_eq!(leakage_measures, 8 * (2 + 4));
 
     // the event ramp of CLK starts at tpre, after the last init phase
     let events: Vec<&str> = deck.text.lines().filter(|l| l.contains("alter @vclk[pwl]") && l.contains("$&tpre")).collect();
@@ -145,7 +160,7 @@ fn ideal_session(header: &Header, folder: &str) -> alcurve::data::raw::RawCell {
     let deck = deck::cell_deck(&setup, &cell, &grids).unwrap();
     let session = Session { name: "ideal_and".into(), folder, deck: deck.text.clone(), points: 10 };
     let log = ngspice::run_session(&session).expect("ngspice must run");
-    measure::read_log(&log, "ideal_and", "tt", header.vdd(), &ladder::fractions(header), &deck.edges, &deck.pincaps)
+    measure::read_log(&log, "ideal_and", "tt", header.vdd(), &ladder::fractions(header), &deck.edges, &deck.pincaps, &deck.leakages)
         .unwrap_or_else(|e| panic!("{e:#}\n{log}"))
 }
 
@@ -231,7 +246,7 @@ fn listed_points_run_through_the_engine() {
 
     let session = Session { name: "ideal_points".into(), folder, deck: deck.text.clone(), points: 6 };
     let log = ngspice::run_session(&session).expect("ngspice must run");
-    let raw = measure::read_log(&log, "ideal_and", "tt", header.vdd(), &ladder::fractions(&header), &deck.edges, &deck.pincaps)
+    let raw = measure::read_log(&log, "ideal_and", "tt", header.vdd(), &ladder::fractions(&header), &deck.edges, &deck.pincaps, &deck.leakages)
         .unwrap_or_else(|e| panic!("{e:#}\n{log}"));
     for edge in &raw.edges {
         let got: Vec<(f64, f64)> = edge.points.iter().map(|p| (p.slew, p.load)).collect();
@@ -240,7 +255,7 @@ fn listed_points_run_through_the_engine() {
 
     // a listed point lost from the log fails
     let cut = log.replacen("slew=0.2 load=0.0377", "slew=0.2 load=0.0378", 1);
-    assert!(measure::read_log(&cut, "ideal_and", "tt", header.vdd(), &ladder::fractions(&header), &deck.edges, &deck.pincaps).is_err());
+    assert!(measure::read_log(&cut, "ideal_and", "tt", header.vdd(), &ladder::fractions(&header), &deck.edges, &deck.pincaps, &deck.leakages).is_err());
 }
 
 /// dfrtp_4's clear arc: RESET_B falls from a stored 1 in every side state,

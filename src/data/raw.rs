@@ -61,6 +61,27 @@ pub struct RawCell {
     pub levels: Vec<f64>,
     pub edges: Vec<EdgeResult>,
     pub pincaps: Vec<PinCap>,
+    /// one entry a leakage state, in run order; empty in results made before leakage runs
+    #[serde(default)]
+    pub leakage: Vec<LeakageState>,
+}
+
+/// One leakage state, from the first run whose input vector and measured
+/// outputs gave its `when`.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct LeakageState {
+    /// inputs then outputs in the cell's order, `!CLK&D&RESET_B&Q`
+    pub when: String,
+    pub inputs: BTreeMap<String, u8>,
+    /// output volts at the window's end
+    pub outputs: BTreeMap<String, f64>,
+    /// the phases run before settling
+    pub phases: Vec<BTreeMap<String, u8>>,
+    /// amps drawn from VPWR and VPB, averaged over the window (positive when drawn)
+    pub vpwr: f64,
+    pub vpb: f64,
+    /// how many runs reached this `when`
+    pub runs: usize,
 }
 
 /// Every side state of an edge run at each of its points, and the slowest

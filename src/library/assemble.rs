@@ -91,7 +91,7 @@ mod tests {
 
     use super::*;
     use crate::data::ladder;
-    use crate::data::raw::{EdgeResult, PinCap, Point};
+    use crate::data::raw::{EdgeResult, LeakageState, PinCap, Point};
 
     fn case(name: &str) -> std::path::PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
@@ -145,6 +145,15 @@ mod tests {
                 .iter()
                 .map(|p| PinCap { pin: p.to_string(), state: 0, rise: 1e-15, fall: 1.1e-15, phases: Vec::new() })
                 .collect(),
+            leakage: vec![LeakageState {
+                when: "!A&!B&!Y".into(),
+                inputs: Default::default(),
+                outputs: Default::default(),
+                phases: Vec::new(),
+                vpwr: 1e-11,
+                vpb: 1e-12,
+                runs: 1,
+            }],
         }
     }
 

@@ -6,8 +6,8 @@ use anyhow::{Context, Result, bail};
 
 use crate::data::cells::{CellDesc, Sense};
 use crate::data::ladder;
-use crate::data::model::{Cell, Direction, EcsmWaveform, Pin, PinCapacitance, Table, TestCell, Timing};
-use crate::data::raw::{EdgeResult, PinCap, RawCell};
+use crate::data::model::{Cell, Direction, EcsmWaveform, LeakagePower, Pin, PinCapacitance, Table, TestCell, Timing};
+use crate::data::raw::{EdgeResult, LeakageState, PinCap, RawCell};
 use crate::liberty::header::Header;
 
 /// The NLDM figures of one edge, in library time units.
@@ -182,6 +182,7 @@ pub fn cell(
         ("VPB".to_string(), "nwell".to_string(), "VPB".to_string()),
         ("VPWR".to_string(), "primary_power".to_string(), "VPWR".to_string()),
     ];
+    let (leakage_power, mean) = leakage(header, &desc.cell, &raw.leakage)?;
     Ok(Cell {
         name: desc.cell.clone(),
         area,
@@ -192,9 +193,37 @@ pub fn cell(
         test_cell: test_cell(desc),
         pg_pins,
         pins,
-        cell_leakage_power: None,
-        leakage_power: Vec::new(),
+        cell_leakage_power: Some(mean),
+        leakage_power,
     })
+}
+
+/// One leakage_power group a state and their mean, in leakage_power_unit:
+/// each state draws its VPWR and VPB currents at the voltage_map's values.
+pub fn leakage(header: &Header, cell: &str, states: &[LeakageState]) -> Result<(Vec<LeakagePower>, f64)> {
+    if states.is_empty() {
+        bail!("{cell}: no leakage state in the raw results");
+    }
+    let volts = |supply: &str| {
+        header
+            .voltage_map
+            .iter()
+            .find(|(name, _)| name == supply)
+            .map(|(_, v)| *v)
+            .with_context(|| format!("{cell}: voltage_map has no {supply}"))
+    };
+    let (vpwr, vpb) = (volts("VPWR")?, volts("VPB")?);
+    let unit = header.leakage_power_unit.si;
+    let mut groups = Vec::with_capacity(states.len());
+    for state in states {
+        let value = (vpwr * state.vpwr + vpb * state.vpb) / unit;
+        if !value.is_finite() {
+            bail!("{cell} leakage {}: power is not a number", state.when);
+        }
+        groups.push(LeakagePower { when: state.when.clone(), value });
+    }
+    let mean = groups.iter().map(|g| g.value).sum::<f64>() / groups.len() as f64;
+    Ok((groups, mean))
 }
 
 /// The state with the largest mean of rise and fall, the first of equal
@@ -283,8 +312,84 @@ mod tests {
             levels: Vec::new(),
             edges: Vec::new(),
             pincaps: vec![PinCap { pin: "A".into(), ..cap(0, 1.0, 1.0) }],
+            leakage: Vec::new(),
         };
         let error = cell(&header, &desc, &raw, 1.0, &|_, _| true).unwrap_err().to_string();
         assert!(error.contains("B: no pin capacitance run"), "{error}");
+    }
+
+    fn state(when: &str, vpwr: f64, vpb: f64) -> LeakageState {
+        LeakageState {
+            when: when.into(),
+            inputs: Default::default(),
+            outputs: Default::default(),
+            phases: Vec::new(),
+            vpwr,
+            vpb,
+            runs: 1,
+        }
+    }
+
+    fn kit_like() -> Header {
+        Header::from_file(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/header_kit_like.lib"))).unwrap()
+    }
+
+    #[test]
+    fn leakage_in_the_header_unit() {
+        // 10 pA from VPWR at 1.8 V is 0.018 nW; 5 pA more from VPB adds 0.009 nW
+        let header = kit_like();
+        assert_eq!(header.leakage_power_unit.si, 1e-9);
+        let (groups, mean) = leakage(&header, "c", &[state("!A&!X", 10e-12, 0.0), state("A&X", 10e-12, 5e-12)]).unwrap();
+        assert_eq!(groups[0].when, "!A&!X");
+        assert!((groups[0].value - 0.018).abs() < 1e-12, "{}", groups[0].value);
+        assert!((groups[1].value - 0.027).abs() < 1e-12, "{}", groups[1].value);
+        assert!((mean - 0.0225).abs() < 1e-12);
+
+        // the supply's own voltage: VPB at 1.6 V and VPWR at 1.8 V
+        let mut header = kit_like();
+        header.voltage_map.iter_mut().filter(|(name, _)| name == "VPB").for_each(|(_, v)| *v = 1.6);
+        let (groups, _) = leakage(&header, "c", &[state("A&X", 10e-12, 5e-12)]).unwrap();
+        assert!((groups[0].value - 0.026).abs() < 1e-12, "{}", groups[0].value);
+    }
+
+    #[test]
+    fn leakage_mean_in_either_order() {
+        let header = kit_like();
+        let low = state("!A&!X", 2e-12, 1e-12);
+        let high = state("A&X", 30e-12, 4e-12);
+        let (_, forward) = leakage(&header, "c", &[low.clone(), high.clone()]).unwrap();
+        let (groups, backward) = leakage(&header, "c", &[high, low]).unwrap();
+        assert!((forward - backward).abs() < 1e-15 && (forward - 0.0333).abs() < 1e-12, "{forward} {backward}");
+        assert_eq!(groups[0].when, "A&X");
+    }
+
+    #[test]
+    fn no_leakage_state_or_supply_fails() {
+        let header = kit_like();
+        let error = leakage(&header, "c", &[]).unwrap_err().to_string();
+        assert!(error.contains("c: no leakage state"), "{error}");
+
+        // the cell does not assemble without one
+        let desc = CellDesc::from_file(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/ideal_and.toml"))).unwrap();
+        let mut raw = RawCell {
+            key: String::new(),
+            cell: "ideal_and".into(),
+            corner: "tt".into(),
+            vdd: 1.8,
+            levels: Vec::new(),
+            edges: Vec::new(),
+            pincaps: ["A", "B"].iter().map(|pin| PinCap { pin: pin.to_string(), ..cap(0, 1.0, 1.0) }).collect(),
+            leakage: Vec::new(),
+        };
+        let error = cell(&header, &desc, &raw, 1.0, &|_, _| true).unwrap_err().to_string();
+        assert!(error.contains("ideal_and: no leakage state"), "{error}");
+        raw.leakage.push(state("!A&!B&!Y", 1e-12, 1e-12));
+        let written = cell(&header, &desc, &raw, 1.0, &|_, _| true).unwrap();
+        assert_eq!(written.leakage_power.len(), 1);
+        assert!((written.cell_leakage_power.unwrap() - 0.0036).abs() < 1e-12);
+        let mut no_vpb = kit_like();
+        no_vpb.voltage_map.retain(|(name, _)| name != "VPB");
+        let error = leakage(&no_vpb, "c", &[state("A&X", 1e-12, 1e-12)]).unwrap_err().to_string();
+        assert!(error.contains("voltage_map has no VPB"), "{error}");
     }
 }

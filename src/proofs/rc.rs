@@ -355,7 +355,7 @@ pub fn simulate(header: &Header, corner: &str, solver: &Solver, folder: &Path) -
     };
     let log = ngspice::run_session(&session)?;
     let levels = ladder::fractions(header);
-    let raw = measure::read_log(&log, CELL, corner, header.vdd(), &levels, &deck.edges, &deck.pincaps)?;
+    let raw = measure::read_log(&log, CELL, corner, header.vdd(), &levels, &deck.edges, &deck.pincaps, &deck.leakages)?;
     let points = raw.edges.iter().flat_map(|e| &e.points).map(|p| point_report(header, &levels, p)).collect();
     Ok(Report { command: "alcurve rc".to_string(), vdd: header.vdd(), levels, points })
 }

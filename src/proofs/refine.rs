@@ -547,7 +547,7 @@ fn simulate(
             .result
             .as_ref()
             .map_err(|e| anyhow::anyhow!("{e:#}"))
-            .and_then(|_| measure::read_log(&outcome.log, cell, corner, header.vdd(), &levels, &deck.edges, &[]))
+            .and_then(|_| measure::read_log(&outcome.log, cell, corner, header.vdd(), &levels, &deck.edges, &[], &[]))
             .and_then(|raw| states::merge(header, part, raw));
         match raw {
             Ok(raw) => {
@@ -939,7 +939,7 @@ mod tests {
             points: deck::grid_points(&[0.01, 1.5], &[0.001, 0.1]).iter().map(|(s, c)| point(*s, *c)).collect(),
             side_states: None,
         };
-        let raw = RawCell { key: "sim-1".into(), cell: "c".into(), corner: "tt".into(), vdd: 1.8, levels: vec![0.5], edges: vec![edge], pincaps: Vec::new() };
+        let raw = RawCell { key: "sim-1".into(), cell: "c".into(), corner: "tt".into(), vdd: 1.8, levels: vec![0.5], edges: vec![edge], pincaps: Vec::new(), leakage: Vec::new() };
         std::fs::write(&path, serde_json::to_string(&raw).unwrap()).unwrap();
         let plan = plan("Q-CLK", &[0.01, 1.5], &[0.001, 0.1]);
         let fresh = || Store::read(&folder.join("store.json"), "k", "c", "tt", &[0.5]).unwrap();

@@ -10,6 +10,7 @@ use anyhow::{Context, Result, bail};
 use crate::data::cells::{CellDesc, EdgeDesc, PinCapDesc, Sense};
 use crate::data::ladder;
 use crate::liberty::header::{ArcGrid, Header};
+use crate::simulation::leakage::{self, LeakageRun};
 
 pub const CELL_TEMPLATE: &str = include_str!("../../templates/cell.sp");
 pub const EDGE_TEMPLATE: &str = include_str!("../../templates/edge.sp");
@@ -89,6 +90,8 @@ pub struct Deck {
     pub edges: Vec<EdgeRun>,
     /// the pin capacitance runs, in deck order
     pub pincaps: Vec<PinCapRun>,
+    /// the leakage runs, in deck order
+    pub leakages: Vec<LeakageRun>,
 }
 
 pub fn net(pin: &str) -> String {
@@ -127,7 +130,7 @@ fn list(values: &[f64]) -> String {
 }
 
 /// PWL points of one input through the init phases, as (time, volts) text pairs.
-fn phase_points(pin: &str, phases: &[BTreeMap<String, u8>], vdd: f64) -> Result<(Vec<(String, String)>, u8)> {
+pub(crate) fn phase_points(pin: &str, phases: &[BTreeMap<String, u8>], vdd: f64) -> Result<(Vec<(String, String)>, u8)> {
     let mut value = *phases[0].get(pin).with_context(|| format!("first phase sets no {pin}"))?;
     let mut points = vec![("0".to_string(), format!("{}", value as f64 * vdd))];
     for (k, phase) in phases.iter().enumerate().skip(1) {
@@ -143,7 +146,7 @@ fn phase_points(pin: &str, phases: &[BTreeMap<String, u8>], vdd: f64) -> Result<
     Ok((points, value))
 }
 
-fn pwl(points: &[(String, String)]) -> String {
+pub(crate) fn pwl(points: &[(String, String)]) -> String {
     points.iter().map(|(t, v)| format!("{t} {v}")).collect::<Vec<_>>().join(" ")
 }
 
@@ -175,7 +178,7 @@ pub(crate) fn input_threshold(header: &Header, rise_in: bool) -> f64 {
     (if rise_in { header.thresholds.input_rise } else { header.thresholds.input_fall }) / 100.0
 }
 
-fn zero_loads(cell: &CellDesc) -> String {
+pub(crate) fn zero_loads(cell: &CellDesc) -> String {
     cell.outputs.iter().map(|o| format!("alter cl_{} = 0", net(o))).collect::<Vec<_>>().join("\n    ")
 }
 
@@ -287,7 +290,7 @@ pub struct PinCapRun {
 }
 
 /// Phases as text for the deck, `CLK=0 D=0, CLK=1`.
-fn phases_text(phases: &[BTreeMap<String, u8>]) -> String {
+pub(crate) fn phases_text(phases: &[BTreeMap<String, u8>]) -> String {
     let phase = |p: &BTreeMap<String, u8>| p.iter().map(|(pin, level)| format!("{pin}={level}")).collect::<Vec<_>>().join(" ");
     phases.iter().map(phase).collect::<Vec<_>>().join(", ")
 }
@@ -341,7 +344,7 @@ fn pincap_block(setup: &Setup, cell: &CellDesc, pincap: &PinCapDesc, state: usiz
 }
 
 /// The whole deck of a cell: every arc and edge over its grid, then the pin
-/// capacitance runs.
+/// capacitance and leakage runs.
 pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<Deck> {
     deck(setup, cell, grids, &Sample::Grid)
 }
@@ -372,7 +375,7 @@ pub fn hash(parts: &[&str]) -> String {
 }
 
 /// Every arc and edge at the points listed for its arc, and no pin
-/// capacitance run.
+/// capacitance or leakage run.
 pub fn points_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], points: &BTreeMap<String, Vec<(f64, f64)>>) -> Result<Deck> {
     deck(setup, cell, grids, &Sample::Points(points))
 }
@@ -447,12 +450,18 @@ pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample) 
             pincaps.push(PinCapRun { pin: pincap.pin.clone(), state, phases });
         }
     }
+    let mut leakages = Vec::new();
+    if matches!(sample, Sample::Grid) {
+        let (text, runs) = leakage::blocks(setup, cell, &leakage::Window::STANDARD)?;
+        blocks.push_str(&text);
+        leakages = runs;
+    }
 
     let mut values = head_values(setup, cell, &format!("alcurve {} {}", cell.cell, header.operating_conditions.name))?;
     let loads = cell.outputs.iter().map(|o| format!("cl_{} {} 0 0", net(o), net(o))).collect::<Vec<_>>().join("\n");
     values.insert("loads", loads);
     values.insert("points", blocks.trim_end().to_string());
-    Ok(Deck { text: fill(CELL_TEMPLATE, &values)?, edges, pincaps })
+    Ok(Deck { text: fill(CELL_TEMPLATE, &values)?, edges, pincaps, leakages })
 }
 
 /// What every deck of a cell opens with: title, models, netlist, options,

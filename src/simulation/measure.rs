@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// measure.rs: POINT and PINCAP lines of an ngspice log to raw results
+// measure.rs: POINT, PINCAP and LEAKAGE lines of a log to raw results
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
@@ -8,6 +8,7 @@ use anyhow::{Context, Result, bail};
 use crate::data::cells::Sense;
 use crate::data::raw::{EdgeResult, PinCap, Point, RawCell};
 use crate::simulation::deck::{EdgeRun, PinCapRun};
+use crate::simulation::leakage::{self, LeakageRun};
 
 /// A waveform that comes back past a level it crossed by more than this
 /// share of VDD is a glitch; less is solver noise.
@@ -64,6 +65,7 @@ pub fn read_log(
     levels: &[f64],
     runs: &[EdgeRun],
     pincaps: &[PinCapRun],
+    leakages: &[LeakageRun],
 ) -> Result<RawCell> {
     let mut edges: Vec<EdgeResult> = runs
         .iter()
@@ -79,6 +81,7 @@ pub fn read_log(
         })
         .collect();
     let mut caps = Vec::new();
+    let mut readings = Vec::new();
     let mut pending_errors: Vec<String> = Vec::new();
     let mut done = false;
 
@@ -115,6 +118,13 @@ pub fn read_log(
                 bail!("{at}: ngspice: {}", pending_errors.join(" | "));
             }
             caps.push(read_pincap(&f, &at, vdd)?);
+        } else if let Some(rest) = trimmed.strip_prefix("LEAKAGE ") {
+            let f = fields(rest);
+            let at = leakage::line_label(cell, &f, leakages);
+            if !pending_errors.is_empty() {
+                bail!("{at}: ngspice: {}", pending_errors.join(" | "));
+            }
+            readings.push(leakage::read_line(&f, &at, vdd, leakages)?);
         } else if trimmed.starts_with("DONE ") {
             done = true;
         } else if is_error_line(trimmed) {
@@ -158,10 +168,11 @@ pub fn read_log(
     if caps.len() != pincaps.len() {
         bail!("{cell}: {} pin capacitance lines, {} expected", caps.len(), pincaps.len());
     }
+    let leakage = leakage::states(cell, leakages, &readings)?;
     if !done {
         bail!("{cell}: the session did not reach its end");
     }
-    Ok(RawCell { key: String::new(), cell: cell.to_string(), corner: corner.to_string(), vdd, levels: levels.to_vec(), edges, pincaps: states })
+    Ok(RawCell { key: String::new(), cell: cell.to_string(), corner: corner.to_string(), vdd, levels: levels.to_vec(), edges, pincaps: states, leakage })
 }
 
 /// threshold time of the event ramp after its start
@@ -302,7 +313,7 @@ mod tests {
 
     fn read(lines: &[String]) -> Result<RawCell> {
         let pincap = PinCapRun { pin: "CLK".into(), state: 0, phases: vec![BTreeMap::from([("CLK".to_string(), 0)])] };
-        read_log(&lines.join("\n"), "c", "tt", VDD, &LEVELS, &[run()], &[pincap])
+        read_log(&lines.join("\n"), "c", "tt", VDD, &LEVELS, &[run()], &[pincap], &[])
     }
 
     fn error(lines: &[String]) -> String {

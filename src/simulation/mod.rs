@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 pub mod deck;
+pub mod leakage;
 pub mod measure;
 pub mod ngspice;
 pub mod states;

@@ -50,7 +50,7 @@ pub fn run_session(session: &Session) -> Result<String> {
     let step = (session.points / 10).max(1);
     for line in BufReader::new(stdout).lines() {
         let line = line.context("ngspice: unreadable output")?;
-        if line.starts_with("POINT ") || line.starts_with("PINCAP ") || line.starts_with("PLAYBACK ") {
+        if ["POINT ", "PINCAP ", "LEAKAGE ", "PLAYBACK "].iter().any(|tag| line.starts_with(tag)) {
             done += 1;
             if done.is_multiple_of(step) || done == session.points {
                 eprintln!("  {}: {done}/{} points", session.name, session.points);

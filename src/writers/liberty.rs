@@ -262,6 +262,7 @@ fn tables(timing: &Timing) -> Vec<(&'static str, &Table)> {
 fn write_cell(out: &mut Out, templates: &Templates, cell: &Cell) {
     out.open(&format!("cell ({})", quote(&cell.name)));
     out.simple("area", &number(cell.area));
+    write_leakage(out, cell);
     optional(out, "clock_gating_integrated_cell", &cell.clock_gating_integrated_cell);
     if let Some(ff) = &cell.ff {
         write_ff(out, ff);
@@ -300,6 +301,18 @@ fn write_cell(out: &mut Out, templates: &Templates, cell: &Cell) {
         write_test_cell(out, test_cell);
     }
     out.close();
+}
+
+fn write_leakage(out: &mut Out, cell: &Cell) {
+    if let Some(mean) = cell.cell_leakage_power {
+        out.simple("cell_leakage_power", &number(mean));
+    }
+    for group in &cell.leakage_power {
+        out.open("leakage_power ()");
+        out.simple("value", &number(group.value));
+        out.simple("when", &quote(&group.when));
+        out.close();
+    }
 }
 
 fn write_ff(out: &mut Out, ff: &Ff) {
@@ -425,7 +438,7 @@ fn write_ecsm(out: &mut Out, name: &str, waveform: &EcsmWaveform) {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::data::model::{Ff, Latch, Statetable};
+    use crate::data::model::{Ff, LeakagePower, Latch, Statetable};
     use crate::liberty::header::{OperatingConditions, Thresholds, Unit};
 
     fn unit(text: &str) -> Unit {
@@ -684,5 +697,37 @@ mod tests {
         assert_eq!(number(0.00144562), "0.00144562");
         assert_eq!(number(-3.0e-8), "-0.00000003");
         assert_eq!(number_list(&[0.5, 2.0]), "\"0.5, 2\"");
+    }
+
+    #[test]
+    fn leakage_groups_after_area() {
+        let mut flop = cell("flop", Vec::new());
+        flop.cell_leakage_power = Some(0.0225);
+        flop.leakage_power = vec![
+            LeakagePower { when: "!CLK&D&Q".to_string(), value: 0.018 },
+            LeakagePower { when: "CLK&D&Q".to_string(), value: 0.027 },
+        ];
+        let text = write_library(&header(), &library(vec![flop]));
+        let expected = [
+            "    cell (\"flop\") {",
+            "        area : 3.75;",
+            "        cell_leakage_power : 0.0225;",
+            "        leakage_power () {",
+            "            value : 0.018;",
+            "            when : \"!CLK&D&Q\";",
+            "        }",
+            "        leakage_power () {",
+            "            value : 0.027;",
+            "            when : \"CLK&D&Q\";",
+            "        }",
+            "        pin (\"Y\") {",
+        ]
+        .join("\n");
+        assert!(text.contains(&expected), "{text}");
+
+        // none where the cell has none
+        let text = write_library(&header(), &library(vec![cell("inv", Vec::new())]));
+        assert!(!text.contains("leakage_power ("), "{text}");
+        assert!(!text.contains("cell_leakage_power"), "{text}");
     }
 }
