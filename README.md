@@ -239,6 +239,33 @@ with the largest mean of rise and fall is written, its `rise_capacitance` and
 `fall_capacitance` with it, and every state stays in the raw results with the phases that set
 it.
 
+Leakage power is taken in every state of a cell's inputs and stored value, in the cell's own
+session after the pin capacitance runs. The `[leakage]` table of the cell file lists under
+`store` the phases that set each stored value (the first phase sets every input) and under
+`order` every input once, in the order in which the inputs are then set to a vector, one phase
+a pin. Every stored value is run with every input vector, which gives 32 runs for sdfxtp_1.
+Clocks come first in `order`, so that a rising clock captures the stored value again rather
+than new data, and an opening latch passes it before D moves. Outputs carry no load. After the
+last phase the cell rests for 1 ms, and the currents drawn from VPWR and VPB are averaged over
+the next 1 ms with a step bound of 10 µs. The rest is long because a node between two off
+transistors of a stack charges through leakage alone and takes some hundred microseconds to
+settle. ngspice places gmin across every junction, and at its default of 1e-12 S a
+reverse-biased junction carries 1.8 pA, about what a whole flop leaks. gmin is therefore
+1e-18 S during these runs, and the session's own value is set back after each. A test runs
+dfxbp_2 again with a 2 ms window and with a 1 µs step bound, and every current of every state
+must agree within 5 %.
+
+Every input and output is measured at the end of the window. A run fails, naming its state,
+where an output is not within 10 % of a rail, an input is off its rail by more than that, or
+the VPWR current is not drawn from the supply (zero or negative). The `when` of a run holds
+the inputs and the measured outputs in the cell's pin order, inputs first (for example
+`!CLK&D&!Q&Q_N`). Runs that give the same `when`, such as every clear of dfrtp_4 or an open
+latch, are kept once (the first), and `alcurve sim` prints how many runs each state had. A
+state's `leakage_power` is the sum over VPWR and VPB of the supply's voltage_map value times
+its current, in the header's leakage_power_unit, and `cell_leakage_power` is the mean over the
+states. The raw results keep each state's input vector, measured outputs, phases and both
+currents. `alcurve lib` fails on a cell with no leakage state.
+
 ## 6. Repository
 
 | path | holds |
@@ -246,7 +273,7 @@ it.
 | `src/main.rs`, `src/kit.rs`, `src/project.rs` | the command line, the kit's files, the project's settings and pending list |
 | `src/liberty/` | the Liberty reader and the kit header |
 | `src/data/` | cell descriptions, raw results, the ladder, axes, interpolation and the library's data types |
-| `src/simulation/` | decks, ngspice sessions, log reading and side states |
+| `src/simulation/` | decks, ngspice sessions, log reading, side states and leakage runs |
 | `src/library/` | NLDM and ECSM tables, and the library assembled from raw results and the pending list |
 | `src/writers/` | the Liberty writer |
 | `src/proofs/` | the RC proof, unseen points, the ECSM check, playback, the half-TMAX proof, refine, the histograms and the library comparison |
