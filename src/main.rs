@@ -292,7 +292,8 @@ fn run_decks(context: &Inputs, runs: &[(&CellDesc, deck::Deck, PathBuf)], jobs: 
         .map(|(cell, deck, folder)| {
             let points = deck.edges.iter().map(|e| e.points.len()).sum::<usize>()
                 + deck.pincaps.len()
-                + deck.inputs.iter().map(|i| i.slews.len()).sum::<usize>();
+                + deck.inputs.iter().map(|i| i.slews.len()).sum::<usize>()
+                + deck.leakages.len();
             eprintln!("{}: {points} points", cell.cell);
             Session { name: cell.cell.clone(), folder: folder.clone(), deck: deck.text.clone(), points }
         })
@@ -303,7 +304,7 @@ fn run_decks(context: &Inputs, runs: &[(&CellDesc, deck::Deck, PathBuf)], jobs: 
         .zip(runs)
         .map(|(outcome, (cell, deck, _))| {
             outcome.result.as_ref().map_err(|e| anyhow::anyhow!("{e:#}"))?;
-            let raw = measure::read_log(&outcome.log, &cell.cell, context.corner.name, context.header.vdd(), &levels, &deck.edges, &deck.pincaps, &deck.inputs)?;
+            let raw = measure::read_log(&outcome.log, &cell.cell, context.corner.name, context.header.vdd(), &levels, &deck.edges, &deck.pincaps, &deck.inputs, &deck.leakages)?;
             states::merge(&context.header, cell, raw)
         })
         .collect()
@@ -334,6 +335,11 @@ fn sim_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<us
                     if let Some(side) = &edge.side_states {
                         eprintln!("{} {} {}: {}", cell.cell, edge.arc, edge.edge, side_state_summary(side));
                     }
+                }
+                let runs = raw.leakage.iter().map(|s| s.runs).sum::<usize>();
+                eprintln!("{}: {} leakage states from {runs} runs", cell.cell, raw.leakage.len());
+                for state in &raw.leakage {
+                    eprintln!("{} leakage {}: {} runs, VPWR {:.4e} A, VPB {:.4e} A", cell.cell, state.when, state.runs, state.vpwr, state.vpb);
                 }
                 raw.key = key;
                 let path = raw_path(build, corner, &cell.cell);
@@ -719,7 +725,7 @@ fn check_energy_command(context: &Inputs, build: &Path, names: &[String], jobs: 
             outcome.result.as_ref().map_err(|e| anyhow::anyhow!("{e:#}"))?;
 
             // every side state is kept: the check takes the state that the grid run chose
-            let long = measure::read_log(&outcome.log, &part.cell, corner, vdd, &levels, &deck.edges, &[], &[])?;
+            let long = measure::read_log(&outcome.log, &part.cell, corner, vdd, &levels, &deck.edges, &[], &[], &[])?;
             let arc = &part.arcs[0];
             let edge = &arc.edges[0];
             let grid = raw

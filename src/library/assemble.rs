@@ -93,7 +93,7 @@ mod tests {
 
     use super::*;
     use crate::data::ladder;
-    use crate::data::raw::{EdgeResult, InputEnergy, InputEvent, OutputLevels, PinCap, Point};
+    use crate::data::raw::{EdgeResult, InputEnergy, InputEvent, LeakageState, OutputLevels, PinCap, Point};
 
     fn case(name: &str) -> std::path::PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
@@ -168,6 +168,15 @@ mod tests {
                         .collect(),
                 })
                 .collect(),
+            leakage: vec![LeakageState {
+                when: "!A&!B&!Y".into(),
+                inputs: Default::default(),
+                outputs: Default::default(),
+                phases: Vec::new(),
+                vpwr: 1e-11,
+                vpb: 1e-12,
+                runs: 1,
+            }],
         }
     }
 

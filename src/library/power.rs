@@ -41,10 +41,25 @@ pub fn state_before(phases: &[BTreeMap<String, u8>], outputs: &[OutputLevels], v
     state
 }
 
-/// The settled VPWR current of each state of a cell, from its leakage runs.
+/// The settled VPWR current of a state of the cell, from its leakage run
+/// with the same input and output levels.
 pub fn leakage_lookup(raw: &RawCell) -> impl Fn(&State) -> Result<f64> + '_ {
-    let _ = raw;
-    |_: &State| Ok(0.0)
+    move |state: &State| {
+        let level = |volts: f64| u8::from(volts > 0.5 * raw.vdd);
+        let found: Vec<_> = raw
+            .leakage
+            .iter()
+            .filter(|l| {
+                l.inputs.iter().all(|(pin, value)| state.get(pin) == Some(value))
+                    && l.outputs.iter().all(|(pin, volts)| state.get(pin) == Some(&level(*volts)))
+            })
+            .collect();
+        match found.as_slice() {
+            [one] => Ok(one.vpwr),
+            [] => bail!("{}: no leakage state has {state:?}", raw.cell),
+            _ => bail!("{}: {} leakage states have {state:?}", raw.cell, found.len()),
+        }
+    }
 }
 
 /// Energy drawn from VPWR over the window, joules.
@@ -277,6 +292,26 @@ mod tests {
         // the pin high before its rise
         let high = energy(0, "D=1, CLK=0", 2e-15, 4e-15, 0.0);
         assert!(input_group(VDD, "D", &[&high], &leak).is_err());
+    }
+
+    #[test]
+    fn leakage_of_a_state() {
+        let entry = |when: &str, d: u8, q: f64, vpwr: f64| crate::data::raw::LeakageState {
+            when: when.into(),
+            inputs: BTreeMap::from([("D".to_string(), d)]),
+            outputs: BTreeMap::from([("Q".to_string(), q)]),
+            phases: Vec::new(),
+            vpwr,
+            vpb: 1e-11,
+            runs: 1,
+        };
+        let raw = RawCell { cell: "c".into(), vdd: VDD, leakage: vec![entry("!D&!Q", 0, 0.0, 1e-12), entry("D&Q", 1, 1.8, 3e-12)], ..Default::default() };
+        let lookup = leakage_lookup(&raw);
+        let state = |d: u8, q: u8| BTreeMap::from([("D".to_string(), d), ("Q".to_string(), q)]);
+        assert_eq!(lookup(&state(1, 1)).unwrap(), 3e-12);
+        assert_eq!(lookup(&state(0, 0)).unwrap(), 1e-12);
+        assert!(lookup(&state(1, 0)).is_err());
+        assert!(lookup(&BTreeMap::new()).is_err());
     }
 
     #[test]

@@ -547,7 +547,7 @@ fn simulate(
             .result
             .as_ref()
             .map_err(|e| anyhow::anyhow!("{e:#}"))
-            .and_then(|_| measure::read_log(&outcome.log, cell, corner, header.vdd(), &levels, &deck.edges, &[], &[]))
+            .and_then(|_| measure::read_log(&outcome.log, cell, corner, header.vdd(), &levels, &deck.edges, &[], &[], &[]))
             .and_then(|raw| states::merge(header, part, raw));
         match raw {
             Ok(raw) => {

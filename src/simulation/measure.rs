@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// measure.rs: POINT and PINCAP lines of an ngspice log to raw results
+// measure.rs: POINT, PINCAP and LEAKAGE lines of a log to raw results
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
@@ -8,6 +8,7 @@ use anyhow::{Context, Result, bail};
 use crate::data::cells::Sense;
 use crate::data::raw::{EdgeResult, InputEnergy, InputEvent, OutputLevels, PinCap, Point, RawCell};
 use crate::simulation::deck::{EdgeRun, InputRun, PinCapRun};
+use crate::simulation::leakage::{self, LeakageRun};
 
 /// A waveform that comes back past a level it crossed by more than this
 /// share of VDD is a glitch; less is solver noise.
@@ -69,6 +70,7 @@ pub fn read_log(
     runs: &[EdgeRun],
     pincaps: &[PinCapRun],
     inputs: &[InputRun],
+    leakages: &[LeakageRun],
 ) -> Result<RawCell> {
     let mut edges: Vec<EdgeResult> = runs
         .iter()
@@ -86,6 +88,7 @@ pub fn read_log(
     let mut caps = Vec::new();
     let mut input_energies: Vec<InputEnergy> =
         inputs.iter().map(|r| InputEnergy { pin: r.pin.clone(), state: r.state, phases: r.phases.clone(), outputs: BTreeMap::new(), events: Vec::new() }).collect();
+    let mut readings = Vec::new();
     let mut pending_errors: Vec<String> = Vec::new();
     let mut done = false;
 
@@ -146,6 +149,13 @@ pub fn read_log(
                     energy.outputs.insert(output.clone(), first.with_context(|| format!("{at}: {output} garbled"))?);
                 }
             }
+        } else if let Some(rest) = trimmed.strip_prefix("LEAKAGE ") {
+            let f = fields(rest);
+            let at = leakage::line_label(cell, &f, leakages);
+            if !pending_errors.is_empty() {
+                bail!("{at}: ngspice: {}", pending_errors.join(" | "));
+            }
+            readings.push(leakage::read_line(&f, &at, vdd, leakages)?);
         } else if trimmed.starts_with("DONE ") {
             done = true;
         } else if is_error_line(trimmed) {
@@ -196,6 +206,7 @@ pub fn read_log(
             bail!("{cell} input energy {} state {}: slews {found:?} in the log, {:?} expected", run.pin, run.state, run.slews);
         }
     }
+    let leakage = leakage::states(cell, leakages, &readings)?;
     if !done {
         bail!("{cell}: the session did not reach its end");
     }
@@ -208,6 +219,7 @@ pub fn read_log(
         edges,
         pincaps: states,
         input_energies,
+        leakage,
     })
 }
 
@@ -456,7 +468,7 @@ mod tests {
             slews: vec![0.01, 0.5],
             outputs: vec!["Q".into()],
         };
-        read_log(&lines.join("\n"), "c", "tt", VDD, &LEVELS, &[run()], &[pincap], &[input])
+        read_log(&lines.join("\n"), "c", "tt", VDD, &LEVELS, &[run()], &[pincap], &[input], &[])
     }
 
     fn error(lines: &[String]) -> String {
