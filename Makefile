@@ -14,15 +14,16 @@ export PDK_ROOT    ?= /opt/pdk
 export TMPDIR      ?= /tmp
 
 ALCURVE := target/release/alcurve
+RUN     ?= make of commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 PYTHON  := .venv/bin/python
 
-.PHONY: all setup build sim lib rc direct refine check-ecsm check-playback check-tmax plots histo datasheet plot-energy check
+.PHONY: all setup build sim lib rc direct refine check-ecsm check-energy check-playback check-tmax plots histo datasheet plot-energy check
 
 # ---------------------------------------------------------------------------
 # main job: every described cell at the corner
 # ---------------------------------------------------------------------------
 
-all: setup build sim lib
+all: setup build sim lib datasheet
 
 setup:
 	bash scripts/setup.sh
@@ -55,6 +56,9 @@ check-ecsm: build
 check-playback: build
 	$(ALCURVE) check playback --corner $(CORNER) --jobs $(JOBS)
 
+check-energy: build
+	$(ALCURVE) check energy --corner $(CORNER) --jobs $(JOBS)
+
 check-tmax: build
 	$(ALCURVE) check tmax --corner $(CORNER) --jobs $(JOBS) --cell sky130_fd_sc_hd__dfrtp_4
 
@@ -68,7 +72,7 @@ histo: build
 
 # RUN names the run in the datasheet
 datasheet: build
-	$(ALCURVE) datasheet --corner $(CORNER) $(if $(RUN),--run "$(RUN)")
+	$(ALCURVE) datasheet --corner $(CORNER) --run "$(RUN)"
 
 plot-energy:
 	$(PYTHON) scripts/plot_energy.py --build build --corner $(CORNER)

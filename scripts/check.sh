@@ -35,17 +35,22 @@ step() {
     fi
 }
 
-# accuracy checks may never stand on the pending list
+# accuracy checks may never stand on the pending list; of the arcs items,
+# only the rough energy, leakage and capacitance comparisons may, and only
+# as a row on signoff itself ('tool:')
 pending_guard() {
     if [ ! -f signoff/pending ]; then
         echo "pending: signoff/pending is missing"
         return 1
     fi
-    if grep -E '^\s*(alcurve:(reference|arcs)|check:)' signoff/pending; then
+    local rough='^\s*alcurve:arcs:[^ ]*/(energy|leakage|capacitance)/[^ ]*\s+tool: '
+    if grep -E '^\s*(alcurve:(reference|arcs)|check:)' signoff/pending | grep -v -E "$rough"; then
         echo "pending: an accuracy check stands on the list"
         return 1
     fi
 }
+
+commit=$(git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
 cell_args=()
 for cell in $cells; do
@@ -57,10 +62,13 @@ step rc           "$alcurve" rc --corner "$corner"
 step sim          "$alcurve" sim --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step direct       "$alcurve" direct --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step lib          "$alcurve" lib --corner "$corner"
+step check-energy "$alcurve" check energy --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
+step datasheet    "$alcurve" datasheet --corner "$corner" --run "make check of commit $commit"
 step check-ecsm   "$alcurve" check ecsm --corner "$corner" "${cell_args[@]}"
 step playback     "$alcurve" check playback --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step check-tmax   "$alcurve" check tmax --corner "$corner" --jobs "$jobs" --cell sky130_fd_sc_hd__dfrtp_4
 step plots        "$python" scripts/plot_ecsm.py --build build --corner "$corner"
+step plot-energy  "$python" scripts/plot_energy.py --build build --corner "$corner"
 step cargo-test   cargo test --release --locked
 step signoff      signoff run signoff/alcurve.toml
 step histo        "$alcurve" histo --corner "$corner"

@@ -258,3 +258,58 @@ fn playback_path_against_two_written_delays() {
     let (rise, fall) = (sums[0], sums[1]);
     assert!((rise.0 - fall.1).abs() > 0.1 * rise.0 && (fall.0 - rise.1).abs() > 0.1 * fall.0, "rise {rise:?} and fall {fall:?} too close to tell apart");
 }
+
+/// An internal_power table's values[i][j] of a written pin: the input's own
+/// group where `related_pin` is None.
+fn power_entry(library: &Group, cell: &str, pin: &str, related_pin: Option<&str>, table: &str, i: usize, j: usize) -> f64 {
+    let cell = library.groups("cell").find(|c| c.args == [cell]).expect("cell");
+    let pin = cell.groups("pin").find(|p| p.args == [pin]).expect("pin");
+    let group = pin.groups("internal_power").find(|g| g.simple("related_pin") == related_pin).expect("internal_power");
+    let table = group.groups(table).next().unwrap_or_else(|| panic!("no {table}"));
+    let rows = table.complex("values").expect("values");
+    numbers(&rows[i]).unwrap()[j]
+}
+
+fn raw_cell(cell: &str) -> alcurve::data::raw::RawCell {
+    let path = root().join("build/tt/raw").join(format!("{cell}.json"));
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e} (alcurve sim writes it first)", path.display()));
+    serde_json::from_str(&text).expect("raw results")
+}
+
+#[test]
+fn dfxbp2_capture_is_shared_by_q_and_q_n() {
+    // the capture that raises Q at the fastest slew and least load, by hand
+    // from the raw record: supply energy less Q's load charge
+    let (_, text) = built_library();
+    let library = parse_liberty(&text).expect("written library");
+    let cell = "sky130_fd_sc_hd__dfxbp_2";
+    let raw = raw_cell(cell);
+    let rise = raw.edges.iter().find(|e| e.arc == "Q-CLK" && e.edge == "rise").expect("Q rise");
+    let point = &rise.points[0];
+    let q = point.outputs.iter().find(|o| o.pin == "Q").expect("Q levels");
+    let event = raw.vdd * point.supply_charge - point.load * 1e-12 * raw.vdd * q.window_end;
+
+    // CLK's group, Q's rise and Q_N's fall hold it once; Q and Q_N hold half each
+    let clk = power_entry(&library, cell, "CLK", None, "rise_power", 0, 0);
+    let q_rise = power_entry(&library, cell, "Q", Some("CLK"), "rise_power", 0, 0);
+    let q_n_fall = power_entry(&library, cell, "Q_N", Some("CLK"), "fall_power", 0, 0);
+    let written = (clk + q_rise + q_n_fall) * 1e-12;
+    assert!((written - event).abs() < 0.01e-15, "written {written:e} J, one capture {event:e} J");
+    assert!((q_rise - q_n_fall).abs() < 1e-6, "Q {q_rise} and Q_N {q_n_fall} pJ");
+}
+
+#[test]
+fn negative_energy_is_written_as_it_is() {
+    // RESET_B rising while the flop is cleared pushes charge back into VPWR
+    let (_, text) = built_library();
+    let library = parse_liberty(&text).expect("written library");
+    let cell = "sky130_fd_sc_hd__dfrtp_4";
+    let written = power_entry(&library, cell, "RESET_B", None, "rise_power", 0, 0);
+    let raw = raw_cell(cell);
+    let runs: Vec<_> = raw.input_energies.iter().filter(|e| e.pin == "RESET_B").collect();
+    let mean = runs.iter().map(|r| raw.vdd * r.events[0].rise_charge).sum::<f64>() / runs.len() as f64;
+    assert!(written < 0.0, "RESET_B rise_power {written} pJ");
+
+    // leakage over the window is some attojoules, far under the written digits' step
+    assert!((written * 1e-12 - mean).abs() < 0.01e-15, "written {written} pJ, runs {mean:e} J");
+}

@@ -20,7 +20,7 @@ pub const WINDOW_SCALE: f64 = 3.0;
 /// Largest difference allowed, joules.
 pub const BOUND_JOULES: f64 = 2e-15;
 
-/// The cell cut to its first arc and first edge, that arc's grid, and the
+/// The cell cut to its first arc, both edges, that arc's grid, and the
 /// points of the check: the largest load at the fastest and slowest slew.
 pub fn check_part(cell: &CellDesc, grids: &[ArcGrid]) -> Result<(CellDesc, Vec<ArcGrid>, BTreeMap<String, Vec<(f64, f64)>>)> {
     let arc = cell.arcs.first().with_context(|| format!("{}: no arc", cell.cell))?;
@@ -33,7 +33,6 @@ pub fn check_part(cell: &CellDesc, grids: &[ArcGrid]) -> Result<(CellDesc, Vec<A
     let slowest = *grid.index_1.last().context("empty slew index")?;
     let mut part = cell.clone();
     part.arcs.truncate(1);
-    part.arcs[0].edges.truncate(1);
     let points = BTreeMap::from([(arc.name(), vec![(fastest, load), (slowest, load)])]);
     Ok((part, vec![grid.clone()], points))
 }

@@ -43,6 +43,9 @@ pub const HALF_ERROR_MAX: f64 = 0.01;
 pub const TEN_NINETY_ERROR_MAX: f64 = 0.01;
 pub const ENERGY_ERROR_MAX: f64 = 0.02;
 
+/// The internal energy of the ideal RC may lie this share of C VDD^2 from none.
+pub const INTERNAL_SHARE_MAX: f64 = 0.01;
+
 /// The RC as a cell: A ramps up, X rises through RESISTANCE_OHM.
 pub fn cell() -> Result<CellDesc> {
     let text = format!(
@@ -175,6 +178,8 @@ pub struct PointReport {
     pub half: Figure,
     pub ten_ninety: Figure,
     pub energy: Figure,
+    /// internal energy, joules: none in an ideal RC
+    pub internal: f64,
 }
 
 #[derive(Debug, Clone, Serialize)]
@@ -210,6 +215,7 @@ pub fn point_report(header: &Header, levels: &[f64], point: &Point) -> PointRepo
         half: Figure { measured: at(0.5), closed_form: std::f64::consts::LN_2 * tau },
         ten_ninety: Figure { measured: at(0.9) - at(0.1), closed_form: 9.0_f64.ln() * tau },
         energy: Figure { measured: vdd * point.supply_charge, closed_form: capacitance * vdd * vdd },
+        internal: crate::library::power::internal_energy(vdd, capacitance, point, 0.0).unwrap_or(f64::NAN),
     }
 }
 
@@ -292,6 +298,17 @@ pub fn judge(vdd: f64, levels: &[f64], point: &PointReport) -> Verdict {
         ("10-90 %", "ln9 RC", &point.ten_ninety, TEN_NINETY_ERROR_MAX, 1e-12, "ps"),
         ("energy", "C VDD^2", &point.energy, ENERGY_ERROR_MAX, 1e-15, "fJ"),
     ];
+
+    // every coulomb drawn goes into the load, so nothing is left inside
+    let full = point.capacitance * vdd * vdd;
+    verdict.lines.push(format!("  internal measured {:9.3} fJ  none, bound {:.3} fJ", point.internal / 1e-15, INTERNAL_SHARE_MAX * full / 1e-15));
+    if !within(point.internal, INTERNAL_SHARE_MAX * full) {
+        verdict.misses.push(format!(
+            "{at}: internal energy {:.3} fJ, past {} % of C VDD^2 from none",
+            point.internal / 1e-15,
+            INTERNAL_SHARE_MAX * 100.0
+        ));
+    }
     for (name, closed_name, figure, bound, scale, unit) in figures {
         let error = figure.error();
         verdict.lines.push(format!(
@@ -395,6 +412,7 @@ pub fn command(kit: &Kit, corner: &Corner, header: &Header, build: &Path) -> Res
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::data::raw::OutputLevels;
 
     fn header() -> Header {
         Header::from_file(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/header_kit_like.lib"))).unwrap()
@@ -416,6 +434,8 @@ mod tests {
             crossings,
             supply_charge: 0.1e-12 * header.vdd(),
             output_end: header.vdd(),
+            window_end: 8e-9,
+            outputs: vec![OutputLevels { pin: "X".into(), before: 0.0, end: header.vdd(), window_end: header.vdd() }],
             ..Default::default()
         }
     }
@@ -446,12 +466,32 @@ mod tests {
     #[test]
     fn energy_bound_is_two_percent() {
         let header = header();
+        // the output level moves with the charge, so the internal energy stays none
         let mut point = exact_point(&header);
         point.supply_charge *= 1.0199;
+        point.outputs[0].window_end *= 1.0199;
         assert!(misses(&header, &point).is_empty());
         point.supply_charge *= 1.0201 / 1.0199;
+        point.outputs[0].window_end *= 1.0201 / 1.0199;
         let found = misses(&header, &point);
         assert!(found.len() == 1 && found[0].contains("energy"), "{found:?}");
+    }
+
+    #[test]
+    fn internal_energy_bound_is_one_percent() {
+        // 100 fF at 1.8 V: C VDD^2 = 324 fJ, so 3.24 fJ from none
+        let header = header();
+        let mut point = exact_point(&header);
+        point.supply_charge *= 1.0099;
+        assert!(misses(&header, &point).is_empty());
+        point.supply_charge *= 1.0101 / 1.0099;
+        let found = misses(&header, &point);
+        assert!(found.len() == 1 && found[0].contains("internal energy 3.272 fJ"), "{found:?}");
+
+        // no output levels: no internal energy, a miss
+        let mut bare = exact_point(&header);
+        bare.outputs.clear();
+        assert!(misses(&header, &bare).iter().any(|m| m.contains("internal energy NaN")));
     }
 
     #[test]

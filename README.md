@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 | command | does |
 |---|---|
 | `make` | installs what is missing, builds, characterises every cell in `cells/` at tt and writes `build/lib/tt/alcurve_tt.lib` |
-| `make check` | the tests: the build, the RC proof, the characterisation of the six central cells and buf_2 (`CHECK_CELLS`), the direct runs of the six at unseen points, the library, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
+| `make check` | the tests: the build, the RC proof, the characterisation of the six central cells and buf_2 (`CHECK_CELLS`), the direct runs of the six at unseen points, the library, the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`.
@@ -52,6 +52,7 @@ The `alcurve` command line runs from the project's root.
 | `alcurve direct [--cell C] [--jobs N]` | as `alcurve sim` | `build/tt/direct/run/CELL/`, `build/tt/direct/CELL.json` |
 | `alcurve refine [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/` | `build/tt/refine/CELL.json` (every run refine made), `build/tt/refine/intervals.csv`, the `[[grid]]` tables at the end of `cells/CELL.toml`; prints a line a round and a table per arc, and fails at the point budget naming the interval it did not split |
 | `alcurve check tmax [--cell C] [--jobs N]` | as `alcurve direct` | `build/tt/step/CELL/`; prints each edge's largest move of a crossing at half TMAX, and fails past a tenth of the ECSM bound |
+| `alcurve check energy [--cell C] [--jobs N]` | the written library, `build/tt/raw/`, `signoff/pending`, as `alcurve sim` | `build/tt/energy/CELL/`, `build/check/energy_tt.csv`; prints each point's internal energy from the grid run and from a run with a window three times as long, and the sum of the written groups of the event; fails past 2 fJ on either |
 | `alcurve check ecsm [--cell C]` | the written library, `build/tt/direct/`, `build/tt/raw/`, `signoff/pending` | prints each edge's worst error; `build/check/ecsm_tt.csv` |
 | `alcurve check playback [--cell C] [--jobs N]` | the written library, as `alcurve direct`, the netlists of buf_2 and dfxbp_2 | `build/tt/playback/run/CELL/` (deck, log), `build/check/playback.csv`; prints each edge's worst error and where, and the points where buf_2 was driven alone, and fails naming every edge that misses |
 | `scripts/plot_ecsm.py` | `build/tt/raw/`, the plot waveforms of `build/tt/run/`, `build/tt/rc/rc.json` | `build/plots/*.png` |
@@ -240,6 +241,46 @@ sampled before the rise, before the fall and after it, moves by more than 1 % of
 with the largest mean of rise and fall is written, its `rise_capacitance` and
 `fall_capacitance` with it, and every state stays in the raw results with the phases that set
 it.
+
+Energy comes from the same runs as the timing tables. At every point the VPWR current is
+integrated from the start of the event's ramp to the end of its window, so that the supply
+energy is VDD times that charge. The window ends at the later of the ramp's end and the last
+entry of every switching output into 1 % of its rail (`meas ... cross=last` at 99 % or 1 % of
+VDD), and never at a fixed time. An output switches where it moves by more than half of VDD
+between the start of the event and t1, and a point fails where one does not lie within its
+band where the window ends, or settles after t1. The internal energy of a point is the supply
+energy less leakage over the window (the VPWR current of the state before the event, from the
+leakage runs below), less C_load x VDD x v_out at the window's end for each output that rose.
+That term is the charge delivered into the load so far, so the 1 % that a load still lacks at
+the window's end is not taken off as well. A falling output discharges its load into VGND, so
+nothing is taken off for it. Nothing is read from the kit's power tables.
+
+Each input also runs its events that move no output, in the cell's session: a rise, then a
+fall, at every slew of its power index, each window running from the ramp's start to 0.5 ns
+after its end. The states are those of the pin capacitance, or `energy_states` where the cell
+file gives them (the scan and enable flops take each select at both levels, because a toggle of
+the unselected input is the common case). The index is the union of index_1 of the arcs on the
+pin, or of every arc of the cell where none is. An input's `internal_power` holds, at each
+slew, the mean over its states of the internal energy of a rise and of a fall. buf_2's A moves
+X on every toggle, so A has no group.
+
+A power tool adds an input's group on every toggle of that pin and an output's group on every
+toggle of that output. Each output's `internal_power` on a related pin therefore holds, at each
+grid point, the event's internal energy less the related input's group at the same slew and
+edge, divided among the outputs that switched in the event. A capture of dfxbp_2 moves Q and
+Q_N, so each of their groups holds half of it, and CLK's group plus the Q and Q_N entries give
+the one simulated capture. A negative entry is written as it is. The tables are in the
+library's energy unit, voltage_unit times capacitive_load_unit (1 pJ for the kit's header), and
+the leakage figures in its leakage_power_unit (1 nW). The `power_lut_template`s are named for
+their indices like the timing templates.
+
+`alcurve check energy` runs the first edge of every cell again at its largest load, at the
+fastest and the slowest slew, with a window three times as long (the integral and every output
+level taken there, the simulation stopped three times as late). The internal energy of the
+second run must lie within 2 fJ of the first. At the same points the written groups of the
+event, the input's group at the event's edge plus the entry of each output that switched, must
+lie within 2 fJ of the second run's internal energy. The RC proof holds the internal energy of
+an ideal RC, in which every coulomb drawn goes into the load, within 1 % of C x VDD^2 of zero.
 
 Leakage power is taken in every state of a cell's inputs and stored value, in the cell's own
 session after the pin capacitance runs. The `[leakage]` table of the cell file lists under
