@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work, in two rounds, by readers who had only the
 requirements and the plan, and the built Release 2 was reviewed again on a fresh clone. The
 table keeps each failing case with its severity, the fix and the test or run that covers it. Status per finding is kept in the project's review table
-(Review table, section 1).
+(Review table, sections 1 to 3).
 
 .. list-table::
    :header-rows: 1
@@ -48,12 +48,12 @@ table keeps each failing case with its severity, the fix and the test or run tha
      - internal energy 0.01 C VDD squared low at large loads
      - medium
      - subtract C times the output voltage at the window's end
-     - not built yet (internal power)
+     - power::tests; measure::tests (window rule); alcurve check energy (a window three times as long, 2 fJ)
    * - DR-8
      - planted faults caught only at a favourable point
      - medium
      - shift and clean residual recorded at signoff's points for each fault
-     - Review table, section 3
+     - Review table, section 4
    * - DR-9
      - refinement left intervals above the bound
      - medium
@@ -93,12 +93,37 @@ table keeps each failing case with its severity, the fix and the test or run tha
      - dfxbp_2 capture energy written in both the Q and the Q_N groups, so a power tool counts it twice
      - medium
      - divide a capture's internal energy between Q and Q_N; hold their sum against one capture's supply energy
-     - not built yet (internal power)
+     - written_library::dfxbp2_capture_is_shared_by_q_and_q_n; alcurve check energy
    * - Second review, case 2
      - the reversed-ladder fault fails alcurve lib, so check ecsm never sees a faulty library
      - medium
      - order check of written waveforms in an alcurve check step that CI always runs; alcurve lib checks no order
      - ecsm::tests::a_reversed_waveform_is_not_monotone; the check-ecsm step of make check
+   * - DR-16
+     - the counter's D1 glitches at count 1 to 2, and STA's worst arrival takes the glitch's tail
+     - high
+     - ask OpenSTA for the launching edge of each settled D edge; glitches listed apart
+     - not built yet (whole paths)
+   * - DR-17
+     - an output fall of a single-stage cell at the fastest slew draws negative energy, which the plan refused
+     - high
+     - negative entries written as they are; only a failed window or measure is refused
+     - power::tests::negative_energy_is_kept; written_library::negative_energy_is_written_as_it_is (inv_1 with the support cells)
+   * - DR-18
+     - Icarus stops annotating at a COND it cannot parse
+     - high
+     - COND for OpenSTA only; Icarus reads a copy without COND
+     - not built yet (SDF and specify)
+   * - DR-19
+     - a CLK rise that moves nothing becomes CLK's group, and a power tool adds it to every capture again
+     - medium
+     - each output group holds the event less its related input's no-output group at the same slew
+     - energy::tests; alcurve check energy (input group plus output groups against one simulated event)
+   * - DR-20
+     - the SDF slew read as the worst over all arcs, or as the launching arc's
+     - medium
+     - per pin and edge, the greatest transition over the combinational and clock arcs into it
+     - not built yet (SDF)
    * - Release 2 review, item 1
      - a new user's PATH puts Debian's externally managed python3 first, so pip refuses matplotlib and make check never starts
      - high

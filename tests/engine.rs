@@ -63,16 +63,28 @@ fn every_measure_is_anchored_at_the_event() {
     let mut edge_measures = 0;
     let mut in_pincap = false;
     let mut in_leakage = false;
+    let mut in_input = false;
     let mut leakage_measures = 0;
+    let mut input_measures = 0;
     for line in deck.text.lines().map(str::trim) {
         if line.starts_with("* pin capacitance") {
             in_pincap = true;
+        } else if line.starts_with("* internal energy of") {
+            (in_pincap, in_input) = (false, true);
         } else if line.starts_with("* leakage") {
-            (in_pincap, in_leakage) = (false, true);
+            (in_pincap, in_input, in_leakage) = (false, false, true);
         } else if line.starts_with("* ") && line.contains(": event ") {
             in_pincap = false;
         }
         if !line.starts_with("meas tran") {
+            continue;
+        }
+        if in_input {
+            // each ramp's charge from its start, outputs at the windows' bounds
+            let charge = line.ends_with("integ i(vvpwr) from=$&tr0 to=$&tf0") || line.ends_with("integ i(vvpwr) from=$&tf0 to=$&tf2");
+            let output = line.contains(" find v(q") && ["at=$&tr0", "at=$&tf0", "at=$&tf2"].iter().any(|t| line.ends_with(t));
+            assert!(charge || output, "input energy measure: {line}");
+            input_measures += 1;
             continue;
         }
         if in_leakage {
@@ -93,13 +105,21 @@ fn every_measure_is_anchored_at_the_event() {
         edge_measures += 1;
         let crossing = line.contains(" when ") && line.ends_with("td=$&tpre");
         let after_crossing = (line.contains(" min ") || line.contains(" max ")) && line.contains("from=$&x");
-        let at_event = line.contains(" find ") && (line.ends_with("at=$&tpre") || line.ends_with("at=$&t1"));
-        let window = line.contains(" integ i(vvpwr) from=$&tpre to=$&t1");
-        assert!(crossing || after_crossing || at_event || window, "not anchored: {line}");
+        let at_event = line.contains(" find ") && ["at=$&tpre", "at=$&t1", "at=$&tw"].iter().any(|t| line.ends_with(t));
+        let window = line.ends_with(" integ i(vvpwr) from=$&tpre to=$&tw");
+
+        // an output's last entry into its rail's band; read only where it
+        // switched, and held to settle by t1
+        let settled = line.contains(" when v(q") && line.ends_with("=$&level cross=last");
+        assert!(crossing || after_crossing || at_event || window || settled, "not anchored: {line}");
     }
 
-    // 4 edges: qpre, the other output, tin, 13 crossings and their extremes, charge, end
-    assert_eq!(edge_measures, 4 * (3 + 2 * 13 + 2));
+    // 4 edges: qpre, the other output, tin, 13 crossings and their extremes,
+    // charge, end; each output before, at t1, settled and at the window's end
+    assert_eq!(edge_measures, 4 * (3 + 2 * 13 + 2 + 2 * 4));
+
+    // D and CLK in two states each: two charges and three levels of two outputs
+    assert_eq!(input_measures, 4 * (2 + 3 * 2));
 
     // 8 leakage runs: two currents and four pins
     assert_eq!(leakage_measures, 8 * (2 + 4));
