@@ -852,14 +852,7 @@ fn written_library(build: &Path, corner: &str) -> Result<(alcurve::liberty::pars
 
 /// A pin's capacitance in the written library, in library units.
 fn written_capacitance(library: &alcurve::liberty::parse::Group, cell: &str, pin: &str) -> Result<f64> {
-    let cell_group = library
-        .groups("cell")
-        .find(|g| g.args.first().map(String::as_str) == Some(cell))
-        .with_context(|| format!("{cell}: not in the written library"))?;
-    let pin_group = cell_group
-        .groups("pin")
-        .find(|g| g.args.first().map(String::as_str) == Some(pin))
-        .with_context(|| format!("{cell} {pin}: no such pin in the written library"))?;
+    let pin_group = library.cell_pin(cell, pin).context("the written library")?;
     let text = pin_group.simple("capacitance").with_context(|| format!("{cell} {pin}: no capacitance"))?;
     text.parse().with_context(|| format!("{cell} {pin}: capacitance '{text}'"))
 }

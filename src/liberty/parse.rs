@@ -2,7 +2,7 @@
 // liberty/parse.rs: nom reader for Liberty group trees
 // ---------------------------------------------------------------------------
 
-use anyhow::{Result, anyhow, bail};
+use anyhow::{Context, Result, anyhow, bail};
 use nom::branch::alt;
 use nom::bytes::complete::{tag, take_till, take_until};
 use nom::character::complete::{char, line_ending, multispace1, space0, space1};
@@ -51,6 +51,18 @@ impl Group {
             Item::Group(g) if g.kind == kind => Some(g),
             _ => None,
         })
+    }
+
+    /// A pin group of a cell of this library group.
+    pub fn cell_pin(&self, cell: &str, pin: &str) -> Result<&Group> {
+        let cell_group = self
+            .groups("cell")
+            .find(|g| g.args.first().map(String::as_str) == Some(cell))
+            .with_context(|| format!("{cell}: not in the library"))?;
+        cell_group
+            .groups("pin")
+            .find(|g| g.args.first().map(String::as_str) == Some(pin))
+            .with_context(|| format!("{cell} {pin}: no such pin in the library"))
     }
 }
 

@@ -39,11 +39,7 @@ pub fn edge_tables(header: &Header, raw: &RawCell, result: &EdgeResult) -> Resul
     let time_unit = header.time_unit.si;
     let volts: Vec<f64> = raw.levels.iter().map(|f| f * raw.vdd).collect();
 
-    let rows = result.index_1.len();
-    let columns = result.index_2.len();
-    if result.points.len() != rows * columns {
-        bail!("{} {} {}: {} points for a {rows} x {columns} grid", raw.cell, result.arc, result.edge, result.points.len());
-    }
+    let (rows, columns) = grid_size(raw, result)?;
     let mut delay = vec![vec![0.0; columns]; rows];
     let mut transition = vec![vec![0.0; columns]; rows];
     let mut ecsm = Vec::with_capacity(rows * columns);
@@ -68,6 +64,16 @@ pub fn edge_tables(header: &Header, raw: &RawCell, result: &EdgeResult) -> Resul
     Ok(EdgeTables { delay: table(delay), transition: table(transition), ecsm })
 }
 
+/// Rows and columns of an edge's grid, which its points must fill.
+fn grid_size(raw: &RawCell, result: &EdgeResult) -> Result<(usize, usize)> {
+    let rows = result.index_1.len();
+    let columns = result.index_2.len();
+    if result.points.len() != rows * columns {
+        bail!("{} {} {}: {} points for a {rows} x {columns} grid", raw.cell, result.arc, result.edge, result.points.len());
+    }
+    Ok((rows, columns))
+}
+
 /// The energy figures of one edge in the library's energy unit: the supply
 /// energy of each point, loads included, and the output's internal_power
 /// entry (the event's internal energy less its related input's no-output
@@ -82,11 +88,7 @@ pub fn edge_energy(header: &Header, edge: &EdgeDesc, raw: &RawCell, result: &Edg
     let unit = power::energy_unit(header);
     let cap_unit = header.capacitive_load_unit.si;
     let event_rise = edge.event_sense()? == Sense::Rise;
-    let rows = result.index_1.len();
-    let columns = result.index_2.len();
-    if result.points.len() != rows * columns {
-        bail!("{} {} {}: {} points for a {rows} x {columns} grid", raw.cell, result.arc, result.edge, result.points.len());
-    }
+    let (rows, columns) = grid_size(raw, result)?;
     let mut supply = vec![vec![0.0; columns]; rows];
     let mut internal = vec![vec![0.0; columns]; rows];
     for (k, point) in result.points.iter().enumerate() {

@@ -63,14 +63,7 @@ pub fn find_point(result: &EdgeResult, slew: f64, load: f64) -> Result<&Point> {
 /// An internal_power table of a written pin: the input's own group (no
 /// related_pin) or the output's group on `related_pin`.
 fn power_table<'a>(library: &'a Group, cell: &str, pin: &str, related_pin: Option<&str>, name: &'a str) -> Result<Option<&'a Group>> {
-    let cell_group = library
-        .groups("cell")
-        .find(|g| g.args.first().map(String::as_str) == Some(cell))
-        .with_context(|| format!("{cell}: not in the written library"))?;
-    let pin_group = cell_group
-        .groups("pin")
-        .find(|g| g.args.first().map(String::as_str) == Some(pin))
-        .with_context(|| format!("{cell} {pin}: no such pin in the written library"))?;
+    let pin_group = library.cell_pin(cell, pin).context("the written library")?;
     let mut groups = pin_group.groups("internal_power").filter(|g| g.simple("related_pin") == related_pin);
     let Some(group) = groups.next() else {
         return Ok(None);
