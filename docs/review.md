@@ -16,7 +16,7 @@ The table gives, for each finding, the test or run that covers it.
 | DR-4 no clock gate in the counter, ideal clock in STA | not built yet: the counter flow | open (`release3:counter`) |
 | DR-5 derate the wrong way round | `liberty::header::tests::derate_half_ramp` (derate 0.5, thresholds 30/70, hand values); `engine::derate_half_header_ramp_in_the_deck`; `engine::ideal_cell_tables_match_the_closed_form` (every rise and fall threshold different, derate 0.6, each NLDM entry of an ideal RC cell against the closed-form ramp response to 0.5 %) | built |
 | DR-6 a failed run shipped as a smaller library | `alcurve sim` fails naming cell, arc, edge, slew and load: `measure::tests::one_point_short_fails`, `failed_value_fails_naming_point`, `solver_error_names_the_next_point`, `glitch_just_past_the_limit_fails`, `unsettled_window_fails`, `session_cut_short_fails`; a non-zero exit of ngspice fails the session | built |
-| DR-7 internal energy low by 0.01·C·VDD² | the window ends where every switching output has entered 1 % of its rail (or at the ramp's end, if later), and C_load x VDD x v_out there is taken off for each output that rose: `power::tests::rise_less_its_load_by_hand`, `fall_keeps_its_whole_supply_energy`, `two_outputs_one_rising`; the window rule: `measure::tests::window_closing_before_an_output_settles_fails`, `missing_or_garbled_supply_measure_fails`, `garbled_output_levels_fail`; `alcurve check energy` runs both edges of each cell's first arc again at the largest load, at the fastest and slowest slew, with a window three times as long: 28 points, the largest move 0.25 fJ (dfrtp_4 CLK->Q rise, slew 10 ps, 551 fF) against 2 fJ (`alcurve check energy --jobs 7`, 2026-12-20) | built |
+| DR-7 internal energy low by 0.01·C·VDD² | the window ends where every switching output has entered 1 % of its rail (or at the ramp's end, if later), and C_load x VDD x v_out there is taken off for each output that rose: `power::tests::rise_less_its_load_by_hand`, `fall_keeps_its_whole_supply_energy`, `two_outputs_one_rising`; the window rule: `measure::tests::window_closing_before_an_output_settles_fails`, `missing_or_garbled_supply_measure_fails`, `garbled_output_levels_fail`; `alcurve check energy` runs both edges of each cell's first arc again at the largest load, at the fastest and slowest slew, with a window three times as long: 28 points, the largest move 0.25 fJ (dfrtp_4 CLK->Q rise, slew 10 ps, 551 fF) against 2 fJ (`alcurve check energy` in run G of the CI budget, commit c87b3d1, 2026-12-20) | built |
 | DR-8 faults caught only at the right point | `load_index_x1000`, `reversed_ladder`, `swapped_rise_fall` and `doubled_length_dfrtp4` recorded below, each with its shift and the clean residual at the same point; every catch lies more than 1 ps beyond the bound. The doubled length is written `l=300000u` and the patch fails when X5 is not found. `negative_unate_latch_d` is caught by the sense check of signoff liberty, which holds no margin in ps | built |
 | DR-9 refinement at its limits | `alcurve refine` splits every interval whose worst test point (its arithmetic midpoint at each grid value of the other axis, every level and edge) exceeds half the ECSM bound, and repeats until none does: `refine::tests::an_interval_over_half_the_bound_is_split_and_one_under_is_not`, `judged_intervals_carry_the_worst_edge_and_level`, `a_three_by_three_grid_has_six_slew_and_six_load_test_points`. On the six central cells the first round split two slew intervals of dlclkp_1 CLK->GCLK (0.76 and 0.58 of the bound) and the second round left no interval above half the bound (worst 0.48, edfxtp_1 CLK->Q slew 0.6507..1.5 ns; `alcurve refine --jobs 4`, 2026-12-19) | built |
 | DR-10 levels typed for tt | `engine::levels_scale_with_the_corner_voltage` (a 1.6 V header gives 0.032 V to 1.568 V); every level in the deck is computed from the header's VDD | built |
@@ -32,7 +32,7 @@ The second review of the plan gave two cases.
 
 | case | test or run | status |
 |---|---|---|
-| internal power of dfxbp_2 counted twice (Q and Q_N share a capture's energy) | each output's group holds the event less its related input's group, divided among the outputs that switched: `power::tests::two_outputs_one_rising`; `written_library::dfxbp2_capture_is_shared_by_q_and_q_n` (CLK rise plus Q rise plus Q_N fall as written against one capture of the raw record, by hand, within 0.01 fJ, and Q equal to Q_N); `alcurve check energy` holds CLK's group plus the Q and Q_N entries against a second simulation of one capture: 39.438 fJ written against 39.587 fJ at slew 10 ps, 292 fF (`alcurve check energy --jobs 7`, 2026-12-20). signoff judges Q and Q_N of dfxbp_2 within its bound | built |
+| internal power of dfxbp_2 counted twice (Q and Q_N share a capture's energy) | each output's group holds the event less its related input's group, divided among the outputs that switched: `power::tests::two_outputs_one_rising`; `written_library::dfxbp2_capture_is_shared_by_q_and_q_n` (CLK rise plus Q rise plus Q_N fall as written against one capture of the raw record, by hand, within 0.01 fJ, and Q equal to Q_N); `alcurve check energy` holds CLK's group plus the Q and Q_N entries against a second simulation of one capture: 39.438 fJ written against 39.587 fJ at slew 10 ps, 292 fF (`alcurve check energy` in run G of the CI budget, commit c87b3d1, 2026-12-20). signoff judges Q and Q_N of dfxbp_2 within its bound | built |
 | the reversed-ladder fault stops the build before its check | `alcurve lib` does not check the order of written waveforms (`alcurve sim` refuses a non-monotone raw waveform); `alcurve check ecsm` reads each written waveform and fails when it is not monotone (`ecsm::tests::a_reversed_waveform_is_not_monotone`), and CI runs it as the step `check-ecsm` | built |
 
 ## 3. Findings of round 2
@@ -45,7 +45,7 @@ Release 2. Three lie in parts that later issues build, and their rows stand in `
 | DR-16 timed paths compared with a path the counter never drives | not built yet: the whole-path check | open (`release3:timed-paths`) |
 | DR-17 negative fall energies refused | a negative internal energy is written as it is, and only a failed window or measure is refused: `power::tests::negative_energy_is_kept`; `written_library::negative_energy_is_written_as_it_is` (dfrtp_4 RESET_B rise_power at 10 ps, written negative and equal to the mean of its runs). The test on inv_1's fastest fall comes with the support cells | built, inv_1 open (`alcurve:liberty:sky130_fd_sc_hd__inv_1/tt/present`) |
 | DR-18 Icarus and SDF COND | not built yet: SDF and specify | open (`release3:counter`) |
-| DR-19 input pin energy counted twice | each output group holds the event less its related input's no-output group at the same slew and edge: `power::tests::input_group_is_the_mean_of_its_states` (both orders), `input_group_refuses_unequal_or_missing_runs`; `energy::tests::capture_sums_the_input_and_both_outputs`, `missing_or_garbled_groups_fail`; `alcurve check energy` holds the input's group plus the output groups against one simulated event at 28 points within 2 fJ (dfrtp_4 at 551 fF and 10 ps: CLK rise 6.527 fJ plus Q rise 27.868 fJ against 34.645 fJ; `alcurve check energy --jobs 7`, 2026-12-20) | built |
+| DR-19 input pin energy counted twice | each output group holds the event less its related input's no-output group at the same slew and edge: `power::tests::input_group_is_the_mean_of_its_states` (both orders), `input_group_refuses_unequal_or_missing_runs`; `energy::tests::capture_sums_the_input_and_both_outputs`, `missing_or_garbled_groups_fail`; `alcurve check energy` holds the input's group plus the output groups against one simulated event at 28 points within 2 fJ (dfrtp_4 at 551 fF and 10 ps: CLK rise 6.527 fJ plus Q rise 27.868 fJ against 34.645 fJ; `alcurve check energy` in run G of the CI budget, commit c87b3d1, 2026-12-20) | built |
 | DR-20 SDF slew rule not OpenSTA's | not built yet: SDF | open (`release3:counter`) |
 
 ## 4. Fault margins
