@@ -35,21 +35,6 @@ step() {
     fi
 }
 
-# accuracy checks may never stand on the pending list; of the arcs items,
-# only the rough energy, leakage and capacitance comparisons may, and only
-# as a row on signoff itself ('tool:')
-pending_guard() {
-    if [ ! -f signoff/pending ]; then
-        echo "pending: signoff/pending is missing"
-        return 1
-    fi
-    local rough='^\s*alcurve:arcs:[^ ]*/(energy|leakage|capacitance)/[^ ]*\s+tool: '
-    if grep -E '^\s*(alcurve:(reference|arcs)|check:)' signoff/pending | grep -v -E "$rough"; then
-        echo "pending: an accuracy check stands on the list"
-        return 1
-    fi
-}
-
 commit=$(git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
 cell_args=()
@@ -73,7 +58,7 @@ step cargo-test   cargo test --release --locked
 step signoff      signoff run signoff/alcurve.toml
 step histo        "$alcurve" histo --corner "$corner"
 step plot-histo   "$python" scripts/plot_histograms.py --build build --corner "$corner"
-step pending      pending_guard
+step pending      bash scripts/pending_guard.sh
 
 echo "=== signoff/pending"
 grep -v -E '^\s*(#|$)' signoff/pending || echo "(empty)"

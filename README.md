@@ -335,6 +335,6 @@ currents. `alcurve lib` fails on a cell with no leakage state.
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/cases/` | test inputs written by the project |
 | `tests/faults/` | patches that plant a deliberate test bug, one a `[[fault]]` of the sign-off configuration |
-| `scripts/` | set-up, the steps of `make check`, and the plots |
+| `scripts/` | set-up, the steps of `make check`, the pending guard and the plots |
 | `docs/` | the review table, the generated datasheet and the Liberty sample (`docs/samples/`) |
 | `reports/` | short reports of runs: the CI budget, histograms, the side-state change, the Release 2 repairs and the leakage window |
