@@ -39,7 +39,7 @@ impl Units {
         Units {
             ps: header.time_unit.si / 1e-12,
             ff: header.capacitive_load_unit.si / 1e-15,
-            fj: header.voltage_unit.si * header.capacitive_load_unit.si / 1e-15,
+            fj: crate::library::power::energy_unit(header) / 1e-15,
         }
     }
 }
