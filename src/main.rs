@@ -82,7 +82,8 @@ enum Command {
     },
     /// Split grid intervals whose midpoints miss half the ECSM bound, into cells/CELL.toml
     Refine {
-        /// cells by full or short name (default: every cell with ECSM)
+        /// cells by full or short name (default: every cell with ECSM); a
+        /// named NLDM-only cell is judged at its threshold crossings
         #[arg(long)]
         cell: Vec<String>,
         /// sessions at once (default: the number of cores)
@@ -307,12 +308,12 @@ fn run_decks(context: &Inputs, runs: &[(&CellDesc, deck::Deck, PathBuf)], jobs: 
             Session { name: cell.cell.clone(), folder: folder.clone(), deck: deck.text.clone(), points }
         })
         .collect();
-    let levels = ladder::fractions(&context.header);
     ngspice::run_all(&sessions, jobs)
         .iter()
         .zip(runs)
         .map(|(outcome, (cell, deck, _))| {
             outcome.result.as_ref().map_err(|e| anyhow::anyhow!("{e:#}"))?;
+            let levels = ladder::cell_fractions(&context.header, cell.ecsm);
             let raw = measure::read_log(&outcome.log, &cell.cell, context.corner.name, context.header.vdd(), &levels, &deck.edges, &deck.pincaps, &deck.inputs, &deck.leakages)?;
             states::merge(&context.header, cell, raw)
         })
@@ -499,7 +500,8 @@ fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option
 fn refine_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
     let netlist = Netlist::open(context)?;
     let mut inputs = Vec::new();
-    for cell in select_ecsm(&context.cells, names)? {
+    let chosen = if names.is_empty() { select_ecsm(&context.cells, names)? } else { select(&context.cells, names)? };
+    for cell in chosen {
         let subcircuit = netlist.of(cell)?;
         inputs.push(refine::CellInput {
             desc: cell,
@@ -662,9 +664,9 @@ fn check_tmax_command(context: &Inputs, build: &Path, names: &[String], jobs: Op
         raws.push(raw);
     }
 
-    let volts = ladder::volts(&context.header);
     let mut failures = Vec::new();
     for ((half, raw), (cell, _, _)) in run_decks(context, &runs, jobs.unwrap_or_else(ngspice::default_jobs)).into_iter().zip(&raws).zip(&runs) {
+        let volts = ladder::cell_volts(&context.header, cell.ecsm);
         let judged = half.and_then(|half| {
             for (grid, half) in step::pairs(raw, &half)? {
                 let comparisons = step::compare(grid, half, &volts)?;
@@ -741,8 +743,6 @@ fn check_energy_command(context: &Inputs, build: &Path, names: &[String], jobs: 
             points: deck.edges.iter().map(|e| e.points.len()).sum(),
         })
         .collect();
-    let levels = ladder::fractions(&context.header);
-
     let mut rows = Vec::new();
     let mut failures = Vec::new();
     for ((outcome, (part, deck, _)), raw) in ngspice::run_all(&sessions, jobs.unwrap_or_else(ngspice::default_jobs)).iter().zip(&runs).zip(&raws) {
@@ -750,6 +750,7 @@ fn check_energy_command(context: &Inputs, build: &Path, names: &[String], jobs: 
             outcome.result.as_ref().map_err(|e| anyhow::anyhow!("{e:#}"))?;
 
             // every side state is kept: the check takes the state that the grid run chose
+            let levels = ladder::cell_fractions(&context.header, part.ecsm);
             let long = measure::read_log(&outcome.log, &part.cell, corner, vdd, &levels, &deck.edges, &[], &[], &[])?;
             let arc = &part.arcs[0];
             let leakage = power::leakage_lookup(raw);

@@ -25,6 +25,7 @@ fn grid(cell: &str, pin: &str, related: &str, index_1: &[f64], index_2: &[f64]) 
         cell: cell.into(),
         pin: pin.into(),
         related_pin: related.into(),
+        when: None,
         index_1: index_1.to_vec(),
         index_2: index_2.to_vec(),
     }

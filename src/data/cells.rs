@@ -8,6 +8,7 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 
+use crate::data::logic::{self, Expr};
 use crate::data::model::{Ff, Latch, Statetable};
 use crate::liberty::header::{ArcGrid, Header};
 
@@ -88,8 +89,16 @@ pub struct ArcDesc {
 }
 
 impl ArcDesc {
+    /// PIN-RELATED, with the levels of its `when` after a dot (`X-A.B0`)
     pub fn name(&self) -> String {
-        format!("{}-{}", self.pin, self.related_pin)
+        let pins = format!("{}-{}", self.pin, self.related_pin);
+        match &self.when {
+            None => pins,
+            Some(when) => match logic::condition(when) {
+                Ok(levels) => format!("{pins}.{}", logic::condition_label(&levels)),
+                Err(_) => format!("{pins}.when"),
+            },
+        }
     }
 }
 
@@ -232,10 +241,11 @@ impl CellDesc {
                     cell: self.cell.clone(),
                     pin: arc.pin.clone(),
                     related_pin: arc.related_pin.clone(),
+                    when: arc.when.clone(),
                     index_1: chosen.index_1.clone(),
                     index_2: chosen.index_2.clone(),
                 },
-                None => header.grid(&self.cell, &arc.pin, &arc.related_pin)?.clone(),
+                None => ArcGrid { when: arc.when.clone(), ..header.grid(&self.cell, &arc.pin, &arc.related_pin)?.clone() },
             };
             grids.push(grid);
         }
@@ -339,7 +349,7 @@ impl CellDesc {
         for (k, arc) in self.arcs.iter().enumerate() {
             let arc_name = format!("{} {}", self.cell, arc.name());
             if self.arcs[..k].iter().any(|a| a.name() == arc.name()) {
-                bail!("{arc_name}: a second arc on the same pins (arcs split by when are not supported yet)");
+                bail!("{arc_name}: a second arc on the same pins and when");
             }
             if !is_output(&arc.pin) || !is_input(&arc.related_pin) {
                 bail!("{arc_name}: pin must be an output and related_pin an input");
@@ -386,6 +396,7 @@ impl CellDesc {
                 }
             }
         }
+        self.check_arc_logic()?;
         for pincap in &self.pincaps {
             if !is_input(&pincap.pin) {
                 bail!("{}: pincap on {}, not an input", self.cell, pincap.pin);
@@ -439,6 +450,87 @@ impl CellDesc {
             for axis in [&grid.index_1, &grid.index_2] {
                 if axis.len() < 2 || axis[0] <= 0.0 || axis.windows(2).any(|w| w[1] <= w[0]) {
                     bail!("{what}: an index must hold two or more values above zero, ascending");
+                }
+            }
+        }
+        Ok(())
+    }
+
+    /// The `when` of an arc a conjunction of other inputs, its sdf_cond the
+    /// same condition, and every edge run in exactly the state it names. On
+    /// a cell without storage, the sense is the one the function gives in
+    /// that state, and each edge's state and event move the output as the
+    /// edge says.
+    fn check_arc_logic(&self) -> Result<()> {
+        for arc in &self.arcs {
+            let arc_name = format!("{} {}", self.cell, arc.name());
+            let fixed = match &arc.when {
+                Some(when) => {
+                    let levels = logic::condition(when).with_context(|| arc_name.clone())?;
+                    if let Some(pin) = levels.keys().find(|p| !self.inputs.contains(p) || **p == arc.related_pin) {
+                        bail!("{arc_name}: when '{when}' names {pin}, not another input of the cell");
+                    }
+                    levels
+                }
+                None => BTreeMap::new(),
+            };
+            match (&arc.when, &arc.sdf_cond) {
+                (Some(_), Some(sdf_cond)) => {
+                    if logic::read_sdf_condition(sdf_cond).with_context(|| arc_name.clone())? != fixed {
+                        bail!("{arc_name}: sdf_cond '{sdf_cond}' is not the condition of when");
+                    }
+                }
+                (None, Some(_)) => bail!("{arc_name}: sdf_cond without when"),
+                (Some(_), None) => bail!("{arc_name}: when without sdf_cond"),
+                (None, None) => {}
+            }
+            for edge in &arc.edges {
+                let variants: Vec<Vec<BTreeMap<String, u8>>> = if edge.states.is_empty() {
+                    vec![edge.init.clone()]
+                } else {
+                    edge.states.iter().map(|state| edge.init.iter().chain(state).cloned().collect()).collect()
+                };
+                for phases in &variants {
+                    for (pin, level) in &fixed {
+                        if final_level(phases, pin) != Some(*level) {
+                            bail!("{arc_name} {}: the edge is not run with {pin} = {level}, as when says", edge.out.name());
+                        }
+                    }
+                }
+            }
+            // a stored output's function names its storage node, which no input vector sets
+            let stored = self.ff.is_some() || self.latch.is_some() || self.statetable.is_some();
+            let Some(text) = self.functions.get(&arc.pin).filter(|_| !stored) else {
+                continue;
+            };
+            let function = Expr::parse(text).with_context(|| format!("{} {}", self.cell, arc.pin))?;
+            if let Some(pin) = function.pins().into_iter().find(|p| !self.inputs.contains(p)) {
+                bail!("{} {}: function '{text}' names {pin}, not an input", self.cell, arc.pin);
+            }
+            let sense = logic::sense(&function, &self.inputs, &arc.related_pin, &fixed).with_context(|| match &arc.when {
+                Some(when) => format!("{arc_name}: {} does not allow the arc when '{when}'", arc.pin),
+                None => format!("{arc_name}: no arc in {text}"),
+            })?;
+            if arc.timing_type == "combinational" && arc.timing_sense != sense {
+                bail!("{arc_name}: timing_sense {}, but {text} makes it {sense}", arc.timing_sense);
+            }
+            for edge in &arc.edges {
+                let variants: Vec<Vec<BTreeMap<String, u8>>> = if edge.states.is_empty() {
+                    vec![edge.init.clone()]
+                } else {
+                    edge.states.iter().map(|state| edge.init.iter().chain(state).cloned().collect()).collect()
+                };
+                let rising = edge.event_sense()? == Sense::Rise;
+                for phases in &variants {
+                    let mut levels: BTreeMap<String, u8> = self.inputs.iter().filter_map(|p| final_level(phases, p).map(|v| (p.clone(), v))).collect();
+                    levels.insert(arc.related_pin.clone(), u8::from(!rising));
+                    let before = function.eval(&levels)?;
+                    levels.insert(arc.related_pin.clone(), u8::from(rising));
+                    let after = function.eval(&levels)?;
+                    let expected = edge.out == Sense::Rise;
+                    if before == after || after != expected {
+                        bail!("{arc_name} {}: {text} gives no {} from {} in the edge's state", edge.out.name(), edge.out.name(), edge.event);
+                    }
                 }
             }
         }
@@ -720,6 +812,7 @@ mod tests {
             cell: "sky130_fd_sc_hd__dfxbp_2".into(),
             pin: pin.into(),
             related_pin: related.into(),
+            when: None,
             index_1: index_1.to_vec(),
             index_2: vec![0.001, 0.01],
         };

@@ -31,3 +31,20 @@ pub fn volts(header: &Header) -> Vec<f64> {
     let vdd = header.vdd();
     fractions(header).iter().map(|f| f * vdd).collect()
 }
+
+/// The levels of a cell's runs: the whole ladder where its ECSM is written,
+/// else the header's thresholds alone, which is all that NLDM reads.
+pub fn cell_fractions(header: &Header, ecsm: bool) -> Vec<f64> {
+    if ecsm {
+        return fractions(header);
+    }
+    let mut named: Vec<f64> = header.thresholds.named().iter().map(|(_, pct)| pct / 100.0).collect();
+    named.sort_by(|a, b| a.total_cmp(b));
+    named.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
+    named
+}
+
+pub fn cell_volts(header: &Header, ecsm: bool) -> Vec<f64> {
+    let vdd = header.vdd();
+    cell_fractions(header, ecsm).iter().map(|f| f * vdd).collect()
+}

@@ -6,5 +6,6 @@ pub mod axis;
 pub mod cells;
 pub mod interp;
 pub mod ladder;
+pub mod logic;
 pub mod model;
 pub mod raw;

@@ -51,6 +51,9 @@ pub struct Timing {
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct InternalPower {
     pub related_pin: Option<String>,
+    /// the timing arc's own when, where it has one
+    #[serde(default)]
+    pub when: Option<String>,
     pub rise_power: Option<Table>,
     pub fall_power: Option<Table>,
 }

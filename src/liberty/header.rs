@@ -45,6 +45,8 @@ pub struct ArcGrid {
     pub cell: String,
     pub pin: String,
     pub related_pin: String,
+    /// the arc's when, where the cell splits arcs on the same pins
+    pub when: Option<String>,
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
 }
@@ -382,6 +384,7 @@ fn grids(library: &Group) -> Result<Vec<ArcGrid>> {
                             cell: cell_name.clone(),
                             pin: pin_name.clone(),
                             related_pin: related_pin.clone(),
+                            when: None,
                             index_1: index_1.clone(),
                             index_2: index_2.clone(),
                         });

@@ -128,7 +128,7 @@ pub fn input_groups(desc: &CellDesc, raw: &RawCell, leakage: Leakage) -> Result<
 fn input_power(header: &Header, group: &InputGroup) -> InternalPower {
     let unit = power::energy_unit(header);
     let table = |values: &[f64]| Table { index_1: group.slews.clone(), index_2: Vec::new(), values: vec![values.iter().map(|e| e / unit).collect()] };
-    InternalPower { related_pin: None, rise_power: Some(table(&group.rise)), fall_power: Some(table(&group.fall)) }
+    InternalPower { related_pin: None, when: None, rise_power: Some(table(&group.rise)), fall_power: Some(table(&group.fall)) }
 }
 
 /// The cell as written, leaving out every edge that `left_out` names.
@@ -173,7 +173,7 @@ pub fn cell(
         let mut timing = Vec::new();
         let mut internal_power = Vec::new();
         for arc in desc.arcs.iter().filter(|a| &a.pin == output) {
-            let mut energy = InternalPower { related_pin: Some(arc.related_pin.clone()), rise_power: None, fall_power: None };
+            let mut energy = InternalPower { related_pin: Some(arc.related_pin.clone()), when: arc.when.clone(), rise_power: None, fall_power: None };
             let mut group = Timing {
                 related_pin: arc.related_pin.clone(),
                 timing_type: arc.timing_type.clone(),

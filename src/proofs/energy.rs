@@ -26,7 +26,7 @@ pub fn check_part(cell: &CellDesc, grids: &[ArcGrid]) -> Result<(CellDesc, Vec<A
     let arc = cell.arcs.first().with_context(|| format!("{}: no arc", cell.cell))?;
     let grid = grids
         .iter()
-        .find(|g| g.cell == cell.cell && g.pin == arc.pin && g.related_pin == arc.related_pin)
+        .find(|g| g.cell == cell.cell && g.pin == arc.pin && g.related_pin == arc.related_pin && g.when == arc.when)
         .with_context(|| format!("{} {}: no grid", cell.cell, arc.name()))?;
     let load = *grid.index_2.last().context("empty load index")?;
     let fastest = *grid.index_1.first().context("empty slew index")?;

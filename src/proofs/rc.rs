@@ -84,6 +84,7 @@ pub fn grid() -> ArcGrid {
         cell: CELL.to_string(),
         pin: "X".to_string(),
         related_pin: "A".to_string(),
+        when: None,
         index_1: SLEWS.to_vec(),
         index_2: LOADS.to_vec(),
     }

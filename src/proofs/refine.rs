@@ -201,6 +201,8 @@ pub fn apply(arcs: &mut [ArcPlan], chosen: &[IntervalError]) -> Result<()> {
 pub struct Judged {
     pub error: IntervalError,
     pub edge: String,
+    /// position of the worst figure among those judged
+    pub figure: usize,
     pub worst: Comparison,
 }
 
@@ -242,10 +244,11 @@ pub fn judge(arc_number: usize, plan: &ArcPlan, volts: &[f64], crossings: &Cross
                 let found = judged.iter_mut().find(|j| j.error.axis == point.axis && j.error.interval == point.interval);
                 match found {
                     Some(worst) if worst.error.ratio >= ratio => {}
-                    Some(worst) => *worst = Judged { error: IntervalError { ratio, ..worst.error.clone() }, edge: edge.clone(), worst: comparison },
+                    Some(worst) => *worst = Judged { error: IntervalError { ratio, ..worst.error.clone() }, edge: edge.clone(), figure: level, worst: comparison },
                     None => judged.push(Judged {
                         error: IntervalError { arc: arc_number, axis: point.axis, interval: point.interval, ratio },
                         edge: edge.clone(),
+                        figure: level,
                         worst: comparison,
                     }),
                 }
@@ -254,6 +257,36 @@ pub fn judge(arc_number: usize, plan: &ArcPlan, volts: &[f64], crossings: &Cross
     }
     judged.sort_by_key(|j| (j.error.axis, j.error.interval));
     Ok(judged)
+}
+
+/// An NLDM-only cell's figures from its threshold crossings: the delay and
+/// the transition in seconds (the trip between the slew thresholds over the
+/// derate), so that refine judges what the library writes of it.
+pub fn nldm_figures(header: &Header, levels: &[f64], edge: &str, crossings: &[f64]) -> Result<Vec<f64>> {
+    let t = &header.thresholds;
+    let (output, lower, upper) = match edge {
+        "rise" => (t.output_rise, t.slew_lower_rise, t.slew_upper_rise),
+        "fall" => (t.output_fall, t.slew_lower_fall, t.slew_upper_fall),
+        other => bail!("edge '{other}'"),
+    };
+    if crossings.len() != levels.len() {
+        bail!("{} crossings for {} levels", crossings.len(), levels.len());
+    }
+    let at = |pct: f64| {
+        ladder::position(levels, pct / 100.0).map(|k| crossings[k]).with_context(|| format!("no {pct} % level among the crossings"))
+    };
+    let trip = match edge {
+        "rise" => at(upper)? - at(lower)?,
+        _ => at(lower)? - at(upper)?,
+    };
+    Ok(vec![at(output)?, trip / header.slew_derate_from_library])
+}
+
+/// The volts written beside the NLDM figures: the output threshold for the
+/// delay and the lower slew threshold for the transition (rise thresholds).
+fn nldm_volts(header: &Header) -> Vec<f64> {
+    let t = &header.thresholds;
+    vec![t.output_rise / 100.0 * header.vdd(), t.slew_lower_rise / 100.0 * header.vdd()]
 }
 
 /// A grid table of a cell file.
@@ -417,6 +450,7 @@ fn arc_grid(desc: &CellDesc, plan: &ArcPlan) -> Result<ArcGrid> {
         cell: desc.cell.clone(),
         pin: arc.pin.clone(),
         related_pin: arc.related_pin.clone(),
+        when: arc.when.clone(),
         index_1: plan.index_1.clone(),
         index_2: plan.index_2.clone(),
     })
@@ -502,7 +536,6 @@ fn simulate(
     corner: &str,
     jobs: usize,
 ) -> Result<usize> {
-    let levels = ladder::fractions(header);
     let mut sessions = Vec::new();
     let mut runs = Vec::new();
     for (number, input) in inputs.iter().enumerate() {
@@ -541,6 +574,7 @@ fn simulate(
     let mut failures = Vec::new();
     for (outcome, (number, deck, part)) in outcomes.iter().zip(&runs) {
         let cell = &inputs[*number].desc.cell;
+        let levels = ladder::cell_fractions(header, inputs[*number].desc.ecsm);
 
         // every side state ran; each point keeps the slowest
         let raw = outcome
@@ -600,8 +634,6 @@ fn short_cell(cell: &str) -> &str {
 /// cell files.
 pub fn command(header: &Header, corner: &str, build: &Path, inputs: &[CellInput], jobs: usize, command_line: &str) -> Result<()> {
     let started = Instant::now();
-    let levels = ladder::fractions(header);
-    let volts = ladder::volts(header);
 
     let mut plans: Vec<ArcPlan> = Vec::new();
     let mut stores = Vec::new();
@@ -627,6 +659,7 @@ pub fn command(header: &Header, corner: &str, build: &Path, inputs: &[CellInput]
         }
         let key = store_key(input, &grids)?;
         let path = build.join(corner).join("refine").join(format!("{}.json", desc.cell));
+        let levels = ladder::cell_fractions(header, desc.ecsm);
         let mut store = Store::read(&path, &key, &desc.cell, corner, &levels)?;
         let own: Vec<&ArcPlan> = plans[first..].iter().collect();
         let (_, sim_key) = deck::grid_deck(&input.setup, desc, &grids, &input.netlist)?;
@@ -641,7 +674,8 @@ pub fn command(header: &Header, corner: &str, build: &Path, inputs: &[CellInput]
     println!("budget: {budget} points ({POINTS_PER_TABLE} a table over {edges} edges); the starting grids use {}", used(&plans));
 
     let mut tested: Vec<Vec<(f64, f64)>> = vec![Vec::new(); plans.len()];
-    let mut csv = String::from("round,cell,arc,axis,low,high,ratio,edge,slew,load,level_v,reference_ps,model_ps,split\n");
+    let nldm = |cell: &str| inputs.iter().any(|i| i.desc.cell == cell && !i.desc.ecsm);
+    let mut csv = String::from("round,cell,arc,axis,low,high,ratio,edge,slew,load,figure,level_v,reference_ps,model_ps,split\n");
     let csv_path = build.join(corner).join("refine").join("intervals.csv");
     let mut stop: Option<String> = None;
     let mut last: Vec<Judged>;
@@ -654,8 +688,14 @@ pub fn command(header: &Header, corner: &str, build: &Path, inputs: &[CellInput]
         last = Vec::new();
         for (number, plan) in plans.iter().enumerate() {
             let store = &stores[inputs.iter().position(|i| i.desc.cell == plan.cell).expect("every plan has its cell")];
-            let lookup = |edge: &str, slew: f64, load: f64| store.crossings(&plan.arc, edge, slew, load);
-            last.extend(judge(number, plan, &volts, &lookup)?);
+            if nldm(&plan.cell) {
+                let lookup = |edge: &str, slew: f64, load: f64| nldm_figures(header, &store.levels, edge, &store.crossings(&plan.arc, edge, slew, load)?);
+                last.extend(judge(number, plan, &nldm_volts(header), &lookup)?);
+            } else {
+                let lookup = |edge: &str, slew: f64, load: f64| store.crossings(&plan.arc, edge, slew, load);
+                let volts: Vec<f64> = store.levels.iter().map(|f| f * header.vdd()).collect();
+                last.extend(judge(number, plan, &volts, &lookup)?);
+            }
             for point in test_points(&plan.index_1, &plan.index_2) {
                 if !tested[number].iter().any(|p| same(p.0, point.slew) && same(p.1, point.load)) {
                     tested[number].push((point.slew, point.load));
@@ -687,7 +727,7 @@ pub fn command(header: &Header, corner: &str, build: &Path, inputs: &[CellInput]
             let c = &judged.worst;
             writeln!(
                 csv,
-                "{round},{},{},{},{},{},{:.4},{},{},{},{:.4},{:.4},{:.4},{}",
+                "{round},{},{},{},{},{},{:.4},{},{},{},{},{:.4},{:.4},{:.4},{}",
                 plan.cell,
                 plan.arc,
                 judged.error.axis.name(),
@@ -697,6 +737,11 @@ pub fn command(header: &Header, corner: &str, build: &Path, inputs: &[CellInput]
                 judged.edge,
                 c.slew,
                 c.load,
+                match (nldm(&plan.cell), judged.figure) {
+                    (false, _) => "crossing",
+                    (true, 0) => "delay",
+                    (true, _) => "transition",
+                },
                 c.level,
                 c.reference * 1e12,
                 c.model * 1e12,

@@ -134,7 +134,7 @@ mod tests {
 
     #[test]
     fn the_extremes_are_the_first_and_last_corners() {
-        let grid = ArcGrid { cell: "c".into(), pin: "Q".into(), related_pin: "CLK".into(), index_1: vec![0.01, 0.1, 1.5], index_2: vec![0.0005, 0.5] };
+        let grid = ArcGrid { cell: "c".into(), pin: "Q".into(), related_pin: "CLK".into(), when: None, index_1: vec![0.01, 0.1, 1.5], index_2: vec![0.0005, 0.5] };
         let points = extreme_points(&[("Q-CLK".into(), grid)]);
         assert_eq!(points["Q-CLK"], [(0.01, 0.0005), (1.5, 0.5)]);
     }

@@ -489,14 +489,14 @@ pub fn points_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], points: &B
 /// point, each under its own label, for states::merge to fold.
 pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample) -> Result<Deck> {
     let header = setup.header;
-    let levels = ladder::volts(header);
+    let levels = ladder::cell_volts(header, cell.ecsm);
 
     let mut blocks = String::new();
     let mut edges = Vec::new();
     for arc in &cell.arcs {
         let grid = grids
             .iter()
-            .find(|g| g.cell == cell.cell && g.pin == arc.pin && g.related_pin == arc.related_pin)
+            .find(|g| g.cell == cell.cell && g.pin == arc.pin && g.related_pin == arc.related_pin && g.when == arc.when)
             .with_context(|| format!("{} {}: no grid", cell.cell, arc.name()))?;
         if grid.index_1.iter().any(|s| *s <= 0.0) || grid.index_2.iter().any(|c| *c < 0.0) {
             bail!("{} {}: a slew index of zero or less, or a negative load, in the grid", cell.cell, arc.name());

@@ -197,16 +197,24 @@ fn edge_tables<'a>(output: &'a Pin, timing: &'a Timing, rise: bool) -> Result<Op
     };
     let transition = transition.as_ref().with_context(|| format!("{edge}: cell_{edge} but no {edge}_transition"))?;
     let supply = supply.as_ref().with_context(|| format!("{edge}: missing energy table ({edge}_energy)"))?;
-    let groups: Vec<_> = output.internal_power.iter().filter(|g| g.related_pin.as_deref() == Some(timing.related_pin.as_str())).collect();
+    let groups: Vec<_> = output
+        .internal_power
+        .iter()
+        .filter(|g| g.related_pin.as_deref() == Some(timing.related_pin.as_str()) && g.when == timing.when)
+        .collect();
     let internal = match groups.as_slice() {
         [group] => {
             let power = if rise { &group.rise_power } else { &group.fall_power };
             power.as_ref().with_context(|| format!("{edge}: missing energy table (internal_power {edge}_power)"))?
         }
-        [] => bail!("{edge}: missing energy table (no internal_power group related to {})", timing.related_pin),
-        _ => bail!("{edge}: {} internal_power groups related to {}", groups.len(), timing.related_pin),
+        [] => bail!("{edge}: missing energy table (no internal_power group related to {}{})", timing.related_pin, when_text(&timing.when)),
+        _ => bail!("{edge}: {} internal_power groups related to {}{}", groups.len(), timing.related_pin, when_text(&timing.when)),
     };
     Ok(Some(EdgeTables { delay, transition, supply, internal }))
+}
+
+fn when_text(when: &Option<String>) -> String {
+    when.as_ref().map(|w| format!(" when {w}")).unwrap_or_default()
 }
 
 /// Every timing group of every cell, each with its class and the tables of
@@ -543,7 +551,7 @@ mod tests {
     }
 
     fn power(related_pin: &str, rise: f64, fall: f64) -> InternalPower {
-        InternalPower { related_pin: Some(related_pin.into()), rise_power: Some(flat(rise)), fall_power: Some(flat(fall)) }
+        InternalPower { related_pin: Some(related_pin.into()), when: None, rise_power: Some(flat(rise)), fall_power: Some(flat(fall)) }
     }
 
     fn pin(name: &str, direction: Direction) -> Pin {

@@ -406,6 +406,7 @@ fn write_pin(out: &mut Out, templates: &Templates, pin: &Pin) {
     for group in &pin.internal_power {
         out.open("internal_power ()");
         optional(out, "related_pin", &group.related_pin);
+        optional(out, "when", &group.when);
         for (name, table) in power_tables(group) {
             write_table(out, templates, Kind::Power, name, table, &[]);
         }
