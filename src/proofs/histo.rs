@@ -409,7 +409,7 @@ pub fn read_arcs(text: &str, origin: &str, corner: &str, table: &ArcTable) -> Re
             source: Source::Arcs,
             cell: cell.to_string(),
             related_pin: related_pin.to_string(),
-            pin: pin.to_string(),
+            pin: format!("{pin}{}", arc_condition(arc)),
             edge: edge.to_string(),
             point,
             error_pct,
@@ -422,9 +422,21 @@ pub fn read_arcs(text: &str, origin: &str, corner: &str, table: &ArcTable) -> Re
     Ok(samples)
 }
 
-/// `A-B` into its two names.
+/// The condition after an arc's second name, marker included, else "".
+fn arc_condition(arc: &str) -> &str {
+    arc.split_once('-').and_then(|(_, rest)| rest.find(['@', '.']).map(|at| &rest[at..])).unwrap_or("")
+}
+
+/// `A-B` into its two names. A condition after the second name, signoff's
+/// `@!B` or the project's `.B0`, is dropped: every timing group of the pins
+/// is of one class.
 fn split_arc(arc: &str) -> Option<(&str, &str)> {
-    let (first, second) = arc.split_once('-')?;
+    let (first, rest) = arc.split_once('-')?;
+    let second = match rest.find(['@', '.']) {
+        Some(at) if at + 1 < rest.len() => &rest[..at],
+        Some(_) => return None,
+        None => rest,
+    };
     (!first.is_empty() && !second.is_empty() && !second.contains('-')).then_some((first, second))
 }
 
@@ -488,7 +500,7 @@ pub fn read_reference(text: &str, origin: &str, table: &ArcTable) -> Result<Vec<
             source: Source::Reference,
             cell: cell.to_string(),
             related_pin: related_pin.to_string(),
-            pin: pin.to_string(),
+            pin: format!("{pin}{}", arc_condition(arc)),
             edge: edge.to_string(),
             point: format!("{table_name} {index}"),
             error_pct,
@@ -541,7 +553,7 @@ pub fn read_ecsm(text: &str, origin: &str, table: &ArcTable) -> Result<Vec<Sampl
             source: Source::Ecsm,
             cell: cell.to_string(),
             related_pin: related_pin.to_string(),
-            pin: pin.to_string(),
+            pin: format!("{pin}{}", arc_condition(arc)),
             edge: edge.to_string(),
             point: format!("slew {} load {} level {} V", slew.trim(), load.trim(), level.trim()),
             error_pct,
@@ -609,7 +621,7 @@ pub fn read_playback(text: &str, origin: &str, table: &ArcTable) -> Result<Vec<S
             source: Source::Playback,
             cell: cell.to_string(),
             related_pin: related_pin.to_string(),
-            pin: pin.to_string(),
+            pin: format!("{pin}{}", arc_condition(arc)),
             edge: edge.to_string(),
             point: format!("slew {} load {}{}", slew.trim(), load.trim(), if alone { " buf_2 alone" } else { "" }),
             error_pct,
@@ -921,6 +933,17 @@ mod tests {
             point: format!("delay {error_pct}"),
             error_pct,
             miss: None,
+        }
+    }
+
+    #[test]
+    fn arc_names_with_a_condition_split_to_their_pins() {
+        assert_eq!(split_arc("A-X@!B"), Some(("A", "X")));
+        assert_eq!(split_arc("X-A.B0"), Some(("X", "A")));
+        assert_eq!(split_arc("CLK-Q"), Some(("CLK", "Q")));
+        assert_eq!((arc_condition("A-X@!B"), arc_condition("X-A.B0"), arc_condition("CLK-Q")), ("@!B", ".B0", ""));
+        for garbled in ["A-X@", "A-", "-X", "A-X-Y", "AX", "A-@B"] {
+            assert_eq!(split_arc(garbled), None, "{garbled}");
         }
     }
 
