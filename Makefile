@@ -17,7 +17,7 @@ ALCURVE := target/release/alcurve
 RUN     ?= make of commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 PYTHON  := .venv/bin/python
 
-.PHONY: all setup build sim lib rc direct refine check-ecsm check-energy check-playback check-tmax plots histo datasheet plot-energy check
+.PHONY: all setup build sim lib rc direct refine check-ecsm check-energy check-playback check-tmax counter plots histo datasheet plot-energy check
 
 # ---------------------------------------------------------------------------
 # main job: every described cell at the corner
@@ -61,6 +61,10 @@ check-energy: build
 
 check-tmax: build
 	$(ALCURVE) check tmax --corner $(CORNER) --jobs $(JOBS) --cell sky130_fd_sc_hd__dfrtp_4
+
+# maps onto the library as written, without writing it first
+counter:
+	bash scripts/counter.sh all build/lib/$(CORNER)/alcurve_$(CORNER).lib build/counter
 
 plots:
 	$(PYTHON) scripts/plot_ecsm.py --build build --corner $(CORNER)

@@ -1,0 +1,283 @@
+// ---------------------------------------------------------------------------
+// counter.rs: the counter mapped, checked and simulated
+// ---------------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const LOGIC_CELLS: [&str; 5] = ["inv_1", "nand2_1", "nor2_1", "xor2_1", "buf_2"];
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn cases() -> PathBuf {
+    root().join("tests/cases/counter")
+}
+
+/// An empty folder of its own for each test, since the tests run in parallel.
+fn folder(name: &str) -> PathBuf {
+    let path = Path::new(env!("CARGO_TARGET_TMPDIR")).join("counter").join(name);
+    let _ = std::fs::remove_dir_all(&path);
+    std::fs::create_dir_all(&path).expect("make a test folder");
+    path
+}
+
+/// scripts/counter.sh with the arguments; its exit status and output.
+fn counter(args: &[&Path]) -> (bool, String) {
+    let output = Command::new("bash")
+        .arg(root().join("scripts/counter.sh"))
+        .args(args)
+        .output()
+        .expect("bash runs");
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    (output.status.success(), text)
+}
+
+fn built_library() -> (PathBuf, String) {
+    let path = root().join("build/lib/tt/alcurve_tt.lib");
+    let text = std::fs::read_to_string(&path)
+        .unwrap_or_else(|e| panic!("{}: {e} (make lib writes it first)", path.display()));
+    (path, text)
+}
+
+/// The library without the named cells, each of which must be found once.
+fn without_cells(text: &str, cells: &[&str]) -> String {
+    let mut kept = String::new();
+    let mut found = Vec::new();
+    let mut depth = 0i64;
+    for line in text.lines() {
+        if depth == 0 {
+            let named = cells.iter().find(|cell| {
+                line.trim_start().starts_with(&format!("cell (\"sky130_fd_sc_hd__{cell}\")"))
+            });
+            if let Some(cell) = named {
+                found.push(*cell);
+            } else {
+                kept.push_str(line);
+                kept.push('\n');
+                continue;
+            }
+        }
+        depth += line.matches('{').count() as i64 - line.matches('}').count() as i64;
+    }
+    assert_eq!(depth, 0, "unbalanced braces after a stripped cell");
+    for cell in cells {
+        assert_eq!(found.iter().filter(|name| *name == cell).count(), 1, "{cell} in the written library");
+    }
+    kept
+}
+
+fn write_copy(folder: &Path, name: &str, text: &str) -> PathBuf {
+    let path = folder.join(name);
+    std::fs::write(&path, text).expect("write a copy");
+    path
+}
+
+fn instances(netlist: &str, cell: &str) -> usize {
+    netlist.lines().filter(|line| line.trim_start().starts_with(&format!("sky130_fd_sc_hd__{cell} "))).count()
+}
+
+/// The mismatch count of the testbench's summary line.
+fn mismatches(text: &str) -> usize {
+    let line = text
+        .lines()
+        .find(|line| line.starts_with("counter_tb: ") && line.contains(" mismatches"))
+        .unwrap_or_else(|| panic!("no summary line:\n{text}"));
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let at = words.iter().position(|word| *word == "mismatches,").expect("mismatch count");
+    words[at - 1].parse().expect("mismatch count")
+}
+
+// ---------------------------------------------------------------------------
+// mapping on the written library
+// ---------------------------------------------------------------------------
+
+#[test]
+fn the_counter_maps_onto_the_written_library_and_matches_its_rtl() {
+    let (library, _) = built_library();
+    let out = folder("built");
+    let (passed, text) = counter(&[Path::new("all"), &library, &out]);
+    assert!(passed, "{text}");
+    assert!(text.contains("counter_tb: 64 of 64 cycles compared, 0 mismatches"), "{text}");
+    let netlist = std::fs::read_to_string(out.join("counter_mapped.v")).expect("mapped netlist");
+    assert_eq!(instances(&netlist, "dlclkp_1"), 1, "{netlist}");
+    assert_eq!(instances(&netlist, "dfrtp_4"), 4, "{netlist}");
+    let logic: usize = LOGIC_CELLS.iter().map(|cell| instances(&netlist, cell)).sum();
+    assert!(logic > 0, "no logic cell in the netlist:\n{netlist}");
+    assert!(out.join("counter_stat.txt").is_file());
+}
+
+/// ABC builds each XOR of the other gates where xor2_1 is missing, so the
+/// mapping still passes.
+#[test]
+fn without_xor2_1_the_xors_are_built_of_other_gates() {
+    let (_, text) = built_library();
+    let out = folder("no_xor2_1");
+    let library = write_copy(&out, "no_xor2_1.lib", &without_cells(&text, &["xor2_1"]));
+    let (passed, log) = counter(&[Path::new("all"), &library, &out]);
+    assert!(passed, "{log}");
+    let netlist = std::fs::read_to_string(out.join("counter_mapped.v")).expect("mapped netlist");
+    assert_eq!(instances(&netlist, "xor2_1"), 0, "{netlist}");
+}
+
+#[test]
+fn buf_2_alone_fails_the_mapping() {
+    let (_, text) = built_library();
+    let out = folder("buf_2_alone");
+    let library = write_copy(&out, "buf_2_alone.lib", &without_cells(&text, &LOGIC_CELLS[..4]));
+    let (passed, log) = counter(&[Path::new("map"), &library, &out]);
+    assert!(!passed && log.contains("mapping onto") && log.contains("failed"), "{log}");
+    assert!(!out.join("counter_mapped.v").exists(), "a failed mapping left a netlist");
+}
+
+#[test]
+fn no_logic_cell_fails_the_mapping() {
+    let (_, text) = built_library();
+    let out = folder("no_logic");
+    let library = write_copy(&out, "no_logic.lib", &without_cells(&text, &LOGIC_CELLS));
+    let (passed, log) = counter(&[Path::new("map"), &library, &out]);
+    assert!(!passed && log.contains("mapping onto") && log.contains("failed"), "{log}");
+    assert!(!out.join("counter_mapped.v").exists(), "a failed mapping left a netlist");
+}
+
+#[test]
+fn a_missing_library_fails() {
+    let out = folder("missing_library");
+    let (passed, log) = counter(&[Path::new("all"), &out.join("no_such.lib"), &out]);
+    assert!(!passed && log.contains("is missing"), "{log}");
+}
+
+#[test]
+fn a_cut_library_fails() {
+    let (_, text) = built_library();
+    let out = folder("cut_library");
+    let library = write_copy(&out, "cut.lib", &text[..text.len() / 2]);
+    let (passed, log) = counter(&[Path::new("map"), &library, &out]);
+    assert!(!passed && log.contains("mapping onto") && log.contains("failed"), "{log}");
+}
+
+// ---------------------------------------------------------------------------
+// the check on netlists written by hand
+// ---------------------------------------------------------------------------
+
+#[test]
+fn the_hand_netlist_passes_the_check_and_the_testbench() {
+    let (library, _) = built_library();
+    let out = folder("hand");
+    let netlist = cases().join("good.v");
+    let (passed, log) = counter(&[Path::new("check"), &library, &netlist, &out]);
+    assert!(passed, "{log}");
+    let (passed, log) = counter(&[Path::new("simulate"), &netlist, &out]);
+    assert!(passed && log.contains("counter_tb: PASS"), "{log}");
+}
+
+#[test]
+fn planted_netlists_fail_the_check() {
+    let (library, _) = built_library();
+    let planted = [
+        ("leftover_and", "no internal cell"),
+        ("foreign_cell", "is not part of the design"),
+        ("wrong_pin", "does not have a port named 'Z'"),
+        ("own_cell", "the netlist holds the counter alone"),
+        ("no_clock_gate", "contains 0 elements instead of the asserted 1"),
+        ("two_clock_gates", "contains 2 elements instead of the asserted 1"),
+        ("three_reset_flops", "contains 3 elements instead of the asserted 4"),
+        ("five_reset_flops", "contains 5 elements instead of the asserted 4"),
+    ];
+    for (case, message) in planted {
+        let out = folder(&format!("check_{case}"));
+        let netlist = cases().join(format!("{case}.v"));
+        let (passed, log) = counter(&[Path::new("check"), &library, &netlist, &out]);
+        assert!(!passed && log.contains(message), "{case}: {log}");
+    }
+}
+
+#[test]
+fn a_missing_netlist_fails_the_check() {
+    let (library, _) = built_library();
+    let out = folder("check_missing");
+    let (passed, log) = counter(&[Path::new("check"), &library, &out.join("no_such.v"), &out]);
+    assert!(!passed && log.contains("is missing"), "{log}");
+}
+
+// ---------------------------------------------------------------------------
+// the testbench
+// ---------------------------------------------------------------------------
+
+/// The first gate whose swap keeps its pins: xor2_1 to or2_1, nand2_1 to
+/// nor2_1 or back.
+#[test]
+fn the_testbench_fails_on_a_swapped_gate() {
+    let (library, _) = built_library();
+    let out = folder("swapped");
+    let (passed, log) = counter(&[Path::new("map"), &library, &out]);
+    assert!(passed, "{log}");
+    let netlist = std::fs::read_to_string(out.join("counter_mapped.v")).expect("mapped netlist");
+    let swaps = [("xor2_1", "or2_1"), ("nand2_1", "nor2_1"), ("nor2_1", "nand2_1")];
+    let (from, to) = swaps
+        .iter()
+        .find(|(from, _)| instances(&netlist, from) > 0)
+        .unwrap_or_else(|| panic!("no xor2_1, nand2_1 or nor2_1 to swap:\n{netlist}"));
+    let old = format!("sky130_fd_sc_hd__{from} ");
+    let new = format!("sky130_fd_sc_hd__{to} ");
+    let patched = format!(
+        "// deliberate test bug: the first {from} is swapped for {to}, so the\n// testbench must report a mismatch\n{}",
+        netlist.replacen(&old, &new, 1)
+    );
+    let copy = write_copy(&out, "swapped.v", &patched);
+    let (passed, log) = counter(&[Path::new("simulate"), &copy, &out]);
+    assert!(!passed && log.contains("counter_tb: FAIL"), "{log}");
+    assert!(mismatches(&log) > 0, "{log}");
+}
+
+#[test]
+fn a_missing_netlist_fails_the_testbench() {
+    let out = folder("simulate_missing");
+    let (passed, log) = counter(&[Path::new("simulate"), &out.join("no_such.v"), &out]);
+    assert!(!passed && log.contains("is missing"), "{log}");
+}
+
+/// Runs the testbench on good.v with a plan cut to the given number of cycles.
+fn short_plan(cycles: usize) -> (bool, String) {
+    let out = folder(&format!("plan_{cycles}"));
+    let design = std::fs::read_to_string(root().join("tests/cases/counter.v")).expect("counter.v");
+    assert_eq!(design.matches("module counter ").count(), 1);
+    let rtl = write_copy(&out, "counter_rtl.v", &design.replacen("module counter ", "module counter_rtl ", 1));
+    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    let kit = Path::new(&pdk).join("sky130A/libs.ref/sky130_fd_sc_hd/verilog");
+    let image = out.join("counter_tb.vvp");
+    let compiled = Command::new("iverilog")
+        .args(["-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "counter_tb"])
+        .arg(format!("-Pcounter_tb.CYCLES={cycles}"))
+        .arg("-o")
+        .arg(&image)
+        .arg(kit.join("primitives.v"))
+        .arg(kit.join("sky130_fd_sc_hd.v"))
+        .arg(cases().join("good.v"))
+        .arg(&rtl)
+        .arg(root().join("tests/cases/counter_tb.v"))
+        .output()
+        .unwrap_or_else(|e| panic!("iverilog is not on PATH or did not start: {e}"));
+    assert!(compiled.status.success(), "{}", String::from_utf8_lossy(&compiled.stderr));
+    let output = Command::new("vvp").arg("-n").arg(&image).output().expect("vvp runs");
+    (output.status.success(), String::from_utf8_lossy(&output.stdout).into_owned())
+}
+
+/// The first wrap falls in cycle 17, the first hold in cycle 22 and the reset
+/// while counting in cycle 44.
+#[test]
+fn a_plan_cut_short_of_each_event_fails() {
+    let cut = [
+        (17, "no wrap from 15 to 0 was seen"),
+        (22, "no hold was seen"),
+        (44, "no reset while counting was seen"),
+    ];
+    for (cycles, message) in cut {
+        let (passed, text) = short_plan(cycles);
+        assert!(!passed && text.contains(message) && text.contains("counter_tb: FAIL"), "{cycles}: {text}");
+        let (passed, text) = short_plan(cycles + 1);
+        assert!(!text.contains(message), "{}: {text}", cycles + 1);
+        assert_eq!(passed, cycles == 44, "{}: {text}", cycles + 1);
+    }
+}

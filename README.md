@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 | command | does |
 |---|---|
 | `make` | installs what is missing, builds, characterises every cell in `cells/` at tt, writes `build/lib/tt/alcurve_tt.lib` and the datasheet `docs/datasheet-tt.md` |
-| `make check` | the tests: the build, the RC proof, the characterisation of the six central cells and buf_2 (`CHECK_CELLS`), the direct runs of the six at unseen points, the library, the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
+| `make check` | the tests: the build, the RC proof, the characterisation of the six central cells and buf_2 (`CHECK_CELLS`), the direct runs of the six at unseen points, the library, the counter mapped onto it and simulated, the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`.
@@ -27,6 +27,8 @@ The flow calls the following tools, which are on the machine and are not install
 |---|---|
 | ngspice | every simulation |
 | OpenSTA (`sta`) | delay calculation on the written library in the tests |
+| Yosys with its ABC | the mapping of the counter and the clock-gate test |
+| Icarus Verilog (`iverilog`, `vvp`) | the counter's testbench |
 | `signoff` | sign-off of the written library |
 | cargo (rustup in `/root/.rustup`) | the build; crates go into `.cargo-home/` of the clone |
 | python3 with matplotlib | the plots only, run by `.venv/bin/python` of the clone; `scripts/setup.sh` makes `.venv` with `python3 -m venv` (on Debian's python3 with the package `python3-venv`, installed where missing) and installs matplotlib into it from PyPI |
@@ -62,6 +64,7 @@ The `alcurve` command line runs from the project's root.
 | `alcurve datasheet [--run TEXT]` | as `alcurve lib` | `docs/datasheet-tt.md`, whose first line names the command and the run; `build/check/datasheet_tt.csv`; fails naming every arc with a missing table |
 | `scripts/plot_energy.py` | `build/check/datasheet_tt.csv` | `build/plots/energy_CLASS.png`, one panel an arc and edge |
 | `alcurve compare OLD NEW [--report PATH --run TEXT]` | two written libraries | prints, for each edge in both, the largest change of delay, transition and ECSM crossing with its point and how many entries changed, and names the edges of one library only; with `--report` the same text in PATH under a line naming the run; fails on a grid that differs, a table that one library lacks, time units that differ, and a missing or garbled library |
+| `scripts/counter.sh all LIB OUT` (`make counter`) | `tests/cases/counter.v`, LIB, the kit's Verilog models, `tests/cases/counter_tb.v` | `OUT/counter_mapped.v`, `OUT/counter_stat.txt`, the Yosys scripts and logs, `OUT/counter_tb.log`; prints the cells used and the testbench's summary, and fails on a mapping error, a failed check or a mismatch; `map`, `check` and `simulate` run one stage |
 
 `alcurve sim` fails, naming cell, arc, edge, slew and load, on a failed measurement, an ngspice
 error, a glitch after a crossing, a wrong state before the event, an unsettled window or a
@@ -72,6 +75,31 @@ ECSM crossings by grid point and level index. Index values, levels and time unit
 as every other command compares index values, allowing rounding noise only. The relative change is taken over |old|, because an ECSM fall crossing can
 precede the input threshold and so be negative. An entry counts as changed where |new - old|
 exceeds 0.0005 ps, which is beyond print rounding.
+
+`make counter` maps a 4-bit up counter onto the written library and simulates the result. Its
+ports are listed below.
+
+| port | direction | function |
+|---|---|---|
+| `clk` | input | rising-edge clock |
+| `rst_n` | input | asynchronous clear, active low |
+| `en` | input | count enable |
+| `q[3:0]` | output | count |
+
+Yosys runs `synth`, then `clockgate` (the enable becomes one dlclkp_1), `dfflibmap` and `abc`,
+each with `-liberty` on the library, and `opt_clean`. The netlist is then read back with the library as
+blackboxes and must hold no internal cell, exactly one dlclkp_1 and four dfrtp_4, and only
+instances of cells that the library defines, with their pins. It is kept as
+`counter_mapped.v` only when it passes. Yosys runs with a TMPDIR of its own under OUT, because
+its cache of the library for ABC is keyed by path and an mtime in whole seconds and could
+otherwise serve a stale library.
+
+The testbench simulates the mapped netlist with the kit's functional models (`FUNCTIONAL`, a
+`UNIT_DELAY` of 1 ns) beside the RTL in Icarus Verilog and compares `q` in each of 64 cycles.
+Its fixed stimulus resets with the enable high, counts through a wrap from 15 to 0, holds,
+toggles the enable, clears the counter between two edges and counts through a second wrap.
+It fails on any mismatch, on fewer cycles compared than planned, and where no wrap, hold or
+clear while counting was seen.
 
 ## 4. Cells
 
@@ -335,6 +363,6 @@ currents. `alcurve lib` fails on a cell with no leakage state.
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/cases/` | test inputs written by the project |
 | `tests/faults/` | patches that plant a deliberate test bug, one a `[[fault]]` of the sign-off configuration |
-| `scripts/` | set-up, the steps of `make check`, the pending guard and the plots |
+| `scripts/` | set-up, the steps of `make check`, the pending guard, the counter's mapping and testbench, and the plots |
 | `docs/` | the review table, the generated datasheet and the Liberty sample (`docs/samples/`) |
 | `reports/` | short reports of runs: the CI budget, histograms, the side-state change, the Release 2 repairs and the leakage window |
