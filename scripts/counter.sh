@@ -26,10 +26,11 @@ readable() {
     [ -s "$2" ] || fail "$1 $2 is empty"
 }
 
-# Yosys keeps the library's SCL under TMPDIR, keyed by the path and an mtime
-# in whole seconds. A library rewritten within a second, or another clone's at
-# the same relative path, would then be read in its place, so every run gets a
-# TMPDIR of its own.
+# Yosys keeps the library's SCL for ABC under TMPDIR, keyed by the absolute
+# path, and reuses it while it is no older than the library in whole seconds.
+# A library rewritten within a second, or copied in with an older mtime
+# (cp -p), would then be mapped from the stale SCL, so each run gets a TMPDIR
+# of its own.
 fresh_tmpdir() {
     export TMPDIR=$1/tmp
     rm -rf "$TMPDIR"
@@ -80,8 +81,9 @@ EOF
 # map: synthesis onto the library, then the check
 # ---------------------------------------------------------------------------
 
-# The netlist is written under a second name and moved to counter_mapped.v
-# only after the check, so a failed mapping leaves no netlist for later steps.
+# splitnets drops the assign statements that join parts of a bus. The netlist
+# is written under a second name and moved to counter_mapped.v only after the
+# check, so a failed mapping leaves no netlist for later steps.
 map() {
     local liberty=$1 out=$2
     readable library "$liberty"
@@ -99,7 +101,8 @@ synth -top counter
 clockgate -liberty $liberty
 dfflibmap -liberty $liberty
 abc -liberty $liberty
-opt_clean
+splitnets
+opt_clean -purge
 tee -q -o $out/counter_stat.txt stat -liberty $liberty
 write_verilog -noattr -noexpr $out/counter_unchecked.v
 EOF

@@ -141,6 +141,27 @@ fn no_logic_cell_fails_the_mapping() {
     assert!(!out.join("counter_mapped.v").exists(), "a failed mapping left a netlist");
 }
 
+/// buf_2 alone copied over the full library with an mtime an hour older, as
+/// cp -p does, must not be mapped from the cache that the first run left.
+#[test]
+fn an_older_library_in_the_same_place_is_read_afresh() {
+    let (_, text) = built_library();
+    let out = folder("older_copy");
+    let library = write_copy(&out, "library.lib", &text);
+    let (passed, log) = counter(&[Path::new("map"), &library, &out]);
+    assert!(passed, "{log}");
+
+    write_copy(&out, "library.lib", &without_cells(&text, &LOGIC_CELLS[..4]));
+    let hour_ago = std::time::SystemTime::now() - std::time::Duration::from_secs(3600);
+    std::fs::File::options()
+        .write(true)
+        .open(&library)
+        .and_then(|file| file.set_modified(hour_ago))
+        .expect("set the mtime");
+    let (passed, log) = counter(&[Path::new("map"), &library, &out]);
+    assert!(!passed && log.contains("mapping onto") && log.contains("failed"), "{log}");
+}
+
 #[test]
 fn a_missing_library_fails() {
     let out = folder("missing_library");

@@ -87,19 +87,20 @@ ports are listed below.
 | `q[3:0]` | output | count |
 
 Yosys runs `synth`, then `clockgate` (the enable becomes one dlclkp_1), `dfflibmap` and `abc`,
-each with `-liberty` on the library, and `opt_clean`. The netlist is then read back with the library as
-blackboxes and must hold no internal cell, exactly one dlclkp_1 and four dfrtp_4, and only
-instances of cells that the library defines, with their pins. It is kept as
-`counter_mapped.v` only when it passes. Yosys runs with a TMPDIR of its own under OUT, because
-its cache of the library for ABC is keyed by path and an mtime in whole seconds and could
-otherwise serve a stale library.
+each with `-liberty` on the library, then `splitnets` and `opt_clean -purge`. The netlist is
+then read back with the library as blackboxes and must hold no internal cell, exactly one
+dlclkp_1 and four dfrtp_4, and only instances of cells that the library defines, with their
+pins. It is kept as `counter_mapped.v` only when it passes. Yosys runs with a TMPDIR of its own
+under OUT. Its cache of the library for ABC is keyed by path and reused while it is no older
+than the library in whole seconds, so a library copied in with an older mtime would otherwise
+be mapped from the cache of the one before.
 
 The testbench simulates the mapped netlist with the kit's functional models (`FUNCTIONAL`, a
 `UNIT_DELAY` of 1 ns) beside the RTL in Icarus Verilog and compares `q` in each of 64 cycles.
 Its fixed stimulus resets with the enable high, counts through a wrap from 15 to 0, holds,
-toggles the enable, clears the counter between two edges and counts through a second wrap.
-It fails on any mismatch, on fewer cycles compared than planned, and where no wrap, hold or
-clear while counting was seen.
+toggles the enable, clears the counter between two edges and counts through a second wrap. It
+fails on any mismatch, on fewer cycles compared than planned, and where no wrap, hold or clear
+while counting was seen.
 
 ## 4. Cells
 
