@@ -179,13 +179,13 @@ fn a_cut_library_fails() {
 }
 
 // ---------------------------------------------------------------------------
-// the check on netlists written by hand
+// the check on the netlists of tests/cases/counter
 // ---------------------------------------------------------------------------
 
 #[test]
-fn the_hand_netlist_passes_the_check_and_the_testbench() {
+fn good_v_passes_the_check_and_the_testbench() {
     let (library, _) = built_library();
-    let out = folder("hand");
+    let out = folder("good");
     let netlist = cases().join("good.v");
     let (passed, log) = counter(&[Path::new("check"), &library, &netlist, &out]);
     assert!(passed, "{log}");

@@ -54,7 +54,8 @@ module counter_tb;
     reg       edge_enable;
     reg       edge_reset_free;
 
-    // A cycle counts as compared only where the RTL gives a known value.
+    // A cycle counts as compared only where the RTL gives a known value. A hold
+    // at 0 is not counted, because a counter stuck in reset shows the same.
     task compare;
         begin
             if (^q_rtl !== 1'bx)

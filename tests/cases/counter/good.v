@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// good.v: the counter in cells of the library, by hand
+// good.v: the counter in library cells, without Yosys
 // ---------------------------------------------------------------------------
 
 module counter (clk, rst_n, en, q);
