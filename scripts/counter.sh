@@ -86,13 +86,13 @@ EOF
 # check, so a failed mapping leaves no netlist for later steps.
 map() {
     local liberty=$1 out=$2
+    rm -f "$out/counter_mapped.v" "$out/counter_unchecked.v" "$out/counter_stat.txt"
     readable library "$liberty"
     readable design "$design"
     plain_path "$liberty"
     plain_path "$out"
     plain_path "$design"
     mkdir -p "$out" || fail "cannot make $out"
-    rm -f "$out/counter_mapped.v" "$out/counter_unchecked.v" "$out/counter_stat.txt"
     fresh_tmpdir "$out"
     local script=$out/counter_map.ys log=$out/counter_map.log
     cat > "$script" <<EOF
@@ -125,14 +125,14 @@ EOF
 # clock-to-output delay from UNIT_DELAY, one ns here.
 simulate() {
     local netlist=$1 out=$2
+    local rtl=$out/counter_rtl.v image=$out/counter_tb.vvp log=$out/counter_tb.log
+    rm -f "$image" "$log"
     readable netlist "$netlist"
     readable design "$design"
     readable testbench "$bench"
     readable "kit model" "$kit/primitives.v"
     readable "kit model" "$kit/sky130_fd_sc_hd.v"
     mkdir -p "$out" || fail "cannot make $out"
-    local rtl=$out/counter_rtl.v image=$out/counter_tb.vvp log=$out/counter_tb.log
-    rm -f "$image" "$log"
     sed -E 's/^module counter([ (])/module counter_rtl\1/' "$design" > "$rtl"
     [ "$(grep -c '^module counter_rtl' "$rtl")" -eq 1 ] || fail "cannot rename the module of $design"
 

@@ -162,11 +162,14 @@ fn an_older_library_in_the_same_place_is_read_afresh() {
     assert!(!passed && log.contains("mapping onto") && log.contains("failed"), "{log}");
 }
 
+/// The netlist of an earlier run must not outlive a failed one.
 #[test]
 fn a_missing_library_fails() {
     let out = folder("missing_library");
+    let earlier = write_copy(&out, "counter_mapped.v", "module counter; endmodule\n");
     let (passed, log) = counter(&[Path::new("all"), &out.join("no_such.lib"), &out]);
     assert!(!passed && log.contains("is missing"), "{log}");
+    assert!(!earlier.exists(), "the earlier netlist is still there");
 }
 
 #[test]
