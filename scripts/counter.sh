@@ -54,6 +54,7 @@ check() {
     mkdir -p "$out" || fail "cannot make $out"
     fresh_tmpdir "$out"
     local script=$out/counter_check.ys log=$out/counter_check.log
+    rm -f "$log"
     cat > "$script" <<EOF
 read_verilog -icells $netlist
 log counter: the netlist holds the counter alone
@@ -95,6 +96,7 @@ map() {
     mkdir -p "$out" || fail "cannot make $out"
     fresh_tmpdir "$out"
     local script=$out/counter_map.ys log=$out/counter_map.log
+    rm -f "$log"
     cat > "$script" <<EOF
 read_verilog $design
 synth -top counter
