@@ -5,7 +5,7 @@
 SHELL       := /bin/bash
 CORNER      ?= tt
 JOBS        ?= $(shell nproc)
-CHECK_CELLS ?= sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfxbp_2 sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1
+CHECK_CELLS ?= $(sort $(basename $(notdir $(wildcard cells/*.toml))))
 
 export RUSTUP_HOME ?= /root/.rustup
 export CARGO_HOME  ?= $(CURDIR)/.cargo-home

@@ -389,7 +389,9 @@ fn assembled_library(context: &Inputs, build: &Path) -> Result<alcurve::data::mo
     let lef_origin = context.kit.lef().display().to_string();
     let raw = |desc: &CellDesc| read_raw(build, corner, &desc.cell);
     let area = |desc: &CellDesc| kit::lef_area(&lef_text, &desc.cell, &lef_origin);
-    assemble::library(&context.header, corner, &context.cells, &pending, &raw, &area)
+    let library = assemble::library(&context.header, corner, &context.cells, &pending, &raw, &area)?;
+    alcurve::writers::liberty::check_logic(&library)?;
+    Ok(library)
 }
 
 fn lib_command(context: &Inputs, build: &Path) -> Result<()> {

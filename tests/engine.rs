@@ -316,3 +316,24 @@ fn clear_arc_deck_events_and_side_states() {
     let first = first.split("* Q-").next().unwrap();
     assert!(first.contains("alter @vclk[pwl] = [ 0 0 4.000000e-10 0 4.200000e-10 1.8 8.000000e-10 1.8 8.200000e-10 0 ]"), "{first}");
 }
+
+/// xor2_1's arcs from A under B low and B high have grids of their own
+/// (refine chose 7 and 8 slews); each is run on its own grid.
+#[test]
+fn when_arcs_run_on_their_own_grids() {
+    let header = header();
+    let ports = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"];
+    let (cell, setup) = kit_cell(&header, "sky130_fd_sc_hd__xor2_1", &ports);
+    let grids = cell.arc_grids(&header).unwrap();
+    let deck = deck::cell_deck(&setup, &cell, &grids).unwrap();
+    for arc in &cell.arcs {
+        let own = cell.grids.iter().find(|g| g.arc == arc.name()).expect("a committed grid for each xor2_1 arc");
+        let runs: Vec<_> = deck.edges.iter().filter(|e| e.arc == arc.name()).collect();
+        assert_eq!(runs.len(), 2, "{}", arc.name());
+        for run in runs {
+            assert_eq!((&run.index_1, &run.index_2), (&own.index_1, &own.index_2), "{}", arc.name());
+        }
+    }
+    let slews = |name: &str| cell.grids.iter().find(|g| g.arc == name).unwrap().index_1.len();
+    assert_ne!(slews("X-A.B0"), slews("X-A.B1"));
+}

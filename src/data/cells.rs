@@ -63,6 +63,14 @@ impl EdgeDesc {
         Ok(edge)
     }
 
+    /// The init phases followed by each side state, or alone where there is none.
+    pub fn phase_lists(&self) -> Vec<Vec<BTreeMap<String, u8>>> {
+        if self.states.is_empty() {
+            return vec![self.init.clone()];
+        }
+        self.states.iter().map(|state| self.init.iter().chain(state).cloned().collect()).collect()
+    }
+
     pub fn event_pin(&self) -> &str {
         self.event.split_whitespace().next().unwrap_or("")
     }
@@ -464,32 +472,9 @@ impl CellDesc {
     fn check_arc_logic(&self) -> Result<()> {
         for arc in &self.arcs {
             let arc_name = format!("{} {}", self.cell, arc.name());
-            let fixed = match &arc.when {
-                Some(when) => {
-                    let levels = logic::condition(when).with_context(|| arc_name.clone())?;
-                    if let Some(pin) = levels.keys().find(|p| !self.inputs.contains(p) || **p == arc.related_pin) {
-                        bail!("{arc_name}: when '{when}' names {pin}, not another input of the cell");
-                    }
-                    levels
-                }
-                None => BTreeMap::new(),
-            };
-            match (&arc.when, &arc.sdf_cond) {
-                (Some(_), Some(sdf_cond)) => {
-                    if logic::read_sdf_condition(sdf_cond).with_context(|| arc_name.clone())? != fixed {
-                        bail!("{arc_name}: sdf_cond '{sdf_cond}' is not the condition of when");
-                    }
-                }
-                (None, Some(_)) => bail!("{arc_name}: sdf_cond without when"),
-                (Some(_), None) => bail!("{arc_name}: when without sdf_cond"),
-                (None, None) => {}
-            }
+            let fixed = logic::arc_condition(&self.inputs, &arc.related_pin, arc.when.as_deref(), arc.sdf_cond.as_deref()).with_context(|| arc_name.clone())?;
             for edge in &arc.edges {
-                let variants: Vec<Vec<BTreeMap<String, u8>>> = if edge.states.is_empty() {
-                    vec![edge.init.clone()]
-                } else {
-                    edge.states.iter().map(|state| edge.init.iter().chain(state).cloned().collect()).collect()
-                };
+                let variants = edge.phase_lists();
                 for phases in &variants {
                     for (pin, level) in &fixed {
                         if final_level(phases, pin) != Some(*level) {
@@ -503,23 +488,12 @@ impl CellDesc {
             let Some(text) = self.functions.get(&arc.pin).filter(|_| !stored) else {
                 continue;
             };
+            if arc.timing_type == "combinational" {
+                logic::check_sense(text, &self.inputs, &arc.related_pin, &fixed, &arc.timing_sense).with_context(|| arc_name.clone())?;
+            }
             let function = Expr::parse(text).with_context(|| format!("{} {}", self.cell, arc.pin))?;
-            if let Some(pin) = function.pins().into_iter().find(|p| !self.inputs.contains(p)) {
-                bail!("{} {}: function '{text}' names {pin}, not an input", self.cell, arc.pin);
-            }
-            let sense = logic::sense(&function, &self.inputs, &arc.related_pin, &fixed).with_context(|| match &arc.when {
-                Some(when) => format!("{arc_name}: {} does not allow the arc when '{when}'", arc.pin),
-                None => format!("{arc_name}: no arc in {text}"),
-            })?;
-            if arc.timing_type == "combinational" && arc.timing_sense != sense {
-                bail!("{arc_name}: timing_sense {}, but {text} makes it {sense}", arc.timing_sense);
-            }
             for edge in &arc.edges {
-                let variants: Vec<Vec<BTreeMap<String, u8>>> = if edge.states.is_empty() {
-                    vec![edge.init.clone()]
-                } else {
-                    edge.states.iter().map(|state| edge.init.iter().chain(state).cloned().collect()).collect()
-                };
+                let variants = edge.phase_lists();
                 let rising = edge.event_sense()? == Sense::Rise;
                 for phases in &variants {
                     let mut levels: BTreeMap<String, u8> = self.inputs.iter().filter_map(|p| final_level(phases, p).map(|v| (p.clone(), v))).collect();
@@ -670,6 +644,48 @@ pub fn load_all(folder: &Path) -> Result<Vec<CellDesc>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn support_cell(name: &str, from: &str, to: &str) -> Result<CellDesc> {
+        let path = format!("{}/cells/sky130_fd_sc_hd__{name}.toml", env!("CARGO_MANIFEST_DIR"));
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains(from), "{path} holds no '{from}'");
+        CellDesc::from_text(&text.replacen(from, to, 1), &path)
+    }
+
+    fn refusal(name: &str, from: &str, to: &str) -> String {
+        format!("{:#}", support_cell(name, from, to).unwrap_err())
+    }
+
+    #[test]
+    fn when_arcs_are_named_and_run_in_their_state() {
+        let xor = support_cell("xor2_1", "", "").unwrap();
+        let names: Vec<String> = xor.arcs.iter().map(ArcDesc::name).collect();
+        assert_eq!(names, ["X-A.B0", "X-A.B1", "X-B.A0", "X-B.A1"]);
+
+        let wrong_state = "{ out = \"rise\", init = [{ A = 0, B = 1 }], before = { X = 0 }, event = \"A rise\" }";
+        let error = refusal("xor2_1", "{ out = \"rise\", init = [{ A = 0, B = 0 }], before = { X = 0 }, event = \"A rise\" }", wrong_state);
+        assert!(error.contains("X-A.B0 rise: the edge is not run with B = 0, as when says"), "{error}");
+
+        let error = refusal("xor2_1", "when = \"B\"\nsdf_cond = \"B == 1'b1\"", "when = \"!B\"\nsdf_cond = \"B == 1'b0\"");
+        assert!(error.contains("a second arc on the same pins and when"), "{error}");
+        let error = refusal("xor2_1", "sdf_cond = \"B == 1'b0\"", "sdf_cond = \"B == 1'b1\"");
+        assert!(error.contains("is not the condition of when"), "{error}");
+    }
+
+    #[test]
+    fn senses_and_states_must_fit_the_function() {
+        let nand = support_cell("nand2_1", "", "").unwrap();
+        assert_eq!(nand.arcs.iter().map(ArcDesc::name).collect::<Vec<_>>(), ["Y-A", "Y-B"]);
+
+        let error = refusal("nand2_1", "timing_sense = \"negative_unate\"", "timing_sense = \"positive_unate\"");
+        assert!(error.contains("Y-A: timing_sense positive_unate, but '!(A&B)' makes it negative_unate"), "{error}");
+        let error = refusal("nand2_1", "timing_sense = \"negative_unate\"", "timing_sense = \"negative_unate\"\nwhen = \"!B\"\nsdf_cond = \"B == 1'b0\"");
+        assert!(error.contains("Y-A.B0 rise: the edge is not run with B = 0"), "{error}");
+        let error = refusal("nand2_1", "init = [{ A = 1, B = 1 }], before = { Y = 0 }, event = \"A fall\"", "init = [{ A = 1, B = 0 }], before = { Y = 0 }, event = \"A fall\"");
+        assert!(error.contains("Y-A rise: !(A&B) gives no rise from A fall in the edge's state"), "{error}");
+        let error = refusal("xor2_1", "functions = { X = \"(A&!B) | (!A&B)\" }", "functions = { X = \"(A&!B) | (!A&C)\" }");
+        assert!(error.contains("names C, not an input"), "{error}");
+    }
 
     fn ideal(extra: &str) -> Result<CellDesc> {
         let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/ideal_and.toml")).unwrap();

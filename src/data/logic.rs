@@ -251,6 +251,48 @@ pub fn sense(function: &Expr, inputs: &[String], related: &str, fixed: &BTreeMap
     })
 }
 
+// ---------------------------------------------------------------------------
+// arcs against their cell's function
+// ---------------------------------------------------------------------------
+
+/// The levels that an arc's `when` fixes: a conjunction of inputs other than
+/// the related pin, with an sdf_cond of the same condition beside it.
+pub fn arc_condition(inputs: &[String], related: &str, when: Option<&str>, sdf_cond: Option<&str>) -> Result<BTreeMap<String, u8>> {
+    let Some(when) = when else {
+        if sdf_cond.is_some() {
+            bail!("sdf_cond without when");
+        }
+        return Ok(BTreeMap::new());
+    };
+    let levels = condition(when)?;
+    if let Some(pin) = levels.keys().find(|p| !inputs.contains(p) || *p == related) {
+        bail!("when '{when}' names {pin}, not another input of the cell");
+    }
+    let sdf_cond = sdf_cond.with_context(|| format!("when '{when}' without sdf_cond"))?;
+    if read_sdf_condition(sdf_cond)? != levels {
+        bail!("sdf_cond '{sdf_cond}' is not the condition of when '{when}'");
+    }
+    Ok(levels)
+}
+
+/// Refuses a combinational arc whose timing_sense is not the one that the
+/// output's function gives under `fixed`, or that the function does not
+/// allow there at all.
+pub fn check_sense(function: &str, inputs: &[String], related: &str, fixed: &BTreeMap<String, u8>, timing_sense: &str) -> Result<()> {
+    let expr = Expr::parse(function)?;
+    if let Some(pin) = expr.pins().into_iter().find(|p| !inputs.contains(p)) {
+        bail!("function '{function}' names {pin}, not an input");
+    }
+    let given = sense(&expr, inputs, related, fixed).with_context(|| match fixed.is_empty() {
+        true => format!("'{function}' allows no arc from {related}"),
+        false => format!("'{function}' allows no arc from {related} when {}", condition_label(fixed)),
+    })?;
+    if given != timing_sense {
+        bail!("timing_sense {timing_sense}, but '{function}' makes it {given}");
+    }
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -314,6 +356,30 @@ mod tests {
         for bad in ["B = 1'b0", "B == 0", "B == 1'b0 &&", "B == 1'b0 && B == 1'b1", ""] {
             assert!(read_sdf_condition(bad).is_err(), "{bad}");
         }
+    }
+
+    #[test]
+    fn arcs_are_held_against_their_function() {
+        let two = inputs(&["A", "B"]);
+        let xor = "(A&!B) | (!A&B)";
+        let fixed = arc_condition(&two, "A", Some("!B"), Some("B == 1'b0")).unwrap();
+        assert!(check_sense(xor, &two, "A", &fixed, "positive_unate").is_ok());
+        let swapped = check_sense(xor, &two, "A", &fixed, "negative_unate").unwrap_err().to_string();
+        assert!(swapped.contains("makes it positive_unate"), "{swapped}");
+        let fixed = arc_condition(&two, "A", Some("!B"), None);
+        assert!(fixed.unwrap_err().to_string().contains("without sdf_cond"));
+        let other = arc_condition(&two, "A", Some("!B"), Some("B == 1'b1")).unwrap_err().to_string();
+        assert!(other.contains("is not the condition"), "{other}");
+        assert!(arc_condition(&two, "A", None, Some("B == 1'b1")).is_err());
+        assert!(arc_condition(&two, "A", Some("!A"), Some("A == 1'b0")).is_err());
+        assert!(arc_condition(&two, "A", Some("!C"), Some("C == 1'b0")).is_err());
+
+        // nand2's A with B low moves nothing
+        let fixed = arc_condition(&two, "A", Some("!B"), Some("B == 1'b0")).unwrap();
+        let error = check_sense("!(A&B)", &two, "A", &fixed, "negative_unate").unwrap_err().to_string();
+        assert!(error.contains("allows no arc from A when B0"), "{error}");
+        let error = check_sense("!(A&C)", &two, "A", &BTreeMap::new(), "negative_unate").unwrap_err().to_string();
+        assert!(error.contains("names C"), "{error}");
     }
 
     #[test]

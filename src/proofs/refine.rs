@@ -823,6 +823,32 @@ pub fn command(header: &Header, corner: &str, build: &Path, inputs: &[CellInput]
 mod tests {
     use super::*;
 
+    fn header_case(name: &str) -> Header {
+        Header::from_file(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)).unwrap()
+    }
+
+    /// Crossings at 20, 50 and 80 % of 10, 30 and 70 ps on a rise give a
+    /// 30 ps delay and a 60 ps trip; a fall reads the trip the other way, and
+    /// a derate of one half doubles the transition.
+    #[test]
+    fn nldm_figures_by_hand() {
+        let header = header_case("header_kit_like.lib");
+        let levels = ladder::cell_fractions(&header, false);
+        assert_eq!(levels, [0.2, 0.5, 0.8]);
+        let rise = nldm_figures(&header, &levels, "rise", &[10e-12, 30e-12, 70e-12]).unwrap();
+        assert!((rise[0] - 30e-12).abs() < 1e-18 && (rise[1] - 60e-12).abs() < 1e-18, "{rise:?}");
+        let fall = nldm_figures(&header, &levels, "fall", &[70e-12, 30e-12, 10e-12]).unwrap();
+        assert!((fall[0] - 30e-12).abs() < 1e-18 && (fall[1] - 60e-12).abs() < 1e-18, "{fall:?}");
+        let half = header_case("header_derate_half.lib");
+        let doubled = nldm_figures(&half, &ladder::cell_fractions(&half, false), "rise", &[10e-12, 30e-12, 70e-12]).unwrap();
+        assert!((doubled[1] - 120e-12).abs() < 1e-18, "{doubled:?}");
+
+        assert!(nldm_figures(&header, &levels, "rise", &[10e-12, 30e-12]).is_err());
+        assert!(nldm_figures(&header, &[0.2, 0.4, 0.8], "rise", &[10e-12, 30e-12, 70e-12]).is_err());
+        assert!(nldm_figures(&header, &levels, "up", &[10e-12, 30e-12, 70e-12]).is_err());
+        assert_eq!(ladder::cell_fractions(&header, true), ladder::fractions(&header));
+    }
+
     fn plan(arc: &str, slews: &[f64], loads: &[f64]) -> ArcPlan {
         ArcPlan {
             cell: "sky130_fd_sc_hd__dfxbp_2".into(),

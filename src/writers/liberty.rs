@@ -2,6 +2,9 @@
 // liberty/write.rs: Liberty text from the characterised library
 // ---------------------------------------------------------------------------
 
+use anyhow::{Context, Result};
+
+use crate::data::logic;
 use crate::data::model::{Cell, Direction, EcsmWaveform, Ff, InternalPower, Library, Pin, Table, TestCell, Timing};
 use crate::liberty::header::Header;
 
@@ -22,6 +25,30 @@ pub fn write_library(header: &Header, library: &Library) -> String {
     }
     out.close();
     out.text
+}
+
+/// Refuses a timing group that its cell's function does not allow: a `when`
+/// that is not a conjunction of other inputs or whose sdf_cond differs, and,
+/// in a cell without storage, a combinational arc whose sense is not the
+/// one the output's function gives under its `when`.
+pub fn check_logic(library: &Library) -> Result<()> {
+    for cell in &library.cells {
+        let inputs: Vec<String> = cell.pins.iter().filter(|p| p.direction == Direction::Input).map(|p| p.name.clone()).collect();
+        let stored = cell.ff.is_some() || cell.latch.is_some() || cell.statetable.is_some();
+        for pin in cell.pins.iter().filter(|p| p.direction == Direction::Output) {
+            for timing in &pin.timing {
+                let place = || {
+                    let when = timing.when.as_ref().map(|w| format!(" when {w}")).unwrap_or_default();
+                    format!("{} {}->{}{when}", cell.name, timing.related_pin, pin.name)
+                };
+                let fixed = logic::arc_condition(&inputs, &timing.related_pin, timing.when.as_deref(), timing.sdf_cond.as_deref()).with_context(place)?;
+                if let Some(function) = pin.function.as_deref().filter(|_| !stored && timing.timing_type == "combinational") {
+                    logic::check_sense(function, &inputs, &timing.related_pin, &fixed, &timing.timing_sense).with_context(place)?;
+                }
+            }
+        }
+    }
+    Ok(())
 }
 
 /// Number text: fixed seven decimals, trailing zeros trimmed.
@@ -602,6 +629,36 @@ mod tests {
             cell_leakage_power: None,
             leakage_power: Vec::new(),
         }
+    }
+
+    /// A two-input cell of `function` with one timing group from A.
+    fn two_input(function: &str, sense: &str, when: Option<&str>) -> Library {
+        let mut timing = timing(table(&[0.01, 0.2], &[0.001, 0.01]), vec![]);
+        timing.timing_sense = sense.to_string();
+        timing.when = when.map(str::to_string);
+        timing.sdf_cond = when.map(|w| logic::sdf_condition(&logic::condition(w).unwrap()));
+        let mut gate = cell("gate", vec![timing]);
+        gate.pins[0].function = Some(function.to_string());
+        for name in ["A", "B"] {
+            gate.pins.push(Pin { name: name.to_string(), direction: Direction::Input, function: None, timing: Vec::new(), ..gate.pins[0].clone() });
+        }
+        library(vec![gate])
+    }
+
+    #[test]
+    fn arcs_that_the_function_refuses_are_not_written() {
+        let xor = "(A&!B) | (!A&B)";
+        assert!(check_logic(&two_input(xor, "negative_unate", Some("B"))).is_ok());
+        assert!(check_logic(&two_input(xor, "positive_unate", Some("!B"))).is_ok());
+        assert!(check_logic(&two_input(xor, "non_unate", None)).is_ok());
+        assert!(check_logic(&two_input("!(A&B)", "negative_unate", Some("B"))).is_ok());
+        let swapped = check_logic(&two_input(xor, "positive_unate", Some("B"))).unwrap_err();
+        assert!(format!("{swapped:#}").contains("gate A->Y when B: timing_sense positive_unate, but"), "{swapped:#}");
+        let blocked = check_logic(&two_input("!(A&B)", "negative_unate", Some("!B"))).unwrap_err();
+        assert!(format!("{blocked:#}").contains("allows no arc from A when B0"), "{blocked:#}");
+        let mut library = two_input(xor, "negative_unate", Some("B"));
+        library.cells[0].pins[0].timing[0].sdf_cond = Some("B == 1'b0".to_string());
+        assert!(format!("{:#}", check_logic(&library).unwrap_err()).contains("is not the condition"));
     }
 
     #[test]
