@@ -776,7 +776,7 @@ fn check_energy_command(context: &Inputs, build: &Path, names: &[String], jobs: 
                         let state = power::state_before(&phases, &point.outputs, vdd);
                         power::internal_energy(vdd, capacitance, point, leakage(&state)?)
                     };
-                    let (written, terms) = energy::written_sum(&library, energy_unit, &part.cell, edge.event_pin(), edge.event_sense()?, *slew, *load, &long_point.outputs, vdd)?;
+                    let (written, terms) = energy::written_sum(&library, energy_unit, &part.cell, edge.event_pin(), arc.when.as_deref(), edge.event_sense()?, *slew, *load, &long_point.outputs, vdd)?;
                     cell_rows.push(energy::Row {
                         name: format!("{} {}->{} {}", part.cell, arc.related_pin, arc.pin, edge.out.name()),
                         slew: *slew,

@@ -61,15 +61,15 @@ pub fn find_point(result: &EdgeResult, slew: f64, load: f64) -> Result<&Point> {
 }
 
 /// An internal_power table of a written pin: the input's own group (no
-/// related_pin) or the output's group on `related_pin`.
-fn power_table<'a>(library: &'a Group, cell: &str, pin: &str, related_pin: Option<&str>, name: &'a str) -> Result<Option<&'a Group>> {
+/// related_pin) or the output's group on `related_pin` under `when`.
+fn power_table<'a>(library: &'a Group, cell: &str, pin: &str, related_pin: Option<&str>, when: Option<&str>, name: &'a str) -> Result<Option<&'a Group>> {
     let pin_group = library.cell_pin(cell, pin).context("the written library")?;
-    let mut groups = pin_group.groups("internal_power").filter(|g| g.simple("related_pin") == related_pin);
+    let mut groups = pin_group.groups("internal_power").filter(|g| g.simple("related_pin") == related_pin && g.simple("when") == when);
     let Some(group) = groups.next() else {
         return Ok(None);
     };
     if groups.next().is_some() {
-        bail!("{cell} {pin}: more than one internal_power group on {related_pin:?}");
+        bail!("{cell} {pin}: more than one internal_power group on {related_pin:?} when {when:?}");
     }
     Ok(group.groups(name).next())
 }
@@ -89,9 +89,9 @@ fn values(table: &Group, at: &str) -> Result<Vec<Vec<f64>>> {
 pub fn input_entry(library: &Group, cell: &str, pin: &str, rise: bool, slew: f64) -> Result<f64> {
     let name = if rise { "rise_power" } else { "fall_power" };
     let at = format!("{cell} {pin} {name}");
-    let group = power_table(library, cell, pin, None, name)?;
+    let group = power_table(library, cell, pin, None, None, name)?;
     let Some(table) = group else {
-        let other = power_table(library, cell, pin, None, if rise { "fall_power" } else { "rise_power" })?;
+        let other = power_table(library, cell, pin, None, None, if rise { "fall_power" } else { "rise_power" })?;
         if other.is_some() {
             bail!("{at}: missing beside its other edge");
         }
@@ -107,12 +107,13 @@ pub fn input_entry(library: &Group, cell: &str, pin: &str, rise: bool, slew: f64
     Ok(row[k])
 }
 
-/// An output's written internal_power entry on `related_pin` at (slew,
-/// load), bilinear between grid points, library units.
-pub fn output_entry(library: &Group, cell: &str, pin: &str, related_pin: &str, rise: bool, slew: f64, load: f64) -> Result<f64> {
+/// An output's written internal_power entry on `related_pin` under `when` at
+/// (slew, load), bilinear between grid points, library units.
+#[allow(clippy::too_many_arguments)]
+pub fn output_entry(library: &Group, cell: &str, pin: &str, related_pin: &str, when: Option<&str>, rise: bool, slew: f64, load: f64) -> Result<f64> {
     let name = if rise { "rise_power" } else { "fall_power" };
-    let at = format!("{cell} {pin} {name} on {related_pin}");
-    let table = power_table(library, cell, pin, Some(related_pin), name)?.with_context(|| format!("{at}: not in the written library"))?;
+    let at = format!("{cell} {pin} {name} on {related_pin}{}", when.map(|w| format!(" when {w}")).unwrap_or_default());
+    let table = power_table(library, cell, pin, Some(related_pin), when, name)?.with_context(|| format!("{at}: not in the written library"))?;
     let index_1 = index(table, "index_1", &at)?;
     let index_2 = index(table, "index_2", &at)?;
     interp::bilinear(&index_1, &index_2, &values(table, &at)?, slew, load).with_context(|| at.clone())
@@ -127,6 +128,7 @@ pub fn written_sum(
     energy_unit: f64,
     cell: &str,
     event_pin: &str,
+    when: Option<&str>,
     event: Sense,
     slew: f64,
     load: f64,
@@ -143,7 +145,7 @@ pub fn written_sum(
     }
     for output in switched {
         let rise = output.rose(vdd);
-        let entry = output_entry(library, cell, &output.pin, event_pin, rise, slew, load)? * energy_unit;
+        let entry = output_entry(library, cell, &output.pin, event_pin, when, rise, slew, load)? * energy_unit;
         sum += entry;
         terms.push(format!("{} {} {:.3} fJ", output.pin, if rise { "rise" } else { "fall" }, entry * 1e15));
     }
@@ -269,20 +271,49 @@ mod tests {
         // CLK rise 6 fJ, Q rise 14 fJ at the largest load, Q_N fall at 0.3 pF
         // of its 0.32 pF axis: 15.5 + (17.5 - 15.5) x 0.299 / 0.319 fJ
         let outputs = [levels("Q", true), levels("Q_N", false)];
-        let (sum, terms) = written_sum(&library, unit, "f", "CLK", Sense::Rise, 0.01, 0.3, &outputs, 1.8).unwrap();
+        let (sum, terms) = written_sum(&library, unit, "f", "CLK", None, Sense::Rise, 0.01, 0.3, &outputs, 1.8).unwrap();
         let q_n = 15.5 + 2.0 * 0.299 / 0.319;
         assert!((sum * 1e15 - (6.0 + 14.0 + q_n)).abs() < 1e-9, "{sum:e} {terms}");
 
         // the swapped edges give another sum: Q fall and Q_N rise
         let swapped = [levels("Q", false), levels("Q_N", true)];
-        let (other, _) = written_sum(&library, unit, "f", "CLK", Sense::Rise, 0.01, 0.3, &swapped, 1.8).unwrap();
+        let (other, _) = written_sum(&library, unit, "f", "CLK", None, Sense::Rise, 0.01, 0.3, &swapped, 1.8).unwrap();
         assert!((other - sum).abs() > 2e-15);
 
         // off the grid in both axes and in the last interval
-        let q = output_entry(&library, "f", "Q", "CLK", true, 1.0, 0.2).unwrap();
+        let q = output_entry(&library, "f", "Q", "CLK", None, true, 1.0, 0.2).unwrap();
         let (u, v) = ((1.0 - 0.01) / 1.49, (0.2 - 0.001) / 0.299);
         let by_hand = (1.0 - u) * (1.0 - v) * 0.012 + u * (1.0 - v) * 0.013 + (1.0 - u) * v * 0.014 + u * v * 0.016;
         assert!((q - by_hand).abs() < 1e-15);
+    }
+
+    /// Groups split by when on one related pin: each is read under its own
+    /// when, and none without one.
+    #[test]
+    fn groups_split_by_when_are_read_apart() {
+        let split = r#"library (t) {
+            voltage_unit : "1V";
+            capacitive_load_unit (1, pf);
+            cell (f) {
+                pin (Q) {
+                    internal_power () {
+                        related_pin : "CLK";
+                        when : "D";
+                        rise_power (p77) { index_1 ("0.01, 1.5"); index_2 ("0.001, 0.3"); values ("0.012, 0.014", "0.013, 0.016"); }
+                    }
+                    internal_power () {
+                        related_pin : "CLK";
+                        when : "!D";
+                        rise_power (p77) { index_1 ("0.01, 1.5"); index_2 ("0.001, 0.3"); values ("0.002, 0.004", "0.003, 0.005"); }
+                    }
+                }
+            }
+        }"#;
+        let library = parse_liberty(&split).unwrap();
+        assert_eq!(output_entry(&library, "f", "Q", "CLK", Some("D"), true, 0.01, 0.001).unwrap(), 0.012);
+        assert_eq!(output_entry(&library, "f", "Q", "CLK", Some("!D"), true, 0.01, 0.001).unwrap(), 0.002);
+        assert!(output_entry(&library, "f", "Q", "CLK", None, true, 0.01, 0.001).is_err());
+        assert!(output_entry(&library, "f", "Q", "CLK", Some("!D"), false, 0.01, 0.001).is_err());
     }
 
     #[test]
@@ -295,9 +326,9 @@ mod tests {
 
         // the input's slew off its index, an output with no group, no switching output
         assert!(input_entry(&library, "f", "CLK", true, 0.1).is_err());
-        assert!(written_sum(&library, 1e-12, "f", "D", Sense::Rise, 0.01, 0.3, &outputs, 1.8).is_err());
-        assert!(written_sum(&library, 1e-12, "f", "CLK", Sense::Rise, 0.01, 0.3, &[], 1.8).is_err());
-        assert!(written_sum(&library, 1e-12, "g", "CLK", Sense::Rise, 0.01, 0.3, &outputs, 1.8).is_err());
+        assert!(written_sum(&library, 1e-12, "f", "D", None, Sense::Rise, 0.01, 0.3, &outputs, 1.8).is_err());
+        assert!(written_sum(&library, 1e-12, "f", "CLK", None, Sense::Rise, 0.01, 0.3, &[], 1.8).is_err());
+        assert!(written_sum(&library, 1e-12, "g", "CLK", None, Sense::Rise, 0.01, 0.3, &outputs, 1.8).is_err());
 
         let garbled = LIBRARY.replace("values (\"0.006, 0.007\")", "values (\"0.006, 0.0x7\")");
         let library = parse_liberty(&garbled).unwrap();
