@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any design work, in two rounds, by readers who had only the
 requirements and the plan, and the built Release 2 was reviewed again on a fresh clone. The
-table keeps each failing case with its severity, the fix and the test or run that covers it. Status per finding is kept in the project's review table
-(Review table, sections 1 to 3).
+table keeps each failing case with its severity, the fix and the test or run that covers it.
+The rows headed Release 3 are changes to the plan that runs found while the support cells were
+built, not findings of a review. Status per finding is kept in the project's review table
+(Review table, sections 1 to 3 and 6).
 
 .. list-table::
    :header-rows: 1
@@ -149,3 +151,13 @@ table keeps each failing case with its severity, the fix and the test or run tha
      - low
      - folders by stage; raw result types in a module of their own
      - the use lines of src/ (no stage folder imports a later one)
+   * - Release 3 change 1
+     - support cells on the kit's 7x7 grids: signoff's between-point check gives nand2_1 A to Y fall 72.9 ps against 77.43 ps in ngspice (5.8 %) at 466.5 ps and 2.392 fF
+     - medium
+     - the support cells refined apart from the central cells, on their delay and transition, with a budget of their own of 64 points a table; the plan's 49 a table for them is replaced
+     - signoff arcs on the four cells (between points); refine::tests::nldm_figures_by_hand; the sim step's time in the CI budget
+   * - Release 3 change 2
+     - xor2_1 A fall with B low at 10 ps into 0.5 fF: X dips to 1.674 V, rises to 1.973 V and then falls, so the 95 % ladder level is crossed twice and the run is refused as a glitch
+     - medium
+     - an NLDM-only cell measures the header's thresholds alone, which are each crossed once; the glitch measure stays on them
+     - refine::tests::nldm_figures_by_hand (the thresholds of an NLDM-only cell); the sim step of make check on xor2_1

@@ -52,7 +52,7 @@ The `alcurve` command line runs from the project's root.
 | `alcurve lib` | `build/tt/raw/`, `signoff/pending`, the kit's LEF | `build/lib/tt/alcurve_tt.lib` |
 | `alcurve rc` | the kit's tt Liberty and models, `templates/rc.sp` | `build/tt/rc/` (deck, log, waveforms, `rc.json`); prints each crossing, the 50 %, 10-90 % and energy figures against the closed form of an ideal RC, and fails naming every miss |
 | `alcurve direct [--cell C] [--jobs N]` | as `alcurve sim` | `build/tt/direct/run/CELL/`, `build/tt/direct/CELL.json` |
-| `alcurve refine [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/` | `build/tt/refine/CELL.json` (every run refine made), `build/tt/refine/intervals.csv`, the `[[grid]]` tables at the end of `cells/CELL.toml`; prints a line a round and a table per arc, and fails at the point budget naming the interval it did not split |
+| `alcurve refine [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/` | `build/tt/refine/CELL.json` (every run refine made), `build/tt/refine/intervals.csv` (the figure judged: a crossing, or an NLDM-only cell's delay or transition), the `[[grid]]` tables at the end of `cells/CELL.toml`; prints a line a round and a table per arc, and fails at the point budget naming the interval it did not split; without `--cell` it takes the cells with ECSM |
 | `alcurve check tmax [--cell C] [--jobs N]` | as `alcurve direct` | `build/tt/step/CELL/`; prints each edge's largest move of a crossing at half TMAX, and fails past a tenth of the ECSM bound |
 | `alcurve check energy [--cell C] [--jobs N]` | the written library, `build/tt/raw/`, `signoff/pending`, as `alcurve sim` | `build/tt/energy/CELL/`, `build/check/energy_tt.csv`; prints each point's internal energy from the grid run and from a run with a window three times as long, and the sum of the written groups of the event; fails past 2 fJ on either |
 | `alcurve check ecsm [--cell C]` | the written library, `build/tt/direct/`, `build/tt/raw/`, `signoff/pending` | prints each edge's worst error; `build/check/ecsm_tt.csv` |
@@ -104,8 +104,9 @@ while counting was seen.
 
 ## 4. Cells
 
-The cells below are described in `cells/` and written to the library. Every edge carries NLDM
-tables and ECSM waveforms. The other cells of the statement of work stand in `signoff/pending`.
+The eleven cells of the statement of work are described in `cells/` and written to the
+library, as the table below lists them. The six central cells carry ECSM waveforms beside their
+NLDM tables. buf_2 and the four counter support cells are NLDM only.
 
 | cell | pin | related_pin | timing_type | timing_sense | edges | side states |
 |---|---|---|---|---|---|---|
@@ -115,6 +116,11 @@ tables and ECSM waveforms. The other cells of the statement of work stand in `si
 | sky130_fd_sc_hd__edfxtp_1 | Q | CLK | rising_edge | non_unate | rise, fall | none (only DE = 1 moves Q) |
 | sky130_fd_sc_hd__sdfxtp_1 | Q | CLK | rising_edge | non_unate | rise, fall | D, SCD and SCE, four states an edge |
 | sky130_fd_sc_hd__buf_2 | X | A | combinational | positive_unate | rise, fall, NLDM only | none |
+| sky130_fd_sc_hd__inv_1 | Y | A | combinational | negative_unate | rise, fall, NLDM only | none |
+| sky130_fd_sc_hd__nand2_1 | Y | A, B | combinational | negative_unate | rise, fall, NLDM only | none (the other input high) |
+| sky130_fd_sc_hd__nor2_1 | Y | A, B | combinational | negative_unate | rise, fall, NLDM only | none (the other input low) |
+| sky130_fd_sc_hd__xor2_1 | X | A (B) | combinational | positive_unate `when "!B"` (`"!A"`) | rise, fall, NLDM only | none |
+| sky130_fd_sc_hd__xor2_1 | X | A (B) | combinational | negative_unate `when "B"` (`"A"`) | rise, fall, NLDM only | none |
 | sky130_fd_sc_hd__dlxtn_1 | Q | D | combinational | positive_unate | rise, fall | none (GATE_N low) |
 | sky130_fd_sc_hd__dlxtn_1 | Q | GATE_N | falling_edge | non_unate | rise, fall | none (D opposite to the stored Q) |
 | sky130_fd_sc_hd__dlclkp_1 | GCLK | CLK | combinational | positive_unate | rise, fall | the fall with GATE high or low, two states |
@@ -136,6 +142,20 @@ and hold while it is high, and GCLK's state_function `CLK & M0`. Its rising edge
 the enable latched high. A test maps one register with enable through `clockgate -liberty` on
 the written library and finds exactly one dlclkp_1.
 
+xor2_1 has one arc a level of the other input, and each is simulated in exactly the state that
+its `when` names. Its `sdf_cond` gives the same condition in SDF's form (`B == 1'b0`), as
+OpenSTA matches it. Inside the project such an arc is named by its pins and the levels of its
+condition (`X-A.B0`), in run labels, raw results, cell file grids and pending keys alike. The
+cell files and the writer both refuse a `when` that is not a conjunction of other inputs, an
+`sdf_cond` that names another condition, an arc whose `timing_sense` is not the one that the
+output's function gives under its `when` (or that the function does not allow there at all),
+and an edge whose init phases leave the cell in another state or give another output edge.
+Liberty's precedence is followed in the functions: inversion, then XOR, then AND, then OR.
+No arc without `when` is written beside the split ones. OpenSTA and Yosys read the split arcs
+as they are. ABC reads every timing group of a pin pair, keeps the worst of each table and
+takes the first group's sense, so it sees xor2_1 as positive_unate. The counter's mapping and
+simulation are correct with it.
+
 The ff group of each flop carries the project's own next_state (and clear for dfrtp_4), which
 the logic check of `signoff` holds against the transistors. The scan pins of sdfxtp_1 carry
 `nextstate_type`, and the cell has a `test_cell` group that holds the flop without its scan mux.
@@ -155,6 +175,13 @@ event input's threshold crossing. A `min` (rise) or `max` (fall) measure after e
 proves that the output does not come back. The NLDM delay is the crossing at the output
 threshold; the transition is the time between the slew thresholds divided by the derate. The
 ECSM waveform of a point is the list of its crossing times against the ladder in volts.
+
+An NLDM-only cell is measured at the header's thresholds alone (20, 50 and 80 % at tt), which
+is all that its tables read. The ladder's outer levels are not crossed once by every such
+output. In the `alcurve sim` run of 2026-12-20, an A fall of xor2_1 with B low at 10 ps into
+0.5 fF first pulled X down to 1.674 V by coupling, then lifted it to 1.973 V as the internal
+NOR node rose, and only then let it fall. The 95 % level was crossed twice and the run refused
+as a glitch, while the thresholds are each crossed once.
 
 The engine is proved on an ideal resistor that charges a load capacitor from VPWR, with a
 conductance that follows the input ramp (`templates/rc.sp`). `alcurve rc` runs it through the
@@ -203,6 +230,18 @@ at every point, `alcurve refine --jobs 5` (2026-12-20) judged these grids again 
 1480 runs, every side state included. No interval exceeded half the bound, so no grid changed.
 The worst interval is still 0.48 of the bound (edfxtp_1 CLK->Q). The worst of dfrtp_4 rose from
 0.38 to 0.44 of the bound, now on RESET_B->Q.
+
+A named NLDM-only cell is refined too. Its test points are judged on the delay and the
+transition that its tables hold, against the same bound, in place of each crossing. On the
+kit's 7x7 grids `signoff` found nand2_1 A->Y fall between points 5.8 % from ngspice (72.9 ps
+against 77.43 ps at 466.5 ps and 2.392 fF), so the four support cells were refined apart from
+the central cells, with a budget of their own of 64 points a table over their 18 edges (1152),
+by `alcurve refine --jobs 4 --cell inv_1 --cell nand2_1 --cell nor2_1 --cell xor2_1`
+(2026-12-20). Its first round, on the 1512 test points of the kit's grids, found 52 of 108
+intervals over half the bound (worst 1.84, inv_1 A->Y load 1.335..3.565 fF) and split 17 of
+them. The second round left 44 of 125 intervals over half the bound, with the worst at 0.90 of it (xor2_1 X from
+B with A low, slew 0.6507..1.5 ns), and stopped at the budget with 1142 of 1152 points used.
+Its grids are 7x7 to 9x9. buf_2 keeps the kit's grid.
 
 Each ECSM waveform is played back in ngspice against the transistor netlist, because neither
 OpenSTA nor Yosys reads it. `alcurve check playback` runs one session a cell over every grid

@@ -3,6 +3,7 @@
 Each finding of the design review (Alcurve design review, round 1) and of the second review of
 the plan is listed below with the test or run that covers it and its status. A finding whose
 part is not built yet names the part that will carry it; its row stands in `signoff/pending`.
+Section 6 lists changes to the plan that runs of Release 3 found.
 
 ## 1. Findings of round 1
 
@@ -76,3 +77,13 @@ once with `PATH=/usr/local/bin:/usr/bin:/bin` and once with the usual PATH (both
 | every input's capacitance with each other clock at each level in each listed state, the state of largest mean written with its own rise and fall | `cells::tests::flop_data_pin_runs_at_both_clock_levels`, `transparent_latch_level_is_skipped`, `bad_skips_are_refused`; `tables::tests::largest_mean_state_is_written_whole` (both orders), `pin_without_a_run_fails`. dlclkp_1 GATE: 1.2752 fF with CLK low, 1.1729 fF with CLK high | built |
 | raw results keyed by a hash of the netlist, the deck and the grids; refine imports only results under today's key | `refine::tests::raw_results_under_another_key_are_not_imported` (another key, a file from before keys, the same key, a garbled file) | built |
 | the source tree by stage (`liberty`, `data`, `simulation`, `library`, `writers`, `proofs`), the raw result types in `data/raw.rs` so that the log reader and the side states no longer import each other; the histogram report prints a class's bins from its first to its last sample | no stage folder imports a later one (read from the `use crate::` lines of every file); `histo::tests::histogram_rows_span_the_samples`, `histogram_rows_keep_the_bin_edges`, `histo::histo_report_rows_run_from_the_first_to_the_last_sample`; the histogram report of the first run is 246 lines, against 620 before | built |
+
+## 6. Changes of Release 3
+
+Runs made while the support cells were built changed two parts of the plan. Each change is
+listed below with its test or run.
+
+| change | test or run | status |
+|---|---|---|
+| the support cells are refined apart from the central cells, on the delay and transition of their tables, with a budget of their own of 64 points a table (1152 over 18 edges); the plan had kept them on the kit's 7x7 grids, where signoff's between-point check gave nand2_1 A->Y fall 5.8 % from ngspice | `refine::tests::nldm_figures_by_hand` (a rise, a fall and a derate of one half by hand; a missing level, a short list and an unknown edge fail); `engine::when_arcs_run_on_their_own_grids`; signoff arcs on the four cells, every delay and slew item passed on and between grid points (`signoff run signoff/alcurve.toml --only arcs,liberty,logic`, 2026-12-20) | built |
+| an NLDM-only cell is measured at the header's thresholds alone; on the full ladder xor2_1's A fall with B low crossed the 95 % level twice (a dip to 1.674 V by coupling, then 1.973 V before the fall) and was refused as a glitch | `refine::tests::nldm_figures_by_hand` (the levels of an NLDM-only cell are 20, 50 and 80 %); the sim step of `make check`, whose xor2_1 run holds the glitch measure at each threshold | built |
