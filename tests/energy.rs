@@ -5,6 +5,8 @@
 use std::path::Path;
 
 use alcurve::data::raw::{EdgeResult, Point, RawCell};
+use alcurve::liberty::header::energy_unit;
+use alcurve::liberty::parse::{numbers, parse_liberty};
 
 const CELLS: [&str; 7] = [
     "sky130_fd_sc_hd__buf_2",
@@ -94,4 +96,27 @@ fn falling_output_carries_no_load_term() {
             }
         }
     }
+}
+
+#[test]
+fn inv_1_fastest_fall_returns_charge_to_vpwr() {
+    // DR-17: A's fastest rise couples through the pfet's gate into VPWR, and
+    // at the least load that outweighs what the fall draws
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/lib/tt/alcurve_tt.lib");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e} (alcurve lib writes it first)", path.display()));
+    let library = parse_liberty(&text).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    let unit = energy_unit(&library).expect("energy unit of the written library");
+    let pin = library.cell_pin("sky130_fd_sc_hd__inv_1", "Y").unwrap();
+    let group = pin.groups("internal_power").find(|g| g.simple("related_pin") == Some("A")).expect("Y internal_power from A");
+    let table = group.groups("fall_power").next().expect("fall_power");
+    let list = |key: &str| numbers(&table.complex(key).unwrap_or_else(|| panic!("no {key}")).join(",")).unwrap();
+    let (slews, loads) = (list("index_1"), list("index_2"));
+    assert!(slews.windows(2).all(|w| w[0] < w[1]) && loads.windows(2).all(|w| w[0] < w[1]), "indices not ascending");
+    let first_row = numbers(&table.complex("values").expect("values")[0]).unwrap();
+    assert_eq!(first_row.len(), loads.len(), "first row against index_2");
+
+    let written = first_row[0];
+    let femtojoules = written * unit / 1e-15;
+    println!("inv_1 Y fall_power from A at slew {} ns, load {} pF: {femtojoules:.4} fJ", slews[0], loads[0]);
+    assert!(written < 0.0, "inv_1 Y fall_power {femtojoules} fJ");
 }
