@@ -44,7 +44,7 @@ Release 2. Three lie in parts that later issues build, and their rows stand in `
 | finding | test or run | status |
 |---|---|---|
 | DR-16 timed paths compared with a path the counter never drives | not built yet: the whole-path check | open (`release3:timed-paths`) |
-| DR-17 negative fall energies refused | a negative internal energy is written as it is, and only a failed window or measure is refused: `power::tests::negative_energy_is_kept`; `written_library::negative_energy_is_written_as_it_is` (dfrtp_4 RESET_B rise_power at 10 ps, written negative and equal to the mean of its runs). The test on inv_1's fastest fall comes with the support cells | built, inv_1 open (`alcurve:liberty:sky130_fd_sc_hd__inv_1/tt/present`) |
+| DR-17 negative fall energies refused | a negative internal energy is written as it is, and only a failed window or measure is refused: `power::tests::negative_energy_is_kept`; `written_library::negative_energy_is_written_as_it_is` (dfrtp_4 RESET_B rise_power at 10 ps, written negative and equal to the mean of its runs); `energy::inv_1_fastest_fall_returns_charge_to_vpwr` (inv_1 Y fall_power from A at 10 ps and 0.5 fF is written negative, −1.896 fJ in the library of `alcurve sim` and `alcurve lib`, 2026-12-20) | built |
 | DR-18 Icarus and SDF COND | not built yet: SDF and specify | open (`release3:counter`) |
 | DR-19 input pin energy counted twice | each output group holds the event less its related input's no-output group at the same slew and edge: `power::tests::input_group_is_the_mean_of_its_states` (both orders), `input_group_refuses_unequal_or_missing_runs`; `energy::tests::capture_sums_the_input_and_both_outputs`, `missing_or_garbled_groups_fail`; `alcurve check energy` holds the input's group plus the output groups against one simulated event at 28 points within 2 fJ (dfrtp_4 at 551 fF and 10 ps: CLK rise 6.527 fJ plus Q rise 27.868 fJ against 34.645 fJ; `alcurve check energy` in run G of the CI budget, commit c87b3d1, 2026-12-20) | built |
 | DR-20 SDF slew rule not OpenSTA's | not built yet: SDF | open (`release3:counter`) |
