@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 | command | does |
 |---|---|
 | `make` | installs what is missing, builds, characterises every cell in `cells/` at tt, writes `build/lib/tt/alcurve_tt.lib` and the datasheet `docs/datasheet-tt.md` |
-| `make check` | the tests: the build, the RC proof, the characterisation of the six central cells and buf_2 (`CHECK_CELLS`), the direct runs of the six at unseen points, the library, the counter mapped onto it and simulated, the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
+| `make check` | the tests: the build, the RC proof, the characterisation of every cell in `cells/` (`CHECK_CELLS`), the direct runs of the six central cells at unseen points, the library, the counter mapped onto it and simulated, the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`.
@@ -392,7 +392,7 @@ currents. `alcurve lib` fails on a cell with no leakage state.
 |---|---|
 | `src/main.rs`, `src/kit.rs`, `src/project.rs` | the command line, the kit's files, the project's settings and pending list |
 | `src/liberty/` | the Liberty reader and the kit header |
-| `src/data/` | cell descriptions, raw results, the ladder, axes, interpolation and the library's data types |
+| `src/data/` | cell descriptions, Liberty functions and `when` conditions, raw results, the ladder, axes, interpolation and the library's data types |
 | `src/simulation/` | decks, ngspice sessions, log reading, side states and leakage runs |
 | `src/library/` | NLDM and ECSM tables, and the library assembled from raw results and the pending list |
 | `src/writers/` | the Liberty writer and the datasheet |
