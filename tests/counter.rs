@@ -7,6 +7,18 @@ use std::process::Command;
 
 const LOGIC_CELLS: [&str; 5] = ["inv_1", "nand2_1", "nor2_1", "xor2_1", "buf_2"];
 
+// patches of good.v and the check's message on each
+const PLANTED: [(&str, &str); 8] = [
+    ("leftover_and",      "no internal cell"),
+    ("foreign_cell",      "is not part of the design"),
+    ("wrong_pin",         "does not have a port named 'Z'"),
+    ("own_cell",          "the netlist holds the counter alone"),
+    ("no_clock_gate",     "contains 0 elements instead of the asserted 1"),
+    ("two_clock_gates",   "contains 2 elements instead of the asserted 1"),
+    ("three_reset_flops", "contains 3 elements instead of the asserted 4"),
+    ("five_reset_flops",  "contains 5 elements instead of the asserted 4"),
+];
+
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
 }
@@ -72,6 +84,38 @@ fn write_copy(folder: &Path, name: &str, text: &str) -> PathBuf {
     let path = folder.join(name);
     std::fs::write(&path, text).expect("write a copy");
     path
+}
+
+/// The original written to FOLDER/NAME.v with the patch applied, or why it
+/// was refused.
+fn patched(original: &str, patch: &Path, folder: &Path, name: &str) -> Result<PathBuf, String> {
+    let copy = write_copy(folder, &format!("{name}.v"), original);
+
+    // Fuzz is off so that a hunk whose context has changed in good.v is
+    // refused. --forward stops --batch from applying a reversed-looking patch
+    // in reverse.
+    let output = Command::new("patch")
+        .args(["--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch", "--reject-file=-"])
+        .arg(&copy)
+        .arg(patch)
+        .output()
+        .unwrap_or_else(|e| panic!("patch is not on PATH or did not start: {e}"));
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    if !output.status.success() {
+        return Err(format!("{} does not apply to good.v:\n{text}", patch.display()));
+    }
+
+    let result = std::fs::read_to_string(&copy).expect("read the patched copy");
+    if result == original {
+        return Err(format!("{} leaves good.v unchanged", patch.display()));
+    }
+    Ok(copy)
+}
+
+/// good.v with tests/cases/counter/CASE.patch applied, in the folder.
+fn planted(case: &str, folder: &Path) -> PathBuf {
+    let good = std::fs::read_to_string(cases().join("good.v")).expect("good.v");
+    patched(&good, &cases().join(format!("{case}.patch")), folder, case).unwrap_or_else(|e| panic!("{e}"))
 }
 
 fn instances(netlist: &str, cell: &str) -> usize {
@@ -199,22 +243,83 @@ fn good_v_passes_the_check_and_the_testbench() {
 #[test]
 fn planted_netlists_fail_the_check() {
     let (library, _) = built_library();
-    let planted = [
-        ("leftover_and", "no internal cell"),
-        ("foreign_cell", "is not part of the design"),
-        ("wrong_pin", "does not have a port named 'Z'"),
-        ("own_cell", "the netlist holds the counter alone"),
-        ("no_clock_gate", "contains 0 elements instead of the asserted 1"),
-        ("two_clock_gates", "contains 2 elements instead of the asserted 1"),
-        ("three_reset_flops", "contains 3 elements instead of the asserted 4"),
-        ("five_reset_flops", "contains 5 elements instead of the asserted 4"),
-    ];
-    for (case, message) in planted {
+    for (case, message) in PLANTED {
         let out = folder(&format!("check_{case}"));
-        let netlist = cases().join(format!("{case}.v"));
+        let netlist = planted(case, &out);
         let (passed, log) = counter(&[Path::new("check"), &library, &netlist, &out]);
         assert!(!passed && log.contains(message), "{case}: {log}");
     }
+}
+
+/// Every patch in tests/cases/counter must open with its test-bug note,
+/// apply to the good.v of today and be run by the check above.
+#[test]
+fn every_planted_patch_applies_to_good_v() {
+    let good = std::fs::read_to_string(cases().join("good.v")).expect("good.v");
+    let out = folder("patches");
+    let mut found: Vec<String> = std::fs::read_dir(cases())
+        .expect("list tests/cases/counter")
+        .map(|entry| entry.expect("list tests/cases/counter").path())
+        .filter(|path| path.extension().is_some_and(|ext| ext == "patch"))
+        .map(|path| path.file_stem().expect("patch name").to_string_lossy().into_owned())
+        .collect();
+    found.sort();
+    assert!(!found.is_empty(), "no patch in {}", cases().display());
+
+    let mut problems = Vec::new();
+    for name in &found {
+        let path = cases().join(format!("{name}.patch"));
+        let text = std::fs::read_to_string(&path).expect("read a patch");
+        let note = text.split("\n--- a/good.v\n").next().unwrap_or("");
+        if !text.starts_with("Deliberate test bug: ") || note.len() == text.len() || !note.ends_with('\n') {
+            problems.push(format!("{name}.patch does not open with its test-bug note and a blank line"));
+        }
+        if let Err(reason) = patched(&good, &path, &out, name) {
+            problems.push(reason);
+        }
+        if !PLANTED.iter().any(|(case, _)| case == name) {
+            problems.push(format!("{name}.patch is not run by planted_netlists_fail_the_check"));
+        }
+    }
+    for (case, _) in PLANTED {
+        if !found.iter().any(|name| name == case) {
+            problems.push(format!("{case}.patch is missing"));
+        }
+    }
+    assert!(problems.is_empty(), "{}", problems.join("\n"));
+}
+
+/// The last context line of wrong_pin.patch's second hunk is edited for the
+/// stale case, which patch would take at its default fuzz.
+#[test]
+fn a_stale_or_garbled_patch_is_refused() {
+    let good = std::fs::read_to_string(cases().join("good.v")).expect("good.v");
+    let patch = cases().join("wrong_pin.patch");
+    let out = folder("refused_patches");
+
+    let stale_line = "sky130_fd_sc_hd__inv_1   carry1_inv   (";
+    assert_eq!(good.matches(stale_line).count(), 1, "good.v has moved on");
+    let stale = good.replacen(stale_line, "sky130_fd_sc_hd__inv_1   carry1_inv  (", 1);
+    let refused = patched(&stale, &patch, &out, "stale").expect_err("a stale context was applied");
+    assert!(refused.contains("wrong_pin.patch does not apply") && refused.contains("FAILED"), "{refused}");
+
+    let once = planted("wrong_pin", &out);
+    let applied = std::fs::read_to_string(&once).expect("patched copy");
+    let refused = patched(&applied, &patch, &out, "twice").expect_err("a patch was applied twice");
+    assert!(refused.contains("does not apply"), "{refused}");
+
+    let text = std::fs::read_to_string(&patch).expect("read a patch");
+    let note = write_copy(&out, "note_only.patch", text.split("\n--- a/good.v\n").next().unwrap());
+    let refused = patched(&good, &note, &out, "note_only").expect_err("a patch without a diff was applied");
+    assert!(refused.contains("does not apply"), "{refused}");
+
+    let refused = patched(&good, &out.join("no_such.patch"), &out, "missing").expect_err("a missing patch was applied");
+    assert!(refused.contains("does not apply"), "{refused}");
+
+    let first = good.lines().next().expect("first line of good.v");
+    let same = write_copy(&out, "same.patch", &format!("--- a/good.v\n+++ b/good.v\n@@ -1 +1 @@\n-{first}\n+{first}\n"));
+    let refused = patched(&good, &same, &out, "same").expect_err("a patch that changes nothing passed");
+    assert!(refused.contains("leaves good.v unchanged"), "{refused}");
 }
 
 #[test]
@@ -230,7 +335,8 @@ fn a_missing_netlist_fails_the_check() {
 // ---------------------------------------------------------------------------
 
 /// The first gate whose swap keeps its pins: xor2_1 to or2_1, nand2_1 to
-/// nor2_1 or back.
+/// nor2_1 or back. The netlist is made by this run, so the swap is a string
+/// replace on a copy whose first line marks it as a deliberate test bug.
 #[test]
 fn the_testbench_fails_on_a_swapped_gate() {
     let (library, _) = built_library();
