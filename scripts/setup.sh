@@ -20,6 +20,7 @@ python=$venv/bin/python
 apt_packages=()
 command -v stdbuf >/dev/null 2>&1 || apt_packages+=(coreutils)
 command -v make >/dev/null 2>&1 || apt_packages+=(make)
+command -v patch >/dev/null 2>&1 || apt_packages+=(patch)
 # Debian's python3 makes a virtual environment only with ensurepip, from python3-venv
 if ! "$python" -c '' >/dev/null 2>&1 && ! python3 -c 'import ensurepip' >/dev/null 2>&1; then
     apt_packages+=(python3-venv)
@@ -29,7 +30,7 @@ if [ ${#apt_packages[@]} -gt 0 ]; then
 fi
 
 # tools of the machine, not from a registry
-for tool in ngspice sta signoff cargo; do
+for tool in ngspice sta yosys yosys-abc iverilog vvp signoff cargo; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "setup: $tool is not on PATH" >&2
         missing=1

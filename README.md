@@ -21,7 +21,8 @@ and fails when any step failed. CI calls it through `.ci/run`.
 
 ## 2. Tools
 
-The flow calls the following tools, which are on the machine and are not installed from a registry.
+The flow calls the following tools, which are on the machine and, but for GNU patch and Python's
+packages, are not installed from a registry.
 
 | tool | used for |
 |---|---|
@@ -31,6 +32,7 @@ The flow calls the following tools, which are on the machine and are not install
 | Icarus Verilog (`iverilog`, `vvp`) | the counter's testbench |
 | `signoff` | sign-off of the written library |
 | cargo (rustup in `/root/.rustup`) | the build; crates go into `.cargo-home/` of the clone |
+| GNU patch | the planted counter netlists of the tests, and `signoff`'s faults (Debian's package `patch`, installed where missing) |
 | python3 with matplotlib | the plots only, run by `.venv/bin/python` of the clone; `scripts/setup.sh` makes `.venv` with `python3 -m venv` (on Debian's python3 with the package `python3-venv`, installed where missing) and installs matplotlib into it from PyPI |
 
 The kit is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
