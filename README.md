@@ -21,8 +21,8 @@ and fails when any step failed. CI calls it through `.ci/run`.
 
 ## 2. Tools
 
-The flow calls the following tools, which are on the machine and, but for GNU patch and Python's
-packages, are not installed from a registry.
+The flow calls the following tools. Each is taken as the machine has it, except where the table
+names what `scripts/setup.sh` installs.
 
 | tool | used for |
 |---|---|
