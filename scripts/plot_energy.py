@@ -15,8 +15,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 DPI = 120
-HEADER = ["class", "cell", "pin", "related_pin", "timing_type", "edge", "slew_ps", "load_ff", "supply_fj",
-          "internal_fj"]
+HEADER = ["class", "cell", "pin", "related_pin", "timing_type", "when", "edge", "slew_ps", "load_ff",
+          "supply_fj", "internal_fj"]
 CLASSES = ["flop", "clear", "latch-d", "latch-enable", "clock-gate", "combinational"]
 NUMBERS = ["slew_ps", "load_ff", "supply_fj", "internal_fj"]
 EDGES = ["rise", "fall"]
@@ -57,8 +57,8 @@ def read_points(path):
             if not math.isfinite(value):
                 raise PlotError(f"{at}: {name} {record[name]!r} is not finite")
             record[name] = value
-        key = (record["cell"], record["related_pin"], record["pin"], record["timing_type"], record["edge"],
-               record["slew_ps"], record["load_ff"])
+        key = (record["cell"], record["related_pin"], record["pin"], record["timing_type"], record["when"],
+               record["edge"], record["slew_ps"], record["load_ff"])
         if key in seen:
             raise PlotError(f"{at}: a second row for the same edge and point")
         seen.add(key)
@@ -69,7 +69,8 @@ def read_points(path):
 
 
 def edge_name(record):
-    return (record["cell"], f"{record['related_pin']}->{record['pin']} {record['timing_type']}", record["edge"])
+    when = f" when {record['when']}" if record["when"] else ""
+    return (record["cell"], f"{record['related_pin']}->{record['pin']} {record['timing_type']}{when}", record["edge"])
 
 
 def short(cell):

@@ -51,7 +51,7 @@ fn a_missing_or_garbled_csv_fails() {
     let cases = [
         (None, "cannot read"),
         (Some("energy_bad_header.csv"), "line 1: header is not"),
-        (Some("energy_short_row.csv"), "line 4: 9 fields, expected 10"),
+        (Some("energy_short_row.csv"), "line 4: 10 fields, expected 11"),
         (Some("energy_bad_edge.csv"), "line 6: edge 'up' is not rise or fall"),
         (Some("energy_not_finite.csv"), "line 8: supply_fj 'nan' is not finite"),
         (Some("energy_unknown_class.csv"), "line 5: unknown class 'flip'"),

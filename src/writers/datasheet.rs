@@ -21,7 +21,7 @@ pub const LOAD_CELL: &str = "sky130_fd_sc_hd__buf_2";
 pub const LOAD_PIN: &str = "A";
 pub const LOAD_COUNT: f64 = 4.0;
 
-pub const CSV_HEADER: &str = "class,cell,pin,related_pin,timing_type,edge,slew_ps,load_ff,supply_fj,internal_fj";
+pub const CSV_HEADER: &str = "class,cell,pin,related_pin,timing_type,when,edge,slew_ps,load_ff,supply_fj,internal_fj";
 
 /// Sizes of the library's units in those of the datasheet.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -294,7 +294,8 @@ pub fn csv(arcs: &[Arc], units: Units) -> Result<String> {
             for &slew in &tables.delay.index_1 {
                 for &load in &tables.delay.index_2 {
                     let figures = tables.at(units, slew, load).with_context(|| format!("{} {} {edge}", arc.cell, arc.name()))?;
-                    let fields = [arc.class.name(), arc.cell, arc.pin, &arc.timing.related_pin, &arc.timing.timing_type, edge];
+                    let when = arc.timing.when.as_deref().unwrap_or("");
+                    let fields = [arc.class.name(), arc.cell, arc.pin, &arc.timing.related_pin, &arc.timing.timing_type, when, edge];
                     if let Some(field) = fields.iter().find(|f| f.contains([',', '"', '\n'])) {
                         bail!("{} {}: '{field}' holds a comma, quote or line break", arc.cell, arc.name());
                     }
@@ -829,6 +830,38 @@ mod tests {
         assert_eq!(table.lines().filter(|l| l.contains(",RESET_B,")).count(), 9);
     }
 
+    /// An output split by when on one related pin: each timing group takes
+    /// the internal_power group of its own when, and the CSV keeps them apart.
+    #[test]
+    fn arcs_split_by_when_keep_their_own_energy() {
+        let mut library = library();
+        let output = &mut library.cells[0].pins[1];
+        output.timing.clear();
+        output.internal_power.clear();
+        for (when, internal) in [("!B", 0.002), ("B", 0.005)] {
+            let mut split = timing("A", "combinational");
+            split.when = Some(when.into());
+            output.timing.push(split);
+            output.internal_power.push(InternalPower { when: Some(when.into()), ..power("A", internal, internal / 2.0) });
+        }
+        let arcs = arcs(&library).unwrap();
+        let table = csv(&arcs, Units::of(&header())).unwrap();
+        let row = |when: &str| table.lines().find(|l| l.contains(&format!(",A,combinational,{when},rise,10.0000,1.0000,"))).map(str::to_string);
+        assert!(row("!B").unwrap().ends_with(",2.00000"), "{table}");
+        assert!(row("B").unwrap().ends_with(",5.00000"), "{table}");
+
+        library.cells[0].pins[1].internal_power.pop();
+        let error = format!("{:#}", arcs_error(&library));
+        assert!(error.contains("no internal_power group related to A when B"), "{error}");
+    }
+
+    fn arcs_error(library: &Library) -> anyhow::Error {
+        match arcs(library) {
+            Ok(_) => panic!("the arcs were read"),
+            Err(error) => error,
+        }
+    }
+
     #[test]
     fn csv_rows_in_datasheet_units() {
         let library = library();
@@ -838,8 +871,8 @@ mod tests {
         assert_eq!(lines[0], CSV_HEADER);
         // buf_2 rise and fall, flop rise and fall, clear fall: nine points each
         assert_eq!(lines.len(), 1 + 5 * 9);
-        assert!(lines.contains(&"flop,nokit_dfrtp,Q,CLK,rising_edge,rise,200.0000,4.0000,30.00000,7.00000"), "{table}");
-        assert!(lines.contains(&"clear,nokit_dfrtp,Q,RESET_B,clear,fall,50.0000,20.0000,10.00000,4.00000"), "{table}");
+        assert!(lines.contains(&"flop,nokit_dfrtp,Q,CLK,rising_edge,,rise,200.0000,4.0000,30.00000,7.00000"), "{table}");
+        assert!(lines.contains(&"clear,nokit_dfrtp,Q,RESET_B,clear,,fall,50.0000,20.0000,10.00000,4.00000"), "{table}");
 
         let mut library = self::library();
         library.cells[1].name = "nokit,dfrtp".into();
