@@ -31,10 +31,19 @@ readable() {
 # A library rewritten within a second, or copied in with an older mtime
 # (cp -p), would then be mapped from the stale SCL, so each run gets a TMPDIR
 # of its own.
+#
+# That folder is kept short, under /tmp. Yosys drives ABC through a pipe and
+# waits for ABC to echo its "source .../abc.script" command, but ABC on a pipe
+# drops the start of an echoed line longer than about 60 columns, and Yosys
+# then waits for ever (seen under cargo test, with the folder beside a test's
+# outputs in target/tmp).
+own_tmpdir=""
+trap '[ -z "$own_tmpdir" ] || rm -rf "$own_tmpdir"' EXIT
+
 fresh_tmpdir() {
-    export TMPDIR=$1/tmp
-    rm -rf "$TMPDIR"
-    mkdir -p "$TMPDIR" || fail "cannot make $TMPDIR"
+    [ -z "$own_tmpdir" ] || rm -rf "$own_tmpdir"
+    own_tmpdir=$(mktemp -d /tmp/yXXXXXX) || fail "cannot make a folder under /tmp"
+    export TMPDIR=$own_tmpdir
 }
 
 # ---------------------------------------------------------------------------
@@ -52,7 +61,7 @@ check() {
     plain_path "$liberty"
     plain_path "$netlist"
     mkdir -p "$out" || fail "cannot make $out"
-    fresh_tmpdir "$out"
+    fresh_tmpdir
     local script=$out/counter_check.ys log=$out/counter_check.log
     rm -f "$log"
     cat > "$script" <<EOF
@@ -94,7 +103,7 @@ map() {
     plain_path "$out"
     plain_path "$design"
     mkdir -p "$out" || fail "cannot make $out"
-    fresh_tmpdir "$out"
+    fresh_tmpdir
     local script=$out/counter_map.ys log=$out/counter_map.log
     rm -f "$log"
     cat > "$script" <<EOF

@@ -18,8 +18,10 @@ fn map_enable_register(liberty: &Path) -> (bool, String) {
         design.display(),
         liberty.display()
     );
+    // a short TMPDIR: scripts/counter.sh says why ABC needs one
     let output = Command::new("yosys")
         .args(["-q", "-p", &script])
+        .env("TMPDIR", "/tmp")
         .output()
         .unwrap_or_else(|e| panic!("yosys is not on PATH or did not start: {e}"));
     let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));

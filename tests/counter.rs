@@ -206,6 +206,27 @@ fn an_older_library_in_the_same_place_is_read_afresh() {
     assert!(!passed && log.contains("mapping onto") && log.contains("failed"), "{log}");
 }
 
+/// Without TERM, ABC on a pipe drops the start of an echoed line past about
+/// 60 columns and Yosys waits for ever; the script's own short folder under
+/// /tmp keeps the echo short whatever TMPDIR and output folder it is given.
+/// `timeout` turns a hang into a failure of this test.
+#[test]
+fn a_long_tmpdir_without_term_still_maps() {
+    let (built, _) = built_library();
+    let out = folder("a_folder_name_long_enough_to_push_an_echoed_abc_command_past_sixty_columns");
+    let output = Command::new("timeout")
+        .args(["600", "bash"])
+        .arg(root().join("scripts/counter.sh"))
+        .args([Path::new("map"), &built, &out])
+        .env_remove("TERM")
+        .env_remove("COLUMNS")
+        .env("TMPDIR", &out)
+        .output()
+        .expect("timeout runs");
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    assert!(output.status.success(), "status {:?} (124 is the time-out)\n{log}", output.status.code());
+}
+
 /// The netlist of an earlier run must not outlive a failed one.
 #[test]
 fn a_missing_library_fails() {
