@@ -92,10 +92,13 @@ Yosys runs `synth`, then `clockgate` (the enable becomes one dlclkp_1), `dfflibm
 each with `-liberty` on the library, then `splitnets` and `opt_clean -purge`. The netlist is
 then read back with the library as blackboxes and must hold no internal cell, exactly one
 dlclkp_1 and four dfrtp_4, and only instances of cells that the library defines, with their
-pins. It is kept as `counter_mapped.v` only when it passes. Yosys runs with a TMPDIR of its own
-under OUT. Its cache of the library for ABC is keyed by path and reused while it is no older
-than the library in whole seconds, so a library copied in with an older mtime would otherwise
-be mapped from the cache of the one before.
+pins. It is kept as `counter_mapped.v` only when it passes. Yosys runs with a TMPDIR of its own,
+a short folder under /tmp removed at the end. Its cache of the library for ABC is keyed by path
+and reused while it is no older than the library in whole seconds, so a library copied in with
+an older mtime would otherwise be mapped from the cache of the one before. The folder is kept
+short because ABC, driven through a pipe without TERM, drops the start of an echoed command
+line past about 60 columns, and Yosys then waits for ever for the echo of its `source` command.
+A run under `cargo test` with the folder in `target/tmp` hung so.
 
 The testbench simulates the mapped netlist with the kit's functional models (`FUNCTIONAL`, a
 `UNIT_DELAY` of 1 ns) beside the RTL in Icarus Verilog and compares `q` in each of 64 cycles.
