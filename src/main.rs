@@ -83,7 +83,7 @@ enum Command {
     /// Split grid intervals whose midpoints miss half the ECSM bound, into cells/CELL.toml
     Refine {
         /// cells by full or short name (default: every cell with ECSM); a
-        /// named NLDM-only cell is judged at its threshold crossings
+        /// named NLDM-only cell is judged on its delay and transition
         #[arg(long)]
         cell: Vec<String>,
         /// sessions at once (default: the number of cores)
