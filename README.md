@@ -156,6 +156,12 @@ cell files and the writer both refuse a `when` that is not a conjunction of othe
 output's function gives under its `when` (or that the function does not allow there at all),
 and an edge whose init phases leave the cell in another state or give another output edge.
 Liberty's precedence is followed in the functions: inversion, then XOR, then AND, then OR.
+The two states of xor2_1 give tables far apart, which `tests/when_arcs.rs` holds in the written
+library at grid points that both grids share. With the other input high, X falls through the
+series nfets 3.5 times as fast as through the internal NOR stage at 10 ps and 0.5 fF (3.532 from
+A, 3.500 from B), the order turns at 76.9 fF (1.230 and 1.265 the other way), and at 1.5 ns and
+0.5 fF X rises 3.4 and 4.0 times as fast with the other input low (library of the `alcurve sim`
+run of 2026-12-20). A swap of the two states' tables is the `[[fault]]` `swapped_when_xor2_1`.
 No arc without `when` is written beside the split ones. OpenSTA and Yosys read the split arcs
 as they are. ABC reads every timing group of a pin pair, keeps the worst of each table and
 takes the first group's sense, so it sees xor2_1 as positive_unate. The counter's mapping and

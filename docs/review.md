@@ -18,7 +18,7 @@ The table gives, for each finding, the test or run that covers it.
 | DR-5 derate the wrong way round | `liberty::header::tests::derate_half_ramp` (derate 0.5, thresholds 30/70, hand values); `engine::derate_half_header_ramp_in_the_deck`; `engine::ideal_cell_tables_match_the_closed_form` (every rise and fall threshold different, derate 0.6, each NLDM entry of an ideal RC cell against the closed-form ramp response to 0.5 %) | built |
 | DR-6 a failed run shipped as a smaller library | `alcurve sim` fails naming cell, arc, edge, slew and load: `measure::tests::one_point_short_fails`, `failed_value_fails_naming_point`, `solver_error_names_the_next_point`, `glitch_just_past_the_limit_fails`, `unsettled_window_fails`, `session_cut_short_fails`; a non-zero exit of ngspice fails the session | built |
 | DR-7 internal energy low by 0.01·C·VDD² | the window ends where every switching output has entered 1 % of its rail (or at the ramp's end, if later), and C_load x VDD x v_out there is taken off for each output that rose: `power::tests::rise_less_its_load_by_hand`, `fall_keeps_its_whole_supply_energy`, `two_outputs_one_rising`; the window rule: `measure::tests::window_closing_before_an_output_settles_fails`, `missing_or_garbled_supply_measure_fails`, `garbled_output_levels_fail`; `alcurve check energy` runs both edges of each cell's first arc again at the largest load, at the fastest and slowest slew, with a window three times as long: 28 points, the largest move 0.25 fJ (dfrtp_4 CLK->Q rise, slew 10 ps, 551 fF) against 2 fJ (`alcurve check energy` in run G of the CI budget, commit c87b3d1, 2026-12-20) | built |
-| DR-8 faults caught only at the right point | `load_index_x1000`, `reversed_ladder`, `swapped_rise_fall` and `doubled_length_dfrtp4` recorded below, each with its shift and the clean residual at the same point; every catch lies more than 1 ps beyond the bound. The doubled length is written `l=300000u` and the patch fails when X5 is not found. `negative_unate_latch_d` is caught by the sense check of signoff liberty, which holds no margin in ps | built |
+| DR-8 faults caught only at the right point | `load_index_x1000`, `reversed_ladder`, `swapped_rise_fall`, `doubled_length_dfrtp4` and `swapped_when_xor2_1` recorded below, each with its shift and the clean residual at the same point; every catch lies more than 1 ps beyond the bound. The doubled length is written `l=300000u` and the patch fails when X5 is not found. `negative_unate_latch_d` is caught by the sense check of signoff liberty, which holds no margin in ps | built |
 | DR-9 refinement at its limits | `alcurve refine` splits every interval whose worst test point (its arithmetic midpoint at each grid value of the other axis, every level and edge) exceeds half the ECSM bound, and repeats until none does: `refine::tests::an_interval_over_half_the_bound_is_split_and_one_under_is_not`, `judged_intervals_carry_the_worst_edge_and_level`, `a_three_by_three_grid_has_six_slew_and_six_load_test_points`. On the six central cells the first round split two slew intervals of dlclkp_1 CLK->GCLK (0.76 and 0.58 of the bound) and the second round left no interval above half the bound (worst 0.48, edfxtp_1 CLK->Q slew 0.6507..1.5 ns; `alcurve refine --jobs 4`, 2026-12-19) | built |
 | DR-10 levels typed for tt | `engine::levels_scale_with_the_corner_voltage` (a 1.6 V header gives 0.032 V to 1.568 V); every level in the deck is computed from the header's VDD | built |
 | DR-11 refinement multiplied every later step | a budget of 64 grid points a table on average over the edges refined, for the whole library, spent worst interval first; at the budget refine writes what it chose and fails naming cell, arc, axis and interval; no point is simulated twice (`build/tt/refine/CELL.json`): `refine::tests::the_worse_interval_is_split_first_in_either_order`, `the_budget_reached_names_the_interval`, `a_garbled_store_fails_and_another_key_starts_afresh`, `missing_or_garbled_cell_files_fail`, `the_rewritten_cell_file_keeps_the_text_above_and_reads_back`. the six central cells use 861 of their 1088 points (same run) | built |
@@ -61,6 +61,7 @@ read from that command's log in the fault's folder under `build/signoff/alcurve/
 | reversed_ladder | `alcurve check ecsm --cell sky130_fd_sc_hd__dfxbp_2`: CLK->Q rise out of tolerance (also not monotone), and so are the other three edges | 3063 ps off at slew 0.01, load 0.2587 pF, 0.036 V (direct 224.7 ps, ECSM 3287.5 ps), 273 times the 11.2 ps bound | worst 5.14 ps against 14.5 ps (0.35 of the bound) on CLK->Q rise | `signoff run signoff/alcurve.toml --only faults` on the tree of b39764a, 2026-12-19 |
 | swapped_rise_fall | arcs: dfrtp_4 delay CLK-Q fall, slew 650.7 ps, load 16.6 fF | table 372.8 ps, ngspice 428.3 ps (−13.0 %, allowed 21.4 ps), 34 ps beyond the bound | 428.4 ps against 428.3 ps | `signoff run signoff/alcurve.toml` on the tree of commit 2397556, 2026-12-19; the same figures on the tree of b39764a |
 | doubled_length_dfrtp4 | arcs: dfrtp_4 delay CLK-Q rise, slew 23.05 ps, load 53.35 fF | table 383.6 ps, ngspice 358.5 ps (+7.0 %, allowed 17.9 ps), 7.2 ps beyond the bound | 358.1 ps against 358.4 ps | the same run |
+| swapped_when_xor2_1 | arcs: xor2_1 energy X (first named), and 20 delay and slew items of its four when arcs; the largest of the delay items on X from A when B, fall, slew 282.3 ps, load 2.679 fF | energy 11.5 fJ against 17.87 fJ in ngspice (past the factor of 1.35); delay 203.3 ps against 95.29 ps (+113.4 %, allowed 4.76 ps) | energy 15.04 fJ against 17.87 fJ; delay 95.32 ps against 95.29 ps | `signoff run signoff/alcurve.toml` in run I of the CI budget (commit 67750d1, 2026-12-20) |
 | negative_unate_latch_d | liberty: dlxtn_1 senses, "2 arcs go against the function: D-Q is combinational negative_unate, and by the function Q rises as D rises", and the same for the fall | timing_sense negative_unate on D->Q | the clean library's dlxtn_1 senses item passes | `signoff run signoff/alcurve.toml --only faults`, 2026-12-19 |
 
 ## 5. Repairs from the review of Release 2

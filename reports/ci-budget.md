@@ -10,9 +10,10 @@ line.
 ## 1. Runs
 
 The table lists the runs of 2026-12-20 that add the energy and leakage figures of Release 3
-(runs F to H), and the run of the tree before the Release 2 repairs beside one of them for
-calibration (run D'). Runs F and G, and runs D' and H, ran side by side on other cores of the
-same machine.
+(runs F to H), the run of the tree before the Release 2 repairs beside one of them for
+calibration (run D'), and the runs that add the four support cells and the counter (run I)
+with the last commit of the energy issue beside it (run J). Runs F and G, runs D' and H, and
+runs I and J ran side by side on other cores of the same machine.
 
 | run | commit | cores | PATH | beside it | total | result |
 |---|---|---|---|---|---|---|
@@ -20,6 +21,8 @@ same machine.
 | G | c87b3d1 | 6 | `/usr/local/bin:/usr/bin:/bin` | run F | 689 s | green, SIGNOFF OPEN |
 | D' | cfa9d94, before the repairs | 2 | a venv of pyenv's python3 first, then `/usr/local/bin:/usr/bin:/bin` | run H | 740 s | green |
 | H | 960a931 (c87b3d1 and a refactor of two lookups) | 2 | as run D' | run D' | 982 s | green, SIGNOFF OPEN |
+| I | 67750d1, the support cells and the counter | 2 | `/usr/local/bin:/usr/bin:/bin` | run J | 1097 s | green, SIGNOFF OPEN |
+| J | 3611515, the last of the energy issue | 2 | `/usr/local/bin:/usr/bin:/bin` | run I | 1028 s | green, SIGNOFF OPEN |
 
 Runs D' and H put a virtual environment first on the PATH because cfa9d94 installs matplotlib
 with pip into whatever python3 the PATH gives, and Debian's python3 refuses that. The earlier
@@ -28,29 +31,39 @@ machine (run C, of c000849, 2275 s alone).
 
 ## 2. Steps
 
-The table gives the wall time of each step of runs F, H and D'.
+The table gives the wall time of each step of runs I, J, F, H and D'. Runs J, F and H ran the
+same steps on the same seven cells.
 
-| step | command | F | H | D' |
-|---|---|---|---|---|
-| build | `cargo build --release --locked` (cold, crates fetched into the clone) | 48 s | 46 s | 38 s |
-| rc | `alcurve rc` (one session, 4 points) | 4 s | 4 s | 3 s |
-| sim | `alcurve sim` on the six central cells and buf_2 (seven sessions: 1463 grid runs of every side state, 31 pin capacitance runs, 314 input energy events, 90 leakage runs; D': 981 grid and pin capacitance runs and 56 corner runs) | 214 s | 203 s | 117 s |
-| direct | `alcurve direct` on the six central cells (648 runs; D': 408) | 75 s | 71 s | 47 s |
-| lib | `alcurve lib` | 1 s | 0 s | 1 s |
-| check-energy | `alcurve check energy` (seven sessions, 28 points of a window three times as long, with every side state) | 19 s | 17 s | |
-| datasheet | `alcurve datasheet` | 0 s | 0 s | |
-| check-ecsm | `alcurve check ecsm` (17 edges, 5304 comparisons) | 0 s | 1 s | 0 s |
-| playback | `alcurve check playback` (17 edges, 861 points in six sessions) | 360 s | 332 s | 340 s |
-| check-tmax | `alcurve check tmax --cell sky130_fd_sc_hd__dfrtp_4` (12 runs at half TMAX; D': 6) | 9 s | 9 s | 6 s |
-| plots | `scripts/plot_ecsm.py` | 17 s | 16 s | 16 s |
-| plot-energy | `scripts/plot_energy.py` (6 PNG files) | 3 s | 4 s | |
-| cargo-test | `cargo test --release --locked` (with the leakage window test, 12 s) | 42 s | 43 s | 17 s |
-| signoff | `signoff run signoff/alcurve.toml`, with five faults; `doubled_length_dfrtp4` simulates dfrtp_4 again | 228 s | 221 s | 143 s |
-| histo | `alcurve histo` (four sources) | 0 s | 0 s | 0 s |
-| plot-histo | `scripts/plot_histograms.py` (6 PNG files) | 3 s | 4 s | 4 s |
-| total | `.ci/run`, set-up included | 1032 s | 982 s | 740 s |
+| step | command | I | J | F | H | D' |
+|---|---|---|---|---|---|---|
+| build | `cargo build --release --locked` (cold, crates fetched into the clone) | 54 s | 50 s | 48 s | 46 s | 38 s |
+| rc | `alcurve rc` (one session, 4 points) | 3 s | 3 s | 4 s | 4 s | 3 s |
+| sim | `alcurve sim` (J, F, H: the six central cells and buf_2 in seven sessions, 1463 grid runs of every side state, 31 pin capacitance runs, 314 input energy events, 90 leakage runs; I: eleven sessions, with 1198 runs of the four support cells; D': 981 grid and pin capacitance runs and 56 corner runs) | 233 s | 211 s | 214 s | 203 s | 117 s |
+| direct | `alcurve direct` on the six central cells (648 runs; D': 408) | 74 s | 72 s | 75 s | 71 s | 47 s |
+| lib | `alcurve lib` | 1 s | 0 s | 1 s | 0 s | 1 s |
+| counter | `scripts/counter.sh all` (Yosys mapping, its check, the Icarus testbench) | 0 s | | | | |
+| check-energy | `alcurve check energy` (I: eleven sessions, 44 points; J, F, H: seven sessions, 28 points; a window three times as long, with every side state) | 26 s | 18 s | 19 s | 17 s | |
+| datasheet | `alcurve datasheet` | 0 s | 0 s | 0 s | 0 s | |
+| check-ecsm | `alcurve check ecsm` (17 edges, 5304 comparisons) | 1 s | 1 s | 0 s | 1 s | 0 s |
+| playback | `alcurve check playback` (17 edges, 861 points in six sessions) | 329 s | 343 s | 360 s | 332 s | 340 s |
+| check-tmax | `alcurve check tmax --cell sky130_fd_sc_hd__dfrtp_4` (12 runs at half TMAX; D': 6) | 9 s | 9 s | 9 s | 9 s | 6 s |
+| plots | `scripts/plot_ecsm.py` (I: 113 PNG files; J: 59) | 31 s | 17 s | 17 s | 16 s | 16 s |
+| plot-energy | `scripts/plot_energy.py` (6 PNG files) | 6 s | 4 s | 3 s | 4 s | |
+| cargo-test | `cargo test --release --locked` (with the leakage window test, 12 s) | 51 s | 44 s | 42 s | 43 s | 17 s |
+| signoff | `signoff run signoff/alcurve.toml`; `doubled_length_dfrtp4` simulates dfrtp_4 again (I: eleven cells and six faults; the others five faults) | 265 s | 242 s | 228 s | 221 s | 143 s |
+| histo | `alcurve histo` (four sources) | 0 s | 0 s | 0 s | 0 s | 0 s |
+| plot-histo | `scripts/plot_histograms.py` (6 PNG files) | 4 s | 3 s | 3 s | 4 s | 4 s |
+| total | `.ci/run`, set-up included | 1097 s | 1028 s | 1032 s | 982 s | 740 s |
 
 ## 3. Against the aim and the slower machine
+
+Run I took 1097 s, 1.07 times as long as run J beside it. The support cells added 22 s to the
+sim step, 8 s to the energy check, 14 s to the ECSM plots (the waveforms of their sim runs) and
+23 s to signoff (their items and the sixth fault); the counter step took under a second. Taken
+as 1.7 times run I, the estimate for the slower machine is 1.7 x 1097 s = 1865 s (31 minutes).
+Taken through the runs below, with run J standing for run H (both run the same steps on the
+same cells), it is 2667 s x 1.07 = 2846 s (47 minutes). Both are under the budget of 60
+minutes; the second is past the aim of 45. The figures of the energy issue follow.
 
 The review of Release 2 ran commit cfa9d94 in 33.5 minutes (2010 s) on its machine. On this
 machine today the same commit took 740 s in run D', and the tree of this release took 982 s
