@@ -161,3 +161,8 @@ built, not findings of a review. Status per finding is kept in the project's rev
      - medium
      - an NLDM-only cell measures the header's thresholds alone, which are each crossed once; the glitch measure stays on them
      - refine::tests::nldm_figures_by_hand (the thresholds of an NLDM-only cell); the sim step of make check on xor2_1
+   * - Release 3 change 3
+     - nand2_1 A taken with B low, where Y holds: 1.443 fF, against 2.056 fF with B high, where Y switches and its gate-drain charge adds in
+     - medium
+     - the inputs of a gate also taken in the states that let them switch the output, the output unloaded and left to follow; the largest mean written
+     - cells::tests::follow_states_run_after_the_held_ones; engine::a_follow_state_echoes_no_output_to_hold; signoff arcs capacitance items of nand2_1 and nor2_1

@@ -337,3 +337,21 @@ fn when_arcs_run_on_their_own_grids() {
     let slews = |name: &str| cell.grids.iter().find(|g| g.arc == name).unwrap().index_1.len();
     assert_ne!(slews("X-A.B0"), slews("X-A.B1"));
 }
+
+/// nand2_1's A runs with B low, where Y must hold, and with B high, where Y
+/// follows: only the first echoes Y for the hold check.
+#[test]
+fn a_follow_state_echoes_no_output_to_hold() {
+    let header = header();
+    let ports = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"];
+    let (cell, setup) = kit_cell(&header, "sky130_fd_sc_hd__nand2_1", &ports);
+    let deck = deck::cell_deck(&setup, &cell, &cell.arc_grids(&header).unwrap()).unwrap();
+    let runs: Vec<_> = deck.pincaps.iter().filter(|r| r.pin == "A").collect();
+    assert_eq!(runs.iter().map(|r| (r.state, r.follow)).collect::<Vec<_>>(), [(0, false), (1, true)]);
+    let echo = |state: usize| {
+        let prefix = format!("echo \"PINCAP cell=sky130_fd_sc_hd__nand2_1 pin=A state={state} ");
+        deck.text.lines().map(str::trim).find(|l| l.starts_with(&prefix)).unwrap_or_else(|| panic!("no echo of state {state}")).to_string()
+    };
+    assert!(echo(0).contains(" Y="), "{}", echo(0));
+    assert!(!echo(1).contains(" Y="), "{}", echo(1));
+}

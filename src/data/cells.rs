@@ -131,6 +131,10 @@ pub struct PinCapDesc {
     /// capacitance states (a select at both levels), run as listed
     #[serde(default)]
     pub energy_states: Vec<Vec<BTreeMap<String, u8>>>,
+    /// states in which the other inputs let the pin move an output, run as
+    /// listed for the capacitance alone, the output left to follow
+    #[serde(default)]
+    pub follow_states: Vec<Vec<BTreeMap<String, u8>>>,
 }
 
 /// Leakage runs: the phases that set each stored value, then the inputs set
@@ -319,6 +323,13 @@ impl CellDesc {
         index
     }
 
+    /// Every capacitance run of a pin: each state of `pincap_states`, then
+    /// each follow state; true where the outputs are left to follow.
+    pub fn capacitance_runs(&self, pincap: &PinCapDesc) -> Vec<(Vec<BTreeMap<String, u8>>, bool)> {
+        let held = self.pincap_states(pincap).into_iter().map(|phases| (phases, pincap.outputs_follow));
+        held.chain(pincap.follow_states.iter().map(|phases| (phases.clone(), true))).collect()
+    }
+
     /// The inputs whose events can move no output, each with its states: every
     /// pin capacitance entry but those whose outputs follow the pin.
     pub fn input_energy_states(&self) -> Vec<(&PinCapDesc, Vec<Vec<BTreeMap<String, u8>>>)> {
@@ -423,6 +434,15 @@ impl CellDesc {
             }
             if pincap.outputs_follow && !pincap.energy_states.is_empty() {
                 bail!("{what}: energy_states on a pin whose outputs follow it");
+            }
+            if pincap.outputs_follow && !pincap.follow_states.is_empty() {
+                bail!("{what}: follow_states on a pin whose outputs follow it in every state");
+            }
+            for (k, phases) in pincap.follow_states.iter().enumerate() {
+                self.check_phases(phases, &what)?;
+                if final_level(phases, &pincap.pin) != Some(0) || pincap.follow_states[..k].contains(phases) || states.contains(phases) {
+                    bail!("{what}: follow state {k} must leave the pin low and differ from the other states");
+                }
             }
             for (k, phases) in pincap.energy_states.iter().enumerate() {
                 self.check_phases(phases, &what)?;
@@ -670,6 +690,23 @@ mod tests {
         assert!(error.contains("a second arc on the same pins and when"), "{error}");
         let error = refusal("xor2_1", "sdf_cond = \"B == 1'b0\"", "sdf_cond = \"B == 1'b1\"");
         assert!(error.contains("is not the condition of when"), "{error}");
+    }
+
+    #[test]
+    fn follow_states_run_after_the_held_ones() {
+        let nand = support_cell("nand2_1", "", "").unwrap();
+        let runs = nand.capacitance_runs(&nand.pincaps[0]);
+        let level = |phases: &Vec<BTreeMap<String, u8>>| final_level(phases, "B");
+        assert_eq!(runs.iter().map(|(p, follow)| (level(p), *follow)).collect::<Vec<_>>(), [(Some(0), false), (Some(1), true)]);
+
+        let same = refusal("nand2_1", "follow_states = [[{ A = 0, B = 1 }]]", "follow_states = [[{ A = 0, B = 0 }]]");
+        assert!(same.contains("pincap A: follow state 0 must leave the pin low and differ"), "{same}");
+        let high = refusal("nand2_1", "follow_states = [[{ A = 0, B = 1 }]]", "follow_states = [[{ A = 1, B = 1 }]]");
+        assert!(high.contains("follow state 0 must leave the pin low"), "{high}");
+        let twice = refusal("xor2_1", "outputs_follow = true", "outputs_follow = true\nfollow_states = [[{ A = 0, B = 1 }]]");
+        assert!(twice.contains("follow_states on a pin whose outputs follow it in every state"), "{twice}");
+        let xor = support_cell("xor2_1", "", "").unwrap();
+        assert!(xor.capacitance_runs(&xor.pincaps[0]).iter().all(|(_, follow)| *follow));
     }
 
     #[test]

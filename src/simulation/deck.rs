@@ -337,6 +337,8 @@ pub struct PinCapRun {
     pub pin: String,
     pub state: usize,
     pub phases: Vec<BTreeMap<String, u8>>,
+    /// the outputs are left to follow the pin
+    pub follow: bool,
 }
 
 /// Phases as text for the deck, `CLK=0 D=0, CLK=1`.
@@ -345,7 +347,8 @@ pub(crate) fn phases_text(phases: &[BTreeMap<String, u8>]) -> String {
     phases.iter().map(phase).collect::<Vec<_>>().join(", ")
 }
 
-fn pincap_block(setup: &Setup, cell: &CellDesc, pincap: &PinCapDesc, state: usize, phases: &[BTreeMap<String, u8>]) -> Result<String> {
+fn pincap_block(setup: &Setup, cell: &CellDesc, pincap: &PinCapDesc, run: &PinCapRun) -> Result<String> {
+    let (state, phases) = (run.state, run.phases.as_slice());
     let pin = pincap.pin.as_str();
     let vdd = setup.header.vdd();
     let start = phases.len() as f64 * PHASE_SECONDS + 0.5e-9;
@@ -368,7 +371,7 @@ fn pincap_block(setup: &Setup, cell: &CellDesc, pincap: &PinCapDesc, state: usiz
     }
     let mut outputs = String::new();
     let mut fields = Vec::new();
-    let held = if pincap.outputs_follow { &[][..] } else { cell.outputs.as_slice() };
+    let held = if run.follow { &[][..] } else { cell.outputs.as_slice() };
     for (k, output) in held.iter().enumerate() {
         writeln!(outputs, "meas tran oa{k} find v({}) at={}", net(output), seconds(start))?;
         writeln!(outputs, "meas tran ob{k} find v({}) at={}", net(output), seconds(fall_start))?;
@@ -551,9 +554,10 @@ pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample) 
     let mut pincaps = Vec::new();
     let pincap_runs = if matches!(sample, Sample::Grid) { cell.pincaps.as_slice() } else { &[] };
     for pincap in pincap_runs {
-        for (state, phases) in cell.pincap_states(pincap).into_iter().enumerate() {
-            blocks.push_str(&pincap_block(setup, cell, pincap, state, &phases)?);
-            pincaps.push(PinCapRun { pin: pincap.pin.clone(), state, phases });
+        for (state, (phases, follow)) in cell.capacitance_runs(pincap).into_iter().enumerate() {
+            let run = PinCapRun { pin: pincap.pin.clone(), state, phases, follow };
+            blocks.push_str(&pincap_block(setup, cell, pincap, &run)?);
+            pincaps.push(run);
         }
     }
     let mut inputs = Vec::new();

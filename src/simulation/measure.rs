@@ -460,7 +460,7 @@ mod tests {
     }
 
     fn read(lines: &[String]) -> Result<RawCell> {
-        let pincap = PinCapRun { pin: "CLK".into(), state: 0, phases: vec![BTreeMap::from([("CLK".to_string(), 0)])] };
+        let pincap = PinCapRun { pin: "CLK".into(), state: 0, phases: vec![BTreeMap::from([("CLK".to_string(), 0)])], follow: false };
         let input = InputRun {
             pin: "D".into(),
             state: 0,

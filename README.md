@@ -325,10 +325,16 @@ clock is taken in its listed states alone. A clock level at which the pin's ramp
 output by the cell's logic is left out in the cell file (`skip_clock_levels`), with a one-line
 `skip_reason`. The only such level is GATE_N low for D of dlxtn_1, where the latch is
 transparent. No state is left out on a simulation result, and a run fails where an output,
-sampled before the rise, before the fall and after it, moves by more than 1 % of VDD. The state
+sampled before the rise, before the fall and after it, moves by more than 1 % of VDD. An input
+of a gate is also taken where the other inputs let it switch the output (`follow_states`, nand2_1
+and nor2_1), with the output unloaded and left to follow. The gate-drain charge of the switching
+output then adds in, so these states give the larger figure: in the `alcurve sim` run of
+2026-12-20 nand2_1 A took 1.443 fF with B low and 2.056 fF with B high, and nor2_1 B 1.289 fF
+with A high and 2.055 fF with A low. inv_1, buf_2 and xor2_1 have no state in which the output
+holds, so their inputs are taken with the output following alone. The state
 with the largest mean of rise and fall is written, its `rise_capacitance` and
 `fall_capacitance` with it, and every state stays in the raw results with the phases that set
-it.
+it. The states in which the output holds are also those of the pin's no-output energy.
 
 Energy comes from the same runs as the timing tables. At every point the VPWR current is
 integrated from the start of the event's ramp to the end of its window, so that the supply

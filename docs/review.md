@@ -81,10 +81,11 @@ once with `PATH=/usr/local/bin:/usr/bin:/bin` and once with the usual PATH (both
 
 ## 6. Changes of Release 3
 
-Runs made while the support cells were built changed two parts of the plan. Each change is
+Runs made while the support cells were built changed three parts of the plan. Each change is
 listed below with its test or run.
 
 | change | test or run | status |
 |---|---|---|
 | the support cells are refined apart from the central cells, on the delay and transition of their tables, with a budget of their own of 64 points a table (1152 over 18 edges); the plan had kept them on the kit's 7x7 grids, where signoff's between-point check gave nand2_1 A->Y fall 5.8 % from ngspice | `refine::tests::nldm_figures_by_hand` (a rise, a fall and a derate of one half by hand; a missing level, a short list and an unknown edge fail); `engine::when_arcs_run_on_their_own_grids`; signoff arcs on the four cells, every delay and slew item passed on and between grid points (`signoff run signoff/alcurve.toml --only arcs,liberty,logic`, 2026-12-20) | built |
+| a gate's input is also taken in the states in which it switches the output (`follow_states`), and the largest mean is written; the plan took every input where it switches no output, which gave nand2_1 A 1.443 fF against 2.056 fF with B high | `cells::tests::follow_states_run_after_the_held_ones` (order and flags of the runs; a follow state equal to a held one, one that leaves the pin high, and one on a pin that always follows are refused); `engine::a_follow_state_echoes_no_output_to_hold`; `tables::tests::largest_mean_state_is_written_whole`; signoff arcs: nand2_1 and nor2_1 capacitance items, the written figure at the top of ngspice's range over the states (nand2_1 A 2.056 fF against 1.421 to 2.057 fF) | built |
 | an NLDM-only cell is measured at the header's thresholds alone; on the full ladder xor2_1's A fall with B low crossed the 95 % level twice (a dip to 1.674 V by coupling, then 1.973 V before the fall) and was refused as a glitch | `refine::tests::nldm_figures_by_hand` (the levels of an NLDM-only cell are 20, 50 and 80 %); the sim step of `make check`, whose xor2_1 run holds the glitch measure at each threshold | built |
