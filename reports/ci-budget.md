@@ -23,6 +23,8 @@ runs I and J ran side by side on other cores of the same machine.
 | H | 960a931 (c87b3d1 and a refactor of two lookups) | 2 | as run D' | run D' | 982 s | green, SIGNOFF OPEN |
 | I | 67750d1, the support cells and the counter | 2 | `/usr/local/bin:/usr/bin:/bin` | run J | 1097 s | green, SIGNOFF OPEN |
 | J | 3611515, the last of the energy issue | 2 | `/usr/local/bin:/usr/bin:/bin` | run I | 1028 s | green, SIGNOFF OPEN |
+| K | 236380f (67750d1, gate inputs taken while they switch the output, docs) | 2 | `/usr/local/bin:/usr/bin:/bin` | run L, then `make` in run L's clone | 1111 s | green, SIGNOFF OPEN |
+| L | 236380f | 6 | the usual PATH of the machine (pyenv shims first) | run K | 695 s | green, SIGNOFF OPEN |
 
 Runs D' and H put a virtual environment first on the PATH because cfa9d94 installs matplotlib
 with pip into whatever python3 the PATH gives, and Debian's python3 refuses that. The earlier
@@ -57,7 +59,8 @@ same steps on the same seven cells.
 
 ## 3. Against the aim and the slower machine
 
-Run I took 1097 s, 1.07 times as long as run J beside it. The support cells added 22 s to the
+Run I took 1097 s, 1.07 times as long as run J beside it, and run K of the last commit took
+1111 s (1.7 x 1111 s = 1889 s, 31 minutes). The support cells added 22 s to the
 sim step, 8 s to the energy check, 14 s to the ECSM plots (the waveforms of their sim runs) and
 23 s to signoff (their items and the sixth fault); the counter step took under a second. Taken
 as 1.7 times run I, the estimate for the slower machine is 1.7 x 1097 s = 1865 s (31 minutes).
