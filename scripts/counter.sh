@@ -46,6 +46,20 @@ fresh_tmpdir() {
     export TMPDIR=$own_tmpdir
 }
 
+# inputs readable and free of Yosys word breaks, OUT made, a fresh TMPDIR;
+# the arguments after OUT come in pairs of a name and a file
+prepare() {
+    local out=$1
+    shift
+    while [ $# -ge 2 ]; do
+        readable "$1" "$2"
+        plain_path "$2"
+        shift 2
+    done
+    mkdir -p "$out" || fail "cannot make $out"
+    fresh_tmpdir
+}
+
 # ---------------------------------------------------------------------------
 # check: only library cells, one dlclkp_1, four dfrtp_4
 # ---------------------------------------------------------------------------
@@ -56,12 +70,7 @@ fresh_tmpdir() {
 # into cells.
 check() {
     local liberty=$1 netlist=$2 out=$3
-    readable library "$liberty"
-    readable netlist "$netlist"
-    plain_path "$liberty"
-    plain_path "$netlist"
-    mkdir -p "$out" || fail "cannot make $out"
-    fresh_tmpdir
+    prepare "$out" library "$liberty" netlist "$netlist"
     local script=$out/counter_check.ys log=$out/counter_check.log
     rm -f "$log"
     cat > "$script" <<EOF
@@ -97,13 +106,8 @@ EOF
 map() {
     local liberty=$1 out=$2
     rm -f "$out/counter_mapped.v" "$out/counter_unchecked.v" "$out/counter_stat.txt"
-    readable library "$liberty"
-    readable design "$design"
-    plain_path "$liberty"
     plain_path "$out"
-    plain_path "$design"
-    mkdir -p "$out" || fail "cannot make $out"
-    fresh_tmpdir
+    prepare "$out" library "$liberty" design "$design"
     local script=$out/counter_map.ys log=$out/counter_map.log
     rm -f "$log"
     cat > "$script" <<EOF
