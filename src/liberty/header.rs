@@ -250,7 +250,7 @@ pub fn energy_unit(library: &Group) -> Result<f64> {
 }
 
 /// capacitive_load_unit (1, pf)
-fn capacitive_load_unit(library: &Group) -> Result<Unit> {
+pub fn capacitive_load_unit(library: &Group) -> Result<Unit> {
     let name = "capacitive_load_unit";
     let Some(args) = library.complex(name) else {
         bail!("{name}: missing");

@@ -4,3 +4,4 @@
 
 pub mod header;
 pub mod parse;
+pub mod read;
