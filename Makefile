@@ -17,7 +17,7 @@ ALCURVE := target/release/alcurve
 RUN     ?= make of commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 PYTHON  := .venv/bin/python
 
-.PHONY: all setup build sim lib rc direct refine check-ecsm check-energy check-playback check-tmax counter plots histo datasheet plot-energy check
+.PHONY: all setup build sim lib rc direct refine check-ecsm check-energy check-playback check-tmax counter sdf check-sta plots histo datasheet plot-energy check
 
 # ---------------------------------------------------------------------------
 # main job: every described cell at the corner
@@ -65,6 +65,13 @@ check-tmax: build
 # maps onto the library as written, without writing it first
 counter:
 	bash scripts/counter.sh all build/lib/$(CORNER)/alcurve_$(CORNER).lib build/counter
+
+# SDF of the mapped counter; its slew and port load come from sta/counter.sdc
+sdf: build
+	$(ALCURVE) sdf --corner $(CORNER)
+
+check-sta: build
+	$(ALCURVE) check sta --corner $(CORNER)
 
 plots:
 	$(PYTHON) scripts/plot_ecsm.py --build build --corner $(CORNER)

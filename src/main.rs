@@ -123,6 +123,21 @@ enum Command {
         #[arg(long, requires = "report")]
         run: Option<String>,
     },
+    /// SDF of a mapped netlist from the written library, its copy without COND (NAME_icarus.sdf) and a CSV of every arc
+    Sdf {
+        /// mapped netlist (default: BUILD/counter/counter_mapped.v)
+        #[arg(long)]
+        netlist: Option<PathBuf>,
+        /// the SDC that gives the input slew and port load
+        #[arg(long, default_value = "sta/counter.sdc")]
+        sdc: PathBuf,
+        /// SDF to write (default: BUILD/counter/counter.sdf)
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// library (default: BUILD/lib/CORNER/alcurve_CORNER.lib)
+        #[arg(long)]
+        liberty: Option<PathBuf>,
+    },
 }
 
 #[derive(Subcommand)]
@@ -159,6 +174,15 @@ enum CheckCommand {
         /// sessions at once (default: the number of cores)
         #[arg(long)]
         jobs: Option<usize>,
+    },
+    /// OpenSTA reads every written Liberty and SDF file with no warning, annotates every arc, and its own delays meet the SDF within 1 %
+    Sta {
+        /// mapped netlist (default: BUILD/counter/counter_mapped.v)
+        #[arg(long)]
+        netlist: Option<PathBuf>,
+        /// SDF with COND; its copy NAME_icarus.sdf is read too (default: BUILD/counter/counter.sdf)
+        #[arg(long)]
+        sdf: Option<PathBuf>,
     },
 }
 
@@ -825,6 +849,17 @@ fn run(cli: &Cli) -> Result<()> {
     if let Command::Compare { old, new, report, run } = &cli.command {
         return alcurve::proofs::compare::command(old, new, report.as_deref().zip(run.as_deref()));
     }
+    // sdf reads the written library, the netlist and the SDC only
+    if let Command::Sdf { netlist, sdc, out, liberty } = &cli.command {
+        let corner = kit::corner(&cli.corner)?;
+        let library = liberty.clone().unwrap_or_else(|| cli.build.join("lib").join(corner.name).join(format!("alcurve_{}.lib", corner.name)));
+        let netlist = netlist.clone().unwrap_or_else(|| cli.build.join("counter").join("counter_mapped.v"));
+        let out = out.clone().unwrap_or_else(|| cli.build.join("counter").join("counter.sdf"));
+        return alcurve::writers::sdf::command(&library, &netlist, sdc, &out);
+    }
+    if let Command::Check { what: CheckCommand::Sta { netlist, sdf } } = &cli.command {
+        return check_sta_command(&cli.build, &cli.corner, netlist.as_deref(), sdf.as_deref());
+    }
     let context = load(&cli.corner)?;
     match &cli.command {
         Command::Header => header_command(&context),
@@ -841,7 +876,32 @@ fn run(cli: &Cli) -> Result<()> {
         Command::Datasheet { run } => datasheet_command(&context, &cli.build, run.as_deref()),
         Command::Histo { .. } => unreachable!("histo runs before the kit is loaded"),
         Command::Compare { .. } => unreachable!("compare runs before the kit is loaded"),
+        Command::Sdf { .. } => unreachable!("sdf runs before the kit is loaded"),
+        Command::Check { what: CheckCommand::Sta { .. } } => unreachable!("check sta runs before the kit is loaded"),
     }
+}
+
+/// OpenSTA on the written library, its samples, the counter and its SDF.
+fn check_sta_command(build: &Path, corner: &str, netlist: Option<&Path>, sdf: Option<&Path>) -> Result<()> {
+    let corner = kit::corner(corner)?.name;
+    let mut samples = Vec::new();
+    for entry in std::fs::read_dir("docs/samples").context("docs/samples: cannot read")? {
+        let path = entry?.path();
+        if path.extension().is_some_and(|e| e == "lib") {
+            samples.push(path);
+        }
+    }
+    samples.sort();
+    let inputs = alcurve::proofs::sta::Inputs {
+        library: build.join("lib").join(corner).join(format!("alcurve_{corner}.lib")),
+        samples,
+        netlist: netlist.map_or_else(|| build.join("counter").join("counter_mapped.v"), Path::to_path_buf),
+        top: "counter".to_string(),
+        sdf: sdf.map_or_else(|| build.join("counter").join("counter.sdf"), Path::to_path_buf),
+        scripts: PathBuf::from("sta"),
+        out: build.join("check"),
+    };
+    alcurve::proofs::sta::command(&inputs)
 }
 
 /// The written library, parsed, and its time unit in seconds.

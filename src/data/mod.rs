@@ -8,4 +8,5 @@ pub mod interp;
 pub mod ladder;
 pub mod logic;
 pub mod model;
+pub mod netlist;
 pub mod raw;

@@ -9,5 +9,6 @@ pub mod energy;
 pub mod histo;
 pub mod playback;
 pub mod rc;
+pub mod sta;
 pub mod refine;
 pub mod step;
