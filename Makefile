@@ -17,7 +17,7 @@ ALCURVE := target/release/alcurve
 RUN     ?= make of commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 PYTHON  := .venv/bin/python
 
-.PHONY: all setup build sim lib rc direct refine check-ecsm check-energy check-playback check-tmax counter sdf check-sta plots histo datasheet plot-energy check
+.PHONY: all setup build sim lib rc direct refine check-ecsm check-energy check-playback check-tmax counter sdf check-sta check-icarus plots histo datasheet plot-energy check
 
 # ---------------------------------------------------------------------------
 # main job: every described cell at the corner
@@ -72,6 +72,10 @@ sdf: build
 
 check-sta: build
 	$(ALCURVE) check sta --corner $(CORNER)
+
+# needs the models of alcurve verilog and the SDF of alcurve sdf
+check-icarus: build
+	$(ALCURVE) check icarus --corner $(CORNER)
 
 plots:
 	$(PYTHON) scripts/plot_ecsm.py --build build --corner $(CORNER)

@@ -184,6 +184,12 @@ enum CheckCommand {
         #[arg(long)]
         sdf: Option<PathBuf>,
     },
+    /// Icarus -gspecify runs the mapped counter with the written models and the SDF copy without COND, against its RTL, and measures a flop and an xor
+    Icarus {
+        /// SDF with COND, beside its copy NAME_icarus.sdf (default: BUILD/counter/counter.sdf)
+        #[arg(long)]
+        sdf: Option<PathBuf>,
+    },
 }
 
 struct Inputs {
@@ -860,6 +866,19 @@ fn run(cli: &Cli) -> Result<()> {
     if let Command::Check { what: CheckCommand::Sta { netlist, sdf } } = &cli.command {
         return check_sta_command(&cli.build, &cli.corner, netlist.as_deref(), sdf.as_deref());
     }
+    if let Command::Check { what: CheckCommand::Icarus { sdf } } = &cli.command {
+        let counter = cli.build.join("counter");
+        let inputs = alcurve::proofs::icarus::Inputs {
+            netlist: counter.join("counter_mapped.v"),
+            models: cli.build.join("verilog"),
+            sdf: sdf.clone().unwrap_or_else(|| counter.join("counter.sdf")),
+            rtl: PathBuf::from("tests/cases/counter.v"),
+            bench: PathBuf::from("tests/cases/counter_tb.v"),
+            probe: PathBuf::from("tests/cases/counter_sdf_probe.v"),
+            out: counter.join("icarus"),
+        };
+        return alcurve::proofs::icarus::command(&inputs);
+    }
     let context = load(&cli.corner)?;
     match &cli.command {
         Command::Header => header_command(&context),
@@ -878,6 +897,7 @@ fn run(cli: &Cli) -> Result<()> {
         Command::Compare { .. } => unreachable!("compare runs before the kit is loaded"),
         Command::Sdf { .. } => unreachable!("sdf runs before the kit is loaded"),
         Command::Check { what: CheckCommand::Sta { .. } } => unreachable!("check sta runs before the kit is loaded"),
+        Command::Check { what: CheckCommand::Icarus { .. } } => unreachable!("check icarus runs before the kit is loaded"),
     }
 }
 

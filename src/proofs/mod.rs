@@ -7,6 +7,7 @@ pub mod direct;
 pub mod ecsm;
 pub mod energy;
 pub mod histo;
+pub mod icarus;
 pub mod playback;
 pub mod rc;
 pub mod sta;
