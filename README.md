@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 | command | does |
 |---|---|
 | `make` | installs what is missing, builds, characterises every cell in `cells/` at tt, writes `build/lib/tt/alcurve_tt.lib` and the datasheet `docs/datasheet-tt.md` |
-| `make check` | the tests: the build, the RC proof, the characterisation of every cell in `cells/` (`CHECK_CELLS`), the direct runs of the six central cells at unseen points, the library, the counter mapped onto it and simulated, the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
+| `make check` | the tests: the build, the RC proof, the characterisation of every cell in `cells/` (`CHECK_CELLS`), the direct runs of the six central cells at unseen points, the library, the Verilog models, the counter mapped onto it and simulated, its SDF, OpenSTA on every written file and Icarus with the SDF, the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`.
@@ -27,9 +27,9 @@ names what `scripts/setup.sh` installs.
 | tool | used for |
 |---|---|
 | ngspice | every simulation |
-| OpenSTA (`sta`) | delay calculation on the written library in the tests |
+| OpenSTA (`sta`) | reading every written Liberty and SDF file, and its own delay calculation against the SDF |
 | Yosys with its ABC | the mapping of the counter and the clock-gate test |
-| Icarus Verilog (`iverilog`, `vvp`) | the counter's testbench |
+| Icarus Verilog (`iverilog`, `vvp`) | the counter's testbench, with the kit's functional models and with the written models and SDF |
 | `signoff` | sign-off of the written library |
 | cargo (rustup in `/root/.rustup`) | the build; crates go into `.cargo-home/` of the clone |
 | GNU patch | the planted counter netlists of the tests, and `signoff`'s faults (Debian's package `patch`, installed where missing) |
@@ -66,6 +66,10 @@ The `alcurve` command line runs from the project's root.
 | `alcurve datasheet [--run TEXT]` | as `alcurve lib` | `docs/datasheet-tt.md`, whose first line names the command and the run; `build/check/datasheet_tt.csv`; fails naming every arc with a missing table |
 | `scripts/plot_energy.py` | `build/check/datasheet_tt.csv` | `build/plots/energy_CLASS.png`, one panel an arc and edge |
 | `alcurve compare OLD NEW [--report PATH --run TEXT]` | two written libraries | prints, for each edge in both, the largest change of delay, transition and ECSM crossing with its point and how many entries changed, and names the edges of one library only; with `--report` the same text in PATH under a line naming the run; fails on a grid that differs, a table that one library lacks, time units that differ, and a missing or garbled library |
+| `alcurve verilog` | the written library | `build/verilog/CELL.v`, one model a cell of the library with its function and a `specify` block at the reference point of the datasheet |
+| `alcurve sdf [--netlist V] [--sdc SDC] [--out SDF] [--liberty LIB]` | the written library, `build/counter/counter_mapped.v`, `sta/counter.sdc` | `build/counter/counter.sdf` (with COND), `build/counter/counter_icarus.sdf` (without), `build/counter/counter.csv` (every instance arc and edge with its slew, load, delay and transition); prints each table lookup beyond a grid |
+| `alcurve check sta [--netlist V] [--sdf SDF]` | the written library, `docs/samples/*.lib`, the counter, both SDF files, `sta/*.tcl` | `build/check/sta_*.log`, `build/check/sdf_dcalc.csv`; fails on any OpenSTA warning or error, an arc not annotated, and an SDF delay more than 1 % from OpenSTA's own |
+| `alcurve check icarus [--sdf SDF]` | `build/verilog/`, the counter, `build/counter/counter_icarus.sdf`, `tests/cases/counter.v`, `tests/cases/counter_tb.v`, `tests/cases/counter_sdf_probe.v` | `build/counter/icarus/` (image, logs, the shifted SDF); fails on an SDF error or warning, a mismatch against the RTL, a measured delay more than 1 ps from the SDF, or a shift that does not move the flop's delay by 10 ps |
 | `scripts/counter.sh all LIB OUT` (`make counter`) | `tests/cases/counter.v`, LIB, the kit's Verilog models, `tests/cases/counter_tb.v` | `OUT/counter_mapped.v`, `OUT/counter_stat.txt`, the Yosys scripts and logs, `OUT/counter_tb.log`; prints the cells used and the testbench's summary, and fails on a mapping error, a failed check or a mismatch; `map`, `check` and `simulate` run one stage |
 
 `alcurve sim` fails, naming cell, arc, edge, slew and load, on a failed measurement, an ngspice
@@ -106,6 +110,58 @@ Its fixed stimulus resets with the enable high, counts through a wrap from 15 to
 toggles the enable, clears the counter between two edges and counts through a second wrap. It
 fails on any mismatch, on fewer cycles compared than planned, and where no wrap, hold or clear
 while counting was seen.
+
+### 3.1 Counter flow
+
+The counter runs through the following commands in this order, each after `alcurve lib`. `make
+check` runs them as its steps `verilog`, `counter`, `sdf`, `check-sta` and `check-icarus`.
+
+```
+alcurve verilog
+bash scripts/counter.sh all build/lib/tt/alcurve_tt.lib build/counter
+alcurve sdf
+alcurve check sta
+alcurve check icarus
+```
+
+`sta/counter.sdc` gives the clock (10 ns, propagated through the clock gate), an input slew of
+0.05 ns on every input and a load of 5 fF on every output. `alcurve sdf` reads its
+`set_input_transition` and `set_load` lines, so the SDF, OpenSTA and the transistor-level run of
+the counter share one slew and one load. It refuses any other form of those two commands.
+
+The SDF gives one IOPATH a timing arc of each instance, in the header's time unit, at that
+instance's own load and input slew. The load of a net is the sum of its fanout pins'
+`rise_capacitance` on an output rise and `fall_capacitance` on a fall, plus the port load, as
+OpenSTA sums them. A primary input takes the SDC's slew. Every other net takes, per edge, the
+greatest transition over the combinational and clock arcs into its driver pin, because OpenSTA
+propagates that figure. Clear and preset arcs are timed but their transition is not passed on.
+On the counter this takes CLK to Q alone at Q0 (RESET_B to Q is slower), and both inputs at a
+nand2_1 Y. A clock edge is written as `(posedge CLK)`, a clear as `(negedge RESET_B)` with an
+empty rise. An arc with `when` carries its `sdf_cond` as COND (`B == 1'b0`). A point beyond a
+table is extrapolated from the end interval, as OpenSTA does, and printed.
+
+Icarus 13 stops annotating at `COND !B` and skips every COND IOPATH in the `B == 1'b0` form
+without a word. It therefore reads `counter_icarus.sdf`, which has one IOPATH a pin pair carrying
+the slower state's figure on each edge. OpenSTA applies such a plain IOPATH to both `when` arcs,
+and `alcurve check sta` reads that copy as well.
+
+`alcurve check sta` runs OpenSTA once for each file: each sample alone (a sample shares the
+library's name), then the library with the counter and each SDF (`sta/read_sdf.tcl`), and last
+the library with the counter and no SDF (`sta/sdf_vs_dcalc.tcl`). Any line that OpenSTA starts
+with `Warning` or `Error` fails the step. `report_annotated_delay` must list every cell arc as
+annotated, and exactly the arcs that the SDF names: the arc of each COND IOPATH, and every arc
+between the pins of a plain one. The last run prints `report_dcalc` for every instance arc, and
+each SDF delay must lie within 1 % of OpenSTA's delay of the same arc, input edge and sense.
+
+`alcurve check icarus` compiles the models of the netlist's cells, the netlist, the RTL and
+`counter_tb.v` with `iverilog -g2012 -gspecify`, beside `counter_sdf_probe.v`, which annotates
+the SDF copy with `$sdf_annotate`. The counter testbench compares `q` with the RTL in each of its
+64 cycles. The probe measures two instances: the flop that drives `q[0]` (CLK rise to Q, where
+no clear came after the edge) and the first instance with a COND IOPATH, an xor2_1 (an input
+to X where that input moved once and the other had been still for 2 ns). Each delay must equal
+its SDF figure within 1 ps. At the counter's load the flop's SDF delay lies within 0.5 ps of
+its specify figure, so a second run annotates a copy with the flop's IOPATH 10 ps later, and
+the flop's mean delay on each edge must move by 10 ps within 1 ps.
 
 ## 4. Cells
 
