@@ -183,12 +183,18 @@ enum CheckCommand {
         /// SDF with COND; its copy NAME_icarus.sdf is read too (default: BUILD/counter/counter.sdf)
         #[arg(long)]
         sdf: Option<PathBuf>,
+        /// folder of the logs and the CSV (default: BUILD/check)
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
     /// Icarus -gspecify runs the mapped counter with the written models and the SDF copy without COND, against its RTL, and measures a flop and an xor
     Icarus {
         /// SDF with COND, beside its copy NAME_icarus.sdf (default: BUILD/counter/counter.sdf)
         #[arg(long)]
         sdf: Option<PathBuf>,
+        /// folder of the image, the logs and the shifted SDF (default: BUILD/counter/icarus)
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
 }
 
@@ -863,10 +869,10 @@ fn run(cli: &Cli) -> Result<()> {
         let out = out.clone().unwrap_or_else(|| cli.build.join("counter").join("counter.sdf"));
         return alcurve::writers::sdf::command(&library, &netlist, sdc, &out);
     }
-    if let Command::Check { what: CheckCommand::Sta { netlist, sdf } } = &cli.command {
-        return check_sta_command(&cli.build, &cli.corner, netlist.as_deref(), sdf.as_deref());
+    if let Command::Check { what: CheckCommand::Sta { netlist, sdf, out } } = &cli.command {
+        return check_sta_command(&cli.build, &cli.corner, netlist.as_deref(), sdf.as_deref(), out.as_deref());
     }
-    if let Command::Check { what: CheckCommand::Icarus { sdf } } = &cli.command {
+    if let Command::Check { what: CheckCommand::Icarus { sdf, out } } = &cli.command {
         let counter = cli.build.join("counter");
         let inputs = alcurve::proofs::icarus::Inputs {
             netlist: counter.join("counter_mapped.v"),
@@ -875,7 +881,7 @@ fn run(cli: &Cli) -> Result<()> {
             rtl: PathBuf::from("tests/cases/counter.v"),
             bench: PathBuf::from("tests/cases/counter_tb.v"),
             probe: PathBuf::from("tests/cases/counter_sdf_probe.v"),
-            out: counter.join("icarus"),
+            out: out.clone().unwrap_or_else(|| counter.join("icarus")),
         };
         return alcurve::proofs::icarus::command(&inputs);
     }
@@ -902,7 +908,7 @@ fn run(cli: &Cli) -> Result<()> {
 }
 
 /// OpenSTA on the written library, its samples, the counter and its SDF.
-fn check_sta_command(build: &Path, corner: &str, netlist: Option<&Path>, sdf: Option<&Path>) -> Result<()> {
+fn check_sta_command(build: &Path, corner: &str, netlist: Option<&Path>, sdf: Option<&Path>, out: Option<&Path>) -> Result<()> {
     let corner = kit::corner(corner)?.name;
     let mut samples = Vec::new();
     for entry in std::fs::read_dir("docs/samples").context("docs/samples: cannot read")? {
@@ -919,7 +925,7 @@ fn check_sta_command(build: &Path, corner: &str, netlist: Option<&Path>, sdf: Op
         top: "counter".to_string(),
         sdf: sdf.map_or_else(|| build.join("counter").join("counter.sdf"), Path::to_path_buf),
         scripts: PathBuf::from("sta"),
-        out: build.join("check"),
+        out: out.map_or_else(|| build.join("check"), Path::to_path_buf),
     };
     alcurve::proofs::sta::command(&inputs)
 }
