@@ -35,7 +35,7 @@ built, not findings of a review. Status per finding is kept in the project's rev
      - counter without a clock gate; STA with an ideal clock
      - medium
      - clockgate before dfflibmap; propagated clock and a port slew of 0.05 ns
-     - not built yet (counter flow)
+     - counter::planted_netlists_fail_the_check; sta/counter.sdc read by alcurve sdf (sdf::tests::sdc_gives_slew_and_load); sdf::a_point_beyond_the_grid_is_extrapolated_and_named; alcurve check sta (the ngspice deck with the whole-path check)
    * - DR-5
      - derate 0.5 gives ramps and transitions 4 times off
      - high
@@ -115,7 +115,7 @@ built, not findings of a review. Status per finding is kept in the project's rev
      - Icarus stops annotating at a COND it cannot parse
      - high
      - COND for OpenSTA only; Icarus reads a copy without COND
-     - not built yet (SDF and specify)
+     - sdf::copy_without_cond_carries_the_slower_state_on_each_edge; icarus::tests; counter_sdf::icarus_refuses_a_copy_with_cond; alcurve check icarus (1 ps, and the 10 ps shift)
    * - DR-19
      - a CLK rise that moves nothing becomes CLK's group, and a power tool adds it to every capture again
      - medium
@@ -125,7 +125,7 @@ built, not findings of a review. Status per finding is kept in the project's rev
      - the SDF slew read as the worst over all arcs, or as the launching arc's
      - medium
      - per pin and edge, the greatest transition over the combinational and clock arcs into it
-     - not built yet (SDF)
+     - sdf::flop_output_slew_leaves_the_clear_arc_out; sdf::gate_output_slew_is_the_greatest_over_its_inputs; alcurve check sta (report_dcalc within 1 %)
    * - Release 2 review, item 1
      - a new user's PATH puts Debian's externally managed python3 first, so pip refuses matplotlib and make check never starts
      - high
