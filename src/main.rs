@@ -110,6 +110,8 @@ enum Command {
         #[arg(long)]
         run: Option<String>,
     },
+    /// Verilog models with specify delays from the written library, into BUILD/verilog/CELL.v
+    Verilog,
     /// Largest change of each edge's delay, transition and ECSM between two written libraries
     Compare {
         /// the library written before the change
@@ -817,10 +819,14 @@ fn check_energy_command(context: &Inputs, build: &Path, names: &[String], jobs: 
 }
 
 fn run(cli: &Cli) -> Result<()> {
-    // histo reads the build folder only, not the kit
+    // histo and verilog read the build folder only, not the kit
     if let Command::Histo { report, run } = &cli.command {
         let corner = kit::corner(&cli.corner)?;
         return histo::command(&cli.build, corner.name, report.as_deref().zip(run.as_deref()));
+    }
+    if let Command::Verilog = &cli.command {
+        let corner = kit::corner(&cli.corner)?;
+        return alcurve::writers::verilog::command(&cli.build, corner.name);
     }
     if let Command::Compare { old, new, report, run } = &cli.command {
         return alcurve::proofs::compare::command(old, new, report.as_deref().zip(run.as_deref()));
@@ -841,6 +847,7 @@ fn run(cli: &Cli) -> Result<()> {
         Command::Datasheet { run } => datasheet_command(&context, &cli.build, run.as_deref()),
         Command::Histo { .. } => unreachable!("histo runs before the kit is loaded"),
         Command::Compare { .. } => unreachable!("compare runs before the kit is loaded"),
+        Command::Verilog => unreachable!("verilog runs before the kit is loaded"),
     }
 }
 

@@ -82,6 +82,67 @@ impl Expr {
 }
 
 // ---------------------------------------------------------------------------
+// Verilog
+// ---------------------------------------------------------------------------
+
+/// Reserved words of IEEE 1364-2005, which no net of a model can take.
+const VERILOG_KEYWORDS: &[&str] = &[
+    "always", "and", "assign", "automatic", "begin", "buf", "bufif0", "bufif1", "case", "casex", "casez", "cell", "cmos", "config",
+    "deassign", "default", "defparam", "design", "disable", "edge", "else", "end", "endcase", "endconfig", "endfunction",
+    "endgenerate", "endmodule", "endprimitive", "endspecify", "endtable", "endtask", "event", "for", "force", "forever", "fork",
+    "function", "generate", "genvar", "highz0", "highz1", "if", "ifnone", "incdir", "include", "initial", "inout", "input",
+    "instance", "integer", "join", "large", "liblist", "library", "localparam", "macromodule", "medium", "module", "nand",
+    "negedge", "nmos", "nor", "noshowcancelled", "not", "notif0", "notif1", "or", "output", "parameter", "pmos", "posedge",
+    "primitive", "pull0", "pull1", "pulldown", "pullup", "pulsestyle_ondetect", "pulsestyle_onevent", "rcmos", "real",
+    "realtime", "reg", "release", "repeat", "rnmos", "rpmos", "rtran", "rtranif0", "rtranif1", "scalared", "showcancelled",
+    "signed", "small", "specify", "specparam", "strong0", "strong1", "supply0", "supply1", "table", "task", "time", "tran",
+    "tranif0", "tranif1", "tri", "tri0", "tri1", "triand", "trior", "trireg", "unsigned", "use", "uwire", "vectored", "wait",
+    "wand", "weak0", "weak1", "while", "wire", "wor", "xnor", "xor",
+];
+
+/// A name that a Verilog model can use as it is, or an error naming it.
+pub fn verilog_name(name: &str) -> Result<&str> {
+    let plain = name.chars().next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_') && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+    if !plain || VERILOG_KEYWORDS.contains(&name) {
+        bail!("'{name}' is not a plain Verilog identifier");
+    }
+    Ok(name)
+}
+
+impl Expr {
+    /// The expression in Verilog's bitwise operators. Verilog binds `&`
+    /// tighter than `^`, the reverse of Liberty, so every compound operand
+    /// is put in parentheses.
+    pub fn verilog(&self) -> Result<String> {
+        let joined = |terms: &[Expr], operator: &str| -> Result<String> { Ok(terms.iter().map(Expr::verilog_operand).collect::<Result<Vec<_>>>()?.join(operator)) };
+        Ok(match self {
+            Expr::Constant(false) => "1'b0".to_string(),
+            Expr::Constant(true) => "1'b1".to_string(),
+            Expr::Pin(name) => verilog_name(name)?.to_string(),
+            Expr::Not(inner) => format!("~{}", inner.verilog_operand()?),
+            Expr::And(terms) => joined(terms, " & ")?,
+            Expr::Or(terms) => joined(terms, " | ")?,
+            Expr::Xor(terms) => joined(terms, " ^ ")?,
+        })
+    }
+
+    fn verilog_operand(&self) -> Result<String> {
+        match self {
+            Expr::And(_) | Expr::Or(_) | Expr::Xor(_) => Ok(format!("({})", self.verilog()?)),
+            _ => self.verilog(),
+        }
+    }
+
+    /// The inverse, without a double inversion.
+    pub fn negated(&self) -> Expr {
+        match self {
+            Expr::Not(inner) => (**inner).clone(),
+            other => Expr::Not(Box::new(other.clone())),
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
 // parser
 // ---------------------------------------------------------------------------
 
@@ -341,6 +402,57 @@ mod tests {
         }
         let error = Expr::parse("A & B").unwrap().eval(&levels(&[("A", 1)])).unwrap_err().to_string();
         assert!(error.contains("no level for B"), "{error}");
+    }
+
+    fn verilog(text: &str) -> String {
+        Expr::parse(text).unwrap().verilog().unwrap()
+    }
+
+    #[test]
+    fn verilog_keeps_liberty_precedence() {
+        // Liberty: XOR before AND before OR; Verilog would take & before ^
+        assert_eq!(verilog("A | B & C ^ D"), "A | (B & (C ^ D))");
+        assert_eq!(verilog("A ^ B & C"), "(A ^ B) & C");
+        assert_eq!(verilog("(A | B) & C"), "(A | B) & C");
+        assert_eq!(verilog("(A&!B) | (!A&B)"), "(A & ~B) | (~A & B)");
+        assert_eq!(verilog("(D&DE) | (IQ&!DE)"), "(D & DE) | (IQ & ~DE)");
+    }
+
+    #[test]
+    fn verilog_operators_of_every_liberty_form() {
+        assert_eq!(verilog("!A"), "~A");
+        assert_eq!(verilog("A'"), "~A");
+        assert_eq!(verilog("!(A&B)"), "~(A & B)");
+        assert_eq!(verilog("(A+B)'"), "~(A | B)");
+        assert_eq!(verilog("!!A"), "~~A");
+        assert_eq!(verilog("A&B"), "A & B");
+        assert_eq!(verilog("A*B"), "A & B");
+        assert_eq!(verilog("A B'"), "A & ~B");
+        assert_eq!(verilog("A|B"), "A | B");
+        assert_eq!(verilog("A+B"), "A | B");
+        assert_eq!(verilog("A^B^C"), "A ^ B ^ C");
+        assert_eq!(verilog("0"), "1'b0");
+        assert_eq!(verilog("1"), "1'b1");
+        assert_eq!(verilog("A & 1 | 0"), "(A & 1'b1) | 1'b0");
+        assert_eq!(verilog("CLK & M0"), "CLK & M0");
+    }
+
+    #[test]
+    fn verilog_refuses_names_it_cannot_write() {
+        for (text, name) in [("2A & B", "2A"), ("A | wire", "wire"), ("!module", "module")] {
+            let error = Expr::parse(text).unwrap().verilog().unwrap_err().to_string();
+            assert!(error.contains(&format!("'{name}' is not a plain Verilog identifier")), "{text}: {error}");
+        }
+        assert!(verilog_name("RESET_B").is_ok());
+        assert!(verilog_name("_n1").is_ok());
+        assert!(verilog_name("").is_err());
+    }
+
+    #[test]
+    fn negation_drops_a_double_inversion() {
+        assert_eq!(Expr::parse("!RESET_B").unwrap().negated(), Expr::Pin("RESET_B".into()));
+        assert_eq!(Expr::parse("SET").unwrap().negated().verilog().unwrap(), "~SET");
+        assert_eq!(Expr::parse("A&B").unwrap().negated().verilog().unwrap(), "~(A & B)");
     }
 
     #[test]

@@ -15,7 +15,7 @@ use anyhow::{Context, Result, bail};
 
 use crate::data::model::{Cell, Direction, Ff, Latch, Library, Pin, PinCapacitance, Statetable, Table, Timing};
 use crate::liberty::header::{Unit, capacitive_load_unit, time_unit};
-use crate::liberty::parse::{Group, numbers, parse_liberty};
+use crate::liberty::parse::{Group, Item, numbers, parse_liberty};
 
 /// A written library: its units and cells, tables in library units.
 #[derive(Debug, Clone)]
@@ -253,11 +253,27 @@ fn cell(group: &Group, templates: &BTreeMap<String, (String, Option<String>)>) -
     })
 }
 
+/// Every index and values list of a group and the groups inside it, the
+/// tables not read here as well, so that a garbled library fails whole.
+fn lists_are_numbers(group: &Group) -> Result<()> {
+    for item in &group.items {
+        match item {
+            Item::Complex { name, args } if matches!(name.as_str(), "index_1" | "index_2" | "index_3" | "values") => {
+                numbers(&args.join(",")).with_context(|| format!("line {}: {} group: {name}", group.line, group.kind))?;
+            }
+            Item::Group(inner) => lists_are_numbers(inner)?,
+            _ => {}
+        }
+    }
+    Ok(())
+}
+
 /// Cells of a parsed library group, with their pins, storage and timing.
 pub fn read_library(library: &Group) -> Result<Library> {
     if library.kind != "library" {
         bail!("line {}: a {} group, not a library", library.line, library.kind);
     }
+    lists_are_numbers(library)?;
     let templates = templates(library)?;
     let cells = library.groups("cell").map(|g| cell(g, &templates)).collect::<Result<Vec<_>>>()?;
     if cells.is_empty() {
@@ -354,6 +370,10 @@ mod tests {
             (LIBRARY.replace("variable_1 : \"input_net_transition\"", "variable_1 : \"total_output_net_capacitance\""), "not input_net_transition"),
             (LIBRARY.replace("timing_sense : \"negative_unate\";", ""), "no timing_sense"),
             (LIBRARY.replace("  cell (\"inv\") {", "  cell (\"inv\") {\n  pin (\"B\") {"), "line"),
+            (
+                LIBRARY.replace("      direction : \"input\";\n", "      direction : \"input\";\n      internal_power () {\n        rise_power (\"p1\") {\n          values (\"0.1, z\");\n        }\n      }\n"),
+                "rise_power group: values: not a number: 'z'",
+            ),
         ];
         for (text, expected) in cases {
             let error = format!("{:#}", read(&text).unwrap_err());

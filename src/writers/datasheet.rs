@@ -46,6 +46,12 @@ impl Units {
 
 /// Input slew and load of the reference point, in library units.
 pub fn reference_point(header: &Header, library: &Library) -> Result<(f64, f64)> {
+    Ok((REFERENCE_SLEW / header.time_unit.si, reference_load(library)?))
+}
+
+/// The reference load in capacitive_load_unit: the mean capacitance of
+/// LOAD_COUNT inputs of the load cell.
+pub fn reference_load(library: &Library) -> Result<f64> {
     let cell = library
         .cells
         .iter()
@@ -57,7 +63,7 @@ pub fn reference_point(header: &Header, library: &Library) -> Result<(f64, f64)>
         .find(|p| p.name == LOAD_PIN)
         .and_then(|p| p.capacitance.as_ref())
         .with_context(|| format!("reference load: {LOAD_CELL} pin {LOAD_PIN} has no capacitance"))?;
-    Ok((REFERENCE_SLEW / header.time_unit.si, LOAD_COUNT * capacitance.mean()))
+    Ok(LOAD_COUNT * capacitance.mean())
 }
 
 // figures

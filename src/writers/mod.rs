@@ -4,3 +4,4 @@
 
 pub mod datasheet;
 pub mod liberty;
+pub mod verilog;
