@@ -17,7 +17,7 @@ ALCURVE := target/release/alcurve
 RUN     ?= make of commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 PYTHON  := .venv/bin/python
 
-.PHONY: all setup build sim lib rc direct refine check-ecsm check-energy check-playback check-tmax counter plots histo datasheet plot-energy check
+.PHONY: all setup build sim lib verilog rc direct refine check-ecsm check-energy check-playback check-tmax counter plots histo datasheet plot-energy check
 
 # ---------------------------------------------------------------------------
 # main job: every described cell at the corner
@@ -36,6 +36,9 @@ sim: build
 
 lib: build
 	$(ALCURVE) lib --corner $(CORNER)
+
+verilog: build
+	$(ALCURVE) verilog --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
 # proofs, one at a time

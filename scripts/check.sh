@@ -47,6 +47,7 @@ step rc           "$alcurve" rc --corner "$corner"
 step sim          "$alcurve" sim --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step direct       "$alcurve" direct --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step lib          "$alcurve" lib --corner "$corner"
+step verilog      "$alcurve" verilog --corner "$corner"
 step counter      bash scripts/counter.sh all "build/lib/$corner/alcurve_$corner.lib" build/counter
 step check-energy "$alcurve" check energy --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step datasheet    "$alcurve" datasheet --corner "$corner" --run "make check of commit $commit"
