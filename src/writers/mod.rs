@@ -5,3 +5,4 @@
 pub mod datasheet;
 pub mod liberty;
 pub mod sdf;
+pub mod verilog;
