@@ -124,6 +124,21 @@ alcurve check sta
 alcurve check icarus
 ```
 
+`alcurve verilog` writes one module a cell of the written library into `build/verilog/`, read
+from the Liberty text itself. The function is plain Verilog as the Liberty groups state it: a
+clocked block for `ff` with a level-sensitive block for its clear, a level-sensitive block for
+`latch` and for the clock gate's `statetable`, and each output driven through a `buf` of its
+`function` or `state_function`. The `specify` block holds one delay pair an arc, taken from the
+arc's NLDM tables at the datasheet's reference point (0.1 ns and four buf_2 A inputs as
+written, 5.321 fF in the library of this run), in ns to 1 fs. A combinational arc is written
+`(A +=> X)` (or `-=>`, `=>`), a clock arc `(posedge CLK => (Q +: D))`, and a clear, which has
+only a fall table, with its one figure `(negedge RESET_B => (Q +: RESET_B)) = (fall)`. An arc
+with `when` becomes an `if` path, and each pin pair with `when` arcs also gets an `ifnone`
+path with the slower state's figure on each edge. `signoff` reads the models (its logic check
+simulates each against the transistors, and its liberty check holds each specify delay within
+its tables' range), and `tests/verilog_specify.rs` finds each written pair at the reference
+point by its own interpolation of the tables.
+
 `sta/counter.sdc` gives the clock (10 ns, propagated through the clock gate), an input slew of
 0.05 ns on every input and a load of 5 fF on every output. `alcurve sdf` reads its
 `set_input_transition` and `set_load` lines, so the SDF, OpenSTA and the transistor-level run of
