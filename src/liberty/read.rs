@@ -74,15 +74,14 @@ fn list(group: &Group, name: &str, at: &str) -> Result<Vec<f64>> {
     numbers(&args.join(",")).with_context(|| format!("{at}: {name}"))
 }
 
-/// A timing table on input_net_transition by total_output_net_capacitance.
-fn table(group: &Group, templates: &BTreeMap<String, (String, Option<String>)>, at: &str) -> Result<Table> {
-    let name = first_arg(group)?;
-    let (variable_1, variable_2) = templates.get(name).with_context(|| format!("{at}: template {name} is not in the library"))?;
-    if variable_1 != "input_net_transition" || variable_2.as_deref() != Some("total_output_net_capacitance") {
-        bail!("{at}: template {name} is {variable_1} by {variable_2:?}, not input_net_transition by total_output_net_capacitance");
-    }
+/// index_1, index_2 and values of a two-axis table group as written, each
+/// row as long as index_2 and one row a value of index_1.
+pub fn table_lists(group: &Group, at: &str) -> Result<Table> {
     let index_1 = list(group, "index_1", at)?;
     let index_2 = list(group, "index_2", at)?;
+    if index_1.is_empty() || index_2.is_empty() {
+        bail!("{at}: empty index_1 or index_2");
+    }
     let rows = group.complex("values").with_context(|| format!("{at}: no values"))?;
     if rows.len() != index_1.len() {
         bail!("{at}: {} rows of values for {} slews in index_1", rows.len(), index_1.len());
@@ -96,6 +95,16 @@ fn table(group: &Group, templates: &BTreeMap<String, (String, Option<String>)>, 
         values.push(row);
     }
     Ok(Table { index_1, index_2, values })
+}
+
+/// A timing table on input_net_transition by total_output_net_capacitance.
+fn table(group: &Group, templates: &BTreeMap<String, (String, Option<String>)>, at: &str) -> Result<Table> {
+    let name = first_arg(group)?;
+    let (variable_1, variable_2) = templates.get(name).with_context(|| format!("{at}: template {name} is not in the library"))?;
+    if variable_1 != "input_net_transition" || variable_2.as_deref() != Some("total_output_net_capacitance") {
+        bail!("{at}: template {name} is {variable_1} by {variable_2:?}, not input_net_transition by total_output_net_capacitance");
+    }
+    table_lists(group, at)
 }
 
 fn single_table(timing: &Group, kind: &str, templates: &BTreeMap<String, (String, Option<String>)>, at: &str) -> Result<Option<Table>> {

@@ -11,7 +11,7 @@ use anyhow::{Context, Result, bail};
 use crate::data::axis::same;
 use crate::data::cells::Sense;
 use crate::liberty::header::{Unit, time_unit};
-use crate::liberty::parse::{Group, numbers, parse_liberty};
+use crate::liberty::parse::{Group, parse_liberty};
 use crate::proofs::ecsm::{self, EdgeEcsm};
 use crate::proofs::histo;
 
@@ -76,30 +76,10 @@ pub struct Written {
     pub edges: BTreeMap<EdgeKey, EdgeTables>,
 }
 
-fn number_list(group: &Group, name: &str, at: &str) -> Result<Vec<f64>> {
-    let args = group.complex(name).with_context(|| format!("{at}: no {name}"))?;
-    numbers(&args.join(",")).with_context(|| format!("{at}: {name}"))
-}
-
 fn read_table(group: &Group, time_unit: f64, at: &str) -> Result<Table> {
-    let index_1 = number_list(group, "index_1", at)?;
-    let index_2 = number_list(group, "index_2", at)?;
-    if index_1.is_empty() || index_2.is_empty() {
-        bail!("{at}: empty index_1 or index_2");
-    }
-    let rows = group.complex("values").with_context(|| format!("{at}: no values"))?;
-    if rows.len() != index_1.len() {
-        bail!("{at}: {} rows of values for {} slews in index_1", rows.len(), index_1.len());
-    }
-    let mut values = Vec::with_capacity(rows.len());
-    for (i, row) in rows.iter().enumerate() {
-        let row = numbers(row).with_context(|| format!("{at}: values row {}", i + 1))?;
-        if row.len() != index_2.len() {
-            bail!("{at}: values row {} holds {} values for {} loads in index_2", i + 1, row.len(), index_2.len());
-        }
-        values.push(row.iter().map(|v| v * time_unit).collect());
-    }
-    Ok(Table { index_1, index_2, values })
+    let table = crate::liberty::read::table_lists(group, at)?;
+    let values = table.values.into_iter().map(|row| row.into_iter().map(|v| v * time_unit).collect()).collect();
+    Ok(Table { index_1: table.index_1, index_2: table.index_2, values })
 }
 
 /// The one table of a kind in a timing group, if any.
