@@ -23,7 +23,7 @@ PYTHON  := .venv/bin/python
 # main job: every described cell at the corner
 # ---------------------------------------------------------------------------
 
-all: setup build sim lib datasheet
+all: setup build sim lib verilog counter sdf datasheet
 
 setup:
 	bash scripts/setup.sh
