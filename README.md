@@ -481,15 +481,15 @@ currents. `alcurve lib` fails on a cell with no leakage state.
 | path | holds |
 |---|---|
 | `src/main.rs`, `src/kit.rs`, `src/project.rs` | the command line, the kit's files, the project's settings and pending list |
-| `src/liberty/` | the Liberty reader and the kit header |
-| `src/data/` | cell descriptions, Liberty functions and `when` conditions, raw results, the ladder, axes, interpolation and the library's data types |
+| `src/liberty/` | the Liberty reader, the kit header and the written library read back |
+| `src/data/` | cell descriptions, Liberty functions and `when` conditions, raw results, the ladder, axes, interpolation, the library's data types and the mapped netlist reader |
 | `src/simulation/` | decks, ngspice sessions, log reading, side states and leakage runs |
 | `src/library/` | NLDM and ECSM tables, and the library assembled from raw results and the pending list |
-| `src/writers/` | the Liberty writer and the datasheet |
-| `src/proofs/` | the RC proof, unseen points, the ECSM check, playback, the half-TMAX proof, refine, the histograms and the library comparison |
+| `src/writers/` | the Liberty, Verilog and SDF writers and the datasheet |
+| `src/proofs/` | the RC proof, unseen points, the ECSM check, playback, the half-TMAX proof, refine, the histograms, the library comparison, and the OpenSTA and Icarus checks of the counter |
 | `templates/` | SPICE deck templates |
 | `cells/` | cell descriptions, one TOML file a cell |
-| `sta/` | OpenSTA Tcl scripts of the tests |
+| `sta/` | OpenSTA Tcl scripts of the tests, and the counter's SDC |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/cases/` | test inputs written by the project |
 | `tests/faults/` | patches that plant a deliberate test bug, one a `[[fault]]` of the sign-off configuration |
