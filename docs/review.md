@@ -47,7 +47,7 @@ Release 2. Three lie in parts that later issues build, and their rows stand in `
 | DR-17 negative fall energies refused | a negative internal energy is written as it is, and only a failed window or measure is refused: `power::tests::negative_energy_is_kept`; `written_library::negative_energy_is_written_as_it_is` (dfrtp_4 RESET_B rise_power at 10 ps, written negative and equal to the mean of its runs); `energy::inv_1_fastest_fall_returns_charge_to_vpwr` (inv_1 Y fall_power from A at 10 ps and 0.5 fF is written negative, −1.896 fJ in the library of `alcurve sim` and `alcurve lib`, 2026-12-20) | built |
 | DR-18 Icarus and SDF COND | COND in the `sdf_cond` form for OpenSTA only; Icarus reads `counter_icarus.sdf`, one IOPATH a pin pair at the slower state on each edge (`sdf::copy_without_cond_carries_the_slower_state_on_each_edge`); `alcurve check icarus` fails on any SDF ERROR or WARNING line (`icarus::tests::sdf_complaints_are_found`, `counter_sdf::icarus_fails_on_an_instance_it_cannot_find`) and on a copy with COND (`counter_sdf::icarus_refuses_a_copy_with_cond`), measures the flop that drives q[0] and one xor2_1 against the SDF within 1 ps (`icarus::tests::one_ps_is_the_bound`), and runs again with the flop's IOPATH 10 ps later, which must move its delay by 10 ps (`icarus::tests::the_shifted_run_must_move_the_flop`, `the_shift_lands_on_the_flop_posedge_iopath`). `alcurve check sta` reads the copy too and finds both `when` arcs annotated by each plain IOPATH (`sta::tests::annotation_is_every_arc_the_sdf_names`). The failing case was run again here on the image of `alcurve check icarus` (2026-12-20): annotated with the full SDF, Icarus printed nothing and xor2_1 `_12_` kept its specify `ifnone` figures (B to X 162.0 ps rise and 140.0 ps fall, against 87.9 and 96.1 ps in the SDF); with `COND !B` it printed `SDF ERROR ... Invalid/malformed COND` | built |
 | DR-19 input pin energy counted twice | each output group holds the event less its related input's no-output group at the same slew and edge: `power::tests::input_group_is_the_mean_of_its_states` (both orders), `input_group_refuses_unequal_or_missing_runs`; `energy::tests::capture_sums_the_input_and_both_outputs`, `missing_or_garbled_groups_fail`; `alcurve check energy` holds the input's group plus the output groups against one simulated event at 28 points within 2 fJ (dfrtp_4 at 551 fF and 10 ps: CLK rise 6.527 fJ plus Q rise 27.868 fJ against 34.645 fJ; `alcurve check energy` in run G of the CI budget, commit c87b3d1, 2026-12-20) | built |
-| DR-20 SDF slew rule not OpenSTA's | per pin and edge, the greatest transition over the combinational and clock arcs into the driver pin, clear and preset arcs left out, on the hand-chosen tables of `tests/cases/sdf/chain.lib`: `sdf::flop_output_slew_leaves_the_clear_arc_out` (dfrtp_4 -> inv_1, where the clear's transition is more than twice CLK's) and `sdf::gate_output_slew_is_the_greatest_over_its_inputs` (nand2_1 -> nor2_1, where the B arc's transition is the greater); OpenSTA's `report_dcalc` on the same two cases gives the same slews and delays. On the counter, nand2_1 `_10_` Y rises with 66.1 ps via A and 72.3 ps via B, and the SDF takes 72.3 ps into nor2_1 `_11_`; `alcurve check sta` finds every IOPATH edge of the counter within 1 % of `report_dcalc` | built |
+| DR-20 SDF slew rule not OpenSTA's | per pin and edge, the greatest transition over the combinational and clock arcs into the driver pin, clear and preset arcs left out, on the hand-chosen tables of `tests/cases/sdf/chain.lib`: `sdf::flop_output_slew_leaves_the_clear_arc_out` (dfrtp_4 -> inv_1, where the clear's transition is more than twice CLK's) and `sdf::gate_output_slew_is_the_greatest_over_its_inputs` (nand2_1 -> nor2_1, where the B arc's transition is the greater); OpenSTA's `report_dcalc` on the same two cases gives the same slews and delays. On the counter, nand2_1 `_10_` Y rises with 66.1 ps via A and 72.3 ps via B, and the SDF takes 72.3 ps into nor2_1 `_11_`; `alcurve check sta` finds all 50 IOPATH edges of the counter equal to `report_dcalc` to the printed 1 fs, against its bound of 1 % (run M of the CI budget, commit 45c186c) | built |
 
 ## 4. Fault margins
 

@@ -11,9 +11,10 @@ line.
 
 The table lists the runs of 2026-12-20 that add the energy and leakage figures of Release 3
 (runs F to H), the run of the tree before the Release 2 repairs beside one of them for
-calibration (run D'), and the runs that add the four support cells and the counter (run I)
-with the last commit of the energy issue beside it (run J). Runs F and G, runs D' and H, and
-runs I and J ran side by side on other cores of the same machine.
+calibration (run D'), the runs that add the four support cells and the counter (run I)
+with the last commit of the energy issue beside it (run J), and the runs that add the counter's
+SDF and Verilog models (runs M and N). Runs F and G, runs D' and H, and runs I and J ran side by
+side on other cores of the same machine, and runs M and N overlapped for 330 s.
 
 | run | commit | cores | PATH | beside it | total | result |
 |---|---|---|---|---|---|---|
@@ -25,6 +26,8 @@ runs I and J ran side by side on other cores of the same machine.
 | J | 3611515, the last of the energy issue | 2 | `/usr/local/bin:/usr/bin:/bin` | run I | 1028 s | green, SIGNOFF OPEN |
 | K | 236380f (67750d1, gate inputs taken while they switch the output, docs) | 2 | `/usr/local/bin:/usr/bin:/bin` | run L, then `make` in run L's clone | 1111 s | green, SIGNOFF OPEN |
 | L | 236380f | 6 | the usual PATH of the machine (pyenv shims first) | run K | 695 s | green, SIGNOFF OPEN |
+| M | 45c186c, the Verilog models, the SDF and the OpenSTA and Icarus checks | 2 | `/usr/local/bin:/usr/bin:/bin` | run N for its last 330 s | 1168 s | green, SIGNOFF OPEN |
+| N | fc3d72f (45c186c, a shared table reader, `make` writing the models and the SDF, docs) | 2 | `/usr/local/bin:/usr/bin:/bin` | run M for its first 330 s | 1130 s | green, SIGNOFF OPEN |
 
 Runs D' and H put a virtual environment first on the PATH because cfa9d94 installs matplotlib
 with pip into whatever python3 the PATH gives, and Debian's python3 refuses that. The earlier
@@ -33,31 +36,45 @@ machine (run C, of c000849, 2275 s alone).
 
 ## 2. Steps
 
-The table gives the wall time of each step of runs I, J, F, H and D'. Runs J, F and H ran the
+The table gives the wall time of each step of runs M, I, J, F, H and D'. Runs J, F and H ran the
 same steps on the same seven cells.
 
-| step | command | I | J | F | H | D' |
-|---|---|---|---|---|---|---|
-| build | `cargo build --release --locked` (cold, crates fetched into the clone) | 54 s | 50 s | 48 s | 46 s | 38 s |
-| rc | `alcurve rc` (one session, 4 points) | 3 s | 3 s | 4 s | 4 s | 3 s |
-| sim | `alcurve sim` (J, F, H: the six central cells and buf_2 in seven sessions, 1463 grid runs of every side state, 31 pin capacitance runs, 314 input energy events, 90 leakage runs; I: eleven sessions, with 1198 runs of the four support cells; D': 981 grid and pin capacitance runs and 56 corner runs) | 233 s | 211 s | 214 s | 203 s | 117 s |
-| direct | `alcurve direct` on the six central cells (648 runs; D': 408) | 74 s | 72 s | 75 s | 71 s | 47 s |
-| lib | `alcurve lib` | 1 s | 0 s | 1 s | 0 s | 1 s |
-| counter | `scripts/counter.sh all` (Yosys mapping, its check, the Icarus testbench) | 0 s | | | | |
-| check-energy | `alcurve check energy` (I: eleven sessions, 44 points; J, F, H: seven sessions, 28 points; a window three times as long, with every side state) | 26 s | 18 s | 19 s | 17 s | |
-| datasheet | `alcurve datasheet` | 0 s | 0 s | 0 s | 0 s | |
-| check-ecsm | `alcurve check ecsm` (17 edges, 5304 comparisons) | 1 s | 1 s | 0 s | 1 s | 0 s |
-| playback | `alcurve check playback` (17 edges, 861 points in six sessions) | 329 s | 343 s | 360 s | 332 s | 340 s |
-| check-tmax | `alcurve check tmax --cell sky130_fd_sc_hd__dfrtp_4` (12 runs at half TMAX; D': 6) | 9 s | 9 s | 9 s | 9 s | 6 s |
-| plots | `scripts/plot_ecsm.py` (I: 113 PNG files; J: 59) | 31 s | 17 s | 17 s | 16 s | 16 s |
-| plot-energy | `scripts/plot_energy.py` (6 PNG files) | 6 s | 4 s | 3 s | 4 s | |
-| cargo-test | `cargo test --release --locked` (with the leakage window test, 12 s) | 51 s | 44 s | 42 s | 43 s | 17 s |
-| signoff | `signoff run signoff/alcurve.toml`; `doubled_length_dfrtp4` simulates dfrtp_4 again (I: eleven cells and six faults; the others five faults) | 265 s | 242 s | 228 s | 221 s | 143 s |
-| histo | `alcurve histo` (four sources) | 0 s | 0 s | 0 s | 0 s | 0 s |
-| plot-histo | `scripts/plot_histograms.py` (6 PNG files) | 4 s | 3 s | 3 s | 4 s | 4 s |
-| total | `.ci/run`, set-up included | 1097 s | 1028 s | 1032 s | 982 s | 740 s |
+| step | command | M | I | J | F | H | D' |
+|---|---|---|---|---|---|---|---|
+| build | `cargo build --release --locked` (cold, crates fetched into the clone) | 54 s | 54 s | 50 s | 48 s | 46 s | 38 s |
+| rc | `alcurve rc` (one session, 4 points) | 3 s | 3 s | 3 s | 4 s | 4 s | 3 s |
+| sim | `alcurve sim` (J, F, H: the six central cells and buf_2 in seven sessions, 1463 grid runs of every side state, 31 pin capacitance runs, 314 input energy events, 90 leakage runs; I: eleven sessions, with 1198 runs of the four support cells; D': 981 grid and pin capacitance runs and 56 corner runs) | 232 s | 233 s | 211 s | 214 s | 203 s | 117 s |
+| direct | `alcurve direct` on the six central cells (648 runs; D': 408) | 75 s | 74 s | 72 s | 75 s | 71 s | 47 s |
+| lib | `alcurve lib` | 0 s | 1 s | 0 s | 1 s | 0 s | 1 s |
+| verilog | `alcurve verilog` (eleven models) | 0 s | | | | | |
+| counter | `scripts/counter.sh all` (Yosys mapping, its check, the Icarus testbench) | 1 s | 0 s | | | | |
+| sdf | `alcurve sdf` (12 instances, 27 arcs) | 0 s | | | | | |
+| check-sta | `alcurve check sta` (four OpenSTA runs) | 0 s | | | | | |
+| check-icarus | `alcurve check icarus` (one compile, two runs) | 0 s | | | | | |
+| check-energy | `alcurve check energy` (I: eleven sessions, 44 points; J, F, H: seven sessions, 28 points; a window three times as long, with every side state) | 24 s | 26 s | 18 s | 19 s | 17 s | |
+| datasheet | `alcurve datasheet` | 1 s | 0 s | 0 s | 0 s | 0 s | |
+| check-ecsm | `alcurve check ecsm` (17 edges, 5304 comparisons) | 0 s | 1 s | 1 s | 0 s | 1 s | 0 s |
+| playback | `alcurve check playback` (17 edges, 861 points in six sessions) | 364 s | 329 s | 343 s | 360 s | 332 s | 340 s |
+| check-tmax | `alcurve check tmax --cell sky130_fd_sc_hd__dfrtp_4` (12 runs at half TMAX; D': 6) | 11 s | 9 s | 9 s | 9 s | 9 s | 6 s |
+| plots | `scripts/plot_ecsm.py` (I: 113 PNG files; J: 59) | 29 s | 31 s | 17 s | 17 s | 16 s | 16 s |
+| plot-energy | `scripts/plot_energy.py` (6 PNG files) | 6 s | 6 s | 4 s | 3 s | 4 s | |
+| cargo-test | `cargo test --release --locked` (with the leakage window test, 12 s) | 61 s | 51 s | 44 s | 42 s | 43 s | 17 s |
+| signoff | `signoff run signoff/alcurve.toml`; `doubled_length_dfrtp4` simulates dfrtp_4 again (I: eleven cells and six faults; the others five faults) | 294 s | 265 s | 242 s | 228 s | 221 s | 143 s |
+| histo | `alcurve histo` (four sources) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
+| plot-histo | `scripts/plot_histograms.py` (6 PNG files) | 4 s | 4 s | 3 s | 3 s | 4 s | 4 s |
+| total | `.ci/run`, set-up included | 1168 s | 1097 s | 1028 s | 1032 s | 982 s | 740 s |
 
 ## 3. Against the aim and the slower machine
+
+Runs M and N add the Verilog models, the SDF of the counter and the OpenSTA and Icarus checks.
+Each of the four new steps took under a second, and the counter step 1 s. The rest of the rise
+over run I lies in cargo test (61 s against 51 s, with the SDF, Verilog and planted-SDF tests),
+in signoff (294 s against 265 s, now with the logic check of the eleven models) and in
+playback (364 s against 329 s, a step that these runs did not change). Taken as 1.7 times run
+M, the slower of the two, the estimate for the slower machine is 1.7 x 1168 s = 1986 s (33
+minutes), under the budget of 60 minutes and the aim of 45. The figures of the support cells
+follow.
+
 
 Run I took 1097 s, 1.07 times as long as run J beside it, and run K of the last commit took
 1111 s (1.7 x 1111 s = 1889 s, 31 minutes). The support cells added 22 s to the
