@@ -283,14 +283,15 @@ pub fn time(netlist: &Netlist, written: &Written, environment: Environment) -> R
                 continue;
             }
 
-            // propagated transitions first, then every arc once its input is known
+            // propagated arcs first, their greatest transition to each output
+            // net, then the clear and preset arcs whose pin is timed already
             let mut outputs: BTreeMap<&str, [Option<f64>; 2]> = BTreeMap::new();
-            let mut pending = Vec::new();
+            let mut controls = Vec::new();
             for (pin, timing) in cell_arcs {
                 let net = &instance.pins[pin];
                 let load = *nets.loads.get(net.as_str()).unwrap_or(&[0.0; 2]);
-                pending.push((pin, timing, load));
                 if !PROPAGATED.contains(&timing.timing_type.as_str()) {
+                    controls.push((pin, timing, load));
                     continue;
                 }
                 let arc = arc_timing(instance.name.as_str(), &cell.name, pin, timing, &instance.pins[&timing.related_pin], load, &slews, &mut extrapolated)?;
@@ -301,6 +302,7 @@ pub fn time(netlist: &Netlist, written: &Written, environment: Environment) -> R
                         *slot = Some(slot.map_or(transition, |t: f64| t.max(transition)));
                     }
                 }
+                arcs.push(arc);
             }
             for (pin, transitions) in &outputs {
                 let net = &instance.pins[*pin];
@@ -309,7 +311,7 @@ pub fn time(netlist: &Netlist, written: &Written, environment: Environment) -> R
                 };
                 slews.insert(net.clone(), [*rise, *fall]);
             }
-            for (pin, timing, load) in pending {
+            for (pin, timing, load) in controls {
                 let related = &instance.pins[&timing.related_pin];
                 if !slews.contains_key(related) {
                     // a clear or preset pin driven by a net still untimed
