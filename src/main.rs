@@ -189,6 +189,21 @@ enum CheckCommand {
         #[arg(long)]
         out: Option<PathBuf>,
     },
+    /// The mapped counter at the transistor level in ngspice, each settled edge against OpenSTA's path with and without the SDF
+    Paths {
+        /// mapped netlist (default: BUILD/counter/counter_mapped.v)
+        #[arg(long)]
+        netlist: Option<PathBuf>,
+        /// SDF that OpenSTA annotates (default: BUILD/counter/counter.sdf)
+        #[arg(long)]
+        sdf: Option<PathBuf>,
+        /// the SDC that gives the clock, the input slew and the port load
+        #[arg(long, default_value = "sta/counter.sdc")]
+        sdc: PathBuf,
+        /// folder of the OpenSTA logs, the report and the CSV (default: BUILD/check)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
     /// Icarus -gspecify runs the mapped counter with the written models and the SDF copy without COND, against its RTL, and measures a flop and an xor
     Icarus {
         /// SDF with COND, beside its copy NAME_icarus.sdf (default: BUILD/counter/counter.sdf)
@@ -904,6 +919,9 @@ fn run(cli: &Cli) -> Result<()> {
         Command::Check { what: CheckCommand::Playback { cell, jobs } } => check_playback_command(&context, &cli.build, cell, *jobs),
         Command::Check { what: CheckCommand::Tmax { cell, jobs } } => check_tmax_command(&context, &cli.build, cell, *jobs),
         Command::Check { what: CheckCommand::Energy { cell, jobs } } => check_energy_command(&context, &cli.build, cell, *jobs),
+        Command::Check { what: CheckCommand::Paths { netlist, sdf, sdc, out } } => {
+            check_paths_command(&context, &cli.build, netlist.as_deref(), sdf.as_deref(), sdc, out.as_deref())
+        }
         Command::Datasheet { run } => datasheet_command(&context, &cli.build, run.as_deref()),
         Command::Histo { .. } => unreachable!("histo runs before the kit is loaded"),
         Command::Compare { .. } => unreachable!("compare runs before the kit is loaded"),
@@ -935,6 +953,39 @@ fn check_sta_command(build: &Path, corner: &str, netlist: Option<&Path>, sdf: Op
         out: out.map_or_else(|| build.join("check"), Path::to_path_buf),
     };
     alcurve::proofs::sta::command(&inputs)
+}
+
+/// The counter in ngspice on the characterised netlists, against OpenSTA.
+fn check_paths_command(context: &Inputs, build: &Path, netlist: Option<&Path>, sdf: Option<&Path>, sdc: &Path, out: Option<&Path>) -> Result<()> {
+    let corner = context.corner.name;
+    let spice = Netlist::open(context)?;
+    let netlist_path = netlist.map_or_else(|| build.join("counter").join("counter_mapped.v"), Path::to_path_buf);
+    let mapped = alcurve::data::netlist::Netlist::read(&netlist_path)?;
+    let mut subcircuits = std::collections::BTreeMap::new();
+    for instance in &mapped.instances {
+        if !subcircuits.contains_key(&instance.cell) {
+            subcircuits.insert(instance.cell.clone(), kit::subcircuit(&spice.text, &instance.cell, &spice.origin)?);
+        }
+    }
+    let inputs = alcurve::proofs::paths::Inputs {
+        library: build.join("lib").join(corner).join(format!("alcurve_{corner}.lib")),
+        netlist: netlist_path,
+        sdc: sdc.to_path_buf(),
+        sdf: sdf.map_or_else(|| build.join("counter").join("counter.sdf"), Path::to_path_buf),
+        scripts: PathBuf::from("sta"),
+        run: build.join(corner).join("paths"),
+        out: out.map_or_else(|| build.join("check"), Path::to_path_buf),
+        setup: alcurve::simulation::design::DesignSetup {
+            header: &context.header,
+            models: context.kit.models().display().to_string(),
+            section: context.corner.section.to_string(),
+            netlist: "netlist.sp".to_string(),
+            scale: spice.settings.scale.clone(),
+            options: spice.settings.options.clone(),
+        },
+        subcircuits,
+    };
+    alcurve::proofs::paths::command(&inputs)
 }
 
 /// The written library, parsed, and its time unit in seconds.

@@ -382,7 +382,7 @@ pub struct Inputs {
     pub out: PathBuf,
 }
 
-fn run_sta(script: &Path, env: &[(&str, String)], log_path: &Path) -> Result<(String, bool)> {
+pub fn run_sta(script: &Path, env: &[(&str, String)], log_path: &Path) -> Result<(String, bool)> {
     let mut command = Command::new("sta");
     command.arg("-no_init").arg("-exit").arg(script);
     for (name, value) in env {

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 pub mod deck;
+pub mod design;
 pub mod leakage;
 pub mod measure;
 pub mod ngspice;
