@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 
 DPI = 120
 HEADER = ["class", "source", "cell", "arc", "edge", "point", "error_pct", "miss"]
-CLASSES = ["flop", "clear", "latch-d", "latch-enable", "clock-gate", "combinational"]
+CLASSES = ["flop", "clear", "latch-d", "latch-enable", "clock-gate", "combinational", "path"]
 
 # bins as alcurve histo draws them: low, width, count
 BINS = {
@@ -25,13 +25,20 @@ BINS = {
     "reference": (-60.0, 5.0, 24),
     "ecsm": (-5.0, 0.5, 20),
     "playback": (-10.0, 1.0, 20),
+    "paths": (-10.0, 1.0, 20),
 }
 DEFINITIONS = {
     "arcs": "signoff arcs: (table - ngspice) / |ngspice|",
     "reference": "reference: (own - kit) / |kit|",
     "ecsm": "ECSM unseen points: (ECSM - direct) / |direct|",
     "playback": "ECSM playback: (playback - transistor) / |transistor| path delay",
+    "paths": "counter paths: (STA - ngspice) / |ngspice| arrival",
 }
+
+
+# the path class is filled by the paths source alone, and only it
+def sources_of(name):
+    return [source for source in BINS if (source == "paths") == (name == "path")]
 
 
 class PlotError(Exception):
@@ -57,6 +64,8 @@ def read_samples(path):
             raise PlotError(f"{at}: unknown class {record['class']!r}")
         if record["source"] not in BINS:
             raise PlotError(f"{at}: unknown source {record['source']!r}")
+        if record["source"] not in sources_of(record["class"]):
+            raise PlotError(f"{at}: source {record['source']!r} gives no errors of class {record['class']!r}")
         try:
             error = float(record["error_pct"])
         except ValueError:
@@ -141,18 +150,22 @@ def empty_panel(axes, source):
 
 
 def class_plot(name, samples, corner, out, written):
-    # two panels a row
-    rows = math.ceil(len(BINS) / 2)
-    figure, panels = plt.subplots(rows, 2, figsize=(10.0, 4.2 * rows), squeeze=False)
-    for axes in panels.flat[len(BINS):]:
+    sources = sources_of(name)
+
+    # up to two panels a row
+    columns = min(len(sources), 2)
+    rows = math.ceil(len(sources) / columns)
+    figure, panels = plt.subplots(rows, columns, figsize=(5.0 * columns, 4.2 * rows), squeeze=False)
+    for axes in panels.flat[len(sources):]:
         axes.set_axis_off()
-    for axes, source in zip(panels.flat, BINS):
+    for axes, source in zip(panels.flat, sources):
         these = [s for s in samples if s["source"] == source]
         if these:
             panel(axes, source, these)
         else:
             empty_panel(axes, source)
-    figure.suptitle(f"{name} arcs, {corner}: signed errors in % of the reference", fontsize=10)
+    what = "counter paths" if name == "path" else f"{name} arcs"
+    figure.suptitle(f"{what}, {corner}: signed errors in % of the reference", fontsize=10)
     figure.tight_layout()
     path = out / f"histo_{name}.png"
     figure.savefig(path, dpi=DPI)

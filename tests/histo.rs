@@ -11,18 +11,19 @@ fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/histo").join(name)
 }
 
-fn inputs(report: &str, reference: &str, ecsm: &str, playback: &str) -> Inputs {
+fn inputs(report: &str, reference: &str, ecsm: &str, playback: &str, paths: &str) -> Inputs {
     Inputs {
         report: case(report),
         reference: case(reference),
         ecsm: case(ecsm),
         playback: case(playback),
+        paths: case(paths),
         library: case("library.lib"),
     }
 }
 
 fn all_inputs() -> Inputs {
-    inputs("report.json", "reference.tt.csv", "ecsm_tt.csv", "playback.csv")
+    inputs("report.json", "reference.tt.csv", "ecsm_tt.csv", "playback.csv", "paths.csv")
 }
 
 fn table() -> ArcTable {
@@ -116,8 +117,22 @@ fn histo_counts_and_medians_match_hand_values() {
     assert_eq!(latch_enable.iter().filter(|s| s.miss.is_some()).count(), 2);
     assert_eq!(of(&samples, ArcClass::Flop, Source::Playback).len(), 1);
 
-    // arcs 1, ECSM 1, playback 1 (one edge)
-    assert_eq!(histo::miss_count(&samples), 3);
+    // paths: +3, -2, +12 (a miss), +1, +1 (written 1.0009), -0.5 %
+    let paths = of(&samples, ArcClass::Path, Source::Paths);
+    let summary = histo::summarise(&paths, Source::Paths.bins()).unwrap();
+    assert_eq!(summary.count, 6);
+    assert!(close(summary.median_abs, 1.5), "{}", summary.median_abs);
+    assert!(close(summary.median_signed, 1.0), "{}", summary.median_signed);
+    assert!(close(summary.worst.error_pct, 12.0));
+    assert_eq!((summary.worst.arc(), summary.worst.point.as_str()), ("_16_/Q fall->_17_/D".to_string(), "cycle 4, sdf"));
+    // bins: -2 in [-2, -1), -0.5 in [-1, 0), both +1 in [1, 2), +3 in [3, 4), +12 over
+    assert_eq!((summary.bins[9], summary.bins[10], summary.bins[12], summary.bins[14], summary.bins[21]), (1, 1, 2, 1, 1));
+    assert_eq!(paths.iter().filter(|s| s.miss.is_some()).count(), 1);
+    // paths fill their own class alone
+    assert!(samples.iter().all(|s| (s.class == ArcClass::Path) == (s.source == Source::Paths)));
+
+    // arcs 1, ECSM 1, playback 1 (one edge), paths 1
+    assert_eq!(histo::miss_count(&samples), 4);
 }
 
 /// Label and count of the histogram rows under a class and source title.
@@ -149,6 +164,15 @@ fn histo_report_rows_run_from_the_first_to_the_last_sample() {
     assert_eq!(rows[0], ("< -10.0".to_string(), 1));
     assert_eq!(rows[20], ("[9.0, 10.0]".to_string(), 1));
     assert_eq!(rows[21], ("> 10.0".to_string(), 1));
+
+    // paths: -2 % up to the overflow
+    let rows = report_rows(&report, "-- path / paths:");
+    assert_eq!(rows.len(), 13, "{report}");
+    assert_eq!((rows[0].clone(), rows[12].clone()), (("[-2.0, -1.0)".to_string(), 1), ("> 10.0".to_string(), 1)));
+
+    // a source that cannot fill a class is left out of it
+    assert!(report.contains("== path\n-- path / paths: "), "{report}");
+    assert!(!report.contains("-- flop / paths") && !report.contains("-- path / arcs"), "{report}");
 
     // the CSV still holds every sample
     assert_eq!(histo::csv(&samples).unwrap().lines().count(), 1 + samples.len());
@@ -258,16 +282,132 @@ fn histo_bad_playback_inputs_fail() {
     let error = error_of(histo::read_playback(&text("playback_empty.csv"), "playback_empty.csv", &table()).unwrap_err());
     assert!(error.contains("playback_empty.csv") && error.contains("empty file"), "{error}");
 
-    let error = error_of(histo::gather(&inputs("report.json", "reference.tt.csv", "ecsm_tt.csv", "absent.csv"), "tt").unwrap_err());
+    let error = error_of(
+        histo::gather(&inputs("report.json", "reference.tt.csv", "ecsm_tt.csv", "absent.csv", "paths.csv"), "tt").unwrap_err(),
+    );
     assert!(error.contains("absent.csv") && error.contains("cannot read") && error.contains("alcurve check playback"), "{error}");
+}
+
+fn paths(name: &str) -> Vec<Sample> {
+    histo::read_paths(&text(name), name).unwrap()
+}
+
+fn paths_error(name: &str) -> String {
+    error_of(histo::read_paths(&text(name), name).unwrap_err())
+}
+
+#[test]
+fn histo_a_path_error_just_past_the_bound_misses() {
+    let samples = paths("paths_bound.csv");
+    // 400 ps against 440.04 (+10.01 %) and 359.96 (-10.01 %) miss; 439.96,
+    // 360.04 (9.99 %) and 100.1 against 110.11 (exactly 10 %) do not
+    let misses: Vec<bool> = samples.iter().map(|s| s.miss.is_some()).collect();
+    assert_eq!(misses, [true, false, false, true, false]);
+    assert!(close(samples[0].error_pct, 10.01), "{}", samples[0].error_pct);
+    assert!(close(samples[1].error_pct, 9.99), "{}", samples[1].error_pct);
+    assert_eq!(samples[2].error_pct, 10.0);
+    assert!(close(samples[3].error_pct, -10.01), "sign of STA below ngspice");
+    assert!(close(samples[4].error_pct, -9.99), "{}", samples[4].error_pct);
+    // exactly 10 % stays in the last bin
+    assert_eq!(Source::Paths.bins().place(samples[2].error_pct), 20);
+
+    let sample = &samples[0];
+    assert_eq!((sample.class, sample.source, sample.cell.as_str()), (ArcClass::Path, Source::Paths, "counter"));
+    assert_eq!((sample.arc(), sample.edge.as_str(), sample.point.as_str()), ("_16_/Q rise->_17_/D".to_string(), "fall", "cycle 2, sdf"));
+
+    let lines = histo::miss_lines(&samples.iter().collect::<Vec<_>>(), true);
+    assert_eq!(lines.len(), 2, "{lines:?}");
+    assert!(lines[0].starts_with("counter _16_/Q fall->_17_/D rise: worst -10.010 %"), "{}", lines[0]);
+    assert!(lines[0].contains("at cycle 3, dcalc; 1 of 2 cycles miss"), "{}", lines[0]);
+    assert!(lines[1].starts_with("counter _16_/Q rise->_17_/D fall: worst +10.010 %"), "{}", lines[1]);
+    assert!(lines[1].contains("(40.040 ps against a bound of 40.000 ps) at cycle 2, sdf; 1 of 2 cycles miss"), "{}", lines[1]);
+}
+
+#[test]
+fn histo_the_worst_path_is_found_in_both_orders() {
+    let forward = paths("paths_worst.csv");
+    let backward = histo::read_paths(&reversed("paths_worst.csv"), "reversed").unwrap();
+    for samples in [&forward, &backward] {
+        let all: Vec<&Sample> = samples.iter().collect();
+        let summary = histo::summarise(&all, Source::Paths.bins()).unwrap();
+        assert!(close(summary.worst.error_pct, -14.0), "{}", summary.worst.error_pct);
+        assert_eq!(summary.worst.point, "cycle 3, sdf");
+
+        // _16_/Q rise->_17_/D misses in cycles 2 and 3 with sdf, the worse
+        // named; dcalc and the second path are listed apart
+        let lines = histo::miss_lines(&all, true);
+        assert_eq!(lines.len(), 3, "{lines:?}");
+        assert!(lines[0].contains("_16_/Q rise->_17_/D fall: worst +11.000 %") && lines[0].contains("cycle 3, dcalc"), "{}", lines[0]);
+        assert!(lines[1].contains("_16_/Q rise->_17_/D fall: worst -14.000 %"), "{}", lines[1]);
+        assert!(lines[1].contains("at cycle 3, sdf; 2 of 2 cycles miss"), "{}", lines[1]);
+        assert!(lines[2].contains("_17_/Q rise->_18_/D rise: worst +11.000 %"), "{}", lines[2]);
+    }
+}
+
+#[test]
+fn histo_bad_paths_inputs_fail() {
+    let error = paths_error("paths_bad_header.csv");
+    assert!(error.contains("paths_bad_header.csv line 1") && error.contains("header"), "{error}");
+
+    let error = paths_error("paths_short_row.csv");
+    assert!(error.contains("paths_short_row.csv line 3") && error.contains("9 fields, expected 10"), "{error}");
+
+    let error = paths_error("paths_garbled.csv");
+    assert!(error.contains("paths_garbled.csv line 3") && error.contains("sta_ps '49o.000'"), "{error}");
+
+    let error = paths_error("paths_bad_edge.csv");
+    assert!(error.contains("paths_bad_edge.csv line 3") && error.contains("endpoint_edge 'up'"), "{error}");
+
+    let error = paths_error("paths_bad_calculation.csv");
+    assert!(error.contains("paths_bad_calculation.csv line 3") && error.contains("calculation 'spef'"), "{error}");
+
+    let error = paths_error("paths_bad_cycle.csv");
+    assert!(error.contains("paths_bad_cycle.csv line 3") && error.contains("cycle '0'"), "{error}");
+
+    // 1.0009 against 1 % is within the agreement, 1.0011 is not
+    let error = paths_error("paths_disagrees.csv");
+    assert!(error.contains("paths_disagrees.csv line 3") && error.contains("error_pct 1.0011 disagrees"), "{error}");
+
+    let error = paths_error("paths_not_positive.csv");
+    assert!(error.contains("paths_not_positive.csv line 3") && error.contains("ngspice_ps -500 is not a positive"), "{error}");
+
+    let error = paths_error("paths_header_only.csv");
+    assert!(error.contains("paths_header_only.csv") && error.contains("no rows under the header"), "{error}");
+
+    let error = error_of(histo::read_paths("", "empty.csv").unwrap_err());
+    assert!(error.contains("empty.csv") && error.contains("empty file"), "{error}");
+
+    // edits of a good row, each on line 2
+    let good = text("paths_pass.csv");
+    for (from, to, expected) in [
+        (",3,sdf,", ",2.5,sdf,", "cycle '2.5'"),
+        (",3,sdf,", ",-1,sdf,", "cycle '-1'"),
+        (",500.000,515.000,", ",0.000,515.000,", "ngspice_ps 0 is not a positive"),
+        (",515.000,", ",inf,", "sta_ps 'inf'"),
+        (",3.0000\n", ",NaN\n", "error_pct 'NaN'"),
+        (",rise,3,sdf", ",high,3,sdf", "launch_edge 'high'"),
+        (",_16_/Q,", ",_16_,", "launch '_16_'"),
+        ("\ncounter,_17_/D,fall", "\n,_17_/D,fall", "empty design"),
+    ] {
+        let edited = good.replacen(from, to, 1);
+        assert_ne!(edited, good, "{from}");
+        let error = error_of(histo::read_paths(&edited, "edited.csv").unwrap_err());
+        assert!(error.contains("edited.csv line 2") && error.contains(expected), "{expected}: {error}");
+    }
+
+    let missing = inputs("report.json", "reference.tt.csv", "ecsm_tt.csv", "playback.csv", "absent.csv");
+    let error = error_of(histo::gather(&missing, "tt").unwrap_err());
+    assert!(error.contains("absent.csv") && error.contains("cannot read") && error.contains("alcurve check paths"), "{error}");
 }
 
 #[test]
 fn histo_missing_or_garbled_inputs_fail() {
-    let error = error_of(histo::gather(&inputs("absent.json", "reference.tt.csv", "ecsm_tt.csv", "playback.csv"), "tt").unwrap_err());
+    let error = error_of(
+        histo::gather(&inputs("absent.json", "reference.tt.csv", "ecsm_tt.csv", "playback.csv", "paths.csv"), "tt").unwrap_err(),
+    );
     assert!(error.contains("absent.json") && error.contains("cannot read"), "{error}");
 
-    let garbled = inputs("report_garbled.json", "reference.tt.csv", "ecsm_tt.csv", "playback.csv");
+    let garbled = inputs("report_garbled.json", "reference.tt.csv", "ecsm_tt.csv", "playback.csv", "paths.csv");
     let error = format!("{:#}", histo::gather(&garbled, "tt").unwrap_err());
     assert!(error.contains("report_garbled.json") && error.contains("garbled JSON") && error.contains("line"), "{error}");
 
@@ -300,19 +440,20 @@ fn histo_an_arc_of_no_known_class_fails() {
 }
 
 /// A scratch build folder holding the given inputs at their build paths.
-fn build(name: &str, report: Option<&str>, ecsm: &str, playback: &str) -> PathBuf {
+fn build(name: &str, report: Option<&str>, ecsm: &str, playback: &str, paths: &str) -> PathBuf {
     let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
     if root.exists() {
         std::fs::remove_dir_all(&root).unwrap();
     }
-    let paths = Inputs::in_build(&root, "tt");
+    let targets = Inputs::in_build(&root, "tt");
     let mut files = vec![
-        (Some("library.lib"), paths.library),
-        (Some("reference.tt.csv"), paths.reference),
-        (Some(ecsm), paths.ecsm),
-        (Some(playback), paths.playback),
+        (Some("library.lib"), targets.library),
+        (Some("reference.tt.csv"), targets.reference),
+        (Some(ecsm), targets.ecsm),
+        (Some(playback), targets.playback),
+        (Some(paths), targets.paths),
     ];
-    files.push((report, paths.report));
+    files.push((report, targets.report));
     for (source, target) in files {
         std::fs::create_dir_all(target.parent().unwrap()).unwrap();
         if let Some(source) = source {
@@ -334,7 +475,7 @@ fn alcurve(build: &Path, extra: &[&str]) -> (bool, String) {
 
 #[test]
 fn histo_command_writes_histograms_and_fails_on_misses() {
-    let root = build("histo_misses", Some("report.json"), "ecsm_tt.csv", "playback.csv");
+    let root = build("histo_misses", Some("report.json"), "ecsm_tt.csv", "playback.csv", "paths.csv");
     let report = root.join("report.md");
     let report_text = report.display().to_string();
     let (passed, output) = alcurve(&root, &["--report", &report_text, "--run", "case 1"]);
@@ -349,12 +490,23 @@ fn histo_command_writes_histograms_and_fails_on_misses() {
         "{output}"
     );
     assert!(output.contains("-- latch-d / playback: "), "{output}");
-    assert!(output.contains("alcurve histo: 3 misses"), "{output}");
+    assert!(
+        output.contains(
+            "MISS counter _16_/Q fall->_17_/D rise: worst +12.000 % (48.000 ps against a bound of 40.000 ps) \
+             at cycle 4, sdf; 1 of 1 cycles miss"
+        ),
+        "{output}"
+    );
+    assert!(output.contains("paths      ") && output.contains("check/paths.csv (6 errors)"), "{output}");
+    assert!(output.contains("alcurve histo: 4 misses"), "{output}");
     let text = std::fs::read_to_string(root.join("check/histo_tt.txt")).unwrap();
     let csv = std::fs::read_to_string(root.join("check/histo_tt.csv")).unwrap();
     assert!(csv.starts_with("class,source,cell,arc,edge,point,error_pct,miss\n"));
-    assert_eq!(csv.lines().count(), 1 + 9 + 4 + 4 + 8);
+    assert_eq!(csv.lines().count(), 1 + 9 + 4 + 4 + 8 + 6);
     let row = "latch-enable,playback,sky130_fd_sc_hd__dlxtn_1,GATE_N->Q,fall,slew 0.1 load 0.0013 buf_2 alone,-11.000000,true";
+    assert!(csv.contains(&format!("\n{row}\n")), "{csv}");
+    // the point of a path holds a comma, so it is quoted
+    let row = "path,paths,counter,_16_/Q fall->_17_/D,rise,\"cycle 4, sdf\",12.000000,true";
     assert!(csv.contains(&format!("\n{row}\n")), "{csv}");
     let written = std::fs::read_to_string(&report).unwrap();
     let (first, rest) = written.split_once('\n').unwrap();
@@ -364,16 +516,18 @@ fn histo_command_writes_histograms_and_fails_on_misses() {
 
 #[test]
 fn histo_command_passes_without_misses_and_prints_empty_classes() {
-    let root = build("histo_pass", Some("report_pass.json"), "ecsm_pass.csv", "playback_pass.csv");
+    let root = build("histo_pass", Some("report_pass.json"), "ecsm_pass.csv", "playback_pass.csv", "paths_pass.csv");
     let (passed, output) = alcurve(&root, &[]);
     assert!(passed, "{output}");
     assert!(output.contains("== clock-gate: no arcs"), "{output}");
     assert!(output.contains("-- clear / arcs: no arcs"), "{output}");
+    assert!(output.contains("== path\n-- path / paths: "), "{output}");
+    assert!(output.contains("misses: none\n"), "{output}");
 }
 
 #[test]
 fn histo_command_fails_on_a_missing_report_and_leaves_no_output() {
-    let root = build("histo_absent", Some("report.json"), "ecsm_tt.csv", "playback.csv");
+    let root = build("histo_absent", Some("report.json"), "ecsm_tt.csv", "playback.csv", "paths.csv");
     assert!(!alcurve(&root, &[]).0);
     assert!(root.join("check/histo_tt.txt").is_file());
     std::fs::remove_file(Inputs::in_build(&root, "tt").report).unwrap();
@@ -385,11 +539,22 @@ fn histo_command_fails_on_a_missing_report_and_leaves_no_output() {
 
 #[test]
 fn histo_command_fails_on_a_missing_playback_csv() {
-    let root = build("histo_no_playback", Some("report_pass.json"), "ecsm_pass.csv", "playback_pass.csv");
+    let root = build("histo_no_playback", Some("report_pass.json"), "ecsm_pass.csv", "playback_pass.csv", "paths_pass.csv");
     assert!(alcurve(&root, &[]).0);
     std::fs::remove_file(Inputs::in_build(&root, "tt").playback).unwrap();
     let (passed, output) = alcurve(&root, &[]);
     assert!(!passed);
     assert!(output.contains("check/playback.csv: cannot read (run alcurve check playback)"), "{output}");
+    assert!(!root.join("check/histo_tt.txt").exists() && !root.join("check/histo_tt.csv").exists());
+}
+
+#[test]
+fn histo_command_fails_on_a_missing_paths_csv() {
+    let root = build("histo_no_paths", Some("report_pass.json"), "ecsm_pass.csv", "playback_pass.csv", "paths_pass.csv");
+    assert!(alcurve(&root, &[]).0);
+    std::fs::remove_file(Inputs::in_build(&root, "tt").paths).unwrap();
+    let (passed, output) = alcurve(&root, &[]);
+    assert!(!passed);
+    assert!(output.contains("check/paths.csv: cannot read (run alcurve check paths)"), "{output}");
     assert!(!root.join("check/histo_tt.txt").exists() && !root.join("check/histo_tt.csv").exists());
 }

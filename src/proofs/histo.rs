@@ -23,15 +23,18 @@ pub enum ArcClass {
     LatchEnable,
     ClockGate,
     Combinational,
+    /// a timed path of the counter, filled by the paths source alone
+    Path,
 }
 
-pub const CLASSES: [ArcClass; 6] = [
+pub const CLASSES: [ArcClass; 7] = [
     ArcClass::Flop,
     ArcClass::Clear,
     ArcClass::LatchData,
     ArcClass::LatchEnable,
     ArcClass::ClockGate,
     ArcClass::Combinational,
+    ArcClass::Path,
 ];
 
 impl ArcClass {
@@ -43,6 +46,7 @@ impl ArcClass {
             ArcClass::LatchEnable => "latch-enable",
             ArcClass::ClockGate => "clock-gate",
             ArcClass::Combinational => "combinational",
+            ArcClass::Path => "path",
         }
     }
 }
@@ -214,9 +218,10 @@ pub enum Source {
     Reference,
     Ecsm,
     Playback,
+    Paths,
 }
 
-pub const SOURCES: [Source; 4] = [Source::Arcs, Source::Reference, Source::Ecsm, Source::Playback];
+pub const SOURCES: [Source; 5] = [Source::Arcs, Source::Reference, Source::Ecsm, Source::Playback, Source::Paths];
 
 /// Fixed histogram bins: `count` bins of `width` from `low`, and an
 /// underflow and an overflow bin.
@@ -266,6 +271,7 @@ impl Source {
             Source::Reference => "reference",
             Source::Ecsm => "ecsm",
             Source::Playback => "playback",
+            Source::Paths => "paths",
         }
     }
 
@@ -274,6 +280,7 @@ impl Source {
             Source::Arcs | Source::Ecsm => Bins { low: -5.0, width: 0.5, count: 20 },
             Source::Reference => Bins { low: -60.0, width: 5.0, count: 24 },
             Source::Playback => Bins { low: -PLAYBACK_BOUND_PCT, width: 1.0, count: 20 },
+            Source::Paths => Bins { low: -PATHS_BOUND_PCT, width: 1.0, count: 20 },
         }
     }
 
@@ -283,12 +290,19 @@ impl Source {
             Source::Reference => "(own - kit) / |kit| over the table entries",
             Source::Ecsm => "(ECSM - direct) / |direct| over the unseen points and levels",
             Source::Playback => "(playback - transistor) / |transistor| path delay over the ECSM grid",
+            Source::Paths => "(STA - ngspice) / |ngspice| arrival over the counter's timed paths",
         }
     }
 
-    /// Whether a miss is listed once an edge (its worst) rather than once a sample.
+    /// Whether a miss is listed once an edge (its worst) rather than once a
+    /// sample. A path is listed once for each calculation.
     fn misses_by_edge(self) -> bool {
-        matches!(self, Source::Ecsm | Source::Playback)
+        matches!(self, Source::Ecsm | Source::Playback | Source::Paths)
+    }
+
+    /// Whether the source can give samples of the class.
+    fn fills(self, class: ArcClass) -> bool {
+        (self == Source::Paths) == (class == ArcClass::Path)
     }
 
     /// Whether histo lists misses for this source at all.
@@ -571,6 +585,22 @@ pub const PLAYBACK_BOUND_PCT: f64 = crate::proofs::playback::BOUND_SHARE * 100.0
 /// Largest gap between the written error_pct and the one from the times.
 pub const PLAYBACK_AGREEMENT_PCT: f64 = 0.001;
 
+/// The error of a value against its reference, held to the error_pct that
+/// a check wrote from the same two times.
+fn agreed_error(value: f64, reference: f64, written: f64, names: [&str; 2], agreement: f64, at: &str) -> Result<f64> {
+    let [value_name, reference_name] = names;
+    let error_pct = percent(value, reference).with_context(|| format!("{at}: {reference_name} is zero"))?;
+
+    // kept to 1e-9 % against float noise: an error of exactly the bound
+    // must stay within and in the last bin
+    let error_pct = (error_pct * 1e9).round() / 1e9;
+
+    if (written - error_pct).abs() > agreement {
+        bail!("{at}: error_pct {written} disagrees with {error_pct:.4} from {reference_name} and {value_name} by more than {agreement}");
+    }
+    Ok(error_pct)
+}
+
 /// The playback check's CSV: ECSM playback against the transistor path.
 pub fn read_playback(text: &str, origin: &str, table: &ArcTable) -> Result<Vec<Sample>> {
     let mut samples = Vec::new();
@@ -597,16 +627,8 @@ pub fn read_playback(text: &str, origin: &str, table: &ArcTable) -> Result<Vec<S
         let playback = csv_number(playback, "playback_ps", origin, line)?;
         let written = csv_number(written, "error_pct", origin, line)?;
         let class = table.class(cell, related_pin, pin).with_context(|| at.clone())?;
-        let error_pct = percent(playback, transistor).with_context(|| format!("{at}: transistor_ps is zero"))?;
-        // kept to 1e-9 % against float noise: an error of exactly the bound
-        // must stay within and in the last bin
-        let error_pct = (error_pct * 1e9).round() / 1e9;
-        if (written - error_pct).abs() > PLAYBACK_AGREEMENT_PCT {
-            bail!(
-                "{at}: error_pct {written} disagrees with {error_pct:.4} from transistor_ps and playback_ps \
-                 by more than {PLAYBACK_AGREEMENT_PCT}"
-            );
-        }
+        let error_pct =
+            agreed_error(playback, transistor, written, ["playback_ps", "transistor_ps"], PLAYBACK_AGREEMENT_PCT, &at)?;
         let buf2 = if alone { "buf_2 alone" } else { "buf_2 not alone" };
         let miss = (error_pct.abs() > PLAYBACK_BOUND_PCT).then(|| Miss {
             note: format!(
@@ -631,15 +653,84 @@ pub fn read_playback(text: &str, origin: &str, table: &ArcTable) -> Result<Vec<S
     Ok(samples)
 }
 
+pub const PATHS_HEADER: &str =
+    "design,endpoint,endpoint_edge,launch,launch_edge,cycle,calculation,ngspice_ps,sta_ps,error_pct";
+
+/// The paths check's bound: a share of the ngspice arrival.
+pub const PATHS_BOUND_PCT: f64 = 10.0;
+
+pub const PATHS_AGREEMENT_PCT: f64 = PLAYBACK_AGREEMENT_PCT;
+
+/// The paths check's CSV: OpenSTA arrivals of the counter's paths against
+/// the transistor-level run.
+pub fn read_paths(text: &str, origin: &str) -> Result<Vec<Sample>> {
+    let mut samples = Vec::new();
+    for (line, fields) in csv_rows(text, origin, PATHS_HEADER)? {
+        let [design, endpoint, endpoint_edge, launch, launch_edge, cycle, calculation, ngspice, sta, written] =
+            fields.as_slice()
+        else {
+            unreachable!("csv_rows holds the width");
+        };
+        let at = format!("{origin} line {line}");
+
+        // names and edges
+        for (name, what) in [(design, "design"), (endpoint, "endpoint")] {
+            if name.trim().is_empty() {
+                bail!("{at}: empty {what}");
+            }
+        }
+        if !launch.split_once('/').is_some_and(|(instance, pin)| !instance.trim().is_empty() && !pin.trim().is_empty()) {
+            bail!("{at}: launch '{launch}' is not INSTANCE/PIN");
+        }
+        let endpoint_edge =
+            edge_name(endpoint_edge).with_context(|| format!("{at}: endpoint_edge '{endpoint_edge}' is not rise or fall"))?;
+        let launch_edge = edge_name(launch_edge).with_context(|| format!("{at}: launch_edge '{launch_edge}' is not rise or fall"))?;
+        let cycle = match cycle.trim().parse::<u32>() {
+            Ok(cycle) if cycle >= 1 => cycle,
+            _ => bail!("{at}: cycle '{cycle}' is not a whole number from 1"),
+        };
+        if !matches!(*calculation, "sdf" | "dcalc") {
+            bail!("{at}: calculation '{calculation}' is not sdf or dcalc");
+        }
+
+        // arrivals
+        let ngspice = csv_number(ngspice, "ngspice_ps", origin, line)?;
+        let sta = csv_number(sta, "sta_ps", origin, line)?;
+        let written = csv_number(written, "error_pct", origin, line)?;
+        if ngspice <= 0.0 {
+            bail!("{at}: ngspice_ps {ngspice} is not a positive arrival");
+        }
+        let error_pct = agreed_error(sta, ngspice, written, ["sta_ps", "ngspice_ps"], PATHS_AGREEMENT_PCT, &at)?;
+        let miss = (error_pct.abs() > PATHS_BOUND_PCT).then(|| Miss {
+            note: format!("{:.3} ps against a bound of {:.3} ps", (sta - ngspice).abs(), ngspice * PATHS_BOUND_PCT / 100.0),
+            weight: error_pct.abs() / PATHS_BOUND_PCT,
+        });
+
+        samples.push(Sample {
+            class: ArcClass::Path,
+            source: Source::Paths,
+            cell: design.to_string(),
+            related_pin: format!("{launch} {launch_edge}"),
+            pin: endpoint.to_string(),
+            edge: endpoint_edge.to_string(),
+            point: format!("cycle {cycle}, {calculation}"),
+            error_pct,
+            miss,
+        });
+    }
+    Ok(samples)
+}
+
 // inputs of a build
 
-/// The four error sources and the written library.
+/// The five error sources and the written library.
 #[derive(Debug, Clone)]
 pub struct Inputs {
     pub report: PathBuf,
     pub reference: PathBuf,
     pub ecsm: PathBuf,
     pub playback: PathBuf,
+    pub paths: PathBuf,
     pub library: PathBuf,
 }
 
@@ -651,12 +742,13 @@ impl Inputs {
             reference: signoff.join("models").join(format!("reference.{corner}.csv")),
             ecsm: build.join("check").join(format!("ecsm_{corner}.csv")),
             playback: build.join("check").join("playback.csv"),
+            paths: build.join("check").join("paths.csv"),
             library: build.join("lib").join(corner).join(format!("alcurve_{corner}.lib")),
         }
     }
 }
 
-/// Every sample of the four sources; any input fault fails.
+/// Every sample of the five sources; any input fault fails.
 pub fn gather(inputs: &Inputs, corner: &str) -> Result<Vec<Sample>> {
     let table = ArcTable::read(&inputs.library)?;
     let mut samples = read_arcs(
@@ -676,6 +768,7 @@ pub fn gather(inputs: &Inputs, corner: &str) -> Result<Vec<Sample>> {
         &inputs.playback.display().to_string(),
         &table,
     )?);
+    samples.extend(read_paths(&read_input(&inputs.paths, "alcurve check paths")?, &inputs.paths.display().to_string())?);
     Ok(samples)
 }
 
@@ -727,8 +820,16 @@ pub fn summarise<'a>(samples: &[&'a Sample], bins: Bins) -> Option<Summary<'a>> 
     })
 }
 
+/// The calculation of a path sample, from its point; "" for other sources.
+fn calculation(sample: &Sample) -> &str {
+    match sample.source {
+        Source::Paths => sample.point.rsplit_once(", ").map_or("", |(_, calculation)| calculation),
+        _ => "",
+    }
+}
+
 /// Lines naming the misses of one class and source: every sample, or each
-/// edge once at its worst.
+/// edge once at its worst. A path edge is listed once for each calculation.
 pub fn miss_lines(samples: &[&Sample], by_edge: bool) -> Vec<String> {
     let missing: Vec<&Sample> = samples.iter().copied().filter(|s| s.miss.is_some()).collect();
     if !by_edge {
@@ -737,9 +838,9 @@ pub fn miss_lines(samples: &[&Sample], by_edge: bool) -> Vec<String> {
             .map(|s| format!("{}: {:+.3} % ({})", s.place(), s.error_pct, s.miss.as_ref().map_or("", |m| &m.note)))
             .collect();
     }
-    let mut edges: BTreeMap<(&str, String, &str), (usize, &Sample)> = BTreeMap::new();
+    let mut edges: BTreeMap<(&str, String, &str, &str), (usize, &Sample)> = BTreeMap::new();
     for sample in missing {
-        let key = (sample.cell.as_str(), sample.arc(), sample.edge.as_str());
+        let key = (sample.cell.as_str(), sample.arc(), sample.edge.as_str(), calculation(sample));
         let weight = |s: &Sample| s.miss.as_ref().map_or(0.0, |m| m.weight);
         edges
             .entry(key)
@@ -753,10 +854,14 @@ pub fn miss_lines(samples: &[&Sample], by_edge: bool) -> Vec<String> {
     }
     edges
         .into_iter()
-        .map(|((cell, arc, edge), (count, worst))| {
-            let total = samples.iter().filter(|s| s.cell == cell && s.arc() == arc && s.edge == edge).count();
+        .map(|((cell, arc, edge, timed_by), (count, worst))| {
+            let total = samples
+                .iter()
+                .filter(|s| s.cell == cell && s.arc() == arc && s.edge == edge && calculation(s) == timed_by)
+                .count();
+            let unit = if worst.source == Source::Paths { "cycles" } else { "points" };
             format!(
-                "{cell} {arc} {edge}: worst {:+.3} % ({}) at {}; {count} of {total} points miss",
+                "{cell} {arc} {edge}: worst {:+.3} % ({}) at {}; {count} of {total} {unit} miss",
                 worst.error_pct,
                 worst.miss.as_ref().map_or("", |m| &m.note),
                 worst.point
@@ -800,6 +905,7 @@ pub fn render(samples: &[Sample], corner: &str, inputs: &Inputs) -> String {
         (Source::Reference, &inputs.reference),
         (Source::Ecsm, &inputs.ecsm),
         (Source::Playback, &inputs.playback),
+        (Source::Paths, &inputs.paths),
     ] {
         let count = samples.iter().filter(|s| s.source == source).count();
         let _ = writeln!(out, "{:<10} {} ({count} errors)", source.name(), path.display());
@@ -808,15 +914,19 @@ pub fn render(samples: &[Sample], corner: &str, inputs: &Inputs) -> String {
     for class in CLASSES {
         let _ = writeln!(out);
         let of_class: Vec<&Sample> = samples.iter().filter(|s| s.class == class).collect();
+        let none = if class == ArcClass::Path { "no paths" } else { "no arcs" };
         if of_class.is_empty() {
-            let _ = writeln!(out, "== {}: no arcs", class.name());
+            let _ = writeln!(out, "== {}: {none}", class.name());
             continue;
         }
         let _ = writeln!(out, "== {}", class.name());
         for source in SOURCES {
             let these: Vec<&Sample> = of_class.iter().copied().filter(|s| s.source == source).collect();
+            if these.is_empty() && !source.fills(class) {
+                continue;
+            }
             let Some(summary) = summarise(&these, source.bins()) else {
-                let _ = writeln!(out, "-- {} / {}: no arcs", class.name(), source.name());
+                let _ = writeln!(out, "-- {} / {}: {none}", class.name(), source.name());
                 continue;
             };
             let _ = writeln!(out, "-- {} / {}: {}", class.name(), source.name(), source.definition());
@@ -850,20 +960,27 @@ pub fn render(samples: &[Sample], corner: &str, inputs: &Inputs) -> String {
 
 pub const CSV_HEADER: &str = "class,source,cell,arc,edge,point,error_pct,miss";
 
+/// A CSV field, quoted where it holds a comma or a quote (RFC 4180).
+fn csv_field(text: &str) -> String {
+    if text.contains([',', '"']) { format!("\"{}\"", text.replace('"', "\"\"")) } else { text.to_string() }
+}
+
 /// One row a sample, for scripts/plot_histograms.py.
 pub fn csv(samples: &[Sample]) -> Result<String> {
     let mut out = format!("{CSV_HEADER}\n");
     for s in samples {
         let fields = [s.class.name().to_string(), s.source.name().to_string(), s.cell.clone(), s.arc(), s.edge.clone(), s.point.clone()];
-        if let Some(field) = fields.iter().find(|f| f.contains([',', '"', '\n', '\r'])) {
-            bail!("'{field}': a comma, quote or line end cannot go into the histogram CSV");
+        if let Some(field) = fields.iter().find(|f| f.contains(['\n', '\r'])) {
+            bail!("'{field}': a line end cannot go into the histogram CSV");
         }
+        let fields: Vec<String> = fields.iter().map(|field| csv_field(field)).collect();
         let _ = writeln!(out, "{},{:.6},{}", fields.join(","), s.error_pct, s.miss.is_some());
     }
     Ok(out)
 }
 
-/// Counted misses: every arcs miss, each ECSM and playback edge once.
+/// Counted misses: every arcs miss, each ECSM and playback edge once, each
+/// path once for each calculation.
 pub fn miss_count(samples: &[Sample]) -> usize {
     let mut count = 0;
     for class in CLASSES {
@@ -965,6 +1082,20 @@ mod tests {
     }
 
     #[test]
+    fn no_library_arc_is_of_the_path_class() {
+        let kinds = [CellKind::Flop, CellKind::Latch, CellKind::ClockGate, CellKind::Plain];
+        let timing_types = ["combinational", "rising_edge", "falling_edge", "clear", "preset", "setup_rising", "path"];
+        for kind in kinds {
+            for timing_type in timing_types {
+                assert_ne!(class_of(kind, timing_type), Some(ArcClass::Path), "{kind:?} {timing_type}");
+            }
+        }
+        assert!(CLASSES.contains(&ArcClass::Path) && SOURCES.contains(&Source::Paths));
+        assert!(Source::Paths.fills(ArcClass::Path) && Source::Playback.fills(ArcClass::LatchData));
+        assert!(!Source::Paths.fills(ArcClass::Flop) && !Source::Arcs.fills(ArcClass::Path));
+    }
+
+    #[test]
     fn model_classes_follow_the_table() {
         use crate::data::model::{Ff, Latch, Statetable};
         let bare = Cell {
@@ -1033,6 +1164,13 @@ mod tests {
         assert_eq!(bins.label(0), "< -10.0");
         assert_eq!(bins.label(20), "[9.0, 10.0]");
         assert_eq!(bins.label(21), "> 10.0");
+        let bins = Source::Paths.bins();
+        assert_eq!(bins.place(-10.0), 1);
+        assert_eq!(bins.place(-10.000001), 0);
+        assert_eq!(bins.place(10.0), 20);
+        assert_eq!(bins.place(10.000001), 21);
+        assert_eq!(bins.label(0), "< -10.0");
+        assert_eq!(bins.label(20), "[9.0, 10.0]");
     }
 
     #[test]
@@ -1077,6 +1215,31 @@ mod tests {
             let lines = miss_lines(&pair, true);
             assert_eq!(lines.len(), 1);
             assert!(lines[0].contains("+2.000 %") && lines[0].contains("2 of 2 points"), "{}", lines[0]);
+        }
+    }
+
+    #[test]
+    fn path_misses_are_listed_once_for_each_calculation() {
+        let path = |cycle: u32, calculation: &str, error_pct: f64| Sample {
+            class: ArcClass::Path,
+            source: Source::Paths,
+            cell: "counter".into(),
+            related_pin: "_16_/Q rise".into(),
+            pin: "_17_/D".into(),
+            edge: "fall".into(),
+            point: format!("cycle {cycle}, {calculation}"),
+            error_pct,
+            miss: Some(Miss { note: String::new(), weight: error_pct.abs() / PATHS_BOUND_PCT }),
+        };
+        let first = path(2, "sdf", 11.0);
+        let second = path(3, "sdf", -12.0);
+        let dcalc = path(2, "dcalc", 10.5);
+        for samples in [[&first, &second, &dcalc], [&dcalc, &second, &first]] {
+            let lines = miss_lines(&samples, true);
+            assert_eq!(lines.len(), 2, "{lines:?}");
+            assert!(lines[0].contains("at cycle 2, dcalc; 1 of 1 cycles miss"), "{}", lines[0]);
+            assert!(lines[1].starts_with("counter _16_/Q rise->_17_/D fall: worst -12.000 %"), "{}", lines[1]);
+            assert!(lines[1].contains("at cycle 3, sdf; 2 of 2 cycles miss"), "{}", lines[1]);
         }
     }
 
@@ -1140,10 +1303,13 @@ mod tests {
     }
 
     #[test]
-    fn csv_refuses_a_comma() {
+    fn csv_quotes_a_comma_and_refuses_a_line_end() {
         let mut bad = sample(1.0);
-        bad.cell = "a,b".into();
+        bad.cell = "a\nb".into();
         assert!(csv(&[bad]).is_err());
         assert!(csv(&[sample(1.0)]).unwrap().ends_with("flop,arcs,c,CLK->Q,rise,delay 1,1.000000,false\n"));
+        let mut quoted = sample(1.0);
+        quoted.point = "cycle 3, \"sdf\"".into();
+        assert!(csv(&[quoted]).unwrap().ends_with(",rise,\"cycle 3, \"\"sdf\"\"\",1.000000,false\n"));
     }
 }
