@@ -17,7 +17,7 @@ ALCURVE := target/release/alcurve
 RUN     ?= make of commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 PYTHON  := .venv/bin/python
 
-.PHONY: all setup build sim lib verilog rc direct refine check-ecsm check-energy check-playback check-tmax counter sdf check-sta check-icarus plots histo datasheet plot-energy check
+.PHONY: all setup build sim lib verilog rc direct refine check-ecsm check-energy check-playback check-tmax counter sdf check-sta check-icarus check-paths plots histo datasheet plot-energy check
 
 # ---------------------------------------------------------------------------
 # main job: every described cell at the corner
@@ -79,6 +79,10 @@ check-sta: build
 # needs the models of alcurve verilog and the SDF of alcurve sdf
 check-icarus: build
 	$(ALCURVE) check icarus --corner $(CORNER)
+
+# the counter at the transistor level against OpenSTA, with and without the SDF
+check-paths: build
+	$(ALCURVE) check paths --corner $(CORNER)
 
 plots:
 	$(PYTHON) scripts/plot_ecsm.py --build build --corner $(CORNER)

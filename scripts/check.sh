@@ -52,6 +52,7 @@ step counter      bash scripts/counter.sh all "build/lib/$corner/alcurve_$corner
 step sdf          "$alcurve" sdf --corner "$corner"
 step check-sta    "$alcurve" check sta --corner "$corner"
 step check-icarus "$alcurve" check icarus --corner "$corner"
+step check-paths  "$alcurve" check paths --corner "$corner"
 step check-energy "$alcurve" check energy --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step datasheet    "$alcurve" datasheet --corner "$corner" --run "make check of commit $commit"
 step check-ecsm   "$alcurve" check ecsm --corner "$corner" "${cell_args[@]}"

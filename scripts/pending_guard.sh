@@ -2,9 +2,9 @@
 # ---------------------------------------------------------------------------
 # pending_guard.sh: no accuracy check on the pending list
 # ---------------------------------------------------------------------------
-# Of the arcs items of signoff, only the rough energy, leakage and
-# capacitance comparisons may stand on the list, and only as a row on
-# signoff itself ('tool:').
+# The timed paths and the own checks never stand on the list. Of the arcs
+# items of signoff, only the rough energy, leakage and capacitance
+# comparisons may stand on it, and only as a row on signoff itself ('tool:').
 set -u
 
 pending=${1:-signoff/pending}
@@ -13,7 +13,7 @@ if [ ! -f "$pending" ]; then
     exit 1
 fi
 rough='^\s*alcurve:arcs:[^ ]*/(energy|leakage|capacitance)/[^ ]*\s+tool: '
-if grep -E '^\s*(alcurve:(reference|arcs)|check:)' "$pending" | grep -v -E "$rough"; then
+if grep -E '^\s*(alcurve:(reference|arcs)|check:|release3:timed-paths)' "$pending" | grep -v -E "$rough"; then
     echo "pending: an accuracy check stands on the list"
     exit 1
 fi

@@ -23,7 +23,7 @@ fn a_rough_item_on_signoff_itself_may_stand() {
 
 #[test]
 fn accuracy_rows_are_refused() {
-    for case in ["rough_row_not_tool.txt", "delay_row.txt", "reference_row.txt", "own_check_row.txt"] {
+    for case in ["rough_row_not_tool.txt", "delay_row.txt", "reference_row.txt", "own_check_row.txt", "timed_paths_row.txt"] {
         let (passed, text) = guard(case);
         assert!(!passed && text.contains("an accuracy check stands on the list"), "{case}: {text}");
     }

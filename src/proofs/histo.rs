@@ -653,11 +653,10 @@ pub fn read_playback(text: &str, origin: &str, table: &ArcTable) -> Result<Vec<S
     Ok(samples)
 }
 
-pub const PATHS_HEADER: &str =
-    "design,endpoint,endpoint_edge,launch,launch_edge,cycle,calculation,ngspice_ps,sta_ps,error_pct";
+pub const PATHS_HEADER: &str = crate::proofs::paths::CSV_HEADER;
 
 /// The paths check's bound: a share of the ngspice arrival.
-pub const PATHS_BOUND_PCT: f64 = 10.0;
+pub const PATHS_BOUND_PCT: f64 = crate::proofs::paths::BOUND_SHARE * 100.0;
 
 pub const PATHS_AGREEMENT_PCT: f64 = PLAYBACK_AGREEMENT_PCT;
 
