@@ -35,7 +35,7 @@ built, not findings of a review. Status per finding is kept in the project's rev
      - counter without a clock gate; STA with an ideal clock
      - medium
      - clockgate before dfflibmap; propagated clock and a port slew of 0.05 ns
-     - counter::planted_netlists_fail_the_check; sta/counter.sdc read by alcurve sdf (sdf::tests::sdc_gives_slew_and_load); sdf::a_point_beyond_the_grid_is_extrapolated_and_named; alcurve check sta (the ngspice deck with the whole-path check)
+     - counter::planted_netlists_fail_the_check; sta/counter.sdc read by alcurve sdf (sdf::tests::sdc_gives_slew_and_load) and by alcurve check paths; sdf::a_point_beyond_the_grid_is_extrapolated_and_named; alcurve check sta; the ngspice deck of alcurve check paths (paths::the_deck_loads_each_port_with_the_sdc_load)
    * - DR-5
      - derate 0.5 gives ramps and transitions 4 times off
      - high
@@ -105,7 +105,7 @@ built, not findings of a review. Status per finding is kept in the project's rev
      - the counter's D1 glitches at count 1 to 2, and STA's worst arrival takes the glitch's tail
      - high
      - ask OpenSTA for the launching edge of each settled D edge; glitches listed apart
-     - not built yet (whole paths)
+     - alcurve check paths (step check-paths of make check); paths::tests::settled_edges_and_glitches_are_told_apart, the_last_source_edge_that_moves_the_endpoint_launches_it
    * - DR-17
      - an output fall of a single-stage cell at the fastest slew draws negative energy, which the plan refused
      - high

@@ -4,7 +4,7 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use anyhow::{Context, Result, bail};
 
@@ -533,6 +533,11 @@ pub fn read_reports(log: &str) -> Result<BTreeMap<String, Reported>> {
     Ok(out)
 }
 
+/// The report of a requested path; a request that OpenSTA left unanswered fails.
+pub fn report_of<'r>(reports: &'r BTreeMap<String, Reported>, name: &str, what: &str) -> Result<&'r Reported> {
+    reports.get(name).with_context(|| format!("no report of {what} (request {name})"))
+}
+
 /// The reported path must run through the launching pin's edge and end at
 /// the endpoint's edge.
 pub fn check_report(path: &TimedPath, reported: &Reported) -> Result<()> {
@@ -698,40 +703,36 @@ fn levels_of(header: &crate::liberty::header::Header) -> Levels {
     }
 }
 
-/// Every flop of the netlist: instance index, its clock net, data nets and output nets.
+/// A flop of the netlist: its instance, clock net, data pins and outputs,
+/// each pin with its net.
 struct Flop {
-    index: usize,
+    instance: String,
     clock: String,
-    data: Vec<String>,
+    data: Vec<(String, String)>,
     outputs: Vec<(String, String)>,
 }
 
 fn flops(netlist: &Netlist, written: &Written) -> Result<Vec<Flop>> {
     let mut out = Vec::new();
-    for (index, instance) in netlist.instances.iter().enumerate() {
+    for instance in &netlist.instances {
         let cell = written.cell(&instance.cell)?;
         let Some(ff) = &cell.ff else { continue };
-        let net = |pin: &str| instance.pins.get(pin).cloned().with_context(|| format!("instance {}: pin {pin} is not connected", instance.name));
+        let net = |pin: &str| -> Result<(String, String)> {
+            let net = instance.pins.get(pin).with_context(|| format!("instance {}: pin {pin} is not connected", instance.name))?;
+            Ok((pin.to_string(), net.clone()))
+        };
         let clock_pins = Expr::parse(&ff.clocked_on).with_context(|| format!("{} clocked_on", cell.name))?.pins();
         let [clock] = clock_pins.iter().collect::<Vec<_>>()[..] else {
             bail!("{}: clocked_on '{}' is not one pin", cell.name, ff.clocked_on);
         };
         let data = Expr::parse(&ff.next_state).with_context(|| format!("{} next_state", cell.name))?.pins().iter().map(|p| net(p)).collect::<Result<Vec<_>>>()?;
-        let outputs = cell.pins.iter().filter(|p| p.direction == Direction::Output).map(|p| Ok((p.name.clone(), net(&p.name)?))).collect::<Result<Vec<_>>>()?;
-        out.push(Flop { index, clock: net(clock)?, data, outputs });
+        let outputs = cell.pins.iter().filter(|p| p.direction == Direction::Output).map(|p| net(&p.name)).collect::<Result<Vec<_>>>()?;
+        out.push(Flop { instance: instance.name.clone(), clock: net(clock)?.1, data, outputs });
     }
     if out.is_empty() {
         bail!("{}: no flop", netlist.module);
     }
     Ok(out)
-}
-
-fn path_text(path: &Path) -> Result<String> {
-    let text = path.to_str().with_context(|| format!("{}: not UTF-8", path.display()))?;
-    if text.contains(char::is_whitespace) || !path.exists() {
-        bail!("{}: missing, or its path holds a space", path.display());
-    }
-    Ok(text.to_string())
 }
 
 /// The log of the design run: an error line or a missing end fails.
@@ -749,6 +750,197 @@ fn ps(seconds: f64) -> f64 {
     seconds * 1e12
 }
 
+/// The design's waveforms: the stored run where its key still holds, or a
+/// new ngspice session in an emptied run folder.
+fn run_design(inputs: &Inputs, deck: &design::DesignDeck, design: &str, what: &str) -> Result<Waves> {
+    let subcircuits: String = inputs.subcircuits.values().map(|s| s.text.as_str()).collect();
+    let key = deck::hash(&[&deck.text, &subcircuits]);
+    let key_path = inputs.run.join(KEY);
+    let stored = std::fs::read_to_string(&key_path).ok().filter(|k| k.trim() == key);
+    let stored_log = stored.and_then(|_| std::fs::read_to_string(inputs.run.join("deck.log")).ok());
+    if stored_log.is_some_and(|log| check_log(&log, design).is_ok()) {
+        println!("ngspice: the run in {} has the same deck and netlist (key {key}), and is read again", inputs.run.display());
+    } else {
+        if inputs.run.exists() {
+            std::fs::remove_dir_all(&inputs.run).with_context(|| format!("{}: cannot empty", inputs.run.display()))?;
+        }
+        std::fs::create_dir_all(&inputs.run).with_context(|| format!("{}: cannot make", inputs.run.display()))?;
+        std::fs::write(inputs.run.join(&inputs.setup.netlist), &subcircuits).with_context(|| format!("{}: cannot write the netlist", inputs.run.display()))?;
+        println!("ngspice: {what}");
+        let session = Session { name: design.to_string(), folder: inputs.run.clone(), deck: deck.text.clone(), points: 0 };
+        let log = ngspice::run_session(&session)?;
+        check_log(&log, design).with_context(|| inputs.run.display().to_string())?;
+        std::fs::write(&key_path, format!("{key}\n")).with_context(|| format!("{}: cannot write", key_path.display()))?;
+    }
+    let waves_path = inputs.run.join(design::WAVES);
+    let text = std::fs::read_to_string(&waves_path).with_context(|| format!("{}: cannot read", waves_path.display()))?;
+    design::read_waves(&text, deck).with_context(|| waves_path.display().to_string())
+}
+
+/// What the run shows: the clock edges, each probed net's settled edges and
+/// every glitch.
+struct Run {
+    edges: Vec<f64>,
+    events: BTreeMap<String, Vec<Event>>,
+    glitches: Vec<Glitch>,
+}
+
+/// Each settled endpoint edge with the flop output edge that launched it.
+fn occurrences(run: &Run, waves: &Waves, logic: &Logic, flops: &[Flop], netlist: &Netlist, cones: &BTreeMap<String, BTreeSet<String>>, levels: &Levels) -> Result<Vec<Occurrence>> {
+    let mut out = Vec::new();
+    for (endpoint, sources) in cones {
+        let name = if netlist.outputs.contains(endpoint) {
+            endpoint.clone()
+        } else {
+            flops
+                .iter()
+                .find_map(|f| f.data.iter().find(|(_, net)| net == endpoint).map(|(pin, _)| format!("{}/{pin}", f.instance)))
+                .with_context(|| format!("net {endpoint}: neither a port nor a flop input"))?
+        };
+        let endpoint_events = run.events.get(endpoint).with_context(|| format!("endpoint {endpoint} is a clock net"))?;
+        for event in endpoint_events {
+            let start = run.edges[event.cycle - 1];
+            let mut before = BTreeMap::new();
+            let mut moves = Vec::new();
+            for source in sources {
+                before.insert(source.clone(), settled(waves, source, start, levels, &format!("at clock edge {}", event.cycle))?);
+                let source_events = run.events.get(source).with_context(|| format!("source {source} of {endpoint} is a clock net"))?;
+                for moved in source_events.iter().filter(|e| e.cycle == event.cycle) {
+                    moves.push((source.clone(), moved.edge, moved.arrival));
+                }
+            }
+            let (source, launch_edge) = launcher(logic, endpoint, &before, &moves, event.edge == Edge::Rise)?;
+            if !flops.iter().any(|f| f.outputs.iter().any(|(_, net)| *net == source)) {
+                bail!("net {endpoint} cycle {}: launched by {source}, which no flop drives; such a path is not judged", event.cycle);
+            }
+            let path = TimedPath { endpoint: name.clone(), endpoint_edge: event.edge, launch: logic.driver(&source), launch_edge };
+            out.push(Occurrence { path, cycle: event.cycle, ngspice_ps: ps(event.arrival), crossings: event.crossings });
+        }
+    }
+    if out.is_empty() {
+        bail!("{}: no endpoint settled at a new level", netlist.module);
+    }
+    Ok(out)
+}
+
+/// OpenSTA's arrival of every path, with the SDF and with its own delay
+/// calculation, paired with each occurrence; the worst arrival of each
+/// endpoint edge goes to the report for information.
+fn sta_rows(inputs: &Inputs, design: &str, time_unit: f64, occurrences: &[Occurrence], report: &mut String, failures: &mut Vec<String>) -> Result<Vec<Row>> {
+    let paths: BTreeSet<&TimedPath> = occurrences.iter().map(|o| &o.path).collect();
+    let worst_of: BTreeSet<(&str, Edge)> = paths.iter().map(|p| (p.endpoint.as_str(), p.endpoint_edge)).collect();
+    let mut requests = String::new();
+    for (k, path) in paths.iter().enumerate() {
+        let _ = writeln!(requests, "p{k} {} {} {} {}", path.launch, path.launch_edge.name(), path.endpoint, path.endpoint_edge.name());
+    }
+    for (k, (endpoint, edge)) in worst_of.iter().enumerate() {
+        let _ = writeln!(requests, "w{k} - - {endpoint} {}", edge.name());
+    }
+    let requests_path = inputs.out.join("paths_requests.txt");
+    std::fs::write(&requests_path, &requests).with_context(|| format!("{}: cannot write", requests_path.display()))?;
+
+    let mut rows = Vec::new();
+    for calculation in ["sdf", "dcalc"] {
+        let log_path = inputs.out.join(format!("sta_paths_{calculation}.log"));
+        let mut env = vec![
+            ("ALCURVE_LIBERTY", sta::path_text(&inputs.library)?),
+            ("ALCURVE_NETLIST", sta::path_text(&inputs.netlist)?),
+            ("ALCURVE_TOP", design.to_string()),
+            ("ALCURVE_PATHS", sta::path_text(&requests_path)?),
+            ("ALCURVE_CALCULATION", calculation.to_string()),
+        ];
+        if calculation == "sdf" {
+            env.push(("ALCURVE_SDF", sta::path_text(&inputs.sdf)?));
+        }
+        let (log, success) = sta::run_sta(&inputs.scripts.join("paths.tcl"), &env, &log_path)?;
+        sta::finished(&log, success, &format!("paths.tcl ({calculation})"))?;
+        let reports = read_reports(&log).with_context(|| log_path.display().to_string())?;
+        for (k, path) in paths.iter().enumerate() {
+            let reported = report_of(&reports, &format!("p{k}"), &path.name()).with_context(|| log_path.display().to_string())?;
+            if let Err(error) = check_report(path, reported) {
+                failures.push(format!("{calculation}: {error:#}"));
+                continue;
+            }
+            for occurrence in occurrences.iter().filter(|o| o.path == **path) {
+                let sta_ps = reported.arrival * time_unit * 1e12;
+                rows.push(Row { path: (*path).clone(), cycle: occurrence.cycle, calculation, ngspice_ps: occurrence.ngspice_ps, sta_ps });
+            }
+        }
+        for (k, (endpoint, edge)) in worst_of.iter().enumerate() {
+            let reported = report_of(&reports, &format!("w{k}"), &format!("the worst arrival at {endpoint}")).with_context(|| log_path.display().to_string())?;
+            let latest = occurrences
+                .iter()
+                .filter(|o| o.path.endpoint == *endpoint && o.path.endpoint_edge == *edge)
+                .map(|o| o.ngspice_ps)
+                .fold(f64::NEG_INFINITY, f64::max);
+            let _ = writeln!(
+                report,
+                "information ({calculation}): OpenSTA's worst arrival at {endpoint} {} is {:.1} ps, through {}; the latest settled edge in ngspice {:.1} ps",
+                edge.name(),
+                reported.arrival * time_unit * 1e12,
+                reported.steps.iter().map(|(pin, e)| format!("{pin} {}", e.name())).collect::<Vec<_>>().join(", "),
+                latest
+            );
+        }
+    }
+    Ok(rows)
+}
+
+/// The flop that drives the first output port, each output edge timed from
+/// its CLK pin and held against its table at the pin's measured slew and
+/// the load of its fanout as the SDF writer sums it.
+fn stages(run: &Run, waves: &Waves, flops: &[Flop], netlist: &Netlist, written: &Written, environment: Environment, header: &crate::liberty::header::Header) -> Result<Vec<Stage>> {
+    let levels = levels_of(header);
+    let timed = sdf::time(netlist, written, environment)?;
+    let flop = netlist
+        .outputs
+        .iter()
+        .find_map(|port| flops.iter().find(|f| f.outputs.iter().any(|(_, net)| net == port)))
+        .context("no flop drives an output port")?;
+    let instance = netlist.instances.iter().find(|i| i.name == flop.instance).context("the flop's instance")?;
+    let cell = written.cell(&instance.cell)?;
+    let clock_volts = waves.of(&flop.clock)?;
+    let mut out = Vec::new();
+    for (pin, net) in &flop.outputs {
+        let timing = cell
+            .pins
+            .iter()
+            .find(|p| p.name == *pin)
+            .and_then(|p| p.timing.iter().find(|t| t.timing_type == "rising_edge"))
+            .with_context(|| format!("{} {pin}: no rising_edge arc", cell.name))?;
+        let loads = timed.loads.get(net).with_context(|| format!("net {net}: no load"))?;
+        for event in run.events.get(net).with_context(|| format!("net {net} was not judged"))? {
+            let start = run.edges[event.cycle - 1];
+            let clock_at = |level: f64| -> Result<f64> {
+                crossings(&waves.time, clock_volts, level)
+                    .into_iter()
+                    .find(|c| c.1 == Edge::Rise && c.0 >= start)
+                    .map(|c| c.0)
+                    .with_context(|| format!("net {}: no rise after clock edge {}", flop.clock, event.cycle))
+            };
+            let clock_time = clock_at(levels.input_rise)?;
+            let slew = header.transition_index(clock_at(levels.slew_upper_rise)? - clock_at(levels.slew_lower_rise)?);
+            let table = match event.edge {
+                Edge::Rise => timing.cell_rise.as_ref(),
+                Edge::Fall => timing.cell_fall.as_ref(),
+            }
+            .with_context(|| format!("{} {pin}: no cell_{}", cell.name, event.edge.name()))?;
+            let load = loads[event.edge.index()];
+            let value = interp::bilinear(&table.index_1, &table.index_2, &table.values, slew, load).with_context(|| format!("{} {pin} cell_{}", cell.name, event.edge.name()))?;
+            out.push(Stage {
+                instance: instance.name.clone(),
+                cycle: event.cycle,
+                edge: event.edge,
+                slew,
+                load,
+                ngspice_ps: ps(start + event.arrival - clock_time),
+                table_ps: value * written.time_unit.si * 1e12,
+            });
+        }
+    }
+    Ok(out)
+}
+
 /// `alcurve check paths`: the design at the transistor level, its settled
 /// edges paired with OpenSTA's arrivals with and without the SDF.
 pub fn command(inputs: &Inputs) -> Result<()> {
@@ -760,9 +952,29 @@ pub fn command(inputs: &Inputs) -> Result<()> {
     let clock = clock_of_sdc(&sdc_text).with_context(|| inputs.sdc.display().to_string())?;
     let environment = Environment::from_sdc(&sdc_text).with_context(|| inputs.sdc.display().to_string())?;
     let time_unit = written.time_unit.si;
-    let load_unit = written.capacitive_load_unit.si;
     let logic = Logic::new(&netlist, &written)?;
     let flops = flops(&netlist, &written)?;
+
+    // endpoints, their fan-in and the probed nets
+    let mut cones = BTreeMap::new();
+    for flop in &flops {
+        for (_, net) in &flop.data {
+            cones.insert(net.clone(), logic.sources(net)?);
+        }
+    }
+    for port in &netlist.outputs {
+        cones.insert(port.clone(), logic.sources(port)?);
+    }
+    let mut probes: BTreeSet<String> = BTreeSet::from([clock.port.clone()]);
+    for flop in &flops {
+        probes.insert(flop.clock.clone());
+        probes.extend(flop.outputs.iter().map(|(_, net)| net.clone()));
+    }
+    for (endpoint, sources) in &cones {
+        probes.insert(endpoint.clone());
+        probes.extend(sources.iter().cloned());
+    }
+    let probes: Vec<String> = probes.into_iter().collect();
 
     // the run
     let stimulus = Stimulus {
@@ -772,123 +984,40 @@ pub fn command(inputs: &Inputs) -> Result<()> {
         ramp_fall: header.ramp_seconds(environment.input_slew, false),
         vdd: levels.vdd,
     };
-    let mut probes: BTreeSet<String> = BTreeSet::new();
-    probes.insert(clock.port.clone());
-    let mut endpoints: Vec<String> = Vec::new();
-    for flop in &flops {
-        probes.insert(flop.clock.clone());
-        endpoints.extend(flop.data.iter().cloned());
-        probes.extend(flop.outputs.iter().map(|(_, net)| net.clone()));
-    }
-    endpoints.extend(netlist.outputs.iter().cloned());
-    endpoints.sort();
-    endpoints.dedup();
-    let mut cones = BTreeMap::new();
-    for endpoint in &endpoints {
-        let sources = logic.sources(endpoint)?;
-        probes.insert(endpoint.clone());
-        probes.extend(sources.iter().cloned());
-        cones.insert(endpoint.clone(), sources);
-    }
-    let probes: Vec<String> = probes.into_iter().collect();
     let transient = Transient { stop: stimulus.stop(), tmax: TMAX_SECONDS };
-    let deck = design::design_deck(&inputs.setup, &netlist, &inputs.subcircuits, &stimulus.sources(&netlist)?, environment.port_load * load_unit, &probes, transient)?;
-    let subcircuits: String = inputs.subcircuits.values().map(|s| s.text.as_str()).collect();
-    let key = deck::hash(&[&deck.text, &subcircuits]);
-    let key_path = inputs.run.join(KEY);
-    let stored = std::fs::read_to_string(&key_path).ok().filter(|k| k.trim() == key);
-    let stored_log = stored.and_then(|_| std::fs::read_to_string(inputs.run.join("deck.log")).ok());
-    match stored_log.filter(|log| check_log(log, &netlist.module).is_ok()) {
-        Some(_) => println!("ngspice: the run in {} has the same deck and netlist (key {key}), and is read again", inputs.run.display()),
-        None => {
-            if inputs.run.exists() {
-                std::fs::remove_dir_all(&inputs.run).with_context(|| format!("{}: cannot empty", inputs.run.display()))?;
-            }
-            std::fs::create_dir_all(&inputs.run).with_context(|| format!("{}: cannot make", inputs.run.display()))?;
-            std::fs::write(inputs.run.join(&inputs.setup.netlist), &subcircuits).with_context(|| format!("{}: cannot write the netlist", inputs.run.display()))?;
-            println!(
-                "ngspice: {} ({} instances, {} cycles of {} ns where the SDC's period is {} ns, step bound {} ps)",
-                netlist.module,
-                netlist.instances.len(),
-                EDGES + 1,
-                PERIOD_SECONDS * 1e9,
-                clock.period * time_unit * 1e9,
-                ps(TMAX_SECONDS)
-            );
-            let session = Session { name: netlist.module.clone(), folder: inputs.run.clone(), deck: deck.text.clone(), points: 0 };
-            let log = ngspice::run_session(&session)?;
-            check_log(&log, &netlist.module).with_context(|| inputs.run.display().to_string())?;
-            std::fs::write(&key_path, format!("{key}\n")).with_context(|| format!("{}: cannot write", key_path.display()))?;
-        }
-    }
-    let waves_path = inputs.run.join(design::WAVES);
-    let waves_text = std::fs::read_to_string(&waves_path).with_context(|| format!("{}: cannot read", waves_path.display()))?;
-    let waves = design::read_waves(&waves_text, &deck).with_context(|| waves_path.display().to_string())?;
+    let port_load = environment.port_load * written.capacitive_load_unit.si;
+    let deck = design::design_deck(&inputs.setup, &netlist, &inputs.subcircuits, &stimulus.sources(&netlist)?, port_load, &probes, transient)?;
+    let what = format!(
+        "{} ({} instances, {} cycles of {} ns where the SDC's period is {} ns, step bound {} ps)",
+        netlist.module,
+        netlist.instances.len(),
+        EDGES + 1,
+        PERIOD_SECONDS * 1e9,
+        clock.period * time_unit * 1e9,
+        ps(TMAX_SECONDS)
+    );
+    let waves = run_design(inputs, &deck, &netlist.module, &what)?;
     let edges = clock_edges(&waves, &clock.port, &levels)?;
     let end = *waves.time.last().context("no time point")?;
-
-    // settled edges of the sources, the endpoints and every flop output
-    let mut all_events: BTreeMap<String, Vec<Event>> = BTreeMap::new();
-    let mut glitches = Vec::new();
-    for net in &probes {
-        if *net == clock.port || flops.iter().any(|f| f.clock == *net) {
-            continue;
-        }
-        let (found, glitched) = events(&waves, net, &edges, end, &levels)?;
-        all_events.insert(net.clone(), found);
-        glitches.extend(glitched);
+    let mut run = Run { edges, events: BTreeMap::new(), glitches: Vec::new() };
+    for net in probes.iter().filter(|n| **n != clock.port && !flops.iter().any(|f| f.clock == **n)) {
+        let (found, glitched) = events(&waves, net, &run.edges, end, &levels)?;
+        run.events.insert(net.clone(), found);
+        run.glitches.extend(glitched);
     }
+    let occurrences = occurrences(&run, &waves, &logic, &flops, &netlist, &cones, &levels)?;
 
-    // each settled endpoint edge with the source edge that launched it
-    let mut occurrences = Vec::new();
-    for endpoint in &endpoints {
-        let endpoint_events = all_events.get(endpoint).with_context(|| format!("endpoint {endpoint} is a clock net"))?;
-        for event in endpoint_events {
-            let start = edges[event.cycle - 1];
-            let mut before = BTreeMap::new();
-            let mut moves = Vec::new();
-            for source in &cones[endpoint] {
-                before.insert(source.clone(), settled(&waves, source, start, &levels, &format!("at clock edge {}", event.cycle))?);
-                let source_events = all_events.get(source).with_context(|| format!("source {source} of {endpoint} is a clock net"))?;
-                for moved in source_events.iter().filter(|e| e.cycle == event.cycle) {
-                    moves.push((source.clone(), moved.edge, moved.arrival));
-                }
-            }
-            let (source, launch_edge) = launcher(&logic, endpoint, &before, &moves, event.edge == Edge::Rise)?;
-            if !flops.iter().any(|f| f.outputs.iter().any(|(_, net)| *net == source)) {
-                bail!("net {endpoint} cycle {}: launched by {source}, which no flop drives; such a path is not judged", event.cycle);
-            }
-            let endpoint_name = if netlist.outputs.contains(endpoint) {
-                endpoint.clone()
-            } else {
-                flops
-                    .iter()
-                    .find_map(|f| f.data.iter().position(|d| d == endpoint).map(|_| f))
-                    .map(|f| {
-                        let instance = &netlist.instances[f.index];
-                        let pin = instance.pins.iter().find(|(_, net)| *net == endpoint).map(|(pin, _)| pin.clone()).unwrap_or_default();
-                        format!("{}/{pin}", instance.name)
-                    })
-                    .with_context(|| format!("net {endpoint}: neither a port nor a flop input"))?
-            };
-            let path = TimedPath { endpoint: endpoint_name, endpoint_edge: event.edge, launch: logic.driver(&source), launch_edge };
-            occurrences.push(Occurrence { path, cycle: event.cycle, ngspice_ps: ps(event.arrival), crossings: event.crossings });
-        }
-    }
-    if occurrences.is_empty() {
-        bail!("{}: no endpoint settled at a new level", netlist.module);
-    }
-
+    // what the run shows
     let mut report = String::new();
-    let _ = writeln!(report, "clock {} edges at its {:.3} V threshold: {}, period {} ns", clock.port, levels.input_rise, edges.len(), PERIOD_SECONDS * 1e9);
+    let _ = writeln!(report, "clock {} edges at its {:.3} V threshold: {}, period {} ns", clock.port, levels.input_rise, run.edges.len(), PERIOD_SECONDS * 1e9);
     for flop in &flops {
         for (pin, net) in &flop.outputs {
-            for event in &all_events[net] {
-                let _ = writeln!(report, "flop {}/{pin} {} in cycle {}: {:.1} ps", netlist.instances[flop.index].name, event.edge.name(), event.cycle, ps(event.arrival));
+            for event in &run.events[net] {
+                let _ = writeln!(report, "flop {}/{pin} {} in cycle {}: {:.1} ps", flop.instance, event.edge.name(), event.cycle, ps(event.arrival));
             }
         }
     }
-    for glitch in &glitches {
+    for glitch in &run.glitches {
         let _ = writeln!(
             report,
             "glitch on {} in cycle {}: held {}, reached {:.3} V, left at {:.1} ps and came back at {:.1} ps (not judged)",
@@ -910,115 +1039,14 @@ pub fn command(inputs: &Inputs) -> Result<()> {
         );
     }
 
-    // OpenSTA: each path once a calculation, and the worst arrival of each endpoint edge
-    let paths: BTreeSet<TimedPath> = occurrences.iter().map(|o| o.path.clone()).collect();
-    let paths: Vec<TimedPath> = paths.into_iter().collect();
-    let worst_of: BTreeSet<(String, Edge)> = paths.iter().map(|p| (p.endpoint.clone(), p.endpoint_edge)).collect();
-    let mut requests = String::new();
-    for (k, path) in paths.iter().enumerate() {
-        let _ = writeln!(requests, "p{k} {} {} {} {}", path.launch, path.launch_edge.name(), path.endpoint, path.endpoint_edge.name());
-    }
-    for (k, (endpoint, edge)) in worst_of.iter().enumerate() {
-        let _ = writeln!(requests, "w{k} - - {endpoint} {}", edge.name());
-    }
+    // OpenSTA, then one flop stage against its table
     std::fs::create_dir_all(&inputs.out).with_context(|| format!("{}: cannot make", inputs.out.display()))?;
-    let requests_path = inputs.out.join("paths_requests.txt");
-    std::fs::write(&requests_path, &requests).with_context(|| format!("{}: cannot write", requests_path.display()))?;
-
-    let mut rows = Vec::new();
     let mut failures = Vec::new();
-    for calculation in ["sdf", "dcalc"] {
-        let log_path = inputs.out.join(format!("sta_paths_{calculation}.log"));
-        let mut env = vec![
-            ("ALCURVE_LIBERTY", path_text(&inputs.library)?),
-            ("ALCURVE_NETLIST", path_text(&inputs.netlist)?),
-            ("ALCURVE_TOP", netlist.module.clone()),
-            ("ALCURVE_PATHS", path_text(&requests_path)?),
-            ("ALCURVE_CALCULATION", calculation.to_string()),
-        ];
-        if calculation == "sdf" {
-            env.push(("ALCURVE_SDF", path_text(&inputs.sdf)?));
-        }
-        let (log, success) = sta::run_sta(&inputs.scripts.join("paths.tcl"), &env, &log_path)?;
-        sta::finished(&log, success, &format!("paths.tcl ({calculation})"))?;
-        let reports = read_reports(&log).with_context(|| log_path.display().to_string())?;
-        for (k, path) in paths.iter().enumerate() {
-            let reported = reports.get(&format!("p{k}")).with_context(|| format!("{}: no report of {}", log_path.display(), path.name()))?;
-            if let Err(error) = check_report(path, reported) {
-                failures.push(format!("{calculation}: {error:#}"));
-                continue;
-            }
-            let sta_ps = reported.arrival * time_unit * 1e12;
-            for occurrence in occurrences.iter().filter(|o| o.path == *path) {
-                rows.push(Row { path: path.clone(), cycle: occurrence.cycle, calculation, ngspice_ps: occurrence.ngspice_ps, sta_ps });
-            }
-        }
-        for (k, (endpoint, edge)) in worst_of.iter().enumerate() {
-            let reported = reports.get(&format!("w{k}")).with_context(|| format!("{}: no worst report of {endpoint}", log_path.display()))?;
-            let settled: Vec<f64> = occurrences.iter().filter(|o| o.path.endpoint == *endpoint && o.path.endpoint_edge == *edge).map(|o| o.ngspice_ps).collect();
-            let latest = settled.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-            let _ = writeln!(
-                report,
-                "information ({calculation}): OpenSTA's worst arrival at {endpoint} {} is {:.1} ps, through {}; the latest settled edge in ngspice {:.1} ps",
-                edge.name(),
-                reported.arrival * time_unit * 1e12,
-                reported.steps.iter().map(|(pin, e)| format!("{pin} {}", e.name())).collect::<Vec<_>>().join(", "),
-                latest
-            );
-        }
-    }
-
-    // one flop stage against its table at its measured slew and load
-    let timed = sdf::time(&netlist, &written, environment)?;
-    let stage_flop = netlist
-        .outputs
-        .iter()
-        .find_map(|port| flops.iter().find(|f| f.outputs.iter().any(|(_, net)| net == port)))
-        .context("no flop drives an output port")?;
-    let instance = &netlist.instances[stage_flop.index];
-    let cell = written.cell(&instance.cell)?;
-    let mut stages = Vec::new();
-    for (pin, net) in &stage_flop.outputs {
-        let timing = cell
-            .pins
-            .iter()
-            .find(|p| p.name == *pin)
-            .and_then(|p| p.timing.iter().find(|t| t.timing_type == "rising_edge"))
-            .with_context(|| format!("{} {pin}: no rising_edge arc", cell.name))?;
-        let load = timed.loads.get(net).with_context(|| format!("net {net}: no load"))?;
-        let clock_volts = waves.of(&stage_flop.clock)?;
-        for event in &all_events[net] {
-            let start = edges[event.cycle - 1];
-            let clock_at = |level: f64| -> Result<f64> {
-                crossings(&waves.time, clock_volts, level)
-                    .into_iter()
-                    .find(|c| c.1 == Edge::Rise && c.0 >= start)
-                    .map(|c| c.0)
-                    .with_context(|| format!("net {}: no rise after clock edge {}", stage_flop.clock, event.cycle))
-            };
-            let clock_time = clock_at(levels.input_rise)?;
-            let slew = header.transition_index(clock_at(levels.slew_upper_rise)? - clock_at(levels.slew_lower_rise)?) ;
-            let table = match event.edge {
-                Edge::Rise => timing.cell_rise.as_ref(),
-                Edge::Fall => timing.cell_fall.as_ref(),
-            }
-            .with_context(|| format!("{} {pin}: no cell_{}", cell.name, event.edge.name()))?;
-            let load = load[event.edge.index()];
-            let table_value = interp::bilinear(&table.index_1, &table.index_2, &table.values, slew, load).with_context(|| format!("{} {pin} cell_{}", cell.name, event.edge.name()))?;
-            stages.push(Stage {
-                instance: instance.name.clone(),
-                cycle: event.cycle,
-                edge: event.edge,
-                slew,
-                load,
-                ngspice_ps: ps(start + event.arrival - clock_time),
-                table_ps: table_value * time_unit * 1e12,
-            });
-        }
-    }
+    let rows = sta_rows(inputs, &netlist.module, time_unit, &occurrences, &mut report, &mut failures)?;
+    let stages = stages(&run, &waves, &flops, &netlist, &written, environment, header)?;
     for edge in Edge::BOTH {
         if !stages.iter().any(|s| s.edge == edge) {
-            failures.push(format!("stage {}: no {} of its output in the run", instance.name, edge.name()));
+            failures.push(format!("stage: no {} of the flop's output in the run", edge.name()));
         }
     }
     for stage in &stages {
@@ -1028,7 +1056,7 @@ pub fn command(inputs: &Inputs) -> Result<()> {
         }
     }
 
-    // judge every occurrence
+    // every occurrence judged
     let csv_path = inputs.out.join("paths.csv");
     std::fs::write(&csv_path, csv(&netlist.module, &rows)).with_context(|| format!("{}: cannot write", csv_path.display()))?;
     for row in &rows {
@@ -1050,12 +1078,13 @@ pub fn command(inputs: &Inputs) -> Result<()> {
         }
         bail!("alcurve check paths: {} failures", failures.len());
     }
+    let paths: BTreeSet<&TimedPath> = occurrences.iter().map(|o| &o.path).collect();
     println!(
         "alcurve check paths: {} settled edges on {} paths within {:.0} % of ngspice with and without the SDF; {} glitches listed, not judged",
         occurrences.len(),
         paths.len(),
         BOUND_SHARE * 100.0,
-        glitches.len()
+        run.glitches.len()
     );
     Ok(())
 }
@@ -1178,8 +1207,10 @@ alcurve end
         assert!(format!("{:#}", read_reports(&bad_arrival).unwrap_err()).contains("holds no arrival"));
         let twice = format!("{}{REPORT}", REPORT.replace("alcurve end\n", ""));
         assert!(format!("{:#}", read_reports(&twice).unwrap_err()).contains("reported twice"));
-        // a request with no block at all is missed by name in the command
-        assert!(!read_reports("alcurve end\n").unwrap().contains_key("p0"));
+        // a request with no block at all
+        let empty = read_reports("alcurve end\n").unwrap();
+        let error = report_of(&empty, "p0", "_16_/Q rise -> _17_/D fall").unwrap_err();
+        assert!(format!("{error:#}").contains("no report of _16_/Q rise -> _17_/D fall (request p0)"), "{error:#}");
     }
 
     #[test]

@@ -395,7 +395,7 @@ pub fn run_sta(script: &Path, env: &[(&str, String)], log_path: &Path) -> Result
     Ok((log, output.status.success()))
 }
 
-fn path_text(path: &Path) -> Result<String> {
+pub fn path_text(path: &Path) -> Result<String> {
     let text = path.to_str().with_context(|| format!("{}: not UTF-8", path.display()))?;
     if text.contains(char::is_whitespace) || !path.exists() {
         bail!("{}: missing, or its path holds a space", path.display());

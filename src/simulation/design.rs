@@ -55,8 +55,13 @@ pub struct DesignDeck {
 /// digit or underscore as an underscore, under a prefix that keeps it clear
 /// of the supply nodes.
 pub fn node(net: &str) -> String {
-    let body: String = net.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' { c.to_ascii_lowercase() } else { '_' }).collect();
-    format!("n_{body}")
+    format!("n_{}", spice_name(net))
+}
+
+/// A Verilog name as a SPICE name: lower case, other characters than
+/// letters, digits and underscores as underscores.
+fn spice_name(name: &str) -> String {
+    name.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' { c.to_ascii_lowercase() } else { '_' }).collect()
 }
 
 /// Every net of the netlist with its node; two nets on one node fail.
@@ -116,9 +121,13 @@ pub fn design_deck(
     // instances, their supply ports gathered
     let mut supplies: BTreeMap<String, f64> = BTreeMap::new();
     let mut instances = String::new();
+    let mut names = BTreeSet::new();
     for instance in &netlist.instances {
+        if !names.insert(spice_name(&instance.name)) {
+            bail!("instance {}: another instance has the SPICE name x{}", instance.name, spice_name(&instance.name));
+        }
         let subcircuit = subcircuits.get(&instance.cell).with_context(|| format!("instance {}: no subcircuit {}", instance.name, instance.cell))?;
-        let mut line = format!("x{}", node(&instance.name).trim_start_matches("n_"));
+        let mut line = format!("x{}", spice_name(&instance.name));
         for port in &subcircuit.ports {
             if let Some(net) = instance.pins.get(port) {
                 write!(line, " {}", nodes[net])?;
@@ -152,7 +161,7 @@ pub fn design_deck(
             bail!("input port {} has two sources", source.port);
         }
         let node = &nodes[&source.port];
-        source_lines.push(format!("v{} {node} 0 {}", node.trim_start_matches("n_"), pwl(&source.points).with_context(|| format!("input port {}", source.port))?));
+        source_lines.push(format!("v{} {node} 0 {}", spice_name(&source.port), pwl(&source.points).with_context(|| format!("input port {}", source.port))?));
     }
     if let Some(port) = netlist.inputs.iter().find(|p| !driven.contains(p.as_str())) {
         bail!("input port {port} has no source");
@@ -160,7 +169,7 @@ pub fn design_deck(
     if !port_load.is_finite() || port_load < 0.0 {
         bail!("port load {port_load} F is not a capacitance");
     }
-    let loads: Vec<String> = netlist.outputs.iter().map(|p| format!("cl_{} {} 0 {port_load:e}", nodes[p].trim_start_matches("n_"), nodes[p])).collect();
+    let loads: Vec<String> = netlist.outputs.iter().map(|p| format!("cl_{} {} 0 {port_load:e}", spice_name(p), nodes[p])).collect();
 
     // probes
     let mut vectors = Vec::new();
@@ -334,6 +343,15 @@ mod tests {
         netlist.instances[0].pins.insert("Y".into(), "a_x".into());
         let error = design_deck(&setup(&header), &netlist, &subcircuits, &ramp(), 5e-15, &["a_x".to_string()], RUN).unwrap_err();
         assert!(format!("{error:#}").contains("share the node n_a_x"));
+    }
+
+    #[test]
+    fn instances_on_one_spice_name_fail() {
+        let header = header();
+        let (mut netlist, subcircuits) = inverter_chain();
+        netlist.instances[1].name = ".1.".into();
+        let error = design_deck(&setup(&header), &netlist, &subcircuits, &ramp(), 5e-15, &["mid".to_string()], RUN).unwrap_err();
+        assert!(format!("{error:#}").contains("instance .1.: another instance has the SPICE name x_1_"), "{error:#}");
     }
 
     #[test]

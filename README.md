@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 | command | does |
 |---|---|
 | `make` | installs what is missing, builds, characterises every cell in `cells/` at tt, writes `build/lib/tt/alcurve_tt.lib`, the Verilog models in `build/verilog/`, the mapped counter with its SDF in `build/counter/` and the datasheet `docs/datasheet-tt.md` |
-| `make check` | the tests: the build, the RC proof, the characterisation of every cell in `cells/` (`CHECK_CELLS`), the direct runs of the six central cells at unseen points, the library, the Verilog models, the counter mapped onto it and simulated, its SDF, OpenSTA on every written file and Icarus with the SDF, the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
+| `make check` | the tests: the build, the RC proof, the characterisation of every cell in `cells/` (`CHECK_CELLS`), the direct runs of the six central cells at unseen points, the library, the Verilog models, the counter mapped onto it and simulated, its SDF, OpenSTA on every written file and Icarus with the SDF, the counter's timed paths against a transistor-level run, the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`.
@@ -70,6 +70,7 @@ The `alcurve` command line runs from the project's root.
 | `alcurve sdf [--netlist V] [--sdc SDC] [--out SDF] [--liberty LIB]` | the written library, `build/counter/counter_mapped.v`, `sta/counter.sdc` | `build/counter/counter.sdf` (with COND), `build/counter/counter_icarus.sdf` (without), `build/counter/counter.csv` (every instance arc and edge with its slew, load, delay and transition); prints each table lookup beyond a grid |
 | `alcurve check sta [--netlist V] [--sdf SDF]` | the written library, `docs/samples/*.lib`, the counter, both SDF files, `sta/*.tcl` | `build/check/sta_*.log`, `build/check/sdf_dcalc.csv`; fails on any OpenSTA warning or error, an arc not annotated, and an SDF delay more than 1 % from OpenSTA's own |
 | `alcurve check icarus [--sdf SDF]` | `build/verilog/`, the counter, `build/counter/counter_icarus.sdf`, `tests/cases/counter.v`, `tests/cases/counter_tb.v`, `tests/cases/counter_sdf_probe.v` | `build/counter/icarus/` (image, logs, the shifted SDF); fails on an SDF error or warning, a mismatch against the RTL, a measured delay more than 1 ps from the SDF, or a shift that does not move the flop's delay by 10 ps |
+| `alcurve check paths [--netlist V] [--sdf SDF] [--sdc SDC] [--out DIR]` | the written library, the kit's netlists and models, the counter, `build/counter/counter.sdf`, `sta/counter.sdc`, `sta/paths.tcl` | `build/tt/paths/` (deck, subcircuits, log, waveforms, the run's key), `build/check/paths.csv`, `build/check/paths.txt`, `build/check/sta_paths_*.log`; prints each flop's output edges, each glitch, each path in each cycle with its ngspice and OpenSTA arrivals, OpenSTA's worst arrival at each endpoint for information, and one flop stage against its table; fails on any path more than 10 % from ngspice, a stage past 5 % or 2 ps, and a run, report or path that cannot be read |
 | `scripts/counter.sh all LIB OUT` (`make counter`) | `tests/cases/counter.v`, LIB, the kit's Verilog models, `tests/cases/counter_tb.v` | `OUT/counter_mapped.v`, `OUT/counter_stat.txt`, the Yosys scripts and logs, `OUT/counter_tb.log`; prints the cells used and the testbench's summary, and fails on a mapping error, a failed check or a mismatch; `map`, `check` and `simulate` run one stage |
 
 `alcurve sim` fails, naming cell, arc, edge, slew and load, on a failed measurement, an ngspice
@@ -114,7 +115,8 @@ while counting was seen.
 ### 3.1 Counter flow
 
 The counter runs through the following commands in this order, each after `alcurve lib`. `make
-check` runs them as its steps `verilog`, `counter`, `sdf`, `check-sta` and `check-icarus`.
+check` runs them as its steps `verilog`, `counter`, `sdf`, `check-sta`, `check-icarus` and
+`check-paths`.
 
 ```
 alcurve verilog
@@ -122,6 +124,7 @@ bash scripts/counter.sh all build/lib/tt/alcurve_tt.lib build/counter
 alcurve sdf
 alcurve check sta
 alcurve check icarus
+alcurve check paths
 ```
 
 `alcurve verilog` writes one module a cell of the written library into `build/verilog/`, read
@@ -177,6 +180,58 @@ to X where that input moved once and the other had been still for 2 ns). Each de
 its SDF figure within 1 ps. At the counter's load the flop's SDF delay lies within 0.5 ps of
 its specify figure, so a second run annotates a copy with the flop's IOPATH 10 ps later, and
 the flop's mean delay on each edge must move by 10 ps within 1 ps.
+
+### 3.2 Timed paths
+
+`alcurve check paths` holds OpenSTA's path arrivals on the written library against the same
+mapped counter run at the transistor level. The deck (`templates/design.sp`) places each
+instance as the kit's subcircuit of its cell, from the netlist that the characterisation uses,
+with the supplies of the header's voltage map, the SDC's load of 5 fF on every output port and
+a ramp at the SDC's slew of 0.05 ns on every input port. The clock ramp drives the dlclkp_1 CLK
+pin directly, as OpenSTA's propagated clock sees it. One ngspice session runs the whole
+stimulus with a step bound of 2 ps and writes every probed net at each time point.
+
+The stimulus is fixed. Its clock period is 2.5 ns, a quarter of the SDC's, because every net
+of the counter settles within 0.7 ns of its clock edge and an unconstrained arrival does not
+depend on the period. The ports move as the table below gives them.
+
+| clock edge | `rst_n` | `en` | count after the edge |
+|---|---|---|---|
+| before edge 1 | low from time zero, released 0.625 ns before edge 1 | high | 0 |
+| 1 to 16 | high | high | 1 to 15, then 0 |
+| 17 | high | low, from 0.625 ns before the edge to 0.625 ns before edge 18 | 0 (gated) |
+| 18 | high | high | 1 |
+
+Cycle k runs from the clock port's threshold crossing of edge k to that of edge k + 1, the last
+to the end of the run. Each probed net must lie within 10 % of VDD of a rail at both ends of
+every cycle. A net that ends a cycle at its other level has settled there, and its arrival is
+its last crossing of the output threshold of that edge, from the clock port's crossing. A net
+that leaves its rail by more than 10 % of VDD and comes back within the cycle has glitched. It
+is listed with its depth and the times at which it passed the 10 % level, and is never judged
+as an edge.
+
+The endpoints are the data pins of every flop and every output port. For each settled edge of
+an endpoint, the edges of the flop outputs in its fan-in are applied in the order in which they
+arrived, and the endpoint's function is evaluated from the written library after each one. The
+last edge after which its value changed is the launching edge. The evaluated levels must equal
+the measured ones before and after, or the check fails. OpenSTA then reports each path once
+with the counter's SDF annotated and once with its own delay calculation (`sta/paths.tcl`,
+`report_checks -unconstrained -rise_through Q -fall_to D` and the other combinations). No setup
+arc is written yet, so every path is unconstrained. The reported path must pass the launching
+pin's edge and end at the endpoint's edge. Every occurrence of a path, in every cycle, must lie
+within 10 % of the ngspice arrival with either calculation. OpenSTA's worst arrival at each
+endpoint edge, which runs through both `when` states of an xor2_1 and through glitches, is
+printed for information only.
+
+One flop stage is also held against its written table. The flop that drives `q[0]` is timed in
+the same run from its CLK pin's input threshold to Q's output threshold, at its CLK pin's
+measured slew and at the load of its real fanout as the SDF writer sums it. Each edge must lie
+within 5 % or 2 ps, whichever is larger, of `cell_rise` or `cell_fall` interpolated there, so
+that a load scaled wrongly or an edge swapped in the deck writer is caught.
+
+The run folder keeps a hash of the deck and the subcircuits. While they are unchanged, a later
+check reads the stored run again and says so, which lets the tests judge planted copies of the
+SDF without a second transistor-level run.
 
 ## 4. Cells
 
