@@ -229,6 +229,49 @@ measured slew and at the load of its real fanout as the SDF writer sums it. Each
 within 5 % or 2 ps, whichever is larger, of `cell_rise` or `cell_fall` interpolated there, so
 that a load scaled wrongly or an edge swapped in the deck writer is caught.
 
+The figures below come from run P of the CI budget. The run timed 63 settled edges on 16 paths, and
+OpenSTA gave the same arrival with the SDF and with its own delay calculation on every path.
+Every data path is launched by `q[0]`'s flop, because the count's lowest bit moves on every
+edge. The worst error is -1.88 % (`_19_/D` rise in cycle 7, 654.2 ps in ngspice against 641.9 ps),
+against the bound of 10 %.
+
+The table gives each path with its arrivals. A range covers the cycles in which the path settled.
+
+| launch | endpoint | cycles | ngspice (ps) | OpenSTA with SDF (ps) | OpenSTA own (ps) | worst error |
+|---|---|---|---|---|---|---|
+| `_16_/Q` rise | `_16_/D` fall | 9 | 419.6 to 420.7 | 421.6 | 421.6 | +0.47 % |
+| `_16_/Q` fall | `_16_/D` rise | 8 | 498.0 to 499.4 | 504.3 | 504.3 | +1.26 % |
+| `_16_/Q` rise | `_17_/D` fall | 4 | 441.1 | 442.6 | 442.6 | +0.34 % |
+| `_16_/Q` rise | `_17_/D` rise | 5 | 476.0 to 477.1 | 479.2 | 479.2 | +0.67 % |
+| `_16_/Q` rise | `_18_/D` fall | 2 | 555.1 to 555.2 | 554.6 | 554.6 | -0.10 % |
+| `_16_/Q` rise | `_18_/D` rise | 2 | 529.4 to 530.8 | 534.3 | 534.3 | +0.92 % |
+| `_16_/Q` rise | `_19_/D` fall | 1 | 599.2 | 601.0 | 601.0 | +0.30 % |
+| `_16_/Q` rise | `_19_/D` rise | 1 | 654.2 | 641.9 | 641.9 | -1.88 % |
+| `_16_/Q` fall | `q[0]` fall | 8 | 457.3 to 459.2 | 461.1 | 461.1 | +0.84 % |
+| `_16_/Q` rise | `q[0]` rise | 9 | 398.1 to 399.0 | 398.3 | 398.3 | -0.18 % |
+| `_17_/Q` fall | `q[1]` fall | 4 | 454.6 to 454.8 | 454.3 | 454.3 | -0.10 % |
+| `_17_/Q` rise | `q[1]` rise | 4 | 391.2 to 391.5 | 390.8 | 390.8 | -0.17 % |
+| `_18_/Q` fall | `q[2]` fall | 2 | 445.8 to 445.9 | 445.6 | 445.6 | -0.07 % |
+| `_18_/Q` rise | `q[2]` rise | 2 | 382.3 to 382.4 | 381.4 | 381.4 | -0.27 % |
+| `_19_/Q` fall | `q[3]` fall | 1 | 450.9 | 450.3 | 450.3 | -0.12 % |
+| `_19_/Q` rise | `q[3]` rise | 1 | 388.2 | 386.5 | 386.5 | -0.45 % |
+
+Twelve glitches were listed and not judged. Cycle k holds the count reached at edge k. In
+cycles 2, 6, 10 and 14 (counts 1 to 2, 5 to 6, 9 to 10 and 13 to 14) `_17_/D`, the xor2_1 of
+`q[0]` and `q[1]`, falls to 0.40 V and is back above 1.62 V 164 ps later. In cycles 4, 8, 12
+and 16 it rises to 0.57 V. `_19_/D` falls through its whole swing to -0.24 V for 239 ps in
+cycle 8 and rises to 1.67 V in cycle 16, and `_18_/D` dips to 1.62 V in cycles 4 and 12.
+OpenSTA's worst arrival at an endpoint lies up to 31 % over the latest settled edge there
+(`_17_/D` fall, 576.1 ps through `q[0]` falling, against 441.1 ps), as the design review found.
+In the flop stage (`_16_`, CLK to Q at 63.8 ps of CLK slew into 12.96 fF) the table lies up to
+4.55 ps under ngspice on the rise (284.47 ps against 289.02 ps) and up to 2.45 ps under on the
+fall, against bounds of 14.45 and 17.49 ps.
+
+The step bound was tried by hand on the stored deck. Run again at 1 ps, no arrival moved by more
+than 0.141 ps and no stage delay by more than 0.05 ps. At 5 ps the largest move was 1.04 ps, and
+two of the shallow glitches were not seen. The same check at the SDC's period of 10 ns gave the
+same 126 rows within 0.68 ps.
+
 The run folder keeps a hash of the deck and the subcircuits. While they are unchanged, a later
 check reads the stored run again and says so, which lets the tests judge planted copies of the
 SDF without a second transistor-level run.

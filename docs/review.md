@@ -14,7 +14,7 @@ The table gives, for each finding, the test or run that covers it.
 | DR-1 measures timed from the setup edge | `engine::every_measure_is_anchored_at_the_event` (every `when` measure has `td=$&tpre`, every min/max starts at its crossing); `alcurve sim` refuses a point whose input threshold crossing is more than 0.1 ps from the ramp's own (`measure::tests::tin_off_the_ramp_fails`; rise and fall events run in `engine::ideal_cell_tables_match_the_closed_form`); `qpre` within 1 % of VDD (`measure::tests::state_before_event_within_one_percent`) | built |
 | DR-2 the library decided misses it could not see | `alcurve lib` writes every edge except those listed by name; `assemble::tests::a_listed_edge_is_left_out`, `an_edge_neither_written_nor_listed_fails`, `a_listed_edge_that_is_written_fails`, `a_cell_with_every_edge_listed_fails`, `a_row_naming_no_arc_fails` | built |
 | DR-3 unseen points were the refinement's own points | `alcurve direct` draws 24 points an arc with a fixed seed (6 off the grid in slew only, 6 in load only, 8 in both, 2 in the last slew interval, 2 in the last load interval), each off-grid coordinate at least 1 % of its interval from every grid and refine value of its axis, and checks every point before the deck is written: `direct::tests::a_point_within_the_margin_of_a_grid_value_is_refused`, `a_refine_point_is_refused`, `grid_points_and_outside_points_are_refused`, `the_draw_covers_every_kind_and_both_last_intervals`, `the_draw_keeps_clear_of_refine_points`. The runs also keep clear of the 84 refine points an arc that the cell files list | built |
-| DR-4 no clock gate in the counter, ideal clock in STA | the counter is mapped with `synth`, `clockgate`, `dfflibmap` and `abc` and must hold exactly one dlclkp_1 (`counter::planted_netlists_fail_the_check`, cases `no_clock_gate` and `two_clock_gates`); `sta/counter.sdc` propagates the clock through GCLK and gives every input 0.05 ns, and `alcurve sdf` reads the same slew and port load from it (`sdf::tests::sdc_gives_slew_and_load`, `sdc_in_another_form_fails`); the SDF writer extrapolates from the end interval and names each such lookup (`sdf::a_point_beyond_the_grid_is_extrapolated_and_named`, `interp::tests::extended_beyond_each_end_takes_the_end_interval`); `alcurve check sta` compares the SDF with OpenSTA timing the netlist without `read_sdf`. The ngspice deck of the counter takes the same SDC with the whole-path check | built, but for the ngspice deck (`release3:timed-paths`) |
+| DR-4 no clock gate in the counter, ideal clock in STA | the counter is mapped with `synth`, `clockgate`, `dfflibmap` and `abc` and must hold exactly one dlclkp_1 (`counter::planted_netlists_fail_the_check`, cases `no_clock_gate` and `two_clock_gates`); `sta/counter.sdc` propagates the clock through GCLK and gives every input 0.05 ns, and `alcurve sdf` reads the same slew and port load from it (`sdf::tests::sdc_gives_slew_and_load`, `sdc_in_another_form_fails`); the SDF writer extrapolates from the end interval and names each such lookup (`sdf::a_point_beyond_the_grid_is_extrapolated_and_named`, `interp::tests::extended_beyond_each_end_takes_the_end_interval`); `alcurve check sta` compares the SDF with OpenSTA timing the netlist without `read_sdf`. The ngspice deck of `alcurve check paths` takes the same SDC: its input slew on every input port and its load on every output port (`paths::the_deck_loads_each_port_with_the_sdc_load`, `paths::tests::the_clock_is_read_from_the_sdc`) | built |
 | DR-5 derate the wrong way round | `liberty::header::tests::derate_half_ramp` (derate 0.5, thresholds 30/70, hand values); `engine::derate_half_header_ramp_in_the_deck`; `engine::ideal_cell_tables_match_the_closed_form` (every rise and fall threshold different, derate 0.6, each NLDM entry of an ideal RC cell against the closed-form ramp response to 0.5 %) | built |
 | DR-6 a failed run shipped as a smaller library | `alcurve sim` fails naming cell, arc, edge, slew and load: `measure::tests::one_point_short_fails`, `failed_value_fails_naming_point`, `solver_error_names_the_next_point`, `glitch_just_past_the_limit_fails`, `unsettled_window_fails`, `session_cut_short_fails`; a non-zero exit of ngspice fails the session | built |
 | DR-7 internal energy low by 0.01·C·VDD² | the window ends where every switching output has entered 1 % of its rail (or at the ramp's end, if later), and C_load x VDD x v_out there is taken off for each output that rose: `power::tests::rise_less_its_load_by_hand`, `fall_keeps_its_whole_supply_energy`, `two_outputs_one_rising`; the window rule: `measure::tests::window_closing_before_an_output_settles_fails`, `missing_or_garbled_supply_measure_fails`, `garbled_output_levels_fail`; `alcurve check energy` runs both edges of each cell's first arc again at the largest load, at the fastest and slowest slew, with a window three times as long: 28 points, the largest move 0.25 fJ (dfrtp_4 CLK->Q rise, slew 10 ps, 551 fF) against 2 fJ (`alcurve check energy` in run G of the CI budget, commit c87b3d1, 2026-12-20) | built |
@@ -43,7 +43,7 @@ Release 2. Three lie in parts that later issues build, and their rows stand in `
 
 | finding | test or run | status |
 |---|---|---|
-| DR-16 timed paths compared with a path the counter never drives | not built yet: the whole-path check | open (`release3:timed-paths`) |
+| DR-16 timed paths compared with a path the counter never drives | `alcurve check paths` (step `check-paths` of `make check`) times each settled edge of every flop data pin and output port in one transistor-level run of the mapped counter, finds its launching flop edge from the written functions, and asks OpenSTA for that path alone, with and without the SDF. Glitches are listed and never judged. Tests: `paths::tests::settled_edges_and_glitches_are_told_apart`, `a_small_dip_is_no_glitch_and_an_unsettled_net_fails`, `the_last_source_edge_that_moves_the_endpoint_launches_it`, `the_later_of_two_source_edges_launches_a_nand_in_either_order`, `ten_percent_of_the_ngspice_arrival_is_the_bound`, `the_worst_path_is_found_in_either_order`, `a_missing_or_garbled_report_fails`, `an_ngspice_failure_fails`; `paths::a_flop_delay_thirty_percent_late_in_the_sdf_fails_its_paths`. In run P of the CI budget it timed 63 settled edges on 16 paths; the worst error was −1.88 % (`_16_/Q` rise to `_19_/D` rise in cycle 7, 641.9 ps against 654.2 ps in ngspice), 12 glitches were listed, and OpenSTA's worst arrival lay up to 31 % over the settled edges (`_17_/D` fall, 576.1 ps against 441.1 ps) | built |
 | DR-17 negative fall energies refused | a negative internal energy is written as it is, and only a failed window or measure is refused: `power::tests::negative_energy_is_kept`; `written_library::negative_energy_is_written_as_it_is` (dfrtp_4 RESET_B rise_power at 10 ps, written negative and equal to the mean of its runs); `energy::inv_1_fastest_fall_returns_charge_to_vpwr` (inv_1 Y fall_power from A at 10 ps and 0.5 fF is written negative, −1.896 fJ in the library of `alcurve sim` and `alcurve lib`, 2026-12-20) | built |
 | DR-18 Icarus and SDF COND | COND in the `sdf_cond` form for OpenSTA only; Icarus reads `counter_icarus.sdf`, one IOPATH a pin pair at the slower state on each edge (`sdf::copy_without_cond_carries_the_slower_state_on_each_edge`); `alcurve check icarus` fails on any SDF ERROR or WARNING line (`icarus::tests::sdf_complaints_are_found`, `counter_sdf::icarus_fails_on_an_instance_it_cannot_find`) and on a copy with COND (`counter_sdf::icarus_refuses_a_copy_with_cond`), measures the flop that drives q[0] and one xor2_1 against the SDF within 1 ps (`icarus::tests::one_ps_is_the_bound`), and runs again with the flop's IOPATH 10 ps later, which must move its delay by 10 ps (`icarus::tests::the_shifted_run_must_move_the_flop`, `the_shift_lands_on_the_flop_posedge_iopath`). `alcurve check sta` reads the copy too and finds both `when` arcs annotated by each plain IOPATH (`sta::tests::annotation_is_every_arc_the_sdf_names`). The failing case was run again here on the image of `alcurve check icarus` (2026-12-20): annotated with the full SDF, Icarus printed nothing and xor2_1 `_12_` kept its specify `ifnone` figures (B to X 162.0 ps rise and 140.0 ps fall, against 87.9 and 96.1 ps in the SDF); with `COND !B` it printed `SDF ERROR ... Invalid/malformed COND` | built |
 | DR-19 input pin energy counted twice | each output group holds the event less its related input's no-output group at the same slew and edge: `power::tests::input_group_is_the_mean_of_its_states` (both orders), `input_group_refuses_unequal_or_missing_runs`; `energy::tests::capture_sums_the_input_and_both_outputs`, `missing_or_garbled_groups_fail`; `alcurve check energy` holds the input's group plus the output groups against one simulated event at 28 points within 2 fJ (dfrtp_4 at 551 fF and 10 ps: CLK rise 6.527 fJ plus Q rise 27.868 fJ against 34.645 fJ; `alcurve check energy` in run G of the CI budget, commit c87b3d1, 2026-12-20) | built |
@@ -81,11 +81,13 @@ once with `PATH=/usr/local/bin:/usr/bin:/bin` and once with the usual PATH (both
 
 ## 6. Changes of Release 3
 
-Runs made while the support cells were built changed three parts of the plan. Each change is
-listed below with its test or run.
+Runs made while the support cells were built changed three parts of the plan, and the timed
+paths two more. Each change is listed below with its test or run.
 
 | change | test or run | status |
 |---|---|---|
 | the support cells are refined apart from the central cells, on the delay and transition of their tables, with a budget of their own of 64 points a table (1152 over 18 edges); the plan had kept them on the kit's 7x7 grids, where signoff's between-point check gave nand2_1 A->Y fall 5.8 % from ngspice | `refine::tests::nldm_figures_by_hand` (a rise, a fall and a derate of one half by hand; a missing level, a short list and an unknown edge fail); `engine::when_arcs_run_on_their_own_grids`; signoff arcs on the four cells, every delay and slew item passed on and between grid points (`signoff run signoff/alcurve.toml --only arcs,liberty,logic`, 2026-12-20) | built |
 | a gate's input is also taken in the states in which it switches the output (`follow_states`), and the largest mean is written; the plan took every input where it switches no output, which gave nand2_1 A 1.443 fF against 2.056 fF with B high | `cells::tests::follow_states_run_after_the_held_ones` (order and flags of the runs; a follow state equal to a held one, one that leaves the pin high, and one on a pin that always follows are refused); `engine::a_follow_state_echoes_no_output_to_hold`; `tables::tests::largest_mean_state_is_written_whole`; signoff arcs: nand2_1 and nor2_1 capacitance items, the written figure at the top of ngspice's range over the states (nand2_1 A 2.056 fF against 1.421 to 2.057 fF) | built |
 | an NLDM-only cell is measured at the header's thresholds alone; on the full ladder xor2_1's A fall with B low crossed the 95 % level twice (a dip to 1.674 V by coupling, then 1.973 V before the fall) and was refused as a glitch | `refine::tests::nldm_figures_by_hand` (the levels of an NLDM-only cell are 20, 50 and 80 %); the sim step of `make check`, whose xor2_1 run holds the glitch measure at each threshold | built |
+| the transistor-level run of the counter clocks at 2.5 ns, a quarter of the SDC's 10 ns, since an unconstrained arrival does not depend on the period and the run's cost grows with its length (4 min 27 s at 10 ns against 1 min 20 s, one core) | the same check with the period set to the SDC's 10 ns, run by hand on 2026-12-20, gave the same 126 rows within 0.68 ps; the stimulus test `paths::tests::the_stimulus_counts_gates_one_edge_and_counts_again` | built |
+| the launching edge of a settled endpoint edge is found from the written functions of its fan-in, with the flop output edges applied in the order they arrived, rather than from a table of counts; the evaluated levels must equal the measured ones before and after | `paths::tests::the_last_source_edge_that_moves_the_endpoint_launches_it`, `the_later_of_two_source_edges_launches_a_nand_in_either_order`; the check-paths step, where every one of the 63 settled edges passed that test | built |
