@@ -1254,6 +1254,14 @@ alcurve end
         assert!(format!("{:#}", events(&w, "y", &[1e-9], 20e-9, &levels()).unwrap_err()).contains("net y was not probed"));
     }
 
+    #[test]
+    fn a_net_within_a_tenth_of_vdd_of_its_rail_is_settled() {
+        for (volts, ok) in [(0.179, true), (0.181, false), (1.621, true), (1.619, false)] {
+            let w = waves(&[("d", &[(0.0, volts), (20.0, volts)])]);
+            assert_eq!(events(&w, "d", &[1e-9, 10e-9], 20e-9, &levels()).is_ok(), ok, "{volts} V");
+        }
+    }
+
     fn xor_design() -> (Netlist, Written) {
         let written = Written::from_text(include_str!("../../tests/cases/sdf/chain.lib"), "chain.lib").unwrap();
         let pins = |pairs: &[(&str, &str)]| pairs.iter().map(|(p, n)| (p.to_string(), n.to_string())).collect();
