@@ -585,6 +585,21 @@ pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample) 
     Ok(Deck { text: fill(CELL_TEMPLATE, &values)?, edges, pincaps, inputs, leakages })
 }
 
+/// Title, models (file and section), netlist, scale, options and
+/// temperature, as every deck opens.
+pub(crate) fn opening_values(header: &Header, [models, section, netlist, scale, options]: [&str; 5], title: &str) -> BTreeMap<&'static str, String> {
+    let mut values: BTreeMap<&'static str, String> = BTreeMap::new();
+    values.insert("title", title.to_string());
+    values.insert("models", models.to_string());
+    values.insert("section", section.to_string());
+    values.insert("netlist", netlist.to_string());
+    values.insert("scale", scale.to_string());
+    let options = if options.trim().is_empty() { String::new() } else { format!(".options {}", options.trim()) };
+    values.insert("options", options);
+    values.insert("temp", format!("{}", header.operating_conditions.temperature));
+    values
+}
+
 /// What every deck of a cell opens with: title, models, netlist, options,
 /// supplies from the header's voltage map, one PWL source an input, and the
 /// cell as xdut.
@@ -624,15 +639,7 @@ pub(crate) fn head_values(setup: &Setup, cell: &CellDesc, title: &str) -> Result
         .collect::<Vec<_>>()
         .join("\n");
 
-    let mut values: BTreeMap<&'static str, String> = BTreeMap::new();
-    values.insert("title", title.to_string());
-    values.insert("models", setup.models.clone());
-    values.insert("section", setup.section.clone());
-    values.insert("netlist", setup.netlist.clone());
-    values.insert("scale", setup.scale.clone());
-    let options = if setup.options.trim().is_empty() { String::new() } else { format!(".options {}", setup.options.trim()) };
-    values.insert("options", options);
-    values.insert("temp", format!("{}", header.operating_conditions.temperature));
+    let mut values = opening_values(header, [&setup.models, &setup.section, &setup.netlist, &setup.scale, &setup.options], title);
     values.insert("supplies", supplies.trim_end().to_string());
     values.insert("sources", sources);
     values.insert("dut", dut);

@@ -10,7 +10,7 @@ use anyhow::{Context, Result, bail};
 use crate::data::netlist::Netlist;
 use crate::kit::Subcircuit;
 use crate::liberty::header::Header;
-use crate::simulation::deck::{fill, seconds};
+use crate::simulation::deck::{fill, opening_values, seconds};
 
 pub const DESIGN_TEMPLATE: &str = include_str!("../../templates/design.sp");
 
@@ -184,15 +184,8 @@ pub fn design_deck(
         bail!("transient stop {} s and step bound {} s", transient.stop, transient.tmax);
     }
 
-    let mut values: BTreeMap<&str, String> = BTreeMap::new();
-    values.insert("title", format!("alcurve design {} {}", netlist.module, header.operating_conditions.name));
-    values.insert("models", setup.models.clone());
-    values.insert("section", setup.section.clone());
-    values.insert("netlist", setup.netlist.clone());
-    values.insert("scale", setup.scale.clone());
-    let options = if setup.options.trim().is_empty() { String::new() } else { format!(".options {}", setup.options.trim()) };
-    values.insert("options", options);
-    values.insert("temp", format!("{}", header.operating_conditions.temperature));
+    let title = format!("alcurve design {} {}", netlist.module, header.operating_conditions.name);
+    let mut values = opening_values(header, [&setup.models, &setup.section, &setup.netlist, &setup.scale, &setup.options], &title);
     values.insert("supplies", supplies.join("\n"));
     values.insert("sources", source_lines.join("\n"));
     values.insert("loads", loads.join("\n"));
