@@ -229,11 +229,11 @@ measured slew and at the load of its real fanout as the SDF writer sums it. Each
 within 5 % or 2 ps, whichever is larger, of `cell_rise` or `cell_fall` interpolated there, so
 that a load scaled wrongly or an edge swapped in the deck writer is caught.
 
-The figures below come from run P of the CI budget. The run timed 63 settled edges on 16 paths, and
-OpenSTA gave the same arrival with the SDF and with its own delay calculation on every path.
-Every data path is launched by `q[0]`'s flop, because the count's lowest bit moves on every
-edge. The worst error is -1.88 % (`_19_/D` rise in cycle 7, 654.2 ps in ngspice against 641.9 ps),
-against the bound of 10 %.
+The figures below come from run P of the CI budget. The run timed 63 settled edges on 16
+paths, and OpenSTA gave the same arrival with the SDF and with its own delay calculation on
+every path. Every data path is launched by `q[0]`'s flop, because the count's lowest bit moves
+on every edge. The worst error is -1.88 % (`_19_/D` rise in cycle 7, 654.2 ps in ngspice
+against 641.9 ps), against the bound of 10 %.
 
 The table gives each path with its arrivals. A range covers the cycles in which the path settled.
 

@@ -16,7 +16,7 @@ with the last commit of the energy issue beside it (run J), and the runs that ad
 SDF and Verilog models (runs M and N). Runs O and P add the timed paths of the counter, and run
 O' is the last commit of the SDF issue beside run O. Runs F and G, runs D' and H, runs I and J,
 and runs O and O' ran side by side on other cores of the same machine. Runs M and N overlapped
-for 330 s, and run P overlapped runs O and O' for its first 35 and 55 minutes.
+for 330 s, and run P overlapped runs O and O' for its first 9 and 25 minutes.
 
 | run | commit | cores | PATH | beside it | total | result |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ for 330 s, and run P overlapped runs O and O' for its first 35 and 55 minutes.
 | N | fc3d72f (45c186c, a shared table reader, `make` writing the models and the SDF, docs) | 2 | `/usr/local/bin:/usr/bin:/bin` | run M for its first 330 s | 1130 s | green, SIGNOFF OPEN |
 | O' | 37db568, the last of the SDF issue | 2 | `/usr/local/bin:/usr/bin:/bin` | run O, then run P | 3652 s | red: signoff's lock check found no copy of the corners' locked limits file |
 | O | 6799246, the timed paths | 2 | `/usr/local/bin:/usr/bin:/bin` | run O', then run P | 3705 s | red, for the same lock check alone |
-| P | bbc97bf (6799246, the corners' limits file copied from the lock, the check in named steps, docs) | 2 | `/usr/local/bin:/usr/bin:/bin` | runs O and O', then alone | P_TOTAL | P_RESULT |
+| P | bbc97bf (6799246, the corners' limits file copied from the lock, the check in named steps, docs) | 2 | `/usr/local/bin:/usr/bin:/bin` | runs O and O', then alone | 3704 s | green, SIGNOFF OPEN |
 
 Runs D' and H put a virtual environment first on the PATH because cfa9d94 installs matplotlib
 with pip into whatever python3 the PATH gives, and Debian's python3 refuses that. The earlier
@@ -46,29 +46,29 @@ H ran the same steps on the same seven cells.
 
 | step | command | P | O | O' | M | I | J | F | H | D' |
 |---|---|---|---|---|---|---|---|---|---|---|
-| build | `cargo build --release --locked` (cold, crates fetched into the clone) | P_build | 133 s | 145 s | 54 s | 54 s | 50 s | 48 s | 46 s | 38 s |
-| rc | `alcurve rc` (one session, 4 points) | P_rc | 10 s | 12 s | 3 s | 3 s | 3 s | 4 s | 4 s | 3 s |
-| sim | `alcurve sim` (J, F, H: the six central cells and buf_2 in seven sessions, 1463 grid runs of every side state, 31 pin capacitance runs, 314 input energy events, 90 leakage runs; I: eleven sessions, with 1198 runs of the four support cells; D': 981 grid and pin capacitance runs and 56 corner runs) | P_sim | 735 s | 740 s | 232 s | 233 s | 211 s | 214 s | 203 s | 117 s |
-| direct | `alcurve direct` on the six central cells (648 runs; D': 408) | P_direct | 221 s | 237 s | 75 s | 74 s | 72 s | 75 s | 71 s | 47 s |
-| lib | `alcurve lib` | P_lib | 1 s | 1 s | 0 s | 1 s | 0 s | 1 s | 0 s | 1 s |
-| verilog | `alcurve verilog` (eleven models) | P_verilog | 0 s | 0 s | 0 s | | | | | |
-| counter | `scripts/counter.sh all` (Yosys mapping, its check, the Icarus testbench) | P_counter | 1 s | 0 s | 1 s | 0 s | | | | |
-| sdf | `alcurve sdf` (12 instances, 27 arcs) | P_sdf | 0 s | 1 s | 0 s | | | | | |
-| check-sta | `alcurve check sta` (four OpenSTA runs) | P_check-sta | 1 s | 0 s | 0 s | | | | | |
-| check-icarus | `alcurve check icarus` (one compile, two runs) | P_check-icarus | 0 s | 0 s | 0 s | | | | | |
-| check-paths | `alcurve check paths` (one ngspice session of the counter, 19 cycles, two OpenSTA runs) | P_check-paths | 117 s | | | | | | | |
-| check-energy | `alcurve check energy` (I: eleven sessions, 44 points; J, F, H: seven sessions, 28 points; a window three times as long, with every side state) | P_check-energy | 90 s | 84 s | 24 s | 26 s | 18 s | 19 s | 17 s | |
-| datasheet | `alcurve datasheet` | P_datasheet | 1 s | 1 s | 1 s | 0 s | 0 s | 0 s | 0 s | |
-| check-ecsm | `alcurve check ecsm` (17 edges, 5304 comparisons) | P_check-ecsm | 1 s | 1 s | 0 s | 1 s | 1 s | 0 s | 1 s | 0 s |
-| playback | `alcurve check playback` (17 edges, 861 points in six sessions) | P_playback | 1186 s | 1169 s | 364 s | 329 s | 343 s | 360 s | 332 s | 340 s |
-| check-tmax | `alcurve check tmax --cell sky130_fd_sc_hd__dfrtp_4` (12 runs at half TMAX; D': 6) | P_check-tmax | 30 s | 34 s | 11 s | 9 s | 9 s | 9 s | 9 s | 6 s |
-| plots | `scripts/plot_ecsm.py` (I: 113 PNG files; J: 59) | P_plots | 115 s | 129 s | 29 s | 31 s | 17 s | 17 s | 16 s | 16 s |
-| plot-energy | `scripts/plot_energy.py` (6 PNG files) | P_plot-energy | 23 s | 24 s | 6 s | 6 s | 4 s | 3 s | 4 s | |
-| cargo-test | `cargo test --release --locked` (with the leakage window test, 12 s) | P_cargo-test | 165 s | 158 s | 61 s | 51 s | 44 s | 42 s | 43 s | 17 s |
-| signoff | `signoff run signoff/alcurve.toml`; `doubled_length_dfrtp4` simulates dfrtp_4 again (I: eleven cells and six faults; the others five faults) | P_signoff | 841 s (red) | 872 s (red) | 294 s | 265 s | 242 s | 228 s | 221 s | 143 s |
-| histo | `alcurve histo` (P and O: five sources; the others four) | P_histo | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
-| plot-histo | `scripts/plot_histograms.py` (P and O: 7 PNG files; the others 6) | P_plot-histo | 13 s | 15 s | 4 s | 4 s | 3 s | 3 s | 4 s | 4 s |
-| total | `.ci/run`, set-up included | P_TOTAL | 3705 s | 3652 s | 1168 s | 1097 s | 1028 s | 1032 s | 982 s | 740 s |
+| build | `cargo build --release --locked` (cold, crates fetched into the clone) | 149 s | 133 s | 145 s | 54 s | 54 s | 50 s | 48 s | 46 s | 38 s |
+| rc | `alcurve rc` (one session, 4 points) | 15 s | 10 s | 12 s | 3 s | 3 s | 3 s | 4 s | 4 s | 3 s |
+| sim | `alcurve sim` (J, F, H: the six central cells and buf_2 in seven sessions, 1463 grid runs of every side state, 31 pin capacitance runs, 314 input energy events, 90 leakage runs; I: eleven sessions, with 1198 runs of the four support cells; D': 981 grid and pin capacitance runs and 56 corner runs) | 756 s | 735 s | 740 s | 232 s | 233 s | 211 s | 214 s | 203 s | 117 s |
+| direct | `alcurve direct` on the six central cells (648 runs; D': 408) | 249 s | 221 s | 237 s | 75 s | 74 s | 72 s | 75 s | 71 s | 47 s |
+| lib | `alcurve lib` | 1 s | 1 s | 1 s | 0 s | 1 s | 0 s | 1 s | 0 s | 1 s |
+| verilog | `alcurve verilog` (eleven models) | 0 s | 0 s | 0 s | 0 s | | | | | |
+| counter | `scripts/counter.sh all` (Yosys mapping, its check, the Icarus testbench) | 1 s | 1 s | 0 s | 1 s | 0 s | | | | |
+| sdf | `alcurve sdf` (12 instances, 27 arcs) | 0 s | 0 s | 1 s | 0 s | | | | | |
+| check-sta | `alcurve check sta` (four OpenSTA runs) | 1 s | 1 s | 0 s | 0 s | | | | | |
+| check-icarus | `alcurve check icarus` (one compile, two runs) | 0 s | 0 s | 0 s | 0 s | | | | | |
+| check-paths | `alcurve check paths` (one ngspice session of the counter, 19 cycles, two OpenSTA runs) | 132 s | 117 s | | | | | | | |
+| check-energy | `alcurve check energy` (I: eleven sessions, 44 points; J, F, H: seven sessions, 28 points; a window three times as long, with every side state) | 94 s | 90 s | 84 s | 24 s | 26 s | 18 s | 19 s | 17 s | |
+| datasheet | `alcurve datasheet` | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | 0 s | 0 s | |
+| check-ecsm | `alcurve check ecsm` (17 edges, 5304 comparisons) | 0 s | 1 s | 1 s | 0 s | 1 s | 1 s | 0 s | 1 s | 0 s |
+| playback | `alcurve check playback` (17 edges, 861 points in six sessions) | 1265 s | 1186 s | 1169 s | 364 s | 329 s | 343 s | 360 s | 332 s | 340 s |
+| check-tmax | `alcurve check tmax --cell sky130_fd_sc_hd__dfrtp_4` (12 runs at half TMAX; D': 6) | 31 s | 30 s | 34 s | 11 s | 9 s | 9 s | 9 s | 9 s | 6 s |
+| plots | `scripts/plot_ecsm.py` (I: 113 PNG files; J: 59) | 119 s | 115 s | 129 s | 29 s | 31 s | 17 s | 17 s | 16 s | 16 s |
+| plot-energy | `scripts/plot_energy.py` (6 PNG files) | 19 s | 23 s | 24 s | 6 s | 6 s | 4 s | 3 s | 4 s | |
+| cargo-test | `cargo test --release --locked` (with the leakage window test, 12 s) | 152 s | 165 s | 158 s | 61 s | 51 s | 44 s | 42 s | 43 s | 17 s |
+| signoff | `signoff run signoff/alcurve.toml`; `doubled_length_dfrtp4` simulates dfrtp_4 again (I: eleven cells and six faults; the others five faults) | 682 s | 841 s (red) | 872 s (red) | 294 s | 265 s | 242 s | 228 s | 221 s | 143 s |
+| histo | `alcurve histo` (P and O: five sources; the others four) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
+| plot-histo | `scripts/plot_histograms.py` (P and O: 7 PNG files; the others 6) | 9 s | 13 s | 15 s | 4 s | 4 s | 3 s | 3 s | 4 s | 4 s |
+| total | `.ci/run`, set-up included | 3704 s | 3705 s | 3652 s | 1168 s | 1097 s | 1028 s | 1032 s | 982 s | 740 s |
 
 ## 3. Against the aim and the slower machine
 
@@ -80,7 +80,9 @@ steps moved by up to 3 % either way between the two runs. The review's machine r
 of run O', in 2761 s, so the estimate for it is 2761 s x 3705 / 3652 = 2801 s (47 minutes),
 under the budget of 60 minutes and past the aim of 45. Runs O and O' both failed signoff's lock check
 alone, because the locked limits file of the ss and ff corners had no copy in the project. Run
-P carries the copy. P_PARAGRAPH
+P carries the copy and was green in 3704 s, with signoff OPEN on the edfxtp_1 energy 'tool:' row
+alone. It ran beside the other two for its first 25 minutes and alone after that, and its
+check-paths step took 132 s.
 
 Runs M and N add the Verilog models, the SDF of the counter and the OpenSTA and Icarus checks.
 Each of the four new steps took under a second, and the counter step 1 s. The rest of the rise
