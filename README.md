@@ -203,8 +203,8 @@ depend on the period. The ports move as the table below gives them.
 | 18 | high | high | 1 |
 
 Cycle k runs from the clock port's threshold crossing of edge k to that of edge k + 1, the last
-to the end of the run. Each probed net must lie within 10 % of VDD of a rail at both ends of
-every cycle. A net that ends a cycle at its other level has settled there, and its arrival is
+to the end of the run. Each probed net other than a clock must lie within 10 % of VDD of a rail
+at both ends of every cycle. A net that ends a cycle at its other level has settled there, and its arrival is
 its last crossing of the output threshold of that edge, from the clock port's crossing. A net
 that leaves its rail by more than 10 % of VDD and comes back within the cycle has glitched. It
 is listed with its depth and the times at which it passed the 10 % level, and is never judged
