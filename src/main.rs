@@ -11,14 +11,16 @@ use alcurve::data::cells::{self, CellDesc};
 use alcurve::data::ladder;
 use alcurve::data::raw::{RawCell, SideStates};
 use alcurve::kit::{self, Kit};
-use alcurve::liberty::header::Header;
+use alcurve::liberty::header::{Header, Reading};
 use alcurve::liberty::parse::parse_liberty;
+use alcurve::liberty::read::read_library;
 use alcurve::library::assemble;
 use alcurve::library::power;
 use alcurve::library::tables;
 use alcurve::project::{self, PendingRow, Settings};
 use alcurve::proofs::direct::{self, DirectCell};
 use alcurve::proofs::ecsm;
+use alcurve::proofs::nldm;
 use alcurve::proofs::energy;
 use alcurve::proofs::histo;
 use alcurve::proofs::playback::{self, PlaybackEdge};
@@ -595,6 +597,31 @@ fn edge_ecsm(
         .with_context(|| "not in the written library, and not listed in signoff/pending".to_string())
 }
 
+/// NLDM tables of an edge and the header they were written under: from the
+/// written library, or from the raw results under the kit's header when the
+/// pending list leaves the edge out.
+fn edge_nldm(
+    context: &Inputs,
+    written: &(&alcurve::data::model::Library, &Reading),
+    raw: &RawCell,
+    arc: &cells::ArcDesc,
+    edge: cells::Sense,
+    listed: bool,
+) -> Result<(nldm::EdgeNldm, Reading)> {
+    if listed {
+        let result = raw
+            .edges
+            .iter()
+            .find(|e| e.arc == arc.name() && e.edge == edge.name())
+            .with_context(|| format!("{} {}: no raw results", arc.name(), edge.name()))?;
+        let tables = tables::edge_tables(&context.header, raw, result)?;
+        return Ok((nldm::EdgeNldm { delay: tables.delay, transition: tables.transition }, Reading::of(&context.header)));
+    }
+    let tables = nldm::from_library(written.0, &raw.cell, &arc.pin, &arc.related_pin, arc.when.as_deref(), edge)?
+        .with_context(|| format!("no {} in the written library, and not listed in signoff/pending", nldm::table_name(nldm::Kind::Delay, edge)))?;
+    Ok((tables, written.1.clone()))
+}
+
 fn check_ecsm_command(context: &Inputs, build: &Path, names: &[String]) -> Result<()> {
     let corner = context.corner.name;
     let (library, time_unit) = written_library(build, corner)?;
@@ -602,7 +629,11 @@ fn check_ecsm_command(context: &Inputs, build: &Path, names: &[String]) -> Resul
     let pending: Vec<PendingRow> = project::read_pending(&pending_text)?;
     let listed = |key: &str| pending.iter().any(|r| r.key == key);
 
+    let written = read_library(&library)?;
+    let written_header = Reading::from_library(&library).context("the written library's thresholds, derate and time unit")?;
+    let written = (&written, &written_header);
     let mut csv = String::from("cell,arc,edge,slew,load,level_v,reference_ps,model_ps,error_ps,bound_ps,listed\n");
+    let mut nldm_csv = String::from(nldm::CSV_HEADER);
     let mut failures = Vec::new();
     let mut judged = 0;
     for cell in select_ecsm(&context.cells, names)? {
@@ -643,7 +674,7 @@ fn check_ecsm_command(context: &Inputs, build: &Path, names: &[String]) -> Resul
                         }
                         let worst = ecsm::worst(&comparisons).context("no comparison")?;
                         let figure = format!(
-                            "worst {:.3} ps against a bound of {:.3} ps ({:.2} of it) at slew {} load {} level {:.4} V \
+                            "ECSM worst {:.3} ps against a bound of {:.3} ps ({:.2} of it) at slew {} load {} level {:.4} V \
                              (direct {:.2} ps, ECSM {:.2} ps); {} comparisons",
                             worst.error() * 1e12,
                             ecsm::bound(worst.reference) * 1e12,
@@ -657,8 +688,48 @@ fn check_ecsm_command(context: &Inputs, build: &Path, names: &[String]) -> Resul
                         );
                         if worst.ratio() > 1.0 {
                             misses.push(format!("out of tolerance: {figure}"));
-                        } else {
-                            println!("{name}: {figure}{}", if is_listed { "; passes now, so its pending row can go" } else { "" });
+                        }
+
+                        // the NLDM tables at the same points
+                        let (tables, header) = edge_nldm(context, &written, &raw, arc, edge.out, is_listed)?;
+                        let result = direct.edge(&arc.name(), edge.out.name())?;
+                        let nldm_comparisons = nldm::compare(&tables, &header, result, &direct.levels, edge.out)?;
+                        let mut shares = Vec::new();
+                        for c in &nldm_comparisons {
+                            nldm_csv.push_str(&format!(
+                                "{},{},{},{},{},{},{:.4},{:.4},{:.4},{:.4},{}\n",
+                                cell.cell,
+                                arc.name(),
+                                edge.out.name(),
+                                nldm::table_name(c.kind, edge.out),
+                                c.slew,
+                                c.load,
+                                c.direct * 1e12,
+                                c.table * 1e12,
+                                c.error() * 1e12,
+                                ecsm::bound(c.direct) * 1e12,
+                                is_listed
+                            ));
+                        }
+                        for kind in nldm::KINDS {
+                            let table = nldm::table_name(kind, edge.out);
+                            let worst = nldm::worst(&nldm_comparisons, kind).with_context(|| format!("{table}: no comparison"))?;
+                            let at = format!(
+                                "{table} worst {:.2} of the bound at slew {} load {} (direct {:.2} ps, table {:.2} ps, bound {:.3} ps)",
+                                worst.ratio(),
+                                worst.slew,
+                                worst.load,
+                                worst.direct * 1e12,
+                                worst.table * 1e12,
+                                ecsm::bound(worst.direct) * 1e12
+                            );
+                            if worst.ratio() > 1.0 {
+                                misses.push(format!("out of tolerance: {at}"));
+                            }
+                            shares.push(at);
+                        }
+                        if misses.is_empty() {
+                            println!("{name}: {figure}; {}{}", shares.join("; "), if is_listed { "; passes now, so its pending row can go" } else { "" });
                         }
                         Ok(misses)
                     })();
@@ -685,6 +756,9 @@ fn check_ecsm_command(context: &Inputs, build: &Path, names: &[String]) -> Resul
     std::fs::create_dir_all(csv_path.parent().unwrap())?;
     std::fs::write(&csv_path, csv)?;
     println!("comparisons in {}", csv_path.display());
+    let nldm_path = build.join("check").join(format!("nldm_{corner}.csv"));
+    std::fs::write(&nldm_path, nldm_csv)?;
+    println!("NLDM comparisons in {}", nldm_path.display());
     if judged == 0 && failures.is_empty() {
         bail!("alcurve check ecsm: no arc was judged");
     }

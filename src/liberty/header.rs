@@ -76,6 +76,49 @@ pub struct Header {
 }
 
 
+/// What a reader of the timing tables applies to them: the thresholds, the
+/// derate and the time unit.
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct Reading {
+    pub thresholds: Thresholds,
+    pub slew_derate_from_library: f64,
+    pub time_unit: Unit,
+}
+
+impl Reading {
+    /// The reading of a parsed `library` group; each attribute is required.
+    pub fn from_library(library: &Group) -> Result<Reading> {
+        let thresholds = thresholds(library)?;
+        check_thresholds(&thresholds)?;
+        Ok(Reading { thresholds, slew_derate_from_library: derate(library)?, time_unit: time_unit(library)? })
+    }
+
+    pub fn of(header: &Header) -> Reading {
+        Reading { thresholds: header.thresholds.clone(), slew_derate_from_library: header.slew_derate_from_library, time_unit: header.time_unit.clone() }
+    }
+}
+
+fn thresholds(library: &Group) -> Result<Thresholds> {
+    Ok(Thresholds {
+        input_rise: number_attribute(library, "input_threshold_pct_rise")?,
+        input_fall: number_attribute(library, "input_threshold_pct_fall")?,
+        output_rise: number_attribute(library, "output_threshold_pct_rise")?,
+        output_fall: number_attribute(library, "output_threshold_pct_fall")?,
+        slew_lower_rise: number_attribute(library, "slew_lower_threshold_pct_rise")?,
+        slew_lower_fall: number_attribute(library, "slew_lower_threshold_pct_fall")?,
+        slew_upper_rise: number_attribute(library, "slew_upper_threshold_pct_rise")?,
+        slew_upper_fall: number_attribute(library, "slew_upper_threshold_pct_fall")?,
+    })
+}
+
+fn derate(library: &Group) -> Result<f64> {
+    let slew_derate_from_library = number_attribute(library, "slew_derate_from_library")?;
+    if slew_derate_from_library <= 0.0 {
+        bail!("slew_derate_from_library: must be above 0, found {slew_derate_from_library}");
+    }
+    Ok(slew_derate_from_library)
+}
+
 impl Header {
     /// Reads the header of a Liberty text; every attribute above is required.
     pub fn from_text(text: &str) -> Result<Header> {
@@ -95,21 +138,9 @@ impl Header {
             [name] => name.clone(),
             _ => bail!("library at line {}: expected one name, found {:?}", library.line, library.args),
         };
-        let thresholds = Thresholds {
-            input_rise: number_attribute(library, "input_threshold_pct_rise")?,
-            input_fall: number_attribute(library, "input_threshold_pct_fall")?,
-            output_rise: number_attribute(library, "output_threshold_pct_rise")?,
-            output_fall: number_attribute(library, "output_threshold_pct_fall")?,
-            slew_lower_rise: number_attribute(library, "slew_lower_threshold_pct_rise")?,
-            slew_lower_fall: number_attribute(library, "slew_lower_threshold_pct_fall")?,
-            slew_upper_rise: number_attribute(library, "slew_upper_threshold_pct_rise")?,
-            slew_upper_fall: number_attribute(library, "slew_upper_threshold_pct_fall")?,
-        };
+        let thresholds = thresholds(library)?;
         check_thresholds(&thresholds)?;
-        let slew_derate_from_library = number_attribute(library, "slew_derate_from_library")?;
-        if slew_derate_from_library <= 0.0 {
-            bail!("slew_derate_from_library: must be above 0, found {slew_derate_from_library}");
-        }
+        let slew_derate_from_library = derate(library)?;
         let default_operating_conditions =
             text_attribute(library, "default_operating_conditions")?.to_string();
         let operating_conditions = operating_conditions(library, &default_operating_conditions)?;

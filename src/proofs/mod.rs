@@ -8,6 +8,7 @@ pub mod ecsm;
 pub mod energy;
 pub mod histo;
 pub mod icarus;
+pub mod nldm;
 pub mod paths;
 pub mod playback;
 pub mod rc;

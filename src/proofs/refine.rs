@@ -11,12 +11,13 @@ use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
 use crate::data::axis::{on_axis, round_significant, same};
-use crate::data::cells::CellDesc;
+use crate::data::cells::{CellDesc, Sense};
 use crate::data::interp;
 use crate::data::ladder;
 use crate::data::raw::RawCell;
-use crate::liberty::header::{ArcGrid, Header};
+use crate::liberty::header::{ArcGrid, Header, Reading};
 use crate::proofs::ecsm::Comparison;
+use crate::proofs::nldm;
 use crate::simulation::deck::{self, Sample, Setup};
 use crate::simulation::measure;
 use crate::simulation::ngspice::{self, Session};
@@ -263,30 +264,54 @@ pub fn judge(arc_number: usize, plan: &ArcPlan, volts: &[f64], crossings: &Cross
 /// the transition in seconds (the trip between the slew thresholds over the
 /// derate), so that refine judges what the library writes of it.
 pub fn nldm_figures(header: &Header, levels: &[f64], edge: &str, crossings: &[f64]) -> Result<Vec<f64>> {
-    let t = &header.thresholds;
-    let (output, lower, upper) = match edge {
-        "rise" => (t.output_rise, t.slew_lower_rise, t.slew_upper_rise),
-        "fall" => (t.output_fall, t.slew_lower_fall, t.slew_upper_fall),
+    let sense = match edge {
+        "rise" => Sense::Rise,
+        "fall" => Sense::Fall,
         other => bail!("edge '{other}'"),
     };
-    if crossings.len() != levels.len() {
-        bail!("{} crossings for {} levels", crossings.len(), levels.len());
-    }
-    let at = |pct: f64| {
-        ladder::position(levels, pct / 100.0).map(|k| crossings[k]).with_context(|| format!("no {pct} % level among the crossings"))
-    };
-    let trip = match edge {
-        "rise" => at(upper)? - at(lower)?,
-        _ => at(lower)? - at(upper)?,
-    };
-    Ok(vec![at(output)?, trip / header.slew_derate_from_library])
+    Ok(nldm::figures(&Reading::of(header), levels, sense, crossings)?.to_vec())
 }
 
 /// The volts written beside the NLDM figures: the output threshold for the
 /// delay and the lower slew threshold for the transition (rise thresholds).
 fn nldm_volts(header: &Header) -> Vec<f64> {
     let t = &header.thresholds;
-    vec![t.output_rise / 100.0 * header.vdd(), t.slew_lower_rise / 100.0 * header.vdd()]
+    vec![t.output_rise / 100.0 * header.vdd(), transition_volts(header)]
+}
+
+/// The volts written beside a transition: the lower rise slew threshold.
+fn transition_volts(header: &Header) -> f64 {
+    header.thresholds.slew_lower_rise / 100.0 * header.vdd()
+}
+
+/// An ECSM cell's figures: every crossing of the ladder, then the transition
+/// that the library writes from two of them, so that an interval is split
+/// where the transition between points passes half the bound even when each
+/// crossing stays inside it (the delay is the output threshold's crossing,
+/// which is among the crossings).
+pub fn ecsm_figures(header: &Header, levels: &[f64], edge: &str, crossings: &[f64]) -> Result<Vec<f64>> {
+    let transition = nldm_figures(header, levels, edge, crossings)?[1];
+    let mut figures = crossings.to_vec();
+    figures.push(transition);
+    Ok(figures)
+}
+
+/// The volts written beside an ECSM cell's figures: each level, then the
+/// transition's.
+fn ecsm_volts(header: &Header, levels: &[f64]) -> Vec<f64> {
+    let mut volts: Vec<f64> = levels.iter().map(|f| f * header.vdd()).collect();
+    volts.push(transition_volts(header));
+    volts
+}
+
+/// What the figure at position `figure` of an interval's worst is.
+fn figure_name(nldm_only: bool, figure: usize, levels: usize) -> &'static str {
+    match (nldm_only, figure) {
+        (true, 0) => "delay",
+        (true, _) => "transition",
+        (false, f) if f == levels => "transition",
+        (false, _) => "crossing",
+    }
 }
 
 /// A grid table of a cell file.
@@ -675,6 +700,8 @@ pub fn command(header: &Header, corner: &str, build: &Path, inputs: &[CellInput]
 
     let mut tested: Vec<Vec<(f64, f64)>> = vec![Vec::new(); plans.len()];
     let nldm = |cell: &str| inputs.iter().any(|i| i.desc.cell == cell && !i.desc.ecsm);
+    let level_counts: Vec<usize> = stores.iter().map(|s| s.levels.len()).collect();
+    let levels_of = |cell: &str| inputs.iter().position(|i| i.desc.cell == cell).map_or(0, |k| level_counts[k]);
     let mut csv = String::from("round,cell,arc,axis,low,high,ratio,edge,slew,load,figure,level_v,reference_ps,model_ps,split\n");
     let csv_path = build.join(corner).join("refine").join("intervals.csv");
     let mut stop: Option<String> = None;
@@ -692,9 +719,8 @@ pub fn command(header: &Header, corner: &str, build: &Path, inputs: &[CellInput]
                 let lookup = |edge: &str, slew: f64, load: f64| nldm_figures(header, &store.levels, edge, &store.crossings(&plan.arc, edge, slew, load)?);
                 last.extend(judge(number, plan, &nldm_volts(header), &lookup)?);
             } else {
-                let lookup = |edge: &str, slew: f64, load: f64| store.crossings(&plan.arc, edge, slew, load);
-                let volts: Vec<f64> = store.levels.iter().map(|f| f * header.vdd()).collect();
-                last.extend(judge(number, plan, &volts, &lookup)?);
+                let lookup = |edge: &str, slew: f64, load: f64| ecsm_figures(header, &store.levels, edge, &store.crossings(&plan.arc, edge, slew, load)?);
+                last.extend(judge(number, plan, &ecsm_volts(header, &store.levels), &lookup)?);
             }
             for point in test_points(&plan.index_1, &plan.index_2) {
                 if !tested[number].iter().any(|p| same(p.0, point.slew) && same(p.1, point.load)) {
@@ -737,11 +763,7 @@ pub fn command(header: &Header, corner: &str, build: &Path, inputs: &[CellInput]
                 judged.edge,
                 c.slew,
                 c.load,
-                match (nldm(&plan.cell), judged.figure) {
-                    (false, _) => "crossing",
-                    (true, 0) => "delay",
-                    (true, _) => "transition",
-                },
+                figure_name(nldm(&plan.cell), judged.figure, levels_of(&plan.cell)),
                 c.level,
                 c.reference * 1e12,
                 c.model * 1e12,
@@ -944,6 +966,42 @@ mod tests {
         let split = judged.iter().find(|j| j.error.ratio > SPLIT_SHARE).unwrap();
         assert_eq!((split.error.axis, split.error.interval, split.edge.as_str(), split.worst.level), (Axis::Slew, 1, "fall", 1.44));
         assert!(judged.iter().filter(|j| j.error != split.error).all(|j| j.error.ratio < 1e-6));
+    }
+
+    /// A rise whose 20 % and 80 % crossings part by 30 ps (bound 2 ps): at
+    /// one test point the two move apart by half the transition's error each,
+    /// a small share of their own bounds.
+    #[test]
+    fn a_transition_over_half_the_bound_splits_though_every_crossing_is_inside() {
+        let header = header_case("header_kit_like.lib");
+        let levels = ladder::cell_fractions(&header, false);
+        let arcs = [plan("Q-CLK", &SLEWS, &LOADS)];
+        let bent = midpoint(SLEWS[1], SLEWS[2]);
+        for (share, split) in [(0.6, true), (0.4, false)] {
+            let moved = share * 2e-12 / 2.0;
+            let crossings = |edge: &str, slew: f64, load: f64| -> Result<Vec<f64>> {
+                let first = 100e-12 + 200e-12 * slew + 1e-9 * load;
+                let off = if edge == "rise" && slew == bent && load == LOADS[0] { moved } else { 0.0 };
+                let rise = vec![first - off, first + 15e-12, first + 30e-12 + off];
+                Ok(if edge == "rise" { rise } else { rise.into_iter().rev().collect() })
+            };
+
+            // the crossings alone split nothing
+            let volts: Vec<f64> = levels.iter().map(|f| f * header.vdd()).collect();
+            let plain = judge(0, &arcs[0], &volts, &crossings).unwrap();
+            assert!(plain.iter().all(|j| j.error.ratio < 0.2), "{plain:?}");
+
+            let figures = |edge: &str, slew: f64, load: f64| ecsm_figures(&header, &levels, edge, &crossings(edge, slew, load)?);
+            let judged = judge(0, &arcs[0], &ecsm_volts(&header, &levels), &figures).unwrap();
+            let worst = judged.iter().max_by(|a, b| a.error.ratio.total_cmp(&b.error.ratio)).unwrap();
+            assert!((worst.error.ratio - share).abs() < 1e-6, "{worst:?}");
+            assert_eq!((worst.error.axis, worst.error.interval, worst.edge.as_str()), (Axis::Slew, 1, "rise"));
+            assert_eq!(figure_name(false, worst.figure, levels.len()), "transition");
+            let errors: Vec<IntervalError> = judged.iter().map(|j| j.error.clone()).collect();
+            assert_eq!(!choose(&arcs, &errors, 1000).unwrap().is_empty(), split, "share {share}");
+        }
+        assert_eq!(figure_name(false, 1, 3), "crossing");
+        assert_eq!((figure_name(true, 0, 3), figure_name(true, 1, 3)), ("delay", "transition"));
     }
 
     fn dfxbp_text() -> String {
