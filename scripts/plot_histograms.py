@@ -24,6 +24,7 @@ BINS = {
     "arcs": (-5.0, 0.5, 20),
     "reference": (-60.0, 5.0, 24),
     "ecsm": (-5.0, 0.5, 20),
+    "nldm": (-5.0, 0.5, 20),
     "playback": (-10.0, 1.0, 20),
     "paths": (-10.0, 1.0, 20),
 }
@@ -31,6 +32,7 @@ DEFINITIONS = {
     "arcs": "signoff arcs: (table - ngspice) / |ngspice|",
     "reference": "reference: (own - kit) / |kit|",
     "ecsm": "ECSM unseen points: (ECSM - direct) / |direct|",
+    "nldm": "NLDM unseen points: (table - direct) / |direct| delay and transition",
     "playback": "ECSM playback: (playback - transistor) / |transistor| path delay",
     "paths": "counter paths: (STA - ngspice) / |ngspice| arrival",
 }

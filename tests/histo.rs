@@ -11,11 +11,12 @@ fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/histo").join(name)
 }
 
-fn inputs(report: &str, reference: &str, ecsm: &str, playback: &str, paths: &str) -> Inputs {
+fn inputs(report: &str, reference: &str, ecsm: &str, nldm: &str, playback: &str, paths: &str) -> Inputs {
     Inputs {
         report: case(report),
         reference: case(reference),
         ecsm: case(ecsm),
+        nldm: case(nldm),
         playback: case(playback),
         paths: case(paths),
         library: case("library.lib"),
@@ -23,7 +24,7 @@ fn inputs(report: &str, reference: &str, ecsm: &str, playback: &str, paths: &str
 }
 
 fn all_inputs() -> Inputs {
-    inputs("report.json", "reference.tt.csv", "ecsm_tt.csv", "playback.csv", "paths.csv")
+    inputs("report.json", "reference.tt.csv", "ecsm_tt.csv", "nldm_tt.csv", "playback.csv", "paths.csv")
 }
 
 fn table() -> ArcTable {
@@ -94,6 +95,26 @@ fn histo_counts_and_medians_match_hand_values() {
     assert_eq!(ecsm.len(), 3);
     assert_eq!(of(&samples, ArcClass::Clear, Source::Ecsm).len(), 1);
 
+    // flop NLDM: +1 %, +6.7 % (2.01 ps against 2 ps, a miss), -1 %
+    let nldm = of(&samples, ArcClass::Flop, Source::Nldm);
+    let summary = histo::summarise(&nldm, Source::Nldm.bins()).unwrap();
+    assert_eq!(summary.count, 3);
+    assert!(close(summary.median_abs, 1.0), "{}", summary.median_abs);
+    assert!(close(summary.median_signed, 1.0), "{}", summary.median_signed);
+    assert!(close(summary.worst.error_pct, 6.7), "{}", summary.worst.error_pct);
+    assert_eq!(summary.worst.point, "slew 0.2 load 0.01 rise_transition");
+    // bins: -1 in [-1.0, -0.5), +1 in [1.0, 1.5), +6.7 over
+    assert_eq!((summary.bins[9], summary.bins[13], summary.bins[21]), (1, 1, 1));
+    assert_eq!(nldm.iter().filter(|s| s.miss.is_some()).count(), 1);
+
+    // clear NLDM: -1 % and +1 %; one latch-d row within, one listed latch-enable row past its bound
+    assert_eq!(of(&samples, ArcClass::Clear, Source::Nldm).len(), 2);
+    assert!(of(&samples, ArcClass::LatchData, Source::Nldm).iter().all(|s| s.miss.is_none()));
+    let enable = of(&samples, ArcClass::LatchEnable, Source::Nldm);
+    assert_eq!(enable.len(), 1);
+    assert!(close(enable[0].error_pct, 6.0), "{}", enable[0].error_pct);
+    assert!(enable[0].miss.as_ref().unwrap().note.ends_with(", listed in signoff/pending"));
+
     // latch-d playback: +1 % (written 1.0009, within the agreement), -1 %, +2 %
     let latch_d = of(&samples, ArcClass::LatchData, Source::Playback);
     let summary = histo::summarise(&latch_d, Source::Playback.bins()).unwrap();
@@ -131,8 +152,8 @@ fn histo_counts_and_medians_match_hand_values() {
     // paths fill their own class alone
     assert!(samples.iter().all(|s| (s.class == ArcClass::Path) == (s.source == Source::Paths)));
 
-    // arcs 1, ECSM 1, playback 1 (one edge), paths 1
-    assert_eq!(histo::miss_count(&samples), 4);
+    // arcs 1, ECSM 1, NLDM 2 (two edges), playback 1 (one edge), paths 1
+    assert_eq!(histo::miss_count(&samples), 6);
 }
 
 /// Label and count of the histogram rows under a class and source title.
@@ -165,6 +186,17 @@ fn histo_report_rows_run_from_the_first_to_the_last_sample() {
     assert_eq!(rows[20], ("[9.0, 10.0]".to_string(), 1));
     assert_eq!(rows[21], ("> 10.0".to_string(), 1));
 
+    // flop NLDM: -1 % up to the overflow
+    let rows = report_rows(&report, "-- flop / nldm:");
+    assert_eq!(rows.len(), 13, "{report}");
+    assert_eq!((rows[0].clone(), rows[12].clone()), (("[-1.0, -0.5)".to_string(), 1), ("> 5.0".to_string(), 1)));
+
+    // NLDM follows ECSM in every arc class
+    let at = |title: &str| report.find(title).unwrap_or_else(|| panic!("{title}: {report}"));
+    assert!(at("-- flop / ecsm:") < at("-- flop / nldm:") && at("-- flop / nldm:") < at("-- flop / playback:"), "{report}");
+    assert!(report.contains("-- clock-gate / nldm: no arcs"), "{report}");
+    assert!(report.contains("\nnldm       ") && report.contains("nldm_tt.csv (7 errors)"), "{report}");
+
     // paths: -2 % up to the overflow
     let rows = report_rows(&report, "-- path / paths:");
     assert_eq!(rows.len(), 13, "{report}");
@@ -173,6 +205,7 @@ fn histo_report_rows_run_from_the_first_to_the_last_sample() {
     // a source that cannot fill a class is left out of it
     assert!(report.contains("== path\n-- path / paths: "), "{report}");
     assert!(!report.contains("-- flop / paths") && !report.contains("-- path / arcs"), "{report}");
+    assert!(!report.contains("-- path / nldm"), "{report}");
 
     // the CSV still holds every sample
     assert_eq!(histo::csv(&samples).unwrap().lines().count(), 1 + samples.len());
@@ -211,6 +244,134 @@ fn histo_an_ecsm_error_just_past_the_bound_misses() {
     let lines = histo::miss_lines(&samples.iter().collect::<Vec<_>>(), true);
     assert_eq!(lines.len(), 1);
     assert!(lines[0].contains("CLK->Q rise") && lines[0].contains("1 of 3 points"), "{}", lines[0]);
+}
+
+fn nldm(name: &str) -> Vec<Sample> {
+    histo::read_nldm(&text(name), name, &table()).unwrap()
+}
+
+fn nldm_error(name: &str) -> String {
+    error_of(histo::read_nldm(&text(name), name, &table()).unwrap_err())
+}
+
+#[test]
+fn histo_an_nldm_error_just_past_the_bound_misses() {
+    let samples = nldm("nldm_bound.csv");
+    // a 30 ps transition (bound 2 ps): 2.01 ps misses, 1.99 ps and exactly
+    // 2 ps do not; a 100 ps transition (bound 5 ps): 5.01 % misses, 4.99 %
+    // and exactly 5 % do not; 3.33 ps on 66.6 ps is exactly 5 % as well
+    let misses: Vec<bool> = samples.iter().map(|s| s.miss.is_some()).collect();
+    assert_eq!(misses, [true, false, false, true, false, false, false]);
+    assert!(close(samples[0].error_pct, 6.7), "{}", samples[0].error_pct);
+    assert!(close(samples[1].error_pct, -1.99 / 30.0 * 100.0), "sign of table below direct");
+    assert!(close(samples[3].error_pct, 5.01), "{}", samples[3].error_pct);
+    assert!(close(samples[4].error_pct, -4.99), "{}", samples[4].error_pct);
+    // exactly 5 % stays in the last bin, also on 66.6 ps where the division leaves float noise
+    for sample in &samples[5..] {
+        assert_eq!(sample.error_pct, 5.0, "{}", sample.point);
+        assert_eq!(Source::Nldm.bins().place(sample.error_pct), 20);
+    }
+
+    let sample = &samples[3];
+    assert_eq!((sample.class, sample.source, sample.cell.as_str()), (ArcClass::Clear, Source::Nldm, "sky130_fd_sc_hd__dfrtp_4"));
+    assert_eq!(
+        (sample.arc(), sample.edge.as_str(), sample.point.as_str()),
+        ("RESET_B->Q".to_string(), "fall", "slew 0.2 load 0.01 fall_transition")
+    );
+
+    let lines = histo::miss_lines(&samples.iter().collect::<Vec<_>>(), true);
+    assert_eq!(lines.len(), 2, "{lines:?}");
+    assert_eq!(
+        lines[0],
+        "sky130_fd_sc_hd__dfrtp_4 CLK->Q rise: worst +6.700 % (2.0100 ps against a bound of 2.0000 ps) \
+         at slew 0.2 load 0.01 rise_transition; 1 of 3 points miss"
+    );
+    assert_eq!(
+        lines[1],
+        "sky130_fd_sc_hd__dfrtp_4 RESET_B->Q fall: worst +5.010 % (5.0100 ps against a bound of 5.0000 ps) \
+         at slew 0.2 load 0.01 fall_transition; 1 of 4 points miss"
+    );
+}
+
+#[test]
+fn histo_the_worst_nldm_miss_of_an_edge_is_found_in_both_orders() {
+    let forward = nldm("nldm_worst.csv");
+    let backward = histo::read_nldm(&reversed("nldm_worst.csv"), "reversed", &table()).unwrap();
+    for samples in [&forward, &backward] {
+        // CLK->Q fall: cell_fall 12 ps against 10 ps (+6 %, 1.2 bounds),
+        // fall_transition 2.2 ps against 2 ps (+7.33 %, 1.1 bounds)
+        let flop: Vec<&Sample> = samples.iter().filter(|s| s.class == ArcClass::Flop).collect();
+        let summary = histo::summarise(&flop, Source::Nldm.bins()).unwrap();
+        assert!(close(summary.worst.error_pct, 2.2 / 30.0 * 100.0), "{}", summary.worst.error_pct);
+        assert_eq!(summary.worst.point, "slew 0.3 load 0.02 fall_transition");
+        let lines = histo::miss_lines(&flop, true);
+        assert_eq!(
+            lines,
+            ["sky130_fd_sc_hd__dfrtp_4 CLK->Q fall: worst +6.000 % (12.0000 ps against a bound of 10.0000 ps) \
+              at slew 0.2 load 0.01 cell_fall; 2 of 2 points miss"]
+        );
+
+        let clear: Vec<&Sample> = samples.iter().filter(|s| s.class == ArcClass::Clear).collect();
+        assert_eq!(
+            histo::miss_lines(&clear, true),
+            ["sky130_fd_sc_hd__dfrtp_4 RESET_B->Q fall: worst -6.000 % (6.0000 ps against a bound of 5.0000 ps, \
+              listed in signoff/pending) at slew 0.2 load 0.01 cell_fall; 1 of 1 points miss"]
+        );
+    }
+}
+
+#[test]
+fn histo_bad_nldm_inputs_fail() {
+    let error = nldm_error("nldm_bad_header.csv");
+    assert!(error.contains("nldm_bad_header.csv line 1") && error.contains("header"), "{error}");
+
+    let error = nldm_error("nldm_short_row.csv");
+    assert!(error.contains("nldm_short_row.csv line 3") && error.contains("10 fields, expected 11"), "{error}");
+
+    let error = nldm_error("nldm_garbled.csv");
+    assert!(error.contains("nldm_garbled.csv line 3") && error.contains("table_ps '3o.5000'"), "{error}");
+
+    let error = nldm_error("nldm_bad_edge.csv");
+    assert!(error.contains("nldm_bad_edge.csv line 3") && error.contains("edge 'up'"), "{error}");
+
+    let error = nldm_error("nldm_unknown_table.csv");
+    assert!(error.contains("nldm_unknown_table.csv line 3") && error.contains("table 'rise_constraint'"), "{error}");
+
+    let error = nldm_error("nldm_other_edge.csv");
+    assert!(error.contains("nldm_other_edge.csv line 3") && error.contains("table cell_fall on a rise edge"), "{error}");
+
+    // 0.0002 ps off |table - direct| is within the agreement, 0.0003 ps is not
+    let error = nldm_error("nldm_disagrees.csv");
+    assert!(error.contains("nldm_disagrees.csv line 3") && error.contains("error_ps 1.0003 disagrees"), "{error}");
+
+    let error = nldm_error("nldm_header_only.csv");
+    assert!(error.contains("nldm_header_only.csv") && error.contains("no rows under the header"), "{error}");
+
+    let error = error_of(histo::read_nldm("", "empty.csv", &table()).unwrap_err());
+    assert!(error.contains("empty.csv") && error.contains("empty file"), "{error}");
+
+    // edits of a good row, each on line 2
+    let good = text("nldm_pass.csv");
+    for (from, to, expected) in [
+        (",100.0000,101.0000,1.0000,", ",0.0000,101.0000,101.0000,", "direct_ps is zero"),
+        (",1.0000,5.0000,false", ",1.0000,0.0000,false", "bound_ps 0 is not positive"),
+        (",1.0000,5.0000,false", ",1.0000,-5.0000,false", "bound_ps -5 is not positive"),
+        (",5.0000,false", ",5.0000,yes", "listed 'yes'"),
+        (",101.0000,1.0000,", ",101.0000,-1.0000,", "error_ps -1.0000 disagrees"),
+        (",100.0000,101.0000,", ",inf,101.0000,", "direct_ps 'inf'"),
+        (",1.0000,5.0000,", ",NaN,5.0000,", "error_ps 'NaN'"),
+        (",0.2,0.01,", ",0.2,0..01,", "load '0..01'"),
+        (",Q-CLK,rise,cell_rise", ",QCLK,rise,cell_rise", "arc 'QCLK'"),
+    ] {
+        let edited = good.replacen(from, to, 1);
+        assert_ne!(edited, good, "{from}");
+        let error = error_of(histo::read_nldm(&edited, "edited.csv", &table()).unwrap_err());
+        assert!(error.contains("edited.csv line 2") && error.contains(expected), "{expected}: {error}");
+    }
+
+    let missing = inputs("report.json", "reference.tt.csv", "ecsm_tt.csv", "absent.csv", "playback.csv", "paths.csv");
+    let error = error_of(histo::gather(&missing, "tt").unwrap_err());
+    assert!(error.contains("absent.csv") && error.contains("cannot read") && error.contains("alcurve check ecsm"), "{error}");
 }
 
 fn playback(name: &str) -> Vec<Sample> {
@@ -283,7 +444,8 @@ fn histo_bad_playback_inputs_fail() {
     assert!(error.contains("playback_empty.csv") && error.contains("empty file"), "{error}");
 
     let error = error_of(
-        histo::gather(&inputs("report.json", "reference.tt.csv", "ecsm_tt.csv", "absent.csv", "paths.csv"), "tt").unwrap_err(),
+        histo::gather(&inputs("report.json", "reference.tt.csv", "ecsm_tt.csv", "nldm_tt.csv", "absent.csv", "paths.csv"), "tt")
+            .unwrap_err(),
     );
     assert!(error.contains("absent.csv") && error.contains("cannot read") && error.contains("alcurve check playback"), "{error}");
 }
@@ -395,7 +557,7 @@ fn histo_bad_paths_inputs_fail() {
         assert!(error.contains("edited.csv line 2") && error.contains(expected), "{expected}: {error}");
     }
 
-    let missing = inputs("report.json", "reference.tt.csv", "ecsm_tt.csv", "playback.csv", "absent.csv");
+    let missing = inputs("report.json", "reference.tt.csv", "ecsm_tt.csv", "nldm_tt.csv", "playback.csv", "absent.csv");
     let error = error_of(histo::gather(&missing, "tt").unwrap_err());
     assert!(error.contains("absent.csv") && error.contains("cannot read") && error.contains("alcurve check paths"), "{error}");
 }
@@ -403,11 +565,12 @@ fn histo_bad_paths_inputs_fail() {
 #[test]
 fn histo_missing_or_garbled_inputs_fail() {
     let error = error_of(
-        histo::gather(&inputs("absent.json", "reference.tt.csv", "ecsm_tt.csv", "playback.csv", "paths.csv"), "tt").unwrap_err(),
+        histo::gather(&inputs("absent.json", "reference.tt.csv", "ecsm_tt.csv", "nldm_tt.csv", "playback.csv", "paths.csv"), "tt")
+            .unwrap_err(),
     );
     assert!(error.contains("absent.json") && error.contains("cannot read"), "{error}");
 
-    let garbled = inputs("report_garbled.json", "reference.tt.csv", "ecsm_tt.csv", "playback.csv", "paths.csv");
+    let garbled = inputs("report_garbled.json", "reference.tt.csv", "ecsm_tt.csv", "nldm_tt.csv", "playback.csv", "paths.csv");
     let error = format!("{:#}", histo::gather(&garbled, "tt").unwrap_err());
     assert!(error.contains("report_garbled.json") && error.contains("garbled JSON") && error.contains("line"), "{error}");
 
@@ -440,7 +603,7 @@ fn histo_an_arc_of_no_known_class_fails() {
 }
 
 /// A scratch build folder holding the given inputs at their build paths.
-fn build(name: &str, report: Option<&str>, ecsm: &str, playback: &str, paths: &str) -> PathBuf {
+fn build(name: &str, report: Option<&str>, ecsm: &str, nldm: &str, playback: &str, paths: &str) -> PathBuf {
     let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
     if root.exists() {
         std::fs::remove_dir_all(&root).unwrap();
@@ -450,6 +613,7 @@ fn build(name: &str, report: Option<&str>, ecsm: &str, playback: &str, paths: &s
         (Some("library.lib"), targets.library),
         (Some("reference.tt.csv"), targets.reference),
         (Some(ecsm), targets.ecsm),
+        (Some(nldm), targets.nldm),
         (Some(playback), targets.playback),
         (Some(paths), targets.paths),
     ];
@@ -475,7 +639,7 @@ fn alcurve(build: &Path, extra: &[&str]) -> (bool, String) {
 
 #[test]
 fn histo_command_writes_histograms_and_fails_on_misses() {
-    let root = build("histo_misses", Some("report.json"), "ecsm_tt.csv", "playback.csv", "paths.csv");
+    let root = build("histo_misses", Some("report.json"), "ecsm_tt.csv", "nldm_tt.csv", "playback.csv", "paths.csv");
     let report = root.join("report.md");
     let report_text = report.display().to_string();
     let (passed, output) = alcurve(&root, &["--report", &report_text, "--run", "case 1"]);
@@ -497,12 +661,23 @@ fn histo_command_writes_histograms_and_fails_on_misses() {
         ),
         "{output}"
     );
+    assert!(
+        output.contains(
+            "MISS sky130_fd_sc_hd__dlxtn_1 GATE_N->Q fall: worst +6.000 % (3.6000 ps against a bound of 3.0000 ps, \
+             listed in signoff/pending) at slew 0.2 load 0.01 fall_transition; 1 of 1 points miss"
+        ),
+        "{output}"
+    );
+    assert!(output.contains("-- flop / nldm: "), "{output}");
+    assert!(output.contains("nldm       ") && output.contains("check/nldm_tt.csv (7 errors)"), "{output}");
     assert!(output.contains("paths      ") && output.contains("check/paths.csv (6 errors)"), "{output}");
-    assert!(output.contains("alcurve histo: 4 misses"), "{output}");
+    assert!(output.contains("alcurve histo: 6 misses"), "{output}");
     let text = std::fs::read_to_string(root.join("check/histo_tt.txt")).unwrap();
     let csv = std::fs::read_to_string(root.join("check/histo_tt.csv")).unwrap();
     assert!(csv.starts_with("class,source,cell,arc,edge,point,error_pct,miss\n"));
-    assert_eq!(csv.lines().count(), 1 + 9 + 4 + 4 + 8 + 6);
+    assert_eq!(csv.lines().count(), 1 + 9 + 4 + 4 + 7 + 8 + 6);
+    let row = "flop,nldm,sky130_fd_sc_hd__dfrtp_4,CLK->Q,rise,slew 0.2 load 0.01 rise_transition,6.700000,true";
+    assert!(csv.contains(&format!("\n{row}\n")), "{csv}");
     let row = "latch-enable,playback,sky130_fd_sc_hd__dlxtn_1,GATE_N->Q,fall,slew 0.1 load 0.0013 buf_2 alone,-11.000000,true";
     assert!(csv.contains(&format!("\n{row}\n")), "{csv}");
     // the point of a path holds a comma, so it is quoted
@@ -516,18 +691,20 @@ fn histo_command_writes_histograms_and_fails_on_misses() {
 
 #[test]
 fn histo_command_passes_without_misses_and_prints_empty_classes() {
-    let root = build("histo_pass", Some("report_pass.json"), "ecsm_pass.csv", "playback_pass.csv", "paths_pass.csv");
+    let root =
+        build("histo_pass", Some("report_pass.json"), "ecsm_pass.csv", "nldm_pass.csv", "playback_pass.csv", "paths_pass.csv");
     let (passed, output) = alcurve(&root, &[]);
     assert!(passed, "{output}");
     assert!(output.contains("== clock-gate: no arcs"), "{output}");
     assert!(output.contains("-- clear / arcs: no arcs"), "{output}");
     assert!(output.contains("== path\n-- path / paths: "), "{output}");
+    assert!(output.contains("-- flop / nldm: "), "{output}");
     assert!(output.contains("misses: none\n"), "{output}");
 }
 
 #[test]
 fn histo_command_fails_on_a_missing_report_and_leaves_no_output() {
-    let root = build("histo_absent", Some("report.json"), "ecsm_tt.csv", "playback.csv", "paths.csv");
+    let root = build("histo_absent", Some("report.json"), "ecsm_tt.csv", "nldm_tt.csv", "playback.csv", "paths.csv");
     assert!(!alcurve(&root, &[]).0);
     assert!(root.join("check/histo_tt.txt").is_file());
     std::fs::remove_file(Inputs::in_build(&root, "tt").report).unwrap();
@@ -539,7 +716,8 @@ fn histo_command_fails_on_a_missing_report_and_leaves_no_output() {
 
 #[test]
 fn histo_command_fails_on_a_missing_playback_csv() {
-    let root = build("histo_no_playback", Some("report_pass.json"), "ecsm_pass.csv", "playback_pass.csv", "paths_pass.csv");
+    let root =
+        build("histo_no_playback", Some("report_pass.json"), "ecsm_pass.csv", "nldm_pass.csv", "playback_pass.csv", "paths_pass.csv");
     assert!(alcurve(&root, &[]).0);
     std::fs::remove_file(Inputs::in_build(&root, "tt").playback).unwrap();
     let (passed, output) = alcurve(&root, &[]);
@@ -550,11 +728,24 @@ fn histo_command_fails_on_a_missing_playback_csv() {
 
 #[test]
 fn histo_command_fails_on_a_missing_paths_csv() {
-    let root = build("histo_no_paths", Some("report_pass.json"), "ecsm_pass.csv", "playback_pass.csv", "paths_pass.csv");
+    let root =
+        build("histo_no_paths", Some("report_pass.json"), "ecsm_pass.csv", "nldm_pass.csv", "playback_pass.csv", "paths_pass.csv");
     assert!(alcurve(&root, &[]).0);
     std::fs::remove_file(Inputs::in_build(&root, "tt").paths).unwrap();
     let (passed, output) = alcurve(&root, &[]);
     assert!(!passed);
     assert!(output.contains("check/paths.csv: cannot read (run alcurve check paths)"), "{output}");
+    assert!(!root.join("check/histo_tt.txt").exists() && !root.join("check/histo_tt.csv").exists());
+}
+
+#[test]
+fn histo_command_fails_on_a_missing_nldm_csv() {
+    let root =
+        build("histo_no_nldm", Some("report_pass.json"), "ecsm_pass.csv", "nldm_pass.csv", "playback_pass.csv", "paths_pass.csv");
+    assert!(alcurve(&root, &[]).0);
+    std::fs::remove_file(Inputs::in_build(&root, "tt").nldm).unwrap();
+    let (passed, output) = alcurve(&root, &[]);
+    assert!(!passed);
+    assert!(output.contains("check/nldm_tt.csv: cannot read (run alcurve check ecsm)"), "{output}");
     assert!(!root.join("check/histo_tt.txt").exists() && !root.join("check/histo_tt.csv").exists());
 }

@@ -217,11 +217,12 @@ pub enum Source {
     Arcs,
     Reference,
     Ecsm,
+    Nldm,
     Playback,
     Paths,
 }
 
-pub const SOURCES: [Source; 5] = [Source::Arcs, Source::Reference, Source::Ecsm, Source::Playback, Source::Paths];
+pub const SOURCES: [Source; 6] = [Source::Arcs, Source::Reference, Source::Ecsm, Source::Nldm, Source::Playback, Source::Paths];
 
 /// Fixed histogram bins: `count` bins of `width` from `low`, and an
 /// underflow and an overflow bin.
@@ -270,6 +271,7 @@ impl Source {
             Source::Arcs => "arcs",
             Source::Reference => "reference",
             Source::Ecsm => "ecsm",
+            Source::Nldm => "nldm",
             Source::Playback => "playback",
             Source::Paths => "paths",
         }
@@ -277,7 +279,7 @@ impl Source {
 
     pub fn bins(self) -> Bins {
         match self {
-            Source::Arcs | Source::Ecsm => Bins { low: -5.0, width: 0.5, count: 20 },
+            Source::Arcs | Source::Ecsm | Source::Nldm => Bins { low: -5.0, width: 0.5, count: 20 },
             Source::Reference => Bins { low: -60.0, width: 5.0, count: 24 },
             Source::Playback => Bins { low: -PLAYBACK_BOUND_PCT, width: 1.0, count: 20 },
             Source::Paths => Bins { low: -PATHS_BOUND_PCT, width: 1.0, count: 20 },
@@ -289,6 +291,7 @@ impl Source {
             Source::Arcs => "(table - ngspice) / |ngspice| at signoff's points, worst side state",
             Source::Reference => "(own - kit) / |kit| over the table entries",
             Source::Ecsm => "(ECSM - direct) / |direct| over the unseen points and levels",
+            Source::Nldm => "(table - direct) / |direct| delay and transition over the unseen points",
             Source::Playback => "(playback - transistor) / |transistor| path delay over the ECSM grid",
             Source::Paths => "(STA - ngspice) / |ngspice| arrival over the counter's timed paths",
         }
@@ -297,7 +300,7 @@ impl Source {
     /// Whether a miss is listed once an edge (its worst) rather than once a
     /// sample. A path is listed once for each calculation.
     fn misses_by_edge(self) -> bool {
-        matches!(self, Source::Ecsm | Source::Playback | Source::Paths)
+        matches!(self, Source::Ecsm | Source::Nldm | Source::Playback | Source::Paths)
     }
 
     /// Whether the source can give samples of the class.
@@ -577,6 +580,87 @@ pub fn read_ecsm(text: &str, origin: &str, table: &ArcTable) -> Result<Vec<Sampl
     Ok(samples)
 }
 
+pub const NLDM_HEADER: &str = crate::proofs::nldm::CSV_HEADER.trim_ascii_end();
+
+/// Largest gap between the written error_ps and |table_ps - direct_ps|,
+/// all three printed to 4 decimals.
+pub const NLDM_AGREEMENT_PS: f64 = 0.0002;
+
+/// The NLDM tables held by `alcurve check ecsm`: written delay and
+/// transition tables against direct runs.
+pub fn read_nldm(text: &str, origin: &str, table: &ArcTable) -> Result<Vec<Sample>> {
+    let mut samples = Vec::new();
+    for (line, fields) in csv_rows(text, origin, NLDM_HEADER)? {
+        let [cell, arc, edge, table_name, slew, load, direct_text, table_text, error_text, bound_text, listed] = fields.as_slice()
+        else {
+            unreachable!("csv_rows holds the width");
+        };
+        let at = format!("{origin} line {line}");
+
+        // arc, edge and table
+        let (pin, related_pin) = split_arc(arc).with_context(|| format!("{at}: arc '{arc}' is not PIN-RELATED"))?;
+        let edge = edge_name(edge).with_context(|| format!("{at}: edge '{edge}' is not rise or fall"))?;
+        let table_edge = match *table_name {
+            "cell_rise" | "rise_transition" => "rise",
+            "cell_fall" | "fall_transition" => "fall",
+            other => bail!("{at}: table '{other}' is not cell_rise, cell_fall, rise_transition or fall_transition"),
+        };
+        if table_edge != edge {
+            bail!("{at}: table {table_name} on a {edge} edge");
+        }
+
+        // figures
+        for (text, what) in [(slew, "slew"), (load, "load")] {
+            csv_number(text, what, origin, line)?;
+        }
+        let direct_ps = csv_number(direct_text, "direct_ps", origin, line)?;
+        let table_ps = csv_number(table_text, "table_ps", origin, line)?;
+        let error_ps = csv_number(error_text, "error_ps", origin, line)?;
+        let bound_ps = csv_number(bound_text, "bound_ps", origin, line)?;
+        let listed = match *listed {
+            "true" => true,
+            "false" => false,
+            other => bail!("{at}: listed '{other}' is not true or false"),
+        };
+        if bound_ps <= 0.0 {
+            bail!("{at}: bound_ps {bound_ps} is not positive");
+        }
+        let error_pct = settled(percent(table_ps, direct_ps).with_context(|| format!("{at}: direct_ps is zero"))?);
+
+        // The gap is rounded to 1e-9 ps first, so that a gap of exactly the
+        // agreement on printed values is not pushed past it by float noise.
+        let gap = (((table_ps - direct_ps).abs() - error_ps).abs() * 1e9).round() / 1e9;
+        if gap > NLDM_AGREEMENT_PS {
+            bail!(
+                "{at}: error_ps {} disagrees with {:.4} from table_ps and direct_ps by more than {NLDM_AGREEMENT_PS}",
+                error_text.trim(),
+                (table_ps - direct_ps).abs()
+            );
+        }
+
+        let class = table.class(cell, related_pin, pin).with_context(|| at.clone())?;
+        let miss = (error_ps > bound_ps).then(|| Miss {
+            note: format!(
+                "{error_ps:.4} ps against a bound of {bound_ps:.4} ps{}",
+                if listed { ", listed in signoff/pending" } else { "" }
+            ),
+            weight: error_ps / bound_ps,
+        });
+        samples.push(Sample {
+            class,
+            source: Source::Nldm,
+            cell: cell.to_string(),
+            related_pin: related_pin.to_string(),
+            pin: format!("{pin}{}", arc_condition(arc)),
+            edge: edge.to_string(),
+            point: format!("slew {} load {} {table_name}", slew.trim(), load.trim()),
+            error_pct,
+            miss,
+        });
+    }
+    Ok(samples)
+}
+
 pub const PLAYBACK_HEADER: &str = crate::proofs::playback::CSV_HEADER;
 
 /// The playback check's bound: a share of the transistor path delay.
@@ -585,16 +669,17 @@ pub const PLAYBACK_BOUND_PCT: f64 = crate::proofs::playback::BOUND_SHARE * 100.0
 /// Largest gap between the written error_pct and the one from the times.
 pub const PLAYBACK_AGREEMENT_PCT: f64 = 0.001;
 
+/// An error in percent kept to 1e-9 % against float noise, so that an error
+/// of exactly a bound stays within and in the last bin.
+fn settled(error_pct: f64) -> f64 {
+    (error_pct * 1e9).round() / 1e9
+}
+
 /// The error of a value against its reference, held to the error_pct that
 /// a check wrote from the same two times.
 fn agreed_error(value: f64, reference: f64, written: f64, names: [&str; 2], agreement: f64, at: &str) -> Result<f64> {
     let [value_name, reference_name] = names;
-    let error_pct = percent(value, reference).with_context(|| format!("{at}: {reference_name} is zero"))?;
-
-    // kept to 1e-9 % against float noise: an error of exactly the bound
-    // must stay within and in the last bin
-    let error_pct = (error_pct * 1e9).round() / 1e9;
-
+    let error_pct = settled(percent(value, reference).with_context(|| format!("{at}: {reference_name} is zero"))?);
     if (written - error_pct).abs() > agreement {
         bail!("{at}: error_pct {written} disagrees with {error_pct:.4} from {reference_name} and {value_name} by more than {agreement}");
     }
@@ -722,12 +807,13 @@ pub fn read_paths(text: &str, origin: &str) -> Result<Vec<Sample>> {
 
 // inputs of a build
 
-/// The five error sources and the written library.
+/// The six error sources and the written library.
 #[derive(Debug, Clone)]
 pub struct Inputs {
     pub report: PathBuf,
     pub reference: PathBuf,
     pub ecsm: PathBuf,
+    pub nldm: PathBuf,
     pub playback: PathBuf,
     pub paths: PathBuf,
     pub library: PathBuf,
@@ -740,6 +826,7 @@ impl Inputs {
             report: signoff.join("report.json"),
             reference: signoff.join("models").join(format!("reference.{corner}.csv")),
             ecsm: build.join("check").join(format!("ecsm_{corner}.csv")),
+            nldm: build.join("check").join(format!("nldm_{corner}.csv")),
             playback: build.join("check").join("playback.csv"),
             paths: build.join("check").join("paths.csv"),
             library: build.join("lib").join(corner).join(format!("alcurve_{corner}.lib")),
@@ -747,7 +834,7 @@ impl Inputs {
     }
 }
 
-/// Every sample of the five sources; any input fault fails.
+/// Every sample of the six sources; any input fault fails.
 pub fn gather(inputs: &Inputs, corner: &str) -> Result<Vec<Sample>> {
     let table = ArcTable::read(&inputs.library)?;
     let mut samples = read_arcs(
@@ -762,6 +849,7 @@ pub fn gather(inputs: &Inputs, corner: &str) -> Result<Vec<Sample>> {
         &table,
     )?);
     samples.extend(read_ecsm(&read_input(&inputs.ecsm, "alcurve check ecsm")?, &inputs.ecsm.display().to_string(), &table)?);
+    samples.extend(read_nldm(&read_input(&inputs.nldm, "alcurve check ecsm")?, &inputs.nldm.display().to_string(), &table)?);
     samples.extend(read_playback(
         &read_input(&inputs.playback, "alcurve check playback")?,
         &inputs.playback.display().to_string(),
@@ -903,6 +991,7 @@ pub fn render(samples: &[Sample], corner: &str, inputs: &Inputs) -> String {
         (Source::Arcs, &inputs.report),
         (Source::Reference, &inputs.reference),
         (Source::Ecsm, &inputs.ecsm),
+        (Source::Nldm, &inputs.nldm),
         (Source::Playback, &inputs.playback),
         (Source::Paths, &inputs.paths),
     ] {
@@ -978,8 +1067,8 @@ pub fn csv(samples: &[Sample]) -> Result<String> {
     Ok(out)
 }
 
-/// Counted misses: every arcs miss, each ECSM and playback edge once, each
-/// path once for each calculation.
+/// Counted misses: every arcs miss, each ECSM, NLDM and playback edge once,
+/// each path once for each calculation.
 pub fn miss_count(samples: &[Sample]) -> usize {
     let mut count = 0;
     for class in CLASSES {
@@ -1146,6 +1235,7 @@ mod tests {
         assert_eq!(bins.place(5.000001), 21);
         assert_eq!(bins.place(0.0), 11);
         assert_eq!(bins.place(-0.000001), 10);
+        assert_eq!(Source::Nldm.bins(), Source::Ecsm.bins());
         let bins = Source::Reference.bins();
         assert_eq!(bins.place(-60.0), 1);
         assert_eq!(bins.place(-60.000001), 0);
@@ -1170,6 +1260,16 @@ mod tests {
         assert_eq!(bins.place(10.000001), 21);
         assert_eq!(bins.label(0), "< -10.0");
         assert_eq!(bins.label(20), "[9.0, 10.0]");
+    }
+
+    #[test]
+    fn nldm_follows_ecsm_and_lists_its_misses_by_edge() {
+        let at = |source: Source| SOURCES.iter().position(|&s| s == source).unwrap();
+        assert_eq!(at(Source::Nldm), at(Source::Ecsm) + 1);
+        assert!(Source::Nldm.misses_by_edge() && Source::Nldm.judges_misses());
+        assert!(!Source::Nldm.fills(ArcClass::Path) && Source::Nldm.fills(ArcClass::Flop));
+        assert_eq!(NLDM_HEADER.split(',').count(), 11);
+        assert!(!NLDM_HEADER.ends_with('\n') && crate::proofs::nldm::CSV_HEADER.starts_with(NLDM_HEADER));
     }
 
     #[test]

@@ -60,7 +60,7 @@ The `alcurve` command line runs from the project's root.
 | `alcurve check ecsm [--cell C]` | the written library, `build/tt/direct/`, `build/tt/raw/`, `signoff/pending` | prints each edge's worst error; `build/check/ecsm_tt.csv` |
 | `alcurve check playback [--cell C] [--jobs N]` | the written library, as `alcurve direct`, the netlists of buf_2 and dfxbp_2 | `build/tt/playback/run/CELL/` (deck, log), `build/check/playback.csv`; prints each edge's worst error and where, and the points where buf_2 was driven alone, and fails naming every edge that misses |
 | `scripts/plot_ecsm.py` | `build/tt/raw/`, the plot waveforms of `build/tt/run/`, `build/tt/rc/rc.json` | `build/plots/*.png` |
-| `alcurve histo [--report PATH --run TEXT]` | the written library, `build/signoff/alcurve/report.json`, `build/signoff/alcurve/models/reference.tt.csv`, `build/check/ecsm_tt.csv`, `build/check/playback.csv`, `build/check/paths.csv` | prints a histogram of signed errors for each arc class and source with its count, medians and worst; `build/check/histo_tt.txt`, `build/check/histo_tt.csv`, and with `--report` the same text in PATH under a line naming the run; fails naming every miss, and on a missing or garbled input or an arc of no class |
+| `alcurve histo [--report PATH --run TEXT]` | the written library, `build/signoff/alcurve/report.json`, `build/signoff/alcurve/models/reference.tt.csv`, `build/check/ecsm_tt.csv`, `build/check/nldm_tt.csv`, `build/check/playback.csv`, `build/check/paths.csv` | prints a histogram of signed errors for each arc class and source with its count, medians and worst; `build/check/histo_tt.txt`, `build/check/histo_tt.csv`, and with `--report` the same text in PATH under a line naming the run; fails naming every miss, and on a missing or garbled input or an arc of no class |
 | `scripts/plot_histograms.py` | `build/check/histo_tt.csv` | `build/plots/histo_CLASS.png`, one panel a source |
 | `alcurve sample --cell C --run TEXT` | as `alcurve lib` | `docs/samples/CELL_tt.lib`: the library's header, the templates the cell uses and the cell, under a first line that names the command and the run |
 | `alcurve datasheet [--run TEXT]` | as `alcurve lib` | `docs/datasheet-tt.md`, whose first line names the command and the run; `build/check/datasheet_tt.csv`; fails naming every arc with a missing table |
@@ -490,7 +490,12 @@ delay calculation (`sdf` or `dcalc`), computed from the two arrivals of `build/c
 and binned as playback is. Paths form a class of their own, `path`, which no other source
 fills, so the arc classes do not list the paths source and the path class lists nothing else.
 A path misses where its error exceeds 10 % of the ngspice arrival (10 % is within), and each
-path that misses is named once for each calculation, at its worst cycle. In the text report,
+path that misses is named once for each calculation, at its worst cycle. A sixth source is the
+NLDM part of the ECSM check, (table - direct) / direct delay and transition at every unseen
+point, read from `build/check/nldm_tt.csv` and binned as the ECSM check is. It follows the ECSM
+check in the report. A table value misses where its error exceeds the ECSM bound of the direct
+value (an error at the bound is within), and each NLDM edge that misses is named once, at its
+largest error against the bound, with the table it came from. In the text report,
 the rows of each class and source run from the first non-empty bin to the last.
 
 Pin capacitance is the charge that the pin's source delivers over a 100 ps ramp, divided by
