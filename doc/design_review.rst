@@ -166,3 +166,13 @@ built, not findings of a review. Status per finding is kept in the project's rev
      - medium
      - the inputs of a gate also taken in the states that let them switch the output, the output unloaded and left to follow; the largest mean written
      - cells::tests::follow_states_run_after_the_held_ones; engine::a_follow_state_echoes_no_output_to_hold; signoff arcs capacitance items of nand2_1 and nor2_1
+   * - Release 3 repair 1
+     - the transition is the difference of two crossings over the derate, so the ECSM bound on each crossing does not bound it: dfrtp_4 RESET_B to Q fall at slew 0.1083 ns and 22.1 fF is written 71.68 ps against 74.24 ps in the direct run (0.69 of the bound), and was held to the bound only at signoff's one point between grid points an arc
+     - medium
+     - the unseen-point check holds cell_rise, cell_fall, rise_transition and fall_transition of every ECSM edge to the bound; refine judges the transition at each test point as it judges a crossing
+     - nldm::tests (2.01 and 1.99 ps on 30 ps, 5.01 and 4.99 % of 100 ps, a direct point and a derate of 0.5 by hand, a folded point, missing and garbled inputs); refine::tests::a_transition_over_half_the_bound_splits_though_every_crossing_is_inside; the check-ecsm step
+   * - Release 3 change 4
+     - dfrtp_4 clear into 1.6 fF: CLK high is the slowest state up to about 0.47 ns of slew and D low beyond, with 432.1 against 430.8 ps of delay but 32.2 against 42.7 ps of transition at 0.4665 ns, so the transition of the slowest state jumps by a third and refine cannot close the interval (6.03 of the bound, split again each round)
+     - medium
+     - each point keeps the delay, waveform and energy of its slowest state and writes the widest transition over the states; raw, direct and refine keys name the fold rule
+     - states::tests::each_point_takes_its_delay_from_the_slowest_state_and_its_transition_from_the_widest (both orders), a_fall_takes_the_widest_trip_read_downward, a_garbled_transition_of_any_state_fails; tables::tests::a_folded_point_writes_the_widest_transition; written_library::dfrtp4_clear_arc_as_written

@@ -624,6 +624,13 @@ fn edge_nldm(
 
 fn check_ecsm_command(context: &Inputs, build: &Path, names: &[String]) -> Result<()> {
     let corner = context.corner.name;
+    // files of an earlier run go first, so that a check that stops leaves none
+    for name in ["ecsm", "nldm"] {
+        let stale = build.join("check").join(format!("{name}_{corner}.csv"));
+        if stale.exists() {
+            std::fs::remove_file(&stale).with_context(|| format!("{}: cannot remove", stale.display()))?;
+        }
+    }
     let (library, time_unit) = written_library(build, corner)?;
     let pending_text = std::fs::read_to_string(project::PENDING).context("signoff/pending: cannot read")?;
     let pending: Vec<PendingRow> = project::read_pending(&pending_text)?;

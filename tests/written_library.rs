@@ -144,9 +144,10 @@ fn dfrtp4_rise_and_fall_each_match_their_own_waveform() {
 }
 
 /// dfrtp_4's clear arc as written: timing_type clear, positive_unate, a fall
-/// only. At two corners of the grid the entry matches a reading of the
-/// waveform of the side state chosen there, and no other state's waveform
-/// crosses 50 % later.
+/// only. At two corners of the grid the cell_fall entry matches a reading of
+/// the waveform of the side state chosen there, no other state's waveform
+/// crosses 50 % later, and the fall_transition entry is the widest reading
+/// over the states.
 #[test]
 fn dfrtp4_clear_arc_as_written() {
     let cell = "sky130_fd_sc_hd__dfrtp_4";
@@ -163,15 +164,21 @@ fn dfrtp4_clear_arc_as_written() {
     let side = &edge["side_states"];
     let states = side["states"].as_array().unwrap().len();
     let loads = edge["index_2"].as_array().unwrap().len();
-    for (i, j) in [(0, 0), (6, 6)] {
+    let slews = edge["index_1"].as_array().unwrap().len();
+    for (i, j) in [(0, 0), (slews - 1, loads - 1)] {
         let chosen = side["chosen"][i * loads + j].as_u64().unwrap() as usize;
         let file = |state: usize| format!("wave_Q-RESET_B~{state}_fall_{i}_{j}.dat");
-        check_entries(cell, "Q", "RESET_B", &[(&file(chosen), false, false, i, j)]);
         let slowest = reading(cell, &file(chosen), false, false).0;
+        let delay = entry(&library, cell, "Q", "RESET_B", "cell_fall", i, j) * 1e-9;
+        assert!((delay - slowest).abs() < 0.5e-12, "point {i},{j}: table {delay:e} s, chosen state's waveform {slowest:e} s");
+        let mut widest: f64 = 0.0;
         for state in 0..states {
-            let delay = reading(cell, &file(state), false, false).0;
+            let (delay, transition) = reading(cell, &file(state), false, false);
             assert!(delay <= slowest + 0.5e-12, "point {i},{j}: state {state} crosses at {delay:e} s, the chosen {chosen} at {slowest:e} s");
+            widest = widest.max(transition);
         }
+        let transition = entry(&library, cell, "Q", "RESET_B", "fall_transition", i, j) * 1e-9;
+        assert!((transition - widest).abs() < 0.5e-12, "point {i},{j}: table {transition:e} s, widest state's waveform {widest:e} s");
     }
 }
 

@@ -31,6 +31,31 @@ pub struct Point {
     /// every output of the cell, in the cell's order
     #[serde(default)]
     pub outputs: Vec<OutputLevels>,
+    /// seconds between the slew thresholds, the widest over the edge's side
+    /// states; set where states were folded, while the crossings stay those
+    /// of the slowest state
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub widest_trip: Option<f64>,
+}
+
+impl Point {
+    /// Seconds between the crossings at ladder positions `lower` and `upper`
+    /// in the edge's sense, or the widest over side states where recorded.
+    pub fn trip(&self, lower: usize, upper: usize, rise: bool) -> f64 {
+        if let Some(widest) = self.widest_trip {
+            return widest;
+        }
+        own_trip(&self.crossings, lower, upper, rise)
+    }
+}
+
+/// Seconds between two crossings of one run, in the edge's sense; NaN where
+/// either is missing.
+pub fn own_trip(crossings: &[f64], lower: usize, upper: usize, rise: bool) -> f64 {
+    let (Some(low), Some(high)) = (crossings.get(lower), crossings.get(upper)) else {
+        return f64::NAN;
+    };
+    if rise { high - low } else { low - high }
 }
 
 /// One output's volts before the event, at t1 and at the window's end.

@@ -47,11 +47,7 @@ pub fn edge_tables(header: &Header, raw: &RawCell, result: &EdgeResult) -> Resul
         for (j, point) in row.iter().enumerate() {
             let x = &point.crossings;
             delay[i][j] = x[output] / time_unit;
-            let trip = match sense {
-                Sense::Rise => x[upper] - x[lower],
-                Sense::Fall => x[lower] - x[upper],
-            };
-            transition[i][j] = header.transition_index(trip);
+            transition[i][j] = header.transition_index(point.trip(lower, upper, sense == Sense::Rise));
             ecsm.push(EcsmWaveform {
                 slew: result.index_1[i],
                 load: result.index_2[j],
@@ -411,6 +407,37 @@ mod tests {
 
     fn kit_like() -> Header {
         Header::from_file(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/header_kit_like.lib"))).unwrap()
+    }
+
+    /// Two points of a rise on the 20, 50 and 80 % levels, the second folded
+    /// from side states whose widest trip is 90 ps against its own 60 ps.
+    #[test]
+    fn a_folded_point_writes_the_widest_transition() {
+        use crate::data::raw::Point;
+        let header = kit_like();
+        let point = |load: f64, widest_trip: Option<f64>| Point {
+            slew: 0.1,
+            load,
+            crossings: vec![20e-12, 50e-12, 80e-12],
+            widest_trip,
+            ..Default::default()
+        };
+        let result = EdgeResult {
+            arc: "Q-CLK".into(),
+            pin: "Q".into(),
+            related_pin: "CLK".into(),
+            edge: "rise".into(),
+            index_1: vec![0.1],
+            index_2: vec![0.001, 0.01],
+            points: vec![point(0.001, None), point(0.01, Some(90e-12))],
+            side_states: None,
+        };
+        let raw = RawCell { cell: "c".into(), corner: "tt".into(), vdd: 1.8, levels: vec![0.2, 0.5, 0.8], ..Default::default() };
+        let tables = edge_tables(&header, &raw, &result).unwrap();
+        assert!((tables.transition.values[0][0] - 0.060).abs() < 1e-12, "{:?}", tables.transition);
+        assert!((tables.transition.values[0][1] - 0.090).abs() < 1e-12, "{:?}", tables.transition);
+        assert!((tables.delay.values[0][1] - 0.050).abs() < 1e-12);
+        assert!(tables.ecsm[1].times.iter().zip([0.020, 0.050, 0.080]).all(|(t, e)| (t - e).abs() < 1e-12), "{:?}", tables.ecsm[1].times);
     }
 
     #[test]

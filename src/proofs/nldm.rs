@@ -92,9 +92,10 @@ pub fn from_library(library: &Library, cell: &str, pin: &str, related_pin: &str,
 
 /// The delay and the transition of one run in seconds: the crossing of the
 /// output threshold (crossings count from the input threshold) and the time
-/// between the slew thresholds over the derate. `levels` are the run's
+/// between the slew thresholds over the derate, or `widest_trip` over the
+/// derate where the run's side states recorded it. `levels` are the run's
 /// fractions of VDD, one a crossing.
-pub fn figures(header: &Reading, levels: &[f64], edge: Sense, crossings: &[f64]) -> Result<[f64; 2]> {
+pub fn figures(header: &Reading, levels: &[f64], edge: Sense, crossings: &[f64], widest_trip: Option<f64>) -> Result<[f64; 2]> {
     let t = &header.thresholds;
     let (output, lower, upper) = match edge {
         Sense::Rise => (t.output_rise, t.slew_lower_rise, t.slew_upper_rise),
@@ -111,9 +112,17 @@ pub fn figures(header: &Reading, levels: &[f64], edge: Sense, crossings: &[f64])
         }
         Ok(time)
     };
-    let trip = match edge {
+    let own = match edge {
         Sense::Rise => at(upper)? - at(lower)?,
         Sense::Fall => at(lower)? - at(upper)?,
+    };
+    // stored results are read back to within an ulp or so
+    let trip = match widest_trip {
+        Some(widest) if !widest.is_finite() || widest < own - 1e-9 * own.abs() => {
+            bail!("widest transition over the side states {widest} is garbled or below the run's own {own}")
+        }
+        Some(widest) => widest,
+        None => own,
     };
     Ok([at(output)?, trip / header.slew_derate_from_library])
 }
@@ -152,7 +161,7 @@ pub fn compare(tables: &EdgeNldm, header: &Reading, direct: &EdgeResult, levels:
     let mut comparisons = Vec::with_capacity(2 * direct.points.len());
     for point in &direct.points {
         let at = || format!("slew {} load {}", point.slew, point.load);
-        let direct_figures = figures(header, levels, edge, &point.crossings).with_context(|| format!("{}: direct run", at()))?;
+        let direct_figures = figures(header, levels, edge, &point.crossings, point.widest_trip).with_context(|| format!("{}: direct run", at()))?;
         for (kind, value) in KINDS.into_iter().zip(direct_figures) {
             let table = tables.table(kind);
             let model = interp::bilinear(&table.index_1, &table.index_2, &table.values, point.slew, point.load)
@@ -175,7 +184,6 @@ pub fn worst(comparisons: &[Comparison], kind: Kind) -> Option<&Comparison> {
 mod tests {
     use super::*;
     use crate::data::raw::Point;
-    use crate::liberty::header::Header;
     use crate::liberty::parse::parse_liberty;
     use crate::liberty::read::read_library;
 
@@ -296,12 +304,29 @@ mod tests {
         assert!((worst(&comparisons, Kind::Delay).unwrap().direct - 250e-12).abs() < 1e-18);
     }
 
+    /// A point folded from side states is held to the widest transition
+    /// over them, which can never be below its own state's.
+    #[test]
+    fn a_folded_direct_point_is_held_to_its_widest_trip() {
+        let (header, library) = read("header_kit_like.lib", "\"0.10, 0.20\", \"0.30, 0.40\"");
+        let tables = from_library(&library, "c", "Q", "CLK", None, Sense::Rise).unwrap().unwrap();
+        let mut run = direct(0.3, 0.055, vec![0.10e-9, 0.25e-9, 0.34e-9]);
+        run.points[0].widest_trip = Some(0.30e-9);
+        let comparisons = compare(&tables, &header, &run, &[0.2, 0.5, 0.8], Sense::Rise).unwrap();
+        assert!((worst(&comparisons, Kind::Transition).unwrap().direct - 300e-12).abs() < 1e-18);
+        assert!((worst(&comparisons, Kind::Delay).unwrap().direct - 250e-12).abs() < 1e-18);
+
+        run.points[0].widest_trip = Some(0.20e-9);
+        let error = format!("{:#}", compare(&tables, &header, &run, &[0.2, 0.5, 0.8], Sense::Rise).unwrap_err());
+        assert!(error.contains("below the run's own"), "{error}");
+    }
+
     #[test]
     fn a_fall_reads_its_trip_the_other_way() {
         let (header, _) = read("header_kit_like.lib", "\"0.1, 0.2\", \"0.3, 0.4\"");
-        let fall = figures(&header, &[0.2, 0.5, 0.8], Sense::Fall, &[0.34e-9, 0.25e-9, 0.10e-9]).unwrap();
+        let fall = figures(&header, &[0.2, 0.5, 0.8], Sense::Fall, &[0.34e-9, 0.25e-9, 0.10e-9], None).unwrap();
         assert!((fall[0] - 250e-12).abs() < 1e-18 && (fall[1] - 240e-12).abs() < 1e-18, "{fall:?}");
-        let swapped = figures(&header, &[0.2, 0.5, 0.8], Sense::Rise, &[0.34e-9, 0.25e-9, 0.10e-9]).unwrap();
+        let swapped = figures(&header, &[0.2, 0.5, 0.8], Sense::Rise, &[0.34e-9, 0.25e-9, 0.10e-9], None).unwrap();
         assert!(swapped[1] < 0.0);
     }
 

@@ -263,13 +263,13 @@ pub fn judge(arc_number: usize, plan: &ArcPlan, volts: &[f64], crossings: &Cross
 /// An NLDM-only cell's figures from its threshold crossings: the delay and
 /// the transition in seconds (the trip between the slew thresholds over the
 /// derate), so that refine judges what the library writes of it.
-pub fn nldm_figures(header: &Header, levels: &[f64], edge: &str, crossings: &[f64]) -> Result<Vec<f64>> {
+pub fn nldm_figures(header: &Header, levels: &[f64], edge: &str, crossings: &[f64], widest_trip: Option<f64>) -> Result<Vec<f64>> {
     let sense = match edge {
         "rise" => Sense::Rise,
         "fall" => Sense::Fall,
         other => bail!("edge '{other}'"),
     };
-    Ok(nldm::figures(&Reading::of(header), levels, sense, crossings)?.to_vec())
+    Ok(nldm::figures(&Reading::of(header), levels, sense, crossings, widest_trip)?.to_vec())
 }
 
 /// The volts written beside the NLDM figures: the output threshold for the
@@ -289,8 +289,8 @@ fn transition_volts(header: &Header) -> f64 {
 /// where the transition between points passes half the bound even when each
 /// crossing stays inside it (the delay is the output threshold's crossing,
 /// which is among the crossings).
-pub fn ecsm_figures(header: &Header, levels: &[f64], edge: &str, crossings: &[f64]) -> Result<Vec<f64>> {
-    let transition = nldm_figures(header, levels, edge, crossings)?[1];
+pub fn ecsm_figures(header: &Header, levels: &[f64], edge: &str, crossings: &[f64], widest_trip: Option<f64>) -> Result<Vec<f64>> {
+    let transition = nldm_figures(header, levels, edge, crossings, widest_trip)?[1];
     let mut figures = crossings.to_vec();
     figures.push(transition);
     Ok(figures)
@@ -390,6 +390,9 @@ pub struct StoredRun {
     pub load: f64,
     /// seconds from the input threshold, one a ladder level
     pub crossings: Vec<f64>,
+    /// the widest transition trip over side states, where the edge has them
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub widest_trip: Option<f64>,
 }
 
 /// Every run refine holds for one cell, and the key of what made them.
@@ -450,10 +453,8 @@ impl Store {
         Ok(true)
     }
 
-    pub fn crossings(&self, arc: &str, edge: &str, slew: f64, load: f64) -> Result<Vec<f64>> {
-        self.find(arc, edge, slew, load)
-            .map(|r| r.crossings.clone())
-            .with_context(|| format!("{} {arc} {edge} slew {slew} load {load}: no run", self.cell))
+    pub fn run(&self, arc: &str, edge: &str, slew: f64, load: f64) -> Result<&StoredRun> {
+        self.find(arc, edge, slew, load).with_context(|| format!("{} {arc} {edge} slew {slew} load {load}: no run", self.cell))
     }
 }
 
@@ -486,7 +487,7 @@ fn arc_grid(desc: &CellDesc, plan: &ArcPlan) -> Result<ArcGrid> {
 fn store_key(input: &CellInput, grids: &[ArcGrid]) -> Result<String> {
     let fixed: BTreeMap<String, Vec<(f64, f64)>> = input.desc.arcs.iter().map(|a| (a.name(), vec![(1.0, 1.0)])).collect();
     let deck = deck::deck(&input.setup, input.desc, grids, &Sample::Points(&fixed))?;
-    Ok(deck::hash(&[&input.netlist, &deck.text]))
+    Ok(deck::hash(&[&input.netlist, &deck.text, deck::FOLD_RULE]))
 }
 
 /// Grid runs of the raw results whose grid is the arc's, into the store. Only
@@ -523,7 +524,14 @@ fn import_raw(cell: &str, raw_path: &Path, sim_key: &str, plans: &[&ArcPlan], st
                 continue;
             }
             for point in &result.points {
-                let run = StoredRun { arc: plan.arc.clone(), edge: edge.clone(), slew: point.slew, load: point.load, crossings: point.crossings.clone() };
+                let run = StoredRun {
+                    arc: plan.arc.clone(),
+                    edge: edge.clone(),
+                    slew: point.slew,
+                    load: point.load,
+                    crossings: point.crossings.clone(),
+                    widest_trip: point.widest_trip,
+                };
                 if store.insert(run)? {
                     taken += 1;
                 }
@@ -612,7 +620,14 @@ fn simulate(
             Ok(raw) => {
                 for edge in raw.edges {
                     for point in edge.points {
-                        let run = StoredRun { arc: edge.arc.clone(), edge: edge.edge.clone(), slew: point.slew, load: point.load, crossings: point.crossings };
+                        let run = StoredRun {
+                            arc: edge.arc.clone(),
+                            edge: edge.edge.clone(),
+                            slew: point.slew,
+                            load: point.load,
+                            crossings: point.crossings,
+                            widest_trip: point.widest_trip,
+                        };
                         if stores[*number].insert(run)? {
                             made += 1;
                         }
@@ -716,10 +731,16 @@ pub fn command(header: &Header, corner: &str, build: &Path, inputs: &[CellInput]
         for (number, plan) in plans.iter().enumerate() {
             let store = &stores[inputs.iter().position(|i| i.desc.cell == plan.cell).expect("every plan has its cell")];
             if nldm(&plan.cell) {
-                let lookup = |edge: &str, slew: f64, load: f64| nldm_figures(header, &store.levels, edge, &store.crossings(&plan.arc, edge, slew, load)?);
+                let lookup = |edge: &str, slew: f64, load: f64| {
+                    let run = store.run(&plan.arc, edge, slew, load)?;
+                    nldm_figures(header, &store.levels, edge, &run.crossings, run.widest_trip)
+                };
                 last.extend(judge(number, plan, &nldm_volts(header), &lookup)?);
             } else {
-                let lookup = |edge: &str, slew: f64, load: f64| ecsm_figures(header, &store.levels, edge, &store.crossings(&plan.arc, edge, slew, load)?);
+                let lookup = |edge: &str, slew: f64, load: f64| {
+                    let run = store.run(&plan.arc, edge, slew, load)?;
+                    ecsm_figures(header, &store.levels, edge, &run.crossings, run.widest_trip)
+                };
                 last.extend(judge(number, plan, &ecsm_volts(header, &store.levels), &lookup)?);
             }
             for point in test_points(&plan.index_1, &plan.index_2) {
@@ -857,17 +878,17 @@ mod tests {
         let header = header_case("header_kit_like.lib");
         let levels = ladder::cell_fractions(&header, false);
         assert_eq!(levels, [0.2, 0.5, 0.8]);
-        let rise = nldm_figures(&header, &levels, "rise", &[10e-12, 30e-12, 70e-12]).unwrap();
+        let rise = nldm_figures(&header, &levels, "rise", &[10e-12, 30e-12, 70e-12], None).unwrap();
         assert!((rise[0] - 30e-12).abs() < 1e-18 && (rise[1] - 60e-12).abs() < 1e-18, "{rise:?}");
-        let fall = nldm_figures(&header, &levels, "fall", &[70e-12, 30e-12, 10e-12]).unwrap();
+        let fall = nldm_figures(&header, &levels, "fall", &[70e-12, 30e-12, 10e-12], None).unwrap();
         assert!((fall[0] - 30e-12).abs() < 1e-18 && (fall[1] - 60e-12).abs() < 1e-18, "{fall:?}");
         let half = header_case("header_derate_half.lib");
-        let doubled = nldm_figures(&half, &ladder::cell_fractions(&half, false), "rise", &[10e-12, 30e-12, 70e-12]).unwrap();
+        let doubled = nldm_figures(&half, &ladder::cell_fractions(&half, false), "rise", &[10e-12, 30e-12, 70e-12], None).unwrap();
         assert!((doubled[1] - 120e-12).abs() < 1e-18, "{doubled:?}");
 
-        assert!(nldm_figures(&header, &levels, "rise", &[10e-12, 30e-12]).is_err());
-        assert!(nldm_figures(&header, &[0.2, 0.4, 0.8], "rise", &[10e-12, 30e-12, 70e-12]).is_err());
-        assert!(nldm_figures(&header, &levels, "up", &[10e-12, 30e-12, 70e-12]).is_err());
+        assert!(nldm_figures(&header, &levels, "rise", &[10e-12, 30e-12], None).is_err());
+        assert!(nldm_figures(&header, &[0.2, 0.4, 0.8], "rise", &[10e-12, 30e-12, 70e-12], None).is_err());
+        assert!(nldm_figures(&header, &levels, "up", &[10e-12, 30e-12, 70e-12], None).is_err());
         assert_eq!(ladder::cell_fractions(&header, true), ladder::fractions(&header));
     }
 
@@ -991,7 +1012,7 @@ mod tests {
             let plain = judge(0, &arcs[0], &volts, &crossings).unwrap();
             assert!(plain.iter().all(|j| j.error.ratio < 0.2), "{plain:?}");
 
-            let figures = |edge: &str, slew: f64, load: f64| ecsm_figures(&header, &levels, edge, &crossings(edge, slew, load)?);
+            let figures = |edge: &str, slew: f64, load: f64| ecsm_figures(&header, &levels, edge, &crossings(edge, slew, load)?, None);
             let judged = judge(0, &arcs[0], &ecsm_volts(&header, &levels), &figures).unwrap();
             let worst = judged.iter().max_by(|a, b| a.error.ratio.total_cmp(&b.error.ratio)).unwrap();
             assert!((worst.error.ratio - share).abs() < 1e-6, "{worst:?}");
@@ -1000,6 +1021,9 @@ mod tests {
             let errors: Vec<IntervalError> = judged.iter().map(|j| j.error.clone()).collect();
             assert_eq!(!choose(&arcs, &errors, 1000).unwrap().is_empty(), split, "share {share}");
         }
+        let folded = ecsm_figures(&header, &levels, "rise", &[10e-12, 25e-12, 40e-12], Some(45e-12)).unwrap();
+        assert_eq!(folded.len(), 4);
+        assert!((folded[3] - 45e-12).abs() < 1e-18, "{folded:?}");
         assert_eq!(figure_name(false, 1, 3), "crossing");
         assert_eq!((figure_name(true, 0, 3), figure_name(true, 1, 3)), ("delay", "transition"));
     }
@@ -1102,8 +1126,8 @@ mod tests {
         std::fs::create_dir_all(&folder).unwrap();
         let path = folder.join("c.json");
         let mut store = Store::read(&path, "k1", "c", "tt", &[0.5]).unwrap();
-        assert!(store.insert(StoredRun { arc: "Q-CLK".into(), edge: "rise".into(), slew: 0.1, load: 0.01, crossings: vec![1e-10] }).unwrap());
-        assert!(!store.insert(StoredRun { arc: "Q-CLK".into(), edge: "rise".into(), slew: 0.1, load: 0.01, crossings: vec![2e-10] }).unwrap());
+        assert!(store.insert(StoredRun { arc: "Q-CLK".into(), edge: "rise".into(), slew: 0.1, load: 0.01, crossings: vec![1e-10], widest_trip: None }).unwrap());
+        assert!(!store.insert(StoredRun { arc: "Q-CLK".into(), edge: "rise".into(), slew: 0.1, load: 0.01, crossings: vec![2e-10], widest_trip: None }).unwrap());
         store.write(&path).unwrap();
         assert_eq!(Store::read(&path, "k1", "c", "tt", &[0.5]).unwrap().runs.len(), 1);
         assert!(Store::read(&path, "k2", "c", "tt", &[0.5]).unwrap().runs.is_empty());

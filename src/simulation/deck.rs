@@ -465,9 +465,14 @@ pub fn grid_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], netlist: &st
     Ok((deck, key))
 }
 
-/// Key of the runs of a deck, raw or direct: netlist, deck text and grids.
+/// How side states are folded into a point; part of every run key, so that
+/// results folded by an earlier rule are made again.
+pub const FOLD_RULE: &str = "delay and waveform of the slowest state, widest trip over states";
+
+/// Key of the runs of a deck, raw or direct: netlist, deck text, grids and
+/// the fold rule.
 pub fn run_key(netlist: &str, deck: &Deck, grids: &[ArcGrid]) -> String {
-    hash(&[netlist, &deck.text, &format!("{grids:?}")])
+    hash(&[netlist, &deck.text, &format!("{grids:?}"), FOLD_RULE])
 }
 
 /// FNV-1a, 64 bits, as hex.

@@ -297,6 +297,7 @@ fn read_point(f: &BTreeMap<&str, &str>, at: &str, sense: Sense, vdd: f64, levels
         settled,
         window_end,
         outputs,
+        widest_trip: None,
     })
 }
 

@@ -57,7 +57,7 @@ The `alcurve` command line runs from the project's root.
 | `alcurve refine [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/` | `build/tt/refine/CELL.json` (every run refine made), `build/tt/refine/intervals.csv` (the figure judged: a crossing, or an NLDM-only cell's delay or transition), the `[[grid]]` tables at the end of `cells/CELL.toml`; prints a line a round and a table per arc, and fails at the point budget naming the interval it did not split; without `--cell` it takes the cells with ECSM |
 | `alcurve check tmax [--cell C] [--jobs N]` | as `alcurve direct` | `build/tt/step/CELL/`; prints each edge's largest move of a crossing at half TMAX, and fails past a tenth of the ECSM bound |
 | `alcurve check energy [--cell C] [--jobs N]` | the written library, `build/tt/raw/`, `signoff/pending`, as `alcurve sim` | `build/tt/energy/CELL/`, `build/check/energy_tt.csv`; prints each point's internal energy from the grid run and from a run with a window three times as long, and the sum of the written groups of the event; fails past 2 fJ on either |
-| `alcurve check ecsm [--cell C]` | the written library, `build/tt/direct/`, `build/tt/raw/`, `signoff/pending` | prints each edge's worst error; `build/check/ecsm_tt.csv` |
+| `alcurve check ecsm [--cell C]` | the written library, `build/tt/direct/`, `build/tt/raw/`, `signoff/pending` | prints each edge's worst ECSM error and the worst share of the bound of each NLDM table; `build/check/ecsm_tt.csv`, `build/check/nldm_tt.csv` |
 | `alcurve check playback [--cell C] [--jobs N]` | the written library, as `alcurve direct`, the netlists of buf_2 and dfxbp_2 | `build/tt/playback/run/CELL/` (deck, log), `build/check/playback.csv`; prints each edge's worst error and where, and the points where buf_2 was driven alone, and fails naming every edge that misses |
 | `scripts/plot_ecsm.py` | `build/tt/raw/`, the plot waveforms of `build/tt/run/`, `build/tt/rc/rc.json` | `build/plots/*.png` |
 | `alcurve histo [--report PATH --run TEXT]` | the written library, `build/signoff/alcurve/report.json`, `build/signoff/alcurve/models/reference.tt.csv`, `build/check/ecsm_tt.csv`, `build/check/nldm_tt.csv`, `build/check/playback.csv`, `build/check/paths.csv` | prints a histogram of signed errors for each arc class and source with its count, medians and worst; `build/check/histo_tt.txt`, `build/check/histo_tt.csv`, and with `--report` the same text in PATH under a line naming the run; fails naming every miss, and on a missing or garbled input or an arc of no class |
@@ -267,7 +267,7 @@ In the flop stage (`_16_`, CLK to Q at 63.8 ps of CLK slew into 12.96 fF) the ta
 4.55 ps under ngspice on the rise (284.47 ps against 289.02 ps) and up to 2.45 ps under on the
 fall, against bounds of 14.45 and 17.49 ps.
 
-The step bound was tried by hand on the stored deck. Run again at 1 ps, no arrival moved by more
+The step bound was tried on the stored deck with TMAX edited. Run again at 1 ps, no arrival moved by more
 than 0.141 ps and no stage delay by more than 0.05 ps. At 5 ps the largest move was 1.04 ps, and
 two of the shallow glitches were not seen. The same check at the SDC's period of 10 ns gave the
 same 126 rows within 0.68 ps.
@@ -382,6 +382,16 @@ table, and compares it with the direct run. The worst error of an edge must not 
 the direct crossing's magnitude or 2 ps, whichever is larger. The check also fails on a
 written waveform that is not monotone, and names each edge that misses.
 
+The same points hold the NLDM tables. At each unseen point the check interpolates the edge's
+cell_rise or cell_fall and rise_transition or fall_transition as the library is read, and
+compares them with the direct run's delay (the crossing of the output threshold) and transition
+(the time between the slew thresholds divided by slew_derate_from_library). Thresholds, derate
+and time unit are read from the written library. A point folded from side states is held to
+the widest transition over them, as the tables are written. The bound is the ECSM bound, 5 %
+of the direct value or 2 ps. The check prints each edge's worst share of the bound for each
+table beside its ECSM line, fails naming the cell, arc, edge, table, point and both values, and
+writes every comparison to `build/check/nldm_tt.csv`.
+
 `alcurve refine` chooses each arc's grid. Its test points are the midpoint of every slew
 interval at each grid load and the midpoint of every load interval at each grid slew. At each
 test point, level and edge, the crossing time interpolated bilinearly from the grid is held
@@ -412,6 +422,22 @@ at every point, `alcurve refine --jobs 5` (2026-12-20) judged these grids again 
 1480 runs, every side state included. No interval exceeded half the bound, so no grid changed.
 The worst interval is still 0.48 of the bound (edfxtp_1 CLK->Q). The worst of dfrtp_4 rose from
 0.38 to 0.44 of the bound, now on RESET_B->Q.
+
+Refine also judges each edge's transition at every test point (the time between the slew
+thresholds divided by the derate) against its own bound, as it judges a crossing. Two
+crossings that each stay inside their bound can still move a transition past its own, because a
+transition is short against the crossings it is taken from. Under this rule and the fold rule
+of the side states below, `alcurve refine --jobs 6` ran on 2026-12-20. Its first run made the
+1480 test runs of round 1 and stopped on a fault in its own reading of the stored widest trip
+(an ulp lost in the JSON read-back, since allowed for), and the second run took those runs from
+the store. Round 1 found three intervals of dfrtp_4 RESET_B->Q fall over half the bound on the
+transition, the worst at 1.33 (slew 0.2823..0.6507 ns at 0.5 fF, direct 39.21 ps against
+41.87 ps interpolated), and split them. Round 2 (66 runs) split one more load interval at 0.50,
+and round 3 (23 runs) split nothing. Its worst interval is 0.48 of the bound (edfxtp_1 CLK->Q,
+a crossing, slew 0.6507..1.5 ns). The clear arc's grid is now 8x10 and every other arc's is
+unchanged, so 892 of the 1088 points of the budget are used. Under the earlier fold rule the
+same first round had found that slew interval at 6.03 times the bound, from a change of the
+slowest state inside it, and split it again in each round without closing it.
 
 A named NLDM-only cell is refined too. Its test points are judged on the delay and the
 transition that its tables hold, against the same bound, in place of each crossing. On the
@@ -447,13 +473,20 @@ with NLDM tables only and its A capacitance taken while X follows the ramp.
 Where several side states give the same edge (the other inputs of a scan flop, the clock and
 data while a clear is asserted, the enable while a clock gate's output falls), every state is
 run at every grid point in the cell's session. At each point the state whose output crosses the
-output threshold last is the slowest, and the point takes all its figures (delay, transition
-and ECSM waveform) from that state. The raw results keep each state's delay at every point, the
-state chosen at each point and the largest spread between states at a point, and the log of
-`alcurve sim` prints how often each state was the slowest. `alcurve direct`, `alcurve refine`
-and `alcurve check tmax` run every state at their own points and keep the slowest in the same
-way. Raw results carry a key, a hash of the netlist, the deck and the grids, as the direct
-runs do.
+output threshold last is the slowest, and the point takes its delay, ECSM waveform and energy
+from that state. Its transition is the widest over the states, which may be another state's.
+States whose delays nearly tie can differ by a third in transition, so a transition taken from
+the slowest state would jump where that state changes. On dfrtp_4's clear into 1.6 fF, CLK high
+is slowest up to a slew of about 0.47 ns and D low beyond it, and at 0.4665 ns the two give
+432.1 ps and 430.8 ps of delay but 32.2 ps and 42.7 ps of transition (the four states at five
+slews and two loads, cut from the deck of `alcurve refine` and run with ngspice on 2026-12-20). Under the earlier rule, which
+took the transition from the slowest state too, `alcurve refine` found that interval 6.03 times
+the bound and split it again each round without closing it. The raw results keep each state's delay at every point, the
+state chosen at each point, the widest transition trip and the largest spread between states
+at a point, and the log of `alcurve sim` prints how often each state was the slowest.
+`alcurve direct`, `alcurve refine` and `alcurve check tmax` run every state at their own points
+and fold them in the same way. Raw results carry a key, a hash of the netlist, the deck, the
+grids and the fold rule, as the direct runs do.
 
 Each point's transient runs with a step bound TMAX of a 40th of the output's expected 10-90 %
 time, from 1 to 10 ps. `alcurve check tmax` proves the numerical error: it runs the fastest

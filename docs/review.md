@@ -74,7 +74,7 @@ once with `PATH=/usr/local/bin:/usr/bin:/bin` and once with the usual PATH (both
 | repair | test or run | status |
 |---|---|---|
 | matplotlib in a virtual environment of the clone (`.venv`), made by `scripts/setup.sh`; every plot step runs its interpreter | the two runs above; the plots and plot-histo steps passed in both | built |
-| every side state at every point, each point's figures from the state whose output crosses the output threshold last; direct, refine and the half-TMAX proof keep the slowest at their points; playback runs the state chosen at its grid point | `states::tests::the_slowest_state_is_chosen_at_each_point_in_either_order` (two states that cross inside the grid, both orders), `each_point_takes_every_figure_from_its_slowest_state`, `states_run_at_other_points_fail`, `missing_or_garbled_delays_fail`; `engine::clear_arc_deck_events_and_side_states`; `written_library::dfrtp4_clear_arc_as_written` (two corners, each against the waveform of its chosen state, no state slower). signoff arcs: dfrtp_4 RESET_B-Q fall 263.1 ps against 260.7 to 262.0 ps over the states, where the review measured the table 0.8 % fast | built |
+| every side state at every point, each point's delay, waveform and energy from the state whose output crosses the output threshold last (its transition is the widest over the states since the change in section 7); direct, refine and the half-TMAX proof fold the states at their points in the same way; playback runs the state chosen at its grid point | `states::tests::the_slowest_state_is_chosen_at_each_point_in_either_order` (two states that cross inside the grid, both orders), `each_point_takes_its_delay_from_the_slowest_state_and_its_transition_from_the_widest`, `states_run_at_other_points_fail`, `missing_or_garbled_delays_fail`; `engine::clear_arc_deck_events_and_side_states`; `written_library::dfrtp4_clear_arc_as_written` (two corners, each against the waveform of its chosen state, no state slower). signoff arcs: dfrtp_4 RESET_B-Q fall 263.1 ps against 260.7 to 262.0 ps over the states, where the review measured the table 0.8 % fast | built |
 | every input's capacitance with each other clock at each level in each listed state, the state of largest mean written with its own rise and fall | `cells::tests::flop_data_pin_runs_at_both_clock_levels`, `transparent_latch_level_is_skipped`, `bad_skips_are_refused`; `tables::tests::largest_mean_state_is_written_whole` (both orders), `pin_without_a_run_fails`. dlclkp_1 GATE: 1.2752 fF with CLK low, 1.1729 fF with CLK high | built |
 | raw results keyed by a hash of the netlist, the deck and the grids; refine imports only results under today's key | `refine::tests::raw_results_under_another_key_are_not_imported` (another key, a file from before keys, the same key, a garbled file) | built |
 | the source tree by stage (`liberty`, `data`, `simulation`, `library`, `writers`, `proofs`), the raw result types in `data/raw.rs` so that the log reader and the side states no longer import each other; the histogram report prints a class's bins from its first to its last sample | no stage folder imports a later one (read from the `use crate::` lines of every file); `histo::tests::histogram_rows_span_the_samples`, `histogram_rows_keep_the_bin_edges`, `histo::histo_report_rows_run_from_the_first_to_the_last_sample`; the histogram report of the first run is 246 lines, against 620 before | built |
@@ -89,5 +89,5 @@ paths two more. Each change is listed below with its test or run.
 | the support cells are refined apart from the central cells, on the delay and transition of their tables, with a budget of their own of 64 points a table (1152 over 18 edges); the plan had kept them on the kit's 7x7 grids, where signoff's between-point check gave nand2_1 A->Y fall 5.8 % from ngspice | `refine::tests::nldm_figures_by_hand` (a rise, a fall and a derate of one half by hand; a missing level, a short list and an unknown edge fail); `engine::when_arcs_run_on_their_own_grids`; signoff arcs on the four cells, every delay and slew item passed on and between grid points (`signoff run signoff/alcurve.toml --only arcs,liberty,logic`, 2026-12-20) | built |
 | a gate's input is also taken in the states in which it switches the output (`follow_states`), and the largest mean is written; the plan took every input where it switches no output, which gave nand2_1 A 1.443 fF against 2.056 fF with B high | `cells::tests::follow_states_run_after_the_held_ones` (order and flags of the runs; a follow state equal to a held one, one that leaves the pin high, and one on a pin that always follows are refused); `engine::a_follow_state_echoes_no_output_to_hold`; `tables::tests::largest_mean_state_is_written_whole`; signoff arcs: nand2_1 and nor2_1 capacitance items, the written figure at the top of ngspice's range over the states (nand2_1 A 2.056 fF against 1.421 to 2.057 fF) | built |
 | an NLDM-only cell is measured at the header's thresholds alone; on the full ladder xor2_1's A fall with B low crossed the 95 % level twice (a dip to 1.674 V by coupling, then 1.973 V before the fall) and was refused as a glitch | `refine::tests::nldm_figures_by_hand` (the levels of an NLDM-only cell are 20, 50 and 80 %); the sim step of `make check`, whose xor2_1 run holds the glitch measure at each threshold | built |
-| the transistor-level run of the counter clocks at 2.5 ns, a quarter of the SDC's 10 ns, since an unconstrained arrival does not depend on the period and the run's cost grows with its length (4 min 27 s at 10 ns against 1 min 20 s, one core) | the same check with the period set to the SDC's 10 ns, run by hand on 2026-12-20, gave the same 126 rows within 0.68 ps; the stimulus test `paths::tests::the_stimulus_counts_gates_one_edge_and_counts_again` | built |
+| the transistor-level run of the counter clocks at 2.5 ns, a quarter of the SDC's 10 ns, since an unconstrained arrival does not depend on the period and the run's cost grows with its length (4 min 27 s at 10 ns against 1 min 20 s, one core) | the same check with the period set to the SDC's 10 ns in the stored deck, run on 2026-12-20, gave the same 126 rows within 0.68 ps; the stimulus test `paths::tests::the_stimulus_counts_gates_one_edge_and_counts_again` | built |
 | the launching edge of a settled endpoint edge is found from the written functions of its fan-in, with the flop output edges applied in the order they arrived, rather than from a table of counts; the evaluated levels must equal the measured ones before and after | `paths::tests::the_last_source_edge_that_moves_the_endpoint_launches_it`, `the_later_of_two_source_edges_launches_a_nand_in_either_order`; the check-paths step, where every one of the 63 settled edges passed that test | built |

@@ -18,7 +18,7 @@ eight states.
 | window of 2 ms | 0.064 % (`!CLK&!D&Q&!Q_N`) | below 0.001 % |
 | step bound of 1 µs | 0.014 % (`!CLK&!D&Q&!Q_N`) | 0.002 % (`!CLK&!D&Q&!Q_N`) |
 
-The settling time was chosen from a deck written by hand for dfxbp_2 (stored 0, CLK = 0, D = 0,
+The settling time was chosen from a deck written outside the tool for dfxbp_2 (stored 0, CLK = 0, D = 0,
 100 ms at step bounds of 1 µs and 100 µs). The VPWR current fell from 36 pA over 9 to 27 ns to
 0.94 pA over 0.24 to 0.73 µs and changed by less than 0.1 % between 177 µs and 1.6 ms. Over
 14 to 43 ms it read 2.6 % higher, a drift of 0.014 pA against a total of 12.5 pA. The VPB
