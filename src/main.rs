@@ -573,6 +573,17 @@ fn refine_command(context: &Inputs, build: &Path, names: &[String], jobs: Option
     refine::command(&context.header, context.corner.name, build, &inputs, jobs, &command_line)
 }
 
+/// An edge's raw results and the tables that `alcurve lib` would write of
+/// them under the kit's header.
+fn raw_tables<'a>(context: &Inputs, raw: &'a RawCell, arc: &cells::ArcDesc, edge: cells::Sense) -> Result<(&'a alcurve::data::raw::EdgeResult, tables::EdgeTables)> {
+    let result = raw
+        .edges
+        .iter()
+        .find(|e| e.arc == arc.name() && e.edge == edge.name())
+        .with_context(|| format!("{} {}: no raw results", arc.name(), edge.name()))?;
+    Ok((result, tables::edge_tables(&context.header, raw, result)?))
+}
+
 /// ECSM of an edge: from the written library, or from the raw results when
 /// the pending list leaves it out.
 fn edge_ecsm(
@@ -585,12 +596,7 @@ fn edge_ecsm(
     listed: bool,
 ) -> Result<ecsm::EdgeEcsm> {
     if listed {
-        let result = raw
-            .edges
-            .iter()
-            .find(|e| e.arc == arc.name() && e.edge == edge.name())
-            .with_context(|| format!("{} {}: no raw results", arc.name(), edge.name()))?;
-        let tables = tables::edge_tables(&context.header, raw, result)?;
+        let (result, tables) = raw_tables(context, raw, arc, edge)?;
         return ecsm::from_waveforms(&result.index_1, &result.index_2, &tables.ecsm, context.header.time_unit.si);
     }
     ecsm::from_library(library, time_unit, &raw.cell, &arc.pin, &arc.related_pin, edge)?
@@ -609,12 +615,7 @@ fn edge_nldm(
     listed: bool,
 ) -> Result<(nldm::EdgeNldm, Reading)> {
     if listed {
-        let result = raw
-            .edges
-            .iter()
-            .find(|e| e.arc == arc.name() && e.edge == edge.name())
-            .with_context(|| format!("{} {}: no raw results", arc.name(), edge.name()))?;
-        let tables = tables::edge_tables(&context.header, raw, result)?;
+        let (_, tables) = raw_tables(context, raw, arc, edge)?;
         return Ok((nldm::EdgeNldm { delay: tables.delay, transition: tables.transition }, Reading::of(&context.header)));
     }
     let tables = nldm::from_library(written.0, &raw.cell, &arc.pin, &arc.related_pin, arc.when.as_deref(), edge)?

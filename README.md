@@ -54,7 +54,7 @@ The `alcurve` command line runs from the project's root.
 | `alcurve lib` | `build/tt/raw/`, `signoff/pending`, the kit's LEF | `build/lib/tt/alcurve_tt.lib` |
 | `alcurve rc` | the kit's tt Liberty and models, `templates/rc.sp` | `build/tt/rc/` (deck, log, waveforms, `rc.json`); prints each crossing, the 50 %, 10-90 % and energy figures against the closed form of an ideal RC, and fails naming every miss |
 | `alcurve direct [--cell C] [--jobs N]` | as `alcurve sim` | `build/tt/direct/run/CELL/`, `build/tt/direct/CELL.json` |
-| `alcurve refine [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/` | `build/tt/refine/CELL.json` (every run refine made), `build/tt/refine/intervals.csv` (the figure judged: a crossing, or an NLDM-only cell's delay or transition), the `[[grid]]` tables at the end of `cells/CELL.toml`; prints a line a round and a table per arc, and fails at the point budget naming the interval it did not split; without `--cell` it takes the cells with ECSM |
+| `alcurve refine [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/` | `build/tt/refine/CELL.json` (every run refine made), `build/tt/refine/intervals.csv` (the figure judged: a crossing or the transition, or an NLDM-only cell's delay or transition), the `[[grid]]` tables at the end of `cells/CELL.toml`; prints a line a round and a table per arc, and fails at the point budget naming the interval it did not split; without `--cell` it takes the cells with ECSM |
 | `alcurve check tmax [--cell C] [--jobs N]` | as `alcurve direct` | `build/tt/step/CELL/`; prints each edge's largest move of a crossing at half TMAX, and fails past a tenth of the ECSM bound |
 | `alcurve check energy [--cell C] [--jobs N]` | the written library, `build/tt/raw/`, `signoff/pending`, as `alcurve sim` | `build/tt/energy/CELL/`, `build/check/energy_tt.csv`; prints each point's internal energy from the grid run and from a run with a window three times as long, and the sum of the written groups of the event; fails past 2 fJ on either |
 | `alcurve check ecsm [--cell C]` | the written library, `build/tt/direct/`, `build/tt/raw/`, `signoff/pending` | prints each edge's worst ECSM error and the worst share of the bound of each NLDM table; `build/check/ecsm_tt.csv`, `build/check/nldm_tt.csv` |
@@ -392,6 +392,41 @@ of the direct value or 2 ps. The check prints each edge's worst share of the bou
 table beside its ECSM line, fails naming the cell, arc, edge, table, point and both values, and
 writes every comparison to `build/check/nldm_tt.csv`.
 
+The table below gives each ECSM edge's worst error at the unseen points as a share of the
+bound, for the waveform (any level) and for the delay and transition tables. The figures are
+those of the check-ecsm step of run R of the CI budget (commit a78c695). A share above 1 is a
+miss.
+
+| cell | arc | edge | ECSM | delay | transition |
+|---|---|---|---|---|---|
+| dfrtp_4 | CLK->Q | rise | 0.32 | 0.25 | 0.19 |
+| dfrtp_4 | CLK->Q | fall | 0.34 | 0.22 | 0.31 |
+| dfrtp_4 | RESET_B->Q | fall | 0.60 | 0.39 | 0.31 |
+| dfxbp_2 | CLK->Q | rise | 0.35 | 0.33 | 0.03 |
+| dfxbp_2 | CLK->Q | fall | 0.41 | 0.37 | 0.11 |
+| dfxbp_2 | CLK->Q_N | rise | 0.33 | 0.23 | 0.10 |
+| dfxbp_2 | CLK->Q_N | fall | 0.31 | 0.25 | 0.13 |
+| dlclkp_1 | CLK->GCLK | rise | 0.37 | 0.31 | 0.19 |
+| dlclkp_1 | CLK->GCLK | fall | 0.33 | 0.30 | 0.28 |
+| dlxtn_1 | D->Q | rise | 0.21 | 0.16 | 0.06 |
+| dlxtn_1 | D->Q | fall | 0.23 | 0.20 | 0.07 |
+| dlxtn_1 | GATE_N->Q | rise | 0.22 | 0.19 | 0.07 |
+| dlxtn_1 | GATE_N->Q | fall | 0.30 | 0.27 | 0.08 |
+| edfxtp_1 | CLK->Q | rise | 0.48 | 0.43 | 0.03 |
+| edfxtp_1 | CLK->Q | fall | 0.39 | 0.36 | 0.33 |
+| sdfxtp_1 | CLK->Q | rise | 0.29 | 0.23 | 0.02 |
+| sdfxtp_1 | CLK->Q | fall | 0.36 | 0.29 | 0.07 |
+
+Run on the build folder of run Q (commit 3edc2cc, before the side-state change below and the
+refine run above), the check of commit f88e0cf gave the largest transition share as 0.69, at dfrtp_4 RESET_B->Q fall
+(slew 0.1083 ns, 22.1 fF, direct 74.24 ps against 71.68 ps in the table), and the largest delay
+share as 0.43 (edfxtp_1 CLK->Q rise). These equal the figures of the repair request for the NLDM
+tables (section 4, from the CI build of d3d88af) to the second decimal. Every other edge's
+shares are unchanged. The clear arc's ECSM share rose from 0.39 to 0.60 because its unseen
+points were drawn again on the 8x10 grid. Its worst (slew 18.71 ps, 22.92 fF, the 2 % level,
+direct 345.31 ps against 334.94 ps) lies where the slowest state changes from CLK high to D
+low, so the waveform's tail follows another state on each side.
+
 `alcurve refine` chooses each arc's grid. Its test points are the midpoint of every slew
 interval at each grid load and the midpoint of every load interval at each grid slew. At each
 test point, level and edge, the crossing time interpolated bilinearly from the grid is held
@@ -628,7 +663,7 @@ currents. `alcurve lib` fails on a cell with no leakage state.
 | `src/simulation/` | decks, ngspice sessions, log reading, side states and leakage runs |
 | `src/library/` | NLDM and ECSM tables, and the library assembled from raw results and the pending list |
 | `src/writers/` | the Liberty, Verilog and SDF writers and the datasheet |
-| `src/proofs/` | the RC proof, unseen points, the ECSM check, playback, the half-TMAX proof, refine, the histograms, the library comparison, and the OpenSTA and Icarus checks of the counter |
+| `src/proofs/` | the RC proof, unseen points, the ECSM and NLDM checks at them, playback, the half-TMAX proof, refine, the histograms, the library comparison, and the OpenSTA and Icarus checks of the counter |
 | `templates/` | SPICE deck templates |
 | `cells/` | cell descriptions, one TOML file a cell |
 | `sta/` | OpenSTA Tcl scripts of the tests, and the counter's SDC |

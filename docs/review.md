@@ -3,7 +3,8 @@
 Each finding of the design review (Alcurve design review, round 1) and of the second review of
 the plan is listed below with the test or run that covers it and its status. A finding whose
 part is not built yet names the part that will carry it; its row stands in `signoff/pending`.
-Section 6 lists changes to the plan that runs of Release 3 found.
+Section 6 lists changes to the plan that runs of Release 3 found, and section 7 the repair that
+holds the NLDM tables to the bound at the unseen points.
 
 ## 1. Findings of round 1
 
@@ -91,3 +92,20 @@ paths two more. Each change is listed below with its test or run.
 | an NLDM-only cell is measured at the header's thresholds alone; on the full ladder xor2_1's A fall with B low crossed the 95 % level twice (a dip to 1.674 V by coupling, then 1.973 V before the fall) and was refused as a glitch | `refine::tests::nldm_figures_by_hand` (the levels of an NLDM-only cell are 20, 50 and 80 %); the sim step of `make check`, whose xor2_1 run holds the glitch measure at each threshold | built |
 | the transistor-level run of the counter clocks at 2.5 ns, a quarter of the SDC's 10 ns, since an unconstrained arrival does not depend on the period and the run's cost grows with its length (4 min 27 s at 10 ns against 1 min 20 s, one core) | the same check with the period set to the SDC's 10 ns in the stored deck, run on 2026-12-20, gave the same 126 rows within 0.68 ps; the stimulus test `paths::tests::the_stimulus_counts_gates_one_edge_and_counts_again` | built |
 | the launching edge of a settled endpoint edge is found from the written functions of its fan-in, with the flop output edges applied in the order they arrived, rather than from a table of counts; the evaluated levels must equal the measured ones before and after | `paths::tests::the_last_source_edge_that_moves_the_endpoint_launches_it`, `the_later_of_two_source_edges_launches_a_nand_in_either_order`; the check-paths step, where every one of the 63 settled edges passed that test | built |
+
+## 7. NLDM tables at the unseen points
+
+The repair request for the NLDM tables found that the unseen-point check bounded every crossing
+but not the transition taken from two of them, which signoff held to the bound at one point
+between grid points an arc. Each part of the repair is listed below with its test or run. The
+run named is run R of the CI budget (commit a78c695), and the refine run is that of the cell
+files, `alcurve refine --jobs 6` of 2026-12-20.
+
+| repair | test or run | status |
+|---|---|---|
+| `alcurve check ecsm` holds cell_rise or cell_fall and rise_transition or fall_transition of every ECSM edge to the ECSM bound at each unseen point, interpolated as the library is read, under the written library's thresholds, derate and time unit; it prints each edge's worst share of the bound for each table beside its ECSM line and writes `build/check/nldm_tt.csv` | `nldm::tests::two_picoseconds_rule_a_short_transition` (2.01 and 1.99 ps on 30 ps, both senses), `five_percent_rules_a_long_transition` (5.01 and 4.99 % of 100 ps), `the_worst_of_each_kind_is_found_in_either_order`, `a_direct_point_by_hand` (a 250 ps delay and a 240 ps transition from the 20, 50 and 80 % crossings, the table at the centre and off the grid in both axes, and 480 ps under `slew_derate_from_library : 0.5`), `a_fall_reads_its_trip_the_other_way`, `a_folded_direct_point_is_held_to_its_widest_trip`, `missing_or_garbled_inputs_fail_naming_what_is_missing` (no direct point, a missing 80 % crossing, a garbled crossing, a point off the table, a short row of values); the check-ecsm step of run R, 17 edges within the bound, the largest transition share 0.33 (edfxtp_1 CLK->Q fall) and the largest delay share 0.43 (edfxtp_1 CLK->Q rise). The same check on the build of run Q gave 0.69 (dfrtp_4 RESET_B->Q fall) and 0.43, the figures of the request | built |
+| `alcurve histo` reads the NLDM source for each arc class, binned as the ECSM source | `histo::histo_an_nldm_error_just_past_the_bound_misses`, `histo_the_worst_nldm_miss_of_an_edge_is_found_in_both_orders`, `histo_bad_nldm_inputs_fail`, `histo_command_fails_on_a_missing_nldm_csv`; `histo::tests::nldm_follows_ecsm_and_lists_its_misses_by_edge`; the histo step of run R | built |
+| `alcurve refine` judges the transition at each test point as it judges a crossing, and splits at half the bound | `refine::tests::a_transition_over_half_the_bound_splits_though_every_crossing_is_inside` (a transition at 0.6 of the bound splits and one at 0.4 does not, with every crossing under 0.2 of its bound); the refine run split three intervals of dfrtp_4 RESET_B->Q in its first round (worst 1.33) and one in its second (0.50), and left the worst interval at 0.48 of the bound; the clear arc's grid is 8x10 and 892 of the 1088 points are used | built |
+| each point keeps the delay, waveform and energy of its slowest side state and writes the widest transition over the states (a change to the plan); raw, direct and refine keys name the fold rule | `states::tests::each_point_takes_its_delay_from_the_slowest_state_and_its_transition_from_the_widest` (both orders), `a_fall_takes_the_widest_trip_read_downward`, `a_garbled_transition_of_any_state_fails`; `tables::tests::a_folded_point_writes_the_widest_transition`; `written_library::dfrtp4_clear_arc_as_written` (the fall_transition entry at two corners against the widest waveform over the four states). Under the slowest state's transition the first refine round found 6.03 of the bound on dfrtp_4 RESET_B->Q (32.26 ps against 44.33 ps at 0.4665 ns and 1.6 fF) and split it again each round | built |
+| an edge whose transition misses after refine is left out of the written library and listed in `signoff/pending` with its error | no edge missed in run R, so none is listed; a listed edge's tables are read from the raw results as its waveform is | built, not exercised |
+
