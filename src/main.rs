@@ -704,20 +704,7 @@ fn check_ecsm_command(context: &Inputs, build: &Path, names: &[String]) -> Resul
                         let nldm_comparisons = nldm::compare(&tables, &header, result, &direct.levels, edge.out)?;
                         let mut shares = Vec::new();
                         for c in &nldm_comparisons {
-                            nldm_csv.push_str(&format!(
-                                "{},{},{},{},{},{},{:.4},{:.4},{:.4},{:.4},{}\n",
-                                cell.cell,
-                                arc.name(),
-                                edge.out.name(),
-                                nldm::table_name(c.kind, edge.out),
-                                c.slew,
-                                c.load,
-                                c.direct * 1e12,
-                                c.table * 1e12,
-                                c.error() * 1e12,
-                                ecsm::bound(c.direct) * 1e12,
-                                is_listed
-                            ));
+                            nldm_csv.push_str(&nldm::csv_row(&cell.cell, &arc.name(), edge.out, c, is_listed));
                         }
                         for kind in nldm::KINDS {
                             let table = nldm::table_name(kind, edge.out);

@@ -172,6 +172,21 @@ pub fn compare(tables: &EdgeNldm, header: &Reading, direct: &EdgeResult, levels:
     Ok(comparisons)
 }
 
+/// One line of the comparisons file, in the columns of CSV_HEADER.
+pub fn csv_row(cell: &str, arc: &str, edge: Sense, c: &Comparison, listed: bool) -> String {
+    format!(
+        "{cell},{arc},{},{},{},{},{:.4},{:.4},{:.4},{:.4},{listed}\n",
+        edge.name(),
+        table_name(c.kind, edge),
+        c.slew,
+        c.load,
+        c.direct * 1e12,
+        c.table * 1e12,
+        c.error() * 1e12,
+        bound(c.direct) * 1e12
+    )
+}
+
 /// The comparison of this kind with the largest error against its bound.
 pub fn worst(comparisons: &[Comparison], kind: Kind) -> Option<&Comparison> {
     comparisons.iter().filter(|c| c.kind == kind).fold(None, |worst: Option<&Comparison>, c| match worst {
@@ -256,6 +271,13 @@ mod tests {
         assert!(comparison(Kind::Transition, 100.0, 105.01).ratio() > 1.0);
         assert!(comparison(Kind::Delay, 100.0, 95.01).ratio() < 1.0);
         assert!(comparison(Kind::Delay, 100.0, 94.99).ratio() > 1.0);
+    }
+
+    #[test]
+    fn a_row_holds_the_columns_of_the_header() {
+        let row = csv_row("c", "Q-CLK", Sense::Fall, &comparison(Kind::Transition, 30.0, 33.0), false);
+        assert_eq!(row, "c,Q-CLK,fall,fall_transition,0.1,0.01,30.0000,33.0000,3.0000,2.0000,false\n");
+        assert_eq!(row.split(',').count(), CSV_HEADER.split(',').count());
     }
 
     #[test]
