@@ -516,7 +516,12 @@ is slowest up to a slew of about 0.47 ns and D low beyond it, and at 0.4665 ns t
 432.1 ps and 430.8 ps of delay but 32.2 ps and 42.7 ps of transition (the four states at five
 slews and two loads, cut from the deck of `alcurve refine` and run with ngspice on 2026-12-20). Under the earlier rule, which
 took the transition from the slowest state too, `alcurve refine` found that interval 6.03 times
-the bound and split it again each round without closing it. The raw results keep each state's delay at every point, the
+the bound and split it again each round without closing it. Note that the ECSM waveform of a
+folded point stays the slowest state's, so near such a change its time between the slew
+thresholds can be shorter than the written transition. In the raw results of the `alcurve sim`
+run of 2026-12-20 the largest gap is 10.46 ps (dfrtp_4 RESET_B->Q fall at 0.4665 ns and 1.6 fF,
+32.26 ps against 42.72 ps), then 2.93 ps on dlclkp_1 CLK->GCLK fall; sdfxtp_1's states differ
+by 0.01 ps at most. The raw results keep each state's delay at every point, the
 state chosen at each point, the widest transition trip and the largest spread between states
 at a point, and the log of `alcurve sim` prints how often each state was the slowest.
 `alcurve direct`, `alcurve refine` and `alcurve check tmax` run every state at their own points
