@@ -80,7 +80,9 @@ Run R adds the NLDM tables to the unseen-point check and refine's transition rul
 reads what the direct runs already hold, so its step took 1 s as before, and CI runs no new
 simulation for it. The sim step runs 124 more grid runs than run Q (31 points of dfrtp_4's
 clear arc, four side states each), and playback 31 more points, yet run R took 2954 s against
-run Q's 3032 s on the same day, so the change is within the machine's variation. The landing CI of
+run Q's 3032 s on the same day. The signoff step alone grew, to 743 s against 559 s. Its cause
+was not measured: run R shared the machine with run S, and the dfrtp_4 that signoff builds again
+holds the larger clear grid. The landing CI of
 3edc2cc, run Q's commit, passed in 1517 s, so the estimate for run R's
 work there is 1517 s x 2954 / 3032 = 1478 s (25 minutes), under the aim of 45 minutes. Run S,
 side by side with run R on two other cores, ran the commit with two refactors of the check in
