@@ -176,3 +176,8 @@ built, not findings of a review. Status per finding is kept in the project's rev
      - medium
      - each point keeps the delay, waveform and energy of its slowest state and writes the widest transition over the states; raw, direct and refine keys name the fold rule
      - states::tests::each_point_takes_its_delay_from_the_slowest_state_and_its_transition_from_the_widest (both orders), a_fall_takes_the_widest_trip_read_downward, a_garbled_transition_of_any_state_fails; tables::tests::a_folded_point_writes_the_widest_transition; written_library::dfrtp4_clear_arc_as_written
+   * - Release 3 repair 2
+     - the energy window closed where the outputs entered their 1 % bands while the cell still drew current from VPWR: dfrtp_4 CLK to Q fall at slew 0.1225 ns and 5.17 fF was written 16.66 fJ against 25.19 fJ with the event run until the cell is quiet, and edfxtp_1's Q rise plus fall and two CLK rises at 10 ps and 0.5 fF gave 30.16 fJ against 41.33 fJ of two captures; the long-window check ran at the largest load only, where the output's own transition outlasts the cell's activity
+     - high
+     - the window closes when the VPWR current stays within 0.2 uA of the leakage of the state the event ends in, to the run's end, as well as when the outputs are in their bands; the run's latest end grows per point (two output time constants) and per cell (quiet_ns); a run not quiet by then fails by name; the input events hold the same rule; check energy also runs the smallest load at the fastest slew
+     - engine::energy_window_waits_for_a_supply_tail, a_cell_not_quiet_by_the_stop_time_fails_by_name; measure::tests::supply_busy_past_the_latest_end_fails_naming_the_point, input_window_busy_into_its_rest_stretch_fails, missing_or_failed_quiet_measures_fail; power::tests::rest_current_just_past_half_the_margin_fails_either_way, input_group_refuses_a_window_closed_on_a_busy_cell; energy::edfxtp_1_two_captures_against_the_written_groups; energy::tests::check_points_take_both_ends_of_the_load_axis; the check-energy and signoff steps

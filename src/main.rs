@@ -894,8 +894,11 @@ fn check_energy_command(context: &Inputs, build: &Path, names: &[String], jobs: 
                     let chosen = states::chosen_at(grid, *slew, *load)?;
                     let phases = edge.in_state(chosen)?.init;
                     let capacitance = load * cap_unit;
+                    let event_rise = edge.event_sense()? == cells::Sense::Rise;
                     let internal = |point: &alcurve::data::raw::Point| -> Result<f64> {
                         let state = power::state_before(&phases, &point.outputs, vdd);
+                        let after = power::state_after(&phases, edge.event_pin(), event_rise, &point.outputs, vdd);
+                        power::check_rest(point.rest_current, leakage(&after)?).with_context(|| format!("{} {} slew {slew} load {load}", arc.name(), edge.out.name()))?;
                         power::internal_energy(vdd, capacitance, point, leakage(&state)?)
                     };
                     let (written, terms) = energy::written_sum(&library, energy_unit, &part.cell, edge.event_pin(), arc.when.as_deref(), edge.event_sense()?, *slew, *load, &long_point.outputs, vdd)?;

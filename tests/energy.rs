@@ -23,11 +23,9 @@ const LOAD_UNIT: f64 = 1e-12;
 
 /// Edges whose supply energy at the largest load falls short of C VDD^2,
 /// each with its reason. The test fails when one of them no longer misses.
-const SHORT_OF_CV2: [(&str, &str); 1] = [(
-    "sky130_fd_sc_hd__buf_2 X-A rise",
-    "the window closes where X is within 1 % of VDD, and buf_2's internal energy at 316 fF \
-     (about 10.1 fJ) is less than the 1 % of C VDD^2 (10.2 fJ) that the load still lacks there",
-)];
+/// buf_2's X rise stood here while the window closed where X entered its 1 %
+/// band; the window now runs until the load's current has died away.
+const SHORT_OF_CV2: [(&str, &str); 0] = [];
 
 fn raw(cell: &str) -> RawCell {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/tt/raw").join(format!("{cell}.json"));
@@ -119,4 +117,56 @@ fn inv_1_fastest_fall_returns_charge_to_vpwr() {
     let femtojoules = written * unit / 1e-15;
     println!("inv_1 Y fall_power from A at slew {} ns, load {} pF: {femtojoules:.4} fJ", slews[0], loads[0]);
     assert!(written < 0.0, "inv_1 Y fall_power {femtojoules} fJ");
+}
+
+/// edfxtp_1 at the 0.01 ns slew and 0.5 fF: the written Q rise and fall plus
+/// CLK's no-output rise for each of the two captures, against the two captures
+/// run in one deck of this test's own, each window closing 2 ns after its
+/// edge on a quiet cell. Leakage (under 1 nA, 0.004 fJ a window) is left in.
+#[test]
+fn edfxtp_1_two_captures_against_the_written_groups() {
+    const CELL: &str = "sky130_fd_sc_hd__edfxtp_1";
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let kit = alcurve::kit::Kit { root: std::path::PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into())).join("sky130A") };
+    let settings = alcurve::project::Settings::read(root, &kit).expect("signoff configuration");
+    let spice = alcurve::kit::read(&settings.netlist).expect("the kit's netlist");
+    let subcircuit = alcurve::kit::subcircuit(&spice, CELL, &settings.netlist.display().to_string()).expect("the cell's subcircuit");
+    let dut = format!("xdut {} {CELL}", subcircuit.ports.iter().map(|p| p.to_ascii_lowercase()).collect::<Vec<_>>().join(" "));
+    let template = std::fs::read_to_string(root.join("tests/cases/edfxtp_captures.sp")).expect("capture deck");
+    let values = std::collections::BTreeMap::from([
+        ("title", "edfxtp_1 two captures".to_string()),
+        ("models", kit.models().display().to_string()),
+        ("netlist", "netlist.sp".to_string()),
+        ("scale", settings.scale.clone()),
+        ("options", settings.options.clone()),
+        ("dut", dut),
+    ]);
+    let deck = alcurve::simulation::deck::fill(&template, &values).expect("deck values");
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("edfxtp_captures");
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("netlist.sp"), &subcircuit.text).unwrap();
+    let session = alcurve::simulation::ngspice::Session { name: "edfxtp_captures".into(), folder, deck, points: 1 };
+    let log = alcurve::simulation::ngspice::run_session(&session).expect("ngspice must run");
+    let line = log.lines().find_map(|l| l.trim().strip_prefix("CAPTURES ")).unwrap_or_else(|| panic!("no CAPTURES line\n{log}"));
+    let fields = alcurve::simulation::measure::fields(line);
+    let value = |key: &str| alcurve::simulation::measure::number(&fields, key, "captures").unwrap();
+
+    // both captures moved Q and ended quiet
+    let vdd = 1.8;
+    assert!(value("vrise") > 0.99 * vdd && value("vfall") < 0.01 * vdd, "{line}");
+    assert!(value("irise").abs() < 0.1e-6 && value("ifall").abs() < 0.1e-6, "{line}");
+
+    // the rise less the load's 0.5 fF x VDD x V(Q)
+    let load = 0.5e-15 * vdd * value("vrise");
+    let simulated = vdd * -value("qrise") - load + vdd * -value("qfall");
+
+    let path = root.join("build/lib/tt/alcurve_tt.lib");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e} (alcurve lib writes it first)", path.display()));
+    let library = parse_liberty(&text).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    let unit = energy_unit(&library).expect("energy unit");
+    let output = |rise| alcurve::proofs::energy::output_entry(&library, CELL, "Q", "CLK", None, rise, 0.01, 0.0005).unwrap();
+    let clock = alcurve::proofs::energy::input_entry(&library, CELL, "CLK", true, 0.01).unwrap();
+    let written = (output(true) + output(false) + 2.0 * clock) * unit;
+    println!("edfxtp_1 two captures: written {:.2} fJ, simulated {:.2} fJ", written / 1e-15, simulated / 1e-15);
+    assert!((written / simulated - 1.0).abs() < 0.02, "written {written:e} J against {simulated:e} J");
 }

@@ -84,7 +84,8 @@ fn every_measure_is_anchored_at_the_event() {
             // each ramp's charge from its start, outputs at the windows' bounds
             let charge = line.ends_with("integ i(vvpwr) from=$&tr0 to=$&tf0") || line.ends_with("integ i(vvpwr) from=$&tf0 to=$&tf2");
             let output = line.contains(" find v(q") && ["at=$&tr0", "at=$&tf0", "at=$&tf2"].iter().any(|t| line.ends_with(t));
-            assert!(charge || output, "input energy measure: {line}");
+            let rest = line.ends_with("avg i(vvpwr) from=$&trr to=$&tf0") || line.ends_with("avg i(vvpwr) from=$&trf to=$&tf2");
+            assert!(charge || output || rest, "input energy measure: {line}");
             input_measures += 1;
             continue;
         }
@@ -108,19 +109,22 @@ fn every_measure_is_anchored_at_the_event() {
         let after_crossing = (line.contains(" min ") || line.contains(" max ")) && line.contains("from=$&x");
         let at_event = line.contains(" find ") && ["at=$&tpre", "at=$&t1", "at=$&tw"].iter().any(|t| line.ends_with(t));
         let window = line.ends_with(" integ i(vvpwr) from=$&tpre to=$&tw");
+        let rest = line.ends_with(" avg i(vvpwr) from=$&trest to=$&tstop");
 
         // an output's last entry into its rail's band; read only where it
         // switched, and held to settle by t1
         let settled = line.contains(" when v(q") && line.ends_with("=$&level cross=last");
-        assert!(crossing || after_crossing || at_event || window || settled, "not anchored: {line}");
+        assert!(crossing || after_crossing || at_event || window || settled || rest, "not anchored: {line}");
     }
 
     // 4 edges: qpre, the other output, tin, 13 crossings and their extremes,
-    // charge, end; each output before, at t1, settled and at the window's end
-    assert_eq!(edge_measures, 4 * (3 + 2 * 13 + 2 + 2 * 4));
+    // charge, current at rest, end; each output before, at t1, settled and at
+    // the window's end
+    assert_eq!(edge_measures, 4 * (3 + 2 * 13 + 3 + 2 * 4));
 
-    // D and CLK in two states each: two charges and three levels of two outputs
-    assert_eq!(input_measures, 4 * (2 + 3 * 2));
+    // D and CLK in two states each: two charges, two currents at rest and
+    // three levels of two outputs
+    assert_eq!(input_measures, 4 * (2 + 2 + 3 * 2));
 
     // 8 leakage runs: two currents and four pins
     assert_eq!(leakage_measures, 8 * (2 + 4));
@@ -354,4 +358,62 @@ fn a_follow_state_echoes_no_output_to_hold() {
     };
     assert!(echo(0).contains(" Y="), "{}", echo(0));
     assert!(!echo(1).contains(" Y="), "{}", echo(1));
+}
+
+/// The ideal buffer whose rise charges 20 fF from VPWR through 50 kohm, with
+/// the window's latest end grown by `quiet_ns`.
+fn tail_session(header: &Header, folder: &str, quiet_ns: f64) -> Result<alcurve::data::raw::RawCell, String> {
+    let mut cell = CellDesc::from_file(&case("ideal_tail.toml")).unwrap();
+    cell.quiet_ns = quiet_ns;
+    let spice = kit::read(&case("ideal_tail.spice")).unwrap();
+    let subcircuit = kit::subcircuit(&spice, "ideal_tail", "ideal_tail.spice").unwrap();
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("netlist.sp"), &subcircuit.text).unwrap();
+    let setup = Setup {
+        header,
+        models: case("ideal_models.lib").display().to_string(),
+        section: "tt".into(),
+        netlist: "netlist.sp".into(),
+        scale: "1.0u".into(),
+        options: "reltol=1e-4".into(),
+        ports: subcircuit.ports.clone(),
+        tmax_scale: 1.0,
+        window_scale: 1.0,
+    };
+    let grids = [grid("ideal_tail", "Y", "A", &[0.05], &[0.01])];
+    let deck = deck::cell_deck(&setup, &cell, &grids).unwrap();
+    let session = Session { name: "ideal_tail".into(), folder, deck: deck.text.clone(), points: 2 };
+    let log = ngspice::run_session(&session).expect("ngspice must run");
+    measure::read_log(&log, "ideal_tail", "tt", header.vdd(), &ladder::fractions(header), &deck.edges, &deck.pincaps, &deck.inputs, &deck.leakages)
+        .map_err(|e| format!("{e:#}"))
+}
+
+/// The rise's window runs until the tail has died away, so it holds the
+/// tail's C VDD^2 (64.8 fJ) to 1 %; a window closing where Y enters its band
+/// would hold under half of it.
+#[test]
+fn energy_window_waits_for_a_supply_tail() {
+    let header = header();
+    let vdd = header.vdd();
+    let raw = tail_session(&header, "ideal_tail", 8.0).unwrap_or_else(|e| panic!("{e}"));
+    let rise = raw.edges.iter().find(|e| e.edge == "rise").unwrap();
+    let point = &rise.points[0];
+    let tail = 20e-15 * vdd * vdd;
+    let energy = vdd * point.supply_charge;
+    assert!((energy / tail - 1.0).abs() < 0.01, "{energy:e} J in the window against C VDD^2 {tail:e} J");
+
+    // Y's last ladder crossing, where the output rule alone would close the window
+    let tau = 1e-9;
+    let output_settled = point.tin + point.crossings.last().unwrap();
+    let share = 1.0 - (-(output_settled - point.tpre) / tau).exp();
+    assert!(share < 0.5, "the tail has {share:.2} of its charge where Y settles");
+    assert!(point.settled > output_settled + 4.0 * tau, "window closed at {:e} s", point.settled);
+}
+
+/// The same cell with too short a run fails at its point, by name.
+#[test]
+fn a_cell_not_quiet_by_the_stop_time_fails_by_name() {
+    let error = tail_session(&header(), "ideal_tail_short", 2.0).expect_err("a busy supply at the stop time must fail");
+    assert!(error.contains("ideal_tail Y-A rise slew 0.05 load 0.01: not quiet by the stop time"), "{error}");
 }

@@ -209,6 +209,10 @@ pub struct CellDesc {
     pub test_cell: Option<TestCellDesc>,
     /// output drive resistance estimate, for the settling window only
     pub drive_kohm: BTreeMap<String, f64>,
+    /// time added to every energy window's latest end, where the cell draws
+    /// current from VPWR after its outputs settle
+    #[serde(default)]
+    pub quiet_ns: f64,
     /// ECSM waveforms beside the NLDM tables; false for a support cell
     #[serde(default = "ecsm_written")]
     pub ecsm: bool,
@@ -350,6 +354,9 @@ impl CellDesc {
         let is_output = |p: &str| self.outputs.iter().any(|o| o == p);
         if self.arcs.is_empty() {
             bail!("{}: no arc", self.cell);
+        }
+        if !(0.0..=20.0).contains(&self.quiet_ns) {
+            bail!("{}: quiet_ns {} is not in [0, 20]", self.cell, self.quiet_ns);
         }
         for output in &self.outputs {
             if !self.drive_kohm.contains_key(output) {

@@ -31,6 +31,13 @@ pub struct Point {
     /// every output of the cell, in the cell's order
     #[serde(default)]
     pub outputs: Vec<OutputLevels>,
+    /// seconds, absolute: the last step at which the VPWR current lay outside
+    /// its band around the current at rest
+    #[serde(default)]
+    pub quiet: f64,
+    /// amps drawn from VPWR at rest, the mean over the run's last stretch
+    #[serde(default)]
+    pub rest_current: f64,
     /// seconds between the slew thresholds, the widest over the edge's side
     /// states; set where states were folded, while the crossings stay those
     /// of the slowest state
@@ -182,4 +189,9 @@ pub struct InputEvent {
     /// seconds
     pub rise_window: f64,
     pub fall_window: f64,
+    /// amps drawn from VPWR at rest at the end of each window
+    #[serde(default)]
+    pub rise_rest: f64,
+    #[serde(default)]
+    pub fall_rest: f64,
 }

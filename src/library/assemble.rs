@@ -164,7 +164,7 @@ mod tests {
                     outputs: BTreeMap::from([("Y".to_string(), 0.0)]),
                     events: [0.05, 0.2]
                         .iter()
-                        .map(|slew| InputEvent { slew: *slew, rise_charge: 1e-15, fall_charge: 2e-15, rise_window: 1e-9, fall_window: 1e-9 })
+                        .map(|slew| InputEvent { slew: *slew, rise_charge: 1e-15, fall_charge: 2e-15, rise_window: 1e-9, fall_window: 1e-9, ..Default::default() })
                         .collect(),
                 })
                 .collect(),

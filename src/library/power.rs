@@ -9,6 +9,7 @@ use anyhow::{Context, Result, bail};
 use crate::data::axis;
 use crate::data::raw::{InputEnergy, OutputLevels, Point, RawCell};
 use crate::liberty::header::Header;
+pub use crate::simulation::measure::check_rest;
 
 /// Levels of every pin of a settled state, inputs and outputs.
 pub type State = BTreeMap<String, u8>;
@@ -37,6 +38,17 @@ pub fn state_before(phases: &[BTreeMap<String, u8>], outputs: &[OutputLevels], v
     let mut state = input_levels(phases);
     for output in outputs {
         state.insert(output.pin.clone(), u8::from(output.before > 0.5 * vdd));
+    }
+    state
+}
+
+/// The state after an edge's event: the inputs as the phases leave them with
+/// the event pin moved, and the outputs as measured at the run's t1.
+pub fn state_after(phases: &[BTreeMap<String, u8>], event_pin: &str, event_rise: bool, outputs: &[OutputLevels], vdd: f64) -> State {
+    let mut state = input_levels(phases);
+    state.insert(event_pin.to_string(), u8::from(event_rise));
+    for output in outputs {
+        state.insert(output.pin.clone(), u8::from(output.end > 0.5 * vdd));
     }
     state
 }
@@ -132,6 +144,9 @@ pub fn input_group(vdd: f64, pin: &str, states: &[&InputEnergy], leakage: Leakag
         high.insert(pin.to_string(), 1);
         let (leak_low, leak_high) = (leakage(&low)?, leakage(&high)?);
         for (k, event) in state.events.iter().enumerate() {
+            let at = |edge: &str| format!("{pin} state {} slew {} {edge}", state.state, event.slew);
+            check_rest(event.rise_rest, leak_high).with_context(|| at("rise"))?;
+            check_rest(event.fall_rest, leak_low).with_context(|| at("fall"))?;
             rise[k] += vdd * event.rise_charge - vdd * leak_low * event.rise_window;
             fall[k] += vdd * event.fall_charge - vdd * leak_high * event.fall_window;
         }
@@ -177,6 +192,29 @@ mod tests {
                 .collect(),
             ..Default::default()
         }
+    }
+
+    #[test]
+    fn rest_current_just_past_half_the_margin_fails_either_way() {
+        let leakage = 2e-12;
+        for sign in [1.0, -1.0] {
+            check_rest(leakage + sign * 0.0999e-6, leakage).unwrap();
+            let text = format!("{:#}", check_rest(leakage + sign * 0.1001e-6, leakage).unwrap_err());
+            assert!(text.contains("not quiet by the stop time"), "{text}");
+        }
+    }
+
+    #[test]
+    fn state_after_moves_the_event_pin_and_takes_the_outputs_at_t1() {
+        let phases = vec![BTreeMap::from([("CLK".to_string(), 0), ("D".to_string(), 1)]), BTreeMap::from([("CLK".to_string(), 1)]), BTreeMap::from([("CLK".to_string(), 0)])];
+        let outputs = [
+            OutputLevels { pin: "Q".into(), before: 0.0, end: 1.79, window_end: 1.78 },
+            OutputLevels { pin: "Q_N".into(), before: 1.8, end: 0.01, window_end: 0.02 },
+        ];
+        let after = state_after(&phases, "CLK", true, &outputs, VDD);
+        assert_eq!(after, State::from([("CLK".into(), 1), ("D".into(), 1), ("Q".into(), 1), ("Q_N".into(), 0)]));
+        let before = state_before(&phases, &outputs, VDD);
+        assert_eq!(before, State::from([("CLK".into(), 0), ("D".into(), 1), ("Q".into(), 0), ("Q_N".into(), 1)]));
     }
 
     #[test]
@@ -242,6 +280,8 @@ mod tests {
             fall_charge: fall * scale,
             rise_window: 1e-9,
             fall_window: 1e-9,
+            rise_rest: 2e-9,
+            fall_rest: 1e-9,
         };
         let outputs = BTreeMap::from([("Q".to_string(), q)]);
         InputEnergy { pin: "D".into(), state, phases, outputs, events: vec![event(0.01, 1.0), event(1.5, 2.0)] }
@@ -292,6 +332,19 @@ mod tests {
         // the pin high before its rise
         let high = energy(0, "D=1, CLK=0", 2e-15, 4e-15, 0.0);
         assert!(input_group(VDD, "D", &[&high], &leak).is_err());
+    }
+
+    #[test]
+    fn input_group_refuses_a_window_closed_on_a_busy_cell() {
+        // after the rise D is high (2 nA), after the fall low (1 nA)
+        let mut busy = energy(0, "D=0, CLK=0", 2e-15, 4e-15, 0.0);
+        busy.events[1].rise_rest = 2e-9 + 0.1001e-6;
+        let text = format!("{:#}", input_group(VDD, "D", &[&busy], &leak).unwrap_err());
+        assert!(text.contains("D state 0 slew 1.5 rise: not quiet by the stop time"), "{text}");
+        busy.events[1].rise_rest = 2e-9 + 0.0999e-6;
+        busy.events[0].fall_rest = 1e-9 - 0.1001e-6;
+        let text = format!("{:#}", input_group(VDD, "D", &[&busy], &leak).unwrap_err());
+        assert!(text.contains("D state 0 slew 0.01 fall: not quiet"), "{text}");
     }
 
     #[test]

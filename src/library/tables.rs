@@ -93,6 +93,8 @@ pub fn edge_energy(header: &Header, edge: &EdgeDesc, raw: &RawCell, result: &Edg
         let chosen = result.side_states.as_ref().map(|s| s.chosen.get(k).copied().with_context(|| format!("{}: no side state chosen", at()))).transpose()?;
         let phases = edge.in_state(chosen)?.init;
         let state = power::state_before(&phases, &point.outputs, vdd);
+        let after = power::state_after(&phases, edge.event_pin(), event_rise, &point.outputs, vdd);
+        power::check_rest(point.rest_current, leakage(&after).with_context(at)?).with_context(at)?;
         let event = power::internal_energy(vdd, point.load * cap_unit, point, leakage(&state).with_context(at)?).with_context(at)?;
         let no_output = match input {
             Some(group) => group.at(point.slew, event_rise).with_context(at)?,
@@ -492,7 +494,7 @@ mod tests {
                     state: 0,
                     phases: vec![std::collections::BTreeMap::from([("A".to_string(), 0), ("B".to_string(), 0)])],
                     outputs: std::collections::BTreeMap::from([("Y".to_string(), 0.0)]),
-                    events: vec![crate::data::raw::InputEvent { slew: 0.05, rise_charge: 1e-15, fall_charge: 2e-15, rise_window: 1e-9, fall_window: 1e-9 }],
+                    events: vec![crate::data::raw::InputEvent { slew: 0.05, rise_charge: 1e-15, fall_charge: 2e-15, rise_window: 1e-9, fall_window: 1e-9, ..Default::default() }],
                 })
                 .collect(),
             leakage: Vec::new(),

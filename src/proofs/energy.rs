@@ -21,7 +21,9 @@ pub const WINDOW_SCALE: f64 = 3.0;
 pub const BOUND_JOULES: f64 = 2e-15;
 
 /// The cell cut to its first arc, both edges, that arc's grid, and the
-/// points of the check: the largest load at the fastest and slowest slew.
+/// points of the check: the largest load at the fastest and slowest slew,
+/// and the smallest load at the fastest slew, where the output settles
+/// first and the cell's own tail is the larger share.
 pub fn check_part(cell: &CellDesc, grids: &[ArcGrid]) -> Result<(CellDesc, Vec<ArcGrid>, BTreeMap<String, Vec<(f64, f64)>>)> {
     let arc = cell.arcs.first().with_context(|| format!("{}: no arc", cell.cell))?;
     let grid = grids
@@ -29,11 +31,12 @@ pub fn check_part(cell: &CellDesc, grids: &[ArcGrid]) -> Result<(CellDesc, Vec<A
         .find(|g| g.cell == cell.cell && g.pin == arc.pin && g.related_pin == arc.related_pin && g.when == arc.when)
         .with_context(|| format!("{} {}: no grid", cell.cell, arc.name()))?;
     let load = *grid.index_2.last().context("empty load index")?;
+    let smallest = *grid.index_2.first().context("empty load index")?;
     let fastest = *grid.index_1.first().context("empty slew index")?;
     let slowest = *grid.index_1.last().context("empty slew index")?;
     let mut part = cell.clone();
     part.arcs.truncate(1);
-    let points = BTreeMap::from([(arc.name(), vec![(fastest, load), (slowest, load)])]);
+    let points = BTreeMap::from([(arc.name(), vec![(fastest, smallest), (fastest, load), (slowest, load)])]);
     Ok((part, vec![grid.clone()], points))
 }
 
@@ -214,6 +217,26 @@ mod tests {
 
     fn row(grid: f64, long: f64, written: f64) -> Row {
         Row { name: "c Q-CLK rise".into(), slew: 0.01, load: 0.5, grid: grid * 1e-15, long: long * 1e-15, written: written * 1e-15, terms: String::new() }
+    }
+
+    #[test]
+    fn check_points_take_both_ends_of_the_load_axis() {
+        let text = std::fs::read_to_string(format!("{}/cells/sky130_fd_sc_hd__dfrtp_4.toml", env!("CARGO_MANIFEST_DIR"))).unwrap();
+        let cell = CellDesc::from_text(&text, "dfrtp_4").unwrap();
+        let grid = |related: &str, index_1: Vec<f64>| ArcGrid {
+            cell: cell.cell.clone(),
+            pin: "Q".into(),
+            related_pin: related.into(),
+            when: None,
+            index_1,
+            index_2: vec![0.0005, 0.01, 0.3],
+        };
+        let grids = [grid("RESET_B", vec![0.02, 1.0]), grid("CLK", vec![0.01, 0.1, 1.5])];
+        let (part, chosen, points) = check_part(&cell, &grids).unwrap();
+        assert_eq!(part.arcs.len(), 1);
+        assert_eq!(chosen[0].related_pin, "CLK");
+        assert_eq!(points["Q-CLK"], [(0.01, 0.0005), (0.01, 0.3), (1.5, 0.3)]);
+        assert!(check_part(&cell, &grids[..1]).is_err());
     }
 
     #[test]

@@ -36,6 +36,20 @@ pub const TMAX_PER_TRANSITION: f64 = 1.0 / 40.0;
 // energy window: an output is settled within this share of VDD of its rail
 pub const SETTLED_SHARE: f64 = 0.01;
 
+// The window closes once the cell is quiet: to the end of the run the VPWR
+// current stays within QUIET_AMPS of the state's leakage current. Half of it
+// is the band around the current at rest (its mean over the run's last
+// QUIET_HOLD_SECONDS), half the distance allowed between that mean and the
+// leakage run. The flops' internal tails decay in about 0.1 ns, so what a
+// window leaves out is near 0.2 uA x 1.8 V x 0.1 ns, 0.04 fJ.
+pub const QUIET_AMPS: f64 = 0.2e-6;
+pub const QUIET_HOLD_SECONDS: f64 = 0.1e-9;
+
+// A rising output's load still draws 0.2 to 0.4 uA from VPWR where it enters
+// its 1 % band at the largest loads, so the window's latest end grows by two
+// of the output's estimated time constants beyond the settling window.
+pub const QUIET_TAUS: f64 = 2.0;
+
 // an input's no-output events: settling after each ramp, and the step bound
 pub const INPUT_SETTLE_SECONDS: f64 = 0.5e-9;
 pub const INPUT_TMAX_SECONDS: f64 = 2e-12;
@@ -79,6 +93,17 @@ pub struct EdgeRun {
     pub points: Vec<(f64, f64)>,
     /// every output of the cell, each echoed with its levels
     pub outputs: Vec<String>,
+    /// every input's level after the event
+    pub inputs_after: BTreeMap<String, u8>,
+}
+
+fn inputs_after(edge: &EdgeDesc, rise_in: bool) -> BTreeMap<String, u8> {
+    let mut levels = BTreeMap::new();
+    for phase in &edge.init {
+        levels.extend(phase.iter().map(|(pin, level)| (pin.clone(), *level)));
+    }
+    levels.insert(edge.event_pin().to_string(), u8::from(rise_in));
+    levels
 }
 
 /// Every (slew, load) of a grid, index_1 major.
@@ -221,6 +246,10 @@ pub(crate) fn window_values(setup: &Setup, cell: &CellDesc, edge: &EdgeDesc, ris
         ("tmax_per_farad", format!("{:.6e}", transition_per_farad * TMAX_PER_TRANSITION * scale)),
         ("tmax_max", seconds(TMAX_MAX_SECONDS * scale)),
         ("window_scale", format!("{}", setup.window_scale)),
+        ("quiet_extra", seconds(cell.quiet_ns * 1e-9)),
+        ("quiet_per_farad", format!("{:.6e}", QUIET_TAUS * drive_ohm)),
+        ("quiet_hold", seconds(QUIET_HOLD_SECONDS)),
+        ("quiet_band", format!("{:e}", QUIET_AMPS / 2.0)),
     ])
 }
 
@@ -442,8 +471,10 @@ fn input_block(setup: &Setup, cell: &CellDesc, run: &InputRun) -> Result<String>
     values.insert("rise_per_index", seconds(header.ramp_seconds(1.0, true)));
     values.insert("fall_per_index", seconds(header.ramp_seconds(1.0, false)));
     values.insert("start", seconds(start));
-    values.insert("settle", seconds(INPUT_SETTLE_SECONDS));
+    values.insert("settle", seconds(INPUT_SETTLE_SECONDS + cell.quiet_ns * 1e-9));
     values.insert("tmax", seconds(INPUT_TMAX_SECONDS));
+    values.insert("quiet_hold", seconds(QUIET_HOLD_SECONDS));
+    values.insert("quiet_band", format!("{:e}", QUIET_AMPS / 2.0));
     values.insert("zero_loads", zero_loads(cell));
     values.insert("alters", alters.trim().to_string());
     values.insert("outputs", outputs.trim().to_string());
@@ -549,6 +580,7 @@ pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample) 
                         .collect(),
                     points: points.clone(),
                     outputs: cell.outputs.clone(),
+                    inputs_after: inputs_after(edge, rise_in),
                 };
                 let grid = matches!(sample, Sample::Grid);
                 blocks.push_str(&edge_block(setup, cell, &run, edge, &levels, grid)?);

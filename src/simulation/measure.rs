@@ -7,7 +7,8 @@ use std::collections::BTreeMap;
 use anyhow::{Context, Result, bail};
 use crate::data::cells::Sense;
 use crate::data::raw::{EdgeResult, InputEnergy, InputEvent, OutputLevels, PinCap, Point, RawCell};
-use crate::simulation::deck::{EdgeRun, InputRun, PinCapRun};
+use crate::data::raw::LeakageState;
+use crate::simulation::deck::{EdgeRun, InputRun, PinCapRun, QUIET_AMPS, QUIET_HOLD_SECONDS};
 use crate::simulation::leakage::{self, LeakageRun};
 
 /// A waveform that comes back past a level it crossed by more than this
@@ -28,7 +29,7 @@ pub const SETTLED_FRACTION: f64 = 0.01;
 pub const BAND_SLACK_FRACTION: f64 = 1e-4;
 
 /// key=value fields of one echoed line; an empty value stays empty
-pub(crate) fn fields(line: &str) -> BTreeMap<&str, &str> {
+pub fn fields(line: &str) -> BTreeMap<&str, &str> {
     line.split_whitespace()
         .filter_map(|w| w.split_once('='))
         .collect()
@@ -40,7 +41,7 @@ pub(crate) fn point_label(cell: &str, f: &BTreeMap<&str, &str>) -> String {
     format!("{cell} {} {} slew {} load {}", get("arc"), get("edge"), get("slew"), get("load"))
 }
 
-pub(crate) fn number(fields: &BTreeMap<&str, &str>, key: &str, at: &str) -> Result<f64> {
+pub fn number(fields: &BTreeMap<&str, &str>, key: &str, at: &str) -> Result<f64> {
     let text = fields.get(key).with_context(|| format!("{at}: no {key}"))?;
     if text.is_empty() {
         bail!("{at}: {key} failed");
@@ -210,6 +211,32 @@ pub fn read_log(
     if !done {
         bail!("{cell}: the session did not reach its end");
     }
+
+    // a session with leakage runs holds every run's end against its state's
+    if !leakage.is_empty() {
+        for (result, run) in edges.iter().zip(runs) {
+            for point in &result.points {
+                let mut state: BTreeMap<String, u8> = run.inputs_after.clone();
+                state.extend(point.outputs.iter().map(|o| (o.pin.clone(), u8::from(o.end > 0.5 * vdd))));
+                let at = || format!("{cell} {} {} slew {} load {}", result.arc, result.edge, point.slew, point.load);
+                check_rest(point.rest_current, leakage_of(&leakage, &state, vdd).with_context(at)?).with_context(at)?;
+            }
+        }
+        for (energy, run) in input_energies.iter().zip(inputs) {
+            let mut state: BTreeMap<String, u8> = BTreeMap::new();
+            for phase in &run.phases {
+                state.extend(phase.iter().map(|(pin, level)| (pin.clone(), *level)));
+            }
+            state.extend(energy.outputs.iter().map(|(pin, volts)| (pin.clone(), u8::from(*volts > 0.5 * vdd))));
+            for event in &energy.events {
+                for (edge, level, rest) in [("rise", 1, event.rise_rest), ("fall", 0, event.fall_rest)] {
+                    state.insert(run.pin.clone(), level);
+                    let at = || format!("{cell} input energy {} state {} slew {} {edge}", run.pin, run.state, event.slew);
+                    check_rest(rest, leakage_of(&leakage, &state, vdd).with_context(at)?).with_context(at)?;
+                }
+            }
+        }
+    }
     Ok(RawCell {
         key: String::new(),
         cell: cell.to_string(),
@@ -221,6 +248,38 @@ pub fn read_log(
         input_energies,
         leakage,
     })
+}
+
+/// A run ends on a quiet cell: its VPWR current at rest lies within half of
+/// the quiet margin of the leakage current of the state it ends in, the
+/// other half being the band that closed the window.
+pub fn check_rest(rest: f64, leakage: f64) -> Result<()> {
+    let allowed = QUIET_AMPS / 2.0;
+    if (rest - leakage).abs() > allowed {
+        bail!(
+            "not quiet by the stop time: VPWR draws {:.4} uA at rest against the {:.6} uA leakage of its state, more than {:.2} uA apart",
+            rest * 1e6,
+            leakage * 1e6,
+            allowed * 1e6
+        );
+    }
+    Ok(())
+}
+
+/// The VPWR current of the one leakage state with these levels.
+fn leakage_of(states: &[LeakageState], levels: &BTreeMap<String, u8>, vdd: f64) -> Result<f64> {
+    let found: Vec<&LeakageState> = states
+        .iter()
+        .filter(|s| {
+            s.inputs.iter().all(|(pin, level)| levels.get(pin) == Some(level))
+                && s.outputs.iter().all(|(pin, volts)| levels.get(pin) == Some(&u8::from(*volts > 0.5 * vdd)))
+        })
+        .collect();
+    match found.as_slice() {
+        [one] => Ok(one.vpwr),
+        [] => bail!("no leakage state has {levels:?}"),
+        _ => bail!("{} leakage states have {levels:?}", found.len()),
+    }
 }
 
 /// threshold time of the event ramp after its start
@@ -242,6 +301,9 @@ fn read_point(f: &BTreeMap<&str, &str>, at: &str, sense: Sense, vdd: f64, levels
     let supply = number(f, "qvdd", at)?;
     let settled = number(f, "te", at)?;
     let window_end = number(f, "tw", at)?;
+    let quiet = number(f, "tq", at)?;
+    let latest = number(f, "tl", at)?;
+    let rest_current = -number(f, "irest", at)?;
     let output_end = number(f, "vq1", at)?;
     let outputs = output_levels(f, at, outputs)?;
 
@@ -282,7 +344,10 @@ fn read_point(f: &BTreeMap<&str, &str>, at: &str, sense: Sense, vdd: f64, levels
         }
     }
 
-    check_window(at, vdd, tpre, t1, settled, window_end, &outputs)?;
+    if quiet > latest {
+        bail!("{at}: not quiet by the stop time: the VPWR current is outside its band around the current at rest at {quiet:e} s, after the window's latest end {latest:e} s");
+    }
+    check_window(at, vdd, tpre, latest, settled, window_end, &outputs)?;
 
     // i(vvpwr) is negative while the supply delivers charge
     Ok(Point {
@@ -297,6 +362,8 @@ fn read_point(f: &BTreeMap<&str, &str>, at: &str, sense: Sense, vdd: f64, levels
         settled,
         window_end,
         outputs,
+        quiet,
+        rest_current,
         widest_trip: None,
     })
 }
@@ -320,12 +387,12 @@ fn output_levels(f: &BTreeMap<&str, &str>, at: &str, outputs: &[String]) -> Resu
     Ok(levels)
 }
 
-/// The energy window: it opens before the event and closes by t1, every
-/// output is at a rail at both ends, and each output that switched is within
-/// its rail's band where the window closes, or later.
-fn check_window(at: &str, vdd: f64, tpre: f64, t1: f64, settled: f64, window_end: f64, outputs: &[OutputLevels]) -> Result<()> {
-    if !(settled > tpre && settled <= t1) {
-        bail!("{at}: the outputs settle at {settled:e} s, outside the window {tpre:e} to {t1:e} s");
+/// The energy window: it opens before the event and closes by its latest
+/// end, every output is at a rail at both ends, and each output that switched
+/// is within its rail's band where the window closes, or later.
+fn check_window(at: &str, vdd: f64, tpre: f64, latest: f64, settled: f64, window_end: f64, outputs: &[OutputLevels]) -> Result<()> {
+    if !(settled > tpre && settled <= latest) {
+        bail!("{at}: the outputs settle at {settled:e} s, outside the window {tpre:e} to {latest:e} s");
     }
     if window_end < settled {
         bail!("{at}: the energy window ends at {window_end:e} s, before the outputs settle at {settled:e} s");
@@ -361,6 +428,14 @@ fn read_input_event(f: &BTreeMap<&str, &str>, at: &str, vdd: f64) -> Result<Inpu
     if !(tr0 < tf0 && tf0 < tf2) {
         bail!("{at}: windows out of order ({tr0:e}, {tf0:e}, {tf2:e} s)");
     }
+
+    // the current must rest in its band over each window's last stretch
+    for (edge, quiet, end) in [("rise", number(f, "tqr", at)?, tf0), ("fall", number(f, "tqf", at)?, tf2)] {
+        let rest_from = end - QUIET_HOLD_SECONDS;
+        if quiet > rest_from + 1e-15 {
+            bail!("{at}: not quiet by the end of the {edge} window: the VPWR current is outside its band around the current at rest at {quiet:e} s, after {rest_from:e} s");
+        }
+    }
     outputs_hold(f, at, vdd)?;
     Ok(InputEvent {
         slew,
@@ -368,6 +443,8 @@ fn read_input_event(f: &BTreeMap<&str, &str>, at: &str, vdd: f64) -> Result<Inpu
         fall_charge: -qfall,
         rise_window: tf0 - tr0,
         fall_window: tf2 - tf0,
+        rise_rest: -number(f, "irr", at)?,
+        fall_rest: -number(f, "irf", at)?,
     })
 }
 
@@ -429,6 +506,7 @@ mod tests {
             states: vec![("Q_N".into(), 1.8)],
             points: crate::simulation::deck::grid_points(&SLEWS, &LOADS),
             outputs: vec!["Q".into(), "Q_N".into()],
+            inputs_after: BTreeMap::from([("CLK".to_string(), 1), ("D".to_string(), 1)]),
         }
     }
 
@@ -438,8 +516,8 @@ mod tests {
         let tin = tpre + slew * 1e-9 / 0.6 * 0.5;
         format!(
             "POINT cell=c arc=Q-CLK edge=rise slew={slew} load={load} tpre={tpre:e} t1=9e-9 qpre=1e-6 state_Q_N=1.8 tin={tin:e} \
-             x0=1e-10 m0=0.36 x1=1.5e-10 m1=0.9 x2=2e-10 m2=1.44 qvdd=-3e-14 te=4e-9 tw=4e-9 vq1=1.799 \
-             out_Q=1e-6,1.799,1.782 out_Q_N=1.8,1e-4,0.018"
+             x0=1e-10 m0=0.36 x1=1.5e-10 m1=0.9 x2=2e-10 m2=1.44 qvdd=-3e-14 te=4e-9 tw=4e-9 tq=3.5e-9 tl=9.5e-9 \
+             irest=-2e-12 vq1=1.799 out_Q=1e-6,1.799,1.782 out_Q_N=1.8,1e-4,0.018"
         )
     }
 
@@ -453,7 +531,8 @@ mod tests {
         lines.push("PINCAP cell=c pin=CLK state=0 qrise=-2.4e-15 qfall=2.4e-15 Q=1.8,1.8,1.8".into());
         for slew in SLEWS {
             lines.push(format!(
-                "INPUT cell=c pin=D state=0 slew={slew} tr0=2.1e-9 tf0=3e-9 tf2=4e-9 qrise=-3e-15 qfall=-1e-15 Q=1.8,1.8,1.8"
+                "INPUT cell=c pin=D state=0 slew={slew} tr0=2.1e-9 tf0=3e-9 tf2=4e-9 qrise=-3e-15 qfall=-1e-15 \
+                 tqr=2.5e-9 irr=-3e-12 tqf=3.5e-9 irf=-1e-12 Q=1.8,1.8,1.8"
             ));
         }
         lines.push("DONE cell=c".into());
@@ -541,7 +620,7 @@ mod tests {
         fall.edge = Sense::Fall;
         let line = "POINT cell=c arc=Q-CLK edge=fall slew=0.01 load=0.001 tpre=2e-9 t1=9e-9 qpre=1.8 \
                     tin=2.008333e-9 x0=2e-10 m0=0.3637 x1=1.5e-10 m1=0.9 x2=1e-10 m2=1.44 qvdd=-1e-15 \
-                    te=3e-9 tw=3e-9 vq1=0.001 out_Q=1.8,0.001,0.018";
+                    te=3e-9 tw=3e-9 tq=2.9e-9 tl=9e-9 irest=-1e-12 vq1=0.001 out_Q=1.8,0.001,0.018";
         let outputs = ["Q".to_string()];
         let f = fields(line.strip_prefix("POINT ").unwrap());
         let error = read_point(&f, "p", Sense::Fall, VDD, &LEVELS, &outputs).unwrap_err().to_string();
@@ -604,9 +683,9 @@ mod tests {
         replace(&mut lines, 2, "out_Q_N=1.8,1e-4,0.018", "out_Q_N=1.8,1e-4,0.0185");
         assert!(error(&lines).contains("output Q_N at 0.0185 V where the energy window ends"));
 
-        // settling after t1, or a window that closes before the settling
+        // settling after the latest end, or a window that closes before the settling
         let mut lines = log_lines();
-        replace(&mut lines, 1, "te=4e-9 tw=4e-9", "te=9.1e-9 tw=9.1e-9");
+        replace(&mut lines, 1, "te=4e-9 tw=4e-9", "te=9.6e-9 tw=9.6e-9");
         assert!(error(&lines).contains("outside the window"));
         let mut lines = log_lines();
         replace(&mut lines, 1, "te=4e-9 tw=4e-9", "te=4e-9 tw=3.9e-9");
@@ -692,6 +771,60 @@ mod tests {
         let mut lines = log_lines();
         replace(&mut lines, 7, "state=0", "state=1");
         assert!(error(&lines).contains("not an input run of the deck"));
+    }
+
+    #[test]
+    fn quiet_fields_read() {
+        let raw = read(&log_lines()).unwrap();
+        let point = &raw.edges[0].points[0];
+        assert_eq!((point.quiet, point.rest_current), (3.5e-9, 2e-12));
+        let event = &raw.input_energies[0].events[0];
+        assert_eq!((event.rise_rest, event.fall_rest), (3e-12, 1e-12));
+    }
+
+    #[test]
+    fn supply_busy_past_the_latest_end_fails_naming_the_point() {
+        let mut lines = log_lines();
+        replace(&mut lines, 4, "tq=3.5e-9", "tq=9.5e-9");
+        read(&lines).unwrap();
+        replace(&mut lines, 4, "tq=9.5e-9", "tq=9.50001e-9");
+        let text = error(&lines);
+        assert!(text.contains("c Q-CLK rise slew 0.5 load 0.1: not quiet by the stop time"), "{text}");
+
+        // the window itself may reach the latest end, never pass it
+        let mut lines = log_lines();
+        replace(&mut lines, 1, "te=4e-9 tw=4e-9", "te=9.5e-9 tw=9.5e-9");
+        read(&lines).unwrap();
+        replace(&mut lines, 1, "te=9.5e-9 tw=9.5e-9", "te=9.50001e-9 tw=9.50001e-9");
+        assert!(error(&lines).contains("outside the window"));
+    }
+
+    #[test]
+    fn input_window_busy_into_its_rest_stretch_fails() {
+        // each window's last 0.1 ns is the stretch the current must rest in
+        let mut lines = log_lines();
+        replace(&mut lines, 6, "tqr=2.5e-9", "tqr=2.9e-9");
+        replace(&mut lines, 6, "tqf=3.5e-9", "tqf=3.9e-9");
+        read(&lines).unwrap();
+        let mut rise = lines.clone();
+        replace(&mut rise, 6, "tqr=2.9e-9", "tqr=2.90001e-9");
+        let text = error(&rise);
+        assert!(text.contains("input energy D state 0 slew 0.01: not quiet by the end of the rise window"), "{text}");
+        replace(&mut lines, 6, "tqf=3.9e-9", "tqf=3.90001e-9");
+        assert!(error(&lines).contains("not quiet by the end of the fall window"));
+    }
+
+    #[test]
+    fn missing_or_failed_quiet_measures_fail() {
+        for (line, field) in [(1, "tq=3.5e-9"), (2, "irest=-2e-12"), (3, "tl=9.5e-9"), (6, "irr=-3e-12"), (7, "tqf=3.5e-9")] {
+            let key = field.split('=').next().unwrap();
+            let mut lines = log_lines();
+            replace(&mut lines, line, field, &format!("{key}="));
+            assert!(error(&lines).contains(&format!("{key} failed")), "{key}");
+            let mut lines = log_lines();
+            replace(&mut lines, line, &format!(" {field}"), "");
+            assert!(error(&lines).contains(&format!("no {key}")), "{key}");
+        }
     }
 
     #[test]

@@ -56,7 +56,7 @@ The `alcurve` command line runs from the project's root.
 | `alcurve direct [--cell C] [--jobs N]` | as `alcurve sim` | `build/tt/direct/run/CELL/`, `build/tt/direct/CELL.json` |
 | `alcurve refine [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/` | `build/tt/refine/CELL.json` (every run refine made), `build/tt/refine/intervals.csv` (the figure judged: a crossing or the transition, or an NLDM-only cell's delay or transition), the `[[grid]]` tables at the end of `cells/CELL.toml`; prints a line a round and a table per arc, and fails at the point budget naming the interval it did not split; without `--cell` it takes the cells with ECSM |
 | `alcurve check tmax [--cell C] [--jobs N]` | as `alcurve direct` | `build/tt/step/CELL/`; prints each edge's largest move of a crossing at half TMAX, and fails past a tenth of the ECSM bound |
-| `alcurve check energy [--cell C] [--jobs N]` | the written library, `build/tt/raw/`, `signoff/pending`, as `alcurve sim` | `build/tt/energy/CELL/`, `build/check/energy_tt.csv`; prints each point's internal energy from the grid run and from a run with a window three times as long, and the sum of the written groups of the event; fails past 2 fJ on either |
+| `alcurve check energy [--cell C] [--jobs N]` | the written library, `build/tt/raw/`, `signoff/pending`, as `alcurve sim` | `build/tt/energy/CELL/`, `build/check/energy_tt.csv`; prints, at the largest load at the fastest and slowest slew and at the smallest load at the fastest slew, each point's internal energy from the grid run and from a run with a window three times as long, and the sum of the written groups of the event; fails past 2 fJ on either |
 | `alcurve check ecsm [--cell C]` | the written library, `build/tt/direct/`, `build/tt/raw/`, `signoff/pending` | prints each edge's worst ECSM error and the worst share of the bound of each NLDM table; `build/check/ecsm_tt.csv`, `build/check/nldm_tt.csv` |
 | `alcurve check playback [--cell C] [--jobs N]` | the written library, as `alcurve direct`, the netlists of buf_2 and dfxbp_2 | `build/tt/playback/run/CELL/` (deck, log), `build/check/playback.csv`; prints each edge's worst error and where, and the points where buf_2 was driven alone, and fails naming every edge that misses |
 | `scripts/plot_ecsm.py` | `build/tt/raw/`, the plot waveforms of `build/tt/run/`, `build/tt/rc/rc.json` | `build/plots/*.png` |
@@ -74,8 +74,8 @@ The `alcurve` command line runs from the project's root.
 | `scripts/counter.sh all LIB OUT` (`make counter`) | `tests/cases/counter.v`, LIB, the kit's Verilog models, `tests/cases/counter_tb.v` | `OUT/counter_mapped.v`, `OUT/counter_stat.txt`, the Yosys scripts and logs, `OUT/counter_tb.log`; prints the cells used and the testbench's summary, and fails on a mapping error, a failed check or a mismatch; `map`, `check` and `simulate` run one stage |
 
 `alcurve sim` fails, naming cell, arc, edge, slew and load, on a failed measurement, an ngspice
-error, a glitch after a crossing, a wrong state before the event, an unsettled window or a
-missing point. `alcurve lib` writes every arc except those listed by name in `signoff/pending`.
+error, a glitch after a crossing, a wrong state before the event, an unsettled window, a cell
+not quiet by the stop time or a missing point. `alcurve lib` writes every arc except those listed by name in `signoff/pending`.
 
 `alcurve compare` matches timing groups by cell, pin, related_pin, timing_type and `when`, and
 ECSM crossings by grid point and level index. Index values, levels and time units are compared
@@ -593,20 +593,37 @@ it. The states in which the output holds are also those of the pin's no-output e
 
 Energy comes from the same runs as the timing tables. At every point the VPWR current is
 integrated from the start of the event's ramp to the end of its window, so that the supply
-energy is VDD times that charge. The window ends at the later of the ramp's end and the last
-entry of every switching output into 1 % of its rail (`meas ... cross=last` at 99 % or 1 % of
-VDD), and never at a fixed time. An output switches where it moves by more than half of VDD
-between the start of the event and t1, and a point fails where one does not lie within its
-band where the window ends, or settles after t1. The internal energy of a point is the supply
-energy less leakage over the window (the VPWR current of the state before the event, from the
-leakage runs below), less C_load x VDD x v_out at the window's end for each output that rose.
-That term is the charge delivered into the load so far, so the 1 % that a load still lacks at
-the window's end is not taken off as well. A falling output discharges its load into VGND, so
-nothing is taken off for it. Nothing is read from the kit's power tables.
+energy is VDD times that charge. The window closes when the cell is quiet, never at a fixed
+time. It ends at the latest of the ramp's end, the last entry of every switching output into 1 %
+of its rail (`meas ... cross=last` at 99 % or 1 % of VDD), and the last step at which the VPWR
+current lies more than 0.1 µA from its current at rest, which is its mean over the run's last
+0.1 ns. Each point's run stops 0.1 ns after the window's latest end, which is t1 (the ramp's
+end, 0.5 ns and the settling window) plus two of the output's estimated time constants and the
+cell file's `quiet_ns`. A point fails, naming cell, arc, edge, slew and load, where the current
+leaves its band after that latest end, or where the current at rest lies more than 0.1 µA from
+the VPWR current of the leakage run of the state the event ends in. From the window's end to the
+end of the run the current therefore stays within 0.2 µA (`QUIET_AMPS` in the deck) of the
+state's leakage. The flops' internal tails decay in about 0.1 ns, so a window leaves out about
+0.2 µA x 1.8 V x 0.1 ns, 0.04 fJ, at most. The two time constants are there because a rising
+output at the largest loads still draws 0.2 to 0.4 µA where it enters its band. `quiet_ns` is
+0.3 ns for dfrtp_4, dfxbp_2 and dlclkp_1, whose current was still outside its band where one
+of their windows ended without it, and 0.6 ns for edfxtp_1 and sdfxtp_1, which still drew 0.10 and 0.16 µA
+0.8 ns after a fall of D with DE high and of SCD with SCE high. The other cells need none.
+
+An output switches where it moves by more than half of VDD between the start of the event and
+t1, and a point fails where one does not lie within its band where the window ends, or settles
+after the window's latest end. The internal energy of a point is the supply energy less leakage
+over the window (the VPWR current of the state before the event, from the leakage runs below),
+less C_load x VDD x v_out at the window's end for each output that rose. That term is the charge
+delivered into the load so far, so what a load still lacks at the window's end is not taken off
+as well. A falling output discharges its load into VGND, so nothing is taken off for it.
+Nothing is read from the kit's power tables.
 
 Each input also runs its events that move no output, in the cell's session: a rise, then a
 fall, at every slew of its power index, each window running from the ramp's start to 0.5 ns
-after its end. The states are those of the pin capacitance, or `energy_states` where the cell
+(and the cell's `quiet_ns`) after its end. The VPWR current must stay within 0.1 µA of its mean
+over each window's last 0.1 ns from there on, and that mean within 0.1 µA of the leakage of the
+state the event ends in, or the run fails naming cell, pin, state, slew and edge. The states are those of the pin capacitance, or `energy_states` where the cell
 file gives them (the scan and enable flops take each select at both levels, because a toggle of
 the unselected input is the common case). The index is the union of index_1 of the arcs on the
 pin, or of every arc of the cell where none is. An input's `internal_power` holds, at each
@@ -623,8 +640,10 @@ library's energy unit, voltage_unit times capacitive_load_unit (1 pJ for the kit
 the leakage figures in its leakage_power_unit (1 nW). The `power_lut_template`s are named for
 their indices like the timing templates.
 
-`alcurve check energy` runs the first edge of every cell again at its largest load, at the
-fastest and the slowest slew, with a window three times as long (the integral and every output
+`alcurve check energy` runs the first edge of every cell again at three points, the largest
+load at the fastest and the slowest slew and the smallest load at the fastest slew, where the
+output settles first and the cell's own tail is the larger share, with a window three times as
+long (the integral and every output
 level taken there, the simulation stopped three times as late). The internal energy of the
 second run must lie within 2 fJ of the first. At the same points the written groups of the
 event, the input's group at the event's edge plus the entry of each output that switched, must
