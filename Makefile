@@ -17,7 +17,7 @@ ALCURVE := target/release/alcurve
 RUN     ?= make of commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 PYTHON  := .venv/bin/python
 
-.PHONY: all setup build sim lib verilog rc direct refine check-ecsm check-energy check-playback check-tmax counter sdf check-sta check-icarus check-paths plots histo datasheet plot-energy check
+.PHONY: all setup build sim lib verilog rc direct refine check-ecsm check-energy check-playback check-tmax counter sdf check-sta check-icarus check-paths check-power plots histo datasheet plot-energy check
 
 # ---------------------------------------------------------------------------
 # main job: every described cell at the corner
@@ -83,6 +83,11 @@ check-icarus: build
 # the counter at the transistor level against OpenSTA, with and without the SDF
 check-paths: build
 	$(ALCURVE) check paths --corner $(CORNER)
+
+# the counter's supply energy at the transistor level against report_power
+# on the VCD of Icarus with the SDF
+check-power: build
+	$(ALCURVE) check power --corner $(CORNER)
 
 plots:
 	$(PYTHON) scripts/plot_ecsm.py --build build --corner $(CORNER)

@@ -206,6 +206,21 @@ enum CheckCommand {
         #[arg(long)]
         out: Option<PathBuf>,
     },
+    /// The mapped counter's supply energy over whole cycles in ngspice, one VPWR source a cell type, against OpenSTA's report_power on the VCD of Icarus with the SDF
+    Power {
+        /// mapped netlist (default: BUILD/counter/counter_mapped.v)
+        #[arg(long)]
+        netlist: Option<PathBuf>,
+        /// SDF copy without COND that Icarus annotates (default: BUILD/counter/counter_icarus.sdf)
+        #[arg(long)]
+        sdf: Option<PathBuf>,
+        /// the SDC that gives the clock, the input slew and the port load, read by ngspice and OpenSTA
+        #[arg(long, default_value = "sta/counter.sdc")]
+        sdc: PathBuf,
+        /// folder of the CSV (default: BUILD/check)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
     /// Icarus -gspecify runs the mapped counter with the written models and the SDF copy without COND, against its RTL, and measures a flop and an xor
     Icarus {
         /// SDF with COND, beside its copy NAME_icarus.sdf (default: BUILD/counter/counter.sdf)
@@ -990,6 +1005,9 @@ fn run(cli: &Cli) -> Result<()> {
         Command::Check { what: CheckCommand::Energy { cell, jobs } } => check_energy_command(&context, &cli.build, cell, *jobs),
         Command::Check { what: CheckCommand::Paths { netlist, sdf, sdc, out } } => {
             check_paths_command(&context, &cli.build, netlist.as_deref(), sdf.as_deref(), sdc, out.as_deref())
+        }
+        Command::Check { what: CheckCommand::Power { netlist, sdf, sdc, out } } => {
+            alcurve::proofs::power::check(&context.kit, context.corner, &context.header, &cli.build, netlist.as_deref(), sdf.as_deref(), sdc, out.as_deref())
         }
         Command::Datasheet { run } => datasheet_command(&context, &cli.build, run.as_deref()),
         Command::Histo { .. } => unreachable!("histo runs before the kit is loaded"),

@@ -27,6 +27,6 @@ set wr_vecnames
 option numdgt=12
 tran {tstep} {tstop} 0 {tmax}
 wrdata {waves} {vectors}
-echo "DONE design={design}"
+{control}echo "DONE design={design}"
 .endc
 .end

@@ -11,6 +11,7 @@ pub mod icarus;
 pub mod nldm;
 pub mod paths;
 pub mod playback;
+pub mod power;
 pub mod rc;
 pub mod sta;
 pub mod refine;

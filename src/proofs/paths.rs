@@ -97,7 +97,8 @@ pub fn clock_of_sdc(text: &str) -> Result<Clock> {
     clock.context("no create_clock")
 }
 
-/// Fixed stimulus of the counter, in seconds and volts.
+/// Fixed stimulus of the counter, in seconds and volts: `edges` rising
+/// clock edges, the one numbered `gated_edge` with the enable low.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Stimulus {
     pub clock: String,
@@ -105,6 +106,8 @@ pub struct Stimulus {
     pub ramp_rise: f64,
     pub ramp_fall: f64,
     pub vdd: f64,
+    pub edges: usize,
+    pub gated_edge: usize,
 }
 
 /// PWL of a level that starts at `initial` and ramps to each new level at
@@ -128,7 +131,7 @@ impl Stimulus {
 
     /// One cycle after the last edge.
     pub fn stop(&self) -> f64 {
-        self.edge_start(EDGES + 1)
+        self.edge_start(self.edges + 1)
     }
 
     /// Clock edges at whole periods, the reset released and the enable
@@ -137,7 +140,10 @@ impl Stimulus {
         let period = self.period;
         let high = self.vdd;
         let mut clock = Vec::new();
-        for k in 1..=EDGES {
+        if self.gated_edge < 1 || self.gated_edge >= self.edges {
+            bail!("gated edge {} of {} edges: an edge after it must count", self.gated_edge, self.edges);
+        }
+        for k in 1..=self.edges {
             clock.push((self.edge_start(k), high, self.ramp_rise));
             clock.push((self.edge_start(k) + period / 2.0, 0.0, self.ramp_fall));
         }
@@ -149,7 +155,7 @@ impl Stimulus {
             } else if port == RESET_PORT {
                 steps(0.0, &[(low_phase(1), high, self.ramp_rise)])
             } else if port == ENABLE_PORT {
-                steps(high, &[(low_phase(GATED_EDGE), 0.0, self.ramp_fall), (low_phase(GATED_EDGE + 1), high, self.ramp_rise)])
+                steps(high, &[(low_phase(self.gated_edge), 0.0, self.ramp_fall), (low_phase(self.gated_edge + 1), high, self.ramp_rise)])
             } else {
                 bail!("input port {port}: the stimulus drives only {}, {RESET_PORT} and {ENABLE_PORT}", self.clock);
             };
@@ -983,6 +989,8 @@ pub fn command(inputs: &Inputs) -> Result<()> {
         ramp_rise: header.ramp_seconds(environment.input_slew, true),
         ramp_fall: header.ramp_seconds(environment.input_slew, false),
         vdd: levels.vdd,
+        edges: EDGES,
+        gated_edge: GATED_EDGE,
     };
     let transient = Transient { stop: stimulus.stop(), tmax: TMAX_SECONDS };
     let port_load = environment.port_load * written.capacitive_load_unit.si;
@@ -1331,7 +1339,7 @@ alcurve end
 
     #[test]
     fn the_stimulus_counts_gates_one_edge_and_counts_again() {
-        let stimulus = Stimulus { clock: "clk".into(), period: 2.5e-9, ramp_rise: 83e-12, ramp_fall: 83e-12, vdd: VDD };
+        let stimulus = Stimulus { clock: "clk".into(), period: 2.5e-9, ramp_rise: 83e-12, ramp_fall: 83e-12, vdd: VDD, edges: EDGES, gated_edge: GATED_EDGE };
         let netlist = Netlist {
             module: "counter".into(),
             inputs: vec!["clk".into(), "rst_n".into(), "en".into()],

@@ -42,6 +42,17 @@ pub struct Transient {
     pub tmax: f64,
 }
 
+/// What a deck may hold beyond the default: one source a cell type on a
+/// supply port, and control lines after the waveform file is written.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct DeckOptions {
+    /// a supply port (`VPWR`) whose every cell type gets a source of its own,
+    /// so that each type's supply current can be measured apart
+    pub split_supply: Option<String>,
+    /// control lines run after the transient and `wrdata`, before the end marker
+    pub control: Vec<String>,
+}
+
 #[derive(Debug, Clone)]
 pub struct DesignDeck {
     pub text: String,
@@ -49,6 +60,8 @@ pub struct DesignDeck {
     pub nodes: BTreeMap<String, String>,
     /// nets written to the waveform file, in column order
     pub probes: Vec<String>,
+    /// with a split supply: the source of each cell type, by cell
+    pub supplies: BTreeMap<String, String>,
 }
 
 /// The SPICE node of a net: lower case, every other character than a letter,
@@ -114,12 +127,35 @@ pub fn design_deck(
     probes: &[String],
     transient: Transient,
 ) -> Result<DesignDeck> {
+    design_deck_with(setup, netlist, subcircuits, sources, port_load, probes, transient, &DeckOptions::default())
+}
+
+/// `design_deck` with options; the default options give the same text.
+#[allow(clippy::too_many_arguments)]
+pub fn design_deck_with(
+    setup: &DesignSetup,
+    netlist: &Netlist,
+    subcircuits: &BTreeMap<String, Subcircuit>,
+    sources: &[PortSource],
+    port_load: f64,
+    probes: &[String],
+    transient: Transient,
+    options: &DeckOptions,
+) -> Result<DesignDeck> {
     let header = setup.header;
     let nodes = nodes(netlist)?;
     let supply = |name: &str| header.voltage_map.iter().find(|(n, _)| n == name).map(|(_, v)| *v);
+    if let Some(port) = &options.split_supply
+        && supply(port).is_none()
+    {
+        bail!("split supply {port}: not in the voltage map");
+    }
 
-    // instances, their supply ports gathered
+    // instances, their supply ports gathered; a split supply's node is the
+    // port's name and the cell's, one a cell type
     let mut supplies: BTreeMap<String, f64> = BTreeMap::new();
+    let mut split: BTreeMap<String, String> = BTreeMap::new();
+    let mut split_nodes: BTreeMap<String, String> = BTreeMap::new();
     let mut instances = String::new();
     let mut names = BTreeSet::new();
     for instance in &netlist.instances {
@@ -132,8 +168,20 @@ pub fn design_deck(
             if let Some(net) = instance.pins.get(port) {
                 write!(line, " {}", nodes[net])?;
             } else if let Some(volts) = supply(port) {
-                supplies.insert(port.to_ascii_lowercase(), volts);
-                write!(line, " {}", port.to_ascii_lowercase())?;
+                let name = if options.split_supply.as_deref() == Some(port.as_str()) {
+                    let name = format!("{}_{}", port.to_ascii_lowercase(), spice_name(&instance.cell));
+                    if let Some(other) = split_nodes.insert(name.clone(), instance.cell.clone())
+                        && other != instance.cell
+                    {
+                        bail!("cells {other} and {} share the supply node {name}", instance.cell);
+                    }
+                    split.insert(instance.cell.clone(), format!("v{name}"));
+                    name
+                } else {
+                    port.to_ascii_lowercase()
+                };
+                supplies.insert(name.clone(), volts);
+                write!(line, " {name}")?;
             } else {
                 bail!("instance {}: port {port} of {} is neither connected nor a supply of the voltage map", instance.name, instance.cell);
             }
@@ -145,8 +193,13 @@ pub fn design_deck(
         }
         writeln!(instances, "{line} {}", instance.cell)?;
     }
-    if !supplies.contains_key("vpwr") {
+    if !supplies.contains_key("vpwr") && !supplies.keys().any(|name| name.starts_with("vpwr_")) {
         bail!("no instance has a VPWR port");
+    }
+    if let Some(port) = &options.split_supply
+        && split.is_empty()
+    {
+        bail!("split supply {port}: no instance has the port");
     }
     let supplies: Vec<String> = supplies.iter().map(|(name, volts)| format!("v{name} {name} 0 {volts}")).collect();
 
@@ -196,7 +249,8 @@ pub fn design_deck(
     values.insert("waves", WAVES.to_string());
     values.insert("vectors", vectors.join(" "));
     values.insert("design", netlist.module.clone());
-    Ok(DesignDeck { text: fill(DESIGN_TEMPLATE, &values)?, nodes, probes: probes.to_vec() })
+    values.insert("control", options.control.iter().map(|line| format!("{line}\n")).collect());
+    Ok(DesignDeck { text: fill(DESIGN_TEMPLATE, &values)?, nodes, probes: probes.to_vec(), supplies: split })
 }
 
 // ---------------------------------------------------------------------------
@@ -301,6 +355,40 @@ mod tests {
         assert!(deck.text.contains("cl_y_0_ n_y_0_ 0 5e-15"));
         assert!(deck.text.contains("wrdata waves.txt v(n_mid)"));
         assert!(deck.text.contains("tran 2.000000e-12 2.000000e-9 0 2.000000e-12"), "{}", deck.text);
+    }
+
+    #[test]
+    fn the_default_options_write_the_deck_of_design_deck() {
+        let header = header();
+        let (netlist, subcircuits) = inverter_chain();
+        let plain = design_deck(&setup(&header), &netlist, &subcircuits, &ramp(), 5e-15, &["mid".to_string()], RUN).unwrap();
+        let with = design_deck_with(&setup(&header), &netlist, &subcircuits, &ramp(), 5e-15, &["mid".to_string()], RUN, &DeckOptions::default()).unwrap();
+        assert_eq!(plain.text, with.text);
+        assert!(plain.supplies.is_empty());
+        assert!(plain.text.contains("wrdata waves.txt v(n_mid)\necho \"DONE design=chain\""), "{}", plain.text);
+    }
+
+    #[test]
+    fn a_split_supply_gives_each_cell_type_its_own_source() {
+        let header = header();
+        let (mut netlist, mut subcircuits) = inverter_chain();
+        let mut buffer = subcircuits["inv"].clone();
+        buffer.name = "buf".into();
+        subcircuits.insert("buf".into(), buffer);
+        netlist.instances[1].cell = "buf".into();
+        let options = DeckOptions { split_supply: Some("VPWR".into()), control: vec!["meas tran q0 integ i(vvpwr_inv) from=0 to=1e-9".into()] };
+        let deck = design_deck_with(&setup(&header), &netlist, &subcircuits, &ramp(), 5e-15, &["mid".to_string()], RUN, &options).unwrap();
+        assert!(deck.text.contains("x_1_ n_a vgnd vnb vpb vpwr_inv n_mid inv"), "{}", deck.text);
+        assert!(deck.text.contains("x_2_ n_mid vgnd vnb vpb vpwr_buf n_y_0_ buf"));
+        assert!(deck.text.contains("vvpwr_inv vpwr_inv 0 1.8"));
+        assert!(deck.text.contains("vvpwr_buf vpwr_buf 0 1.8"));
+        assert!(!deck.text.contains("vvpwr vpwr "));
+        assert!(deck.text.contains("vvpb vpb 0 1.8"));
+        assert!(deck.text.contains("wrdata waves.txt v(n_mid)\nmeas tran q0 integ i(vvpwr_inv) from=0 to=1e-9\necho \"DONE"), "{}", deck.text);
+        assert_eq!(deck.supplies, BTreeMap::from([("buf".to_string(), "vvpwr_buf".to_string()), ("inv".to_string(), "vvpwr_inv".to_string())]));
+        let options = DeckOptions { split_supply: Some("VDDX".into()), control: vec![] };
+        let error = design_deck_with(&setup(&header), &netlist, &subcircuits, &ramp(), 5e-15, &["mid".to_string()], RUN, &options).unwrap_err();
+        assert!(format!("{error:#}").contains("split supply VDDX: not in the voltage map"), "{error:#}");
     }
 
     #[test]

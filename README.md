@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 | command | does |
 |---|---|
 | `make` | installs what is missing, builds, characterises every cell in `cells/` at tt, writes `build/lib/tt/alcurve_tt.lib`, the Verilog models in `build/verilog/`, the mapped counter with its SDF in `build/counter/` and the datasheet `docs/datasheet-tt.md` |
-| `make check` | the tests: the build, the RC proof, the characterisation of every cell in `cells/` (`CHECK_CELLS`), the direct runs of the six central cells at unseen points, the library, the Verilog models, the counter mapped onto it and simulated, its SDF, OpenSTA on every written file and Icarus with the SDF, the counter's timed paths against a transistor-level run, the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
+| `make check` | the tests: the build, the RC proof, the characterisation of every cell in `cells/` (`CHECK_CELLS`), the direct runs of the six central cells at unseen points, the library, the Verilog models, the counter mapped onto it and simulated, its SDF, OpenSTA on every written file and Icarus with the SDF, the counter's timed paths against a transistor-level run, its power against OpenSTA (`check power`), the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`.
@@ -71,6 +71,7 @@ The `alcurve` command line runs from the project's root.
 | `alcurve check sta [--netlist V] [--sdf SDF]` | the written library, `docs/samples/*.lib`, the counter, both SDF files, `sta/*.tcl` | `build/check/sta_*.log`, `build/check/sdf_dcalc.csv`; fails on any OpenSTA warning or error, an arc not annotated, and an SDF delay more than 1 % from OpenSTA's own |
 | `alcurve check icarus [--sdf SDF]` | `build/verilog/`, the counter, `build/counter/counter_icarus.sdf`, `tests/cases/counter.v`, `tests/cases/counter_tb.v`, `tests/cases/counter_sdf_probe.v` | `build/counter/icarus/` (image, logs, the shifted SDF); fails on an SDF error or warning, a mismatch against the RTL, a measured delay more than 1 ps from the SDF, or a shift that does not move the flop's delay by 10 ps |
 | `alcurve check paths [--netlist V] [--sdf SDF] [--sdc SDC] [--out DIR]` | the written library, the kit's netlists and models, the counter, `build/counter/counter.sdf`, `sta/counter.sdc`, `sta/paths.tcl` | `build/tt/paths/` (deck, subcircuits, log, waveforms, the run's key), `build/check/paths.csv`, `build/check/paths.txt`, `build/check/sta_paths_*.log`; prints each flop's output edges, each glitch, each path in each cycle with its ngspice and OpenSTA arrivals, OpenSTA's worst arrival at each endpoint for information, and one flop stage against its table; fails on any path more than 10 % from ngspice, a stage past 5 % or 2 ps, and a run, report or path that cannot be read |
+| `alcurve check power [--netlist V] [--sdf SDF] [--sdc SDC] [--out DIR]` | the written library, the kit's netlists and models, the counter, `build/verilog/`, `build/counter/counter_icarus.sdf`, `sta/counter.sdc`, `templates/power_tb.v`, `sta/power.tcl` | `build/tt/power/` (deck, subcircuits, log, waveforms, the run's key, the bench with its image and logs, `counter.vcd`, `sta_power.log`), `build/check/power_tt.csv`; prints each cell type's energy over the window from ngspice and from OpenSTA with their ratio, the total with its ratio, and each net whose toggles in the VCD differ from its threshold crossings in ngspice; fails past 10 % on the total, and on a run, VCD or report that cannot be read |
 | `scripts/counter.sh all LIB OUT` (`make counter`) | `tests/cases/counter.v`, LIB, the kit's Verilog models, `tests/cases/counter_tb.v` | `OUT/counter_mapped.v`, `OUT/counter_stat.txt`, the Yosys scripts and logs, `OUT/counter_tb.log`; prints the cells used and the testbench's summary, and fails on a mapping error, a failed check or a mismatch; `map`, `check` and `simulate` run one stage |
 
 `alcurve sim` fails, naming cell, arc, edge, slew and load, on a failed measurement, an ngspice
@@ -115,8 +116,8 @@ while counting was seen.
 ### 3.1 Counter flow
 
 The counter runs through the following commands in this order, each after `alcurve lib`. `make
-check` runs them as its steps `verilog`, `counter`, `sdf`, `check-sta`, `check-icarus` and
-`check-paths`.
+check` runs them as its steps `verilog`, `counter`, `sdf`, `check-sta`, `check-icarus`,
+`check-paths` and `check-power`.
 
 ```
 alcurve verilog
@@ -125,6 +126,7 @@ alcurve sdf
 alcurve check sta
 alcurve check icarus
 alcurve check paths
+alcurve check power
 ```
 
 `alcurve verilog` writes one module a cell of the written library into `build/verilog/`, read
@@ -275,6 +277,72 @@ same 126 rows within 0.68 ps.
 The run folder keeps a hash of the deck and the subcircuits. While they are unchanged, a later
 check reads the stored run again and says so, which lets the tests judge planted copies of the
 SDF without a second transistor-level run.
+
+### 3.3 Power of the counter
+
+`alcurve check power` holds OpenSTA's `report_power` on the written library against the supply
+energy of the same mapped counter at the transistor level, over the same stimulus.
+
+The deck is the deck of `alcurve check paths` (`templates/design.sp`): the kit's subcircuits,
+the supplies of the header's voltage map, the SDC's load on every output port and a ramp at the
+SDC's slew on every input port. The VPWR pins of each cell type are joined to a source of their
+own, so that each type's supply charge is integrated apart; the other supplies are shared. One
+ngspice session on one thread runs the stimulus with a step bound of 10 ps, writes every net at
+each time point, and integrates each VPWR source's current over the window (`meas tran ...
+integ`). A type's energy is VDD times the charge that its source delivered, and the total is
+their sum. Run on the deck of check paths stretched to the SDC's period, the total moved by
+0.014 % from 10 ps to 2 ps and by 0.7 % from 10 ps to 50 ps. A failed measure, a missing or
+garbled figure, a charge that the supply did not deliver, an ngspice error line and a missing
+end of the deck each fail the step, naming the source.
+
+The stimulus is that of check paths, at the SDC's period of 10 ns and over 20 rising edges.
+
+| clock edge | `rst_n` | `en` | count after the edge |
+|---|---|---|---|
+| before edge 1 | low from time zero, released 2.5 ns before edge 1 | high | 0 |
+| 1 to 16 | high | high | 1 to 15, then 0 |
+| 17 | high | low, from 2.5 ns before the edge to 2.5 ns before edge 18 | 0 (gated) |
+| 18 to 20 | high | high | 1 to 3 |
+
+The period is the SDC's, because OpenSTA takes the activity of the clock gate's CLK pin from the
+SDC's clock, not from the VCD, and warns where the VCD's clock period differs from the SDC's by
+more than 10 %. The step fails where the SDC gives another period. The window runs from the
+start of edge 1's ramp to the start of the ramp that edge 21 would have, 20 whole cycles
+(200 ns) after the reset. The transistor-level run takes about a minute of one core.
+
+Icarus (`iverilog -g2012 -gspecify`) runs the same netlist with the written Verilog models,
+annotated with `build/counter/counter_icarus.sdf` as in `alcurve check icarus`. The bench is
+written into the run folder from `templates/power_tb.v`. Each input port moves at the time at
+which its ngspice ramp crosses the input threshold, to 1 fs, and takes its level at time zero
+one delta after the models' always blocks wait, so that the clear and the clock gate's latch
+see it. The VCD (`build/tt/power/counter.vcd`) covers the window alone: it opens at the
+window's start, and a marker of the bench moves at its end, so that its first and last time
+stamps bound the window. A net of the design that is x or z in it fails the step. Under the SDF,
+paths of unequal delay glitch in the VCD, and OpenSTA counts each glitch as two toggles. Each net
+whose toggles in the VCD differ from its threshold crossings in ngspice is printed for
+information.
+
+OpenSTA (`sta/power.tcl`) reads the written library, the netlist and the same SDC, then the VCD
+with `read_vcd -scope counter_power_tb/dut`, and prints `report_activity_annotation`,
+`report_power` and `report_power -instances` of every instance. Every pin of the design must
+take its activity from the VCD. Every line of the three reports is read: a line of no known
+form, a row whose total is not the sum of its parts, an instance missing or listed twice,
+instances that do not sum to the design's total, and any line that OpenSTA starts with
+`Warning` or `Error` fail the step. Each instance's power times the window's length is its
+energy over the window, summed by cell type.
+
+The bound is 10 % of ngspice's total energy on either side, |OpenSTA - ngspice| / ngspice. Each
+cell type's two figures and their ratio, and those of the logic cells together, are printed for
+information. `build/check/power_tt.csv` holds one row a cell type and one total row: the window,
+ngspice's energy, OpenSTA's energy with its internal, switching and leakage parts, in fJ, and
+their ratio.
+
+The run folder keeps a hash of the deck and the subcircuits, as that of check paths does. While
+they are unchanged, a later check reads the stored run again, and Icarus and OpenSTA run anew.
+`cargo test` holds the integration against a hand calculation: an ideal cell of switched
+conductances (`tests/cases/power/charger.sp`) charges a 100 fF port load from VPWR on each
+rising clock edge of the same stimulus and empties it into VGND on each fall, and the window's
+energy must lie within 1 % of 20 C VDD².
 
 ## 4. Cells
 
@@ -668,8 +736,8 @@ currents. `alcurve lib` fails on a cell with no leakage state.
 | `src/simulation/` | decks, ngspice sessions, log reading, side states and leakage runs |
 | `src/library/` | NLDM and ECSM tables, and the library assembled from raw results and the pending list |
 | `src/writers/` | the Liberty, Verilog and SDF writers and the datasheet |
-| `src/proofs/` | the RC proof, unseen points, the ECSM and NLDM checks at them, playback, the half-TMAX proof, refine, the histograms, the library comparison, and the OpenSTA and Icarus checks of the counter |
-| `templates/` | SPICE deck templates |
+| `src/proofs/` | the RC proof, unseen points, the ECSM and NLDM checks at them, playback, the half-TMAX proof, refine, the histograms, the library comparison, and the OpenSTA and Icarus checks of the counter and its power check |
+| `templates/` | SPICE deck templates, and the Verilog bench of the power check |
 | `cells/` | cell descriptions, one TOML file a cell |
 | `sta/` | OpenSTA Tcl scripts of the tests, and the counter's SDC |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
