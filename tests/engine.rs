@@ -160,9 +160,15 @@ fn derate_half_header_ramp_in_the_deck() {
 
 /// The ideal cell, its run folder holding the netlist, and the deck setup.
 fn ideal_parts<'a>(header: &'a Header, folder: &str) -> (CellDesc, PathBuf, Setup<'a>) {
-    let cell = CellDesc::from_file(&case("ideal_and.toml")).unwrap();
-    let spice = kit::read(&case("ideal_cell.spice")).unwrap();
-    let subcircuit = kit::subcircuit(&spice, "ideal_and", "ideal_cell.spice").unwrap();
+    ideal_cell_parts(header, folder, "ideal_and", "ideal_cell.spice")
+}
+
+/// An ideal cell of tests/cases by its file names, its run folder holding
+/// the netlist, and the deck setup.
+fn ideal_cell_parts<'a>(header: &'a Header, folder: &str, name: &str, spice_file: &str) -> (CellDesc, PathBuf, Setup<'a>) {
+    let cell = CellDesc::from_file(&case(&format!("{name}.toml"))).unwrap();
+    let spice = kit::read(&case(spice_file)).unwrap();
+    let subcircuit = kit::subcircuit(&spice, name, spice_file).unwrap();
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(folder);
     std::fs::create_dir_all(&folder).unwrap();
     std::fs::write(folder.join("netlist.sp"), &subcircuit.text).unwrap();
@@ -363,24 +369,8 @@ fn a_follow_state_echoes_no_output_to_hold() {
 /// The ideal buffer whose rise charges 20 fF from VPWR through 50 kohm, with
 /// the window's latest end grown by `quiet_ns`.
 fn tail_session(header: &Header, folder: &str, quiet_ns: f64) -> Result<alcurve::data::raw::RawCell, String> {
-    let mut cell = CellDesc::from_file(&case("ideal_tail.toml")).unwrap();
+    let (mut cell, folder, setup) = ideal_cell_parts(header, folder, "ideal_tail", "ideal_tail.spice");
     cell.quiet_ns = quiet_ns;
-    let spice = kit::read(&case("ideal_tail.spice")).unwrap();
-    let subcircuit = kit::subcircuit(&spice, "ideal_tail", "ideal_tail.spice").unwrap();
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    std::fs::write(folder.join("netlist.sp"), &subcircuit.text).unwrap();
-    let setup = Setup {
-        header,
-        models: case("ideal_models.lib").display().to_string(),
-        section: "tt".into(),
-        netlist: "netlist.sp".into(),
-        scale: "1.0u".into(),
-        options: "reltol=1e-4".into(),
-        ports: subcircuit.ports.clone(),
-        tmax_scale: 1.0,
-        window_scale: 1.0,
-    };
     let grids = [grid("ideal_tail", "Y", "A", &[0.05], &[0.01])];
     let deck = deck::cell_deck(&setup, &cell, &grids).unwrap();
     let session = Session { name: "ideal_tail".into(), folder, deck: deck.text.clone(), points: 2 };

@@ -272,7 +272,9 @@ pub struct Inputs {
     pub out: PathBuf,
 }
 
-fn run(command: &mut Command, what: &str, log_path: &Path) -> Result<String> {
+/// A tool's run with its output kept in `log_path`; a non-zero exit fails
+/// with the log's last lines.
+pub(crate) fn run(command: &mut Command, what: &str, log_path: &Path) -> Result<String> {
     let output = command.output().with_context(|| format!("cannot run {what}"))?;
     let mut log = String::from_utf8_lossy(&output.stdout).into_owned();
     log.push_str(&String::from_utf8_lossy(&output.stderr));

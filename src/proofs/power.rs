@@ -854,18 +854,6 @@ fn run_ngspice(inputs: &Inputs, deck: &DesignDeck, design: &str, what: &str) -> 
     Ok(log)
 }
 
-fn run_tool(command: &mut Command, what: &str, log_path: &Path) -> Result<String> {
-    let output = command.output().with_context(|| format!("cannot run {what}"))?;
-    let mut log = String::from_utf8_lossy(&output.stdout).into_owned();
-    log.push_str(&String::from_utf8_lossy(&output.stderr));
-    std::fs::write(log_path, &log).with_context(|| format!("{}: cannot write", log_path.display()))?;
-    if !output.status.success() {
-        let tail: Vec<&str> = log.lines().rev().take(6).collect();
-        bail!("{what} failed (log {}):\n  {}", log_path.display(), tail.into_iter().rev().collect::<Vec<_>>().join("\n  "));
-    }
-    Ok(log)
-}
-
 /// Icarus runs the bench with the models and the SDF; the VCD's path.
 fn run_icarus(inputs: &Inputs, netlist: &Netlist, sources: &[PortSource], levels: &Thresholds, window: Window) -> Result<PathBuf> {
     let mut models = Vec::new();
@@ -888,9 +876,9 @@ fn run_icarus(inputs: &Inputs, netlist: &Netlist, sources: &[PortSource], levels
     let _ = std::fs::remove_file(&vcd);
     let mut compile = Command::new("iverilog");
     compile.args(["-g2012", "-gspecify", "-s", BENCH, "-o"]).arg(&image).args(&models).arg(&inputs.netlist).arg(&bench_path);
-    run_tool(&mut compile, "iverilog -gspecify", &inputs.run.join("icarus_compile.log"))?;
+    icarus::run(&mut compile, "iverilog -gspecify", &inputs.run.join("icarus_compile.log"))?;
     let image_name = image.file_name().context("the image's name")?;
-    let log = run_tool(Command::new("vvp").arg("-n").arg(image_name).current_dir(&inputs.run), "vvp", &inputs.run.join("icarus.log"))?;
+    let log = icarus::run(Command::new("vvp").arg("-n").arg(image_name).current_dir(&inputs.run), "vvp", &inputs.run.join("icarus.log"))?;
     let complaints = icarus::sdf_complaints(&log);
     if !complaints.is_empty() {
         bail!("{}: Icarus complained about the SDF:\n  {}", inputs.sdf.display(), complaints.join("\n  "));
