@@ -337,6 +337,26 @@ information. `build/check/power_tt.csv` holds one row a cell type and one total 
 ngspice's energy, OpenSTA's energy with its internal, switching and leakage parts, in fJ, and
 their ratio.
 
+The check of run U of the CI budget (commit c05628c) gave the figures below, over 200 ns.
+
+| cell type | instances | ngspice (fJ) | OpenSTA (fJ) | ratio |
+|---|---|---|---|---|
+| dfrtp_4 | 4 | 3155.0 | 3012.1 | 0.955 |
+| dlclkp_1 | 1 | 863.6 | 857.1 | 0.992 |
+| inv_1 | 2 | 96.2 | 101.6 | 1.056 |
+| nand2_1 | 1 | 117.8 | 214.0 | 1.817 |
+| nor2_1 | 1 | 43.3 | 61.3 | 1.415 |
+| xor2_1 | 3 | 262.2 | 253.0 | 0.965 |
+| total | 12 | 4538.1 | 4499.1 | 0.991 (-0.86 %) |
+
+The library of run R, before the energy window closed on a quiet cell, gave a total of 0.952 in
+the same check, with dfrtp_4 at 0.908. The logic cells together come to 1.213, and nand2_1 and
+nor2_1 lie far over, because the VCD and ngspice do not see the same glitches. Net `_05_`, the
+output of nand2_1, toggles 19 times in the VCD and crosses its threshold 9 times in ngspice, and
+`_02_` 15 against 5 times. OpenSTA counts each glitch of the VCD as two full toggles, while in
+ngspice some of them never reach the threshold. Net `_01_` goes the other way, 10 toggles in
+the VCD against 20 crossings in ngspice. Why the VCD holds fewer there was not looked into.
+
 The run folder keeps a hash of the deck and the subcircuits, as that of check paths does. While
 they are unchanged, a later check reads the stored run again, and Icarus and OpenSTA run anew.
 `cargo test` holds the integration against a hand calculation: an ideal cell of switched
@@ -686,6 +706,28 @@ less C_load x VDD x v_out at the window's end for each output that rose. That te
 delivered into the load so far, so what a load still lacks at the window's end is not taken off
 as well. A falling output discharges its load into VGND, so nothing is taken off for it.
 Nothing is read from the kit's power tables.
+
+The quiet window raised every internal energy of the library. The table gives the datasheet's
+internal energies at its reference point (100 ps, 5.32 fF) before the change, in run R of the CI
+budget (commit a78c695), and after it, in run U (commit c05628c), for the arcs that moved by more
+than 5 %. The other entries rose by 0.9 to 3.4 %, and the supply energies, average powers and
+products rose with them.
+
+| arc | E_int,rise before (fJ) | after (fJ) | E_int,fall before (fJ) | after (fJ) |
+|---|---|---|---|---|
+| dfrtp_4 CLK->Q | 22.48 | 24.54 (+9.2 %) | 16.69 | 25.20 (+51.0 %) |
+| dfrtp_4 RESET_B->Q clear | | | 27.48 | 35.75 (+30.1 %) |
+| edfxtp_1 CLK->Q | 13.66 | 13.81 (+1.1 %) | 11.26 | 14.58 (+29.5 %) |
+| buf_2 A->X | 8.24 | 8.39 (+1.8 %) | 10.69 | 12.37 (+15.7 %) |
+| xor2_1 A->X when !B | 1.00 | 1.10 (+10.0 %) | 16.01 | 16.85 (+5.2 %) |
+| xor2_1 B->X when !A | 2.34 | 2.47 (+5.6 %) | 12.62 | 13.47 (+6.7 %) |
+| dfxbp_2 CLK->Q | 14.00 | 14.94 (+6.7 %) | 15.38 | 15.53 (+1.0 %) |
+| dfxbp_2 CLK->Q_N | 15.39 | 15.53 (+0.9 %) | 14.00 | 14.95 (+6.8 %) |
+| dlclkp_1 CLK->GCLK | 6.57 | 6.64 (+1.1 %) | 6.52 | 6.95 (+6.6 %) |
+
+dfrtp_4's capture into Q low and its clear moved most. In a point of the capture cut from its
+grid deck and run to 6 ns after the event (slew 0.1225 ns, 5.17 fF, 2026-12-21), VPWR delivered
+12.63 fC until Q entered its band and 17.43 fC until the cell was quiet, 0.6 ns later.
 
 Each input also runs its events that move no output, in the cell's session: a rise, then a
 fall, at every slew of its power index, each window running from the ramp's start to 0.5 ns
