@@ -19,7 +19,7 @@ The table gives, for each finding, the test or run that covers it.
 | DR-4 no clock gate in the counter, ideal clock in STA | the counter is mapped with `synth`, `clockgate`, `dfflibmap` and `abc` and must hold exactly one dlclkp_1 (`counter::planted_netlists_fail_the_check`, cases `no_clock_gate` and `two_clock_gates`); `sta/counter.sdc` propagates the clock through GCLK and gives every input 0.05 ns, and `alcurve sdf` reads the same slew and port load from it (`sdf::tests::sdc_gives_slew_and_load`, `sdc_in_another_form_fails`); the SDF writer extrapolates from the end interval and names each such lookup (`sdf::a_point_beyond_the_grid_is_extrapolated_and_named`, `interp::tests::extended_beyond_each_end_takes_the_end_interval`); `alcurve check sta` compares the SDF with OpenSTA timing the netlist without `read_sdf`. The ngspice deck of `alcurve check paths` takes the same SDC: its input slew on every input port and its load on every output port (`paths::the_deck_loads_each_port_with_the_sdc_load`, `paths::tests::the_clock_is_read_from_the_sdc`) | built |
 | DR-5 derate the wrong way round | `liberty::header::tests::derate_half_ramp` (derate 0.5, thresholds 30/70, hand values); `engine::derate_half_header_ramp_in_the_deck`; `engine::ideal_cell_tables_match_the_closed_form` (every rise and fall threshold different, derate 0.6, each NLDM entry of an ideal RC cell against the closed-form ramp response to 0.5 %) | built |
 | DR-6 a failed run shipped as a smaller library | `alcurve sim` fails naming cell, arc, edge, slew and load: `measure::tests::one_point_short_fails`, `failed_value_fails_naming_point`, `solver_error_names_the_next_point`, `glitch_just_past_the_limit_fails`, `unsettled_window_fails`, `session_cut_short_fails`; a non-zero exit of ngspice fails the session | built |
-| DR-7 internal energy low by 0.01·C·VDD² | the window ends where every switching output has entered 1 % of its rail (or at the ramp's end, if later), and C_load x VDD x v_out there is taken off for each output that rose: `power::tests::rise_less_its_load_by_hand`, `fall_keeps_its_whole_supply_energy`, `two_outputs_one_rising`; the window rule: `measure::tests::window_closing_before_an_output_settles_fails`, `missing_or_garbled_supply_measure_fails`, `garbled_output_levels_fail`; `alcurve check energy` runs both edges of each cell's first arc again at the largest load, at the fastest and slowest slew, with a window three times as long: 28 points, the largest move 0.25 fJ (dfrtp_4 CLK->Q rise, slew 10 ps, 551 fF) against 2 fJ (`alcurve check energy` in run G of the CI budget, commit c87b3d1, 2026-12-20) | built |
+| DR-7 internal energy low by 0.01·C·VDD² | the window ends where every switching output has entered 1 % of its rail (or at the ramp's end, if later) and, since the repair of section 8, not before the cell is quiet, and C_load x VDD x v_out there is taken off for each output that rose: `power::tests::rise_less_its_load_by_hand`, `fall_keeps_its_whole_supply_energy`, `two_outputs_one_rising`; the window rule: `measure::tests::window_closing_before_an_output_settles_fails`, `missing_or_garbled_supply_measure_fails`, `garbled_output_levels_fail`; `alcurve check energy` runs both edges of each cell's first arc again at the largest load, at the fastest and slowest slew, with a window three times as long: 28 points, the largest move 0.25 fJ (dfrtp_4 CLK->Q rise, slew 10 ps, 551 fF) against 2 fJ (`alcurve check energy` in run G of the CI budget, commit c87b3d1, 2026-12-20); section 8 adds the smallest load and gives the figures of run U | built |
 | DR-8 faults caught only at the right point | `load_index_x1000`, `reversed_ladder`, `swapped_rise_fall`, `doubled_length_dfrtp4` and `swapped_when_xor2_1` recorded below, each with its shift and the clean residual at the same point; every catch lies more than 1 ps beyond the bound. The doubled length is written `l=300000u` and the patch fails when X5 is not found. `negative_unate_latch_d` is caught by the sense check of signoff liberty, which holds no margin in ps | built |
 | DR-9 refinement at its limits | `alcurve refine` splits every interval whose worst test point (its arithmetic midpoint at each grid value of the other axis, every level and edge) exceeds half the ECSM bound, and repeats until none does: `refine::tests::an_interval_over_half_the_bound_is_split_and_one_under_is_not`, `judged_intervals_carry_the_worst_edge_and_level`, `a_three_by_three_grid_has_six_slew_and_six_load_test_points`. On the six central cells the first round split two slew intervals of dlclkp_1 CLK->GCLK (0.76 and 0.58 of the bound) and the second round left no interval above half the bound (worst 0.48, edfxtp_1 CLK->Q slew 0.6507..1.5 ns; `alcurve refine --jobs 4`, 2026-12-19) | built |
 | DR-10 levels typed for tt | `engine::levels_scale_with_the_corner_voltage` (a 1.6 V header gives 0.032 V to 1.568 V); every level in the deck is computed from the header's VDD | built |
