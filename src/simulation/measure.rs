@@ -487,6 +487,7 @@ fn read_pincap(f: &BTreeMap<&str, &str>, at: &str, vdd: f64) -> Result<PinCap> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::simulation::leakage::LeakageRun;
 
     const VDD: f64 = 1.8;
     const LEVELS: [f64; 3] = [0.2, 0.5, 0.8];
@@ -812,6 +813,55 @@ mod tests {
         assert!(text.contains("input energy D state 0 slew 0.01: not quiet by the end of the rise window"), "{text}");
         replace(&mut lines, 6, "tqf=3.9e-9", "tqf=3.90001e-9");
         assert!(error(&lines).contains("not quiet by the end of the fall window"));
+    }
+
+    /// The log with two leakage runs, D low and D high with Q high, at 2 and
+    /// 3 pA, which every state of the log's runs ends in.
+    fn read_with_leakage(lines: &[String]) -> Result<RawCell> {
+        let runs: Vec<LeakageRun> = (0..2)
+            .map(|state| LeakageRun {
+                state,
+                store: 0,
+                vector: vec![("D".to_string(), state as u8)],
+                outputs: vec!["Q".into()],
+                phases: vec![BTreeMap::from([("D".to_string(), state as u8)])],
+            })
+            .collect();
+        let mut lines = lines.to_vec();
+        let done = lines.pop().unwrap();
+        lines.push("LEAKAGE cell=c state=0 ivpwr=-2e-12 ivpb=-1e-12 D=0 Q=1.8".into());
+        lines.push("LEAKAGE cell=c state=1 ivpwr=-3e-12 ivpb=-1e-12 D=1.8 Q=1.8".into());
+        lines.push(done);
+        let input = InputRun {
+            pin: "D".into(),
+            state: 0,
+            phases: vec![BTreeMap::from([("D".to_string(), 0)])],
+            slews: vec![0.01, 0.5],
+            outputs: vec!["Q".into()],
+        };
+        let pincap = PinCapRun { pin: "CLK".into(), state: 0, phases: vec![BTreeMap::from([("CLK".to_string(), 0)])], follow: false };
+        read_log(&lines.join("\n"), "c", "tt", VDD, &LEVELS, &[run()], &[pincap], &[input], &runs)
+    }
+
+    #[test]
+    fn current_at_rest_is_held_to_the_leakage_of_the_end_state() {
+        // the edge ends with D high (3 pA), its rise with D high, its fall with D low (2 pA)
+        let mut lines = log_lines();
+        read_with_leakage(&lines).unwrap();
+        for (sign, rest) in [(1.0, 0.0999e-6), (-1.0, 0.0999e-6)] {
+            let mut near = lines.clone();
+            replace(&mut near, 2, "irest=-2e-12", &format!("irest={:e}", -(3e-12 + sign * rest)));
+            read_with_leakage(&near).unwrap();
+        }
+        for sign in [1.0, -1.0] {
+            let mut far = lines.clone();
+            replace(&mut far, 2, "irest=-2e-12", &format!("irest={:e}", -(3e-12 + sign * 0.1001e-6)));
+            let text = format!("{:#}", read_with_leakage(&far).unwrap_err());
+            assert!(text.contains("c Q-CLK rise slew 0.01 load 0.1: not quiet by the stop time"), "{text}");
+        }
+        replace(&mut lines, 7, "irf=-1e-12", "irf=-1.0012e-7");
+        let text = format!("{:#}", read_with_leakage(&lines).unwrap_err());
+        assert!(text.contains("c input energy D state 0 slew 0.5 fall: not quiet by the stop time"), "{text}");
     }
 
     #[test]
