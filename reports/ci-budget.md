@@ -15,7 +15,8 @@ calibration (run D'), the runs that add the four support cells and the counter (
 with the last commit of the energy issue beside it (run J), and the runs that add the counter's
 SDF and Verilog models (runs M and N). Runs O and P add the timed paths of the counter, and run
 O' is the last commit of the SDF issue beside run O. Run Q is the last commit of the timed
-paths, and runs R and S, side by side, add the NLDM tables at the unseen points. Runs F and G, runs D' and H, runs I and J,
+paths, and runs R and S, side by side, add the NLDM tables at the unseen points. Runs U and V,
+side by side, add the energy window that closes on a quiet cell and the counter's power check. Runs F and G, runs D' and H, runs I and J,
 and runs O and O' ran side by side on other cores of the same machine. Runs M and N overlapped
 for 330 s, and run P overlapped runs O and O' for its first 9 and 25 minutes.
 
@@ -37,6 +38,8 @@ for 330 s, and run P overlapped runs O and O' for its first 9 and 25 minutes.
 | Q | 3edc2cc, the last of the timed paths | 2 | `/usr/local/bin:/usr/bin:/bin` | the session's own builds and ngspice runs on other cores | 3032 s | green, SIGNOFF OPEN |
 | R | a78c695, the NLDM tables at the unseen points, the widest transition over side states, dfrtp_4's clear on an 8x10 grid | 2 | `/usr/local/bin:/usr/bin:/bin` | run S | 2954 s | green, SIGNOFF OPEN |
 | S | ff7be18 (a78c695, two refactors of the check, docs) | 2 | `/usr/local/bin:/usr/bin:/bin` | run R | 2966 s | green, SIGNOFF OPEN |
+| U | c05628c, the quiet energy window and `check power` | 2 | `/usr/local/bin:/usr/bin:/bin` | run V | 3375 s | green, SIGNOFF PASS |
+| V | 9133365 (c05628c, a shared tool runner, a test helper, one more test, docs) | 2 | `/usr/local/bin:/usr/bin:/bin` | run U | 3460 s | green, SIGNOFF PASS |
 
 Runs D' and H put a virtual environment first on the PATH because cfa9d94 installs matplotlib
 with pip into whatever python3 the PATH gives, and Debian's python3 refuses that. The earlier
@@ -45,36 +48,51 @@ machine (run C, of c000849, 2275 s alone).
 
 ## 2. Steps
 
-The table gives the wall time of each step of runs S, R, Q, P, O, O', M, I, J, F, H and D'. Runs J, F and
+The table gives the wall time of each step of runs V, U, S, R, Q, P, O, O', M, I, J, F, H and D'. Runs J, F and
 H ran the same steps on the same seven cells.
 
-| step | command | S | R | Q | P | O | O' | M | I | J | F | H | D' |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| build | `cargo build --release --locked` (cold, crates fetched into the clone) | 123 s | 115 s | 138 s | 149 s | 133 s | 145 s | 54 s | 54 s | 50 s | 48 s | 46 s | 38 s |
-| rc | `alcurve rc` (one session, 4 points) | 9 s | 10 s | 12 s | 15 s | 10 s | 12 s | 3 s | 3 s | 3 s | 4 s | 4 s | 3 s |
-| sim | `alcurve sim` (J, F, H: the six central cells and buf_2 in seven sessions, 1463 grid runs of every side state, 31 pin capacitance runs, 314 input energy events, 90 leakage runs; I: eleven sessions, with 1198 runs of the four support cells; D': 981 grid and pin capacitance runs and 56 corner runs) | 602 s | 633 s | 670 s | 756 s | 735 s | 740 s | 232 s | 233 s | 211 s | 214 s | 203 s | 117 s |
-| direct | `alcurve direct` on the six central cells (648 runs; D': 408) | 157 s | 157 s | 220 s | 249 s | 221 s | 237 s | 75 s | 74 s | 72 s | 75 s | 71 s | 47 s |
-| lib | `alcurve lib` | 1 s | 1 s | 1 s | 1 s | 1 s | 1 s | 0 s | 1 s | 0 s | 1 s | 0 s | 1 s |
-| verilog | `alcurve verilog` (eleven models) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | | | | | |
-| counter | `scripts/counter.sh all` (Yosys mapping, its check, the Icarus testbench) | 0 s | 1 s | 1 s | 1 s | 1 s | 0 s | 1 s | 0 s | | | | |
-| sdf | `alcurve sdf` (12 instances, 27 arcs) | 0 s | 0 s | 0 s | 0 s | 0 s | 1 s | 0 s | | | | | |
-| check-sta | `alcurve check sta` (four OpenSTA runs) | 0 s | 0 s | 1 s | 1 s | 1 s | 0 s | 0 s | | | | | |
-| check-icarus | `alcurve check icarus` (one compile, two runs) | 1 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | | | | | |
-| check-paths | `alcurve check paths` (one ngspice session of the counter, 19 cycles, two OpenSTA runs) | 60 s | 64 s | 100 s | 132 s | 117 s | | | | | | | |
-| check-energy | `alcurve check energy` (I: eleven sessions, 44 points; J, F, H: seven sessions, 28 points; a window three times as long, with every side state) | 49 s | 54 s | 70 s | 94 s | 90 s | 84 s | 24 s | 26 s | 18 s | 19 s | 17 s | |
-| datasheet | `alcurve datasheet` | 1 s | 0 s | 0 s | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | 0 s | 0 s | |
-| check-ecsm | `alcurve check ecsm` (17 edges, 5304 ECSM comparisons; S and R: and 816 NLDM comparisons) | 0 s | 1 s | 1 s | 0 s | 1 s | 1 s | 0 s | 1 s | 1 s | 0 s | 1 s | 0 s |
-| playback | `alcurve check playback` (17 edges, 861 points in six sessions) | 896 s | 886 s | 978 s | 1265 s | 1186 s | 1169 s | 364 s | 329 s | 343 s | 360 s | 332 s | 340 s |
-| check-tmax | `alcurve check tmax --cell sky130_fd_sc_hd__dfrtp_4` (12 runs at half TMAX; D': 6) | 26 s | 23 s | 22 s | 31 s | 30 s | 34 s | 11 s | 9 s | 9 s | 9 s | 9 s | 6 s |
-| plots | `scripts/plot_ecsm.py` (I: 113 PNG files; J: 59) | 113 s | 79 s | 87 s | 119 s | 115 s | 129 s | 29 s | 31 s | 17 s | 17 s | 16 s | 16 s |
-| plot-energy | `scripts/plot_energy.py` (6 PNG files) | 22 s | 15 s | 19 s | 19 s | 23 s | 24 s | 6 s | 6 s | 4 s | 3 s | 4 s | |
-| cargo-test | `cargo test --release --locked` (with the leakage window test, 12 s) | 140 s | 131 s | 118 s | 152 s | 165 s | 158 s | 61 s | 51 s | 44 s | 42 s | 43 s | 17 s |
-| signoff | `signoff run signoff/alcurve.toml`; `doubled_length_dfrtp4` simulates dfrtp_4 again (I: eleven cells and six faults; the others five faults) | 730 s | 743 s | 559 s | 682 s | 841 s (red) | 872 s (red) | 294 s | 265 s | 242 s | 228 s | 221 s | 143 s |
-| histo | `alcurve histo` (P and O: five sources; the others four) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
-| plot-histo | `scripts/plot_histograms.py` (P and O: 7 PNG files; the others 6) | 15 s | 14 s | 8 s | 9 s | 13 s | 15 s | 4 s | 4 s | 3 s | 3 s | 4 s | 4 s |
-| total | `.ci/run`, set-up included | 2966 s | 2954 s | 3032 s | 3704 s | 3705 s | 3652 s | 1168 s | 1097 s | 1028 s | 1032 s | 982 s | 740 s |
+| step | command | V | U | S | R | Q | P | O | O' | M | I | J | F | H | D' |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| build | `cargo build --release --locked` (cold, crates fetched into the clone) | 117 s | 126 s | 123 s | 115 s | 138 s | 149 s | 133 s | 145 s | 54 s | 54 s | 50 s | 48 s | 46 s | 38 s |
+| rc | `alcurve rc` (one session, 4 points) | 7 s | 7 s | 9 s | 10 s | 12 s | 15 s | 10 s | 12 s | 3 s | 3 s | 3 s | 4 s | 4 s | 3 s |
+| sim | `alcurve sim` (J, F, H: the six central cells and buf_2 in seven sessions, 1463 grid runs of every side state, 31 pin capacitance runs, 314 input energy events, 90 leakage runs; I: eleven sessions, with 1198 runs of the four support cells; D': 981 grid and pin capacitance runs and 56 corner runs) | 616 s | 621 s | 602 s | 633 s | 670 s | 756 s | 735 s | 740 s | 232 s | 233 s | 211 s | 214 s | 203 s | 117 s |
+| direct | `alcurve direct` on the six central cells (648 runs; D': 408) | 198 s | 183 s | 157 s | 157 s | 220 s | 249 s | 221 s | 237 s | 75 s | 74 s | 72 s | 75 s | 71 s | 47 s |
+| lib | `alcurve lib` | 1 s | 0 s | 1 s | 1 s | 1 s | 1 s | 1 s | 1 s | 0 s | 1 s | 0 s | 1 s | 0 s | 1 s |
+| verilog | `alcurve verilog` (eleven models) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | | | | | |
+| counter | `scripts/counter.sh all` (Yosys mapping, its check, the Icarus testbench) | 1 s | 1 s | 0 s | 1 s | 1 s | 1 s | 1 s | 0 s | 1 s | 0 s | | | | |
+| sdf | `alcurve sdf` (12 instances, 27 arcs) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 1 s | 0 s | | | | | |
+| check-sta | `alcurve check sta` (four OpenSTA runs) | 0 s | 1 s | 0 s | 0 s | 1 s | 1 s | 1 s | 0 s | 0 s | | | | | |
+| check-icarus | `alcurve check icarus` (one compile, two runs) | 0 s | 0 s | 1 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | | | | | |
+| check-paths | `alcurve check paths` (one ngspice session of the counter, 19 cycles, two OpenSTA runs) | 64 s | 78 s | 60 s | 64 s | 100 s | 132 s | 117 s | | | | | | | |
+| check-power | `alcurve check power` (one ngspice session of the counter, 20 cycles of 10 ns, one Icarus run, one OpenSTA run) | 55 s | 52 s | | | | | | | | | | | | |
+| check-energy | `alcurve check energy` (V and U: eleven sessions, 66 points; I: eleven sessions, 44 points; J, F, H: seven sessions, 28 points; a window three times as long, with every side state) | 82 s | 70 s | 49 s | 54 s | 70 s | 94 s | 90 s | 84 s | 24 s | 26 s | 18 s | 19 s | 17 s | |
+| datasheet | `alcurve datasheet` | 1 s | 1 s | 1 s | 0 s | 0 s | 1 s | 1 s | 1 s | 1 s | 0 s | 0 s | 0 s | 0 s | |
+| check-ecsm | `alcurve check ecsm` (17 edges, 5304 ECSM comparisons; S and R: and 816 NLDM comparisons) | 0 s | 1 s | 0 s | 1 s | 1 s | 0 s | 1 s | 1 s | 0 s | 1 s | 1 s | 0 s | 1 s | 0 s |
+| playback | `alcurve check playback` (17 edges, 861 points in six sessions) | 1043 s | 971 s | 896 s | 886 s | 978 s | 1265 s | 1186 s | 1169 s | 364 s | 329 s | 343 s | 360 s | 332 s | 340 s |
+| check-tmax | `alcurve check tmax --cell sky130_fd_sc_hd__dfrtp_4` (12 runs at half TMAX; D': 6) | 36 s | 32 s | 26 s | 23 s | 22 s | 31 s | 30 s | 34 s | 11 s | 9 s | 9 s | 9 s | 9 s | 6 s |
+| plots | `scripts/plot_ecsm.py` (I: 113 PNG files; J: 59) | 126 s | 114 s | 113 s | 79 s | 87 s | 119 s | 115 s | 129 s | 29 s | 31 s | 17 s | 17 s | 16 s | 16 s |
+| plot-energy | `scripts/plot_energy.py` (6 PNG files) | 22 s | 18 s | 22 s | 15 s | 19 s | 19 s | 23 s | 24 s | 6 s | 6 s | 4 s | 3 s | 4 s | |
+| cargo-test | `cargo test --release --locked` (with the leakage window test, 12 s) | 207 s | 186 s | 140 s | 131 s | 118 s | 152 s | 165 s | 158 s | 61 s | 51 s | 44 s | 42 s | 43 s | 17 s |
+| signoff | `signoff run signoff/alcurve.toml`; `doubled_length_dfrtp4` simulates dfrtp_4 again (I: eleven cells and six faults; the others five faults) | 846 s | 878 s | 730 s | 743 s | 559 s | 682 s | 841 s (red) | 872 s (red) | 294 s | 265 s | 242 s | 228 s | 221 s | 143 s |
+| histo | `alcurve histo` (P and O: five sources; the others four) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
+| plot-histo | `scripts/plot_histograms.py` (P and O: 7 PNG files; the others 6) | 12 s | 15 s | 15 s | 14 s | 8 s | 9 s | 13 s | 15 s | 4 s | 4 s | 3 s | 3 s | 4 s | 4 s |
+| total | `.ci/run`, set-up included | 3460 s | 3375 s | 2966 s | 2954 s | 3032 s | 3704 s | 3705 s | 3652 s | 1168 s | 1097 s | 1028 s | 1032 s | 982 s | 740 s |
 
 ## 3. Against the aim and the slower machine
+
+Runs U and V add the energy window that closes on a quiet cell and the counter's power check.
+They ran side by side on two cores each, and took 3375 s and 3460 s, 1.14 and 1.17 times as
+long as run S of the day before. The sim step took 621 s against 602 s: every point's run now
+ends two output time constants, the cell's `quiet_ns` and 0.1 ns later than t1, where the step
+bound is largest, and the sessions of five cells add 0.3 or 0.6 ns to each input event. The
+energy check took 70 s against 49 s, with 66 points where it had 44, and the new check-power
+step 52 s, almost all of it one ngspice session on one core. The rest of the rise lies in steps
+that the change did not touch (playback 971 s against 896 s, signoff 878 s against 730 s, cargo
+test 186 s against 140 s, with the new engine and energy tests), which points at the load of
+the two runs side by side as much as at the change. The landing CI of 0d39608, the last
+commit of the NLDM issue, passed in 2104 s, and a fresh-clone run of that commit here took
+3041 s (alone on two cores, 2026-12-20), so the estimate for run U's work there is
+2104 s x 3375 / 3041 = 2335 s (39 minutes), under the budget of 60 minutes and the aim of 45.
 
 Run R adds the NLDM tables to the unseen-point check and refine's transition rule. The check
 reads what the direct runs already hold, so its step took 1 s as before, and CI runs no new
