@@ -758,6 +758,17 @@ mod tests {
         assert!(ideal("[[grid]]\narc = \"Y-A\"\nindex_1 = [0.01, 0.1]\nindex_2 = [0.001, 0.01]\n[[grid]]\narc = \"Y-A\"\nindex_1 = [0.01, 0.1]\nindex_2 = [0.001, 0.01]\n").is_err());
     }
 
+    #[test]
+    fn quiet_time_just_outside_its_range_is_refused() {
+        let text = kit_cell("dfrtp_4").replace("quiet_ns = 0.3", "quiet_ns = QUIET");
+        for (value, good) in [("0.0", true), ("20.0", true), ("-0.01", false), ("20.01", false)] {
+            let result = CellDesc::from_text(&text.replace("QUIET", value), "dfrtp_4");
+            assert_eq!(result.is_ok(), good, "quiet_ns = {value}");
+        }
+        let bare = kit_cell("inv_1");
+        assert_eq!(CellDesc::from_text(&bare, "inv_1").unwrap().quiet_ns, 0.0);
+    }
+
     fn kit_cell(name: &str) -> String {
         std::fs::read_to_string(format!("{}/cells/sky130_fd_sc_hd__{name}.toml", env!("CARGO_MANIFEST_DIR"))).unwrap()
     }

@@ -120,7 +120,7 @@ asked for a power check of the whole counter. The run named below is run U of th
 
 | repair | test or run | status |
 |---|---|---|
-| every window closes where the VPWR current stays within 0.2 µA of the leakage of the state the event ends in, to the run's end, as well as where the outputs are in their bands; the latest end grows by two output time constants a point and by `quiet_ns` a cell; a run not quiet by then fails by name; the inputs' no-output events hold the same rule | `engine::energy_window_waits_for_a_supply_tail` (an ideal buffer whose rise charges 20 fF through 50 kΩ from VPWR: the window holds its C·VDD² of 64.8 fJ to 1 %, where Y's own settling holds under half); `engine::a_cell_not_quiet_by_the_stop_time_fails_by_name`; `measure::tests::supply_busy_past_the_latest_end_fails_naming_the_point`, `input_window_busy_into_its_rest_stretch_fails`, `missing_or_failed_quiet_measures_fail`, `quiet_fields_read`, `current_at_rest_is_held_to_the_leakage_of_the_end_state` (0.0999 µA either side of the leakage passes and 0.1001 µA fails, naming the point or the input event); `power::tests::rest_current_just_past_half_the_margin_fails_either_way` (0.0999 and 0.1001 µA above and below the leakage), `input_group_refuses_a_window_closed_on_a_busy_cell`, `state_after_moves_the_event_pin_and_takes_the_outputs_at_t1`; the sim step of run U on the eleven cells | built |
+| every window closes where the VPWR current stays within 0.2 µA of the leakage of the state the event ends in, to the run's end, as well as where the outputs are in their bands; the latest end grows by two output time constants a point and by `quiet_ns` a cell; a run not quiet by then fails by name; the inputs' no-output events hold the same rule | `engine::energy_window_waits_for_a_supply_tail` (an ideal buffer whose rise charges 20 fF through 50 kΩ from VPWR: the window holds its C·VDD² of 64.8 fJ to 1 %, where Y's own settling holds under half); `engine::a_cell_not_quiet_by_the_stop_time_fails_by_name`; `measure::tests::supply_busy_past_the_latest_end_fails_naming_the_point`, `input_window_busy_into_its_rest_stretch_fails`, `missing_or_failed_quiet_measures_fail`, `quiet_fields_read`, `current_at_rest_is_held_to_the_leakage_of_the_end_state` (0.0999 µA either side of the leakage passes and 0.1001 µA fails, naming the point or the input event); `power::tests::rest_current_just_past_half_the_margin_fails_either_way` (0.0999 and 0.1001 µA above and below the leakage), `input_group_refuses_a_window_closed_on_a_busy_cell`, `state_after_moves_the_event_pin_and_takes_the_outputs_at_t1`; `cells::tests::quiet_time_just_outside_its_range_is_refused`; the sim step of run U on the eleven cells | built |
 | `alcurve check energy` runs the smallest load at the fastest slew as well as the largest load at the fastest and slowest slew, on every cell | `energy::tests::check_points_take_both_ends_of_the_load_axis`; the check-energy step of run U, 66 points within 2 fJ, the largest move 0.085 fJ (edfxtp_1 CLK->Q fall, slew 1.5 ns, 171 fF), at the smallest load 0.069 fJ (sdfxtp_1 CLK->Q fall, 10 ps) | built |
 | edfxtp_1 at 10 ps and 0.5 fF: the written Q rise and fall and two CLK rises against two captures run until the cell is quiet | `energy::edfxtp_1_two_captures_against_the_written_groups` (a deck of its own, each window 2 ns after its edge): 41.49 fJ written against 41.36 fJ (0.3 %, bound 2 %, as the test printed under `--nocapture` on the library of the same tree, 2026-12-21), where the repair request gave 41.33 fJ from its own decks | built |
 | signoff's energy item on every cell, and the 'tool:' row on edfxtp_1's Q energy taken off `signoff/pending` | the signoff step of run U, SIGNOFF PASS; edfxtp_1 Q reads 28.11 fJ of written rise plus fall against 40.82 fJ in its ngspice run, and passes | built |
