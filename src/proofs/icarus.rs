@@ -286,6 +286,20 @@ pub(crate) fn run(command: &mut Command, what: &str, log_path: &Path) -> Result<
     Ok(log)
 }
 
+/// The written Verilog model of each cell the netlist uses, once a cell.
+pub(crate) fn model_files(folder: &Path, netlist: &Netlist) -> Result<Vec<PathBuf>> {
+    let cells: std::collections::BTreeSet<&str> = netlist.instances.iter().map(|i| i.cell.as_str()).collect();
+    let mut models = Vec::new();
+    for cell in cells {
+        let path = folder.join(format!("{cell}.v"));
+        if !path.is_file() {
+            bail!("{}: no model of {cell} (run alcurve verilog)", path.display());
+        }
+        models.push(path);
+    }
+    Ok(models)
+}
+
 /// Lines in which Icarus reports an SDF error or warning.
 pub fn sdf_complaints(log: &str) -> Vec<String> {
     log.lines().filter(|l| l.contains("SDF ERROR") || l.contains("SDF WARNING")).map(str::to_string).collect()
@@ -317,17 +331,7 @@ pub fn command(inputs: &Inputs) -> Result<()> {
     let probes = probes(&netlist, &full)?;
 
     // the models, one a cell of the netlist
-    let mut models = Vec::new();
-    let mut cells: Vec<&str> = netlist.instances.iter().map(|i| i.cell.as_str()).collect();
-    cells.sort();
-    cells.dedup();
-    for cell in cells {
-        let path = inputs.models.join(format!("{cell}.v"));
-        if !path.is_file() {
-            bail!("{}: no model of {cell} (run alcurve verilog)", path.display());
-        }
-        models.push(path);
-    }
+    let models = model_files(&inputs.models, &netlist)?;
 
     // the RTL under another name beside the netlist's counter
     let rtl_text = std::fs::read_to_string(&inputs.rtl).with_context(|| format!("{}: cannot read", inputs.rtl.display()))?;

@@ -856,15 +856,7 @@ fn run_ngspice(inputs: &Inputs, deck: &DesignDeck, design: &str, what: &str) -> 
 
 /// Icarus runs the bench with the models and the SDF; the VCD's path.
 fn run_icarus(inputs: &Inputs, netlist: &Netlist, sources: &[PortSource], levels: &Thresholds, window: Window) -> Result<PathBuf> {
-    let mut models = Vec::new();
-    let cells: BTreeSet<&str> = netlist.instances.iter().map(|i| i.cell.as_str()).collect();
-    for cell in cells {
-        let path = inputs.models.join(format!("{cell}.v"));
-        if !path.is_file() {
-            bail!("{}: no model of {cell} (run alcurve verilog)", path.display());
-        }
-        models.push(path);
-    }
+    let models = icarus::model_files(&inputs.models, netlist)?;
     let sdf = std::fs::canonicalize(&inputs.sdf).with_context(|| format!("{}: missing", inputs.sdf.display()))?;
     let sdf_text = sdf.to_str().with_context(|| format!("{}: not UTF-8", sdf.display()))?;
     let vcd_name = format!("{}.vcd", netlist.module);
