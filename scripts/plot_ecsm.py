@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# plot_ecsm.py: ECSM waveform, ngspice waveform and RC check plots
+# plot_ecsm.py: plot-sample waveforms and RC check plots
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -120,16 +120,13 @@ def read_wrdata(path):
     return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
 
 
-def middle(values):
-    return len(values) // 2
-
-
 def colours(count):
     return plt.cm.viridis(np.linspace(0.0, 0.85, max(count, 1)))
 
 
-def save(figure, path, written):
-    figure.tight_layout()
+def save(figure, path, written, fixed=False):
+    if not fixed:
+        figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
     written.append(path)
@@ -141,30 +138,6 @@ def level_axes(axes, vdd):
     axes.set_ylabel("output (V)")
     axes.set_ylim(-0.05 * vdd, 1.05 * vdd)
     axes.grid(True, alpha=0.3)
-
-
-# family of ECSM waveforms
-def family(raw, vdd, levels, edge, by, out, written):
-    slews, loads = edge["index_1"], edge["index_2"]
-    points = edge["points"]
-    volts = np.array(levels) * vdd
-    figure, axes = plt.subplots(figsize=(7.5, 5))
-    if by == "slews":
-        j = middle(loads)
-        chosen = [(points[i * len(loads) + j], f"slew {slews[i]:.4g} ns") for i in range(len(slews))]
-        fixed = f"load {loads[j]:.4g} pF"
-    else:
-        i = middle(slews)
-        chosen = [(points[i * len(loads) + j], f"load {loads[j]:.4g} pF") for j in range(len(loads))]
-        fixed = f"slew {slews[i]:.4g} ns"
-    for (point, label), colour in zip(chosen, colours(len(chosen))):
-        times = np.array(point["crossings"]) * PICOSECONDS_PER_SECOND
-        axes.plot(times, volts, "-o", color=colour, markersize=4, linewidth=1.2, label=label)
-    level_axes(axes, vdd)
-    axes.set_title(f"{raw['cell']} {raw['corner']}\n{edge['arc']} {edge['edge']}, ECSM crossings at {fixed}")
-    axes.legend(fontsize=8, loc="best")
-    name = f"{raw['cell']}_{edge['arc']}_{edge['edge']}_{by}.png"
-    save(figure, out / name, written)
 
 
 # ngspice waveforms under ECSM points
@@ -219,7 +192,10 @@ def waves(raw, vdd, levels, edge, run, out, written, missing):
     figure.suptitle(f"{raw['cell']} {raw['corner']}: {edge['arc']} {edge['edge']}, "
                     f"ngspice waveforms and ECSM crossings at the grid's corners", fontsize=10)
     name = f"{raw['cell']}_{edge['arc']}_{edge['edge']}_waves.png"
-    save(figure, out / name, written)
+
+    # a fixed layout: tight_layout would draw every figure twice
+    figure.subplots_adjust(left=0.07, right=0.98, bottom=0.07, top=0.87, wspace=0.2, hspace=0.45)
+    save(figure, out / name, written, fixed=True)
     return gaps
 
 
@@ -337,8 +313,6 @@ def main():
         gaps = []
         for path, raw, vdd, levels in cells:
             for edge in raw["edges"]:
-                family(raw, vdd, levels, edge, "slews", out, written)
-                family(raw, vdd, levels, edge, "loads", out, written)
                 gaps += waves(raw, vdd, levels, edge, run_folder / raw["cell"], out, written, missing)
 
         rc_path = build / arguments.corner / "rc" / "rc.json"
