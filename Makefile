@@ -63,7 +63,7 @@ check-energy: build
 	$(ALCURVE) check energy --corner $(CORNER) --jobs $(JOBS)
 
 check-tmax: build
-	$(ALCURVE) check tmax --corner $(CORNER) --jobs $(JOBS) --cell sky130_fd_sc_hd__dfrtp_4
+	$(ALCURVE) check tmax --corner $(CORNER) --jobs $(JOBS)
 
 # maps onto the library as written, without writing it first
 counter:

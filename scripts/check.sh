@@ -58,7 +58,7 @@ step check-energy "$alcurve" check energy --corner "$corner" --jobs "$jobs" "${c
 step datasheet    "$alcurve" datasheet --corner "$corner" --run "make check of commit $commit"
 step check-ecsm   "$alcurve" check ecsm --corner "$corner" "${cell_args[@]}"
 step playback     "$alcurve" check playback --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
-step check-tmax   "$alcurve" check tmax --corner "$corner" --jobs "$jobs" --cell sky130_fd_sc_hd__dfrtp_4
+step check-tmax   "$alcurve" check tmax --corner "$corner" --jobs "$jobs"
 step plots        "$python" scripts/plot_ecsm.py --build build --corner "$corner"
 step plot-energy  "$python" scripts/plot_energy.py --build build --corner "$corner"
 step cargo-test   cargo test --release --locked

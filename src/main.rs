@@ -172,7 +172,7 @@ enum CheckCommand {
     },
     /// Numerical error: each arc's fastest and slowest points again at half TMAX
     Tmax {
-        /// cells by full or short name (default: every cell with ECSM)
+        /// cells by full or short name (default: a fixed sample that holds every arc class)
         #[arg(long)]
         cell: Vec<String>,
         /// sessions at once (default: the number of cores)
@@ -785,51 +785,64 @@ fn check_ecsm_command(context: &Inputs, build: &Path, names: &[String]) -> Resul
 fn check_tmax_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
     let netlist = Netlist::open(context)?;
     let corner = context.corner.name;
+    let sample: Vec<String> = step::SAMPLE.iter().map(|name| name.to_string()).collect();
+    let chosen = select(&context.cells, if names.is_empty() { &sample } else { names })?;
 
+    // half-step decks at each arc's extreme points
+    let mut failures = Vec::new();
     let mut runs = Vec::new();
-    let mut raws = Vec::new();
-    for cell in select_ecsm(&context.cells, names)? {
-        let raw = read_raw(build, corner, &cell.cell)?;
-        let grids = cell.arc_grids(&context.header)?;
-        let named: Vec<(String, _)> = cell.arcs.iter().map(|a| a.name()).zip(grids.iter().cloned()).collect();
-        let points = step::extreme_points(&named);
-        let subcircuit = netlist.of(cell)?;
-        let mut setup = setup(context, &netlist.settings, &subcircuit.ports);
-        setup.tmax_scale = step::TMAX_SCALE;
-        let deck = deck::deck(&setup, cell, &grids, &Sample::Points(&points))?;
-        let folder = build.join(corner).join("step").join(&cell.cell);
-        fresh_folder(&folder, &subcircuit.text)?;
-        runs.push((cell, deck, folder));
-        raws.push(raw);
+    let mut firsts = Vec::new();
+    for cell in chosen {
+        let prepared = (|| -> Result<_> {
+            let raw = read_raw(build, corner, &cell.cell)?;
+            let grids = cell.arc_grids(&context.header)?;
+            let subcircuit = netlist.of(cell)?;
+            let mut setup = setup(context, &netlist.settings, &subcircuit.ports);
+
+            // raw results of another deck are not the first run of this one
+            let (_, key) = deck::grid_deck(&setup, cell, &grids, &subcircuit.text)?;
+            if raw.key != key {
+                bail!("raw results made by another netlist, deck or grid (key '{}', today's '{key}'); run alcurve sim", raw.key);
+            }
+
+            let named: Vec<(String, _)> = cell.arcs.iter().map(|a| a.name()).zip(grids.iter().cloned()).collect();
+            let points = step::extreme_points(&named);
+            setup.tmax_scale = step::TMAX_SCALE;
+            let deck = deck::deck(&setup, cell, &grids, &Sample::Points(&points))?;
+            Ok((raw, points, deck, subcircuit.text))
+        })();
+        match prepared {
+            Ok((raw, points, deck, text)) => {
+                let folder = build.join(corner).join("step").join(&cell.cell);
+                fresh_folder(&folder, &text)?;
+                runs.push((cell, deck, folder));
+                firsts.push((raw, points));
+            }
+            Err(error) => failures.push(format!("{}: {error:#}", cell.cell)),
+        }
     }
 
-    let mut failures = Vec::new();
-    for ((half, raw), (cell, _, _)) in run_decks(context, &runs, jobs.unwrap_or_else(ngspice::default_jobs)).into_iter().zip(&raws).zip(&runs) {
-        let volts = ladder::cell_volts(&context.header, cell.ecsm);
-        let judged = half.and_then(|half| {
-            for (grid, half) in step::pairs(raw, &half)? {
-                let comparisons = step::compare(grid, half, &volts)?;
-                let worst = ecsm::worst(&comparisons).context("no comparison")?;
-                let share = worst.ratio() / step::SHARE_OF_BOUND;
-                let name = format!("{} {}->{} {}", cell.cell, half.related_pin, half.pin, half.edge);
-                let line = format!(
-                    "{name}: half TMAX moves a crossing by at most {:.3} ps, {:.2} of a tenth of the bound, at slew {} load {} level {:.4} V ({:.2} ps at half TMAX)",
-                    worst.error() * 1e12,
-                    share,
-                    worst.slew,
-                    worst.load,
-                    worst.level,
-                    worst.reference * 1e12
-                );
-                if share > 1.0 {
-                    failures.push(format!("{line}: out of tolerance"));
-                } else {
+    // every edge's worst share
+    let mut judged = 0;
+    for ((half, (raw, points)), (cell, _, _)) in run_decks(context, &runs, jobs.unwrap_or_else(ngspice::default_jobs)).into_iter().zip(&firsts).zip(&runs) {
+        let edges: Vec<(String, String)> = cell.arcs.iter().flat_map(|a| a.edges.iter().map(move |e| (a.name(), e.out.name().to_string()))).collect();
+        let outcome = half.and_then(|half| {
+            let volts = step::levels(raw, &half)?;
+            for (grid, half) in step::pairs(raw, &half, &edges)? {
+                let listed = points.get(&grid.arc).with_context(|| format!("{}: no points listed", grid.arc))?;
+                let comparisons = step::compare(grid, half, listed, &volts)?;
+                let (worst, share) = step::worst(&comparisons)?;
+                let line = step::line(&cell.cell, half, &worst, share);
+                if step::passes(share) {
                     println!("{line}");
+                } else {
+                    failures.push(format!("{line}: past {}", step::SHARE_LIMIT));
                 }
+                judged += 1;
             }
             Ok(())
         });
-        if let Err(error) = judged {
+        if let Err(error) = outcome {
             failures.push(format!("{}: {error:#}", cell.cell));
         }
     }
@@ -839,6 +852,10 @@ fn check_tmax_command(context: &Inputs, build: &Path, names: &[String], jobs: Op
         }
         bail!("alcurve check tmax: {} misses", failures.len());
     }
+    if judged == 0 {
+        bail!("alcurve check tmax: no edge was judged");
+    }
+    println!("alcurve check tmax: {judged} edges, every share of a tenth of the bound at most {}", step::SHARE_LIMIT);
     Ok(())
 }
 

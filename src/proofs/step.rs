@@ -7,7 +7,7 @@ use std::collections::BTreeMap;
 use anyhow::{Context, Result, bail};
 
 use crate::data::axis::same;
-use crate::data::raw::{EdgeResult, RawCell};
+use crate::data::raw::{EdgeResult, Point, RawCell};
 use crate::liberty::header::ArcGrid;
 use crate::proofs::ecsm::Comparison;
 
@@ -16,6 +16,17 @@ pub const TMAX_SCALE: f64 = 0.5;
 
 /// The two runs may differ by this share of the unseen-point bound.
 pub const SHARE_OF_BOUND: f64 = 0.1;
+
+/// Largest share passed: TMAX may grow only while its error stays within half of that allowance.
+pub const SHARE_LIMIT: f64 = 0.5;
+
+/// Cells run when none is named, every arc of each: together they hold the
+/// flop, clear, latch D, latch enable, clock-gate and combinational classes.
+pub const SAMPLE: [&str; 4] = ["sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlxtn_1", "sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__xor2_1"];
+
+// ---------------------------------------------------------------------------
+// points and levels
+// ---------------------------------------------------------------------------
 
 /// The fastest and the slowest point of each arc's grid: first slew and
 /// load, last slew and load.
@@ -29,50 +40,124 @@ pub fn extreme_points(arcs: &[(String, ArcGrid)]) -> BTreeMap<String, Vec<(f64, 
         .collect()
 }
 
-/// Every level (volts) of every point of the half-step run against the grid
-/// run at the same point: the half-step run is the reference.
-pub fn compare(grid: &EdgeResult, half: &EdgeResult, volts: &[f64]) -> Result<Vec<Comparison>> {
-    if half.points.is_empty() {
-        bail!("{} {}: no half-step point", half.arc, half.edge);
+/// The levels (volts) that both runs of a cell hold, from the grid run's raw
+/// results: the whole ladder with ECSM, the header's thresholds without.
+pub fn levels(grid: &RawCell, half: &RawCell) -> Result<Vec<f64>> {
+    if grid.levels.is_empty() {
+        bail!("{}: no levels in the raw results", grid.cell);
+    }
+    let matched = grid.levels.len() == half.levels.len() && grid.levels.iter().zip(&half.levels).all(|(a, b)| (a - b).abs() < 1e-9);
+    if !matched || !same(grid.vdd, half.vdd) {
+        bail!("{}: the raw results hold levels {:?} at {} V, the half-step run {:?} at {} V", grid.cell, grid.levels, grid.vdd, half.levels, half.vdd);
+    }
+    Ok(grid.levels.iter().map(|f| f * grid.vdd).collect())
+}
+
+// ---------------------------------------------------------------------------
+// comparison
+// ---------------------------------------------------------------------------
+
+fn point<'a>(result: &'a EdgeResult, slew: f64, load: f64, run: &str) -> Result<&'a Point> {
+    result
+        .points
+        .iter()
+        .find(|p| same(p.slew, slew) && same(p.load, load))
+        .with_context(|| format!("{} {} slew {slew} load {load}: not a point of the {run}", result.arc, result.edge))
+}
+
+/// Every level at every listed point, the half-step run as the reference and
+/// the grid run as the figure judged.
+pub fn compare(grid: &EdgeResult, half: &EdgeResult, points: &[(f64, f64)], volts: &[f64]) -> Result<Vec<Comparison>> {
+    if points.is_empty() {
+        bail!("{} {}: no point to compare", half.arc, half.edge);
     }
     let mut comparisons = Vec::new();
-    for point in &half.points {
-        let run = grid
-            .points
-            .iter()
-            .find(|p| same(p.slew, point.slew) && same(p.load, point.load))
-            .with_context(|| format!("{} {} slew {} load {}: not a point of the grid run", grid.arc, grid.edge, point.slew, point.load))?;
-        if run.crossings.len() != point.crossings.len() || point.crossings.len() != volts.len() {
-            bail!("{} {} slew {} load {}: level counts differ", grid.arc, grid.edge, point.slew, point.load);
+    for (slew, load) in points {
+        let run = point(grid, *slew, *load, "grid run")?;
+        let fine = point(half, *slew, *load, "half-step run")?;
+        if run.crossings.len() != volts.len() || fine.crossings.len() != volts.len() {
+            bail!(
+                "{} {} slew {slew} load {load}: {} and {} crossings for {} levels",
+                grid.arc,
+                grid.edge,
+                run.crossings.len(),
+                fine.crossings.len(),
+                volts.len()
+            );
         }
-        for ((model, reference), level) in run.crossings.iter().zip(&point.crossings).zip(volts) {
-            comparisons.push(Comparison { slew: point.slew, load: point.load, level: *level, reference: *reference, model: *model });
+        for ((model, reference), level) in run.crossings.iter().zip(&fine.crossings).zip(volts) {
+            if !model.is_finite() || !reference.is_finite() {
+                bail!("{} {} slew {slew} load {load} level {level:.4} V: no crossing time", grid.arc, grid.edge);
+            }
+            comparisons.push(Comparison { slew: *slew, load: *load, level: *level, reference: *reference, model: *model });
         }
     }
     Ok(comparisons)
 }
 
-/// The half-step results of a cell against its grid results, edge by edge.
-pub fn pairs<'a>(raw: &'a RawCell, half: &'a RawCell) -> Result<Vec<(&'a EdgeResult, &'a EdgeResult)>> {
-    half.edges
+/// Error over a tenth of the unseen-point bound.
+pub fn share(comparison: &Comparison) -> f64 {
+    comparison.ratio() / SHARE_OF_BOUND
+}
+
+pub fn passes(share: f64) -> bool {
+    share <= SHARE_LIMIT
+}
+
+/// The comparison of largest share, and that share.
+pub fn worst(comparisons: &[Comparison]) -> Result<(Comparison, f64)> {
+    let mut found: Option<(Comparison, f64)> = None;
+    for comparison in comparisons {
+        let share = share(comparison);
+        if found.as_ref().is_none_or(|(_, most)| share > *most) {
+            found = Some((comparison.clone(), share));
+        }
+    }
+    found.context("no comparison")
+}
+
+/// Each listed edge of a cell's grid results with its half-step results;
+/// an edge missing from either fails.
+pub fn pairs<'a>(grid: &'a RawCell, half: &'a RawCell, edges: &[(String, String)]) -> Result<Vec<(&'a EdgeResult, &'a EdgeResult)>> {
+    let find = |raw: &'a RawCell, arc: &str, edge: &str, run: &str| {
+        raw.edges
+            .iter()
+            .find(|e| e.arc == arc && e.edge == edge)
+            .with_context(|| format!("{} {arc} {edge}: no {run} results", grid.cell))
+    };
+    edges
         .iter()
-        .map(|h| {
-            let g = raw
-                .edges
-                .iter()
-                .find(|e| e.arc == h.arc && e.edge == h.edge)
-                .with_context(|| format!("{} {} {}: no grid results", raw.cell, h.arc, h.edge))?;
-            Ok((g, h))
-        })
+        .map(|(arc, edge)| Ok((find(grid, arc, edge, "grid")?, find(half, arc, edge, "half-step")?)))
         .collect()
+}
+
+/// One edge's worst comparison: where, both times and the share.
+pub fn line(cell: &str, edge: &EdgeResult, comparison: &Comparison, share: f64) -> String {
+    format!(
+        "{cell} {} {}->{} {}: slew {} load {} level {:.4} V, {:.3} ps at TMAX and {:.3} ps at half TMAX, share {:.3}",
+        edge.arc,
+        edge.related_pin,
+        edge.pin,
+        edge.edge,
+        comparison.slew,
+        comparison.load,
+        comparison.level,
+        comparison.model * 1e12,
+        comparison.reference * 1e12,
+        share
+    )
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::data::raw::Point;
+    use crate::data::cells::CellDesc;
+    use crate::proofs::histo::{self, ArcClass};
 
-    fn result(points: &[(f64, f64, Vec<f64>)]) -> EdgeResult {
+    const FASTEST: (f64, f64) = (0.01, 0.0005);
+    const SLOWEST: (f64, f64) = (1.5, 0.5);
+
+    fn result(points: &[((f64, f64), Vec<f64>)]) -> EdgeResult {
         EdgeResult {
             arc: "Q-CLK".into(),
             pin: "Q".into(),
@@ -82,60 +167,87 @@ mod tests {
             index_2: vec![0.0005, 0.5],
             points: points
                 .iter()
-                .map(|(slew, load, crossings)| Point {
-                    slew: *slew,
-                    load: *load,
-                    tpre: 0.0,
-                    t1: 1e-9,
-                    tin: 0.0,
-                    crossings: crossings.clone(),
-                    supply_charge: 0.0,
-                    output_end: 1.8,
-                    ..Default::default()
-                })
+                .map(|((slew, load), crossings)| Point { slew: *slew, load: *load, crossings: crossings.clone(), ..Default::default() })
                 .collect(),
             side_states: None,
         }
     }
 
-    #[test]
-    fn a_tenth_of_the_bound_is_the_limit() {
-        // 400 ps: bound 20 ps, a tenth 2 ps; 30 ps: bound 2 ps, a tenth 0.2 ps
-        let grid = result(&[(0.01, 0.0005, vec![30e-12, 400e-12]), (1.5, 0.5, vec![30e-12, 401.99e-12])]);
-        let half = result(&[(0.01, 0.0005, vec![30.199e-12, 400e-12]), (1.5, 0.5, vec![30e-12, 400e-12])]);
-        let comparisons = compare(&grid, &half, &[0.18, 1.62]).unwrap();
-        assert!(comparisons.iter().all(|c| c.ratio() / SHARE_OF_BOUND < 1.0));
+    fn shares(grid: &EdgeResult, half: &EdgeResult) -> Vec<f64> {
+        compare(grid, half, &[FASTEST, SLOWEST], &[0.18, 1.62]).unwrap().iter().map(share).collect()
+    }
 
-        let past = result(&[(0.01, 0.0005, vec![30.201e-12, 400e-12]), (1.5, 0.5, vec![30e-12, 397.9e-12])]);
-        let ratios: Vec<f64> = compare(&grid, &past, &[0.18, 1.62]).unwrap().iter().map(|c| c.ratio() / SHARE_OF_BOUND).collect();
-        assert_eq!(ratios.iter().filter(|r| **r > 1.0).count(), 2, "{ratios:?}");
+    #[test]
+    fn half_of_a_tenth_of_the_bound_is_the_limit() {
+        // 400 ps: a tenth of the bound 2 ps, the limit 1 ps; 30 ps: 0.2 ps and 0.1 ps
+        let half = result(&[(FASTEST, vec![30e-12, 400e-12]), (SLOWEST, vec![30e-12, 400e-12])]);
+        let under = result(&[(FASTEST, vec![30.099e-12, 400e-12]), (SLOWEST, vec![30e-12, 400.999e-12])]);
+        assert!(shares(&under, &half).iter().all(|s| passes(*s)), "{:?}", shares(&under, &half));
+
+        let past = result(&[(FASTEST, vec![30.101e-12, 400e-12]), (SLOWEST, vec![30e-12, 398.999e-12])]);
+        let misses: Vec<f64> = shares(&past, &half).into_iter().filter(|s| !passes(*s)).collect();
+        assert_eq!(misses.len(), 2, "{misses:?}");
+        assert!(misses.iter().all(|s| *s < 0.51), "{misses:?}");
     }
 
     #[test]
     fn the_worst_is_found_in_either_order() {
-        let grid = result(&[(0.01, 0.0005, vec![30e-12]), (1.5, 0.5, vec![400e-12])]);
-        let half = result(&[(1.5, 0.5, vec![400.5e-12]), (0.01, 0.0005, vec![30.1e-12])]);
-        let comparisons = compare(&grid, &half, &[0.9]).unwrap();
-        let worst = crate::proofs::ecsm::worst(&comparisons).unwrap();
-        assert_eq!((worst.slew, worst.load), (0.01, 0.0005));
+        let grid = result(&[(FASTEST, vec![30e-12]), (SLOWEST, vec![400e-12])]);
+        let half = result(&[(SLOWEST, vec![400.5e-12]), (FASTEST, vec![30.06e-12])]);
+        let comparisons = compare(&grid, &half, &[FASTEST, SLOWEST], &[0.9]).unwrap();
+        let (found, most) = worst(&comparisons).unwrap();
+        assert_eq!((found.slew, found.load), FASTEST);
+        assert!((most - 0.3).abs() < 1e-6, "{most}");
         let reversed: Vec<Comparison> = comparisons.into_iter().rev().collect();
-        assert_eq!(crate::proofs::ecsm::worst(&reversed).unwrap().slew, 0.01);
+        assert_eq!((worst(&reversed).unwrap().0.slew, worst(&reversed).unwrap().0.load), FASTEST);
+        assert!(worst(&[]).is_err());
     }
 
     #[test]
     fn missing_points_or_levels_fail() {
-        let grid = result(&[(0.01, 0.0005, vec![30e-12, 400e-12])]);
+        let both = [FASTEST, SLOWEST];
         let volts = [0.18, 1.62];
-        assert!(compare(&grid, &result(&[(1.5, 0.5, vec![30e-12, 400e-12])]), &volts).is_err());
-        assert!(compare(&grid, &result(&[(0.01, 0.0005, vec![30e-12])]), &volts).is_err());
-        assert!(compare(&grid, &result(&[]), &volts).is_err());
-        assert!(compare(&grid, &result(&[(0.01, 0.0005, vec![30e-12, 400e-12])]), &volts[..1]).is_err());
+        let grid = result(&[(FASTEST, vec![30e-12, 400e-12]), (SLOWEST, vec![50e-12, 900e-12])]);
+        assert!(compare(&grid, &grid, &both, &volts).is_ok());
+        assert!(compare(&grid, &result(&[(SLOWEST, vec![50e-12, 900e-12])]), &both, &volts).is_err());
+        assert!(compare(&result(&[(FASTEST, vec![30e-12, 400e-12])]), &grid, &both, &volts).is_err());
+        assert!(compare(&grid, &result(&[(FASTEST, vec![30e-12]), (SLOWEST, vec![50e-12])]), &both, &volts).is_err());
+        assert!(compare(&grid, &result(&[(FASTEST, vec![30e-12, f64::NAN]), (SLOWEST, vec![50e-12, 900e-12])]), &both, &volts).is_err());
+        assert!(compare(&grid, &grid, &both, &volts[..1]).is_err());
+        assert!(compare(&grid, &grid, &[], &volts).is_err());
+
+        let raw = RawCell { cell: "c".into(), vdd: 1.8, levels: vec![0.1, 0.9], edges: vec![grid.clone()], ..Default::default() };
+        let edges = [("Q-CLK".to_string(), "rise".to_string())];
+        assert!(pairs(&raw, &raw, &edges).is_ok());
+        assert!(pairs(&raw, &RawCell { edges: Vec::new(), ..raw.clone() }, &edges).is_err());
+        assert!(pairs(&raw, &raw, &[("Q-CLK".to_string(), "fall".to_string())]).is_err());
+        assert!(levels(&raw, &raw).is_ok());
+        assert!(levels(&raw, &RawCell { levels: vec![0.1, 0.5, 0.9], ..raw.clone() }).is_err());
+        assert!(levels(&RawCell { levels: Vec::new(), ..raw.clone() }, &RawCell { levels: Vec::new(), ..raw.clone() }).is_err());
     }
 
     #[test]
     fn the_extremes_are_the_first_and_last_corners() {
         let grid = ArcGrid { cell: "c".into(), pin: "Q".into(), related_pin: "CLK".into(), when: None, index_1: vec![0.01, 0.1, 1.5], index_2: vec![0.0005, 0.5] };
         let points = extreme_points(&[("Q-CLK".into(), grid)]);
-        assert_eq!(points["Q-CLK"], [(0.01, 0.0005), (1.5, 0.5)]);
+        assert_eq!(points["Q-CLK"], [FASTEST, SLOWEST]);
+    }
+
+    #[test]
+    fn the_sample_holds_each_class() {
+        let mut found = Vec::new();
+        for name in SAMPLE {
+            let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{name}.toml"));
+            let cell = CellDesc::from_file(&path).unwrap();
+            let other = cell.statetable.as_ref().map(|_| "statetable");
+            let kind = histo::kind(cell.ff.is_some(), cell.latch.is_some(), cell.clock_gating_integrated_cell.is_some(), other).unwrap();
+            for arc in &cell.arcs {
+                found.push(histo::class_of(kind, &arc.timing_type).unwrap_or_else(|| panic!("{name} {}: no class", arc.name())));
+            }
+        }
+        found.sort();
+        found.dedup();
+        let six: Vec<ArcClass> = histo::CLASSES.into_iter().filter(|c| *c != ArcClass::Path).collect();
+        assert_eq!(found, six);
     }
 }

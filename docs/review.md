@@ -25,7 +25,7 @@ The table gives, for each finding, the test or run that covers it.
 | DR-10 levels typed for tt | `engine::levels_scale_with_the_corner_voltage` (a 1.6 V header gives 0.032 V to 1.568 V); every level in the deck is computed from the header's VDD | built |
 | DR-11 refinement multiplied every later step | a budget of 64 grid points a table on average over the edges refined, for the whole library, spent worst interval first; at the budget refine writes what it chose and fails naming cell, arc, axis and interval; no point is simulated twice (`build/tt/refine/CELL.json`): `refine::tests::the_worse_interval_is_split_first_in_either_order`, `the_budget_reached_names_the_interval`, `a_garbled_store_fails_and_another_key_starts_afresh`, `missing_or_garbled_cell_files_fail`, `the_rewritten_cell_file_keeps_the_text_above_and_reads_back`. the six central cells use 861 of their 1088 points (same run) | built |
 | DR-12 playback undercounted | ECSM is written for the six central cells only, and buf_2 carries NLDM alone (`ecsm = false`). `alcurve check playback` runs one session a cell with the receiver flop held with CLK low, each point's window ending 0.3 ns after the played-back waveform reaches its rail: 861 points of 17 edges in 625 s on two cores (`alcurve check playback --jobs 2`, pinned to two cores, 2026-12-19), under the 13 minutes of the plan. Tests: `playback::tests::ten_percent_of_the_transistor_path`, `the_worst_of_an_edge_in_either_order`, `a_missing_or_garbled_playback_result_fails`, the PWL builder's three tests, and `written_library::playback_path_against_two_written_delays` | built |
-| DR-13 the 2 ps step was missing from the budget | TMAX is set per point from the load and the stop time from the slew and the load. `alcurve check tmax --cell sky130_fd_sc_hd__dfrtp_4` runs the fastest and slowest point of each arc again at half TMAX, and every crossing must stay within a tenth of the ECSM bound (`step::tests::a_tenth_of_the_bound_is_the_limit`, `the_worst_is_found_in_either_order`, `missing_points_or_levels_fail`). With TMAX capped at 20 ps the proof failed: CLK->Q fall at slew 1.5 ns and 0.551 pF moved 2.39 ps at 1.764 V, 1.09 of a tenth of the bound. The cap is now 10 ps. The moves are 0.302 ps on CLK->Q rise (0.13 of a tenth of the bound, the largest share), 0.241 ps on CLK->Q fall (0.09) and 0.437 ps on RESET_B->Q fall (0.09), all at slew 1.5 ns and 0.551 pF (`alcurve check tmax`, 2026-12-19) | built |
+| DR-13 the 2 ps step was missing from the budget | TMAX is set per point from the load and the stop time from the slew and the load. `alcurve check tmax --cell sky130_fd_sc_hd__dfrtp_4` runs the fastest and slowest point of each arc again at half TMAX, and every crossing must stay within a tenth of the ECSM bound (`step::tests::half_of_a_tenth_of_the_bound_is_the_limit`, `the_worst_is_found_in_either_order`, `missing_points_or_levels_fail`). With TMAX capped at 20 ps the proof failed: CLK->Q fall at slew 1.5 ns and 0.551 pF moved 2.39 ps at 1.764 V, 1.09 of a tenth of the bound. The cap is now 10 ps. The moves are 0.302 ps on CLK->Q rise (0.13 of a tenth of the bound, the largest share), 0.241 ps on CLK->Q fall (0.09) and 0.437 ps on RESET_B->Q fall (0.09), all at slew 1.5 ns and 0.551 pF (`alcurve check tmax`, 2026-12-19) | built |
 | DR-14 fault runs repeated the direct simulations | `alcurve direct` runs once after `sim` into `build/tt/direct/CELL.json`, keyed by a hash of the netlist, the deck and the grid, and runs a cell again only when its key changes (`direct::tests::the_key_follows_every_part`); `alcurve check ecsm` only reads the written library and the stored runs, so the reversed-ladder fault rebuilds with `alcurve lib` alone and its check takes under a second | built |
 | DR-15 fault copies recompiled cold and copied bulk waveforms | monotonicity is measured in the `.control` block; `wrdata` writes four plot points an arc and edge, named by arc, edge and grid position; the fault build is `cargo build --release --locked --offline` into the copy's relative `target/` | built |
 
