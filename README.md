@@ -55,7 +55,7 @@ The `alcurve` command line runs from the project's root.
 | `alcurve rc` | the kit's tt Liberty and models, `templates/rc.sp` | `build/tt/rc/` (deck, log, waveforms, `rc.json`); prints each crossing, the 50 %, 10-90 % and energy figures against the closed form of an ideal RC, and fails naming every miss |
 | `alcurve direct [--cell C] [--jobs N]` | as `alcurve sim` | `build/tt/direct/run/CELL/`, `build/tt/direct/CELL.json` |
 | `alcurve refine [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/` | `build/tt/refine/CELL.json` (every run refine made), `build/tt/refine/intervals.csv` (the figure judged: a crossing or the transition, or an NLDM-only cell's delay or transition), the `[[grid]]` tables at the end of `cells/CELL.toml`; prints a line a round and a table per arc, and fails at the point budget naming the interval it did not split; without `--cell` it takes the cells with ECSM |
-| `alcurve check tmax [--cell C] [--jobs N]` | as `alcurve direct` | `build/tt/step/CELL/`; prints each edge's largest move of a crossing at half TMAX, and fails past a tenth of the ECSM bound |
+| `alcurve check tmax [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/` | `build/tt/step/CELL/`; prints each edge's largest share of a tenth of the ECSM bound with its point, level and both times, and fails past 0.5 naming every miss, and on raw results that are missing or of another deck; without `--cell` it takes the sample of dfrtp_4, dlxtn_1, dlclkp_1 and xor2_1 |
 | `alcurve check energy [--cell C] [--jobs N]` | the written library, `build/tt/raw/`, `signoff/pending`, as `alcurve sim` | `build/tt/energy/CELL/`, `build/check/energy_tt.csv`; prints, at the largest load at the fastest and slowest slew and at the smallest load at the fastest slew, each point's internal energy from the grid run and from a run with a window three times as long, and the sum of the written groups of the event; fails past 2 fJ on either |
 | `alcurve check ecsm [--cell C]` | the written library, `build/tt/direct/`, `build/tt/raw/`, `signoff/pending` | prints each edge's worst ECSM error and the worst share of the bound of each NLDM table; `build/check/ecsm_tt.csv`, `build/check/nldm_tt.csv` |
 | `alcurve check playback [--cell C] [--jobs N]` | the written library, as `alcurve direct`, the netlists of buf_2 and dfxbp_2 | `build/tt/playback/run/CELL/` (deck, log), `build/check/playback.csv`; prints each edge's worst error and where, and the points where buf_2 was driven alone, and fails naming every edge that misses |
@@ -616,12 +616,34 @@ at a point, and the log of `alcurve sim` prints how often each state was the slo
 and fold them in the same way. Raw results carry a key, a hash of the netlist, the deck, the
 grids and the fold rule, as the direct runs do.
 
-Each point's transient runs with a step bound TMAX of a 40th of the output's expected 10-90 %
-time, from 1 to 10 ps. `alcurve check tmax` proves the numerical error: it runs the fastest
-and the slowest point of every arc of dfrtp_4 again at half TMAX, and every crossing must stay
-within a tenth of the ECSM bound of the first run. A cap of 20 ps failed this proof (2.4 ps at
-the first crossing of CLK->Q fall at slew 1.5 ns and 0.551 pF, against 2.2 ps allowed;
+Each point's transient runs with a step bound TMAX of 1 ps plus a 40th of the output's
+expected 10-90 % time (2.2 times the drive estimate times the load), at most 10 ps.
+`alcurve check tmax` proves the numerical error. It runs the fastest and the slowest point
+of every arc (first slew and load, last slew and load) again at half TMAX and judges every
+crossing that the raw results hold, which is the whole ladder for a cell with ECSM and the header's
+thresholds for an NLDM-only cell. A crossing's share is its move over a tenth of the ECSM
+bound at its half-TMAX time, and no share may exceed 0.5, because the step bound may grow
+only while its error stays within half of what the unseen-point proof allows it. Without
+`--cell` the command runs a fixed sample that holds every arc class: dfrtp_4 (flop and
+clear), dlxtn_1 (latch-d and latch-enable), dlclkp_1 (clock-gate) and xor2_1 (combinational,
+NLDM only). A cell whose raw results are missing, or were made by another deck, fails. A
+cap of 20 ps failed the earlier form of this proof, in which a share of 1 passed (2.4 ps
+at the first crossing of CLK->Q fall at slew 1.5 ns and 0.551 pF, against 2.2 ps allowed;
 `alcurve check tmax --cell sky130_fd_sc_hd__dfrtp_4`, 2026-12-19), so the cap is 10 ps.
+
+On commit e78bbab, `alcurve check tmax --jobs 2` (2026-12-21) judged the raw results that
+`alcurve sim --jobs 2` had made of the four cells the same day on commit 24dad8f, under
+the key of the same decks. All 17 edges passed, and the largest share is 0.32. The table
+gives the largest share of each class with its point, level and both times.
+
+| class | edge | slew (ns) | load (pF) | level (V) | TMAX (ps) | half TMAX (ps) | share |
+|---|---|---|---|---|---|---|---|
+| flop | dfrtp_4 CLK->Q rise | 1.5 | 0.551157 | 0.090 | 461.743 | 461.441 | 0.131 |
+| clear | dfrtp_4 RESET_B->Q fall | 1.5 | 0.551157 | 1.710 | 932.879 | 933.316 | 0.094 |
+| latch-d | dlxtn_1 D->Q rise | 1.5 | 0.162058 | 0.036 | 286.501 | 286.096 | 0.283 |
+| latch-enable | dlxtn_1 GATE_N->Q rise | 1.5 | 0.162058 | 0.036 | 607.231 | 606.741 | 0.162 |
+| clock-gate | dlclkp_1 CLK->GCLK fall | 0.01 | 0.0005 | 1.710 | 54.633 | 54.720 | 0.318 |
+| combinational | xor2_1 B->X fall when A | 0.01 | 0.0005 | 1.440 | 13.869 | 13.919 | 0.250 |
 
 Errors are reported for each arc class. The class of an arc comes from the written library.
 An arc of timing_type rising_edge or falling_edge in a cell with an ff group is a `flop` arc;
