@@ -12,9 +12,6 @@ python=.venv/bin/python
 mkdir -p build/check
 : > build/check/steps.txt
 
-passed=0
-failed=0
-
 # one step: its name, then the command; the status is kept and the run goes on
 step() {
     local name=$1
@@ -25,14 +22,27 @@ step() {
     local status=$?
     local seconds=$((SECONDS - start))
     if [ $status -eq 0 ]; then
-        passed=$((passed + 1))
         echo "=== $name: passed in ${seconds} s"
         echo "$name passed ${seconds}" >> build/check/steps.txt
     else
-        failed=$((failed + 1))
         echo "=== $name: FAILED (exit $status) in ${seconds} s"
         echo "$name failed ${seconds}" >> build/check/steps.txt
     fi
+}
+
+# a step whose output goes to build/check/NAME.out, for two steps side by side
+step_quiet() {
+    local name=$1
+    shift
+    step "$name" "$@" > "build/check/$name.out" 2>&1
+}
+
+# Two steps of one core each run side by side on the two cores; their
+# output is printed after both end.
+side_by_side() {
+    local first=$1 second=$2
+    wait
+    cat "build/check/$first.out" "build/check/$second.out"
 }
 
 commit=$(git rev-parse --short HEAD 2>/dev/null || echo unknown)
@@ -52,15 +62,17 @@ step counter      bash scripts/counter.sh all "build/lib/$corner/alcurve_$corner
 step sdf          "$alcurve" sdf --corner "$corner"
 step check-sta    "$alcurve" check sta --corner "$corner"
 step check-icarus "$alcurve" check icarus --corner "$corner"
-step check-paths  "$alcurve" check paths --corner "$corner"
-step check-power  "$alcurve" check power --corner "$corner"
+step_quiet check-paths "$alcurve" check paths --corner "$corner" &
+step_quiet check-power "$alcurve" check power --corner "$corner" &
+side_by_side check-paths check-power
 step check-energy "$alcurve" check energy --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step datasheet    "$alcurve" datasheet --corner "$corner" --run "make check of commit $commit"
 step check-ecsm   "$alcurve" check ecsm --corner "$corner" "${cell_args[@]}"
 step playback     "$alcurve" check playback --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step check-tmax   "$alcurve" check tmax --corner "$corner" --jobs "$jobs"
-step plots        "$python" scripts/plot_ecsm.py --build build --corner "$corner"
-step plot-energy  "$python" scripts/plot_energy.py --build build --corner "$corner"
+step_quiet plots "$python" scripts/plot_ecsm.py --build build --corner "$corner" &
+step_quiet plot-energy "$python" scripts/plot_energy.py --build build --corner "$corner" &
+side_by_side plots plot-energy
 step cargo-test   cargo test --release --locked
 step signoff      signoff run signoff/alcurve.toml
 step histo        "$alcurve" histo --corner "$corner"
@@ -72,5 +84,7 @@ grep -v -E '^\s*(#|$)' signoff/pending || echo "(empty)"
 
 echo "=== steps"
 cat build/check/steps.txt
+passed=$(grep -c ' passed ' build/check/steps.txt)
+failed=$(grep -c ' failed ' build/check/steps.txt)
 echo "check: $passed passed, $failed failed"
 [ $failed -eq 0 ]
