@@ -68,17 +68,33 @@ pub fn run_session(session: &Session) -> Result<String> {
     Ok(log)
 }
 
-/// Sessions by the number of points, most first; equal counts keep their order.
-pub fn start_order(points: &[usize]) -> Vec<usize> {
-    let mut order: Vec<usize> = (0..points.len()).collect();
-    order.sort_by_key(|k| std::cmp::Reverse(points[*k]));
+/// Sessions by their weight, most first; equal weights keep their order.
+pub fn start_order(weights: &[usize]) -> Vec<usize> {
+    let mut order: Vec<usize> = (0..weights.len()).collect();
+    order.sort_by_key(|k| std::cmp::Reverse(weights[*k]));
     order
 }
 
-/// Runs every session on at most `jobs` workers, the longest first so that it
-/// does not finish last alone; the outcomes come back in the sessions' order.
+/// Instances (M and X lines) in a netlist's text.
+pub fn device_count(netlist: &str) -> usize {
+    netlist
+        .lines()
+        .filter(|line| matches!(line.trim_start().chars().next(), Some('m' | 'M' | 'x' | 'X')))
+        .count()
+}
+
+// A session's run time grows with the devices that each point solves as
+// much as with the count of points, so it is weighed by points times the
+// instances of the netlist in its folder.
+fn weight(session: &Session) -> usize {
+    let devices = std::fs::read_to_string(session.folder.join("netlist.sp")).map_or(1, |text| device_count(&text));
+    session.points.max(1) * devices.max(1)
+}
+
+/// Runs every session on at most `jobs` workers, the heaviest first so that
+/// it does not finish last alone; the outcomes come back in the sessions' order.
 pub fn run_all(sessions: &[Session], jobs: usize) -> Vec<Outcome> {
-    let order = start_order(&sessions.iter().map(|s| s.points).collect::<Vec<_>>());
+    let order = start_order(&sessions.iter().map(weight).collect::<Vec<_>>());
     let next = AtomicUsize::new(0);
     let outcomes: Mutex<Vec<Option<Outcome>>> = Mutex::new((0..sessions.len()).map(|_| None).collect());
     std::thread::scope(|scope| {
@@ -119,5 +135,26 @@ mod tests {
         // equal counts keep their order
         assert_eq!(start_order(&[199, 397, 199]), [1, 0, 2]);
         assert!(start_order(&[]).is_empty());
+    }
+
+    #[test]
+    fn devices_are_the_instance_lines() {
+        let text = ".subckt c A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n\
+                    + ad=0 as=0\n  M1 Y A VPWR VPWR pmos\n* X2 a comment\nc1 Y 0 1f\n.ends\n";
+        assert_eq!(device_count(text), 2);
+        assert_eq!(device_count(""), 0);
+    }
+
+    #[test]
+    fn a_session_weighs_points_times_devices() {
+        let folder = std::env::temp_dir().join(format!("alcurve-weight-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("netlist.sp"), "X0 a b c d n\nX1 a b c d p\nX2 a b c d n\n").unwrap();
+        let session = |points| Session { name: "c".into(), folder: folder.clone(), deck: String::new(), points };
+        assert_eq!(weight(&session(10)), 30);
+        assert_eq!(weight(&session(0)), 3);
+        let missing = Session { name: "c".into(), folder: folder.join("absent"), deck: String::new(), points: 10 };
+        assert_eq!(weight(&missing), 10);
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }
