@@ -7,6 +7,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 use clap::{Parser, Subcommand};
 
+use alcurve::data::axis::same;
 use alcurve::data::cells::{self, CellDesc};
 use alcurve::data::ladder;
 use alcurve::data::raw::{RawCell, SideStates};
@@ -350,6 +351,7 @@ fn setup<'a>(context: &'a Inputs, settings: &Settings, ports: &[String]) -> Setu
         scale: settings.scale.clone(),
         options: settings.options.clone(),
         ports: ports.to_vec(),
+        step_scale: 1.0,
         tmax_scale: 1.0,
         window_scale: 1.0,
     }
@@ -792,7 +794,7 @@ fn check_tmax_command(context: &Inputs, build: &Path, names: &[String], jobs: Op
     let mut failures = Vec::new();
     let mut runs = Vec::new();
     let mut firsts = Vec::new();
-    for cell in chosen {
+    for cell in chosen.iter().copied() {
         let prepared = (|| -> Result<_> {
             let raw = read_raw(build, corner, &cell.cell)?;
             let grids = cell.arc_grids(&context.header)?;
@@ -846,6 +848,14 @@ fn check_tmax_command(context: &Inputs, build: &Path, names: &[String], jobs: Op
             failures.push(format!("{}: {error:#}", cell.cell));
         }
     }
+    // playback at half of its own step, at each edge's extreme points,
+    // against the rows of alcurve check playback
+    let played: Vec<&CellDesc> = chosen.iter().copied().filter(|c| c.ecsm).collect();
+    if !played.is_empty() {
+        let judged_playback = check_tmax_playback(context, build, played, jobs, &mut failures)?;
+        judged += judged_playback;
+    }
+
     if !failures.is_empty() {
         for failure in &failures {
             println!("FAIL {failure}");
@@ -857,6 +867,52 @@ fn check_tmax_command(context: &Inputs, build: &Path, names: &[String], jobs: Op
     }
     println!("alcurve check tmax: {judged} edges, every share of a tenth of the bound at most {}", step::SHARE_LIMIT);
     Ok(())
+}
+
+fn check_tmax_playback(context: &Inputs, build: &Path, cells: Vec<&CellDesc>, jobs: Option<usize>, failures: &mut Vec<String>) -> Result<usize> {
+    let corner = context.corner.name;
+    let csv_path = build.join("check").join("playback.csv");
+    let text = std::fs::read_to_string(&csv_path).with_context(|| format!("{}: no playback rows (run alcurve check playback)", csv_path.display()))?;
+    let run_rows = playback::read_csv(&text).with_context(|| csv_path.display().to_string())?;
+
+    let extreme = |slews: &[f64], loads: &[f64], slew: f64, load: f64| {
+        let first = same(slew, slews[0]) && same(load, loads[0]);
+        let last = same(slew, slews[slews.len() - 1]) && same(load, loads[loads.len() - 1]);
+        first || last
+    };
+    let folder = build.join(corner).join("step").join("playback");
+    let (sessions, runs) = playback_runs(context, build, cells, &extreme, step::TMAX_SCALE, &folder)?;
+
+    let mut judged = 0;
+    let vdd = context.header.vdd();
+    for (outcome, (cell, edges)) in ngspice::run_all(&sessions, jobs.unwrap_or_else(ngspice::default_jobs)).iter().zip(&runs) {
+        let compared = outcome
+            .result
+            .as_ref()
+            .map_err(|e| anyhow::anyhow!("{e:#}"))
+            .and_then(|_| playback::read_log(&outcome.log, &cell.cell, vdd, edges))
+            .and_then(|half| {
+                let mut lines = Vec::new();
+                for (run, fine, share) in step::playback_worst(&run_rows, &half)? {
+                    lines.push((step::playback_line(run, fine, share), share));
+                }
+                Ok(lines)
+            });
+        match compared {
+            Ok(lines) => {
+                for (line, share) in lines {
+                    if step::passes(share) {
+                        println!("{line}");
+                    } else {
+                        failures.push(format!("{line}: past {}", step::SHARE_LIMIT));
+                    }
+                    judged += 1;
+                }
+            }
+            Err(error) => failures.push(format!("{} playback: {error:#}", cell.cell)),
+        }
+    }
+    Ok(judged)
 }
 
 fn check_energy_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
@@ -1111,7 +1167,18 @@ fn written_capacitance(library: &alcurve::liberty::parse::Group, cell: &str, pin
     text.parse().with_context(|| format!("{cell} {pin}: capacitance '{text}'"))
 }
 
-fn check_playback_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
+/// Playback sessions of the cells given, each edge at the grid points that
+/// `keep` accepts, at playback's step scale and every TMAX times
+/// `tmax_scale`, into FOLDER/CELL. The pending list's cells and arcs are
+/// left out.
+fn playback_runs<'a>(
+    context: &Inputs,
+    build: &Path,
+    cells: Vec<&'a CellDesc>,
+    keep: &dyn Fn(&[f64], &[f64], f64, f64) -> bool,
+    tmax_scale: f64,
+    folder: &Path,
+) -> Result<(Vec<Session>, Vec<(&'a CellDesc, Vec<PlaybackEdge>)>)> {
     let netlist = Netlist::open(context)?;
     let corner = context.corner.name;
     let (library, time_unit) = written_library(build, corner)?;
@@ -1126,7 +1193,7 @@ fn check_playback_command(context: &Inputs, build: &Path, names: &[String], jobs
 
     let mut runs = Vec::new();
     let mut sessions = Vec::new();
-    for cell in select_ecsm(&context.cells, names)? {
+    for cell in cells {
         if listed(&project::cell_key(&cell.cell, corner)) {
             println!("{}: not characterised, listed in signoff/pending", cell.cell);
             continue;
@@ -1143,6 +1210,7 @@ fn check_playback_command(context: &Inputs, build: &Path, names: &[String], jobs
                 let ecsm = ecsm::from_library(&library, time_unit, &cell.cell, &arc.pin, &arc.related_pin, edge.out)?
                     .with_context(|| format!("{name}: no ECSM in the written library"))?;
                 let mut points = playback::edge_points(&ecsm, edge.out, vdd, cap_unit, buffer_load).with_context(|| name.clone())?;
+                points.retain(|p| keep(&ecsm.index_1, &ecsm.index_2, p.slew, p.load));
 
                 // the transistor path in the side state characterised at each point
                 let result = raw
@@ -1164,7 +1232,9 @@ fn check_playback_command(context: &Inputs, build: &Path, names: &[String], jobs
             }
         }
         let subcircuit = netlist.of(cell)?;
-        let setup = setup(context, &netlist.settings, &subcircuit.ports);
+        let mut setup = setup(context, &netlist.settings, &subcircuit.ports);
+        setup.step_scale = playback::STEP_SCALE;
+        setup.tmax_scale = tmax_scale;
         let deck = playback::deck(&setup, cell, &edges, &buffer, &receiver)?;
 
         // the cell, buf_2 and the receiving flop, each once
@@ -1174,12 +1244,21 @@ fn check_playback_command(context: &Inputs, build: &Path, names: &[String], jobs
                 text.push_str(&other.text);
             }
         }
-        let folder = build.join(corner).join("playback").join("run").join(&cell.cell);
-        fresh_folder(&folder, &text)?;
+        let cell_folder = folder.join(&cell.cell);
+        fresh_folder(&cell_folder, &text)?;
         let points = edges.iter().map(|e| e.points.len()).sum();
-        sessions.push(ngspice::Session { name: cell.cell.clone(), folder, deck, points });
+        sessions.push(ngspice::Session { name: cell.cell.clone(), folder: cell_folder, deck, points });
         runs.push((cell, edges));
     }
+    Ok((sessions, runs))
+}
+
+fn check_playback_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
+    let corner = context.corner.name;
+    let vdd = context.header.vdd();
+    let folder = build.join(corner).join("playback").join("run");
+    let every = |_: &[f64], _: &[f64], _: f64, _: f64| true;
+    let (sessions, runs) = playback_runs(context, build, select_ecsm(&context.cells, names)?, &every, 1.0, &folder)?;
     if runs.is_empty() {
         bail!("alcurve check playback: no cell to play back");
     }

@@ -42,6 +42,7 @@ fn kit_cell<'a>(header: &'a Header, cell: &str, ports: &[&str]) -> (CellDesc, Se
         scale: "1.0u".into(),
         options: "reltol=1e-4".into(),
         ports: ports.iter().map(|p| p.to_string()).collect(),
+        step_scale: 1.0,
         tmax_scale: 1.0,
         window_scale: 1.0,
     };
@@ -180,6 +181,7 @@ fn ideal_cell_parts<'a>(header: &'a Header, folder: &str, name: &str, spice_file
         scale: "1.0u".into(),
         options: "reltol=1e-4".into(),
         ports: subcircuit.ports.clone(),
+        step_scale: 1.0,
         tmax_scale: 1.0,
         window_scale: 1.0,
     };
@@ -406,4 +408,42 @@ fn energy_window_waits_for_a_supply_tail() {
 fn a_cell_not_quiet_by_the_stop_time_fails_by_name() {
     let error = tail_session(&header(), "ideal_tail_short", 2.0).expect_err("a busy supply at the stop time must fail");
     assert!(error.contains("ideal_tail Y-A rise slew 0.05 load 0.01: not quiet by the stop time"), "{error}");
+}
+
+/// The step bound's three numbers as the deck's loop states them.
+fn step_bound(text: &str) -> (String, String) {
+    let rule = text.lines().map(str::trim).find(|l| l.starts_with("let tmax = ") && !l.contains(" lt ")).unwrap().to_string();
+    let cap = text.lines().map(str::trim).find(|l| l.starts_with("let tmax = (tmax lt")).unwrap().to_string();
+    (rule, cap)
+}
+
+#[test]
+fn a_wider_proof_doubles_the_rule_under_the_same_cap() {
+    let header = header();
+    let ports = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"];
+    let (cell, mut setup) = kit_cell(&header, "sky130_fd_sc_hd__dfxbp_2", &ports);
+    let grids = [grid(&cell.cell, "Q", "CLK", &[0.01], &[0.001]), grid(&cell.cell, "Q_N", "CLK", &[0.01], &[0.001])];
+    let deck_at = |setup: &Setup| deck::cell_deck(setup, &cell, &grids).map(|d| step_bound(&d.text));
+
+    // dfxbp_2: 1 ps plus 2.2 x 3 kohm / 40 a farad, at most 10 ps
+    let (rule, cap) = deck_at(&setup).unwrap();
+    assert!(rule.contains("1.000000e-12 + 1.650000e2 "), "{rule}");
+    assert!(cap.contains("* 1.000000e-11"), "{cap}");
+
+    setup.step_scale = 2.0;
+    let (rule, cap) = deck_at(&setup).unwrap();
+    assert!(rule.contains("2.000000e-12 + 3.300000e2 "), "{rule}");
+    assert!(cap.contains("* 1.000000e-11"), "{cap}");
+
+    // the step proof halves everything, the cap too
+    setup.tmax_scale = 0.5;
+    let (rule, cap) = deck_at(&setup).unwrap();
+    assert!(rule.contains("1.000000e-12 + 1.650000e2 "), "{rule}");
+    assert!(cap.contains("* 5.000000e-12"), "{cap}");
+
+    for (step, tmax) in [(2.01, 1.0), (0.99, 1.0), (1.0, 1.01), (1.0, 0.0)] {
+        setup.step_scale = step;
+        setup.tmax_scale = tmax;
+        assert!(deck_at(&setup).is_err(), "step scale {step}, TMAX scale {tmax}");
+    }
 }

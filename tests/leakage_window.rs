@@ -44,6 +44,7 @@ fn states(header: &Header, label: &str, window: &Window) -> Vec<LeakageState> {
         scale: settings.scale.clone(),
         options: settings.options.clone(),
         ports: subcircuit.ports.clone(),
+        step_scale: 1.0,
         tmax_scale: 1.0,
         window_scale: 1.0,
     };

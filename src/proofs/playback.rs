@@ -10,7 +10,7 @@ use anyhow::{Context, Result, bail};
 use crate::data::cells::{CellDesc, Sense};
 use crate::data::interp;
 use crate::kit::Subcircuit;
-use crate::proofs::ecsm::EdgeEcsm;
+use crate::proofs::ecsm::{self, EdgeEcsm};
 use crate::simulation::deck::{self, Setup, fill, net, seconds};
 use crate::simulation::measure::{self, STATE_FRACTION, TIN_SECONDS};
 
@@ -20,6 +20,11 @@ pub const POINT_TEMPLATE: &str = include_str!("../../templates/playback_point.sp
 /// Played-back path delay against the transistor path: this share of the
 /// transistor path's delay at most.
 pub const BOUND_SHARE: f64 = 0.10;
+
+// The path holds the cell's own delay and buf_2's, so its bound is at least
+// twice the unseen-point bound of the cell's crossing, and the playback
+// sessions run at twice the rule's step bound below the cap.
+pub const STEP_SCALE: f64 = BOUND_SHARE / ecsm::SHARE_BOUND;
 
 /// Receiver names in the kit.
 pub const BUFFER: &str = "sky130_fd_sc_hd__buf_2";
@@ -387,11 +392,86 @@ pub fn csv(rows: &[Row]) -> String {
     out
 }
 
+/// The rows of a CSV that `csv` wrote; a wrong header, a short row or a
+/// field that is not a number fails.
+pub fn read_csv(text: &str) -> Result<Vec<Row>> {
+    let mut lines = text.lines().enumerate();
+    match lines.next() {
+        Some((_, header)) if header.trim() == CSV_HEADER => {}
+        _ => bail!("not a playback CSV: its first line is not '{CSV_HEADER}'"),
+    }
+    let mut rows = Vec::new();
+    for (index, line) in lines {
+        let at = format!("line {}", index + 1);
+        let fields: Vec<&str> = line.split(',').collect();
+        let [cell, arc, edge, slew, load, alone, transistor, playback, _error, stage_transistor, stage_playback] = fields.as_slice() else {
+            bail!("{at}: {} fields, not 11", fields.len());
+        };
+        let number = |text: &str, what: &str| -> Result<f64> {
+            let value: f64 = text.parse().with_context(|| format!("{at}: {what} '{text}' is not a number"))?;
+            if !value.is_finite() {
+                bail!("{at}: {what} '{text}' is not finite");
+            }
+            Ok(value)
+        };
+        let alone = match *alone {
+            "true" => true,
+            "false" => false,
+            other => bail!("{at}: buf2_alone '{other}' is not true or false"),
+        };
+        rows.push(Row {
+            cell: cell.to_string(),
+            arc: arc.to_string(),
+            edge: edge.to_string(),
+            slew: number(slew, "slew")?,
+            load: number(load, "load")?,
+            alone,
+            transistor: number(transistor, "transistor_ps")? * 1e-12,
+            playback: number(playback, "playback_ps")? * 1e-12,
+            stage_transistor: number(stage_transistor, "stage_transistor_ps")? * 1e-12,
+            stage_playback: number(stage_playback, "stage_playback_ps")? * 1e-12,
+        });
+    }
+    if rows.is_empty() {
+        bail!("a playback CSV with no row");
+    }
+    Ok(rows)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
 
     const VDD: f64 = 1.8;
+
+    #[test]
+    fn the_step_scale_is_the_ratio_of_the_bounds() {
+        assert!((STEP_SCALE - 2.0).abs() < 1e-12);
+        assert!(STEP_SCALE <= crate::simulation::deck::STEP_SCALE_MAX);
+    }
+
+    #[test]
+    fn a_csv_reads_back_its_rows() {
+        let rows = vec![row("rise", 412.5, 415.25), row("fall", 300.0, 297.125)];
+        let back = read_csv(&csv(&rows)).unwrap();
+        assert_eq!(back.len(), 2);
+        for (a, b) in rows.iter().zip(&back) {
+            assert_eq!((a.edge.as_str(), a.slew, a.load, a.alone), (b.edge.as_str(), b.slew, b.load, b.alone));
+            assert!((a.transistor - b.transistor).abs() < 1e-20 && (a.playback - b.playback).abs() < 1e-20);
+        }
+    }
+
+    #[test]
+    fn a_garbled_or_empty_csv_fails() {
+        let good = csv(&[row("rise", 412.5, 415.25)]);
+        assert!(read_csv("").is_err());
+        assert!(read_csv(&format!("{CSV_HEADER}\n")).is_err());
+        assert!(read_csv(&good.replace("cell,arc", "cell,arcs")).is_err());
+        assert!(read_csv(&good.replace("412.500000", "fast")).is_err());
+        assert!(read_csv(&good.replace("412.500000", "inf")).is_err());
+        assert!(read_csv(&good.replace(",false,", ",maybe,")).is_err());
+        assert!(read_csv(&good.replace(",false,", ",")).is_err());
+    }
 
     #[test]
     fn rise_breakpoints_from_a_hand_made_waveform() {

@@ -362,6 +362,7 @@ pub fn simulate(header: &Header, corner: &str, solver: &Solver, folder: &Path) -
         scale: solver.scale.clone(),
         options: solver.options.clone(),
         ports: subcircuit.ports.clone(),
+        step_scale: 1.0,
         tmax_scale: 1.0,
         window_scale: 1.0,
     };

@@ -10,6 +10,7 @@ use crate::data::axis::same;
 use crate::data::raw::{EdgeResult, Point, RawCell};
 use crate::liberty::header::ArcGrid;
 use crate::proofs::ecsm::Comparison;
+use crate::proofs::playback::{self, Row};
 
 /// TMAX of the second run, as a share of the first's.
 pub const TMAX_SCALE: f64 = 0.5;
@@ -148,6 +149,57 @@ pub fn line(cell: &str, edge: &EdgeResult, comparison: &Comparison, share: f64) 
     )
 }
 
+// ---------------------------------------------------------------------------
+// playback
+// ---------------------------------------------------------------------------
+
+/// A playback row's move at half its step over a tenth of the playback
+/// bound, the larger of the transistor path's and the played-back path's.
+pub fn playback_share(run: &Row, half: &Row) -> f64 {
+    let allowance = |reference: f64| SHARE_OF_BOUND * playback::BOUND_SHARE * reference.abs();
+    let transistor = (run.transistor - half.transistor).abs() / allowance(half.transistor);
+    let played = (run.playback - half.playback).abs() / allowance(half.playback);
+    transistor.max(played)
+}
+
+/// Every half-step row against the playback run's row at its cell, arc,
+/// edge and point; the worst of each edge, in the order the edges first
+/// appear. A row the run lacks fails.
+pub fn playback_worst<'a>(run: &'a [Row], half: &'a [Row]) -> Result<Vec<(&'a Row, &'a Row, f64)>> {
+    if half.is_empty() {
+        bail!("no half-step playback row");
+    }
+    let mut worst: Vec<(&Row, &Row, f64)> = Vec::new();
+    for fine in half {
+        let row = run
+            .iter()
+            .find(|r| r.edge_name() == fine.edge_name() && same(r.slew, fine.slew) && same(r.load, fine.load))
+            .with_context(|| format!("{} slew {} load {}: not a row of the playback run", fine.edge_name(), fine.slew, fine.load))?;
+        let share = playback_share(row, fine);
+        match worst.iter_mut().find(|(_, w, _)| w.edge_name() == fine.edge_name()) {
+            Some(entry) if share > entry.2 => *entry = (row, fine, share),
+            Some(_) => {}
+            None => worst.push((row, fine, share)),
+        }
+    }
+    Ok(worst)
+}
+
+/// One playback edge's worst move: where, both path delays and the share.
+pub fn playback_line(run: &Row, half: &Row, share: f64) -> String {
+    format!(
+        "{} playback: slew {} load {}, path {:.3} and {:.3} ps transistor, {:.3} and {:.3} ps played back at the playback step and half of it, share {:.3}",
+        half.edge_name(),
+        half.slew,
+        half.load,
+        run.transistor * 1e12,
+        half.transistor * 1e12,
+        run.playback * 1e12,
+        half.playback * 1e12,
+        share
+    )
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -188,6 +240,56 @@ mod tests {
         let misses: Vec<f64> = shares(&past, &half).into_iter().filter(|s| !passes(*s)).collect();
         assert_eq!(misses.len(), 2, "{misses:?}");
         assert!(misses.iter().all(|s| *s < 0.51), "{misses:?}");
+    }
+
+    fn playback_row(edge: &str, slew: f64, transistor_ps: f64, playback_ps: f64) -> Row {
+        Row {
+            cell: "c".into(),
+            arc: "Q-CLK".into(),
+            edge: edge.into(),
+            slew,
+            load: 0.01,
+            alone: false,
+            transistor: transistor_ps * 1e-12,
+            playback: playback_ps * 1e-12,
+            stage_transistor: 0.0,
+            stage_playback: 0.0,
+        }
+    }
+
+    #[test]
+    fn half_of_a_tenth_of_the_playback_bound_is_the_limit() {
+        // 400 ps: the playback bound 40 ps, a tenth 4 ps, the limit 2 ps
+        let half = [playback_row("rise", 0.01, 400.0, 410.0)];
+        let under = [playback_row("rise", 0.01, 401.99, 410.0)];
+        let past = [playback_row("rise", 0.01, 400.0, 412.06)];
+        let found = playback_worst(&under, &half).unwrap();
+        assert!(passes(found[0].2), "{}", found[0].2);
+        let found = playback_worst(&past, &half).unwrap();
+        assert!(!passes(found[0].2) && found[0].2 < 0.51, "{}", found[0].2);
+    }
+
+    #[test]
+    fn the_worst_playback_row_in_either_order() {
+        let run = [playback_row("rise", 0.01, 400.0, 400.0), playback_row("rise", 1.5, 800.0, 800.0), playback_row("fall", 0.01, 300.0, 300.0)];
+        let half = vec![playback_row("rise", 0.01, 400.4, 400.0), playback_row("rise", 1.5, 801.0, 800.0), playback_row("fall", 0.01, 300.0, 300.6)];
+        for rows in [half.clone(), half.iter().rev().cloned().collect::<Vec<_>>()] {
+            let found = playback_worst(&run, &rows).unwrap();
+            assert_eq!(found.len(), 2);
+            let rise = found.iter().find(|(_, h, _)| h.edge == "rise").unwrap();
+            assert_eq!(rise.1.slew, 1.5);
+            assert!((rise.2 - 1.0 / 8.01).abs() < 1e-9, "{}", rise.2);
+            let fall = found.iter().find(|(_, h, _)| h.edge == "fall").unwrap();
+            assert!((fall.2 - 0.6 / 3.006).abs() < 1e-9, "{}", fall.2);
+        }
+    }
+
+    #[test]
+    fn a_playback_row_missing_from_the_run_fails() {
+        let run = [playback_row("rise", 0.01, 400.0, 400.0)];
+        assert!(playback_worst(&run, &[playback_row("rise", 1.5, 400.0, 400.0)]).is_err());
+        assert!(playback_worst(&run, &[playback_row("fall", 0.01, 400.0, 400.0)]).is_err());
+        assert!(playback_worst(&run, &[]).is_err());
     }
 
     #[test]

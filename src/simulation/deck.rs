@@ -26,12 +26,17 @@ pub const SETTLE_BASE_SECONDS: f64 = 0.3e-9;
 pub const SETTLE_TAUS: f64 = 6.0;
 pub const RESPONSE_SECONDS: f64 = 0.5e-9;
 
-// time step bound: about a 40th of the output's 10-90 % time, 1 to 10 ps.
-// At 20 ps the first crossing of dfrtp_4 CLK-Q fall at its slowest point
-// moved by 2.4 ps at half the step, past a tenth of the bound.
+// time step bound: 1 ps plus a 40th of the output's 10-90 % time, at most
+// 10 ps. At 20 ps the first crossing of dfrtp_4 CLK-Q fall at its slowest
+// point moved by 2.4 ps at half the step, past a tenth of the bound.
 pub const TMAX_MIN_SECONDS: f64 = 1e-12;
 pub const TMAX_MAX_SECONDS: f64 = 10e-12;
 pub const TMAX_PER_TRANSITION: f64 = 1.0 / 40.0;
+
+// The rule above holds the unseen-point bound (5 % or 2 ps). A proof whose
+// bound is k times as wide runs at k times the rule's step bound, under the
+// same cap (Setup::step_scale); no proof's bound is wider than twice it.
+pub const STEP_SCALE_MAX: f64 = 2.0;
 
 // energy window: an output is settled within this share of VDD of its rail
 pub const SETTLED_SHARE: f64 = 0.01;
@@ -68,7 +73,10 @@ pub struct Setup<'a> {
     pub options: String,
     /// subcircuit ports in netlist order
     pub ports: Vec<String>,
-    /// TMAX of every point times this; 1 but for the step proof
+    /// the rule's step bound, below its cap, times this: 1 but for a proof
+    /// with a wider bound
+    pub step_scale: f64,
+    /// TMAX of every point times this, cap and all; 1 but for the step proof
     pub tmax_scale: f64,
     /// the energy window times this; 1 but for the long-window energy check
     pub window_scale: f64,
@@ -233,6 +241,10 @@ pub(crate) fn window_values(setup: &Setup, cell: &CellDesc, edge: &EdgeDesc, ris
     if !(scale > 0.0 && scale <= 1.0) {
         bail!("{}: TMAX scale {scale} is not in (0, 1]", cell.cell);
     }
+    let rule = setup.step_scale;
+    if !(1.0..=STEP_SCALE_MAX).contains(&rule) {
+        bail!("{}: step scale {rule} is not in [1, {STEP_SCALE_MAX}]", cell.cell);
+    }
     if !(1.0..=10.0).contains(&setup.window_scale) {
         bail!("{}: window scale {} is not in [1, 10]", cell.cell, setup.window_scale);
     }
@@ -242,8 +254,8 @@ pub(crate) fn window_values(setup: &Setup, cell: &CellDesc, edge: &EdgeDesc, ris
         ("settle_base", seconds(SETTLE_BASE_SECONDS)),
         ("settle_per_farad", format!("{:.6e}", SETTLE_TAUS * drive_ohm)),
         ("phases_end", seconds(edge.init.len() as f64 * PHASE_SECONDS)),
-        ("tmax_base", seconds(TMAX_MIN_SECONDS * scale)),
-        ("tmax_per_farad", format!("{:.6e}", transition_per_farad * TMAX_PER_TRANSITION * scale)),
+        ("tmax_base", seconds(TMAX_MIN_SECONDS * rule * scale)),
+        ("tmax_per_farad", format!("{:.6e}", transition_per_farad * TMAX_PER_TRANSITION * rule * scale)),
         ("tmax_max", seconds(TMAX_MAX_SECONDS * scale)),
         ("window_scale", format!("{}", setup.window_scale)),
         ("quiet_extra", seconds(cell.quiet_ns * 1e-9)),
