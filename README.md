@@ -55,11 +55,11 @@ The `alcurve` command line runs from the project's root.
 | `alcurve rc` | the kit's tt Liberty and models, `templates/rc.sp` | `build/tt/rc/` (deck, log, waveforms, `rc.json`); prints each crossing, the 50 %, 10-90 % and energy figures against the closed form of an ideal RC, and fails naming every miss |
 | `alcurve direct [--cell C] [--jobs N]` | as `alcurve sim` | `build/tt/direct/run/CELL/`, `build/tt/direct/CELL.json` |
 | `alcurve refine [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/` | `build/tt/refine/CELL.json` (every run refine made), `build/tt/refine/intervals.csv` (the figure judged: a crossing or the transition, or an NLDM-only cell's delay or transition), the `[[grid]]` tables at the end of `cells/CELL.toml`; prints a line a round and a table per arc, and fails at the point budget naming the interval it did not split; without `--cell` it takes the cells with ECSM |
-| `alcurve check tmax [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/` | `build/tt/step/CELL/`; prints each edge's largest share of a tenth of the ECSM bound with its point, level and both times, and fails past 0.5 naming every miss, and on raw results that are missing or of another deck; without `--cell` it takes the sample of dfrtp_4, dlxtn_1, dlclkp_1 and xor2_1 |
+| `alcurve check tmax [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/`, and for playback as `alcurve check playback` with `build/check/playback.csv` | `build/tt/step/CELL/`, `build/tt/step/playback/CELL/`; prints each edge's largest share of a tenth of the ECSM bound with its point, level and both times, and each played-back edge's largest share of a tenth of the playback bound with both path delays, and fails past 0.5 naming every miss, and on raw results or playback rows that are missing or of another deck; without `--cell` it takes the sample of dfrtp_4, dlxtn_1, dlclkp_1 and xor2_1 |
 | `alcurve check energy [--cell C] [--jobs N]` | the written library, `build/tt/raw/`, `signoff/pending`, as `alcurve sim` | `build/tt/energy/CELL/`, `build/check/energy_tt.csv`; prints, at the largest load at the fastest and slowest slew and at the smallest load at the fastest slew, each point's internal energy from the grid run and from a run with a window three times as long, and the sum of the written groups of the event; fails past 2 fJ on either |
 | `alcurve check ecsm [--cell C]` | the written library, `build/tt/direct/`, `build/tt/raw/`, `signoff/pending` | prints each edge's worst ECSM error and the worst share of the bound of each NLDM table; `build/check/ecsm_tt.csv`, `build/check/nldm_tt.csv` |
 | `alcurve check playback [--cell C] [--jobs N]` | the written library, as `alcurve direct`, the netlists of buf_2 and dfxbp_2 | `build/tt/playback/run/CELL/` (deck, log), `build/check/playback.csv`; prints each edge's worst error and where, and the points where buf_2 was driven alone, and fails naming every edge that misses |
-| `scripts/plot_ecsm.py` | `build/tt/raw/`, the plot waveforms of `build/tt/run/`, `build/tt/rc/rc.json` | `build/plots/*.png` |
+| `scripts/plot_ecsm.py` | `build/tt/raw/`, the plot waveforms of `build/tt/run/`, `build/tt/rc/rc.json` | `build/plots/CELL_ARC_EDGE_waves.png`, the ngspice waveform and the ECSM crossings at the four plot points of each arc and edge; `build/plots/rc_tt_*.png`, the RC proof |
 | `alcurve histo [--report PATH --run TEXT]` | the written library, `build/signoff/alcurve/report.json`, `build/signoff/alcurve/models/reference.tt.csv`, `build/check/ecsm_tt.csv`, `build/check/nldm_tt.csv`, `build/check/playback.csv`, `build/check/paths.csv` | prints a histogram of signed errors for each arc class and source with its count, medians and worst; `build/check/histo_tt.txt`, `build/check/histo_tt.csv`, and with `--report` the same text in PATH under a line naming the run; fails naming every miss, and on a missing or garbled input or an arc of no class |
 | `scripts/plot_histograms.py` | `build/check/histo_tt.csv` | `build/plots/histo_CLASS.png`, one panel a source |
 | `alcurve sample --cell C --run TEXT` | as `alcurve lib` | `docs/samples/CELL_tt.lib`: the library's header, the templates the cell uses and the cell, under a first line that names the command and the run |
@@ -588,9 +588,11 @@ capacitor is added and the waveform is the ECSM interpolated bilinearly at that 
 the check names these points. The path delay runs from the event input's threshold crossing
 to buf_2's X at the output threshold, and the played-back path must lie within 10 % of the
 transistor path's. The buf_2 stage alone (its input at the output threshold to X at the
-output threshold) is reported beside each path. Each point's step bound is the cell deck's,
-and its window ends 0.3 ns after the played-back waveform reaches its rail, which is well
-after X crosses its threshold. buf_2 is characterised as a support cell,
+output threshold) is reported beside each path. Each point runs at twice the cell deck's
+step rule under the same 10 ps cap, because the playback bound holds the cell's delay and
+buf_2's and so is at least twice the unseen-point bound of the cell's own crossing. Its
+window ends 0.3 ns after the played-back waveform reaches its rail, which is well after X
+crosses its threshold. buf_2 is characterised as a support cell,
 with NLDM tables only and its A capacitance taken while X follows the ramp.
 
 Where several side states give the same edge (the other inputs of a scan flop, the clock and
@@ -631,6 +633,13 @@ cap of 20 ps failed the earlier form of this proof, in which a share of 1 passed
 at the first crossing of CLK->Q fall at slew 1.5 ns and 0.551 pF, against 2.2 ps allowed;
 `alcurve check tmax --cell sky130_fd_sc_hd__dfrtp_4`, 2026-12-19), so the cap is 10 ps.
 
+A proof whose bound is k times the unseen-point bound runs its points at k times the rule's
+step bound below the same cap, and at most at twice it. Playback is the one such proof
+(10 % of the path against 5 % of the cell's crossing, k = 2). `alcurve check tmax` plays
+back the fastest and the slowest grid point of every ECSM edge of its sample again at half
+of the playback step, cap included, and holds the transistor path and the played-back path
+to half of a tenth of the playback bound against the rows of `alcurve check playback`.
+
 On commit e78bbab, `alcurve check tmax --jobs 2` (2026-12-21) judged the raw results that
 `alcurve sim --jobs 2` had made of the four cells the same day on commit 24dad8f, under
 the key of the same decks. All 17 edges passed, and the largest share is 0.32. The table
@@ -644,6 +653,21 @@ gives the largest share of each class with its point, level and both times.
 | latch-enable | dlxtn_1 GATE_N->Q rise | 1.5 | 0.162058 | 0.036 | 607.231 | 606.741 | 0.162 |
 | clock-gate | dlclkp_1 CLK->GCLK fall | 0.01 | 0.0005 | 1.710 | 54.633 | 54.720 | 0.318 |
 | combinational | xor2_1 B->X fall when A | 0.01 | 0.0005 | 1.440 | 13.869 | 13.919 | 0.250 |
+
+The rule has little room left. In one-point decks cut from the sim decks of the same run, the
+largest share at 1.5 times TMAX (against a run at 0.75 times) was 0.92 on dlclkp_1 CLK->GCLK
+fall and 0.54 on xor2_1 A->X fall when B, both at the fastest point, so the rule itself stays
+as it is.
+
+On commit 8d1c040, `alcurve check playback --jobs 2` and then `alcurve check tmax --jobs 2`
+(2026-12-21) ran on a copy of the build folder of a CI run of 24dad8f. Every played-back
+edge passed, and the largest share is 0.111 (dlclkp_1 CLK->GCLK fall at the fastest point,
+153.090 ps against 153.260 ps on the transistor path). The extreme points are not where the
+playback step moves a path most. Over all 892 points, the rows of that run against the rows
+of the CI run of 24dad8f (the old step, half of the new one below the cap) moved by at most
+0.431 of a tenth of the playback bound, on the transistor path of dlclkp_1 CLK->GCLK fall at
+0.0230506 ns and 8.74 fF, whose error went from +0.56 % to +1.01 %. The worst error of any
+point went from +1.34 % to +1.51 % (dlclkp_1 CLK->GCLK rise at 0.01 ns and 1.30 fF).
 
 Errors are reported for each arc class. The class of an arc comes from the written library.
 An arc of timing_type rising_edge or falling_edge in a cell with an ff group is a `flop` arc;
