@@ -6,8 +6,7 @@ use std::path::{Path, PathBuf};
 
 use alcurve::liberty::parse::{Group, numbers, parse_liberty};
 
-mod common;
-use common::{dcalc_numbers, run_sta};
+use crate::common::{dcalc_numbers, run_sta};
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// common/mod.rs: OpenSTA runs shared by the tests
+// common.rs: OpenSTA runs shared by the tests
 // ---------------------------------------------------------------------------
 
 use std::path::Path;

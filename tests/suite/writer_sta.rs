@@ -4,8 +4,7 @@
 
 use std::path::{Path, PathBuf};
 
-mod common;
-use common::{dcalc_numbers, run_sta};
+use crate::common::{dcalc_numbers, run_sta};
 
 use alcurve::liberty::header::{Header, OperatingConditions, Thresholds, Unit};
 use alcurve::writers::liberty::write_library;

@@ -1,0 +1,23 @@
+// ---------------------------------------------------------------------------
+// main.rs: the integration tests, built as one binary
+// ---------------------------------------------------------------------------
+
+mod common;
+
+mod clock_gate;
+mod counter;
+mod counter_sdf;
+mod energy;
+mod engine;
+mod histo;
+mod leakage_window;
+mod paths;
+mod pending_guard;
+mod plot_energy;
+mod power;
+mod rc;
+mod sdf;
+mod verilog_specify;
+mod when_arcs;
+mod writer_sta;
+mod written_library;

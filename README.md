@@ -141,8 +141,8 @@ only a fall table, with its one figure `(negedge RESET_B => (Q +: RESET_B)) = (f
 with `when` becomes an `if` path, and each pin pair with `when` arcs also gets an `ifnone`
 path with the slower state's figure on each edge. `signoff` reads the models (its logic check
 simulates each against the transistors, and its liberty check holds each specify delay within
-its tables' range), and `tests/verilog_specify.rs` finds each written pair at the reference
-point by its own interpolation of the tables.
+its tables' range), and `tests/suite/verilog_specify.rs` finds each written pair at the
+reference point by its own interpolation of the tables.
 
 `sta/counter.sdc` gives the clock (10 ns, propagated through the clock gate), an input slew of
 0.05 ns on every input and a load of 5 fF on every output. `alcurve sdf` reads its
@@ -415,8 +415,8 @@ cell files and the writer both refuse a `when` that is not a conjunction of othe
 output's function gives under its `when` (or that the function does not allow there at all),
 and an edge whose init phases leave the cell in another state or give another output edge.
 Liberty's precedence is followed in the functions: inversion, then XOR, then AND, then OR.
-The two states of xor2_1 give tables far apart, which `tests/when_arcs.rs` holds in the written
-library at grid points that both grids share. With the other input high, X falls through the
+The two states of xor2_1 give tables far apart, which `tests/suite/when_arcs.rs` holds in the
+written library at grid points both grids share. With the other input high, X falls through the
 series nfets 3.5 times as fast as through the internal NOR stage at 10 ps and 0.5 fF (3.532 from
 A, 3.500 from B), the order turns at 76.9 fF (1.230 and 1.265 the other way), and at 1.5 ns and
 0.5 fF X rises 3.4 and 4.0 times as fast with the other input low (library of the `alcurve sim`
@@ -802,6 +802,7 @@ currents. `alcurve lib` fails on a cell with no leakage state.
 | `cells/` | cell descriptions, one TOML file a cell |
 | `sta/` | OpenSTA Tcl scripts of the tests, and the counter's SDC |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/suite/` | the integration tests, one module a subject, built as a single test binary |
 | `tests/cases/` | test inputs written by the project |
 | `tests/faults/` | patches that plant a deliberate test bug, one a `[[fault]]` of the sign-off configuration |
 | `scripts/` | set-up, the steps of `make check`, the pending guard, the counter's mapping and testbench, and the plots |
