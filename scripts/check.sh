@@ -42,7 +42,9 @@ for cell in $cells; do
     cell_args+=(--cell "$cell")
 done
 
-step build        cargo build --release --locked
+# The build also compiles the test binaries, so the cargo-test step only runs them.
+# --keep-going still writes alcurve when a test does not compile.
+step build        cargo build --release --locked --keep-going --bins --tests
 step rc           "$alcurve" rc --corner "$corner"
 step sim          "$alcurve" sim --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step direct       "$alcurve" direct --corner "$corner" --jobs "$jobs" "${cell_args[@]}"

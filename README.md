@@ -14,10 +14,13 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 | command | does |
 |---|---|
 | `make` | installs what is missing, builds, characterises every cell in `cells/` at tt, writes `build/lib/tt/alcurve_tt.lib`, the Verilog models in `build/verilog/`, the mapped counter with its SDF in `build/counter/` and the datasheet `docs/datasheet-tt.md` |
-| `make check` | the tests: the build, the RC proof, the characterisation of every cell in `cells/` (`CHECK_CELLS`), the direct runs of the six central cells at unseen points, the library, the Verilog models, the counter mapped onto it and simulated, its SDF, OpenSTA on every written file and Icarus with the SDF, the counter's timed paths against a transistor-level run, its power against OpenSTA (`check power`), the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
+| `make check` | the tests: the build of the tool and its test binaries, the RC proof, the characterisation of every cell in `cells/` (`CHECK_CELLS`), the direct runs of the six central cells at unseen points, the library, the Verilog models, the counter mapped onto it and simulated, its SDF, OpenSTA on every written file and Icarus with the SDF, the counter's timed paths against a transistor-level run, its power against OpenSTA (`check power`), the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
-and fails when any step failed. CI calls it through `.ci/run`.
+and fails when any step failed. CI calls it through `.ci/run`. The test binaries are compiled
+in the build step, so the `cargo test` step only runs them. The integration tests form one
+binary (`tests/suite/`), and each test is named by its module, for example
+`sdf::gate_output_slew_is_the_greatest_over_its_inputs`.
 
 ## 2. Tools
 
