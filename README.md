@@ -810,4 +810,4 @@ currents. `alcurve lib` fails on a cell with no leakage state.
 | `tests/faults/` | patches that plant a deliberate test bug, one a `[[fault]]` of the sign-off configuration |
 | `scripts/` | set-up, the steps of `make check`, the pending guard, the counter's mapping and testbench, and the plots |
 | `docs/` | the review table, the generated datasheet and the Liberty sample (`docs/samples/`) |
-| `reports/` | short reports of runs: the CI budget, histograms, the side-state change, the Release 2 repairs and the leakage window |
+| `reports/` | short reports of runs: the CI budget, histograms, the side-state change, the Release 2 repairs, the leakage window and the build and test steps |
