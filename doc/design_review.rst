@@ -181,3 +181,8 @@ built, not findings of a review. Status per finding is kept in the project's rev
      - high
      - the window closes when the VPWR current stays within 0.2 uA of the leakage of the state the event ends in, to the run's end, as well as when the outputs are in their bands; the run's latest end grows per point (two output time constants) and per cell (quiet_ns); a run not quiet by then fails by name; the input events hold the same rule; check energy also runs the smallest load at the fastest slew
      - engine::energy_window_waits_for_a_supply_tail, a_cell_not_quiet_by_the_stop_time_fails_by_name; measure::tests::supply_busy_past_the_latest_end_fails_naming_the_point, input_window_busy_into_its_rest_stretch_fails, missing_or_failed_quiet_measures_fail; power::tests::rest_current_just_past_half_the_margin_fails_either_way, input_group_refuses_a_window_closed_on_a_busy_cell; energy::edfxtp_1_two_captures_against_the_written_groups; energy::tests::check_points_take_both_ends_of_the_load_axis; the check-energy and signoff steps
+   * - Release 3 repair 3
+     - CI of commit 37db568 took 2761 s on the review's machine, past the aim of 45 minutes; every point ran at the step rule of the unseen-point bound, playback too, whose bound is twice as wide; the sessions started by points alone, so the dearest flops started last; the plots drew three figures an edge; each fault copy rebuilt the crate at opt-level 3
+     - medium
+     - playback at twice the step rule below the 10 ps cap, proved at half of it; the half-TMAX proof over every arc class at half of its allowance; sessions by points times devices; single-core checks and the plot scripts side by side; the plot sample alone; one integration-test binary built in the build step; release at opt-level 1. Shorter init phases, the KLU solver and a playback transient of its own were tried and not kept. CI took 0.876 of its time before the repair, short of two thirds
+     - step::tests; engine::a_wider_proof_doubles_the_rule_under_the_same_cap; ngspice::tests; runs Z and Z' of the CI budget

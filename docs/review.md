@@ -5,7 +5,8 @@ the plan is listed below with the test or run that covers it and its status. A f
 part is not built yet names the part that will carry it; its row stands in `signoff/pending`.
 Section 6 lists changes to the plan that runs of Release 3 found, section 7 the repair that
 holds the NLDM tables to the bound at the unseen points, and section 8 the repair that closes
-every energy window on a quiet cell, with the counter's power check.
+every energy window on a quiet cell, with the counter's power check. Section 9 lists the repair
+of CI time.
 
 ## 1. Findings of round 1
 
@@ -24,10 +25,10 @@ The table gives, for each finding, the test or run that covers it.
 | DR-9 refinement at its limits | `alcurve refine` splits every interval whose worst test point (its arithmetic midpoint at each grid value of the other axis, every level and edge) exceeds half the ECSM bound, and repeats until none does: `refine::tests::an_interval_over_half_the_bound_is_split_and_one_under_is_not`, `judged_intervals_carry_the_worst_edge_and_level`, `a_three_by_three_grid_has_six_slew_and_six_load_test_points`. On the six central cells the first round split two slew intervals of dlclkp_1 CLK->GCLK (0.76 and 0.58 of the bound) and the second round left no interval above half the bound (worst 0.48, edfxtp_1 CLK->Q slew 0.6507..1.5 ns; `alcurve refine --jobs 4`, 2026-12-19) | built |
 | DR-10 levels typed for tt | `engine::levels_scale_with_the_corner_voltage` (a 1.6 V header gives 0.032 V to 1.568 V); every level in the deck is computed from the header's VDD | built |
 | DR-11 refinement multiplied every later step | a budget of 64 grid points a table on average over the edges refined, for the whole library, spent worst interval first; at the budget refine writes what it chose and fails naming cell, arc, axis and interval; no point is simulated twice (`build/tt/refine/CELL.json`): `refine::tests::the_worse_interval_is_split_first_in_either_order`, `the_budget_reached_names_the_interval`, `a_garbled_store_fails_and_another_key_starts_afresh`, `missing_or_garbled_cell_files_fail`, `the_rewritten_cell_file_keeps_the_text_above_and_reads_back`. the six central cells use 861 of their 1088 points (same run) | built |
-| DR-12 playback undercounted | ECSM is written for the six central cells only, and buf_2 carries NLDM alone (`ecsm = false`). `alcurve check playback` runs one session a cell with the receiver flop held with CLK low, each point's window ending 0.3 ns after the played-back waveform reaches its rail: 861 points of 17 edges in 625 s on two cores (`alcurve check playback --jobs 2`, pinned to two cores, 2026-12-19), under the 13 minutes of the plan. Tests: `playback::tests::ten_percent_of_the_transistor_path`, `the_worst_of_an_edge_in_either_order`, `a_missing_or_garbled_playback_result_fails`, the PWL builder's three tests, and `written_library::playback_path_against_two_written_delays` | built |
-| DR-13 the 2 ps step was missing from the budget | TMAX is set per point from the load and the stop time from the slew and the load. `alcurve check tmax --cell sky130_fd_sc_hd__dfrtp_4` runs the fastest and slowest point of each arc again at half TMAX, and every crossing must stay within a tenth of the ECSM bound (`step::tests::half_of_a_tenth_of_the_bound_is_the_limit`, `the_worst_is_found_in_either_order`, `missing_points_or_levels_fail`). With TMAX capped at 20 ps the proof failed: CLK->Q fall at slew 1.5 ns and 0.551 pF moved 2.39 ps at 1.764 V, 1.09 of a tenth of the bound. The cap is now 10 ps. The moves are 0.302 ps on CLK->Q rise (0.13 of a tenth of the bound, the largest share), 0.241 ps on CLK->Q fall (0.09) and 0.437 ps on RESET_B->Q fall (0.09), all at slew 1.5 ns and 0.551 pF (`alcurve check tmax`, 2026-12-19) | built |
+| DR-12 playback undercounted | ECSM is written for the six central cells only, and buf_2 carries NLDM alone (`ecsm = false`). `alcurve check playback` runs one session a cell with the receiver flop held with CLK low, each point's window ending 0.3 ns after the played-back waveform reaches its rail, since the CI-time repair at twice the step rule below its 10 ps cap: 892 points of 17 edges in 597 s on two cores (run Z' of the CI budget, against 1025 s in run Z beside it). Tests: `playback::tests::ten_percent_of_the_transistor_path`, `the_worst_of_an_edge_in_either_order`, `a_missing_or_garbled_playback_result_fails`, `the_step_scale_is_the_ratio_of_the_bounds`, `a_csv_reads_back_its_rows`, `a_garbled_or_empty_csv_fails`, the PWL builder's three tests, and `written_library::playback_path_against_two_written_delays` | built |
+| DR-13 the 2 ps step was missing from the budget | TMAX is set per point from the load and the stop time from the slew and the load. `alcurve check tmax` runs the fastest and slowest point of each arc of dfrtp_4, dlxtn_1, dlclkp_1 and xor2_1 (every arc class) again at half TMAX, and every crossing must stay within half of a tenth of the ECSM bound; it plays back the extreme points of their ECSM edges at half the playback step and holds both path delays to half of a tenth of the playback bound (`step::tests::half_of_a_tenth_of_the_bound_is_the_limit`, `the_worst_is_found_in_either_order`, `missing_points_or_levels_fail`, `half_of_a_tenth_of_the_playback_bound_is_the_limit`, `the_worst_playback_row_in_either_order`, `a_playback_row_missing_from_the_run_fails`; `engine::a_wider_proof_doubles_the_rule_under_the_same_cap`). With TMAX capped at 20 ps the first proof failed: CLK->Q fall at slew 1.5 ns and 0.551 pF moved 2.39 ps at 1.764 V, 1.09 of a tenth of the bound, so the cap is 10 ps. The largest shares are 0.318 of the cells' crossings (dlclkp_1 CLK->GCLK fall, fastest point) and 0.111 of the played-back paths (the same edge), `alcurve check tmax` of commit 8d1c040 (2026-12-21) | built |
 | DR-14 fault runs repeated the direct simulations | `alcurve direct` runs once after `sim` into `build/tt/direct/CELL.json`, keyed by a hash of the netlist, the deck and the grid, and runs a cell again only when its key changes (`direct::tests::the_key_follows_every_part`); `alcurve check ecsm` only reads the written library and the stored runs, so the reversed-ladder fault rebuilds with `alcurve lib` alone and its check takes under a second | built |
-| DR-15 fault copies recompiled cold and copied bulk waveforms | monotonicity is measured in the `.control` block; `wrdata` writes four plot points an arc and edge, named by arc, edge and grid position; the fault build is `cargo build --release --locked --offline` into the copy's relative `target/` | built |
+| DR-15 fault copies recompiled cold and copied bulk waveforms | monotonicity is measured in the `.control` block; `wrdata` writes four plot points an arc and edge, named by arc, edge and grid position; the fault build is `cargo build --release --locked --offline` into the copy's relative `target/`, at opt-level 1 since the CI-time repair (the crate's rebuild 50 s against 81 s at opt-level 3 on two cores; an incremental cache is not reused in signoff's copy, which lies in another folder) | built |
 
 ## 2. Cases of the second review
 
@@ -125,4 +126,22 @@ asked for a power check of the whole counter. The run named below is run U of th
 | edfxtp_1 at 10 ps and 0.5 fF: the written Q rise and fall and two CLK rises against two captures run until the cell is quiet | `energy::edfxtp_1_two_captures_against_the_written_groups` (a deck of its own, each window 2 ns after its edge): 41.49 fJ written against 41.36 fJ (0.3 %, bound 2 %, as the test printed under `--nocapture` on the library of the same tree, 2026-12-21), where the repair request gave 41.33 fJ from its own decks | built |
 | signoff's energy item on every cell, and the 'tool:' row on edfxtp_1's Q energy taken off `signoff/pending` | the signoff step of run U, SIGNOFF PASS; edfxtp_1 Q reads 28.11 fJ of written rise plus fall against 40.82 fJ in its ngspice run, and passes | built |
 | `alcurve check power`: the mapped counter's VPWR energy over 20 cycles of 10 ns in ngspice, one supply a cell type, against OpenSTA's `report_power` with the activities of a VCD from Icarus on the written models and the counter's SDF, to 10 % of the total | `power::tests::a_failed_missing_or_garbled_measure_fails_naming_it`, `the_counter_run_log_is_read_and_a_failed_measure_in_it_fails`, `a_garbled_or_unread_report_line_fails`, `an_unknown_value_or_a_garbled_vcd_fails`, `ten_percent_of_the_ngspice_total_is_the_bound_on_either_side`, `the_worst_type_is_found_in_either_order`; `power::a_missing_vcd_fails_before_opensta_runs`, `a_capacitor_charged_once_a_cycle_draws_c_vdd_squared_a_cycle` (an ideal charger of 100 fF, within 1 % of 20 C·VDD²); the check-power step of run U: 4499.1 fJ against 4538.1 fJ (0.991), dfrtp_4 0.955, dlclkp_1 0.992, the logic cells 1.213 (nand2_1 1.817, nor2_1 1.415, where the VCD holds glitches that ngspice does not cross) | built |
+
+## 9. CI time
+
+The review's machine ran commit 37db568 in 2761 s, past the aim of 45 minutes. The repair kept
+every proof on every cell and point and moved no written table (the libraries of runs Z and Z'
+of the CI budget are the same byte for byte). The runs named below are runs Z (24dad8f) and
+Z' (368d786), side by side on two cores each.
+
+| repair | test or run | status |
+|---|---|---|
+| a proof whose bound is k times the unseen-point bound runs at k times the step rule below the same cap; playback runs at twice it | `engine::a_wider_proof_doubles_the_rule_under_the_same_cap`; `playback::tests::the_step_scale_is_the_ratio_of_the_bounds`; the playback step, 597 s against 1025 s; over all 892 points the path delays moved by at most 0.431 of a tenth of the playback bound against the old step (dlclkp_1 CLK->GCLK fall at 0.0230506 ns and 8.74 fF) | built |
+| the half-TMAX proof over every arc class and over playback, limit 0.5 | the step tests of DR-13; the check-tmax step, 26 edges within 0.5 | built |
+| sessions start by points times the devices of their netlist | `ngspice::tests::devices_are_the_instance_lines`, `a_session_weighs_points_times_devices`, `the_longest_session_starts_first_in_either_order`; the sim step, 584 s against 625 s | built |
+| the two single-core checks side by side, and the two plot scripts side by side | the check-paths and check-power steps (73 s beside 54 s against 73 s and 61 s one after the other) and the plots steps of run Z' | built |
+| the plot sample alone, on a fixed layout | 39 PNG files in 52 s against 113 in 119 s on one core | built |
+| one integration-test binary, the test binaries built in the build step | every test of the suite ran under its module's name in run Z'; Build and test steps on two cores, section 2 | built |
+| fault builds at opt-level 1 | every file written from run Z''s build folder the same at opt-level 1 and 3; the crate's rebuild 50 s against 81 s | built |
+| CI in two thirds of run N's time | run Z' took 0.876 of run Z; the aim is not reached (CI budget, section 6) | open |
 

@@ -40,11 +40,17 @@ for 330 s, and run P overlapped runs O and O' for its first 9 and 25 minutes.
 | S | ff7be18 (a78c695, two refactors of the check, docs) | 2 | `/usr/local/bin:/usr/bin:/bin` | run R | 2966 s | green, SIGNOFF OPEN |
 | U | c05628c, the quiet energy window and `check power` | 2 | `/usr/local/bin:/usr/bin:/bin` | run V | 3375 s | green, SIGNOFF PASS |
 | V | 9133365 (c05628c, a shared tool runner, a test helper, one more test, docs) | 2 | `/usr/local/bin:/usr/bin:/bin` | run U | 3460 s | green, SIGNOFF PASS |
+| Y | 24dad8f, the last of the power issue | 2 | `/usr/local/bin:/usr/bin:/bin` | builds and ngspice runs of the session on other cores | 3404 s | green, SIGNOFF PASS |
+| Z | 24dad8f | 2 | `/usr/local/bin:/usr/bin:/bin` | run Z' | 3123 s | green, SIGNOFF PASS |
+| Z' | 368d786, the CI-time repair before its last two changes (section 6) | 2 | `/usr/local/bin:/usr/bin:/bin` | run Z | 2737 s | green, SIGNOFF PASS |
 
 Runs D' and H put a virtual environment first on the PATH because cfa9d94 installs matplotlib
 with pip into whatever python3 the PATH gives, and Debian's python3 refuses that. The earlier
 runs A to E, of the Release 2 repairs, took 1978 to 2349 s on two cores on a slower day of the
 machine (run C, of c000849, 2275 s alone).
+
+Runs Z and Z' ran side by side on 2026-12-21 on cores 0 and 1 and cores 2 and 3, and are the
+before and after of the CI-time repair; section 6 gives their steps.
 
 ## 2. Steps
 
@@ -183,3 +189,67 @@ four cores; with the shorter window it took 79 s alone on one core. The two figu
 under different loads of the machine, so they show the size of the saving only roughly. The
 side-state rule changes no playback point's count. In runs C, D and E the step took 900 to
 973 s, and in runs F, H and D' of a faster day 332 to 360 s.
+
+## 6. The CI-time repair
+
+The review's machine ran commit 37db568 in 2761 s, 2.4 times the 1130 s of run N, and the
+repair aimed at two thirds of run N's time with every proof kept. Runs Z (24dad8f, before)
+and Z' (368d786, after) ran side by side. The table gives their steps.
+
+| step | Z | Z' | what changed |
+|---|---|---|---|
+| build | 131 s | 139 s | incremental release builds (since reverted, see below) |
+| rc | 10 s | 9 s | |
+| sim | 625 s | 584 s | sessions start by points times devices |
+| direct | 173 s | 170 s | the same order |
+| check-paths, check-power | 73 s, 61 s | 73 s beside 54 s | run side by side, one core each |
+| check-energy | 81 s | 70 s | the same order |
+| playback | 1025 s | 597 s | twice the step rule below the 10 ps cap |
+| check-tmax | 23 s | 83 s | four cells for the six arc classes, and playback at half its step |
+| plots, plot-energy | 100 s, 20 s | 55 s beside 22 s | the plot sample alone, on a fixed layout; side by side |
+| cargo-test | 156 s | 151 s | one integration-test binary |
+| signoff | 609 s | 769 s | the fault builds were slower with the incremental profile |
+| histo, plot-histo | 10 s | 13 s | |
+| total | 3123 s | 2737 s | 0.876 of run Z |
+
+The sum of the two runs' listed steps differs from the totals by the set-up and the short
+steps not listed.
+
+Each change was also measured on its own, before and after, on the same two cores.
+
+| change | before | after | how it was measured |
+|---|---|---|---|
+| plots: the four plot points of each arc and the RC plots, no families of every edge, no second layout pass | 113 PNG files in 119 s | 39 in 52 s | `scripts/plot_ecsm.py` on a copy of run Y's build folder, one core |
+| playback at twice the step rule below the cap | 1025 s | 597 s | runs Z and Z' |
+| sessions by points times devices | 625 s (sim) | 584 s | runs Z and Z' (the replay of run Y's session times estimated 775 s against 632 s) |
+| one integration-test binary, and the test binaries built in the build step | 345 s build and test steps | 255 s | three cold builds of each variant, cores 4 and 5 (Build and test steps on two cores, section 2) |
+| release at opt-level 1, for the fault copies | 81 s to rebuild the crate | 50 s | `cargo build --release` after a touch of `src/library/tables.rs`, two cores |
+
+The incremental profile of commit bc30693 was reverted. In the copy that signoff makes for
+each fault, rustc reused nothing of the incremental cache, because the copy lies in another
+folder (a copy of an incremental target/ at another path, patched with the reversed-ladder
+patch, rebuilt in 70 s against 35 s in place), and its faults took 718 s in run Z' against
+558 s in run Z. Release builds at opt-level 1 took its place. Every file that `alcurve lib`,
+`verilog`, `sdf`, `check ecsm` and `histo` wrote from run Z''s build folder was the same byte
+for byte at opt-level 1 and 3, and each command's time was within 0.1 s.
+
+Three further changes were tried and not kept.
+
+| trial | result |
+|---|---|
+| shorter init phases (0.2 ns) and settling base (0.15 ns) before the event, dfrtp_4 and dlxtn_1 | the sim of the two cells took 254 s against 304 s, but crossings moved by up to 0.48 of a tenth of the unseen-point bound, and dfrtp_4 RESET_B->Q fall at 0.0531 ns and 16.6 fF by 6.5 of it (332.7 ps against 343.6 ps, with 10.2 fJ more energy), so the state before the event was not the same |
+| the KLU solver (`.options klu`) | dfrtp_4's sim session took 354 s against 357 s with the default solver |
+| the played-back path in a transient of its own | on 10 points of dfxbp_2 the two transients took 14 % less than one, and on dlclkp_1 nothing |
+
+The step rule itself has no room: at 1.5 times TMAX the clock gate's and xor2_1's fastest
+points moved by 0.92 and 0.54 of a tenth of the bound, past the limit of 0.5 (Alcurve,
+section 5). Every written table is the same as before the repair: the library of run
+Z' is the library of run Z byte for byte, because no deck of `alcurve sim` changed, and
+`alcurve compare` of the two found no change.
+
+Run Z' took 0.876 of run Z, against the aim of two thirds. The largest steps left are the
+sim step (584 s), the playback step (597 s) and the signoff step, whose faults rebuild the
+crate six times and characterise dfrtp_4 once more in the doubled-length copy, and none of
+them has a change left that keeps every figure within half of its allowance. The last commit's
+own run is named in the closing note of the repair, because this report is part of it.
+
