@@ -438,6 +438,23 @@ pub fn read_csv(text: &str) -> Result<Vec<Row>> {
     Ok(rows)
 }
 
+/// A row of cell c's Q-CLK arc at 0.01 pF, for tests.
+#[cfg(test)]
+pub(crate) fn sample_row(edge: &str, slew: f64, transistor_ps: f64, playback_ps: f64) -> Row {
+    Row {
+        cell: "c".into(),
+        arc: "Q-CLK".into(),
+        edge: edge.into(),
+        slew,
+        load: 0.01,
+        alone: false,
+        transistor: transistor_ps * 1e-12,
+        playback: playback_ps * 1e-12,
+        stage_transistor: 0.0,
+        stage_playback: 0.0,
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -509,18 +526,7 @@ mod tests {
     }
 
     fn row(edge: &str, transistor_ps: f64, playback_ps: f64) -> Row {
-        Row {
-            cell: "c".into(),
-            arc: "Q-CLK".into(),
-            edge: edge.into(),
-            slew: 0.1,
-            load: 0.01,
-            alone: false,
-            transistor: transistor_ps * 1e-12,
-            playback: playback_ps * 1e-12,
-            stage_transistor: 0.0,
-            stage_playback: 0.0,
-        }
+        sample_row(edge, 0.1, transistor_ps, playback_ps)
     }
 
     #[test]

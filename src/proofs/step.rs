@@ -242,20 +242,7 @@ mod tests {
         assert!(misses.iter().all(|s| *s < 0.51), "{misses:?}");
     }
 
-    fn playback_row(edge: &str, slew: f64, transistor_ps: f64, playback_ps: f64) -> Row {
-        Row {
-            cell: "c".into(),
-            arc: "Q-CLK".into(),
-            edge: edge.into(),
-            slew,
-            load: 0.01,
-            alone: false,
-            transistor: transistor_ps * 1e-12,
-            playback: playback_ps * 1e-12,
-            stage_transistor: 0.0,
-            stage_playback: 0.0,
-        }
-    }
+    use crate::proofs::playback::sample_row as playback_row;
 
     #[test]
     fn half_of_a_tenth_of_the_playback_bound_is_the_limit() {
