@@ -648,7 +648,7 @@ On commit e78bbab, `alcurve check tmax --jobs 2` (2026-12-21) judged the raw res
 the key of the same decks. All 17 edges passed, and the largest share is 0.32. The table
 gives the largest share of each class with its point, level and both times.
 
-| class | edge | slew (ns) | load (pF) | level (V) | TMAX (ps) | half TMAX (ps) | share |
+| class | edge | slew (ns) | load (pF) | level (V) | crossing at TMAX (ps) | crossing at half TMAX (ps) | share |
 |---|---|---|---|---|---|---|---|
 | flop | dfrtp_4 CLK->Q rise | 1.5 | 0.551157 | 0.090 | 461.743 | 461.441 | 0.131 |
 | clear | dfrtp_4 RESET_B->Q fall | 1.5 | 0.551157 | 1.710 | 932.879 | 933.316 | 0.094 |
@@ -657,10 +657,11 @@ gives the largest share of each class with its point, level and both times.
 | clock-gate | dlclkp_1 CLK->GCLK fall | 0.01 | 0.0005 | 1.710 | 54.633 | 54.720 | 0.318 |
 | combinational | xor2_1 B->X fall when A | 0.01 | 0.0005 | 1.440 | 13.869 | 13.919 | 0.250 |
 
-The rule has little room left. In one-point decks cut from the sim decks of the same run, the
-largest share at 1.5 times TMAX (against a run at 0.75 times) was 0.92 on dlclkp_1 CLK->GCLK
-fall and 0.54 on xor2_1 A->X fall when B, both at the fastest point, so the rule itself stays
-as it is.
+The rule has little room left. In decks of the same four cells at their extreme points, made
+by the deck generator with the rule's three numbers scaled (scratch runs of 2026-12-21 on
+commit 24dad8f, not committed), the largest share at 1.5 times TMAX against a run at 0.75
+times was 0.92 on dlclkp_1 CLK->GCLK fall and 0.54 on xor2_1 A->X fall when B, both at the
+fastest point, so the rule itself stays as it is.
 
 On commit 8d1c040, `alcurve check playback --jobs 2` and then `alcurve check tmax --jobs 2`
 (2026-12-21) ran on a copy of the build folder of a CI run of 24dad8f. Every played-back
