@@ -76,4 +76,5 @@ An incremental release profile made the cold build step longer by 7.1 s (one bin
 
 `doctest = false` on the library and `test = false` on the binary would save about 1.2 s and
 1.3 s, but a test added later to either would then never run, so neither was set. No key of a
-`[profile]` section is needed.
+`[profile]` section is needed. After these runs the release profile was set to opt-level 1 for
+the fault copies of signoff (CI budget, section 6), so the figures above are of opt-level 3.
