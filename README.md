@@ -58,7 +58,7 @@ The `alcurve` command line runs from the project's root.
 | `alcurve rc` | the kit's tt Liberty and models, `templates/rc.sp` | `build/tt/rc/` (deck, log, waveforms, `rc.json`); prints each crossing, the 50 %, 10-90 % and energy figures against the closed form of an ideal RC, and fails naming every miss |
 | `alcurve direct [--cell C] [--jobs N]` | as `alcurve sim` | `build/tt/direct/run/CELL/`, `build/tt/direct/CELL.json` |
 | `alcurve refine [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/` | `build/tt/refine/CELL.json` (every run refine made), `build/tt/refine/intervals.csv` (the figure judged: a crossing or the transition, or an NLDM-only cell's delay or transition), the `[[grid]]` tables at the end of `cells/CELL.toml`; prints a line a round and a table per arc, and fails at the point budget naming the interval it did not split; without `--cell` it takes the cells with ECSM |
-| `alcurve check tmax [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/`, and for playback as `alcurve check playback` with `build/check/playback.csv` | `build/tt/step/CELL/`, `build/tt/step/playback/CELL/`; prints each edge's largest share of a tenth of the ECSM bound with its point, level and both times, and each played-back edge's largest share of a tenth of the playback bound with both path delays, and fails past 0.5 naming every miss, and on raw results or playback rows that are missing or of another deck; without `--cell` it takes the sample of dfrtp_4, dlxtn_1, dlclkp_1 and xor2_1 |
+| `alcurve check tmax [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/`, and for playback as `alcurve check playback` with `build/check/playback.csv` | `build/tt/step/CELL/`, `build/tt/step/playback/CELL/`; prints each edge's largest share of a tenth of the ECSM bound with its point, level and both times, and each played-back edge's largest share of a tenth of the playback bound with both path delays, and fails past 0.5 naming every miss, on raw results that are missing or of another deck, and on a missing or garbled playback CSV or a point it lacks (the CSV carries no key, so it must come from the last `alcurve check playback`); without `--cell` it takes the sample of dfrtp_4, dlxtn_1, dlclkp_1 and xor2_1 |
 | `alcurve check energy [--cell C] [--jobs N]` | the written library, `build/tt/raw/`, `signoff/pending`, as `alcurve sim` | `build/tt/energy/CELL/`, `build/check/energy_tt.csv`; prints, at the largest load at the fastest and slowest slew and at the smallest load at the fastest slew, each point's internal energy from the grid run and from a run with a window three times as long, and the sum of the written groups of the event; fails past 2 fJ on either |
 | `alcurve check ecsm [--cell C]` | the written library, `build/tt/direct/`, `build/tt/raw/`, `signoff/pending` | prints each edge's worst ECSM error and the worst share of the bound of each NLDM table; `build/check/ecsm_tt.csv`, `build/check/nldm_tt.csv` |
 | `alcurve check playback [--cell C] [--jobs N]` | the written library, as `alcurve direct`, the netlists of buf_2 and dfxbp_2 | `build/tt/playback/run/CELL/` (deck, log), `build/check/playback.csv`; prints each edge's worst error and where, and the points where buf_2 was driven alone, and fails naming every edge that misses |
