@@ -52,9 +52,11 @@ for cell in $cells; do
     cell_args+=(--cell "$cell")
 done
 
-# The build also compiles the test binaries, so the cargo-test step only runs them.
+# The release binary, then the fault profile's binary and test binaries: the
+# cargo-test step only runs them, and signoff's fault copies rebuild from them.
 # --keep-going still writes alcurve when a test does not compile.
-step build        cargo build --release --locked --keep-going --bins --tests
+step build        cargo build --release --locked --bins
+step build-fault  cargo build --profile fault --locked --keep-going --bins --tests
 step rc           "$alcurve" rc --corner "$corner"
 step sim          "$alcurve" sim --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step direct       "$alcurve" direct --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
@@ -75,7 +77,7 @@ step check-tmax   "$alcurve" check tmax --corner "$corner" --jobs "$jobs"
 step_quiet plots "$python" scripts/plot_ecsm.py --build build --corner "$corner" &
 step_quiet plot-energy "$python" scripts/plot_energy.py --build build --corner "$corner" &
 side_by_side plots plot-energy
-step cargo-test   cargo test --release --locked
+step cargo-test   cargo test --profile fault --locked
 step signoff      signoff run signoff/alcurve.toml
 step histo        "$alcurve" histo --corner "$corner"
 step plot-histo   "$python" scripts/plot_histograms.py --build build --corner "$corner"
