@@ -18,7 +18,7 @@ use alcurve::liberty::read::read_library;
 use alcurve::library::assemble;
 use alcurve::library::power;
 use alcurve::library::tables;
-use alcurve::project::{self, PendingRow, Settings};
+use alcurve::project::{self, PendingRow, Settings, Source};
 use alcurve::proofs::direct::{self, DirectCell};
 use alcurve::proofs::ecsm;
 use alcurve::proofs::nldm;
@@ -44,6 +44,10 @@ struct Cli {
     /// kit corner
     #[arg(long, default_value = "tt", global = true)]
     corner: String,
+    /// netlist the decks instantiate, extracted or plain (default: extracted
+    /// where signoff/alcurve.toml names the extracted files)
+    #[arg(long, global = true)]
+    netlist: Option<String>,
     #[command(subcommand)]
     command: Command,
 }
@@ -238,9 +242,11 @@ struct Inputs {
     corner: &'static kit::Corner,
     header: Header,
     cells: Vec<CellDesc>,
+    source: Option<Source>,
 }
 
-fn load(corner: &str) -> Result<Inputs> {
+fn load(corner: &str, netlist: Option<&str>) -> Result<Inputs> {
+    let source = netlist.map(Source::from_word).transpose()?;
     let kit = Kit::from_env()?;
     let corner = kit::corner(corner)?;
     let header = Header::from_file(&kit.liberty(corner))?;
@@ -248,7 +254,7 @@ fn load(corner: &str) -> Result<Inputs> {
     if cells.is_empty() {
         bail!("cells/: no cell description");
     }
-    Ok(Inputs { kit, corner, header, cells })
+    Ok(Inputs { kit, corner, header, cells, source })
 }
 
 fn header_command(context: &Inputs) -> Result<()> {
@@ -325,20 +331,16 @@ fn raw_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
 /// The netlist that the decks and signoff share, and the solver settings.
 struct Netlist {
     settings: Settings,
-    text: String,
-    origin: String,
 }
 
 impl Netlist {
     fn open(context: &Inputs) -> Result<Netlist> {
-        let settings = Settings::read(Path::new("."), &context.kit)?;
-        let text = kit::read(&settings.netlist)?;
-        let origin = settings.netlist.display().to_string();
-        Ok(Netlist { settings, text, origin })
+        let settings = Settings::read(Path::new("."), &context.kit, context.source)?;
+        Ok(Netlist { settings })
     }
 
     fn of(&self, cell: &CellDesc) -> Result<kit::Subcircuit> {
-        kit::subcircuit(&self.text, &cell.cell, &self.origin)
+        self.settings.subcircuit(&cell.cell)
     }
 }
 
@@ -1066,7 +1068,7 @@ fn run(cli: &Cli) -> Result<()> {
         };
         return alcurve::proofs::icarus::command(&inputs);
     }
-    let context = load(&cli.corner)?;
+    let context = load(&cli.corner, cli.netlist.as_deref())?;
     match &cli.command {
         Command::Header => header_command(&context),
         Command::Sim { cell, jobs } => sim_command(&context, &cli.build, cell, *jobs),
@@ -1083,7 +1085,7 @@ fn run(cli: &Cli) -> Result<()> {
             check_paths_command(&context, &cli.build, netlist.as_deref(), sdf.as_deref(), sdc, out.as_deref())
         }
         Command::Check { what: CheckCommand::Power { netlist, sdf, sdc, out } } => {
-            alcurve::proofs::power::check(&context.kit, context.corner, &context.header, &cli.build, netlist.as_deref(), sdf.as_deref(), sdc, out.as_deref())
+            alcurve::proofs::power::check(&context.kit, context.source, context.corner, &context.header, &cli.build, netlist.as_deref(), sdf.as_deref(), sdc, out.as_deref())
         }
         Command::Datasheet { run } => datasheet_command(&context, &cli.build, run.as_deref()),
         Command::Histo { .. } => unreachable!("histo runs before the kit is loaded"),
@@ -1127,7 +1129,7 @@ fn check_paths_command(context: &Inputs, build: &Path, netlist: Option<&Path>, s
     let mut subcircuits = std::collections::BTreeMap::new();
     for instance in &mapped.instances {
         if !subcircuits.contains_key(&instance.cell) {
-            subcircuits.insert(instance.cell.clone(), kit::subcircuit(&spice.text, &instance.cell, &spice.origin)?);
+            subcircuits.insert(instance.cell.clone(), spice.settings.subcircuit(&instance.cell)?);
         }
     }
     let inputs = alcurve::proofs::paths::Inputs {
@@ -1186,8 +1188,8 @@ fn playback_runs<'a>(
     let pending: Vec<PendingRow> = project::read_pending(&pending_text)?;
     let listed = |key: &str| pending.iter().any(|r| r.key == key);
     let buffer_load = written_capacitance(&library, playback::BUFFER, "A")?;
-    let buffer = kit::subcircuit(&netlist.text, playback::BUFFER, &netlist.origin)?;
-    let receiver = kit::subcircuit(&netlist.text, playback::RECEIVER, &netlist.origin)?;
+    let buffer = netlist.settings.subcircuit(playback::BUFFER)?;
+    let receiver = netlist.settings.subcircuit(playback::RECEIVER)?;
     let vdd = context.header.vdd();
     let cap_unit = context.header.capacitive_load_unit.si;
 

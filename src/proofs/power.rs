@@ -16,7 +16,7 @@ use crate::liberty::read::Written;
 use crate::proofs::icarus;
 use crate::proofs::paths::{self, Stimulus};
 use crate::proofs::sta;
-use crate::project::Settings;
+use crate::project::{Settings, Source};
 use crate::simulation::deck;
 use crate::simulation::design::{self, DeckOptions, DesignDeck, DesignSetup, PortSource, Transient, Waves};
 use crate::simulation::measure::{fields, number};
@@ -793,16 +793,14 @@ pub struct Inputs<'a> {
 
 /// The command line's defaults under `build`, and the kit's subcircuits.
 #[allow(clippy::too_many_arguments)]
-pub fn check(kit: &Kit, corner: &kit::Corner, header: &Header, build: &Path, netlist: Option<&Path>, sdf: Option<&Path>, sdc: &Path, out: Option<&Path>) -> Result<()> {
-    let settings = Settings::read(Path::new("."), kit)?;
-    let text = kit::read(&settings.netlist)?;
-    let origin = settings.netlist.display().to_string();
+pub fn check(kit: &Kit, source: Option<Source>, corner: &kit::Corner, header: &Header, build: &Path, netlist: Option<&Path>, sdf: Option<&Path>, sdc: &Path, out: Option<&Path>) -> Result<()> {
+    let settings = Settings::read(Path::new("."), kit, source)?;
     let netlist_path = netlist.map_or_else(|| build.join("counter").join("counter_mapped.v"), Path::to_path_buf);
     let mapped = Netlist::read(&netlist_path)?;
     let mut subcircuits = BTreeMap::new();
     for instance in &mapped.instances {
         if !subcircuits.contains_key(&instance.cell) {
-            subcircuits.insert(instance.cell.clone(), kit::subcircuit(&text, &instance.cell, &origin)?);
+            subcircuits.insert(instance.cell.clone(), settings.subcircuit(&instance.cell)?);
         }
     }
     let name = corner.name;

@@ -383,7 +383,7 @@ pub fn simulate(header: &Header, corner: &str, solver: &Solver, folder: &Path) -
 /// `alcurve rc`: the RC through the kit's models and solver settings into
 /// BUILD/CORNER/rc/, judged against the closed form.
 pub fn command(kit: &Kit, corner: &Corner, header: &Header, build: &Path) -> Result<()> {
-    let settings = Settings::read(Path::new("."), kit)?;
+    let settings = Settings::read(Path::new("."), kit, None)?;
     let solver = Solver {
         models: kit.models().display().to_string(),
         section: corner.section.to_string(),

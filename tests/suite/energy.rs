@@ -128,9 +128,8 @@ fn edfxtp_1_two_captures_against_the_written_groups() {
     const CELL: &str = "sky130_fd_sc_hd__edfxtp_1";
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let kit = alcurve::kit::Kit { root: std::path::PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into())).join("sky130A") };
-    let settings = alcurve::project::Settings::read(root, &kit).expect("signoff configuration");
-    let spice = alcurve::kit::read(&settings.netlist).expect("the kit's netlist");
-    let subcircuit = alcurve::kit::subcircuit(&spice, CELL, &settings.netlist.display().to_string()).expect("the cell's subcircuit");
+    let settings = alcurve::project::Settings::read(root, &kit, None).expect("signoff configuration");
+    let subcircuit = settings.subcircuit(CELL).expect("the cell's subcircuit");
     let dut = format!("xdut {} {CELL}", subcircuit.ports.iter().map(|p| p.to_ascii_lowercase()).collect::<Vec<_>>().join(" "));
     let template = std::fs::read_to_string(root.join("tests/cases/edfxtp_captures.sp")).expect("capture deck");
     let values = std::collections::BTreeMap::from([

@@ -32,9 +32,8 @@ fn kit() -> Kit {
 /// The leakage runs of the cell alone, in one ngspice session, over `window`.
 fn states(header: &Header, label: &str, window: &Window) -> Vec<LeakageState> {
     let kit = kit();
-    let settings = Settings::read(root(), &kit).expect("signoff configuration");
-    let spice = kit::read(&settings.netlist).expect("the kit's netlist");
-    let subcircuit = kit::subcircuit(&spice, CELL, &settings.netlist.display().to_string()).expect("the cell's subcircuit");
+    let settings = Settings::read(root(), &kit, None).expect("signoff configuration");
+    let subcircuit = settings.subcircuit(CELL).expect("the cell's subcircuit");
     let cell = CellDesc::from_file(&root().join("cells").join(format!("{CELL}.toml"))).expect("cell file");
     let setup = Setup {
         header,
