@@ -206,4 +206,29 @@ mod tests {
         assert!(Settings::from_text("[spice]\noptions = \"\"\n[library]\nextracted = \"build/x.spice\"\n", &kit).is_err());
         assert!(Settings::from_text("[spice]\noptions = \"\"\n[library]\nnetlist = \"build/{cell}.spice\"\n", &kit).is_err());
     }
+
+    #[test]
+    fn each_source_gives_its_own_subcircuit() {
+        let folder = std::env::temp_dir().join(format!("alcurve-source-{}", std::process::id()));
+        std::fs::create_dir_all(folder.join("sky130A/libs.ref/sky130_fd_sc_hd/spice")).unwrap();
+        std::fs::create_dir_all(folder.join("build/extracted")).unwrap();
+        let kit = Kit { root: folder.join("sky130A") };
+        std::fs::write(kit.spice(), ".subckt sky130_fd_sc_hd__demo A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n").unwrap();
+        let extracted = "* extracted\n.subckt sky130_fd_sc_hd__demo A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15\nC0 A Y 0.1f\n.ends\n";
+        std::fs::write(folder.join("build/extracted/sky130_fd_sc_hd__demo.spice"), extracted).unwrap();
+        std::fs::create_dir_all(folder.join("signoff")).unwrap();
+        std::fs::write(folder.join(SIGNOFF_CONFIG), "[spice]\noptions = \"\"\n[library]\nextracted = \"build/extracted/{cell}.spice\"\n").unwrap();
+
+        let chosen = Settings::read(&folder, &kit, None).unwrap();
+        assert_eq!(chosen.source, Source::Extracted);
+        assert!(chosen.subcircuit("sky130_fd_sc_hd__demo").unwrap().text.contains("C0 A Y 0.1f"));
+        let plain = Settings::read(&folder, &kit, Some(Source::Plain)).unwrap();
+        let text = plain.subcircuit("sky130_fd_sc_hd__demo").unwrap().text;
+        assert!(text.contains("w=650000u") && !text.contains("C0"));
+
+        // a cell with no extraction fails, naming the command that writes it
+        let error = format!("{:#}", chosen.subcircuit("sky130_fd_sc_hd__other").unwrap_err());
+        assert!(error.contains("alcurve extract"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
 }
