@@ -17,19 +17,22 @@ ALCURVE := target/release/alcurve
 RUN     ?= make of commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 PYTHON  := .venv/bin/python
 
-.PHONY: all setup build sim lib verilog rc direct refine check-ecsm check-energy check-playback check-tmax counter sdf check-sta check-icarus check-paths check-power plots histo datasheet plot-energy check
+.PHONY: all setup build extract sim lib verilog rc direct refine check-ecsm check-energy check-playback check-tmax counter sdf check-sta check-icarus check-paths check-power plots histo datasheet plot-energy check
 
 # ---------------------------------------------------------------------------
 # main job: every described cell at the corner
 # ---------------------------------------------------------------------------
 
-all: setup build sim lib verilog counter sdf datasheet
+all: setup build extract sim lib verilog counter sdf datasheet
 
 setup:
 	bash scripts/setup.sh
 
 build:
 	cargo build --release --locked
+
+extract: build
+	$(ALCURVE) extract
 
 sim: build
 	$(ALCURVE) sim --corner $(CORNER) --jobs $(JOBS)

@@ -58,6 +58,7 @@ done
 step build        cargo build --release --locked --bins
 step build-fault  cargo build --profile fault --locked --keep-going --bins --tests
 step rc           "$alcurve" rc --corner "$corner"
+step extract      "$alcurve" extract "${cell_args[@]}"
 step sim          "$alcurve" sim --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step direct       "$alcurve" direct --corner "$corner" --jobs "$jobs" "${cell_args[@]}"
 step lib          "$alcurve" lib --corner "$corner"

@@ -30,7 +30,7 @@ if [ ${#apt_packages[@]} -gt 0 ]; then
 fi
 
 # tools of the machine, not from a registry
-for tool in ngspice sta yosys yosys-abc iverilog vvp signoff cargo; do
+for tool in ngspice magic sta yosys yosys-abc iverilog vvp signoff cargo; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "setup: $tool is not on PATH" >&2
         missing=1

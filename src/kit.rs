@@ -57,6 +57,14 @@ impl Kit {
     pub fn lef(&self) -> PathBuf {
         self.root.join(format!("libs.ref/{LIBRARY}/lef/{LIBRARY}.lef"))
     }
+
+    pub fn layout(&self, cell: &str) -> PathBuf {
+        self.root.join(format!("libs.ref/{LIBRARY}/mag/{cell}.mag"))
+    }
+
+    pub fn magicrc(&self) -> PathBuf {
+        self.root.join("libs.tech/magic/sky130A.magicrc")
+    }
 }
 
 /// A cell's subcircuit as written in a SPICE file, with its port order.

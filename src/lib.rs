@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 pub mod data;
+pub mod extract;
 pub mod kit;
 pub mod liberty;
 pub mod library;

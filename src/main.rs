@@ -11,6 +11,7 @@ use alcurve::data::axis::same;
 use alcurve::data::cells::{self, CellDesc};
 use alcurve::data::ladder;
 use alcurve::data::raw::{RawCell, SideStates};
+use alcurve::extract;
 use alcurve::kit::{self, Kit};
 use alcurve::liberty::header::{Header, Reading};
 use alcurve::liberty::parse::parse_liberty;
@@ -52,6 +53,12 @@ struct Cli {
 enum Command {
     /// Print what the method takes from the kit's Liberty header
     Header,
+    /// Extract each cell's layout with Magic into BUILD/extracted/CELL.spice
+    Extract {
+        /// cells by full or short name (default: every cells/*.toml)
+        #[arg(long)]
+        cell: Vec<String>,
+    },
     /// Simulate cells, one ngspice session a cell, into BUILD/CORNER/raw/
     Sim {
         /// cells by full or short name (default: every cells/*.toml)
@@ -1039,6 +1046,16 @@ fn run(cli: &Cli) -> Result<()> {
         let corner = kit::corner(&cli.corner)?;
         return alcurve::writers::verilog::command(&cli.build, corner.name);
     }
+    // extract reads the kit's layouts and SPICE, not its Liberty
+    if let Command::Extract { cell } = &cli.command {
+        let kit = Kit::from_env()?;
+        let cells = cells::load_all(Path::new("cells"))?;
+        let chosen: Vec<&str> = select(&cells, cell)?.iter().map(|c| c.cell.as_str()).collect();
+        if chosen.is_empty() {
+            bail!("cells/: no cell description");
+        }
+        return extract::command(&kit, Path::new(extract::SCRIPT), &cli.build, &chosen);
+    }
     if let Command::Compare { old, new, report, run } = &cli.command {
         return alcurve::proofs::compare::command(old, new, report.as_deref().zip(run.as_deref()));
     }
@@ -1086,6 +1103,7 @@ fn run(cli: &Cli) -> Result<()> {
             alcurve::proofs::power::check(&context.kit, context.corner, &context.header, &cli.build, netlist.as_deref(), sdf.as_deref(), sdc, out.as_deref())
         }
         Command::Datasheet { run } => datasheet_command(&context, &cli.build, run.as_deref()),
+        Command::Extract { .. } => unreachable!("extract runs before the Liberty is read"),
         Command::Histo { .. } => unreachable!("histo runs before the kit is loaded"),
         Command::Compare { .. } => unreachable!("compare runs before the kit is loaded"),
         Command::Sdf { .. } => unreachable!("sdf runs before the kit is loaded"),

@@ -9,6 +9,7 @@ mod counter;
 mod counter_sdf;
 mod energy;
 mod engine;
+mod extract;
 mod histo;
 mod leakage_window;
 mod paths;

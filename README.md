@@ -13,8 +13,8 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 
 | command | does |
 |---|---|
-| `make` | installs what is missing, builds, characterises every cell in `cells/` at tt, writes `build/lib/tt/alcurve_tt.lib`, the Verilog models in `build/verilog/`, the mapped counter with its SDF in `build/counter/` and the datasheet `docs/datasheet-tt.md` |
-| `make check` | the tests: the build of the tool and its test binaries, the RC proof, the characterisation of every cell in `cells/` (`CHECK_CELLS`), the direct runs of the six central cells at unseen points, the library, the Verilog models, the counter mapped onto it and simulated, its SDF, OpenSTA on every written file and Icarus with the SDF, the counter's timed paths against a transistor-level run, its power against OpenSTA (`check power`), the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
+| `make` | installs what is missing, builds, extracts every cell's layout into `build/extracted/`, characterises every cell in `cells/` at tt, writes `build/lib/tt/alcurve_tt.lib`, the Verilog models in `build/verilog/`, the mapped counter with its SDF in `build/counter/` and the datasheet `docs/datasheet-tt.md` |
+| `make check` | the tests: the build of the tool and its test binaries, the RC proof, the Magic extraction and the characterisation of every cell in `cells/` (`CHECK_CELLS`), the direct runs of the six central cells at unseen points, the library, the Verilog models, the counter mapped onto it and simulated, its SDF, OpenSTA on every written file and Icarus with the SDF, the counter's timed paths against a transistor-level run, its power against OpenSTA (`check power`), the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`. The test binaries are compiled
@@ -30,6 +30,7 @@ names what `scripts/setup.sh` installs.
 | tool | used for |
 |---|---|
 | ngspice | every simulation |
+| Magic (`magic`) | the extraction of each cell's layout, under the kit's own rc file |
 | OpenSTA (`sta`) | reading every written Liberty and SDF file, and its own delay calculation against the SDF |
 | Yosys with its ABC | the mapping of the counter and the clock-gate test |
 | Icarus Verilog (`iverilog`, `vvp`) | the counter's testbench, with the kit's functional models and with the written models and SDF |
@@ -53,6 +54,7 @@ The `alcurve` command line runs from the project's root.
 | command | reads | writes |
 |---|---|---|
 | `alcurve header` | the kit's tt Liberty | prints units, thresholds, derate, conditions, ladder and grids |
+| `alcurve extract [--cell C]` | `cells/*.toml`, the kit's layouts (`mag/CELL.mag`) and SPICE netlist, `extract/extract.tcl` | `build/extracted/CELL.spice`, `build/extracted/ext/` (Magic's `.ext` files, raw netlists and logs); prints each cell's time, ports, devices and capacitors, and fails naming every cell whose ports or device count differ from the kit's subcircuit, whose netlist holds no capacitor, whose layout is missing or whose Magic run reports an error |
 | `alcurve sim [--cell C] [--jobs N]` | `cells/*.toml`, the netlist of `signoff/alcurve.toml` | `build/tt/run/CELL/` (deck, log), `build/tt/raw/CELL.json` |
 | `alcurve lib` | `build/tt/raw/`, `signoff/pending`, the kit's LEF | `build/lib/tt/alcurve_tt.lib` |
 | `alcurve rc` | the kit's tt Liberty and models, `templates/rc.sp` | `build/tt/rc/` (deck, log, waveforms, `rc.json`); prints each crossing, the 50 %, 10-90 % and energy figures against the closed form of an ideal RC, and fails naming every miss |
@@ -80,6 +82,18 @@ The `alcurve` command line runs from the project's root.
 `alcurve sim` fails, naming cell, arc, edge, slew and load, on a failed measurement, an ngspice
 error, a glitch after a crossing, a wrong state before the event, an unsettled window, a cell
 not quiet by the stop time or a missing point. `alcurve lib` writes every arc except those listed by name in `signoff/pending`.
+
+`alcurve extract` runs `extract/extract.tcl` in Magic under the kit's `sky130A.magicrc` on
+each cell's layout. Its netlist carries the diffusion areas and perimeters of every device and
+the wiring capacitance, which the kit's SPICE netlist lacks. Sizes are in um, to be read under
+the decks' `.option scale=1.0u` as the kit's netlist is. The extract path is set to
+`build/extracted/ext/` before `extract all`, because Magic would otherwise write each `.ext`
+file beside the kit's layout. Magic numbers and orders the capacitors differently from run to
+run, and the netlist's hash keys the results taken on it. The capacitors are therefore written
+sorted by their two nets (each pair in name order, then by the value's text) and numbered again
+from C0, with values as Magic gives them, and two runs give the same file byte for byte. A
+netlist whose ports or device count differ from the kit's subcircuit, or that holds no
+capacitor, is not written. The decks still read the netlist of `signoff/alcurve.toml`.
 
 `alcurve compare` matches timing groups by cell, pin, related_pin, timing_type and `when`, and
 ECSM crossings by grid point and level index. Index values, levels and time units are compared
@@ -842,6 +856,7 @@ currents. `alcurve lib` fails on a cell with no leakage state.
 | path | holds |
 |---|---|
 | `src/main.rs`, `src/kit.rs`, `src/project.rs` | the command line, the kit's files, the project's settings and pending list |
+| `src/extract.rs`, `extract/extract.tcl` | the Magic extraction, the order of its capacitors and its checks against the kit's subcircuits |
 | `src/liberty/` | the Liberty reader, the kit header and the written library read back |
 | `src/data/` | cell descriptions, Liberty functions and `when` conditions, raw results, the ladder, axes, interpolation, the library's data types and the mapped netlist reader |
 | `src/simulation/` | decks, ngspice sessions, log reading, side states and leakage runs |
