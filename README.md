@@ -18,7 +18,8 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`. The test binaries are compiled
-in the build step, so the `cargo test` step only runs them. The integration tests form one
+in the build-fault step, at the `fault` profile of `Cargo.toml` (opt-level 0) that signoff's
+fault copies rebuild too, so the `cargo test` step only runs them. The integration tests form one
 binary (`tests/suite/`), and each test is named by its module, for example
 `sdf::gate_output_slew_is_the_greatest_over_its_inputs`.
 

@@ -28,7 +28,7 @@ The table gives, for each finding, the test or run that covers it.
 | DR-12 playback undercounted | ECSM is written for the six central cells only, and buf_2 carries NLDM alone (`ecsm = false`). `alcurve check playback` runs one session a cell with the receiver flop held with CLK low, each point's window ending 0.3 ns after the played-back waveform reaches its rail, since the CI-time repair at twice the step rule below its 10 ps cap: 892 points of 17 edges in 597 s on two cores (run Z' of the CI budget, against 1025 s in run Z beside it). Tests: `playback::tests::ten_percent_of_the_transistor_path`, `the_worst_of_an_edge_in_either_order`, `a_missing_or_garbled_playback_result_fails`, `the_step_scale_is_the_ratio_of_the_bounds`, `a_csv_reads_back_its_rows`, `a_garbled_or_empty_csv_fails`, the PWL builder's three tests, and `written_library::playback_path_against_two_written_delays` | built |
 | DR-13 the 2 ps step was missing from the budget | TMAX is set per point from the load and the stop time from the slew and the load. `alcurve check tmax` runs the fastest and slowest point of each arc of dfrtp_4, dlxtn_1, dlclkp_1 and xor2_1 (every arc class) again at half TMAX, and every crossing must stay within half of a tenth of the ECSM bound; it plays back the extreme points of their ECSM edges at half the playback step and holds both path delays to half of a tenth of the playback bound (`step::tests::half_of_a_tenth_of_the_bound_is_the_limit`, `the_worst_is_found_in_either_order`, `missing_points_or_levels_fail`, `half_of_a_tenth_of_the_playback_bound_is_the_limit`, `the_worst_playback_row_in_either_order`, `a_playback_row_missing_from_the_run_fails`; `engine::a_wider_proof_doubles_the_rule_under_the_same_cap`). With TMAX capped at 20 ps the first proof failed: CLK->Q fall at slew 1.5 ns and 0.551 pF moved 2.39 ps at 1.764 V, 1.09 of a tenth of the bound, so the cap is 10 ps. The largest shares are 0.318 of the cells' crossings (dlclkp_1 CLK->GCLK fall, fastest point) and 0.111 of the played-back paths (the same edge), `alcurve check tmax` of commit 8d1c040 (2026-12-21) | built |
 | DR-14 fault runs repeated the direct simulations | `alcurve direct` runs once after `sim` into `build/tt/direct/CELL.json`, keyed by a hash of the netlist, the deck and the grid, and runs a cell again only when its key changes (`direct::tests::the_key_follows_every_part`); `alcurve check ecsm` only reads the written library and the stored runs, so the reversed-ladder fault rebuilds with `alcurve lib` alone and its check takes under a second | built |
-| DR-15 fault copies recompiled cold and copied bulk waveforms | monotonicity is measured in the `.control` block; `wrdata` writes four plot points an arc and edge, named by arc, edge and grid position; the fault build is `cargo build --release --locked --offline` into the copy's relative `target/`, at opt-level 1 since the CI-time repair (the crate's rebuild 50 s against 81 s at opt-level 3 on two cores; an incremental cache is not reused in signoff's copy, which lies in another folder) | built |
+| DR-15 fault copies recompiled cold and copied bulk waveforms | monotonicity is measured in the `.control` block; `wrdata` writes four plot points an arc and edge, named by arc, edge and grid position; the fault build is `cargo build --profile fault --locked --offline` into the copy's relative `target/`, at opt-level 0 (the crate's rebuild 14 s against 53 s at the release profile's opt-level 1 and 81 s at opt-level 3, on two cores; an incremental cache is not reused in signoff's copy, which lies in another folder) | built |
 
 ## 2. Cases of the second review
 

@@ -43,6 +43,8 @@ for 330 s, and run P overlapped runs O and O' for its first 9 and 25 minutes.
 | Y | 24dad8f, the last of the power issue | 2 | `/usr/local/bin:/usr/bin:/bin` | builds and ngspice runs of the session on other cores | 3404 s | green, SIGNOFF PASS |
 | Z | 24dad8f | 2 | `/usr/local/bin:/usr/bin:/bin` | run Z' | 3123 s | green, SIGNOFF PASS |
 | Z' | 368d786, the CI-time repair before its last two changes (section 6) | 2 | `/usr/local/bin:/usr/bin:/bin` | run Z | 2737 s | green, SIGNOFF PASS |
+| B1 | 63a7346, the CI-time repair of the previous stop | 2 | `/usr/local/bin:/usr/bin:/bin` | run A1, and the session's builds and ngspice runs on cores 4 to 7 | 2462 s | green, SIGNOFF PASS |
+| A1 | 8c8d0f8, the fault profile (section 6.1) | 2 | `/usr/local/bin:/usr/bin:/bin` | run B1, as run B1 | 2331 s | green, SIGNOFF PASS |
 
 Runs D' and H put a virtual environment first on the PATH because cfa9d94 installs matplotlib
 with pip into whatever python3 the PATH gives, and Debian's python3 refuses that. The earlier
@@ -50,7 +52,11 @@ runs A to E, of the Release 2 repairs, took 1978 to 2349 s on two cores on a slo
 machine (run C, of c000849, 2275 s alone).
 
 Runs Z and Z' ran side by side on 2026-12-21 on cores 0 and 1 and cores 2 and 3, and are the
-before and after of the CI-time repair; section 6 gives their steps.
+before and after of the CI-time repair; section 6 gives their steps. Runs B1 and A1 ran side by
+side on the same cores later that day, and section 6.1 gives their steps. From 11:36 to 11:43
+an `alcurve sim` of the session ran on all eight cores, during the direct, paths, power and
+energy steps of both runs, and other ngspice runs of the session held cores 4 to 7 for most of
+the two runs, so their figures are comparable with each other and not with runs Z and Z'.
 
 ## 2. Steps
 
@@ -253,3 +259,37 @@ crate six times and characterise dfrtp_4 once more in the doubled-length copy, a
 them has a change left that keeps every figure within half of its allowance. The last commit's
 own run is named in the closing note of the repair, because this report is part of it.
 
+### 6.1 The fault profile
+
+The test binaries and signoff's fault copies build at a profile of their own, `fault`, which
+inherits the release profile at opt-level 0. The build step writes the release binary, and a
+second step (`build-fault`) the fault profile's binary and test binaries, which `cargo test
+--profile fault` runs and which each fault copy rebuilds after its patch. The release binary
+stays at opt-level 1. Runs B1 (before) and A1 (after) give the steps that changed.
+
+| step | B1 | A1 |
+|---|---|---|
+| build, build-fault | 126 s | 82 s, 45 s |
+| cargo-test | 33 s | 46 s |
+| signoff | 661 s (faults 618 s) | 538 s (faults 498 s) |
+| total | 2462 s | 2331 s (0.947 of run B1) |
+
+The steps were also measured one by one on cores 0 and 1, in a copy of the tree.
+
+| measurement | release (opt-level 1) | fault profile (opt-level 0) |
+|---|---|---|
+| rebuild after the load-index patch of `src/library/tables.rs` | 53 s (the library crate 50.3 s, of which 41 s of code generation) | 14 s |
+| cold build of the binary and the test binaries | 141 s | 99 s release binary, then 50 s |
+| `cargo test` run | 33 s | 44 s |
+| `alcurve lib` | 0.57 s | 2.94 s |
+| `alcurve check ecsm --cell dfxbp_2` | 0.48 s | 2.41 s |
+| `alcurve sim --cell dfrtp_4`, one core | 250 s | 248 s |
+
+The library that `alcurve lib` wrote and the raw results of `alcurve sim` for dfrtp_4 were the
+same byte for byte under both profiles.
+
+Run A1 took 0.947 of run B1. The two pairs did not run side by side, so their ratios only
+give an estimate: 0.876 times 0.947 is 0.83 of run Z, above the aim of two thirds. The largest
+steps left are simulations whose step rule has no room: the sim step (603 s in run A1), the
+playback step (547 s) and the fault copies (498 s), where the doubled-length fault
+characterises dfrtp_4 again in one ngspice session of about 250 s.
