@@ -143,5 +143,6 @@ Z' (368d786), side by side on two cores each.
 | the plot sample alone, on a fixed layout | 39 PNG files in 52 s against 113 in 119 s on one core | built |
 | one integration-test binary, the test binaries built in the build step | every test of the suite ran under its module's name in run Z'; Build and test steps on two cores, section 2 | built |
 | fault builds at opt-level 1 | every file written from run Z''s build folder the same at opt-level 1 and 3; the crate's rebuild 50 s against 81 s | built |
-| CI in two thirds of run N's time | run Z' took 0.876 of run Z; the aim is not reached (CI budget, section 6) | open |
+| the tests and the fault copies at a profile of their own, opt-level 0 | the library and dfrtp_4's raw results the same byte for byte under both profiles; the crate's rebuild 14 s against 53 s; the signoff step 538 s against 661 s in runs A1 and B1 of the CI budget, side by side (section 6.1) | built |
+| CI in two thirds of run N's time | run Z' took 0.876 of run Z and run A1 0.947 of run B1, an estimate of 0.83 of run Z; the aim is not reached (CI budget, section 6) | open |
 
