@@ -760,7 +760,11 @@ mod tests {
 
     #[test]
     fn quiet_time_just_outside_its_range_is_refused() {
-        let text = kit_cell("dfrtp_4").replace("quiet_ns = 0.3", "quiet_ns = QUIET");
+        let text: String = kit_cell("dfrtp_4")
+            .lines()
+            .map(|line| if line.starts_with("quiet_ns =") { "quiet_ns = QUIET".to_string() } else { line.to_string() } + "\n")
+            .collect();
+        assert!(text.contains("quiet_ns = QUIET"));
         for (value, good) in [("0.0", true), ("20.0", true), ("-0.01", false), ("20.01", false)] {
             let result = CellDesc::from_text(&text.replace("QUIET", value), "dfrtp_4");
             assert_eq!(result.is_ok(), good, "quiet_ns = {value}");

@@ -27,6 +27,14 @@ const LOAD_UNIT: f64 = 1e-12;
 /// band; the window now runs until the load's current has died away.
 const SHORT_OF_CV2: [(&str, &str); 0] = [];
 
+/// Falling edges whose internal energy at the largest load lies past a tenth
+/// of C VDD^2, each with its reason: listed misses, not eased bounds. The
+/// test fails when one of them no longer misses.
+const PAST_A_TENTH: [(&str, &str); 1] = [(
+    "sky130_fd_sc_hd__dlclkp_1 GCLK-CLK fall",
+    "the clock gate's own CLK fall draws 49 to 50 fJ at every slew on the extracted netlist, 0.099 to 0.102 of C VDD^2 at 152.9 fF (29 fJ on the kit's netlist)",
+)];
+
 fn raw(cell: &str) -> RawCell {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/tt/raw").join(format!("{cell}.json"));
     let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e} (alcurve sim writes it first)", path.display()));
@@ -70,9 +78,11 @@ fn rising_output_draws_at_least_its_load_energy() {
 
 #[test]
 fn falling_output_carries_no_load_term() {
+    let mut past = Vec::new();
     for cell in CELLS {
         let raw = raw(cell);
         for edge in raw.edges.iter().filter(|e| e.edge == "fall") {
+            let name = format!("{cell} {} fall", edge.arc);
             for point in largest_load(edge) {
                 let full = point.load * LOAD_UNIT * raw.vdd * raw.vdd;
 
@@ -84,16 +94,17 @@ fn falling_output_carries_no_load_term() {
                     .map(|o| point.load * LOAD_UNIT * raw.vdd * o.window_end)
                     .sum();
                 let rest = raw.vdd * point.supply_charge - rising;
-                assert!(
-                    rest.abs() < 0.1 * full,
-                    "{cell} {} fall slew {}: {:.3} C VDD^2 beyond the rising outputs' loads",
-                    edge.arc,
-                    point.slew,
-                    rest / full
-                );
+                if rest.abs() >= 0.1 * full {
+                    println!("{name} slew {}: {:.3} C VDD^2 beyond the rising outputs' loads", point.slew, rest / full);
+                    if !past.contains(&name) {
+                        past.push(name.clone());
+                    }
+                }
             }
         }
     }
+    let listed: Vec<String> = PAST_A_TENTH.iter().map(|(name, _)| name.to_string()).collect();
+    assert_eq!(past, listed, "fall edges past a tenth of C VDD^2 at the largest load, against those listed");
 }
 
 #[test]
@@ -150,8 +161,9 @@ fn edfxtp_1_two_captures_against_the_written_groups() {
     let fields = alcurve::simulation::measure::fields(line);
     let value = |key: &str| alcurve::simulation::measure::number(&fields, key, "captures").unwrap();
 
-    // both captures moved Q and ended quiet
+    // Q stored 0 before the first capture, both captures moved it, and each ended quiet
     let vdd = 1.8;
+    assert!(value("vstart") < 0.01 * vdd, "{line}");
     assert!(value("vrise") > 0.99 * vdd && value("vfall") < 0.01 * vdd, "{line}");
     assert!(value("irise").abs() < 0.1e-6 && value("ifall").abs() < 0.1e-6, "{line}");
 

@@ -84,18 +84,6 @@ The `alcurve` command line runs from the project's root.
 error, a glitch after a crossing, a wrong state before the event, an unsettled window, a cell
 not quiet by the stop time or a missing point. `alcurve lib` writes every arc except those listed by name in `signoff/pending`.
 
-`alcurve extract` runs `extract/extract.tcl` in Magic under the kit's `sky130A.magicrc` on
-each cell's layout. Its netlist carries the diffusion areas and perimeters of every device and
-the wiring capacitance, which the kit's SPICE netlist lacks. Sizes are in um, to be read under
-the decks' `.option scale=1.0u` as the kit's netlist is. The extract path is set to
-`build/extracted/ext/` before `extract all`, because Magic would otherwise write each `.ext`
-file beside the kit's layout. Magic numbers and orders the capacitors differently from run to
-run, and the netlist's hash keys the results taken on it. The capacitors are therefore written
-sorted by their two nets (each pair in name order, then by the value's text) and numbered again
-from C0, with values as Magic gives them, and two runs give the same file byte for byte. A
-netlist whose ports or device count differ from the kit's subcircuit, or that holds no
-capacitor, is not written. The decks still read the netlist of `signoff/alcurve.toml`.
-
 `alcurve compare` matches timing groups by cell, pin, related_pin, timing_type and `when`, and
 ECSM crossings by grid point and level index. Index values, levels and time units are compared
 as every other command compares index values, allowing rounding noise only. The relative change is taken over |old|, because an ECSM fall crossing can
@@ -404,6 +392,28 @@ NLDM tables. buf_2 and the four counter support cells are NLDM only.
 | sky130_fd_sc_hd__dlxtn_1 | Q | D | combinational | positive_unate | rise, fall | none (GATE_N low) |
 | sky130_fd_sc_hd__dlxtn_1 | Q | GATE_N | falling_edge | non_unate | rise, fall | none (D opposite to the stored Q) |
 | sky130_fd_sc_hd__dlclkp_1 | GCLK | CLK | combinational | positive_unate | rise, fall | the fall with GATE high or low, two states |
+
+Every cell is simulated on its own Magic extraction of the kit's layout, which carries the
+diffusion areas and perimeters of every device and the wiring capacitance that the kit's SPICE
+netlist lacks. `alcurve extract` runs `extract/extract.tcl` in Magic under the kit's
+`sky130A.magicrc` and writes `build/extracted/CELL.spice` (`ext2spice lvs`, `cthresh 0`,
+format ngspice, scale off). Sizes are in um and are read under the decks' `.option
+scale=1.0u`, as the kit's netlist is. The extract path is set to `build/extracted/ext/` before
+`extract all`, because Magic would otherwise write each `.ext` file beside the kit's layout.
+Magic numbers and orders the capacitors differently from run to run, and the netlist's hash
+keys every result taken on it, so the capacitors are written sorted by their two nets (each
+pair in name order, then by the value's text) and numbered again from C0, with values as Magic
+gives them. A netlist whose ports or device count differ from the kit's subcircuit, or that
+holds no capacitor, is not written.
+
+The netlist is one setting. `[library] extracted = "build/extracted/{cell}.spice"` in
+`signoff/alcurve.toml` gives signoff the same files and makes them the default of every deck
+of the flow (sim, direct, refine, pin capacitance, input energy, leakage, check energy,
+playback, half TMAX, and the counter's paths and power decks). `alcurve --netlist plain` takes
+the kit's SPICE instead, for a comparison. On dfxbp_2 CLK->Q rise at 0.122474 ns and 12.0844 fF
+the 50 % delay is 382.67 ps on the extracted netlist and 271.93 ps on the kit's
+(`extracted::dfxbp_2_on_each_netlist_against_an_independent_deck`, within 0.1 % of an
+independent deck at reltol 1e-5, which gave 382.8 and 271.8 ps).
 
 Every cell carries `internal_power` on each output for each related pin (on xor2_1, for each
 related pin and `when`), on each input that
