@@ -6,7 +6,7 @@ part is not built yet names the part that will carry it; its row stands in `sign
 Section 6 lists changes to the plan that runs of Release 3 found, section 7 the repair that
 holds the NLDM tables to the bound at the unseen points, and section 8 the repair that closes
 every energy window on a quiet cell, with the counter's power check. Section 9 lists the repair
-of CI time.
+of CI time, and section 10 Release 4, which moves every cell onto its extracted netlist.
 
 ## 1. Findings of round 1
 
@@ -21,7 +21,7 @@ The table gives, for each finding, the test or run that covers it.
 | DR-5 derate the wrong way round | `liberty::header::tests::derate_half_ramp` (derate 0.5, thresholds 30/70, hand values); `engine::derate_half_header_ramp_in_the_deck`; `engine::ideal_cell_tables_match_the_closed_form` (every rise and fall threshold different, derate 0.6, each NLDM entry of an ideal RC cell against the closed-form ramp response to 0.5 %) | built |
 | DR-6 a failed run shipped as a smaller library | `alcurve sim` fails naming cell, arc, edge, slew and load: `measure::tests::one_point_short_fails`, `failed_value_fails_naming_point`, `solver_error_names_the_next_point`, `glitch_just_past_the_limit_fails`, `unsettled_window_fails`, `session_cut_short_fails`; a non-zero exit of ngspice fails the session | built |
 | DR-7 internal energy low by 0.01·C·VDD² | the window ends where every switching output has entered 1 % of its rail (or at the ramp's end, if later) and, since the repair of section 8, not before the cell is quiet, and C_load x VDD x v_out there is taken off for each output that rose: `power::tests::rise_less_its_load_by_hand`, `fall_keeps_its_whole_supply_energy`, `two_outputs_one_rising`; the window rule: `measure::tests::window_closing_before_an_output_settles_fails`, `missing_or_garbled_supply_measure_fails`, `garbled_output_levels_fail`; `alcurve check energy` runs both edges of each cell's first arc again at the largest load, at the fastest and slowest slew, with a window three times as long: 28 points, the largest move 0.25 fJ (dfrtp_4 CLK->Q rise, slew 10 ps, 551 fF) against 2 fJ (`alcurve check energy` in run G of the CI budget, commit c87b3d1, 2026-12-20); section 8 adds the smallest load and gives the figures of run U | built |
-| DR-8 faults caught only at the right point | `load_index_x1000`, `reversed_ladder`, `swapped_rise_fall`, `doubled_length_dfrtp4` and `swapped_when_xor2_1` recorded below, each with its shift and the clean residual at the same point; every catch lies more than 1 ps beyond the bound. The doubled length is written `l=300000u` and the patch fails when X5 is not found. `negative_unate_latch_d` is caught by the sense check of signoff liberty, which holds no margin in ps | built |
+| DR-8 faults caught only at the right point | `load_index_x1000`, `reversed_ladder`, `swapped_rise_fall`, `doubled_length_dfrtp4` and `swapped_when_xor2_1` recorded below, each with its shift and the clean residual at the same point; every catch lies more than 1 ps beyond the bound. On the extracted netlists the doubled-length patch names its transistor by connection, the first pfet in file order of dfrtp_4's netlist with drain and source on Q and VPWR (X6), written at `l=0.3`, and the patch fails when none is found. `negative_unate_latch_d` is caught by the sense check of signoff liberty, which holds no margin in ps | built |
 | DR-9 refinement at its limits | `alcurve refine` splits every interval whose worst test point (its arithmetic midpoint at each grid value of the other axis, every level and edge) exceeds half the ECSM bound, and repeats until none does: `refine::tests::an_interval_over_half_the_bound_is_split_and_one_under_is_not`, `judged_intervals_carry_the_worst_edge_and_level`, `a_three_by_three_grid_has_six_slew_and_six_load_test_points`. On the six central cells the first round split two slew intervals of dlclkp_1 CLK->GCLK (0.76 and 0.58 of the bound) and the second round left no interval above half the bound (worst 0.48, edfxtp_1 CLK->Q slew 0.6507..1.5 ns; `alcurve refine --jobs 4`, 2026-12-19) | built |
 | DR-10 levels typed for tt | `engine::levels_scale_with_the_corner_voltage` (a 1.6 V header gives 0.032 V to 1.568 V); every level in the deck is computed from the header's VDD | built |
 | DR-11 refinement multiplied every later step | a budget of 64 grid points a table on average over the edges refined, for the whole library, spent worst interval first; at the budget refine writes what it chose and fails naming cell, arc, axis and interval; no point is simulated twice (`build/tt/refine/CELL.json`): `refine::tests::the_worse_interval_is_split_first_in_either_order`, `the_budget_reached_names_the_interval`, `a_garbled_store_fails_and_another_key_starts_afresh`, `missing_or_garbled_cell_files_fail`, `the_rewritten_cell_file_keeps_the_text_above_and_reads_back`. the six central cells use 861 of their 1088 points (same run) | built |
@@ -60,12 +60,12 @@ read from that command's log in the fault's folder under `build/signoff/alcurve/
 
 | fault | item that caught it | faulted | clean residual at the same arc | run |
 |---|---|---|---|---|
-| load_index_x1000 | arcs: dfxbp_2 delay CLK-Q_N fall, slew 282.3 ps | table 320.8 ps at 500 fF, ngspice 1144 ps (−71.9 %, allowed 57.2 ps) | 320.8 ps against 320.8 ps at 0.5 fF (under 0.01 %) | `signoff run signoff/alcurve.toml --only faults`, 2026-12-19 |
-| reversed_ladder | `alcurve check ecsm --cell sky130_fd_sc_hd__dfxbp_2`: CLK->Q rise out of tolerance (also not monotone), and so are the other three edges | 3063 ps off at slew 0.01, load 0.2587 pF, 0.036 V (direct 224.7 ps, ECSM 3287.5 ps), 273 times the 11.2 ps bound | worst 5.14 ps against 14.5 ps (0.35 of the bound) on CLK->Q rise | `signoff run signoff/alcurve.toml --only faults` on the tree of b39764a, 2026-12-19 |
-| swapped_rise_fall | arcs: dfrtp_4 delay CLK-Q fall, slew 650.7 ps, load 16.6 fF | table 372.8 ps, ngspice 428.3 ps (−13.0 %, allowed 21.4 ps), 34 ps beyond the bound | 428.4 ps against 428.3 ps | `signoff run signoff/alcurve.toml` on the tree of commit 2397556, 2026-12-19; the same figures on the tree of b39764a |
-| doubled_length_dfrtp4 | arcs: dfrtp_4 delay CLK-Q rise, slew 23.05 ps, load 53.35 fF | table 383.6 ps, ngspice 358.5 ps (+7.0 %, allowed 17.9 ps), 7.2 ps beyond the bound | 358.1 ps against 358.4 ps | the same run |
-| swapped_when_xor2_1 | arcs: xor2_1 energy X (first named), and 20 delay and slew items of its four when arcs; the largest of the delay items on X from A when B, fall, slew 282.3 ps, load 2.679 fF | energy 11.5 fJ against 17.87 fJ in ngspice (past the factor of 1.35); delay 203.3 ps against 95.29 ps (+113.4 %, allowed 4.76 ps) | energy 15.04 fJ against 17.87 fJ; delay 95.32 ps against 95.29 ps | `signoff run signoff/alcurve.toml` in run I of the CI budget (commit 67750d1, 2026-12-20) |
-| negative_unate_latch_d | liberty: dlxtn_1 senses, "2 arcs go against the function: D-Q is combinational negative_unate, and by the function Q rises as D rises", and the same for the fall | timing_sense negative_unate on D->Q | the clean library's dlxtn_1 senses item passes | `signoff run signoff/alcurve.toml --only faults`, 2026-12-19 |
+| load_index_x1000 | arcs: dfxbp_2 delay CLK-Q_N fall, slew 282.3 ps | table 468.2 ps at 500 fF, ngspice 1297 ps (−63.9 %, allowed 64.8 ps) | 468.2 ps against 468.3 ps at 0.5 fF | run C1 of the CI budget (commit 1f1c0d9, 2026-12-21) |
+| reversed_ladder | `alcurve check ecsm --cell sky130_fd_sc_hd__dfxbp_2`: CLK->Q rise out of tolerance (also not monotone), and so are the other three edges | 3074 ps off at slew 0.01, load 0.2587 pF, 0.036 V (direct 326.8 ps, ECSM 3400.9 ps), 188 times the 16.3 ps bound | worst 7.85 ps against 24.7 ps (0.32 of the bound) on CLK->Q rise | run C1 of the CI budget (commit 1f1c0d9, 2026-12-21) |
+| swapped_rise_fall | arcs: dfrtp_4 delay CLK-Q fall, slew 650.7 ps, load 16.6 fF | table 575.6 ps, ngspice 663.3 ps (−13.2 %, allowed 33.2 ps), 54 ps beyond the bound | 663.5 ps against 663.3 ps | run C1 of the CI budget (commit 1f1c0d9, 2026-12-21) |
+| doubled_length_dfrtp4 | arcs: dfrtp_4 delay CLK-Q rise, slew 23.05 ps, load 53.35 fF, and the slew item at the same point | delay: table 536.8 ps, ngspice 510.8 ps (+5.1 %, allowed 25.5 ps), 0.5 ps beyond the bound; slew: table 192.5 ps, ngspice 172.8 ps (+11.4 %, allowed 8.64 ps), 11.1 ps beyond it | delay 509.8 ps against 510.2 ps; slew 172.4 ps against 172.8 ps | run C1 of the CI budget (commit 1f1c0d9, 2026-12-21) |
+| swapped_when_xor2_1 | arcs: xor2_1 energy X (first named), and 20 delay and slew items of its four when arcs; the delay item on X from A when !B, fall, slew 650.7 ps, load 14.35 fF | energy 18.54 fJ against 29.06 fJ in ngspice (past the factor of 1.35); delay 269.3 ps against 412.6 ps (−34.7 %, allowed 20.6 ps) | energy 29.32 fJ against 29.06 fJ | run C1 of the CI budget (commit 1f1c0d9, 2026-12-21) |
+| negative_unate_latch_d | liberty: dlxtn_1 senses, "2 arcs go against the function: D-Q is combinational negative_unate, and by the function Q rises as D rises", and the same for the fall | timing_sense negative_unate on D->Q | the clean library's dlxtn_1 senses item passes | run C1 of the CI budget (commit 1f1c0d9, 2026-12-21) |
 
 ## 5. Repairs from the review of Release 2
 
@@ -123,7 +123,7 @@ asked for a power check of the whole counter. The run named below is run U of th
 |---|---|---|
 | every window closes where the VPWR current stays within 0.2 µA of the leakage of the state the event ends in, to the run's end, as well as where the outputs are in their bands; the latest end grows by two output time constants a point and by `quiet_ns` a cell; a run not quiet by then fails by name; the inputs' no-output events hold the same rule | `engine::energy_window_waits_for_a_supply_tail` (an ideal buffer whose rise charges 20 fF through 50 kΩ from VPWR: the window holds its C·VDD² of 64.8 fJ to 1 %, where Y's own settling holds under half); `engine::a_cell_not_quiet_by_the_stop_time_fails_by_name`; `measure::tests::supply_busy_past_the_latest_end_fails_naming_the_point`, `input_window_busy_into_its_rest_stretch_fails`, `missing_or_failed_quiet_measures_fail`, `quiet_fields_read`, `current_at_rest_is_held_to_the_leakage_of_the_end_state` (0.0999 µA either side of the leakage passes and 0.1001 µA fails, naming the point or the input event); `power::tests::rest_current_just_past_half_the_margin_fails_either_way` (0.0999 and 0.1001 µA above and below the leakage), `input_group_refuses_a_window_closed_on_a_busy_cell`, `state_after_moves_the_event_pin_and_takes_the_outputs_at_t1`; `cells::tests::quiet_time_just_outside_its_range_is_refused`; the sim step of run U on the eleven cells | built |
 | `alcurve check energy` runs the smallest load at the fastest slew as well as the largest load at the fastest and slowest slew, on every cell | `energy::tests::check_points_take_both_ends_of_the_load_axis`; the check-energy step of run U, 66 points within 2 fJ, the largest move 0.085 fJ (edfxtp_1 CLK->Q fall, slew 1.5 ns, 171 fF), at the smallest load 0.069 fJ (sdfxtp_1 CLK->Q fall, 10 ps) | built |
-| edfxtp_1 at 10 ps and 0.5 fF: the written Q rise and fall and two CLK rises against two captures run until the cell is quiet | `energy::edfxtp_1_two_captures_against_the_written_groups` (a deck of its own, each window 2 ns after its edge): 41.49 fJ written against 41.36 fJ (0.3 %, bound 2 %, as the test printed under `--nocapture` on the library of the same tree, 2026-12-21), where the repair request gave 41.33 fJ from its own decks | built |
+| edfxtp_1 at 10 ps and 0.5 fF: the written Q rise and fall and two CLK rises against two captures run until the cell is quiet | `energy::edfxtp_1_two_captures_against_the_written_groups` (a deck of its own, each window 2 ns after its edge): 41.49 fJ written against 41.36 fJ (0.3 %, bound 2 %, as the test printed under `--nocapture` on the library of the same tree, 2026-12-21), where the repair request gave 41.33 fJ from its own decks; these figures are of the kit's netlists, and section 10 gives those of the extracted ones | built |
 | signoff's energy item on every cell, and the 'tool:' row on edfxtp_1's Q energy taken off `signoff/pending` | the signoff step of run U, SIGNOFF PASS; edfxtp_1 Q reads 28.11 fJ of written rise plus fall against 40.82 fJ in its ngspice run, and passes | built |
 | `alcurve check power`: the mapped counter's VPWR energy over 20 cycles of 10 ns in ngspice, one supply a cell type, against OpenSTA's `report_power` with the activities of a VCD from Icarus on the written models and the counter's SDF, to 10 % of the total | `power::tests::a_failed_missing_or_garbled_measure_fails_naming_it`, `the_counter_run_log_is_read_and_a_failed_measure_in_it_fails`, `a_garbled_or_unread_report_line_fails`, `an_unknown_value_or_a_garbled_vcd_fails`, `ten_percent_of_the_ngspice_total_is_the_bound_on_either_side`, `the_worst_type_is_found_in_either_order`; `power::a_missing_vcd_fails_before_opensta_runs`, `a_capacitor_charged_once_a_cycle_draws_c_vdd_squared_a_cycle` (an ideal charger of 100 fF, within 1 % of 20 C·VDD²); the check-power step of run U: 4499.1 fJ against 4538.1 fJ (0.991), dfrtp_4 0.955, dlclkp_1 0.992, the logic cells 1.213 (nand2_1 1.817, nor2_1 1.415, where the VCD holds glitches that ngspice does not cross) | built |
 
@@ -146,3 +146,25 @@ Z' (368d786), side by side on two cores each.
 | the tests and the fault copies at a profile of their own, opt-level 0 | the library and dfrtp_4's raw results the same byte for byte under both profiles; the crate's rebuild 14 s against 53 s; the signoff step 538 s against 661 s in runs A1 and B1 of the CI budget, side by side (section 6.1) | built |
 | CI in two thirds of run N's time | run Z' took 0.876 of run Z and run A1 0.947 of run B1, an estimate of 0.83 of run Z; the aim is not reached (CI budget, section 6) | open |
 
+## 10. Release 4: extracted netlists
+
+Every cell is now characterised on its own Magic extraction of the kit's layout, and signoff
+simulates the same files. The runs named below are the `make check` run of the tree of commit
+1f1c0d9 on eight cores and run C1 of the CI budget (commit 1f1c0d9, 2026-12-21), which ran the same tree.
+
+| finding or item | test or run | status |
+|---|---|---|
+| DR-21 the ss and ff corners are shifted from the kit's tables | part of the corners release; its rows `later:ss-corner` and `later:ff-corner` stand in `signoff/pending` | open |
+| DR-22 extraction wrote into the kit, and its output changed from run to run | `alcurve extract` sets Magic's extract path to `build/extracted/ext/` before `extract all` and writes the capacitors sorted by their two nets and numbered again: `extract::two_extractions_are_equal_byte_for_byte`, `extract::the_kit_is_left_as_it_was` (the kit's `mag/` and `libs.tech/magic/` listed with sizes and modification times before and after, and no `.ext` there), `extract::a_cell_the_kit_refuses_leaves_no_netlist`, `extract::a_missing_layout_fails_naming_its_path`, and the unit tests of `src/extract.rs` on sorting, ties in both orders, reordered or missing ports, a device fewer or more, no capacitor, Magic's error lines and a missing layout; the extract step of run C1 of the CI budget (commit 1f1c0d9, 2026-12-21): eleven cells with the kit's ports and device counts, 15 to 154 capacitors a cell | built |
+| DR-23 constraint search with no reference and no bracket | part of the constraints release (`later:constraints`) | open |
+| DR-24 the corner sample could not be assembled or played back | part of the corners release | open |
+| DR-25 constraints and the kit's sequential cells would take CI past 60 minutes | the extraction's own cost is measured in the CI budget (run C1); the fixed sample of the later releases is not built | open |
+| one netlist setting | `[library] extracted = "build/extracted/{cell}.spice"` in `signoff/alcurve.toml`, read by every deck of the flow through `Settings`, and `alcurve --netlist plain` for the kit's SPICE: `project::tests::netlist_words` (nokit refused), `extracted_key_chooses_a_file_a_cell`, `each_source_gives_its_own_subcircuit` | built |
+| the key that signoff reads | `[library] extracted` was chosen. With it signoff judged the median as `tt/extracted` against 10 % in the signoff step of the `make check` run: 6.644 % over 4334 entries, nor2_1 furthest at 9.36 %. The trial on the library of 37db568 with `signoff run --only reference` that the issue describes was not run here | built |
+| a hand check at one point | `extracted::dfxbp_2_on_each_netlist_against_an_independent_deck`: dfxbp_2 CLK->Q rise at 0.122474 ns and 12.0844 fF, 382.67 ps on the extracted netlist and 271.93 ps on the kit's, against 382.8 and 271.8 ps from an independent deck at reltol 1e-5 (bound 2 %) | built |
+| grids refined again from the kit's | `alcurve refine --jobs 4` on the six central cells: 893 of 1088 points, worst interval 0.46 of the bound (dlclkp_1 CLK->GCLK), dfrtp_4 RESET_B->Q 9x9 and dlclkp_1 9x7, the rest 7x7; `alcurve refine --jobs 3` on the five NLDM-only cells, buf_2 included: the budget of 1280 points was reached with nor2_1 B->Y slew 0.1225..0.2823 ns at 0.66 of the bound not split (2026-12-21) | built |
+| quiet windows on the extracted netlists | `quiet_ns` of dfrtp_4 and dlclkp_1 0.6 ns (was 0.3), dlxtn_1 0.3 ns (was none), edfxtp_1 and sdfxtp_1 1.0 ns (was 0.6): with the old values `alcurve sim` failed five points by name, each reason in its cell file | built |
+| the capture test's deck | `energy::edfxtp_1_two_captures_against_the_written_groups` stores 0 with a first CLK pulse of 0.6 ns and asserts Q low before the first capture, because on the extracted netlist Q kept its power-up 1 through the old 0.2 ns pulse and the first capture moved nothing: written 93.00 fJ against 92.93 fJ simulated | built |
+| dlclkp_1's fall energy past a tenth of C·VDD² | `energy::falling_output_carries_no_load_term` lists GCLK-CLK fall as a miss: 49 to 50 fJ at every slew at 152.9 fF, 0.099 to 0.102 of C·VDD² (29 fJ on the kit's netlist), flat in slew, so no load term | listed miss |
+| the doubled-length fault by connection | the table of section 4 | built |
+| signoff on the extracted netlists | SIGNOFF PASS: arcs 243 of 243, reference 6.644 %, faults 6 of 6; `later:magic-extraction` taken off `signoff/pending` | built |
