@@ -184,5 +184,10 @@ built, not findings of a review. Status per finding is kept in the project's rev
    * - Release 3 repair 3
      - CI of commit 37db568 took 2761 s on the review's machine, past the aim of 45 minutes; every point ran at the step rule of the unseen-point bound, playback too, whose bound is twice as wide; the sessions started by points alone, so the dearest flops started last; the plots drew three figures an edge; each fault copy rebuilt the crate at opt-level 3
      - medium
-     - playback at twice the step rule below the 10 ps cap, proved at half of it; the half-TMAX proof over every arc class at half of its allowance; sessions by points times devices; single-core checks and the plot scripts side by side; the plot sample alone; one integration-test binary built in the build step; release at opt-level 1. Shorter init phases, the KLU solver and a playback transient of its own were tried and not kept. CI took 0.876 of its time before the repair, short of two thirds
-     - step::tests; engine::a_wider_proof_doubles_the_rule_under_the_same_cap; ngspice::tests; runs Z and Z' of the CI budget
+     - playback at twice the step rule below the 10 ps cap, proved at half of it; the half-TMAX proof over every arc class at half of its allowance; sessions by points times devices; single-core checks and the plot scripts side by side; the plot sample alone; one integration-test binary built in the build step; release at opt-level 1; the tests and the fault copies at a profile of opt-level 0. Shorter init phases, the KLU solver and a playback transient of its own were tried and not kept. CI took 0.876 of its time before the repair (runs Z and Z'), and 0.947 with the fault profile (runs B1 and A1), short of two thirds
+     - step::tests; engine::a_wider_proof_doubles_the_rule_under_the_same_cap; ngspice::tests; runs Z, Z', B1 and A1 of the CI budget
+   * - Release 4
+     - the formats stood on the kit's SPICE netlists, with no diffusion areas and no wiring capacitance, 13.3 % from the kit's tables at the median; Magic's extract all writes beside the kit's layout, and its capacitor order changes from run to run
+     - high
+     - alcurve extract under the kit's rc file with the extract path under build/, capacitors in a canonical order, netlists refused on ports, device count or no capacitor; one netlist setting read by every deck and given to signoff as [library] extracted; every grid refined again; quiet_ns raised for five cells; the doubled-length fault names its pfet by connection
+     - extract::tests and the extract module of the suite; project::tests; extracted::dfxbp_2_on_each_netlist_against_an_independent_deck; run C1 of the CI budget, SIGNOFF PASS with the kit median at 6.644 %
