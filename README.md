@@ -141,8 +141,9 @@ clocked block for `ff` with a level-sensitive block for its clear, a level-sensi
 `latch` and for the clock gate's `statetable`, and each output driven through a `buf` of its
 `function` or `state_function`. The `specify` block holds one delay pair an arc, taken from the
 arc's NLDM tables at the datasheet's reference point (0.1 ns and four buf_2 A inputs as
-written, 5.321 fF in the library of this run), in ns to 1 fs. A combinational arc is written
-`(A +=> X)` (or `-=>`, `=>`), a clock arc `(posedge CLK => (Q +: D))`, and a clear, which has
+written, 7.683 fF in the library of run C1 of the CI budget, commit 1f1c0d9), in ns to 1 fs.
+A combinational arc is written `(A +=> X)` (or `-=>`, `=>`), a clock arc
+`(posedge CLK => (Q +: D))`, and a clear, which has
 only a fall table, with its one figure `(negedge RESET_B => (Q +: RESET_B)) = (fall)`. An arc
 with `when` becomes an `if` path, and each pin pair with `when` arcs also gets an `ifnone`
 path with the slower state's figure on each edge. `signoff` reads the models (its logic check
@@ -185,9 +186,10 @@ the SDF copy with `$sdf_annotate`. The counter testbench compares `q` with the R
 64 cycles. The probe measures two instances: the flop that drives `q[0]` (CLK rise to Q, where
 no clear came after the edge) and the first instance with a COND IOPATH, an xor2_1 (an input
 to X where that input moved once and the other had been still for 2 ns). Each delay must equal
-its SDF figure within 1 ps. At the counter's load the flop's SDF delay lies within 0.5 ps of
-its specify figure, so a second run annotates a copy with the flop's IOPATH 10 ps later, and
-the flop's mean delay on each edge must move by 10 ps within 1 ps.
+its SDF figure within 1 ps. At the counter's load the flop's SDF delay can lie close to its
+specify figure (within 0.5 ps on the kit's plain netlists, 22.1 ps over it on the rise and
+20.6 ps on the fall in run C1), so a second run annotates a copy with the flop's IOPATH 10 ps
+later, and the flop's mean delay on each edge must move by 10 ps within 1 ps.
 
 ### 3.2 Timed paths
 
@@ -199,9 +201,10 @@ a ramp at the SDC's slew of 0.05 ns on every input port. The clock ramp drives t
 pin directly, as OpenSTA's propagated clock sees it. One ngspice session runs the whole
 stimulus with a step bound of 2 ps and writes every probed net at each time point.
 
-The stimulus is fixed. Its clock period is 2.5 ns, a quarter of the SDC's, because every net
-of the counter settles within 0.7 ns of its clock edge and an unconstrained arrival does not
-depend on the period. The ports move as the table below gives them.
+The stimulus is fixed. Its clock period is 2.5 ns, a quarter of the SDC's, because every net of
+the counter settles within 1.02 ns of its clock edge (run C1 of the CI budget, commit 1f1c0d9)
+and an unconstrained arrival does not depend on the period. The ports move as the table below
+gives them.
 
 | clock edge | `rst_n` | `en` | count after the edge |
 |---|---|---|---|
@@ -237,48 +240,49 @@ measured slew and at the load of its real fanout as the SDF writer sums it. Each
 within 5 % or 2 ps, whichever is larger, of `cell_rise` or `cell_fall` interpolated there, so
 that a load scaled wrongly or an edge swapped in the deck writer is caught.
 
-The figures below come from run P of the CI budget. The run timed 63 settled edges on 16
-paths, and OpenSTA gave the same arrival with the SDF and with its own delay calculation on
-every path. Every data path is launched by `q[0]`'s flop, because the count's lowest bit moves
-on every edge. The worst error is -1.88 % (`_19_/D` rise in cycle 7, 654.2 ps in ngspice
-against 641.9 ps), against the bound of 10 %.
+The figures below come from run C1 of the CI budget (commit 1f1c0d9). The run timed 63 settled
+edges on 16 paths. OpenSTA gave the same arrival with the SDF and with its own delay calculation
+on every path but `q[1]` rise, where the two differ by 0.1 ps. Every data path is launched by
+`q[0]`'s flop, because the count's lowest bit moves on every edge. The worst error is +1.49 %
+(`_18_/D` rise in cycle 11, 821.2 ps in ngspice against 833.4 ps), against the bound of 10 %.
 
 The table gives each path with its arrivals. A range covers the cycles in which the path settled.
 
 | launch | endpoint | cycles | ngspice (ps) | OpenSTA with SDF (ps) | OpenSTA own (ps) | worst error |
 |---|---|---|---|---|---|---|
-| `_16_/Q` rise | `_16_/D` fall | 9 | 419.6 to 420.7 | 421.6 | 421.6 | +0.47 % |
-| `_16_/Q` fall | `_16_/D` rise | 8 | 498.0 to 499.4 | 504.3 | 504.3 | +1.26 % |
-| `_16_/Q` rise | `_17_/D` fall | 4 | 441.1 | 442.6 | 442.6 | +0.34 % |
-| `_16_/Q` rise | `_17_/D` rise | 5 | 476.0 to 477.1 | 479.2 | 479.2 | +0.67 % |
-| `_16_/Q` rise | `_18_/D` fall | 2 | 555.1 to 555.2 | 554.6 | 554.6 | -0.10 % |
-| `_16_/Q` rise | `_18_/D` rise | 2 | 529.4 to 530.8 | 534.3 | 534.3 | +0.92 % |
-| `_16_/Q` rise | `_19_/D` fall | 1 | 599.2 | 601.0 | 601.0 | +0.30 % |
-| `_16_/Q` rise | `_19_/D` rise | 1 | 654.2 | 641.9 | 641.9 | -1.88 % |
-| `_16_/Q` fall | `q[0]` fall | 8 | 457.3 to 459.2 | 461.1 | 461.1 | +0.84 % |
-| `_16_/Q` rise | `q[0]` rise | 9 | 398.1 to 399.0 | 398.3 | 398.3 | -0.18 % |
-| `_17_/Q` fall | `q[1]` fall | 4 | 454.6 to 454.8 | 454.3 | 454.3 | -0.10 % |
-| `_17_/Q` rise | `q[1]` rise | 4 | 391.2 to 391.5 | 390.8 | 390.8 | -0.17 % |
-| `_18_/Q` fall | `q[2]` fall | 2 | 445.8 to 445.9 | 445.6 | 445.6 | -0.07 % |
-| `_18_/Q` rise | `q[2]` rise | 2 | 382.3 to 382.4 | 381.4 | 381.4 | -0.27 % |
-| `_19_/Q` fall | `q[3]` fall | 1 | 450.9 | 450.3 | 450.3 | -0.12 % |
-| `_19_/Q` rise | `q[3]` rise | 1 | 388.2 | 386.5 | 386.5 | -0.45 % |
+| `_16_/Q` rise | `_16_/D` fall | 9 | 654.1 to 654.9 | 659.9 | 659.9 | +0.89 % |
+| `_16_/Q` fall | `_16_/D` rise | 8 | 770.8 to 771.0 | 781.9 | 781.9 | +1.44 % |
+| `_16_/Q` rise | `_17_/D` fall | 4 | 682.8 to 682.9 | 688.3 | 688.3 | +0.80 % |
+| `_16_/Q` rise | `_17_/D` rise | 5 | 750.6 to 751.5 | 758.7 | 758.7 | +1.08 % |
+| `_16_/Q` rise | `_18_/D` fall | 2 | 851.5 to 851.6 | 854.1 | 854.1 | +0.31 % |
+| `_16_/Q` rise | `_18_/D` rise | 2 | 821.2 to 824.5 | 833.4 | 833.4 | +1.49 % |
+| `_16_/Q` rise | `_19_/D` fall | 1 | 907.1 | 914.7 | 914.7 | +0.84 % |
+| `_16_/Q` rise | `_19_/D` rise | 1 | 996.4 | 989.8 | 989.8 | -0.66 % |
+| `_16_/Q` fall | `q[0]` fall | 8 | 706.7 to 707.4 | 714.3 | 714.3 | +1.07 % |
+| `_16_/Q` rise | `q[0]` rise | 9 | 618.4 to 619.1 | 621.8 | 621.8 | +0.54 % |
+| `_17_/Q` fall | `q[1]` fall | 4 | 702.8 to 703.0 | 707.2 | 707.2 | +0.62 % |
+| `_17_/Q` rise | `q[1]` rise | 4 | 611.5 to 611.8 | 614.0 | 614.1 | +0.43 % |
+| `_18_/Q` fall | `q[2]` fall | 2 | 691.8 to 692.0 | 695.0 | 695.0 | +0.46 % |
+| `_18_/Q` rise | `q[2]` rise | 2 | 599.6 to 599.8 | 601.1 | 601.1 | +0.26 % |
+| `_19_/Q` fall | `q[3]` fall | 1 | 697.6 | 700.6 | 700.6 | +0.42 % |
+| `_19_/Q` rise | `q[3]` rise | 1 | 606.5 | 607.1 | 607.1 | +0.10 % |
 
 Twelve glitches were listed and not judged. Cycle k holds the count reached at edge k. In
 cycles 2, 6, 10 and 14 (counts 1 to 2, 5 to 6, 9 to 10 and 13 to 14) `_17_/D`, the xor2_1 of
-`q[0]` and `q[1]`, falls to 0.40 V and is back above 1.62 V 164 ps later. In cycles 4, 8, 12
-and 16 it rises to 0.57 V. `_19_/D` falls through its whole swing to -0.24 V for 239 ps in
-cycle 8 and rises to 1.67 V in cycle 16, and `_18_/D` dips to 1.62 V in cycles 4 and 12.
-OpenSTA's worst arrival at an endpoint lies up to 31 % over the latest settled edge there
-(`_17_/D` fall, 576.1 ps through `q[0]` falling, against 441.1 ps), as the design review found.
-In the flop stage (`_16_`, CLK to Q at 63.8 ps of CLK slew into 12.96 fF) the table lies up to
-4.55 ps under ngspice on the rise (284.47 ps against 289.02 ps) and up to 2.45 ps under on the
-fall, against bounds of 14.45 and 17.49 ps.
+`q[0]` and `q[1]`, falls to 0.57 V and is back above 1.62 V 244 ps later. In cycles 4, 8, 12
+and 16 it rises to 0.45 V. `_19_/D` falls through its whole swing to -0.12 V for 380 ps in
+cycle 8 and rises to 1.23 V in cycle 16, and `_18_/D` dips to 1.60 V in cycles 4 and 12.
+OpenSTA's worst arrival at an endpoint lies up to 30 % over the latest settled edge there
+(`_17_/D` fall, 886.0 ps through `q[0]` falling, against 682.9 ps), as the design review found.
+In the flop stage (`_16_`, CLK to Q at 100.5 ps of CLK slew into 14.33 fF) the table lies up to
+10.79 ps under ngspice on the rise (451.01 ps against 461.80 ps) and up to 6.67 ps under on the
+fall (543.66 ps against 550.33 ps), against bounds of 23.09 and 27.52 ps.
 
-The step bound was tried on the stored deck with TMAX edited. Run again at 1 ps, no arrival moved by more
-than 0.141 ps and no stage delay by more than 0.05 ps. At 5 ps the largest move was 1.04 ps, and
-two of the shallow glitches were not seen. The same check at the SDC's period of 10 ns gave the
-same 126 rows within 0.68 ps.
+The step bound was tried on a stored deck of the kit's plain netlists, with TMAX edited. Run
+again at 1 ps, no arrival moved by more than 0.141 ps and no stage delay by more than 0.05 ps.
+At 5 ps the largest move was 1.04 ps, and two of the shallow glitches were not seen. The same
+check at the SDC's period of 10 ns gave the same 126 rows within 0.68 ps. It has not been
+repeated on the extracted netlists.
 
 The run folder keeps a hash of the deck and the subcircuits. While they are unchanged, a later
 check reads the stored run again and says so, which lets the tests judge planted copies of the
@@ -296,10 +300,10 @@ own, so that each type's supply charge is integrated apart; the other supplies a
 ngspice session on one thread runs the stimulus with a step bound of 10 ps, writes every net at
 each time point, and integrates each VPWR source's current over the window (`meas tran ...
 integ`). A type's energy is VDD times the charge that its source delivered, and the total is
-their sum. Run on the deck of check paths stretched to the SDC's period, the total moved by
-0.014 % from 10 ps to 2 ps and by 0.7 % from 10 ps to 50 ps. A failed measure, a missing or
-garbled figure, a charge that the supply did not deliver, an ngspice error line and a missing
-end of the deck each fail the step, naming the source.
+their sum. Run on the deck of check paths stretched to the SDC's period, on the kit's plain
+netlists, the total moved by 0.014 % from 10 ps to 2 ps and by 0.7 % from 10 ps to 50 ps. A
+failed measure, a missing or garbled figure, a charge that the supply did not deliver, an
+ngspice error line and a missing end of the deck each fail the step, naming the source.
 
 The stimulus is that of check paths, at the SDC's period of 10 ns and over 20 rising edges.
 
@@ -343,25 +347,28 @@ information. `build/check/power_tt.csv` holds one row a cell type and one total 
 ngspice's energy, OpenSTA's energy with its internal, switching and leakage parts, in fJ, and
 their ratio.
 
-The check of run U of the CI budget (commit c05628c) gave the figures below, over 200 ns.
+The check of run C1 of the CI budget (commit 1f1c0d9) gave the figures below, over 200 ns.
 
 | cell type | instances | ngspice (fJ) | OpenSTA (fJ) | ratio |
 |---|---|---|---|---|
-| dfrtp_4 | 4 | 3155.0 | 3012.1 | 0.955 |
-| dlclkp_1 | 1 | 863.6 | 857.1 | 0.992 |
-| inv_1 | 2 | 96.2 | 101.6 | 1.056 |
-| nand2_1 | 1 | 117.8 | 214.0 | 1.817 |
-| nor2_1 | 1 | 43.3 | 61.3 | 1.415 |
-| xor2_1 | 3 | 262.2 | 253.0 | 0.965 |
-| total | 12 | 4538.1 | 4499.1 | 0.991 (-0.86 %) |
+| dfrtp_4 | 4 | 5926.0 | 5595.1 | 0.944 |
+| dlclkp_1 | 1 | 1490.6 | 1506.6 | 1.011 |
+| inv_1 | 2 | 168.5 | 176.5 | 1.047 |
+| nand2_1 | 1 | 172.7 | 293.4 | 1.699 |
+| nor2_1 | 1 | 62.5 | 87.5 | 1.400 |
+| xor2_1 | 3 | 448.6 | 331.2 | 0.738 |
+| total | 12 | 8268.9 | 7990.4 | 0.966 (-3.37 %) |
 
-The library of run R, before the energy window closed on a quiet cell, gave a total of 0.952 in
-the same check, with dfrtp_4 at 0.908. The logic cells together come to 1.213, and nand2_1 and
-nor2_1 lie far over, because the VCD and ngspice do not see the same glitches. Net `_05_`, the
-output of nand2_1, toggles 19 times in the VCD and crosses its threshold 9 times in ngspice, and
-`_02_` 15 against 5 times. OpenSTA counts each glitch of the VCD as two full toggles, while in
-ngspice some of them never reach the threshold. Net `_01_` goes the other way, 10 toggles in
-the VCD against 20 crossings in ngspice. Why the VCD holds fewer there was not looked into.
+On the kit's plain netlists, run U of the CI budget (commit c05628c) gave 4538.1 fJ from ngspice
+and a total ratio of 0.991, and the library of run R, before the energy window closed on a quiet
+cell, gave 0.952, with dfrtp_4 at 0.908. In run C1 the logic cells together come to 1.043, and
+nand2_1 and nor2_1 lie far over, because the VCD and ngspice do not see the same glitches. Net
+`_05_`, the output of nand2_1, toggles 19 times in the VCD and crosses its threshold 9 times in
+ngspice, `_06_`, the output of nor2_1, 8 against 4 times, and `_02_` 9 against 5 times. OpenSTA
+counts each glitch of the VCD as two full toggles, while in ngspice some of them never reach the
+threshold. Nets `_01_` and `_03_` go the other way, 10 and 4 toggles in the VCD against 20 and 6
+crossings in ngspice, and xor2_1, which drives both, lies 26 % under. Why the VCD holds fewer
+there was not looked into.
 
 The run folder keeps a hash of the deck and the subcircuits, as that of check paths does. While
 they are unchanged, a later check reads the stored run again, and Icarus and OpenSTA run anew.
@@ -440,19 +447,19 @@ OpenSTA matches it. Inside the project such an arc is named by its pins and the 
 condition (`X-A.B0`), in run labels, raw results, cell file grids and pending keys alike. The
 cell files and the writer both refuse a `when` that is not a conjunction of other inputs, an
 `sdf_cond` that names another condition, an arc whose `timing_sense` is not the one that the
-output's function gives under its `when` (or that the function does not allow there at all),
-and an edge whose init phases leave the cell in another state or give another output edge.
-Liberty's precedence is followed in the functions: inversion, then XOR, then AND, then OR.
-The two states of xor2_1 give tables far apart, which `tests/suite/when_arcs.rs` holds in the
-written library at grid points both grids share. With the other input high, X falls through the
-series nfets 3.5 times as fast as through the internal NOR stage at 10 ps and 0.5 fF (3.532 from
-A, 3.500 from B), the order turns at 76.9 fF (1.230 and 1.265 the other way), and at 1.5 ns and
-0.5 fF X rises 3.4 and 4.0 times as fast with the other input low (library of the `alcurve sim`
-run of 2026-12-20). A swap of the two states' tables is the `[[fault]]` `swapped_when_xor2_1`.
-No arc without `when` is written beside the split ones. OpenSTA and Yosys read the split arcs
-as they are. ABC reads every timing group of a pin pair, keeps the worst of each table and
-takes the first group's sense, so it sees xor2_1 as positive_unate. The counter's mapping and
-simulation are correct with it.
+output's function gives under its `when` (or that the function does not allow there at all), and
+an edge whose init phases leave the cell in another state or give another output edge. Liberty's
+precedence is followed in the functions: inversion, then XOR, then AND, then OR. The two states
+of xor2_1 give tables far apart, which `tests/suite/when_arcs.rs` holds in the written library
+at grid points both grids share. In the library of run C1 of the CI budget (commit 1f1c0d9),
+with the other input high X falls through the series nfets 3.7 to 3.8 times as fast as through
+the internal NOR stage at 10 ps and 0.5 fF (3.715 from A, 3.785 from B), the order turns at
+76.9 fF (1.108 and 1.131 the other way), and at 1.5 ns and 0.5 fF X rises 2.5 times as fast
+with the other input low (2.455 and 2.508). A swap of the two states' tables is the `[[fault]]`
+`swapped_when_xor2_1`. No arc without `when` is written beside the split ones. OpenSTA and Yosys
+read the split arcs as they are. ABC reads every timing group of a pin pair, keeps the worst of
+each table and takes the first group's sense, so it sees xor2_1 as positive_unate. The counter's
+mapping and simulation are correct with it.
 
 The ff group of each flop carries the project's own next_state (and clear for dfrtp_4), which
 the logic check of `signoff` holds against the transistors. The scan pins of sdfxtp_1 carry
@@ -474,12 +481,12 @@ proves that the output does not come back. The NLDM delay is the crossing at the
 threshold; the transition is the time between the slew thresholds divided by the derate. The
 ECSM waveform of a point is the list of its crossing times against the ladder in volts.
 
-An NLDM-only cell is measured at the header's thresholds alone (20, 50 and 80 % at tt), which
-is all that its tables read. The ladder's outer levels are not crossed once by every such
-output. In the `alcurve sim` run of 2026-12-20, an A fall of xor2_1 with B low at 10 ps into
-0.5 fF first pulled X down to 1.674 V by coupling, then lifted it to 1.973 V as the internal
-NOR node rose, and only then let it fall. The 95 % level was crossed twice and the run refused
-as a glitch, while the thresholds are each crossed once.
+An NLDM-only cell is measured at the header's thresholds alone (20, 50 and 80 % at tt), which is
+all that its tables read. The ladder's outer levels are not crossed once by every such output.
+In the `alcurve sim` run of 2026-12-20 on the kit's plain netlists, an A fall of xor2_1 with B
+low at 10 ps into 0.5 fF first pulled X down to 1.674 V by coupling, then lifted it to 1.973 V
+as the internal NOR node rose, and only then let it fall. The 95 % level was crossed twice and
+the run refused as a glitch, while the thresholds are each crossed once.
 
 The engine is proved on an ideal resistor that charges a load capacitor from VPWR, with a
 conductance that follows the input ramp (`templates/rc.sp`). `alcurve rc` runs it through the
@@ -510,38 +517,36 @@ writes every comparison to `build/check/nldm_tt.csv`.
 
 The table below gives each ECSM edge's worst error at the unseen points as a share of the
 bound, for the waveform (any level) and for the delay and transition tables. The figures are
-those of the check-ecsm step of run R of the CI budget (commit a78c695). A share above 1 is a
+those of the check-ecsm step of run C1 of the CI budget (commit 1f1c0d9). A share above 1 is a
 miss.
 
 | cell | arc | edge | ECSM | delay | transition |
 |---|---|---|---|---|---|
-| dfrtp_4 | CLK->Q | rise | 0.32 | 0.25 | 0.19 |
-| dfrtp_4 | CLK->Q | fall | 0.34 | 0.22 | 0.31 |
-| dfrtp_4 | RESET_B->Q | fall | 0.60 | 0.39 | 0.31 |
-| dfxbp_2 | CLK->Q | rise | 0.35 | 0.33 | 0.03 |
-| dfxbp_2 | CLK->Q | fall | 0.41 | 0.37 | 0.11 |
-| dfxbp_2 | CLK->Q_N | rise | 0.33 | 0.23 | 0.10 |
-| dfxbp_2 | CLK->Q_N | fall | 0.31 | 0.25 | 0.13 |
-| dlclkp_1 | CLK->GCLK | rise | 0.37 | 0.31 | 0.19 |
-| dlclkp_1 | CLK->GCLK | fall | 0.33 | 0.30 | 0.28 |
-| dlxtn_1 | D->Q | rise | 0.21 | 0.16 | 0.06 |
-| dlxtn_1 | D->Q | fall | 0.23 | 0.20 | 0.07 |
-| dlxtn_1 | GATE_N->Q | rise | 0.22 | 0.19 | 0.07 |
-| dlxtn_1 | GATE_N->Q | fall | 0.30 | 0.27 | 0.08 |
-| edfxtp_1 | CLK->Q | rise | 0.48 | 0.43 | 0.03 |
-| edfxtp_1 | CLK->Q | fall | 0.39 | 0.36 | 0.33 |
-| sdfxtp_1 | CLK->Q | rise | 0.29 | 0.23 | 0.02 |
-| sdfxtp_1 | CLK->Q | fall | 0.36 | 0.29 | 0.07 |
+| dfrtp_4 | CLK->Q | rise | 0.28 | 0.20 | 0.14 |
+| dfrtp_4 | CLK->Q | fall | 0.29 | 0.20 | 0.26 |
+| dfrtp_4 | RESET_B->Q | fall | 0.30 | 0.12 | 0.38 |
+| dfxbp_2 | CLK->Q | rise | 0.32 | 0.28 | 0.07 |
+| dfxbp_2 | CLK->Q | fall | 0.33 | 0.28 | 0.10 |
+| dfxbp_2 | CLK->Q_N | rise | 0.27 | 0.19 | 0.10 |
+| dfxbp_2 | CLK->Q_N | fall | 0.28 | 0.23 | 0.16 |
+| dlclkp_1 | CLK->GCLK | rise | 0.26 | 0.24 | 0.17 |
+| dlclkp_1 | CLK->GCLK | fall | 0.30 | 0.18 | 0.41 |
+| dlxtn_1 | D->Q | rise | 0.19 | 0.15 | 0.08 |
+| dlxtn_1 | D->Q | fall | 0.23 | 0.20 | 0.08 |
+| dlxtn_1 | GATE_N->Q | rise | 0.25 | 0.22 | 0.07 |
+| dlxtn_1 | GATE_N->Q | fall | 0.32 | 0.29 | 0.06 |
+| edfxtp_1 | CLK->Q | rise | 0.33 | 0.30 | 0.05 |
+| edfxtp_1 | CLK->Q | fall | 0.37 | 0.31 | 0.40 |
+| sdfxtp_1 | CLK->Q | rise | 0.26 | 0.20 | 0.02 |
+| sdfxtp_1 | CLK->Q | fall | 0.27 | 0.22 | 0.09 |
 
-Run on the build folder of run Q (commit 3edc2cc, before the side-state change below and the
-refine run above), the check of commit f88e0cf gave the largest transition share as 0.69, at dfrtp_4 RESET_B->Q fall
-(slew 0.1083 ns, 22.1 fF, direct 74.24 ps against 71.68 ps in the table), and the largest delay
-share as 0.43 (edfxtp_1 CLK->Q rise). These equal the figures of the repair request for the NLDM
-tables (section 4, from the CI build of d3d88af) to the second decimal. Every other edge's
-shares are unchanged. The clear arc's ECSM share rose from 0.39 to 0.60 because its unseen
-points were drawn again on the 8x10 grid. Its worst (slew 18.71 ps, 22.92 fF, the 2 % level,
-direct 345.31 ps against 334.94 ps) lies where the slowest state changes from CLK high to D
-low, so the waveform's tail follows another state on each side.
+The largest transition share, 0.41, lies on the 2 ps floor of the bound (dlclkp_1 CLK->GCLK
+fall at 0.2184 ns and 1.30 fF, direct 24.68 ps against 25.49 ps in the table). On the kit's
+plain netlists, the check of commit f88e0cf on the build folder of run Q (commit 3edc2cc) gave
+the largest transition share as 0.69, at dfrtp_4 RESET_B->Q fall (slew 0.1083 ns, 22.1 fF,
+direct 74.24 ps against 71.68 ps in the table), and the largest delay share as 0.43 (edfxtp_1
+CLK->Q rise). These equal the figures of the repair request for the NLDM tables (section 4,
+from the CI build of d3d88af) to the second decimal.
 
 `alcurve refine` chooses each arc's grid. Its test points are the midpoint of every slew
 interval at each grid load and the midpoint of every load interval at each grid slew. At each
@@ -562,45 +567,60 @@ today (a hash of the netlist, the deck and the grids) and their grid is the arc'
 under another key, or from before keys, are not used. The chosen grids and every test point run (as
 `refine_points`, which the unseen points keep clear of) go below a ruled line at the end of the
 cell file, which names the date, the command, the worst ratio left and the points used; the
-text above that line is kept byte for byte. Over the six central cells (`alcurve refine --jobs 4`,
-2026-12-19, TMAX capped at 10 ps), the first round of 504 runs split two slew intervals of
-dlclkp_1 CLK->GCLK, 0.6507..1.5 ns (0.76 of the bound) and 0.2823..0.6507 ns (0.58). The
-second round of 80 runs split nothing, and its worst interval is 0.48 of the bound (edfxtp_1
-CLK->Q, slew 0.6507..1.5 ns). dlclkp_1 therefore has a 9x7 grid, and every other arc keeps the
-kit's 7x7 indices. The cell files hold 84 refine points an arc (126 for dlclkp_1), and 861 of
-the 1088 points of the budget are used. After the side-state rule below took the slowest state
-at every point, `alcurve refine --jobs 5` (2026-12-20) judged these grids again in one round of
-1480 runs, every side state included. No interval exceeded half the bound, so no grid changed.
-The worst interval is still 0.48 of the bound (edfxtp_1 CLK->Q). The worst of dfrtp_4 rose from
-0.38 to 0.44 of the bound, now on RESET_B->Q.
+text above that line is kept byte for byte.
+
+The grids of the six central cells were chosen on the extracted netlists, from the kit's grids,
+by `alcurve refine --jobs 4` (2026-12-21, 682 s). Its first round of 1428 runs found 5 of 108
+intervals over half the bound and split them: the load intervals 16.6..53.35 fF (0.73, the
+worst, on the transition at 1.5 ns and 35.0 fF, direct 135.91 ps against 130.96 ps
+interpolated) and 53.35..171.5 fF (0.59) and the slew interval 0.6507..1.5 ns (0.55) of dfrtp_4
+RESET_B->Q fall, and the slew intervals 0.6507..1.5 ns (0.65) and 0.2823..0.6507 ns (0.51) of
+dlclkp_1 CLK->GCLK. The second round of 146 runs split the clear arc's slew interval
+0.6507..1.075 ns (0.71), and the third, of 26 runs, split nothing. The worst interval left is
+0.46 of the bound (dlclkp_1 CLK->GCLK fall, slew 0.1225..0.2823 ns). The clear arc therefore
+has a 9x9 grid (slews by loads) and dlclkp_1 a 9x7 grid, every other arc keeps the kit's 7x7
+indices, and 893 of the 1088 points of the budget are used. The cell files hold 84 refine
+points an arc (110 for dlclkp_1 and 144 for the clear arc).
 
 Refine also judges each edge's transition at every test point (the time between the slew
 thresholds divided by the derate) against its own bound, as it judges a crossing. Two
 crossings that each stay inside their bound can still move a transition past its own, because a
-transition is short against the crossings it is taken from. Under this rule and the fold rule
-of the side states below, `alcurve refine --jobs 6` ran on 2026-12-20. Its first run made the
-1480 test runs of round 1 and stopped on a fault in its own reading of the stored widest trip
-(an ulp lost in the JSON read-back, since allowed for), and the second run took those runs from
-the store. Round 1 found three intervals of dfrtp_4 RESET_B->Q fall over half the bound on the
-transition, the worst at 1.33 (slew 0.2823..0.6507 ns at 0.5 fF, direct 39.21 ps against
-41.87 ps interpolated), and split them. Round 2 (66 runs) split one more load interval at 0.50,
-and round 3 (23 runs) split nothing. Its worst interval is 0.48 of the bound (edfxtp_1 CLK->Q,
-a crossing, slew 0.6507..1.5 ns). The clear arc's grid is now 8x10 and every other arc's is
-unchanged, so 892 of the 1088 points of the budget are used. Under the earlier fold rule the
-same first round had found that slew interval at 6.03 times the bound, from a change of the
-slowest state inside it, and split it again in each round without closing it.
+transition is short against the crossings it is taken from. Three of the six splits above, and
+the worst interval left, are on the transition. On the kit's plain netlists, the first round of
+`alcurve refine --jobs 6` (2026-12-20) had found three intervals of dfrtp_4 RESET_B->Q fall over
+half the bound on the transition, the worst at 1.33 (slew 0.2823..0.6507 ns at 0.5 fF,
+direct 39.21 ps against 41.87 ps interpolated).
 
 A named NLDM-only cell is refined too. Its test points are judged on the delay and the
-transition that its tables hold, against the same bound, in place of each crossing. On the
-kit's 7x7 grids `signoff` found nand2_1 A->Y fall between points 5.8 % from ngspice (72.9 ps
-against 77.43 ps at 466.5 ps and 2.392 fF), so the four support cells were refined apart from
-the central cells, with a budget of their own of 64 points a table over their 18 edges (1152),
-by `alcurve refine --jobs 4 --cell inv_1 --cell nand2_1 --cell nor2_1 --cell xor2_1`
-(2026-12-20). Its first round, on the 1512 test points of the kit's grids, found 52 of 108
-intervals over half the bound (worst 1.84, inv_1 A->Y load 1.335..3.565 fF) and split 17 of
-them. The second round left 44 of 125 intervals over half the bound, with the worst at 0.90 of it (xor2_1 X from
-B with A low, slew 0.6507..1.5 ns), and stopped at the budget with 1142 of 1152 points used.
-Its grids are 7x7 to 9x9. buf_2 keeps the kit's grid.
+transition that its tables hold, against the same bound, in place of each crossing. On the kit's
+plain netlists and 7x7 grids `signoff` found nand2_1 A->Y fall between points 5.8 % from ngspice
+(72.9 ps against 77.43 ps at 466.5 ps and 2.392 fF), so the support cells are refined apart from
+the central cells, with a budget of their own of 64 points a table. On the extracted netlists
+`alcurve refine --jobs 3 --cell inv_1 --cell nand2_1 --cell nor2_1 --cell xor2_1 --cell buf_2`
+(2026-12-21) refined the four support cells and buf_2 from the kit's grids, with 1280 points
+over their 20 edges. Its first round of 1680 runs found 48 of 120 intervals over half the
+bound (worst 1.85, the delay of nor2_1 B->Y fall, slew 0.6507..1.5 ns) and split 19 of them.
+The second round of 844 runs left 31 of 139 intervals over half the bound, the worst at 0.66
+(nor2_1 B->Y fall, slew 0.1225..0.2823 ns), and stopped at the budget with 1274 of 1280 points
+used. The table gives each arc's grid and its worst interval left as a share of the bound.
+
+| cell | arc | grid | worst left |
+|---|---|---|---|
+| inv_1 | A->Y | 9x11 | 0.63 |
+| nand2_1 | A->Y | 9x8 | 0.63 |
+| nand2_1 | B->Y | 9x7 | 0.63 |
+| nor2_1 | A->Y | 9x7 | 0.61 |
+| nor2_1 | B->Y | 9x9 | 0.66 |
+| xor2_1 | A->X when !B | 7x7 | 0.60 |
+| xor2_1 | A->X when B | 8x7 | 0.64 |
+| xor2_1 | B->X when !A | 7x7 | 0.57 |
+| xor2_1 | B->X when A | 8x7 | 0.66 |
+| buf_2 | A->X | 7x7 | 0.62 |
+
+buf_2 keeps the kit's indices only because the budget ran out before its worst interval,
+0.62 of the bound, was reached. The NLDM-only cells have no unseen points. The arc checks of
+`signoff` hold them, and in run C1 of the CI budget (commit 1f1c0d9) their worst error there
+was +3.43 % (nor2_1 B->Y fall, the transition between grid points).
 
 Each ECSM waveform is played back in ngspice against the transistor netlist, because neither
 OpenSTA nor Yosys reads it. `alcurve check playback` runs one session a cell over every grid
@@ -632,34 +652,35 @@ States whose delays nearly tie can differ by a third in transition, so a transit
 the slowest state would jump where that state changes. On dfrtp_4's clear into 1.6 fF, CLK high
 is slowest up to a slew of about 0.47 ns and D low beyond it, and at 0.4665 ns the two give
 432.1 ps and 430.8 ps of delay but 32.2 ps and 42.7 ps of transition (the four states at five
-slews and two loads, cut from the deck of `alcurve refine` and run with ngspice on 2026-12-20). Under the earlier rule, which
+slews and two loads, cut from the deck of `alcurve refine` and run with ngspice on the kit's
+plain netlists on 2026-12-20). Under the earlier rule, which
 took the transition from the slowest state too, `alcurve refine` found that interval 6.03 times
 the bound and split it again each round without closing it. Note that the ECSM waveform of a
 folded point stays the slowest state's, so near such a change its time between the slew
-thresholds can be shorter than the written transition. In the raw results of the `alcurve sim`
-run of 2026-12-20 the largest gap is 10.46 ps (dfrtp_4 RESET_B->Q fall at 0.4665 ns and 1.6 fF,
-32.26 ps against 42.72 ps), then 2.93 ps on dlclkp_1 CLK->GCLK fall; sdfxtp_1's states differ
-by 0.01 ps at most. The raw results keep each state's delay at every point, the
+thresholds can be shorter than the written transition. In the raw results of run C1 of the CI
+budget (commit 1f1c0d9) the largest gap is 31.42 ps (dfrtp_4 RESET_B->Q fall at 1.5 ns and
+5.17 fF, 63.61 ps against 95.03 ps), then 0.17 ps on dlclkp_1 CLK->GCLK fall, and sdfxtp_1's
+gaps are 0.03 ps at most. The raw results keep each state's delay at every point, the
 state chosen at each point, the widest transition trip and the largest spread between states
 at a point, and the log of `alcurve sim` prints how often each state was the slowest.
 `alcurve direct`, `alcurve refine` and `alcurve check tmax` run every state at their own points
 and fold them in the same way. Raw results carry a key, a hash of the netlist, the deck, the
 grids and the fold rule, as the direct runs do.
 
-Each point's transient runs with a step bound TMAX of 1 ps plus a 40th of the output's
-expected 10-90 % time (2.2 times the drive estimate times the load), at most 10 ps.
-`alcurve check tmax` proves the numerical error. It runs the fastest and the slowest point
-of every arc (first slew and load, last slew and load) again at half TMAX and judges every
-crossing that the raw results hold, which is the whole ladder for a cell with ECSM and the header's
-thresholds for an NLDM-only cell. A crossing's share is its move over a tenth of the ECSM
-bound at its half-TMAX time, and no share may exceed 0.5, because the step bound may grow
-only while its error stays within half of what the unseen-point proof allows it. Without
-`--cell` the command runs a fixed sample that holds every arc class: dfrtp_4 (flop and
-clear), dlxtn_1 (latch-d and latch-enable), dlclkp_1 (clock-gate) and xor2_1 (combinational,
-NLDM only). A cell whose raw results are missing, or were made by another deck, fails. A
-cap of 20 ps failed the earlier form of this proof, in which a share of 1 passed (2.4 ps
-at the first crossing of CLK->Q fall at slew 1.5 ns and 0.551 pF, against 2.2 ps allowed;
-`alcurve check tmax --cell sky130_fd_sc_hd__dfrtp_4`, 2026-12-19), so the cap is 10 ps.
+Each point's transient runs with a step bound TMAX of 1 ps plus a 40th of the output's expected
+10-90 % time (2.2 times the drive estimate times the load), at most 10 ps. `alcurve check tmax`
+proves the numerical error. It runs the fastest and the slowest point of every arc (first slew
+and load, last slew and load) again at half TMAX and judges every crossing that the raw results
+hold, which is the whole ladder for a cell with ECSM and the header's thresholds for an
+NLDM-only cell. A crossing's share is its move over a tenth of the ECSM bound at its half-TMAX
+time, and no share may exceed 0.5, because the step bound may grow only while its error stays
+within half of what the unseen-point proof allows it. Without `--cell` the command runs a fixed
+sample that holds every arc class: dfrtp_4 (flop and clear), dlxtn_1 (latch-d and latch-enable),
+dlclkp_1 (clock-gate) and xor2_1 (combinational, NLDM only). A cell whose raw results are
+missing, or were made by another deck, fails. On the kit's plain netlists a cap of 20 ps failed
+the earlier form of this proof, in which a share of 1 passed (2.4 ps at the first crossing of
+CLK->Q fall at slew 1.5 ns and 0.551 pF, against 2.2 ps allowed; `alcurve check tmax --cell
+sky130_fd_sc_hd__dfrtp_4`, 2026-12-19), so the cap is 10 ps.
 
 A proof whose bound is k times the unseen-point bound runs its points at k times the rule's
 step bound below the same cap, and at most at twice it. Playback is the one such proof
@@ -668,35 +689,37 @@ back the fastest and the slowest grid point of every ECSM edge of its sample aga
 of the playback step, cap included, and holds the transistor path and the played-back path
 to half of a tenth of the playback bound against the rows of `alcurve check playback`.
 
-On commit e78bbab, `alcurve check tmax --jobs 2` (2026-12-21) judged the raw results that
-`alcurve sim --jobs 2` had made of the four cells the same day on commit 24dad8f, under
-the key of the same decks. All 17 edges passed, and the largest share is 0.32. The table
-gives the largest share of each class with its point, level and both times.
+In run C1 of the CI budget (commit 1f1c0d9), `alcurve check tmax` passed on all 17 crossing
+edges of its sample and on the 9 played-back edges, and the largest crossing share is 0.241.
+The table gives the largest share of each class with its point, level and both times.
 
 | class | edge | slew (ns) | load (pF) | level (V) | crossing at TMAX (ps) | crossing at half TMAX (ps) | share |
 |---|---|---|---|---|---|---|---|
-| flop | dfrtp_4 CLK->Q rise | 1.5 | 0.551157 | 0.090 | 461.743 | 461.441 | 0.131 |
-| clear | dfrtp_4 RESET_B->Q fall | 1.5 | 0.551157 | 1.710 | 932.879 | 933.316 | 0.094 |
-| latch-d | dlxtn_1 D->Q rise | 1.5 | 0.162058 | 0.036 | 286.501 | 286.096 | 0.283 |
-| latch-enable | dlxtn_1 GATE_N->Q rise | 1.5 | 0.162058 | 0.036 | 607.231 | 606.741 | 0.162 |
-| clock-gate | dlclkp_1 CLK->GCLK fall | 0.01 | 0.0005 | 1.710 | 54.633 | 54.720 | 0.318 |
-| combinational | xor2_1 B->X fall when A | 0.01 | 0.0005 | 1.440 | 13.869 | 13.919 | 0.250 |
+| flop | dfrtp_4 CLK->Q fall | 1.5 | 0.551157 | 1.620 | 843.976 | 843.634 | 0.081 |
+| clear | dfrtp_4 RESET_B->Q fall | 1.5 | 0.551157 | 1.764 | 959.854 | 960.129 | 0.057 |
+| latch-d | dlxtn_1 D->Q rise | 1.5 | 0.162058 | 0.036 | 439.039 | 438.640 | 0.182 |
+| latch-enable | dlxtn_1 GATE_N->Q rise | 1.5 | 0.162058 | 0.036 | 858.605 | 857.963 | 0.150 |
+| clock-gate | dlclkp_1 CLK->GCLK fall | 0.01 | 0.0005 | 1.764 | 75.049 | 75.124 | 0.200 |
+| combinational | xor2_1 B->X fall when A | 0.01 | 0.0005 | 1.440 | 17.723 | 17.771 | 0.241 |
 
-The rule has little room left. In decks of the same four cells at their extreme points, made
-by the deck generator with the rule's three numbers scaled (scratch runs of 2026-12-21 on
-commit 24dad8f, not committed), the largest share at 1.5 times TMAX against a run at 0.75
-times was 0.92 on dlclkp_1 CLK->GCLK fall and 0.54 on xor2_1 A->X fall when B, both at the
-fastest point, so the rule itself stays as it is.
+On the kit's plain netlists the rule had little room left. In decks of the same four cells at
+their extreme points, made by the deck generator with the rule's three numbers scaled (scratch
+runs of 2026-12-21 on commit 24dad8f, not committed), the largest share at 1.5 times TMAX
+against a run at 0.75 times was 0.92 on dlclkp_1 CLK->GCLK fall and 0.54 on xor2_1 A->X fall
+when B, both at the fastest point, so the rule itself stays as it is. This trial has not been
+repeated on the extracted netlists.
 
-On commit 8d1c040, `alcurve check playback --jobs 2` and then `alcurve check tmax --jobs 2`
-(2026-12-21) ran on a copy of the build folder of a CI run of 24dad8f. Every played-back
-edge passed, and the largest share is 0.111 (dlclkp_1 CLK->GCLK fall at the fastest point,
-153.090 ps against 153.260 ps on the transistor path). The extreme points are not where the
-playback step moves a path most. Over all 892 points, the rows of that run against the rows
-of the CI run of 24dad8f (the old step, half of the new one below the cap) moved by at most
-0.431 of a tenth of the playback bound, on the transistor path of dlclkp_1 CLK->GCLK fall at
-0.0230506 ns and 8.74 fF, whose error went from +0.56 % to +1.01 %. The worst error of any
-point went from +1.34 % to +1.51 % (dlclkp_1 CLK->GCLK rise at 0.01 ns and 1.30 fF).
+The largest share of the played-back edges in run C1 is 0.078 (dlclkp_1 CLK->GCLK fall at the
+fastest point, 217.080 ps against 217.250 ps on the transistor path). `alcurve check playback`
+passed on all 893 points of the 17 ECSM edges, and the worst error is +1.57 % (dlclkp_1
+CLK->GCLK rise at 0.01 ns and 1.30 fF, buf_2 driven alone). The extreme points are not where
+the playback step moves a path most. On the kit's plain netlists, the rows of `alcurve check
+playback` on commit 8d1c040 (2026-12-21, on a copy of the build folder of a CI run of 24dad8f)
+against the rows of that CI run (the old step, half of the new one below the cap) moved by at
+most 0.431 of a tenth of the playback bound over all 892 points, on the transistor path of
+dlclkp_1 CLK->GCLK fall at 0.0230506 ns and 8.74 fF, whose error went from +0.56 % to +1.01 %.
+The worst error of any point went from +1.34 % to +1.51 % (dlclkp_1 CLK->GCLK rise at 0.01 ns
+and 1.30 fF).
 
 Errors are reported for each arc class. The class of an arc comes from the written library.
 An arc of timing_type rising_edge or falling_edge in a cell with an ff group is a `flop` arc;
@@ -734,25 +757,43 @@ value (an error at the bound is within), and each NLDM edge that misses is named
 largest error against the bound, with the table it came from. In the text report,
 the rows of each class and source run from the first non-empty bin to the last.
 
-Pin capacitance is the charge that the pin's source delivers over a 100 ps ramp, divided by
-VDD, rise and fall apart, with the cell in a state where the pin switches no output. Each input
-is taken in every stored state that its cell file lists, once with each other clock pin of the
-cell at 0 and once at 1. Where the listed state leaves the clock at the other level, one more
-phase sets it, and equal states are run once. A clock's own level is the ramp, so a cell's only
-clock is taken in its listed states alone. A clock level at which the pin's ramp would move an
-output by the cell's logic is left out in the cell file (`skip_clock_levels`), with a one-line
+The reference comparison of `signoff` gates the library on its kit median, the median of
+|own - kit| / |kit| over every table entry, which must not exceed 10 %. In run C1 of the CI
+budget (commit 1f1c0d9), on the extracted netlists, `signoff` gave SIGNOFF PASS with a kit
+median of 6.644 % over 4334 entries, nor2_1 furthest from the kit at 9.36 %, 243 of 243 arcs
+and 6 of 6 faults. The table gives the kit median of each arc class from the reference rows of
+`alcurve histo` in the same run, and that of the whole library from `signoff` (its signed
+median from the same rows of `build/check/histo_tt.csv`).
+
+| arc class | entries | median of \|error\| | signed median |
+|---|---|---|---|
+| flop | 980 | 4.220 % | +3.300 % |
+| clear | 162 | 2.063 % | +0.719 % |
+| latch-d | 196 | 6.811 % | +6.811 % |
+| latch-enable | 196 | 9.210 % | +9.210 % |
+| clock-gate | 252 | 3.336 % | +2.077 % |
+| combinational | 2548 | 8.844 % | +8.437 % |
+| library | 4334 | 6.644 % | +6.164 % |
+
+Pin capacitance is the charge that the pin's source delivers over a 100 ps ramp, divided by VDD,
+rise and fall apart, with the cell in a state where the pin switches no output. Each input is
+taken in every stored state that its cell file lists, once with each other clock pin of the cell
+at 0 and once at 1. Where the listed state leaves the clock at the other level, one more phase
+sets it, and equal states are run once. A clock's own level is the ramp, so a cell's only clock
+is taken in its listed states alone. A clock level at which the pin's ramp would move an output
+by the cell's logic is left out in the cell file (`skip_clock_levels`), with a one-line
 `skip_reason`. The only such level is GATE_N low for D of dlxtn_1, where the latch is
 transparent. No state is left out on a simulation result, and a run fails where an output,
 sampled before the rise, before the fall and after it, moves by more than 1 % of VDD. An input
-of a gate is also taken where the other inputs let it switch the output (`follow_states`, nand2_1
-and nor2_1), with the output unloaded and left to follow. The gate-drain charge of the switching
-output then adds in, so these states give the larger figure: in the `alcurve sim` run of
-2026-12-20 nand2_1 A took 1.443 fF with B low and 2.056 fF with B high, and nor2_1 B 1.289 fF
-with A high and 2.055 fF with A low. inv_1, buf_2 and xor2_1 have no state in which the output
-holds, so their inputs are taken with the output following alone. The state
-with the largest mean of rise and fall is written, its `rise_capacitance` and
-`fall_capacitance` with it, and every state stays in the raw results with the phases that set
-it. The states in which the output holds are also those of the pin's no-output energy.
+of a gate is also taken where the other inputs let it switch the output (`follow_states`,
+nand2_1 and nor2_1), with the output unloaded and left to follow. The gate-drain charge of the
+switching output then adds in, so these states give the larger figure. In run C1 of the CI
+budget (commit 1f1c0d9) nand2_1 A took 1.792 fF with B low and 2.483 fF with B high, and nor2_1
+B 1.649 fF with A high and 2.500 fF with A low. inv_1, buf_2 and xor2_1 have no state in which
+the output holds, so their inputs are taken with the output following alone. The state with the
+largest mean of rise and fall is written, its `rise_capacitance` and `fall_capacitance` with it,
+and every state stays in the raw results with the phases that set it. The states in which the
+output holds are also those of the pin's no-output energy.
 
 Energy comes from the same runs as the timing tables. At every point the VPWR current is
 integrated from the start of the event's ramp to the end of its window, so that the supply
@@ -766,12 +807,21 @@ cell file's `quiet_ns`. A point fails, naming cell, arc, edge, slew and load, wh
 leaves its band after that latest end, or where the current at rest lies more than 0.1 µA from
 the VPWR current of the leakage run of the state the event ends in. From the window's end to the
 end of the run the current therefore stays within 0.2 µA (`QUIET_AMPS` in the deck) of the
-state's leakage. The flops' internal tails decay in about 0.1 ns, so a window leaves out about
-0.2 µA x 1.8 V x 0.1 ns, 0.04 fJ, at most. The two time constants are there because a rising
-output at the largest loads still draws 0.2 to 0.4 µA where it enters its band. `quiet_ns` is
-0.3 ns for dfrtp_4, dfxbp_2 and dlclkp_1, whose current was still outside its band where one
-of their windows ended without it, and 0.6 ns for edfxtp_1 and sdfxtp_1, which still drew 0.10 and 0.16 µA
-0.8 ns after a fall of D with DE high and of SCD with SCE high. The other cells need none.
+state's leakage. On the kit's plain netlists the flops' internal tails decayed in about 0.1 ns,
+so a window left out about 0.2 µA x 1.8 V x 0.1 ns, 0.04 fJ, at most, and a rising output at
+the largest loads still drew 0.2 to 0.4 µA where it entered its band, which is why the two time
+constants are there. The extracted netlists' tails are longer. `quiet_ns` is set for the six
+cells of the table below, and each cell file names the event that set it. The other cells need
+none.
+
+| cell | `quiet_ns` (ns) | on the kit's plain netlists (ns) |
+|---|---|---|
+| dfrtp_4 | 0.6 | 0.3 |
+| dfxbp_2 | 0.3 | 0.3 |
+| dlclkp_1 | 0.6 | 0.3 |
+| dlxtn_1 | 0.3 | none |
+| edfxtp_1 | 1.0 | 0.6 |
+| sdfxtp_1 | 1.0 | 0.6 |
 
 An output switches where it moves by more than half of VDD between the start of the event and
 t1, and a point fails where one does not lie within its band where the window ends, or settles
@@ -780,13 +830,18 @@ over the window (the VPWR current of the state before the event, from the leakag
 less C_load x VDD x v_out at the window's end for each output that rose. That term is the charge
 delivered into the load so far, so what a load still lacks at the window's end is not taken off
 as well. A falling output discharges its load into VGND, so nothing is taken off for it.
+`energy::falling_output_carries_no_load_term` holds the supply energy of every fall at the
+largest load, less the load term of any output that rose, under a tenth of C_load x VDD².
+dlclkp_1 CLK->GCLK fall is listed as a miss with its reason. In the raw results of run C1 of
+the CI budget (commit 1f1c0d9) it draws 0.099 to 0.102 of C_load x VDD² at 152.9 fF (49 to
+50 fJ at every slew, against 29 fJ on the kit's plain netlist).
 Nothing is read from the kit's power tables.
 
-The quiet window raised every internal energy of the library. The table gives the datasheet's
-internal energies at its reference point (100 ps, 5.32 fF) before the change, in run R of the CI
-budget (commit a78c695), and after it, in run U (commit c05628c), for the arcs that moved by more
-than 5 %. The other entries rose by 0.9 to 3.4 %, and the supply energies, average powers and
-products rose with them.
+On the kit's plain netlists the quiet window raised every internal energy of the library. The
+table gives the datasheet's internal energies at its reference point of that library (100 ps,
+5.32 fF) before the change, in run R of the CI budget (commit a78c695), and after it, in run U
+(commit c05628c), for the arcs that moved by more than 5 %. The other entries rose by 0.9 to
+3.4 %, and the supply energies, average powers and products rose with them.
 
 | arc | E_int,rise before (fJ) | after (fJ) | E_int,fall before (fJ) | after (fJ) |
 |---|---|---|---|---|
@@ -801,7 +856,8 @@ products rose with them.
 | dlclkp_1 CLK->GCLK | 6.57 | 6.64 (+1.1 %) | 6.52 | 6.95 (+6.6 %) |
 
 dfrtp_4's capture into Q low and its clear moved most. In a point of the capture cut from its
-grid deck and run to 6 ns after the event (slew 0.1225 ns, 5.17 fF, 2026-12-21), VPWR delivered
+grid deck on the kit's plain netlist and run to 6 ns after the event (slew 0.1225 ns, 5.17 fF,
+2026-12-21), VPWR delivered
 12.63 fC until Q entered its band and 17.43 fC until the cell was quiet, 0.6 ns later.
 
 Each input also runs its events that move no output, in the cell's session: a rise, then a
