@@ -9,11 +9,12 @@ use clap::{Parser, Subcommand};
 
 use alcurve::data::axis::same;
 use alcurve::data::cells::{self, CellDesc};
+use alcurve::data::header::Header;
 use alcurve::data::ladder;
 use alcurve::data::raw::{RawCell, SideStates};
 use alcurve::extract;
 use alcurve::kit::{self, Kit};
-use alcurve::liberty::header::{Header, Reading};
+use alcurve::liberty::header::Reading;
 use alcurve::liberty::parse::parse_liberty;
 use alcurve::liberty::read::read_library;
 use alcurve::library::assemble;

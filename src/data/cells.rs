@@ -8,9 +8,9 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 
+use crate::data::header::{ArcGrid, Header};
 use crate::data::logic::{self, Expr};
 use crate::data::model::{Ff, Latch, Statetable};
-use crate::liberty::header::{ArcGrid, Header};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Deserialize)]
 #[serde(rename_all = "lowercase")]

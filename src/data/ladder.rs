@@ -2,7 +2,7 @@
 // ladder.rs: output threshold ladder for crossing times
 // ---------------------------------------------------------------------------
 
-use crate::liberty::header::Header;
+use crate::data::header::Header;
 
 /// Fixed levels, fractions of VDD, ascending.
 pub const LADDER: [f64; 13] = [

@@ -4,6 +4,8 @@
 
 pub mod axis;
 pub mod cells;
+pub mod classes;
+pub mod header;
 pub mod interp;
 pub mod ladder;
 pub mod logic;

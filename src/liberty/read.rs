@@ -13,8 +13,9 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 
+use crate::data::header::Unit;
 use crate::data::model::{Cell, Direction, Ff, Latch, Library, Pin, PinCapacitance, Statetable, Table, Timing};
-use crate::liberty::header::{Unit, capacitive_load_unit, time_unit};
+use crate::liberty::header::{capacitive_load_unit, time_unit};
 use crate::liberty::parse::{Group, Item, numbers, parse_liberty};
 
 /// A written library: its units and cells, tables in library units.

@@ -5,9 +5,9 @@
 use anyhow::{Result, bail};
 
 use crate::data::cells::CellDesc;
+use crate::data::header::Header;
 use crate::data::model::{Cell, Library};
 use crate::data::raw::RawCell;
-use crate::liberty::header::Header;
 use crate::library::tables;
 use crate::project::{self, PendingRow};
 

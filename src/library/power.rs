@@ -7,8 +7,8 @@ use std::collections::BTreeMap;
 use anyhow::{Context, Result, bail};
 
 use crate::data::axis;
+use crate::data::header::Header;
 use crate::data::raw::{InputEnergy, OutputLevels, Point, RawCell};
-use crate::liberty::header::Header;
 pub use crate::simulation::measure::check_rest;
 
 /// Levels of every pin of a settled state, inputs and outputs.

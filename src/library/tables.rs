@@ -7,11 +7,11 @@ use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 
 use crate::data::cells::{CellDesc, EdgeDesc, Sense};
+use crate::data::header::Header;
 use crate::data::ladder;
 use crate::data::model::{Cell, Direction, EcsmWaveform, InternalPower, LeakagePower, Pin, PinCapacitance, Table, TestCell, Timing};
 use crate::data::raw::{EdgeResult, LeakageState, PinCap, RawCell};
 use crate::library::power::{self, InputGroup, Leakage};
-use crate::liberty::header::Header;
 
 /// The NLDM figures of one edge, in library time units.
 pub struct EdgeTables {

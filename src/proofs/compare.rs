@@ -10,7 +10,8 @@ use anyhow::{Context, Result, bail};
 
 use crate::data::axis::same;
 use crate::data::cells::Sense;
-use crate::liberty::header::{Unit, time_unit};
+use crate::data::header::Unit;
+use crate::liberty::header::time_unit;
 use crate::liberty::parse::{Group, parse_liberty};
 use crate::proofs::ecsm::{self, EdgeEcsm};
 use crate::proofs::histo;

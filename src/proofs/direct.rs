@@ -10,8 +10,8 @@ use serde::{Deserialize, Serialize};
 
 use crate::data::axis::{on_axis, round_significant};
 use crate::data::cells::CellDesc;
+use crate::data::header::ArcGrid;
 use crate::data::raw::EdgeResult;
-use crate::liberty::header::ArcGrid;
 use crate::simulation::deck::hash;
 
 /// An off-grid coordinate keeps this share of its interval from every grid

@@ -8,9 +8,9 @@ use anyhow::{Context, Result, bail};
 
 use crate::data::axis;
 use crate::data::cells::{CellDesc, Sense};
+use crate::data::header::ArcGrid;
 use crate::data::interp;
 use crate::data::raw::{EdgeResult, OutputLevels, Point};
-use crate::liberty::header::ArcGrid;
 use crate::liberty::parse::{Group, numbers};
 use crate::simulation::deck;
 

@@ -696,7 +696,7 @@ pub struct Inputs<'a> {
     pub subcircuits: BTreeMap<String, Subcircuit>,
 }
 
-fn levels_of(header: &crate::liberty::header::Header) -> Levels {
+fn levels_of(header: &crate::data::header::Header) -> Levels {
     let t = &header.thresholds;
     let vdd = header.vdd();
     Levels {
@@ -895,7 +895,7 @@ fn sta_rows(inputs: &Inputs, design: &str, time_unit: f64, occurrences: &[Occurr
 /// The flop that drives the first output port, each output edge timed from
 /// its CLK pin and held against its table at the pin's measured slew and
 /// the load of its fanout as the SDF writer sums it.
-fn stages(run: &Run, waves: &Waves, flops: &[Flop], netlist: &Netlist, written: &Written, environment: Environment, header: &crate::liberty::header::Header) -> Result<Vec<Stage>> {
+fn stages(run: &Run, waves: &Waves, flops: &[Flop], netlist: &Netlist, written: &Written, environment: Environment, header: &crate::data::header::Header) -> Result<Vec<Stage>> {
     let levels = levels_of(header);
     let timed = sdf::time(netlist, written, environment)?;
     let flop = netlist

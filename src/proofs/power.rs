@@ -9,9 +9,9 @@ use std::process::Command;
 
 use anyhow::{Context, Result, bail};
 
+use crate::data::header::Header;
 use crate::data::netlist::Netlist;
 use crate::kit::{self, Kit, Subcircuit};
-use crate::liberty::header::Header;
 use crate::liberty::read::Written;
 use crate::proofs::icarus;
 use crate::proofs::paths::{self, Stimulus};

@@ -9,10 +9,10 @@ use anyhow::{Context, Result, bail};
 use serde::Serialize;
 
 use crate::data::cells::CellDesc;
+use crate::data::header::{ArcGrid, Header};
 use crate::data::ladder;
 use crate::data::raw::Point;
 use crate::kit::{self, Corner, Kit};
-use crate::liberty::header::{ArcGrid, Header};
 use crate::project::Settings;
 use crate::simulation::deck::{self, Setup};
 use crate::simulation::measure;

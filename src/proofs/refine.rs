@@ -12,10 +12,11 @@ use serde::{Deserialize, Serialize};
 
 use crate::data::axis::{on_axis, round_significant, same};
 use crate::data::cells::{CellDesc, Sense};
+use crate::data::header::{ArcGrid, Header};
 use crate::data::interp;
 use crate::data::ladder;
 use crate::data::raw::RawCell;
-use crate::liberty::header::{ArcGrid, Header, Reading};
+use crate::liberty::header::Reading;
 use crate::proofs::ecsm::Comparison;
 use crate::proofs::nldm;
 use crate::simulation::deck::{self, Sample, Setup};

@@ -7,8 +7,8 @@ use std::collections::BTreeMap;
 use anyhow::{Context, Result, bail};
 
 use crate::data::axis::same;
+use crate::data::header::ArcGrid;
 use crate::data::raw::{EdgeResult, Point, RawCell};
-use crate::liberty::header::ArcGrid;
 use crate::proofs::ecsm::Comparison;
 use crate::proofs::playback::{self, Row};
 
@@ -204,7 +204,7 @@ pub fn playback_line(run: &Row, half: &Row, share: f64) -> String {
 mod tests {
     use super::*;
     use crate::data::cells::CellDesc;
-    use crate::proofs::histo::{self, ArcClass};
+    use crate::data::classes::{self, ArcClass};
 
     const FASTEST: (f64, f64) = (0.01, 0.0005);
     const SLOWEST: (f64, f64) = (1.5, 0.5);
@@ -329,14 +329,14 @@ mod tests {
             let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{name}.toml"));
             let cell = CellDesc::from_file(&path).unwrap();
             let other = cell.statetable.as_ref().map(|_| "statetable");
-            let kind = histo::kind(cell.ff.is_some(), cell.latch.is_some(), cell.clock_gating_integrated_cell.is_some(), other).unwrap();
+            let kind = classes::kind(cell.ff.is_some(), cell.latch.is_some(), cell.clock_gating_integrated_cell.is_some(), other).unwrap();
             for arc in &cell.arcs {
-                found.push(histo::class_of(kind, &arc.timing_type).unwrap_or_else(|| panic!("{name} {}: no class", arc.name())));
+                found.push(classes::class_of(kind, &arc.timing_type).unwrap_or_else(|| panic!("{name} {}: no class", arc.name())));
             }
         }
         found.sort();
         found.dedup();
-        let six: Vec<ArcClass> = histo::CLASSES.into_iter().filter(|c| *c != ArcClass::Path).collect();
+        let six: Vec<ArcClass> = classes::CLASSES.into_iter().filter(|c| *c != ArcClass::Path).collect();
         assert_eq!(found, six);
     }
 }

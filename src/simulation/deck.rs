@@ -8,14 +8,14 @@ use std::fmt::Write as _;
 use anyhow::{Context, Result, bail};
 
 use crate::data::cells::{CellDesc, EdgeDesc, PinCapDesc, Sense};
+use crate::data::header::{ArcGrid, Header};
 use crate::data::ladder;
-use crate::liberty::header::{ArcGrid, Header};
-use crate::simulation::leakage::{self, LeakageRun};
 
 pub const CELL_TEMPLATE: &str = include_str!("../../templates/cell.sp");
 pub const EDGE_TEMPLATE: &str = include_str!("../../templates/edge.sp");
 pub const PINCAP_TEMPLATE: &str = include_str!("../../templates/pincap.sp");
 pub const INPUT_TEMPLATE: &str = include_str!("../../templates/input_energy.sp");
+pub const LEAKAGE_TEMPLATE: &str = include_str!("../../templates/leakage.sp");
 
 // init phases and their fast edges
 pub const PHASE_SECONDS: f64 = 0.4e-9;
@@ -62,6 +62,20 @@ pub const INPUT_TMAX_SECONDS: f64 = 2e-12;
 // pin capacitance ramp and charge window
 pub const PINCAP_RAMP_SECONDS: f64 = 100e-12;
 pub const PINCAP_WINDOW_SECONDS: f64 = 0.6e-9;
+
+// leakage settling, averaging window and step bound after the last phase.
+// Nodes between two off transistors of a stack charge through leakage alone
+// and take some hundred microseconds to come to rest; until then their
+// charging current is part of the supply current.
+pub const LEAKAGE_SETTLE_SECONDS: f64 = 1e-3;
+pub const LEAKAGE_WINDOW_SECONDS: f64 = 1e-3;
+pub const LEAKAGE_TMAX_SECONDS: f64 = 10e-6;
+
+// ngspice puts gmin across every junction. At its default of 1e-12 S a
+// reverse-biased junction carries 1.8 pA, about what a whole flop leaks, so
+// the leakage runs lower it and give the session its own value back after each.
+pub const LEAKAGE_GMIN: f64 = 1e-18;
+const NGSPICE_GMIN: &str = "1e-12";
 
 /// What the deck needs from outside the cell description.
 pub struct Setup<'a> {
@@ -494,6 +508,141 @@ fn input_block(setup: &Setup, cell: &CellDesc, run: &InputRun) -> Result<String>
     fill(INPUT_TEMPLATE, &values)
 }
 
+/// When the supply currents of a leakage run are averaged, from the last phase.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct LeakageWindow {
+    pub settle: f64,
+    pub window: f64,
+    pub tmax: f64,
+}
+
+impl LeakageWindow {
+    pub const STANDARD: LeakageWindow =
+        LeakageWindow { settle: LEAKAGE_SETTLE_SECONDS, window: LEAKAGE_WINDOW_SECONDS, tmax: LEAKAGE_TMAX_SECONDS };
+}
+
+/// One leakage run: a stored recipe, then every input set to its vector.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LeakageRun {
+    /// the run's number, echoed as `state`
+    pub state: usize,
+    /// the stored recipe's number in the cell file
+    pub store: usize,
+    /// every input's level, in the cell's order
+    pub vector: Vec<(String, u8)>,
+    pub outputs: Vec<String>,
+    pub phases: Vec<BTreeMap<String, u8>>,
+}
+
+impl LeakageRun {
+    pub(crate) fn label(&self, cell: &str) -> String {
+        let vector = self.vector.iter().map(|(pin, level)| format!("{pin}={level}")).collect::<Vec<_>>().join(" ");
+        format!("{cell} leakage state {} (store {}, {vector})", self.state, self.store)
+    }
+}
+
+/// Every stored recipe times every input vector. Vectors count up in
+/// binary over the cell's inputs, the first input the most significant.
+pub fn leakage_runs(cell: &CellDesc) -> Result<Vec<LeakageRun>> {
+    let Some(leakage) = &cell.leakage else { return Ok(Vec::new()) };
+    let count = cell.inputs.len();
+    let mut runs = Vec::new();
+    for (store, recipe) in leakage.store.iter().enumerate() {
+        for code in 0..1usize << count {
+            let vector: Vec<(String, u8)> =
+                cell.inputs.iter().enumerate().map(|(k, pin)| (pin.clone(), ((code >> (count - 1 - k)) & 1) as u8)).collect();
+            let mut phases = recipe.clone();
+            for pin in &leakage.order {
+                let level = vector
+                    .iter()
+                    .find(|(p, _)| p == pin)
+                    .map(|(_, l)| *l)
+                    .with_context(|| format!("{} leakage: order names {pin}, not an input", cell.cell))?;
+                phases.push(BTreeMap::from([(pin.clone(), level)]));
+            }
+            runs.push(LeakageRun { state: runs.len(), store, vector, outputs: cell.outputs.clone(), phases });
+        }
+    }
+    Ok(runs)
+}
+
+/// gmin of the session's own options, else ngspice's default.
+fn session_gmin(options: &str) -> String {
+    options
+        .split_whitespace()
+        .find_map(|word| word.to_ascii_lowercase().strip_prefix("gmin=").map(str::to_string))
+        .unwrap_or_else(|| NGSPICE_GMIN.to_string())
+}
+
+fn leakage_block(setup: &Setup, cell: &CellDesc, run: &LeakageRun, window: &LeakageWindow) -> Result<String> {
+    let vdd = setup.header.vdd();
+    for supply in ["VPWR", "VPB"] {
+        if !setup.ports.iter().any(|p| p == supply) {
+            bail!("{}: the subcircuit has no {supply} port", run.label(&cell.cell));
+        }
+    }
+    if !(window.settle > 0.0 && window.window > 0.0 && window.tmax > 0.0) {
+        bail!("{}: settle, window and step bound must be above zero", run.label(&cell.cell));
+    }
+    let from = run.phases.len() as f64 * PHASE_SECONDS + window.settle;
+    let to = from + window.window;
+
+    let mut alters = String::new();
+    for input in &cell.inputs {
+        let (points, _) = phase_points(input, &run.phases, vdd)?;
+        writeln!(alters, "alter @v{}[pwl] = [ {} ]", net(input), pwl(&points))?;
+    }
+
+    // every pin at the window's end, inputs then outputs
+    let mut levels = String::new();
+    let mut fields = Vec::new();
+    let pins = run.vector.iter().map(|(pin, _)| pin).chain(run.outputs.iter());
+    for (k, pin) in pins.enumerate() {
+        writeln!(levels, "meas tran v{k} find v({}) at={}", net(pin), seconds(to))?;
+        fields.push(format!("{pin}=$&v{k}"));
+    }
+
+    let mut values: BTreeMap<&str, String> = BTreeMap::new();
+    values.insert("cell", cell.cell.clone());
+    values.insert("state", run.state.to_string());
+    values.insert("phases", phases_text(&run.phases));
+    values.insert("zero_loads", zero_loads(cell));
+    values.insert("alters", alters.trim_end().to_string());
+    values.insert("gmin", format!("{LEAKAGE_GMIN:e}"));
+    values.insert("session_gmin", session_gmin(&setup.options));
+    values.insert("tstop", seconds(to + 1e-9));
+    values.insert("tmax", seconds(window.tmax));
+    values.insert("from", seconds(from));
+    values.insert("to", seconds(to));
+    values.insert("levels", levels.trim_end().to_string());
+    values.insert("level_fields", fields.join(" "));
+    fill(LEAKAGE_TEMPLATE, &values)
+}
+
+/// Every leakage run of the cell and its deck text, in run order.
+fn leakage_blocks(setup: &Setup, cell: &CellDesc, window: &LeakageWindow) -> Result<(String, Vec<LeakageRun>)> {
+    let runs = leakage_runs(cell)?;
+    let mut text = String::new();
+    for run in &runs {
+        text.push_str(&leakage_block(setup, cell, run, window)?);
+    }
+    Ok((text, runs))
+}
+
+/// A session of the leakage runs alone, for a proof of the window.
+pub fn leakage_deck(setup: &Setup, cell: &CellDesc, window: &LeakageWindow) -> Result<(String, Vec<LeakageRun>)> {
+    let (blocks, runs) = leakage_blocks(setup, cell, window)?;
+    if runs.is_empty() {
+        bail!("{}: the cell file has no [leakage] table", cell.cell);
+    }
+    let title = format!("alcurve {} leakage {}", cell.cell, setup.header.operating_conditions.name);
+    let mut values = head_values(setup, cell, &title)?;
+    let loads = cell.outputs.iter().map(|o| format!("cl_{} {} 0 0", net(o), net(o))).collect::<Vec<_>>().join("\n");
+    values.insert("loads", loads);
+    values.insert("points", blocks.trim_end().to_string());
+    Ok((fill(CELL_TEMPLATE, &values)?, runs))
+}
+
 /// The whole deck of a cell: every arc and edge over its grid, then the pin
 /// capacitance runs, the inputs' no-output events and the leakage runs.
 pub fn cell_deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid]) -> Result<Deck> {
@@ -622,7 +771,7 @@ pub fn deck(setup: &Setup, cell: &CellDesc, grids: &[ArcGrid], sample: &Sample) 
     }
     let mut leakages = Vec::new();
     if matches!(sample, Sample::Grid) {
-        let (text, runs) = leakage::blocks(setup, cell, &leakage::Window::STANDARD)?;
+        let (text, runs) = leakage_blocks(setup, cell, &LeakageWindow::STANDARD)?;
         blocks.push_str(&text);
         leakages = runs;
     }
@@ -694,4 +843,32 @@ pub(crate) fn head_values(setup: &Setup, cell: &CellDesc, title: &str) -> Result
     values.insert("dut", dut);
     values.insert("cell", cell.cell.clone());
     Ok(values)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn kit_cell(name: &str) -> CellDesc {
+        let path = format!("{}/cells/sky130_fd_sc_hd__{name}.toml", env!("CARGO_MANIFEST_DIR"));
+        CellDesc::from_file(std::path::Path::new(&path)).unwrap()
+    }
+
+    #[test]
+    fn buffer_and_latch_runs() {
+        assert_eq!(leakage_runs(&kit_cell("buf_2")).unwrap().len(), 2);
+        assert_eq!(leakage_runs(&kit_cell("dlxtn_1")).unwrap().len(), 8);
+        assert_eq!(leakage_runs(&kit_cell("sdfxtp_1")).unwrap().len(), 32);
+
+        // the latch opens before D moves
+        let run = &leakage_runs(&kit_cell("dlxtn_1")).unwrap()[5];
+        assert_eq!(run.vector, [("D".to_string(), 0), ("GATE_N".to_string(), 1)]);
+        assert_eq!(run.phases[2..], [BTreeMap::from([("GATE_N".to_string(), 1)]), BTreeMap::from([("D".to_string(), 0)])]);
+    }
+
+    #[test]
+    fn gmin_of_the_session() {
+        assert_eq!(session_gmin("method=gear reltol=1e-4"), "1e-12");
+        assert_eq!(session_gmin("method=gear GMIN=1e-13 reltol=1e-4"), "1e-13");
+    }
 }

@@ -7,9 +7,9 @@ use std::fmt::Write as _;
 
 use anyhow::{Context, Result, bail};
 
+use crate::data::header::Header;
 use crate::data::netlist::Netlist;
 use crate::kit::Subcircuit;
-use crate::liberty::header::Header;
 use crate::simulation::deck::{fill, opening_values, seconds};
 
 pub const DESIGN_TEMPLATE: &str = include_str!("../../templates/design.sp");

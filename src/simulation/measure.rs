@@ -8,8 +8,7 @@ use anyhow::{Context, Result, bail};
 use crate::data::cells::Sense;
 use crate::data::raw::{EdgeResult, InputEnergy, InputEvent, OutputLevels, PinCap, Point, RawCell};
 use crate::data::raw::LeakageState;
-use crate::simulation::deck::{EdgeRun, InputRun, PinCapRun, QUIET_AMPS, QUIET_HOLD_SECONDS};
-use crate::simulation::leakage::{self, LeakageRun};
+use crate::simulation::deck::{EdgeRun, InputRun, LeakageRun, PinCapRun, QUIET_AMPS, QUIET_HOLD_SECONDS};
 
 /// A waveform that comes back past a level it crossed by more than this
 /// share of VDD is a glitch; less is solver noise.
@@ -27,6 +26,9 @@ pub const SETTLED_FRACTION: f64 = 0.01;
 /// A switching output at the end of the energy window may lie past its
 /// band by this share of VDD: the measure interpolates between steps.
 pub const BAND_SLACK_FRACTION: f64 = 1e-4;
+
+/// A leakage run's input or output within this share of VDD of a rail is at that rail.
+pub const RAIL_FRACTION: f64 = 0.1;
 
 /// key=value fields of one echoed line; an empty value stays empty
 pub fn fields(line: &str) -> BTreeMap<&str, &str> {
@@ -152,11 +154,11 @@ pub fn read_log(
             }
         } else if let Some(rest) = trimmed.strip_prefix("LEAKAGE ") {
             let f = fields(rest);
-            let at = leakage::line_label(cell, &f, leakages);
+            let at = leakage_label(cell, &f, leakages);
             if !pending_errors.is_empty() {
                 bail!("{at}: ngspice: {}", pending_errors.join(" | "));
             }
-            readings.push(leakage::read_line(&f, &at, vdd, leakages)?);
+            readings.push(read_leakage(&f, &at, vdd, leakages)?);
         } else if trimmed.starts_with("DONE ") {
             done = true;
         } else if is_error_line(trimmed) {
@@ -207,7 +209,7 @@ pub fn read_log(
             bail!("{cell} input energy {} state {}: slews {found:?} in the log, {:?} expected", run.pin, run.state, run.slews);
         }
     }
-    let leakage = leakage::states(cell, leakages, &readings)?;
+    let leakage = leakage_states(cell, leakages, &readings)?;
     if !done {
         bail!("{cell}: the session did not reach its end");
     }
@@ -484,10 +486,104 @@ fn read_pincap(f: &BTreeMap<&str, &str>, at: &str, vdd: f64) -> Result<PinCap> {
     Ok(PinCap { pin, state, rise, fall, phases: Vec::new() })
 }
 
+/// What one LEAKAGE line gave.
+#[derive(Debug, Clone, PartialEq)]
+struct LeakageReading {
+    state: usize,
+    when: String,
+    outputs: BTreeMap<String, f64>,
+    vpwr: f64,
+    vpb: f64,
+}
+
+/// Name of a LEAKAGE line's run, for messages.
+fn leakage_label(cell: &str, f: &BTreeMap<&str, &str>, runs: &[LeakageRun]) -> String {
+    match leakage_run(f, runs) {
+        Some(run) => run.label(cell),
+        None => format!("{cell} leakage state {}", f.get("state").unwrap_or(&"?")),
+    }
+}
+
+fn leakage_run<'a>(f: &BTreeMap<&str, &str>, runs: &'a [LeakageRun]) -> Option<&'a LeakageRun> {
+    let state: usize = f.get("state")?.parse().ok()?;
+    runs.iter().find(|r| r.state == state)
+}
+
+/// `!PIN` or `PIN`
+fn literal(pin: &str, level: u8) -> String {
+    if level == 1 { pin.to_string() } else { format!("!{pin}") }
+}
+
+/// One LEAKAGE line: the supply currents, every input at its vector's rail
+/// and every output at a rail, and the `when` they make.
+fn read_leakage(f: &BTreeMap<&str, &str>, at: &str, vdd: f64, runs: &[LeakageRun]) -> Result<LeakageReading> {
+    let run = leakage_run(f, runs).with_context(|| format!("{at}: not a leakage run of the deck"))?;
+
+    // i(v) is negative while the source delivers current
+    let vpwr = -number(f, "ivpwr", at)?;
+    let vpb = -number(f, "ivpb", at)?;
+    if vpwr <= 0.0 {
+        bail!("{at}: VPWR current {vpwr:e} A is not drawn from the supply");
+    }
+
+    let margin = RAIL_FRACTION * vdd;
+    let mut literals = Vec::new();
+    for (pin, level) in &run.vector {
+        let volts = number(f, pin, at)?;
+        if (volts - *level as f64 * vdd).abs() > margin {
+            bail!("{at}: input {pin} at {volts:.4} V, not within 10 % of its rail");
+        }
+        literals.push(literal(pin, *level));
+    }
+    let mut outputs = BTreeMap::new();
+    for pin in &run.outputs {
+        let volts = number(f, pin, at)?;
+        let level = if volts.abs() <= margin {
+            0
+        } else if (volts - vdd).abs() <= margin {
+            1
+        } else {
+            bail!("{at}: output {pin} at {volts:.4} V, not within 10 % of a rail");
+        };
+        literals.push(literal(pin, level));
+        outputs.insert(pin.clone(), volts);
+    }
+    Ok(LeakageReading { state: run.state, when: literals.join("&"), outputs, vpwr, vpb })
+}
+
+/// Every run's reading, one each, folded by `when`: the first run of a
+/// `when` is kept and the others counted.
+fn leakage_states(cell: &str, runs: &[LeakageRun], readings: &[LeakageReading]) -> Result<Vec<LeakageState>> {
+    let mut states: Vec<LeakageState> = Vec::new();
+    for run in runs {
+        let mut found = readings.iter().filter(|r| r.state == run.state);
+        let reading = found.next().with_context(|| format!("{}: missing from the log", run.label(cell)))?;
+        if found.next().is_some() {
+            bail!("{}: more than one line in the log", run.label(cell));
+        }
+        if let Some(kept) = states.iter_mut().find(|s| s.when == reading.when) {
+            kept.runs += 1;
+            continue;
+        }
+        states.push(LeakageState {
+            when: reading.when.clone(),
+            inputs: run.vector.iter().cloned().collect(),
+            outputs: reading.outputs.clone(),
+            phases: run.phases.clone(),
+            vpwr: reading.vpwr,
+            vpb: reading.vpb,
+            runs: 1,
+        });
+    }
+    if readings.len() != runs.len() {
+        bail!("{cell}: {} leakage lines, {} expected", readings.len(), runs.len());
+    }
+    Ok(states)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::simulation::leakage::LeakageRun;
 
     const VDD: f64 = 1.8;
     const LEVELS: [f64; 3] = [0.2, 0.5, 0.8];
@@ -882,5 +978,166 @@ mod tests {
         let mut lines = log_lines();
         lines.pop();
         assert!(error(&lines).contains("did not reach its end"));
+    }
+
+    mod leakage {
+        use super::*;
+        use crate::data::cells::CellDesc;
+        use crate::simulation::deck::leakage_runs;
+
+        fn kit_cell(name: &str) -> CellDesc {
+            let path = format!("{}/cells/sky130_fd_sc_hd__{name}.toml", env!("CARGO_MANIFEST_DIR"));
+            CellDesc::from_file(std::path::Path::new(&path)).unwrap()
+        }
+
+        /// dfrtp_4 through the flop's logic: the stored value is captured again
+        /// by a rising CLK, and a low RESET_B clears it
+        fn dfrtp_line(run: &LeakageRun) -> String {
+            let level = |pin: &str| run.vector.iter().find(|(p, _)| p == pin).unwrap().1;
+            let q = if level("RESET_B") == 0 { 0 } else { run.store };
+            format!(
+                "LEAKAGE cell=c state={} ivpwr=-{}e-12 ivpb=-2e-12 CLK={} D={} RESET_B={} Q={}",
+                run.state,
+                10 + run.state,
+                level("CLK") as f64 * VDD,
+                level("D") as f64 * VDD,
+                level("RESET_B") as f64 * VDD,
+                q as f64 * VDD,
+            )
+        }
+
+        fn read(lines: &[String], runs: &[LeakageRun]) -> Result<Vec<LeakageState>> {
+            let mut readings = Vec::new();
+            for line in lines {
+                let f = fields(line.strip_prefix("LEAKAGE ").unwrap());
+                readings.push(read_leakage(&f, &leakage_label("c", &f, runs), VDD, runs)?);
+            }
+            leakage_states("c", runs, &readings)
+        }
+
+        fn error(lines: &[String], runs: &[LeakageRun]) -> String {
+            format!("{:#}", read(lines, runs).expect_err("the lines must be refused"))
+        }
+
+        #[test]
+        fn dfrtp_runs_and_states() {
+            let runs = leakage_runs(&kit_cell("dfrtp_4")).unwrap();
+            assert_eq!(runs.len(), 16);
+
+            // run 13: stored 1, then CLK = 1, D = 0, RESET_B = 1, one pin a phase
+            let run = &runs[13];
+            assert_eq!(run.vector, [("CLK".to_string(), 1), ("D".to_string(), 0), ("RESET_B".to_string(), 1)]);
+            assert_eq!(run.phases.len(), 6);
+            assert_eq!(run.phases[3], BTreeMap::from([("CLK".to_string(), 1)]));
+            assert_eq!(run.phases[5], BTreeMap::from([("RESET_B".to_string(), 1)]));
+
+            // the clears of both stored values fall together: 12 states
+            let lines: Vec<String> = runs.iter().map(dfrtp_line).collect();
+            let states = read(&lines, &runs).unwrap();
+            assert_eq!(states.len(), 12);
+            let cleared = states.iter().find(|s| s.when == "!CLK&D&!RESET_B&!Q").unwrap();
+            assert_eq!(cleared.runs, 2);
+            assert_eq!(cleared.phases, runs[2].phases);
+            assert!((cleared.vpwr - 12e-12).abs() < 1e-20);
+            let held = states.iter().find(|s| s.when == "CLK&!D&RESET_B&Q").unwrap();
+            assert_eq!((held.runs, held.inputs["CLK"], held.outputs["Q"]), (1, 1, VDD));
+            assert_eq!(states.iter().map(|s| s.runs).sum::<usize>(), 16);
+        }
+
+        fn dfrtp_lines() -> (Vec<LeakageRun>, Vec<String>) {
+            let runs = leakage_runs(&kit_cell("dfrtp_4")).unwrap();
+            let lines = runs.iter().map(dfrtp_line).collect();
+            (runs, lines)
+        }
+
+        #[test]
+        fn output_at_ten_percent_of_a_rail() {
+            // run 5: stored 0, CLK = 1, D = 0, RESET_B = 1, so Q is low
+            let (runs, mut lines) = dfrtp_lines();
+            replace(&mut lines, 5, "Q=0", "Q=0.18");
+            read(&lines, &runs).unwrap();
+            replace(&mut lines, 5, "Q=0.18", "Q=0.1801");
+            let text = error(&lines, &runs);
+            assert!(text.contains("c leakage state 5 (store 0, CLK=1 D=0 RESET_B=1): output Q at 0.1801 V"), "{text}");
+
+            // run 13 holds Q high
+            let (runs, mut lines) = dfrtp_lines();
+            replace(&mut lines, 13, "Q=1.8", "Q=1.62");
+            read(&lines, &runs).unwrap();
+            replace(&mut lines, 13, "Q=1.62", "Q=1.6199");
+            assert!(error(&lines, &runs).contains("output Q at 1.6199 V"));
+        }
+
+        #[test]
+        fn input_off_its_rail_fails() {
+            let (runs, mut lines) = dfrtp_lines();
+            replace(&mut lines, 13, "CLK=1.8", "CLK=1.62");
+            read(&lines, &runs).unwrap();
+            replace(&mut lines, 13, "CLK=1.62", "CLK=1.6199");
+            assert!(error(&lines, &runs).contains("input CLK at 1.6199 V"));
+        }
+
+        #[test]
+        fn vpwr_current_of_the_wrong_sign_fails() {
+            let (runs, mut lines) = dfrtp_lines();
+            replace(&mut lines, 3, "ivpwr=-13e-12", "ivpwr=1e-15");
+            assert!(error(&lines, &runs).contains("state 3 (store 0, CLK=0 D=1 RESET_B=1): VPWR current"));
+            replace(&mut lines, 3, "ivpwr=1e-15", "ivpwr=0");
+            assert!(error(&lines, &runs).contains("not drawn"));
+            replace(&mut lines, 3, "ivpwr=0", "ivpwr=-1e-15");
+            read(&lines, &runs).unwrap();
+        }
+
+        #[test]
+        fn missing_garbled_or_failed_lines_fail() {
+            let (runs, lines) = dfrtp_lines();
+            let mut short = lines.clone();
+            short.remove(7);
+            assert!(error(&short, &runs).contains("c leakage state 7 (store 0, CLK=1 D=1 RESET_B=1): missing from the log"));
+
+            let mut doubled = lines.clone();
+            doubled.push(lines[7].clone());
+            assert!(error(&doubled, &runs).contains("state 7 (store 0, CLK=1 D=1 RESET_B=1): more than one line"));
+
+            let mut failed = lines.clone();
+            replace(&mut failed, 9, "ivpb=-2e-12", "ivpb=");
+            assert!(error(&failed, &runs).contains("state 9 (store 1, CLK=0 D=0 RESET_B=1): ivpb failed"));
+
+            let mut garbled = lines.clone();
+            replace(&mut garbled, 9, "ivpwr=-19e-12", "ivpwr=-1.9e-1l");
+            assert!(error(&garbled, &runs).contains("ivpwr is not a number"));
+
+            let mut no_pin = lines.clone();
+            replace(&mut no_pin, 9, " RESET_B=1.8", "");
+            assert!(error(&no_pin, &runs).contains("state 9 (store 1, CLK=0 D=0 RESET_B=1): no RESET_B"));
+
+            let mut stranger = lines.clone();
+            replace(&mut stranger, 9, "state=9", "state=16");
+            assert!(error(&stranger, &runs).contains("c leakage state 16: not a leakage run"));
+
+            let mut unnumbered = lines;
+            replace(&mut unnumbered, 9, "state=9", "state=nine");
+            assert!(error(&unnumbered, &runs).contains("c leakage state nine: not a leakage run"));
+        }
+
+        #[test]
+        fn log_with_leakage_lines() {
+            let (runs, lines) = dfrtp_lines();
+            let log = |lines: &[String]| format!("Circuit: alcurve c tt\n{}\nDONE cell=c\n", lines.join("\n"));
+            let read = |text: &str| read_log(text, "c", "tt", VDD, &[0.5], &[], &[], &[], &runs);
+            let raw = read(&log(&lines)).unwrap();
+            assert_eq!(raw.leakage.len(), 12);
+
+            // a solver error names the run whose line follows it
+            let mut failed = lines.clone();
+            failed.insert(4, "doAnalyses: TRAN:  Timestep too small; time = 2.1e-09".into());
+            let text = format!("{:#}", read(&log(&failed)).unwrap_err());
+            assert!(text.contains("c leakage state 4 (store 0, CLK=1 D=0 RESET_B=0): ngspice: line 6"), "{text}");
+
+            let mut short = lines;
+            short.pop();
+            let text = format!("{:#}", read(&log(&short)).unwrap_err());
+            assert!(text.contains("state 15 (store 1, CLK=1 D=1 RESET_B=1): missing from the log"), "{text}");
+        }
     }
 }

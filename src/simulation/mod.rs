@@ -4,7 +4,6 @@
 
 pub mod deck;
 pub mod design;
-pub mod leakage;
 pub mod measure;
 pub mod ngspice;
 pub mod states;

@@ -8,9 +8,9 @@ use anyhow::{Context, Result, bail};
 
 use crate::data::axis::same;
 use crate::data::cells::{CellDesc, Sense};
+use crate::data::header::Header;
 use crate::data::ladder;
 use crate::data::raw::{EdgeResult, RawCell, SideStates, own_trip};
-use crate::liberty::header::Header;
 use crate::simulation::deck;
 
 /// At each point, the state whose delay is the largest; on a tie the first.

@@ -7,10 +7,10 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
+use crate::data::classes::{self, ArcClass};
+use crate::data::header::Header;
 use crate::data::interp;
 use crate::data::model::{Cell, Library, Pin, Table, Timing};
-use crate::liberty::header::Header;
-use crate::proofs::histo::{self, ArcClass};
 
 // reference point
 
@@ -249,7 +249,7 @@ pub fn arcs(library: &Library) -> Result<Vec<Arc<'_>>> {
 }
 
 fn arc<'a>(cell: &'a Cell, output: &'a Pin, timing: &'a Timing) -> Result<Arc<'a>> {
-    let class = histo::model_class(cell, &timing.timing_type)?;
+    let class = classes::model_class(cell, &timing.timing_type)?;
     let rise = edge_tables(output, timing, true);
     let fall = edge_tables(output, timing, false);
     let (rise, fall) = match (rise, fall) {
@@ -510,8 +510,8 @@ pub fn write(header: &Header, library: &Library, corner: &str, run: &str, paths:
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::data::header::Unit;
     use crate::data::model::{Direction, Ff, InternalPower, PinCapacitance};
-    use crate::liberty::header::Unit;
 
     // grids with unequal steps
     const SLEWS: [f64; 3] = [0.01, 0.05, 0.2];

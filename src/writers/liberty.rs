@@ -4,9 +4,9 @@
 
 use anyhow::{Context, Result};
 
+use crate::data::header::Header;
 use crate::data::logic;
 use crate::data::model::{Cell, Direction, EcsmWaveform, Ff, InternalPower, Library, Pin, Table, TestCell, Timing};
-use crate::liberty::header::Header;
 
 const INDENT: &str = "    ";
 
@@ -505,8 +505,8 @@ fn write_ecsm(out: &mut Out, name: &str, waveform: &EcsmWaveform) {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::data::header::{OperatingConditions, Thresholds, Unit};
     use crate::data::model::{Ff, LeakagePower, Latch, Statetable};
-    use crate::liberty::header::{OperatingConditions, Thresholds, Unit};
 
     fn unit(text: &str) -> Unit {
         Unit {

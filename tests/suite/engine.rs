@@ -5,10 +5,10 @@
 use std::path::{Path, PathBuf};
 
 use alcurve::data::cells::CellDesc;
+use alcurve::data::header::{ArcGrid, Header};
 use alcurve::simulation::deck::{self, Setup};
 use alcurve::kit;
 use alcurve::data::ladder;
-use alcurve::liberty::header::{ArcGrid, Header};
 use alcurve::simulation::measure;
 use alcurve::simulation::ngspice::{self, Session};
 

@@ -6,9 +6,9 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use alcurve::data::cells::CellDesc;
+use alcurve::data::header::Header;
 use alcurve::data::ladder;
 use alcurve::kit::{self, Kit};
-use alcurve::liberty::header::Header;
 use alcurve::project::{Settings, Source};
 use alcurve::simulation::deck::{self, Setup};
 use alcurve::simulation::measure;

@@ -5,7 +5,8 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use alcurve::proofs::histo::{self, ArcClass, ArcTable, Inputs, Sample, Source};
+use alcurve::data::classes::ArcClass;
+use alcurve::proofs::histo::{self, ArcTable, Inputs, Sample, Source};
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/histo").join(name)

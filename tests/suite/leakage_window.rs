@@ -5,13 +5,12 @@
 use std::path::{Path, PathBuf};
 
 use alcurve::data::cells::CellDesc;
+use alcurve::data::header::Header;
 use alcurve::data::ladder;
 use alcurve::data::raw::LeakageState;
 use alcurve::kit::{self, Kit};
-use alcurve::liberty::header::Header;
 use alcurve::project::Settings;
-use alcurve::simulation::deck::Setup;
-use alcurve::simulation::leakage::{self, Window};
+use alcurve::simulation::deck::{LeakageWindow, Setup, leakage_deck};
 use alcurve::simulation::measure;
 use alcurve::simulation::ngspice::{self, Session};
 
@@ -30,7 +29,7 @@ fn kit() -> Kit {
 }
 
 /// The leakage runs of the cell alone, in one ngspice session, over `window`.
-fn states(header: &Header, label: &str, window: &Window) -> Vec<LeakageState> {
+fn states(header: &Header, label: &str, window: &LeakageWindow) -> Vec<LeakageState> {
     let kit = kit();
     let settings = Settings::read(root(), &kit, None).expect("signoff configuration");
     let subcircuit = settings.subcircuit(CELL).expect("the cell's subcircuit");
@@ -47,7 +46,7 @@ fn states(header: &Header, label: &str, window: &Window) -> Vec<LeakageState> {
         tmax_scale: 1.0,
         window_scale: 1.0,
     };
-    let (deck, runs) = leakage::session_deck(&setup, &cell, window).expect("leakage deck");
+    let (deck, runs) = leakage_deck(&setup, &cell, window).expect("leakage deck");
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("leakage_window").join(label);
     std::fs::create_dir_all(&folder).expect("run folder");
     std::fs::write(folder.join("netlist.sp"), &subcircuit.text).expect("netlist");
@@ -60,9 +59,9 @@ fn states(header: &Header, label: &str, window: &Window) -> Vec<LeakageState> {
 #[test]
 fn leakage_agrees_with_a_doubled_window_and_a_tenth_of_the_step() {
     let header = Header::from_file(&kit().liberty(kit::corner("tt").unwrap())).expect("the kit's tt Liberty");
-    let standard = Window::STANDARD;
-    let doubled = Window { window: 2.0 * standard.window, ..standard };
-    let finer = Window { tmax: standard.tmax / 10.0, ..standard };
+    let standard = LeakageWindow::STANDARD;
+    let doubled = LeakageWindow { window: 2.0 * standard.window, ..standard };
+    let finer = LeakageWindow { tmax: standard.tmax / 10.0, ..standard };
     let base = states(&header, "standard", &standard);
     assert_eq!(base.len(), 8, "dfxbp_2 has eight states");
 

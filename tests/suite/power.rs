@@ -5,9 +5,9 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
+use alcurve::data::header::Header;
 use alcurve::data::netlist::Netlist;
 use alcurve::kit;
-use alcurve::liberty::header::Header;
 use alcurve::proofs::power;
 use alcurve::simulation::design::{DesignSetup, Transient};
 use alcurve::simulation::ngspice::{self, Session};

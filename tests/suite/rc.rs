@@ -4,7 +4,7 @@
 
 use std::path::{Path, PathBuf};
 
-use alcurve::liberty::header::Header;
+use alcurve::data::header::Header;
 use alcurve::proofs::rc::{self, Solver};
 
 fn case(name: &str) -> PathBuf {

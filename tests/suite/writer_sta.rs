@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 
 use crate::common::{dcalc_numbers, run_sta};
 
-use alcurve::liberty::header::{Header, OperatingConditions, Thresholds, Unit};
+use alcurve::data::header::{Header, OperatingConditions, Thresholds, Unit};
 use alcurve::writers::liberty::write_library;
 use alcurve::data::model::{
     Cell, Direction, EcsmWaveform, Ff, Library, Pin, PinCapacitance, Table, Timing,

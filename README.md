@@ -868,8 +868,8 @@ currents. `alcurve lib` fails on a cell with no leakage state.
 |---|---|
 | `src/main.rs`, `src/kit.rs`, `src/project.rs` | the command line, the kit's files, the project's settings and pending list |
 | `src/extract.rs`, `extract/extract.tcl` | the Magic extraction, the order of its capacitors and its checks against the kit's subcircuits |
-| `src/liberty/` | the Liberty reader, the kit header and the written library read back |
-| `src/data/` | cell descriptions, Liberty functions and `when` conditions, raw results, the ladder, axes, interpolation, the library's data types and the mapped netlist reader |
+| `src/liberty/` | the Liberty reader, the kit header's reader and the written library read back |
+| `src/data/` | cell descriptions, Liberty functions and `when` conditions, raw results, the header values of a Liberty file, the ladder, axes, interpolation, the library's data types, the arc classes and the mapped netlist reader |
 | `src/simulation/` | decks, ngspice sessions, log reading, side states and leakage runs |
 | `src/library/` | NLDM and ECSM tables, and the library assembled from raw results and the pending list |
 | `src/writers/` | the Liberty, Verilog and SDF writers and the datasheet |
