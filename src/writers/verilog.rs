@@ -100,16 +100,6 @@ impl Controls {
         Ok(Controls { clear, preset, both })
     }
 
-    /// Neither control asserted.
-    fn released(&self) -> Option<Expr> {
-        let terms: Vec<Expr> = [&self.clear, &self.preset].into_iter().flatten().map(Expr::negated).collect();
-        match terms.len() {
-            0 => None,
-            1 => terms.into_iter().next(),
-            _ => Some(Expr::And(terms)),
-        }
-    }
-
     /// The branches of the asserted controls, conditions and actions;
     /// `iq_n` is set beside IQ where it is a register.
     fn chain(&self, iq: &str, iq_n: Option<&str>) -> Vec<(String, String)> {
@@ -145,7 +135,7 @@ fn edge_event(expr: &Expr, edge: &str) -> String {
     }
 }
 
-fn ff_block(ff: &Ff, known: &BTreeSet<String>, at: &str, out: &mut String) -> Result<()> {
+fn ff_block(ff: &Ff, known: &BTreeSet<String>, taken: &BTreeSet<String>, at: &str, out: &mut String) -> Result<()> {
     let at = format!("{at} ff");
     let [iq, iq_n] = &ff.names;
     let clocked_on = expression(&ff.clocked_on, known, &format!("{at} clocked_on"))?;
@@ -161,31 +151,50 @@ fn ff_block(ff: &Ff, known: &BTreeSet<String>, at: &str, out: &mut String) -> Re
     // IQ_N is a register of its own only where both controls may set it
     let iq_n_register = controls.both.is_some();
     let _ = writeln!(out, "    reg  {iq};");
-    let _ = writeln!(out, "    {} {iq_n};\n", if iq_n_register { "reg " } else { "wire" });
+    let _ = writeln!(out, "    {} {iq_n};", if iq_n_register { "reg " } else { "wire" });
 
-    // clocked capture, held while a control is asserted
+    // capture, alone where no control acts
     let next = render(&next_state);
-    let capture = match iq_n_register {
-        true => format!("begin {iq} <= {next}; {iq_n} <= {}; end", render(&next_state.negated())),
-        false => format!("{iq} <= {next};"),
+    let capture = |q: &str, q_n: &str| match iq_n_register {
+        true => format!("begin {q} <= {next}; {q_n} <= {}; end", render(&next_state.negated())),
+        false => format!("{q} <= {next};"),
     };
-    let _ = writeln!(out, "    always @({})", edge_event(&clocked_on, "posedge"));
-    match controls.released() {
-        Some(released) => {
-            let _ = writeln!(out, "        if ({})\n            {capture}", render(&released));
-        }
-        None => {
-            let _ = writeln!(out, "        {capture}");
-        }
+    if controls.clear.is_none() && controls.preset.is_none() {
+        let _ = writeln!(out, "\n    always @({})\n        {}", edge_event(&clocked_on, "posedge"), capture(iq, iq_n));
+        let _ = writeln!(out, "    assign {iq_n} = ~{iq};");
+        return Ok(());
     }
 
-    // clear and preset act on their level, so a control still asserted
-    // after the other is released keeps its hold on IQ
-    let branches = controls.chain(iq, iq_n_register.then_some(iq_n.as_str()));
-    if !branches.is_empty() {
-        let _ = writeln!(out, "    always @*");
-        write_chain(out, &branches);
+    // Write the flop as master and slave latches in always_latch, because an
+    // edge or @* block never runs for a control already asserted at time zero.
+    // The controls set both latches, so a release while the clock is high
+    // loads no capture from before the control.
+    let master = format!("{iq}_master");
+    let master_n = format!("{iq_n}_master");
+    let masters: &[&String] = if iq_n_register { &[&master, &master_n] } else { &[&master] };
+    for name in masters {
+        if taken.contains(*name) {
+            bail!("{at}: {name}, the master latch of {iq}, is also a pin or stored value");
+        }
+        let _ = writeln!(out, "    reg  {name};");
     }
+    out.push('\n');
+
+    // master open while the clock is low
+    let mut branches = controls.chain(&master, iq_n_register.then_some(master_n.as_str()));
+    branches.push((render(&clocked_on.negated()), capture(&master, &master_n)));
+    let _ = writeln!(out, "    always_latch");
+    write_chain(out, &branches);
+
+    // slave open while the clock is high
+    let copy = match iq_n_register {
+        true => format!("begin {iq} <= {master}; {iq_n} <= {master_n}; end"),
+        false => format!("{iq} <= {master};"),
+    };
+    let mut branches = controls.chain(iq, iq_n_register.then_some(iq_n.as_str()));
+    branches.push((render(&clocked_on), copy));
+    let _ = writeln!(out, "    always_latch");
+    write_chain(out, &branches);
     if !iq_n_register {
         let _ = writeln!(out, "    assign {iq_n} = ~{iq};");
     }
@@ -204,7 +213,7 @@ fn latch_block(latch: &Latch, known: &BTreeSet<String>, at: &str, out: &mut Stri
     let _ = writeln!(out, "    wire {iq_n};\n");
     let mut branches = controls.chain(iq, None);
     branches.push((render(&enable), format!("{iq} <= {};", render(&data_in))));
-    let _ = writeln!(out, "    always @*");
+    let _ = writeln!(out, "    always_latch");
     write_chain(out, &branches);
     let _ = writeln!(out, "    assign {iq_n} = ~{iq};");
     Ok(())
@@ -300,7 +309,7 @@ fn statetable_block(table: &Statetable, inputs: &BTreeSet<String>, at: &str, out
         }
     }
     if !branches.is_empty() {
-        let _ = writeln!(out, "    always @*");
+        let _ = writeln!(out, "    always_latch");
         write_chain(out, &branches);
     }
     Ok(())
@@ -562,7 +571,7 @@ pub fn module(written: &Written, cell: &Cell, source: &str, reference: Reference
     // storage
     let mut body = String::new();
     if let Some(ff) = &cell.ff {
-        ff_block(ff, &known, at, &mut body)?;
+        ff_block(ff, &known, &names, at, &mut body)?;
     }
     if let Some(latch) = &cell.latch {
         latch_block(latch, &known, at, &mut body)?;
@@ -816,9 +825,22 @@ mod tests {
         assert!(has_line(&text, &format!("(posedge CLK => (Q +: D)) = {};", pair(1.5, 1.25))), "{text}");
         assert!(has_line(&text, &format!("(posedge CLK => (Q_N -: D)) = {};", pair(2.0, 1.75))), "{text}");
         assert!(has_line(&text, &format!("(negedge RESET_B => (Q +: RESET_B)) = ({});", ns(AT_REFERENCE * 0.8))), "{text}");
-        let storage = "    always @(posedge CLK)\n        if (RESET_B)\n            IQ <= D;\n    always @*\n        if (~RESET_B)\n            IQ <= 1'b0;\n    assign IQ_N = ~IQ;\n";
+        let storage = "    reg  IQ;\n    wire IQ_N;\n    reg  IQ_master;\n\n    \
+                       always_latch\n        if (~RESET_B)\n            IQ_master <= 1'b0;\n        else if (~CLK)\n            IQ_master <= D;\n    \
+                       always_latch\n        if (~RESET_B)\n            IQ <= 1'b0;\n        else if (CLK)\n            IQ <= IQ_master;\n    \
+                       assign IQ_N = ~IQ;\n";
         assert!(text.contains(storage), "{text}");
+        assert!(!text.contains("always @"), "{text}");
         assert!(text.contains("module nokit_dff (CLK, D, RESET_B, SET_B, Q, Q_N);"), "{text}");
+    }
+
+    #[test]
+    fn flop_without_controls_keeps_its_edge_block() {
+        let plain = CLEAR_FF.replace("        clear : \"!RESET_B\";\n", "");
+        let text = model(&library("1ns", &[buffer(), flop(&plain, &[])]), "nokit_dff").unwrap();
+        let storage = "    reg  IQ;\n    wire IQ_N;\n\n    always @(posedge CLK)\n        IQ <= D;\n    assign IQ_N = ~IQ;\n";
+        assert!(text.contains(storage), "{text}");
+        assert!(!text.contains("always_latch") && !text.contains("IQ_master"), "{text}");
     }
 
     #[test]
@@ -829,9 +851,14 @@ mod tests {
 
         let vars = both.replace("      }\n", "        clear_preset_var1 : \"L\";\n        clear_preset_var2 : \"L\";\n      }\n");
         let text = model(&library("1ns", &[buffer(), flop(&vars, &[])]), "nokit_dff").unwrap();
-        let storage = "    reg  IQ;\n    reg  IQ_N;\n\n    always @(posedge CLK)\n        if (RESET_B & SET_B)\n            begin IQ <= D; IQ_N <= ~D; end\n    \
-                       always @*\n        if (~RESET_B & ~SET_B)\n            begin IQ <= 1'b0; IQ_N <= 1'b0; end\n        \
-                       else if (~RESET_B)\n            begin IQ <= 1'b0; IQ_N <= 1'b1; end\n        else if (~SET_B)\n            begin IQ <= 1'b1; IQ_N <= 1'b0; end\n";
+        let storage = "    reg  IQ;\n    reg  IQ_N;\n    reg  IQ_master;\n    reg  IQ_N_master;\n\n    \
+                       always_latch\n        if (~RESET_B & ~SET_B)\n            begin IQ_master <= 1'b0; IQ_N_master <= 1'b0; end\n        \
+                       else if (~RESET_B)\n            begin IQ_master <= 1'b0; IQ_N_master <= 1'b1; end\n        \
+                       else if (~SET_B)\n            begin IQ_master <= 1'b1; IQ_N_master <= 1'b0; end\n        \
+                       else if (~CLK)\n            begin IQ_master <= D; IQ_N_master <= ~D; end\n    \
+                       always_latch\n        if (~RESET_B & ~SET_B)\n            begin IQ <= 1'b0; IQ_N <= 1'b0; end\n        \
+                       else if (~RESET_B)\n            begin IQ <= 1'b0; IQ_N <= 1'b1; end\n        else if (~SET_B)\n            begin IQ <= 1'b1; IQ_N <= 1'b0; end\n        \
+                       else if (CLK)\n            begin IQ <= IQ_master; IQ_N <= IQ_N_master; end\n\n    buf (Q, IQ);\n";
         assert!(text.contains(storage), "{text}");
 
         let toggle = vars.replace("clear_preset_var1 : \"L\"", "clear_preset_var1 : \"T\"");
@@ -850,7 +877,7 @@ mod tests {
     #[test]
     fn statetable_of_a_clock_gate() {
         let text = model(&library("1ns", &[buffer(), clock_gate("L L : - : L, L H : - : H, H - : - : N")]), "nokit_gate").unwrap();
-        let storage = "    reg  M0;\n\n    always @*\n        if (~CLK & ~GATE)\n            M0 <= 1'b0;\n        else if (~CLK & GATE)\n            M0 <= 1'b1;\n";
+        let storage = "    reg  M0;\n\n    always_latch\n        if (~CLK & ~GATE)\n            M0 <= 1'b0;\n        else if (~CLK & GATE)\n            M0 <= 1'b1;\n";
         assert!(text.contains(storage), "{text}");
         assert!(has_line(&text, "buf (GCLK, CLK & M0);"), "{text}");
         assert!(text.contains("module nokit_gate (CLK, GATE, GCLK);"), "{text}");
@@ -899,6 +926,7 @@ mod tests {
             (library("1ns", &[buffer(), flop(CLEAR_FF, &[timing("RESET_B", "clear", "negative_unate", None, 0.0, 0.8)])]), "nokit_dff", "timing_sense negative_unate, but clear '!RESET_B' makes it positive_unate"),
             (library("1ns", &[buffer(), flop(CLEAR_FF, &[timing("SET_B", "preset", "negative_unate", None, 0.8, 0.0)])]), "nokit_dff", "a preset arc, but the storage group has no preset"),
             (library("1ns", &[buffer(), flop("", &[])]), "nokit_dff", "'IQ' names IQ, which is no input, stored value or internal pin"),
+            (library("1ns", &[buffer(), flop(CLEAR_FF, &[]).replace("pin (\"SET_B\")", "pin (\"IQ_master\")")]), "nokit_dff", "IQ_master, the master latch of IQ, is also a pin or stored value"),
             (library("1ns", &[buffer(), cell("nokit_dff", "", &[input("CLK"), input("D"), output("Q", "function : \"D\"", &[timing("CLK", "rising_edge", "non_unate", None, 1.0, 1.0)])])]), "nokit_dff", "a sequential arc in a cell without exactly one ff or latch group"),
             (library("1ns", &[buffer(), flop(CLEAR_FF, &[]).replace("function : \"IQ_N\"", "function : \"IQ & D\"")]), "nokit_dff", "function 'IQ & D' is neither IQ nor IQ_N"),
             (library("1ns", &[buffer(), xor(&low, &timing("A", "combinational", "non_unate", None, 1.0, 1.0))]), "nokit_xor", "a combinational timing group without when beside those with one"),

@@ -19,6 +19,7 @@ mod plot_energy;
 mod power;
 mod rc;
 mod sdf;
+mod time_zero;
 mod verilog_specify;
 mod when_arcs;
 mod writer_sta;

@@ -137,9 +137,9 @@ alcurve check power
 
 `alcurve verilog` writes one module a cell of the written library into `build/verilog/`, read
 from the Liberty text itself. The function is plain Verilog as the Liberty groups state it: a
-clocked block for `ff` with a level-sensitive block for its clear, a level-sensitive block for
-`latch` and for the clock gate's `statetable`, and each output driven through a `buf` of its
-`function` or `state_function`. The `specify` block holds one delay pair an arc, taken from the
+clocked block for an `ff` without clear or preset, a master and a slave latch for an `ff` with
+them, a latch for `latch` and for the clock gate's `statetable`, and each output driven through
+a `buf` of its `function` or `state_function`. The `specify` block holds one delay pair an arc, taken from the
 arc's NLDM tables at the datasheet's reference point (0.1 ns and four buf_2 A inputs as
 written, 5.321 fF in the library of this run), in ns to 1 fs. A combinational arc is written
 `(A +=> X)` (or `-=>`, `=>`), a clock arc `(posedge CLK => (Q +: D))`, and a clear, which has
@@ -149,6 +149,16 @@ path with the slower state's figure on each edge. `signoff` reads the models (it
 simulates each against the transistors, and its liberty check holds each specify delay within
 its tables' range), and `tests/suite/verilog_specify.rs` finds each written pair at the
 reference point by its own interpolation of the tables.
+
+Every latch of the models is an `always_latch` block, which runs once at time zero, so a clear
+held low from the start keeps Q at 0 and an open latch follows D before any input has moved. An
+`always @*` or edge block would wait for a change that a level set at time zero never gives, and
+leave Q at x. The models therefore need SystemVerilog (`iverilog -g2012`). The master of a flop
+is open while the clock is low and the slave while it is high. The clear and preset act on both,
+so that a clear released while the clock is high keeps Q until the next rising edge.
+`tests/suite/time_zero.rs` runs the benches of `tests/cases/time_zero/` with and without the
+specify block: dfrtp_4 cleared from time zero, dlxtn_1 open from time zero, and dlclkp_1 with
+its clock low from time zero, whose GCLK must pass the first pulse where GATE is high.
 
 `sta/counter.sdc` gives the clock (10 ns, propagated through the clock gate), an input slew of
 0.05 ns on every input and a load of 5 fF on every output. `alcurve sdf` reads its
