@@ -3,5 +3,6 @@
 // ---------------------------------------------------------------------------
 
 pub mod assemble;
+pub mod limits;
 pub mod power;
 pub mod tables;

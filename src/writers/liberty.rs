@@ -7,24 +7,26 @@ use anyhow::{Context, Result};
 use crate::data::logic;
 use crate::data::model::{Cell, Direction, EcsmWaveform, Ff, InternalPower, Library, Pin, Table, TestCell, Timing};
 use crate::liberty::header::Header;
+use crate::library::limits::Limits;
 
 const INDENT: &str = "    ";
 
 /// The whole Liberty file: header values from the kit's header, templates named
-/// for their grids, then every cell.
-pub fn write_library(header: &Header, library: &Library) -> String {
+/// for their grids, then every cell. A garbled grid fails.
+pub fn write_library(header: &Header, library: &Library) -> Result<String> {
     let templates = Templates::collect(library);
+    let limits = Limits::of(library)?;
     let mut out = Out::default();
     out.open(&format!("library ({})", quote(&library.name)));
-    write_header(&mut out, header);
+    write_header(&mut out, header, limits.default_transition);
     for template in &templates.list {
         write_template(&mut out, template);
     }
     for cell in &library.cells {
-        write_cell(&mut out, &templates, cell);
+        write_cell(&mut out, &templates, &limits, cell);
     }
     out.close();
-    out.text
+    Ok(out.text)
 }
 
 /// Refuses a timing group that its cell's function does not allow: a `when`
@@ -132,7 +134,7 @@ impl Out {
 
 // library header
 
-fn write_header(out: &mut Out, header: &Header) {
+fn write_header(out: &mut Out, header: &Header, default_max_transition: f64) {
     out.complex("technology", &quote("cmos"));
     out.simple("delay_model", &header.delay_model);
     out.simple("time_unit", &quote(&header.time_unit.text));
@@ -161,6 +163,7 @@ fn write_header(out: &mut Out, header: &Header) {
         "slew_derate_from_library",
         &number(header.slew_derate_from_library),
     );
+    out.simple("default_max_transition", &number(default_max_transition));
 
     out.simple("nom_process", &number(header.nom_process));
     out.simple("nom_voltage", &number(header.nom_voltage));
@@ -316,7 +319,7 @@ fn power_tables(group: &InternalPower) -> Vec<(&'static str, &Table)> {
 
 // cells and pins
 
-fn write_cell(out: &mut Out, templates: &Templates, cell: &Cell) {
+fn write_cell(out: &mut Out, templates: &Templates, limits: &Limits, cell: &Cell) {
     out.open(&format!("cell ({})", quote(&cell.name)));
     out.simple("area", &number(cell.area));
     write_leakage(out, cell);
@@ -343,7 +346,7 @@ fn write_cell(out: &mut Out, templates: &Templates, cell: &Cell) {
         out.close();
     }
     for pin in &cell.pins {
-        write_pin(out, templates, pin);
+        write_pin(out, templates, limits.pin(&cell.name, pin), pin);
     }
     if let Some(statetable) = &cell.statetable {
         out.open(&format!(
@@ -410,13 +413,16 @@ fn optional(out: &mut Out, name: &str, value: &Option<String>) {
     }
 }
 
-fn write_pin(out: &mut Out, templates: &Templates, pin: &Pin) {
+fn write_pin(out: &mut Out, templates: &Templates, limit: Option<(&str, f64)>, pin: &Pin) {
     out.open(&format!("pin ({})", quote(&pin.name)));
     out.simple("direction", &quote(direction_name(pin.direction)));
     if let Some(capacitance) = &pin.capacitance {
         out.simple("capacitance", &number(capacitance.mean()));
         out.simple("rise_capacitance", &number(capacitance.rise));
         out.simple("fall_capacitance", &number(capacitance.fall));
+    }
+    if let Some((name, value)) = limit {
+        out.simple(name, &number(value));
     }
     if pin.clock {
         out.simple("clock", &quote("true"));
@@ -625,9 +631,27 @@ mod tests {
                 nextstate_type: None,
                 timing: timings,
                 internal_power: Vec::new(),
-            }],
+            }, input("A")],
             cell_leakage_power: None,
             leakage_power: Vec::new(),
+        }
+    }
+
+    /// An input with its own one-axis internal_power on slews 0.01 and 0.2.
+    fn input(name: &str) -> Pin {
+        let own = Table { index_1: vec![0.01, 0.2], index_2: Vec::new(), values: vec![vec![0.5, 0.75]] };
+        Pin {
+            name: name.to_string(),
+            direction: Direction::Input,
+            clock: false,
+            function: None,
+            state_function: None,
+            internal_node: None,
+            clock_gate_pin: None,
+            capacitance: None,
+            nextstate_type: None,
+            timing: Vec::new(),
+            internal_power: vec![InternalPower { related_pin: None, when: None, rise_power: Some(own.clone()), fall_power: Some(own) }],
         }
     }
 
@@ -639,9 +663,7 @@ mod tests {
         timing.sdf_cond = when.map(|w| logic::sdf_condition(&logic::condition(w).unwrap()));
         let mut gate = cell("gate", vec![timing]);
         gate.pins[0].function = Some(function.to_string());
-        for name in ["A", "B"] {
-            gate.pins.push(Pin { name: name.to_string(), direction: Direction::Input, function: None, timing: Vec::new(), ..gate.pins[0].clone() });
-        }
+        gate.pins.push(input("B"));
         library(vec![gate])
     }
 
@@ -664,10 +686,7 @@ mod tests {
     #[test]
     fn table_rows_in_order() {
         let delay = table(&[0.01, 0.2], &[0.001, 0.01, 0.1]);
-        let text = write_library(
-            &header(),
-            &library(vec![cell("inv", vec![timing(delay, vec![])])]),
-        );
+        let text = write_library(&header(), &library(vec![cell("inv", vec![timing(delay, vec![])])])).unwrap();
         let expected = "values (\"0.125, 1.125, 2.125\", \\\n";
         let second = "\"10.125, 11.125, 12.125\");\n";
         let at = text.find(expected).expect("first row");
@@ -687,10 +706,7 @@ mod tests {
             waveform(0.01, 0.1),
             waveform(0.05, 0.01),
         ];
-        let text = write_library(
-            &header(),
-            &library(vec![cell("inv", vec![timing(delay, waveforms)])]),
-        );
+        let text = write_library(&header(), &library(vec![cell("inv", vec![timing(delay, waveforms)])])).unwrap();
         let names: Vec<&str> = text
             .lines()
             .filter_map(|l| l.trim().strip_prefix("ecsm_waveform (\""))
@@ -711,7 +727,7 @@ mod tests {
             cell("one", vec![timing(first.clone(), vec![])]),
             cell("two", vec![timing(second, vec![]), timing(first, vec![])]),
         ];
-        let text = write_library(&header(), &library(cells.clone()));
+        let text = write_library(&header(), &library(cells.clone())).unwrap();
         assert_eq!(text.matches("lu_table_template (").count(), 2);
         assert!(text.contains("lu_table_template (\"delay_2x2_1\")"));
         assert!(text.contains("lu_table_template (\"delay_2x2_2\")"));
@@ -719,7 +735,7 @@ mod tests {
         assert_eq!(text.matches("cell_rise (\"delay_2x2_2\")").count(), 1);
         assert!(text.contains("capacitive_load_unit (1, pf);"));
         assert!(text.find("cell (\"one\")").unwrap() < text.find("cell (\"two\")").unwrap());
-        assert_eq!(text, write_library(&header(), &library(cells)));
+        assert_eq!(text, write_library(&header(), &library(cells)).unwrap());
     }
 
     #[test]
@@ -742,7 +758,7 @@ mod tests {
             clear: None,
             preset: None,
         });
-        let text = write_library(&header(), &library(vec![flop, latch]));
+        let text = write_library(&header(), &library(vec![flop, latch])).unwrap();
         assert_eq!(text.matches("clear : \"!RESET_B\";").count(), 1);
         assert_eq!(text.matches("clear :").count(), 1);
         assert!(!text.contains("preset"));
@@ -768,7 +784,7 @@ mod tests {
         node.clock_gate_pin = None;
         node.internal_node = Some("M0".to_string());
         gate.pins.push(node);
-        let text = write_library(&header(), &library(vec![gate]));
+        let text = write_library(&header(), &library(vec![gate])).unwrap();
         assert!(text.contains("clock_gating_integrated_cell : \"latch_posedge\";"));
         assert!(text.contains("statetable (\"CLK GATE\", \"M0\") {"));
         assert!(text.contains("table : \"L L : - : L, H - : - : N\";"));
@@ -777,6 +793,27 @@ mod tests {
         assert!(text.contains("direction : \"internal\";"));
         assert!(text.contains("internal_node : \"M0\";"));
         assert!(!text.contains("function : \"!A\""));
+    }
+
+    #[test]
+    fn limits_on_pins_and_header() {
+        // nand A is read only up to 0.05 by its arc, B up to 0.2 by its own power
+        let delay = table(&[0.01, 0.2], &[0.001, 0.01, 0.1]);
+        let mut second = cell("nand", vec![timing(table(&[0.01, 0.05], &[0.001, 0.02]), vec![])]);
+        second.pins.push(input("B"));
+        let text = write_library(&header(), &library(vec![cell("inv", vec![timing(delay, vec![])]), second])).unwrap();
+        assert!(text.contains("slew_derate_from_library : 0.8;\n    default_max_transition : 0.05;\n"), "{text}");
+        assert_eq!(text.matches(" max_transition : 0.2;").count(), 2, "{text}");
+        assert_eq!(text.matches(" max_transition : 0.05;").count(), 1, "{text}");
+        assert!(text.contains("max_capacitance : 0.1;") && text.contains("max_capacitance : 0.02;"), "{text}");
+        let pin_a = text.find("cell (\"nand\")").and_then(|at| text[at..].find("pin (\"A\")").map(|p| at + p)).unwrap();
+        assert!(text[pin_a..].starts_with("pin (\"A\") {\n            direction : \"input\";\n            max_transition : 0.05;"), "{text}");
+
+        // an output with no table gets no limit, and a garbled grid fails
+        let text = write_library(&header(), &library(vec![cell("inv", Vec::new())])).unwrap();
+        assert!(!text.contains("max_capacitance") && text.contains("max_transition : 0.2;"), "{text}");
+        let error = write_library(&header(), &library(vec![cell("inv", vec![timing(table(&[0.2, 0.01], &[0.001]), vec![])])])).unwrap_err();
+        assert!(error.to_string().contains("does not ascend"), "{error}");
     }
 
     #[test]
@@ -804,7 +841,7 @@ mod tests {
             LeakagePower { when: "!CLK&D&Q".to_string(), value: 0.018 },
             LeakagePower { when: "CLK&D&Q".to_string(), value: 0.027 },
         ];
-        let text = write_library(&header(), &library(vec![flop]));
+        let text = write_library(&header(), &library(vec![flop])).unwrap();
         let expected = [
             "    cell (\"flop\") {",
             "        area : 3.75;",
@@ -823,7 +860,7 @@ mod tests {
         assert!(text.contains(&expected), "{text}");
 
         // none where the cell has none
-        let text = write_library(&header(), &library(vec![cell("inv", Vec::new())]));
+        let text = write_library(&header(), &library(vec![cell("inv", Vec::new())])).unwrap();
         assert!(!text.contains("leakage_power ("), "{text}");
         assert!(!text.contains("cell_leakage_power"), "{text}");
     }

@@ -13,6 +13,7 @@ mod extract;
 mod extracted;
 mod histo;
 mod leakage_window;
+mod limits;
 mod paths;
 mod pending_guard;
 mod plot_energy;

@@ -215,7 +215,7 @@ fn flop_library(ecsm: bool) -> Library {
 
 fn write(name: &str, library: &Library) -> PathBuf {
     let path = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    std::fs::write(&path, write_library(&header(), library)).expect("write Liberty");
+    std::fs::write(&path, write_library(&header(), library).expect("Liberty text")).expect("write Liberty");
     path
 }
 

@@ -84,6 +84,14 @@ The `alcurve` command line runs from the project's root.
 error, a glitch after a crossing, a wrong state before the event, an unsettled window, a cell
 not quiet by the stop time or a missing point. `alcurve lib` writes every arc except those listed by name in `signoff/pending`.
 
+Every input pin of the written library carries a `max_transition` and every output pin a
+`max_capacitance`, so that OpenSTA's `report_check_types -max_slew -max_capacitance` flags a
+slew or load beyond the characterised range. The value is the least, over the pin's tables, of
+each table's last index value: index_1 of the timing and `internal_power` tables related to an
+input and of the input's own `internal_power`, index_2 of an output's tables. The header's
+`default_max_transition` is the least input value. A pin with no table gets no limit of its own,
+and `alcurve lib` fails on an index that is empty, does not ascend or ends at zero or below.
+
 `alcurve compare` matches timing groups by cell, pin, related_pin, timing_type and `when`, and
 ECSM crossings by grid point and level index. Index values, levels and time units are compared
 as every other command compares index values, allowing rounding noise only. The relative change is taken over |old|, because an ECSM fall crossing can
