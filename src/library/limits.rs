@@ -8,12 +8,14 @@ use anyhow::{Result, bail};
 
 use crate::data::model::{Cell, Direction, InternalPower, Library, Pin, Table, Timing};
 
-/// max_transition of the inputs and max_capacitance of the outputs, in the
-/// library's own units, with the header's default_max_transition.
+/// max_transition of the inputs and outputs and max_capacitance of the
+/// outputs, in the library's own units, with the header's
+/// default_max_transition.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Limits {
     pub transition: BTreeMap<(String, String), f64>,
     pub capacitance: BTreeMap<(String, String), f64>,
+    pub output_transition: BTreeMap<(String, String), f64>,
     pub default_transition: f64,
 }
 
@@ -23,6 +25,7 @@ impl Limits {
     pub fn of(library: &Library) -> Result<Limits> {
         let mut transition = BTreeMap::new();
         let mut capacitance = BTreeMap::new();
+        let mut output_transition = BTreeMap::new();
         for cell in &library.cells {
             for pin in &cell.pins {
                 let key = (cell.name.clone(), pin.name.clone());
@@ -34,7 +37,10 @@ impl Limits {
                     }
                     Direction::Output => {
                         if let Some(value) = max_capacitance(cell, pin)? {
-                            capacitance.insert(key, value);
+                            capacitance.insert(key.clone(), value);
+                        }
+                        if let Some(value) = output_max_transition(cell, pin)? {
+                            output_transition.insert(key, value);
                         }
                     }
                     Direction::Internal => {}
@@ -44,17 +50,18 @@ impl Limits {
         let Some(default_transition) = transition.values().copied().reduce(f64::min) else {
             bail!("library {}: no input has a table to set default_max_transition from", library.name);
         };
-        Ok(Limits { transition, capacitance, default_transition })
+        Ok(Limits { transition, capacitance, output_transition, default_transition })
     }
 
-    /// The attribute and value written on one pin, if any.
-    pub fn pin(&self, cell: &str, pin: &Pin) -> Option<(&'static str, f64)> {
+    /// The attributes and values written on one pin.
+    pub fn pin(&self, cell: &str, pin: &Pin) -> Vec<(&'static str, f64)> {
         let key = (cell.to_string(), pin.name.clone());
-        match pin.direction {
-            Direction::Input => self.transition.get(&key).map(|v| ("max_transition", *v)),
-            Direction::Output => self.capacitance.get(&key).map(|v| ("max_capacitance", *v)),
-            Direction::Internal => None,
-        }
+        let found = match pin.direction {
+            Direction::Input => vec![("max_transition", self.transition.get(&key))],
+            Direction::Output => vec![("max_transition", self.output_transition.get(&key)), ("max_capacitance", self.capacitance.get(&key))],
+            Direction::Internal => Vec::new(),
+        };
+        found.into_iter().filter_map(|(name, value)| value.map(|v| (name, *v))).collect()
     }
 }
 
@@ -157,6 +164,25 @@ pub fn max_capacitance(cell: &Cell, output: &Pin) -> Result<Option<f64>> {
         }
     }
     least(&tables, |t| &t.index_2, &format!("{} {} index_2", cell.name, output.name))
+}
+
+/// The largest entry of the output's transition tables: within its
+/// max_capacitance and its inputs' max_transition the output reaches it, so
+/// OpenSTA must not hold the output to the inputs' default. None where the
+/// pin has no transition table.
+pub fn output_max_transition(cell: &Cell, output: &Pin) -> Result<Option<f64>> {
+    let mut greatest: Option<f64> = None;
+    for group in &output.timing {
+        for table in [&group.rise_transition, &group.fall_transition].into_iter().flatten() {
+            for value in table.values.iter().flatten() {
+                if !value.is_finite() {
+                    bail!("{} {} transition from {}: {value} is not a number", cell.name, output.name, group.related_pin);
+                }
+                greatest = Some(greatest.map_or(*value, |g| g.max(*value)));
+            }
+        }
+    }
+    Ok(greatest)
 }
 
 #[cfg(test)]
@@ -331,5 +357,28 @@ mod tests {
         flat.pins[2].internal_power.push(power(Some("A"), grid(&[0.01, 1.5], &[])));
         let error = Limits::of(&library(vec![flat])).unwrap_err();
         assert!(error.to_string().contains("gate Y index_2: internal_power from A rise_power: empty"), "{error}");
+    }
+
+    #[test]
+    fn an_output_takes_the_greatest_entry_of_its_transition_tables() {
+        // two arcs whose slowest transitions differ, in both orders
+        for (first, second) in [(1.9, 1.4), (1.4, 1.9)] {
+            let slow = |value: f64| Table { index_1: vec![0.01, 1.5], index_2: vec![0.001, 0.1], values: vec![vec![0.02, 0.3], vec![0.4, value]] };
+            let mut arcs = gate(grid(&[0.01, 1.5], &[0.001, 0.1]), grid(&[0.01, 1.5], &[0.001, 0.1]));
+            arcs.pins[2].timing[0].rise_transition = Some(slow(first));
+            arcs.pins[2].timing[1].fall_transition = Some(slow(second));
+            assert_eq!(output_max_transition(&arcs, named(&arcs, "Y")).unwrap(), Some(1.9));
+            let limits = Limits::of(&library(vec![arcs.clone()])).unwrap();
+            let written = limits.pin("gate", named(&arcs, "Y"));
+            assert_eq!(written[0], ("max_transition", 1.9));
+            assert_eq!(written[1].0, "max_capacitance");
+        }
+
+        // no arc, no limit; a value that is not a number fails
+        let bare = cell("bare", vec![pin("Y", Direction::Output)]);
+        assert_eq!(output_max_transition(&bare, named(&bare, "Y")).unwrap(), None);
+        let mut garbled = gate(grid(&[0.01, 1.5], &[0.001, 0.1]), grid(&[0.01, 1.5], &[0.001, 0.1]));
+        garbled.pins[2].timing[0].rise_transition.as_mut().unwrap().values[1][1] = f64::NAN;
+        assert!(output_max_transition(&garbled, named(&garbled, "Y")).is_err());
     }
 }

@@ -413,7 +413,7 @@ fn optional(out: &mut Out, name: &str, value: &Option<String>) {
     }
 }
 
-fn write_pin(out: &mut Out, templates: &Templates, limit: Option<(&str, f64)>, pin: &Pin) {
+fn write_pin(out: &mut Out, templates: &Templates, limits: Vec<(&str, f64)>, pin: &Pin) {
     out.open(&format!("pin ({})", quote(&pin.name)));
     out.simple("direction", &quote(direction_name(pin.direction)));
     if let Some(capacitance) = &pin.capacitance {
@@ -421,7 +421,7 @@ fn write_pin(out: &mut Out, templates: &Templates, limit: Option<(&str, f64)>, p
         out.simple("rise_capacitance", &number(capacitance.rise));
         out.simple("fall_capacitance", &number(capacitance.fall));
     }
-    if let Some((name, value)) = limit {
+    for (name, value) in limits {
         out.simple(name, &number(value));
     }
     if pin.clock {

@@ -179,7 +179,22 @@ fn every_pin_carries_the_least_end_of_its_grids() {
                 }
                 Some("output") => {
                     let ends: Vec<f64> = pin_tables(pin).iter().map(|(_, t)| last(t, "index_2", &at)).collect();
-                    assert!(pin.simple("max_transition").is_none(), "{at}");
+
+                    // the slowest transition the output's tables hold
+                    let mut slowest: Option<f64> = None;
+                    for group in pin.groups("timing") {
+                        for table in group.groups("rise_transition").chain(group.groups("fall_transition")) {
+                            for row in table.complex("values").unwrap_or_else(|| panic!("{at}: no values")) {
+                                for entry in numbers(row).unwrap_or_else(|e| panic!("{at}: values: {e}")) {
+                                    slowest = Some(slowest.map_or(entry, |s: f64| s.max(entry)));
+                                }
+                            }
+                        }
+                    }
+                    match slowest {
+                        Some(greatest) => assert_eq!(value(pin, "max_transition", &at), greatest, "{at}"),
+                        None => assert!(pin.simple("max_transition").is_none(), "{at}"),
+                    }
                     if ends.is_empty() {
                         assert!(pin.simple("max_capacitance").is_none(), "{at}: no table, but a limit");
                         continue;
@@ -240,7 +255,8 @@ fn just_inside_both_limits_nothing_is_reported() {
 #[test]
 fn three_ns_and_one_pf_report_three_violations() {
     let (path, library) = written();
-    let (slew, load, default) = limits(&library);
+    let (slew, load, _) = limits(&library);
+    let output_slew = pin_limit(&library, INV, "Y", "max_transition");
     let report = run(&path, 3.0, 1.0);
     let mut found: Vec<(String, String, bool)> = report
         .violators
@@ -248,7 +264,7 @@ fn three_ns_and_one_pf_report_three_violations() {
         .map(|r| {
             let limit = match (r.check.as_str(), r.pin.as_str()) {
                 ("max slew", "drive/A") => slew,
-                ("max slew", "load/Y") => default,
+                ("max slew", "load/Y") => output_slew,
                 _ => load,
             };
             (r.check.clone(), r.pin.clone(), close(r.limit, limit))

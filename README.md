@@ -89,7 +89,10 @@ Every input pin of the written library carries a `max_transition` and every outp
 slew or load beyond the characterised range. The value is the least, over the pin's tables, of
 each table's last index value: index_1 of the timing and `internal_power` tables related to an
 input and of the input's own `internal_power`, index_2 of an output's tables. The header's
-`default_max_transition` is the least input value. A pin with no table gets no limit of its own,
+`default_max_transition` is the least input value. An output also carries a `max_transition`,
+the slowest entry of its transition tables, because within its inputs' limits and its own load
+limit it reaches that value, and OpenSTA would otherwise hold it to the default (inv_1 Y reaches
+1.9 ns at its largest load against the default of 1.5 ns). A pin with no table gets no limit of its own,
 and `alcurve lib` fails on an index that is empty, does not ascend or ends at zero or below.
 
 `alcurve compare` matches timing groups by cell, pin, related_pin, timing_type and `when`, and
