@@ -17,7 +17,7 @@ ALCURVE := target/release/alcurve
 RUN     ?= make of commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 PYTHON  := .venv/bin/python
 
-.PHONY: all setup build extract sim lib verilog rc direct refine check-ecsm check-energy check-playback check-tmax counter sdf check-sta check-icarus check-paths check-power plots histo datasheet plot-energy check
+.PHONY: all setup build extract sim lib verilog rc direct refine check-ecsm check-energy check-playback check-tmax counter sdf check-sta check-icarus check-paths check-power plots histo datasheet datasheet-doc plot-energy check
 
 # ---------------------------------------------------------------------------
 # main job: every described cell at the corner
@@ -103,6 +103,11 @@ histo: build
 # RUN names the run in the datasheet
 datasheet: build
 	$(ALCURVE) datasheet --corner $(CORNER) --run "$(RUN)"
+
+# the committed datasheet, from the library in build/; RUN must be given
+datasheet-doc: build
+	@if [ "$(origin RUN)" = file ]; then echo 'datasheet-doc: name the run of build/, as in make datasheet-doc RUN="..."' >&2; exit 1; fi
+	$(ALCURVE) datasheet --corner $(CORNER) --run "$(RUN)" --out docs/datasheet-$(CORNER).md
 
 plot-energy:
 	$(PYTHON) scripts/plot_energy.py --build build --corner $(CORNER)

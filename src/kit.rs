@@ -28,16 +28,28 @@ pub fn corner(name: &str) -> Result<&'static Corner> {
         .with_context(|| format!("corner '{name}': not one of the kit corners Alcurve knows"))
 }
 
+/// The folder that holds sky130A where PDK_ROOT is unset or empty.
+pub const DEFAULT_PDK_ROOT: &str = "/opt/pdk";
+
+/// PDK_ROOT as given, or the default where it is unset or empty.
+pub fn pdk_root(value: Option<std::ffi::OsString>) -> PathBuf {
+    value.filter(|v| !v.is_empty()).map_or_else(|| PathBuf::from(DEFAULT_PDK_ROOT), PathBuf::from)
+}
+
 pub struct Kit {
     pub root: PathBuf,
 }
 
 impl Kit {
     pub fn from_env() -> Result<Kit> {
-        let root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
-        let kit = Kit { root: PathBuf::from(root).join("sky130A") };
+        Kit::under(&pdk_root(std::env::var_os("PDK_ROOT")))
+    }
+
+    /// The sky130A kit in `pdk_root`, which must hold it.
+    pub fn under(pdk_root: &Path) -> Result<Kit> {
+        let kit = Kit { root: pdk_root.join("sky130A") };
         if !kit.root.is_dir() {
-            bail!("{}: no sky130A kit there", kit.root.display());
+            bail!("{}: no sky130A kit there (PDK_ROOT names the folder that holds sky130A, {DEFAULT_PDK_ROOT} where it is unset)", kit.root.display());
         }
         Ok(kit)
     }
@@ -144,6 +156,20 @@ mod tests {
     fn subcircuit_missing_or_open_fails() {
         assert!(subcircuit(SPICE, "sky130_fd_sc_hd__none", "t").is_err());
         assert!(subcircuit(".subckt c A\nX0 A x\n", "c", "t").is_err());
+    }
+
+    #[test]
+    fn pdk_root_defaults_where_unset_or_empty() {
+        assert_eq!(pdk_root(None), Path::new(DEFAULT_PDK_ROOT));
+        assert_eq!(pdk_root(Some("".into())), Path::new(DEFAULT_PDK_ROOT));
+        assert_eq!(pdk_root(Some("/elsewhere/pdk".into())), Path::new("/elsewhere/pdk"));
+    }
+
+    #[test]
+    fn a_missing_kit_fails_naming_its_path() {
+        let folder = std::env::temp_dir().join(format!("alcurve-nokit-{}", std::process::id()));
+        let error = format!("{:#}", Kit::under(&folder).err().expect("no kit there"));
+        assert!(error.contains(&folder.join("sky130A").display().to_string()), "{error}");
     }
 
     #[test]

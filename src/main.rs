@@ -46,8 +46,9 @@ struct Cli {
     #[arg(long, default_value = "tt", global = true)]
     corner: String,
     /// netlist the decks instantiate, extracted or plain (default: extracted
-    /// where signoff/alcurve.toml names the extracted files)
-    #[arg(long, global = true)]
+    /// where signoff/alcurve.toml names the extracted files); given before the
+    /// command, since sdf and the checks of a mapped design take a --netlist of their own
+    #[arg(long)]
     netlist: Option<String>,
     #[command(subcommand)]
     command: Command,
@@ -63,7 +64,8 @@ enum Command {
         #[arg(long)]
         cell: Vec<String>,
     },
-    /// Simulate cells, one ngspice session a cell, into BUILD/CORNER/raw/
+    /// Simulate cells, one ngspice session a cell, into BUILD/CORNER/raw/;
+    /// a cell whose stored results carry today's key is not simulated again
     Sim {
         /// cells by full or short name (default: every cells/*.toml)
         #[arg(long)]
@@ -71,6 +73,9 @@ enum Command {
         /// sessions at once (default: the number of cores)
         #[arg(long)]
         jobs: Option<usize>,
+        /// simulate every cell given, stored results or not
+        #[arg(long)]
+        force: bool,
     },
     /// Write BUILD/lib/CORNER/alcurve_CORNER.lib from the raw results
     Lib,
@@ -85,7 +90,8 @@ enum Command {
     },
     /// Judge an ideal RC through the engine against its closed form, into BUILD/CORNER/rc/
     Rc,
-    /// Simulate each arc at unseen points into BUILD/CORNER/direct/
+    /// Simulate each arc at unseen points into BUILD/CORNER/direct/; a cell
+    /// whose stored runs carry today's key is not simulated again
     Direct {
         /// cells by full or short name (default: every cell with ECSM)
         #[arg(long)]
@@ -93,6 +99,9 @@ enum Command {
         /// sessions at once (default: the number of cores)
         #[arg(long)]
         jobs: Option<usize>,
+        /// simulate every cell given, stored runs or not
+        #[arg(long)]
+        force: bool,
     },
     /// Split grid intervals whose midpoints miss half the ECSM bound, into cells/CELL.toml
     Refine {
@@ -118,11 +127,14 @@ enum Command {
         #[arg(long, requires = "report")]
         run: Option<String>,
     },
-    /// Datasheet of the library as alcurve lib writes it, into docs/datasheet-CORNER.md and BUILD/check/
+    /// Datasheet of the library as alcurve lib writes it, into BUILD/datasheet-CORNER.md and BUILD/check/
     Datasheet {
         /// the run that the datasheet names
         #[arg(long)]
         run: Option<String>,
+        /// datasheet to write (default: BUILD/datasheet-CORNER.md)
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
     /// Verilog models with specify delays from the written library, into BUILD/verilog/CELL.v
     Verilog,
@@ -196,9 +208,15 @@ enum CheckCommand {
         /// mapped netlist (default: BUILD/counter/counter_mapped.v)
         #[arg(long)]
         netlist: Option<PathBuf>,
+        /// top module that OpenSTA links (default: the netlist's module)
+        #[arg(long)]
+        top: Option<String>,
         /// SDF with COND; its copy NAME_icarus.sdf is read too (default: BUILD/counter/counter.sdf)
         #[arg(long)]
         sdf: Option<PathBuf>,
+        /// the SDC that OpenSTA reads with the netlist
+        #[arg(long, default_value = "sta/counter.sdc")]
+        sdc: PathBuf,
         /// folder of the logs and the CSV (default: BUILD/check)
         #[arg(long)]
         out: Option<PathBuf>,
@@ -401,7 +419,7 @@ fn run_decks(context: &Inputs, runs: &[(&CellDesc, deck::Deck, PathBuf)], jobs: 
         .collect()
 }
 
-fn sim_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
+fn sim_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>, force: bool) -> Result<()> {
     let netlist = Netlist::open(context)?;
     let corner = context.corner.name;
     let jobs = jobs.unwrap_or_else(ngspice::default_jobs);
@@ -413,6 +431,13 @@ fn sim_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<us
         let setup = setup(context, &netlist.settings, &subcircuit.ports);
         let (deck, key) = deck::grid_deck(&setup, cell, &cell.arc_grids(&context.header)?, &subcircuit.text)?;
         let folder = ngspice::folder(build, corner, &cell.cell);
+
+        // stored results of the same netlist, deck and grid are kept
+        let path = raw_path(build, corner, &cell.cell);
+        if !force && RawCell::stored_key(&path, &cell.cell, corner).as_deref() == Some(key.as_str()) {
+            eprintln!("{}: raw results up to date ({}), not simulated again (--force runs it)", cell.cell, path.display());
+            continue;
+        }
         fresh_folder(&folder, &subcircuit.text)?;
         runs.push((cell, deck, folder));
         keys.push(key);
@@ -486,9 +511,9 @@ fn lib_command(context: &Inputs, build: &Path) -> Result<()> {
     Ok(())
 }
 
-fn datasheet_command(context: &Inputs, build: &Path, run: Option<&str>) -> Result<()> {
+fn datasheet_command(context: &Inputs, build: &Path, run: Option<&str>, out: Option<&Path>) -> Result<()> {
     let corner = context.corner.name;
-    let paths = datasheet::Paths::new(build, corner);
+    let paths = datasheet::Paths::new(build, corner, out);
     paths.clear()?;
 
     let library = assembled_library(context, build)?;
@@ -521,7 +546,7 @@ fn read_raw(build: &Path, corner: &str, cell: &str) -> Result<RawCell> {
     serde_json::from_str(&text).with_context(|| format!("{}: garbled", path.display()))
 }
 
-fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>) -> Result<()> {
+fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option<usize>, force: bool) -> Result<()> {
     let netlist = Netlist::open(context)?;
     let corner = context.corner.name;
 
@@ -539,10 +564,11 @@ fn direct_command(context: &Inputs, build: &Path, names: &[String], jobs: Option
 
         // runs of the same netlist, deck and grid are not made again
         let path = direct_path(build, corner, &cell.cell);
-        if let Ok(old) = DirectCell::read(&path)
+        if !force
+            && let Ok(old) = DirectCell::read(&path)
             && old.key == key
         {
-            eprintln!("{}: direct runs up to date ({})", cell.cell, path.display());
+            eprintln!("{}: direct runs up to date ({}), not simulated again (--force runs it)", cell.cell, path.display());
             continue;
         }
         let folder = build.join(corner).join("direct").join("run").join(&cell.cell);
@@ -1069,8 +1095,9 @@ fn run(cli: &Cli) -> Result<()> {
         let out = out.clone().unwrap_or_else(|| cli.build.join("counter").join("counter.sdf"));
         return alcurve::writers::sdf::command(&library, &netlist, sdc, &out);
     }
-    if let Command::Check { what: CheckCommand::Sta { netlist, sdf, out } } = &cli.command {
-        return check_sta_command(&cli.build, &cli.corner, netlist.as_deref(), sdf.as_deref(), out.as_deref());
+    if let Command::Check { what: CheckCommand::Sta { netlist, top, sdf, sdc, out } } = &cli.command {
+        let files = StaFiles { netlist: netlist.as_deref(), top: top.as_deref(), sdf: sdf.as_deref(), sdc, out: out.as_deref() };
+        return check_sta_command(&cli.build, &cli.corner, &files);
     }
     if let Command::Check { what: CheckCommand::Icarus { sdf, out } } = &cli.command {
         let counter = cli.build.join("counter");
@@ -1088,11 +1115,11 @@ fn run(cli: &Cli) -> Result<()> {
     let context = load(&cli.corner, cli.netlist.as_deref())?;
     match &cli.command {
         Command::Header => header_command(&context),
-        Command::Sim { cell, jobs } => sim_command(&context, &cli.build, cell, *jobs),
+        Command::Sim { cell, jobs, force } => sim_command(&context, &cli.build, cell, *jobs, *force),
         Command::Lib => lib_command(&context, &cli.build),
         Command::Sample { cell, run } => sample_command(&context, &cli.build, cell, run),
         Command::Rc => rc::command(&context.kit, context.corner, &context.header, &cli.build),
-        Command::Direct { cell, jobs } => direct_command(&context, &cli.build, cell, *jobs),
+        Command::Direct { cell, jobs, force } => direct_command(&context, &cli.build, cell, *jobs, *force),
         Command::Refine { cell, jobs } => refine_command(&context, &cli.build, cell, *jobs),
         Command::Check { what: CheckCommand::Ecsm { cell } } => check_ecsm_command(&context, &cli.build, cell),
         Command::Check { what: CheckCommand::Playback { cell, jobs } } => check_playback_command(&context, &cli.build, cell, *jobs),
@@ -1104,7 +1131,7 @@ fn run(cli: &Cli) -> Result<()> {
         Command::Check { what: CheckCommand::Power { netlist, sdf, sdc, out } } => {
             alcurve::proofs::power::check(&context.kit, context.source, context.corner, &context.header, &cli.build, netlist.as_deref(), sdf.as_deref(), sdc, out.as_deref())
         }
-        Command::Datasheet { run } => datasheet_command(&context, &cli.build, run.as_deref()),
+        Command::Datasheet { run, out } => datasheet_command(&context, &cli.build, run.as_deref(), out.as_deref()),
         Command::Extract { .. } => unreachable!("extract runs before the Liberty is read"),
         Command::Histo { .. } => unreachable!("histo runs before the kit is loaded"),
         Command::Compare { .. } => unreachable!("compare runs before the kit is loaded"),
@@ -1115,9 +1142,23 @@ fn run(cli: &Cli) -> Result<()> {
     }
 }
 
-/// OpenSTA on the written library, its samples, the counter and its SDF.
-fn check_sta_command(build: &Path, corner: &str, netlist: Option<&Path>, sdf: Option<&Path>, out: Option<&Path>) -> Result<()> {
+/// What `alcurve check sta` was given on its command line.
+struct StaFiles<'a> {
+    netlist: Option<&'a Path>,
+    top: Option<&'a str>,
+    sdf: Option<&'a Path>,
+    sdc: &'a Path,
+    out: Option<&'a Path>,
+}
+
+/// OpenSTA on the written library, its samples, a mapped netlist and its SDF.
+fn check_sta_command(build: &Path, corner: &str, files: &StaFiles) -> Result<()> {
     let corner = kit::corner(corner)?.name;
+    let netlist = files.netlist.map_or_else(|| build.join("counter").join("counter_mapped.v"), Path::to_path_buf);
+    let top = match files.top {
+        Some(top) => top.to_string(),
+        None => alcurve::data::netlist::Netlist::read(&netlist).context("the top module (--top names it where the netlist cannot be read)")?.module,
+    };
     let mut samples = Vec::new();
     for entry in std::fs::read_dir("docs/samples").context("docs/samples: cannot read")? {
         let path = entry?.path();
@@ -1129,11 +1170,12 @@ fn check_sta_command(build: &Path, corner: &str, netlist: Option<&Path>, sdf: Op
     let inputs = alcurve::proofs::sta::Inputs {
         library: build.join("lib").join(corner).join(format!("alcurve_{corner}.lib")),
         samples,
-        netlist: netlist.map_or_else(|| build.join("counter").join("counter_mapped.v"), Path::to_path_buf),
-        top: "counter".to_string(),
-        sdf: sdf.map_or_else(|| build.join("counter").join("counter.sdf"), Path::to_path_buf),
+        netlist,
+        top,
+        sdf: files.sdf.map_or_else(|| build.join("counter").join("counter.sdf"), Path::to_path_buf),
+        sdc: files.sdc.to_path_buf(),
         scripts: PathBuf::from("sta"),
-        out: out.map_or_else(|| build.join("check"), Path::to_path_buf),
+        out: files.out.map_or_else(|| build.join("check"), Path::to_path_buf),
     };
     alcurve::proofs::sta::command(&inputs)
 }

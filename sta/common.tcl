@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# common.tcl: the written libraries, the mapped counter and its SDC
+# common.tcl: the written libraries, a mapped netlist and its SDC
 # ---------------------------------------------------------------------------
 
 # paths come from alcurve check sta through the environment
@@ -17,5 +17,5 @@ proc read_design {} {
     }
     read_verilog [setting ALCURVE_NETLIST]
     link_design [setting ALCURVE_TOP]
-    read_sdc [file join [file dirname [info script]] counter.sdc]
+    read_sdc [setting ALCURVE_SDC]
 }

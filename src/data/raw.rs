@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
+use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
@@ -132,6 +133,16 @@ pub struct RawCell {
     pub leakage: Vec<LeakageState>,
 }
 
+impl RawCell {
+    /// The key of the results stored at `path`, where they read whole as
+    /// `cell`'s at `corner` and carry one.
+    pub fn stored_key(path: &Path, cell: &str, corner: &str) -> Option<String> {
+        let text = std::fs::read_to_string(path).ok()?;
+        let raw: RawCell = serde_json::from_str(&text).ok()?;
+        (raw.cell == cell && raw.corner == corner && !raw.key.is_empty()).then_some(raw.key)
+    }
+}
+
 /// One leakage state, from the first run whose input vector and measured
 /// outputs gave its `when`.
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -194,4 +205,34 @@ pub struct InputEvent {
     pub rise_rest: f64,
     #[serde(default)]
     pub fall_rest: f64,
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_stored_key_is_read_only_from_whole_results_of_the_cell() {
+        let folder = std::env::temp_dir().join(format!("alcurve-stored-key-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let raw = RawCell { key: "00ff".into(), cell: "nokit_inv".into(), corner: "tt".into(), vdd: 1.8, ..RawCell::default() };
+        let text = serde_json::to_string(&raw).unwrap();
+        let write = |name: &str, text: &str| {
+            let path = folder.join(name);
+            std::fs::write(&path, text).unwrap();
+            path
+        };
+
+        let good = write("good.json", &text);
+        assert_eq!(RawCell::stored_key(&good, "nokit_inv", "tt").as_deref(), Some("00ff"));
+        assert_eq!(RawCell::stored_key(&good, "nokit_buf", "tt"), None);
+        assert_eq!(RawCell::stored_key(&good, "nokit_inv", "ss"), None);
+
+        let cut = write("cut.json", &text[..text.len() - 1]);
+        assert_eq!(RawCell::stored_key(&cut, "nokit_inv", "tt"), None);
+        let unkeyed = write("unkeyed.json", &serde_json::to_string(&RawCell { key: String::new(), ..raw.clone() }).unwrap());
+        assert_eq!(RawCell::stored_key(&unkeyed, "nokit_inv", "tt"), None);
+        assert_eq!(RawCell::stored_key(&folder.join("absent.json"), "nokit_inv", "tt"), None);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
 }

@@ -7,7 +7,7 @@ use std::collections::HashMap;
 use anyhow::{Result, anyhow, bail};
 use serde::Serialize;
 
-use crate::liberty::parse::{Group, Item, numbers, parse_liberty};
+use crate::liberty::parse::{Group, Item, Place, argument_number, parse_liberty};
 
 /// A unit as written (`1ns`, `1pf`) and its size in SI units (1e-9 s, 1e-12 F).
 #[derive(Debug, Clone, PartialEq, Serialize)]
@@ -212,15 +212,12 @@ fn text_attribute<'g>(group: &'g Group, name: &str) -> Result<&'g str> {
     group.simple(name).ok_or_else(|| anyhow!("{name}: missing"))
 }
 
-fn number(name: &str, text: &str) -> Result<f64> {
-    match text.trim().parse::<f64>() {
-        Ok(value) if value.is_finite() => Ok(value),
-        _ => bail!("{name}: not a number: '{text}'"),
-    }
+fn number(name: &str, text: &str, place: Option<&Place>) -> Result<f64> {
+    argument_number(text, place.unwrap_or(&Place::default())).map_err(|garbled| garbled.named(name))
 }
 
 fn number_attribute(group: &Group, name: &str) -> Result<f64> {
-    number(name, text_attribute(group, name)?)
+    group.number(name).ok_or_else(|| anyhow!("{name}: missing"))?.map_err(|garbled| garbled.named(name))
 }
 
 /// SI size of a unit prefix.
@@ -283,13 +280,13 @@ pub fn energy_unit(library: &Group) -> Result<f64> {
 /// capacitive_load_unit (1, pf)
 pub fn capacitive_load_unit(library: &Group) -> Result<Unit> {
     let name = "capacitive_load_unit";
-    let Some(args) = library.complex(name) else {
+    let Some((args, places)) = library.complex_places(name) else {
         bail!("{name}: missing");
     };
     let [count, symbol] = args else {
         bail!("{name}: expected (count, unit), found {args:?}");
     };
-    let count = number(name, count)?;
+    let count = number(name, count, places.first())?;
     if count <= 0.0 {
         bail!("{name}: must be above 0, found {count}");
     }
@@ -357,14 +354,14 @@ fn operating_conditions(library: &Group, name: &str) -> Result<OperatingConditio
 fn voltage_map(library: &Group) -> Result<Vec<(String, f64)>> {
     let mut map = Vec::new();
     for item in &library.items {
-        let Item::Complex { name, args } = item else { continue };
+        let Item::Complex { name, args, places } = item else { continue };
         if name != "voltage_map" {
             continue;
         }
         let [supply, value] = args.as_slice() else {
             bail!("voltage_map: expected (name, value), found {args:?}");
         };
-        map.push((supply.clone(), number(&format!("voltage_map ({supply})"), value)?));
+        map.push((supply.clone(), number(&format!("voltage_map ({supply})"), value, places.get(1))?));
     }
     if map.is_empty() {
         bail!("voltage_map: missing");
@@ -445,16 +442,14 @@ fn table_indices(table: &Group, templates: &HashMap<&str, &Group>) -> Result<(Ve
         }
     }
     let index = |name: &str| -> Result<Vec<f64>> {
-        let (owner, args) = match table.complex(name) {
-            Some(args) => (table, args),
-            None => match template.complex(name) {
-                Some(args) => (*template, args),
+        let (owner, list) = match table.number_list(name) {
+            Some(list) => (table, list),
+            None => match template.number_list(name) {
+                Some(list) => (*template, list),
                 None => bail!("{} (\"{template_name}\"): {name}: missing", table.kind),
             },
         };
-        let values = within(numbers(&args.join(",")), || {
-            format!("{} (\"{template_name}\") at line {}: {name}", owner.kind, owner.line)
-        })?;
+        let values = list.map_err(|garbled| garbled.named(format!("{} (\"{template_name}\"): {name}", owner.kind)))?;
         if values.is_empty() || values.windows(2).any(|pair| pair[0] >= pair[1]) {
             bail!(
                 "{} (\"{template_name}\") at line {}: {name}: not ascending: {values:?}",
@@ -571,8 +566,7 @@ mod tests {
 
     #[test]
     fn kit_library() {
-        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set (expected /opt/pdk)");
-        let path = Path::new(&root)
+        let path = crate::kit::pdk_root(std::env::var_os("PDK_ROOT"))
             .join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
         assert!(path.is_file(), "kit Liberty {} is missing; set PDK_ROOT to the PDK", path.display());
         let header = Header::from_file(&path).unwrap();

@@ -2,6 +2,8 @@
 // liberty/parse.rs: nom reader for Liberty group trees
 // ---------------------------------------------------------------------------
 
+use std::fmt;
+
 use anyhow::{Context, Result, anyhow, bail};
 use nom::branch::alt;
 use nom::bytes::complete::{tag, take_till, take_until};
@@ -15,10 +17,41 @@ use nom::{IResult, Parser};
 #[derive(Debug, Clone, PartialEq)]
 pub enum Item {
     /// `name : value ;` with quotes removed from the value
-    Simple { name: String, value: String },
-    /// `name ( arg, "arg", ... ) ;` with quotes removed, one string an argument
-    Complex { name: String, args: Vec<String> },
+    Simple { name: String, value: String, place: Place },
+    /// `name ( arg, "arg", ... ) ;` with quotes removed, one string and one
+    /// place an argument
+    Complex { name: String, args: Vec<String>, places: Vec<Place> },
     Group(Group),
+}
+
+/// Where a value or argument lies: the line of its first character, and the
+/// offsets in its text at which a backslash continuation started a new line.
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct Place {
+    pub line: usize,
+    pub breaks: Vec<usize>,
+}
+
+impl Place {
+    /// Line of the character at `offset` of `text`, the value this place holds.
+    pub fn line_at(&self, text: &str, offset: usize) -> usize {
+        let offset = offset.min(text.len());
+        self.line + self.breaks.iter().filter(|b| **b <= offset).count() + text[..offset].matches('\n').count()
+    }
+}
+
+/// An entry of a number list that does not read as a finite number, and its line.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Garbled {
+    pub line: usize,
+    pub entry: String,
+}
+
+impl Garbled {
+    /// The error, naming the line and what held the entry.
+    pub fn named(&self, what: impl fmt::Display) -> anyhow::Error {
+        anyhow!("line {}: {what}: not a number: '{}'", self.line, self.entry)
+    }
 }
 
 /// `kind ( args ) { items }`
@@ -34,16 +67,45 @@ pub struct Group {
 impl Group {
     pub fn simple(&self, name: &str) -> Option<&str> {
         self.items.iter().find_map(|item| match item {
-            Item::Simple { name: n, value } if n == name => Some(value.as_str()),
+            Item::Simple { name: n, value, .. } if n == name => Some(value.as_str()),
             _ => None,
         })
     }
 
     pub fn complex(&self, name: &str) -> Option<&[String]> {
         self.items.iter().find_map(|item| match item {
-            Item::Complex { name: n, args } if n == name => Some(args.as_slice()),
+            Item::Complex { name: n, args, .. } if n == name => Some(args.as_slice()),
             _ => None,
         })
+    }
+
+    /// A complex attribute's arguments and their places.
+    pub fn complex_places(&self, name: &str) -> Option<(&[String], &[Place])> {
+        self.items.iter().find_map(|item| match item {
+            Item::Complex { name: n, args, places } if n == name => Some((args.as_slice(), places.as_slice())),
+            _ => None,
+        })
+    }
+
+    /// A simple attribute read as one number.
+    pub fn number(&self, name: &str) -> Option<Result<f64, Garbled>> {
+        self.items.iter().find_map(|item| match item {
+            Item::Simple { name: n, value, place } if n == name => Some(argument_number(value, place)),
+            _ => None,
+        })
+    }
+
+    /// Each argument of a complex attribute read as a list of numbers.
+    pub fn number_rows(&self, name: &str) -> Option<Result<Vec<Vec<f64>>, Garbled>> {
+        self.items.iter().find_map(|item| match item {
+            Item::Complex { name: n, args, places } if n == name => Some(argument_numbers(args, places)),
+            _ => None,
+        })
+    }
+
+    /// Every number of a complex attribute, its arguments in order.
+    pub fn number_list(&self, name: &str) -> Option<Result<Vec<f64>, Garbled>> {
+        self.number_rows(name).map(|rows| rows.map(|rows| rows.concat()))
     }
 
     pub fn groups<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
@@ -80,13 +142,43 @@ pub fn parse_liberty(text: &str) -> Result<Group> {
 
 /// Splits a quoted number list ("0.01, 0.02") into numbers; a garbled entry is an error.
 pub fn numbers(text: &str) -> Result<Vec<f64>> {
-    text.split(|c: char| c == ',' || c.is_whitespace())
-        .filter(|entry| !entry.is_empty())
-        .map(|entry| match entry.parse::<f64>() {
-            Ok(value) if value.is_finite() => Ok(value),
-            _ => Err(anyhow!("not a number: '{entry}'")),
-        })
-        .collect()
+    located_numbers(text, &Place::default()).map_err(|garbled| anyhow!("not a number: '{}'", garbled.entry))
+}
+
+/// The numbers of a value or argument at `place`; a garbled entry carries
+/// its own line.
+pub fn located_numbers(text: &str, place: &Place) -> Result<Vec<f64>, Garbled> {
+    let mut values = Vec::new();
+    let mut start = None;
+    for (index, c) in text.char_indices().chain(std::iter::once((text.len(), ','))) {
+        if c != ',' && !c.is_whitespace() {
+            start.get_or_insert(index);
+            continue;
+        }
+        let Some(begin) = start.take() else {
+            continue;
+        };
+        let entry = &text[begin..index];
+        match entry.parse::<f64>() {
+            Ok(value) if value.is_finite() => values.push(value),
+            _ => return Err(Garbled { line: place.line_at(text, begin), entry: entry.to_string() }),
+        }
+    }
+    Ok(values)
+}
+
+/// A value or argument at `place` read whole as one number.
+pub fn argument_number(text: &str, place: &Place) -> Result<f64, Garbled> {
+    match text.trim().parse::<f64>() {
+        Ok(value) if value.is_finite() => Ok(value),
+        _ => Err(Garbled { line: place.line_at(text, text.len() - text.trim_start().len()), entry: text.trim().to_string() }),
+    }
+}
+
+/// The numbers of each argument of a complex attribute.
+pub fn argument_numbers(args: &[String], places: &[Place]) -> Result<Vec<Vec<f64>>, Garbled> {
+    let unknown = Place::default();
+    args.iter().enumerate().map(|(k, arg)| located_numbers(arg, places.get(k).unwrap_or(&unknown))).collect()
 }
 
 // parse error
@@ -190,20 +282,23 @@ fn name(input: &str) -> Parsed<'_, &str> {
     Ok((&input[end..], &input[..end]))
 }
 
-/// `"..."` with the quotes removed; a backslash line end inside joins the lines.
-fn quoted(input: &str) -> Parsed<'_, String> {
+/// `"..."` with the quotes removed; a backslash line end inside joins the
+/// lines, and its offset in the text is kept.
+fn quoted(input: &str) -> Parsed<'_, (String, Vec<usize>)> {
     let (mut rest, _) = char('"').parse(input)?;
     let mut text = String::new();
+    let mut breaks = Vec::new();
     loop {
         let (after, piece) = take_till::<_, _, Fault>(|c| c == '"' || c == '\\').parse(rest)?;
         text.push_str(piece);
         if let Some(after) = after.strip_prefix('"') {
-            return Ok((after, text));
+            return Ok((after, (text, breaks)));
         }
         if after.is_empty() {
             return failure(input, "quoted string is not closed".to_string());
         }
         if let Ok((after, _)) = continuation(after) {
+            breaks.push(text.len());
             rest = after;
             continue;
         }
@@ -252,16 +347,24 @@ impl<'t> Reader<'t> {
         Reader { text, line_starts }
     }
 
-    /// 1-based line of a position inside the text (the end of the text for foreign slices).
+    /// 1-based line of a position inside the text (the end of the text for
+    /// foreign slices). The end of a text that ends its last line is on that line.
     fn line(&self, at: &str) -> usize {
         let base = self.text.as_ptr() as usize;
         let position = at.as_ptr() as usize;
-        let offset = if position >= base && position <= base + self.text.len() {
+        let mut offset = if position >= base && position <= base + self.text.len() {
             position - base
         } else {
             self.text.len()
         };
+        if offset == self.text.len() && self.text.ends_with('\n') {
+            offset -= 1;
+        }
         self.line_starts.partition_point(|&start| start <= offset)
+    }
+
+    fn place(&self, at: &str, breaks: Vec<usize>) -> Place {
+        Place { line: self.line(at), breaks }
     }
 
     fn file(&self, input: &'t str) -> Parsed<'t, Group> {
@@ -290,14 +393,14 @@ impl<'t> Reader<'t> {
         };
         let (rest, _) = inline_blank(rest)?;
         if let Some(rest) = rest.strip_prefix(':') {
-            let (rest, value) = self.simple_value(word, rest)?;
-            return Ok((rest, Some(Item::Simple { name: word.to_string(), value })));
+            let (rest, (value, place)) = self.simple_value(word, rest)?;
+            return Ok((rest, Some(Item::Simple { name: word.to_string(), value, place })));
         }
         if rest.starts_with('(') {
-            let (rest, args) = self.arguments(word, rest)?;
+            let (rest, (args, places)) = self.arguments(word, rest)?;
             let (rest, _) = inline_blank(rest)?;
             if let Some(rest) = rest.strip_prefix(';') {
-                return Ok((rest, Some(Item::Complex { name: word.to_string(), args })));
+                return Ok((rest, Some(Item::Complex { name: word.to_string(), args, places })));
             }
             let line_ends = at_statement_end(rest);
             let (rest, _) = blank(rest)?;
@@ -307,58 +410,61 @@ impl<'t> Reader<'t> {
                 return Ok((rest, Some(Item::Group(group))));
             }
             if line_ends {
-                return Ok((rest, Some(Item::Complex { name: word.to_string(), args })));
+                return Ok((rest, Some(Item::Complex { name: word.to_string(), args, places })));
             }
             return failure(rest, format!("expected ';' or '{{' after '{word} (...)', found {}", near(rest)));
         }
         failure(rest, format!("expected ':' or '(' after '{word}', found {}", near(rest)))
     }
 
-    fn simple_value(&self, word: &str, input: &'t str) -> Parsed<'t, String> {
-        let (rest, _) = inline_blank(input)?;
-        let (rest, value) = if rest.starts_with('"') {
-            quoted(rest)?
+    fn simple_value(&self, word: &str, input: &'t str) -> Parsed<'t, (String, Place)> {
+        let (start, _) = inline_blank(input)?;
+        let (rest, (value, breaks)) = if start.starts_with('"') {
+            quoted(start)?
         } else {
-            let (after, text) = bare(rest, VALUE_STOPS);
+            let (after, text) = bare(start, VALUE_STOPS);
             if text.is_empty() {
-                return failure(rest, format!("missing value for '{word}'"));
+                return failure(start, format!("missing value for '{word}'"));
             }
-            (after, text.to_string())
+            (after, (text.to_string(), Vec::new()))
         };
+        let place = self.place(start, breaks);
         let (rest, _) = inline_blank(rest)?;
         if let Some(rest) = rest.strip_prefix(';') {
-            return Ok((rest, value));
+            return Ok((rest, (value, place)));
         }
         if at_statement_end(rest) {
-            return Ok((rest, value));
+            return Ok((rest, (value, place)));
         }
         failure(rest, format!("expected ';' after '{word} : {value}', found {}", near(rest)))
     }
 
     /// `( a, "b", ... )`
-    fn arguments(&self, word: &str, input: &'t str) -> Parsed<'t, Vec<String>> {
+    fn arguments(&self, word: &str, input: &'t str) -> Parsed<'t, (Vec<String>, Vec<Place>)> {
         let (rest, _) = char('(').parse(input)?;
         let (mut rest, _) = blank(rest)?;
         let mut args = Vec::new();
+        let mut places = Vec::new();
         if let Some(after) = rest.strip_prefix(')') {
-            return Ok((after, args));
+            return Ok((after, (args, places)));
         }
         loop {
-            let (after, arg) = if rest.starts_with('"') {
+            let (after, (arg, breaks)) = if rest.starts_with('"') {
                 quoted(rest)?
             } else {
                 let (after, text) = bare(rest, ARGUMENT_STOPS);
                 if text.is_empty() {
                     return failure(rest, format!("empty argument in '{word} (...)'"));
                 }
-                (after, text.to_string())
+                (after, (text.to_string(), Vec::new()))
             };
+            places.push(self.place(rest, breaks));
             args.push(arg);
             let (after, _) = blank(after)?;
             if let Some(after) = after.strip_prefix(',') {
                 (rest, _) = blank(after)?;
             } else if let Some(after) = after.strip_prefix(')') {
-                return Ok((after, args));
+                return Ok((after, (args, places)));
             } else if after.is_empty() {
                 return failure(input, format!("'{word} (' is not closed"));
             } else {
@@ -378,8 +484,8 @@ impl<'t> Reader<'t> {
             }
             if rest.is_empty() {
                 return failure(
-                    opening,
-                    format!("group '{kind} ({})' opened here is not closed", args.join(", ")),
+                    rest,
+                    format!("end of file inside group '{kind} ({})', opened at line {} and not closed", args.join(", "), self.line(opening)),
                 );
             }
             let (after, item) = self.statement(rest)?;
@@ -427,8 +533,58 @@ mod tests {
     fn unclosed_group_names_line() {
         let text = "library (demo) {\n  time_unit : \"1ns\";\n  cell (inv) {\n    area : 1;\n}\n";
         let message = parse_liberty(text).unwrap_err().to_string();
-        assert!(message.starts_with("line 1:"), "{message}");
-        assert!(message.contains("not closed"), "{message}");
+        assert!(message.starts_with("line 5:"), "{message}");
+        assert!(message.contains("opened at line 1 and not closed"), "{message}");
+
+        // the innermost open group, at the last line, without a final line end
+        let text = "library (demo) {\n  cell (inv) {\n    pin (A) {\n      direction : input;\n    }\n    area : 1;";
+        let message = parse_liberty(text).unwrap_err().to_string();
+        assert!(message.starts_with("line 6:"), "{message}");
+        assert!(message.contains("group 'cell (inv)', opened at line 2"), "{message}");
+    }
+
+    #[test]
+    fn a_garbled_number_names_its_own_line() {
+        let text = "library (demo) {\n\
+                    \x20 capacitance : 0.0x2 ;\n\
+                    \x20 cell_rise (t) {\n\
+                    \x20   index_1 (\"0.01, 0.1\");\n\
+                    \x20   values (\"1, 2\", \\\n\
+                    \x20           \"3, 4, \\\n\
+                    \x20            5, x\", \\\n\
+                    \x20           \"6\n\
+                    \x20            y\");\n\
+                    \x20 }\n\
+                    }\n";
+        let library = parse_liberty(text).unwrap();
+        let table = library.groups("cell_rise").next().unwrap();
+        assert_eq!(table.line, 3);
+        assert_eq!(table.number_list("index_1"), Some(Ok(vec![0.01, 0.1])));
+        assert_eq!(library.number("capacitance"), Some(Err(Garbled { line: 2, entry: "0.0x2".into() })));
+        assert_eq!(table.number_rows("values"), Some(Err(Garbled { line: 7, entry: "x".into() })));
+        assert!(table.number_rows("index_2").is_none());
+
+        // each argument on its own, in both orders of the garbled entries
+        let Some(Item::Complex { args, places, .. }) = table.items.iter().find(|i| matches!(i, Item::Complex { name, .. } if name == "values")) else {
+            panic!("no values");
+        };
+        assert_eq!(places.iter().map(|p| p.line).collect::<Vec<_>>(), [5, 6, 8]);
+        assert_eq!(located_numbers(&args[0], &places[0]), Ok(vec![1.0, 2.0]));
+        assert_eq!(located_numbers(&args[2], &places[2]), Err(Garbled { line: 9, entry: "y".into() }));
+        let swapped = [args[2].clone(), args[1].clone()];
+        assert_eq!(argument_numbers(&swapped, &[places[2].clone(), places[1].clone()]), Err(Garbled { line: 9, entry: "y".into() }));
+
+        let message = format!("{:#}", Garbled { line: 7, entry: "x".into() }.named("cell_rise group: values"));
+        assert_eq!(message, "line 7: cell_rise group: values: not a number: 'x'");
+    }
+
+    #[test]
+    fn a_simple_number_reads_whole() {
+        let library = parse_liberty("library (demo) {\n  area : 3.75;\n  voltage : 1.8 2;\n  fanout : inf;\n}\n").unwrap();
+        assert_eq!(library.number("area"), Some(Ok(3.75)));
+        assert_eq!(library.number("voltage"), Some(Err(Garbled { line: 3, entry: "1.8 2".into() })));
+        assert_eq!(library.number("fanout"), Some(Err(Garbled { line: 4, entry: "inf".into() })));
+        assert!(library.number("missing").is_none());
     }
 
     #[test]

@@ -15,7 +15,7 @@ use anyhow::{Context, Result, bail};
 
 use crate::data::model::{Cell, Direction, Ff, Latch, Library, Pin, PinCapacitance, Statetable, Table, Timing};
 use crate::liberty::header::{Unit, capacitive_load_unit, time_unit};
-use crate::liberty::parse::{Group, Item, numbers, parse_liberty};
+use crate::liberty::parse::{Group, Item, argument_numbers, parse_liberty};
 
 /// A written library: its units and cells, tables in library units.
 #[derive(Debug, Clone)]
@@ -52,10 +52,7 @@ fn text(group: &Group, name: &str) -> Option<String> {
 }
 
 fn number(group: &Group, name: &str, at: &str) -> Result<Option<f64>> {
-    group
-        .simple(name)
-        .map(|value| value.trim().parse::<f64>().ok().filter(|v| v.is_finite()).with_context(|| format!("{at}: {name} '{value}' is not a number")))
-        .transpose()
+    group.number(name).transpose().map_err(|garbled| garbled.named(format!("{at}: {name}")))
 }
 
 /// The two axis variables of each lu_table_template, by name.
@@ -70,8 +67,8 @@ fn templates(library: &Group) -> Result<BTreeMap<String, (String, Option<String>
 }
 
 fn list(group: &Group, name: &str, at: &str) -> Result<Vec<f64>> {
-    let args = group.complex(name).with_context(|| format!("{at}: no {name}"))?;
-    numbers(&args.join(",")).with_context(|| format!("{at}: {name}"))
+    let list = group.number_list(name).with_context(|| format!("{at}: no {name}"))?;
+    list.map_err(|garbled| garbled.named(format!("{at}: {name}")))
 }
 
 /// index_1, index_2 and values of a two-axis table group as written, each
@@ -82,13 +79,12 @@ pub fn table_lists(group: &Group, at: &str) -> Result<Table> {
     if index_1.is_empty() || index_2.is_empty() {
         bail!("{at}: empty index_1 or index_2");
     }
-    let rows = group.complex("values").with_context(|| format!("{at}: no values"))?;
+    let rows = group.number_rows("values").with_context(|| format!("{at}: no values"))?.map_err(|garbled| garbled.named(format!("{at}: values")))?;
     if rows.len() != index_1.len() {
         bail!("{at}: {} rows of values for {} slews in index_1", rows.len(), index_1.len());
     }
     let mut values = Vec::with_capacity(rows.len());
-    for (i, row) in rows.iter().enumerate() {
-        let row = numbers(row).with_context(|| format!("{at}: values row {}", i + 1))?;
+    for (i, row) in rows.into_iter().enumerate() {
         if row.len() != index_2.len() {
             bail!("{at}: values row {} holds {} values for {} loads in index_2", i + 1, row.len(), index_2.len());
         }
@@ -267,8 +263,8 @@ fn cell(group: &Group, templates: &BTreeMap<String, (String, Option<String>)>) -
 fn lists_are_numbers(group: &Group) -> Result<()> {
     for item in &group.items {
         match item {
-            Item::Complex { name, args } if matches!(name.as_str(), "index_1" | "index_2" | "index_3" | "values") => {
-                numbers(&args.join(",")).with_context(|| format!("line {}: {} group: {name}", group.line, group.kind))?;
+            Item::Complex { name, args, places } if matches!(name.as_str(), "index_1" | "index_2" | "index_3" | "values") => {
+                argument_numbers(args, places).map_err(|garbled| garbled.named(format!("{} group: {name}", group.kind)))?;
             }
             Item::Group(inner) => lists_are_numbers(inner)?,
             _ => {}
@@ -367,6 +363,23 @@ mod tests {
         assert_eq!(timing.cell_rise.as_ref().unwrap().values, vec![vec![0.1, 0.2], vec![0.3, 0.5]]);
         assert!(timing.cell_fall.is_none());
         assert!((written.time_unit.si - 1e-9).abs() < 1e-21);
+    }
+
+    #[test]
+    fn a_garbled_number_is_reported_at_its_own_line() {
+        let line_of = |text: &str, marker: &str| text.lines().position(|l| l.contains(marker)).unwrap() + 1;
+
+        // a values row on the line after its attribute, in a table the reader takes
+        let text = LIBRARY.replace("values (\"0.1, 0.2\", \"0.3, 0.5\");", "values (\"0.1, 0.2\", \\\n            \"0.3, 0.x5\");");
+        let error = format!("{:#}", read(&text).unwrap_err());
+        let line = line_of(&text, "0.x5");
+        assert_eq!(line, line_of(&text, "values (\"0.1, 0.2\", \\") + 1);
+        assert!(error.contains(&format!("line {line}: cell_rise group: values: not a number: '0.x5'")), "{error}");
+
+        // a capacitance, whose group opened lines before
+        let text = LIBRARY.replace("      capacitance : 0.002;", "      capacitance : 0.00z;");
+        let error = format!("{:#}", read(&text).unwrap_err());
+        assert!(error.contains(&format!("line {}: ", line_of(&text, "0.00z"))) && error.contains("capacitance: not a number: '0.00z'"), "{error}");
     }
 
     #[test]

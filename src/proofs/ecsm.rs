@@ -9,7 +9,7 @@ use crate::data::cells::Sense;
 use crate::data::interp;
 use crate::data::model::EcsmWaveform;
 use crate::data::raw::EdgeResult;
-use crate::liberty::parse::{Group, numbers};
+use crate::liberty::parse::Group;
 
 /// Worst error allowed: this share of the reference's magnitude, or the floor,
 /// whichever is larger.
@@ -36,16 +36,16 @@ pub struct EdgeEcsm {
 }
 
 fn one_number(group: &Group, name: &str) -> Result<f64> {
-    let args = group.complex(name).with_context(|| format!("ecsm_waveform {:?}: no {name}", group.args))?;
-    match numbers(&args.join(","))?.as_slice() {
+    let list = group.number_list(name).with_context(|| format!("ecsm_waveform {:?}: no {name}", group.args))?;
+    match list.map_err(|garbled| garbled.named(format!("ecsm_waveform {:?}: {name}", group.args)))?.as_slice() {
         [value] => Ok(*value),
         other => bail!("ecsm_waveform {:?}: {name} holds {} values, not one", group.args, other.len()),
     }
 }
 
 fn number_list(group: &Group, name: &str) -> Result<Vec<f64>> {
-    let args = group.complex(name).with_context(|| format!("{} {:?}: no {name}", group.kind, group.args))?;
-    numbers(&args.join(",")).with_context(|| format!("{} {:?}: {name}", group.kind, group.args))
+    let list = group.number_list(name).with_context(|| format!("{} {:?}: no {name}", group.kind, group.args))?;
+    list.map_err(|garbled| garbled.named(format!("{} {:?}: {name}", group.kind, group.args)))
 }
 
 /// The ECSM of an arc and edge as written in a library, or None when the

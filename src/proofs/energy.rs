@@ -11,7 +11,7 @@ use crate::data::cells::{CellDesc, Sense};
 use crate::data::interp;
 use crate::data::raw::{EdgeResult, OutputLevels, Point};
 use crate::liberty::header::ArcGrid;
-use crate::liberty::parse::{Group, numbers};
+use crate::liberty::parse::Group;
 use crate::simulation::deck;
 
 /// The second run's window, as a multiple of the first's.
@@ -78,13 +78,13 @@ fn power_table<'a>(library: &'a Group, cell: &str, pin: &str, related_pin: Optio
 }
 
 fn index(table: &Group, name: &str, at: &str) -> Result<Vec<f64>> {
-    let args = table.complex(name).with_context(|| format!("{at}: no {name}"))?;
-    numbers(&args.join(",")).with_context(|| format!("{at}: {name} garbled"))
+    let list = table.number_list(name).with_context(|| format!("{at}: no {name}"))?;
+    list.map_err(|garbled| garbled.named(format!("{at}: {name} garbled")))
 }
 
 fn values(table: &Group, at: &str) -> Result<Vec<Vec<f64>>> {
-    let rows = table.complex("values").with_context(|| format!("{at}: no values"))?;
-    rows.iter().map(|row| numbers(row).with_context(|| format!("{at}: values garbled"))).collect()
+    let rows = table.number_rows("values").with_context(|| format!("{at}: no values"))?;
+    rows.map_err(|garbled| garbled.named(format!("{at}: values garbled")))
 }
 
 /// An input's written no-output energy at a slew of its index, library units;

@@ -852,6 +852,7 @@ fn sta_rows(inputs: &Inputs, design: &str, time_unit: f64, occurrences: &[Occurr
             ("ALCURVE_LIBERTY", sta::path_text(&inputs.library)?),
             ("ALCURVE_NETLIST", sta::path_text(&inputs.netlist)?),
             ("ALCURVE_TOP", design.to_string()),
+            ("ALCURVE_SDC", sta::path_text(&inputs.sdc)?),
             ("ALCURVE_PATHS", sta::path_text(&requests_path)?),
             ("ALCURVE_CALCULATION", calculation.to_string()),
         ];

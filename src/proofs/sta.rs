@@ -378,6 +378,7 @@ pub struct Inputs {
     pub netlist: PathBuf,
     pub top: String,
     pub sdf: PathBuf,
+    pub sdc: PathBuf,
     pub scripts: PathBuf,
     pub out: PathBuf,
 }
@@ -409,6 +410,7 @@ pub fn command(inputs: &Inputs) -> Result<()> {
     let written = Written::read(&inputs.library)?;
     let library = path_text(&inputs.library)?;
     let netlist = path_text(&inputs.netlist)?;
+    let sdc = path_text(&inputs.sdc)?;
     let mut failures = Vec::new();
     let mut report = String::new();
 
@@ -437,6 +439,7 @@ pub fn command(inputs: &Inputs) -> Result<()> {
                 ("ALCURVE_LIBERTY", library.clone()),
                 ("ALCURVE_NETLIST", netlist.clone()),
                 ("ALCURVE_TOP", inputs.top.clone()),
+                ("ALCURVE_SDC", sdc.clone()),
                 ("ALCURVE_SDF", path_text(&sdf_path)?),
             ];
             let (log, success) = run_sta(&inputs.scripts.join("read_sdf.tcl"), &env, &log_path)?;
@@ -467,7 +470,12 @@ pub fn command(inputs: &Inputs) -> Result<()> {
     let log_path = inputs.out.join("sta_dcalc.log");
     let result = (|| -> Result<Vec<DcalcRow>> {
         let file = SdfFile::read(&inputs.sdf)?;
-        let env = [("ALCURVE_LIBERTY", library.clone()), ("ALCURVE_NETLIST", netlist.clone()), ("ALCURVE_TOP", inputs.top.clone())];
+        let env = [
+            ("ALCURVE_LIBERTY", library.clone()),
+            ("ALCURVE_NETLIST", netlist.clone()),
+            ("ALCURVE_TOP", inputs.top.clone()),
+            ("ALCURVE_SDC", sdc.clone()),
+        ];
         let (log, success) = run_sta(&inputs.scripts.join("sdf_vs_dcalc.tcl"), &env, &log_path)?;
         finished(&log, success, "sdf_vs_dcalc.tcl")?;
         let dcalc = read_dcalc(&log).with_context(|| log_path.display().to_string())?;

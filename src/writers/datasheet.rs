@@ -272,15 +272,18 @@ pub struct Paths {
 }
 
 impl Paths {
-    pub fn new(build: &Path, corner: &str) -> Paths {
+    /// The datasheet at `document`, or BUILD/datasheet-CORNER.md, and the CSV
+    /// in BUILD/check/.
+    pub fn new(build: &Path, corner: &str, document: Option<&Path>) -> Paths {
         Paths {
-            document: Path::new("docs").join(format!("datasheet-{corner}.md")),
+            document: document.map_or_else(|| build.join(format!("datasheet-{corner}.md")), Path::to_path_buf),
             csv: build.join("check").join(format!("datasheet_{corner}.csv")),
         }
     }
 
     /// Removes the CSV of an earlier run, so that a failed run leaves none.
-    /// The datasheet is kept: it is a tracked file and names its own run.
+    /// The datasheet is kept, since it names its own run, and the committed
+    /// copy must never be left deleted.
     pub fn clear(&self) -> Result<()> {
         if self.csv.exists() {
             std::fs::remove_file(&self.csv).with_context(|| format!("{}: cannot remove", self.csv.display()))?;
@@ -884,6 +887,16 @@ mod tests {
         library.cells[1].name = "nokit,dfrtp".into();
         let arcs = self::arcs(&library).unwrap();
         assert!(csv(&arcs, Units::of(&header())).is_err());
+    }
+
+    #[test]
+    fn the_datasheet_goes_under_build_unless_named() {
+        let paths = Paths::new(Path::new("out"), "tt", None);
+        assert_eq!(paths.document, Path::new("out/datasheet-tt.md"));
+        assert_eq!(paths.csv, Path::new("out/check/datasheet_tt.csv"));
+        let paths = Paths::new(Path::new("out"), "tt", Some(Path::new("docs/datasheet-tt.md")));
+        assert_eq!(paths.document, Path::new("docs/datasheet-tt.md"));
+        assert_eq!(paths.csv, Path::new("out/check/datasheet_tt.csv"));
     }
 
     #[test]

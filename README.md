@@ -13,8 +13,12 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 
 | command | does |
 |---|---|
-| `make` | installs what is missing, builds, extracts every cell's layout into `build/extracted/`, characterises every cell in `cells/` at tt, writes `build/lib/tt/alcurve_tt.lib`, the Verilog models in `build/verilog/`, the mapped counter with its SDF in `build/counter/` and the datasheet `docs/datasheet-tt.md` |
+| `make` | installs what is missing, builds, extracts every cell's layout into `build/extracted/`, characterises every cell in `cells/` at tt, writes `build/lib/tt/alcurve_tt.lib`, the Verilog models in `build/verilog/`, the mapped counter with its SDF in `build/counter/` and the datasheet `build/datasheet-tt.md`; a cell whose stored results were made by the same netlist, deck and grid is not simulated again |
+| `make datasheet-doc RUN="..."` | writes the committed datasheet `docs/datasheet-tt.md` from the library in `build/`, under a first line naming RUN, which must be given |
 | `make check` | the tests: the build of the tool and its test binaries, the RC proof, the Magic extraction and the characterisation of every cell in `cells/` (`CHECK_CELLS`), the direct runs of the six central cells at unseen points, the library, the Verilog models, the counter mapped onto it and simulated, its SDF, OpenSTA on every written file and Icarus with the SDF, the counter's timed paths against a transistor-level run, its power against OpenSTA (`check power`), the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
+
+Neither command modifies a committed file. The binary is `target/release/alcurve`, and the
+commands of section 3 call it from the project's root.
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`. The test binaries are compiled
@@ -40,7 +44,8 @@ names what `scripts/setup.sh` installs.
 | GNU patch | the planted counter netlists of the tests, and `signoff`'s faults (Debian's package `patch`, installed where missing) |
 | python3 with matplotlib | the plots only, run by `.venv/bin/python` of the clone; `scripts/setup.sh` makes `.venv` with `python3 -m venv` (on Debian's python3 with the package `python3-venv`, installed where missing) and installs matplotlib into it from PyPI |
 
-The kit is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
+The kit is read from `$PDK_ROOT/sky130A`, and from `/opt/pdk/sky130A` where PDK_ROOT is unset
+or empty. A folder without the kit fails every command that reads it, naming the path.
 
 `signoff` is the project's sign-off, and the project needs it. `make check` runs
 `signoff run signoff/alcurve.toml` whole on what it has just built. Only a run whose last line
@@ -56,10 +61,10 @@ The `alcurve` command line runs from the project's root.
 |---|---|---|
 | `alcurve header` | the kit's tt Liberty | prints units, thresholds, derate, conditions, ladder and grids |
 | `alcurve extract [--cell C]` | `cells/*.toml`, the kit's layouts (`mag/CELL.mag`) and SPICE netlist, `extract/extract.tcl` | `build/extracted/CELL.spice`, `build/extracted/ext/` (Magic's `.ext` files, raw netlists and logs); prints each cell's time, ports, devices and capacitors, and fails naming every cell whose ports or device count differ from the kit's subcircuit, whose netlist holds no capacitor, whose layout is missing or whose Magic run reports an error |
-| `alcurve sim [--cell C] [--jobs N]` | `cells/*.toml`, the netlist of `signoff/alcurve.toml` | `build/tt/run/CELL/` (deck, log), `build/tt/raw/CELL.json` |
+| `alcurve sim [--cell C] [--jobs N] [--force]` | `cells/*.toml`, the netlist of `signoff/alcurve.toml`, `build/tt/raw/` | `build/tt/run/CELL/` (deck, log), `build/tt/raw/CELL.json`; a cell whose stored results read and carry today's key (netlist, deck and grid) is not simulated again and gets one line saying so, and `--force` simulates every cell given |
 | `alcurve lib` | `build/tt/raw/`, `signoff/pending`, the kit's LEF | `build/lib/tt/alcurve_tt.lib` |
 | `alcurve rc` | the kit's tt Liberty and models, `templates/rc.sp` | `build/tt/rc/` (deck, log, waveforms, `rc.json`); prints each crossing, the 50 %, 10-90 % and energy figures against the closed form of an ideal RC, and fails naming every miss |
-| `alcurve direct [--cell C] [--jobs N]` | as `alcurve sim` | `build/tt/direct/run/CELL/`, `build/tt/direct/CELL.json` |
+| `alcurve direct [--cell C] [--jobs N] [--force]` | as `alcurve sim`, `build/tt/direct/` | `build/tt/direct/run/CELL/`, `build/tt/direct/CELL.json`; stored runs are kept by key as in `alcurve sim`, and `--force` runs every cell given |
 | `alcurve refine [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/` | `build/tt/refine/CELL.json` (every run refine made), `build/tt/refine/intervals.csv` (the figure judged: a crossing or the transition, or an NLDM-only cell's delay or transition), the `[[grid]]` tables at the end of `cells/CELL.toml`; prints a line a round and a table per arc, and fails at the point budget naming the interval it did not split; without `--cell` it takes the cells with ECSM |
 | `alcurve check tmax [--cell C] [--jobs N]` | as `alcurve sim`, `build/tt/raw/`, and for playback as `alcurve check playback` with `build/check/playback.csv` | `build/tt/step/CELL/`, `build/tt/step/playback/CELL/`; prints each edge's largest share of a tenth of the ECSM bound with its point, level and both times, and each played-back edge's largest share of a tenth of the playback bound with both path delays, and fails past 0.5 naming every miss, on raw results that are missing or of another deck, and on a missing or garbled playback CSV or a point it lacks (the CSV carries no key, so it must come from the last `alcurve check playback`); without `--cell` it takes the sample of dfrtp_4, dlxtn_1, dlclkp_1 and xor2_1 |
 | `alcurve check energy [--cell C] [--jobs N]` | the written library, `build/tt/raw/`, `signoff/pending`, as `alcurve sim` | `build/tt/energy/CELL/`, `build/check/energy_tt.csv`; prints, at the largest load at the fastest and slowest slew and at the smallest load at the fastest slew, each point's internal energy from the grid run and from a run with a window three times as long, and the sum of the written groups of the event; fails past 2 fJ on either |
@@ -69,12 +74,12 @@ The `alcurve` command line runs from the project's root.
 | `alcurve histo [--report PATH --run TEXT]` | the written library, `build/signoff/alcurve/report.json`, `build/signoff/alcurve/models/reference.tt.csv`, `build/check/ecsm_tt.csv`, `build/check/nldm_tt.csv`, `build/check/playback.csv`, `build/check/paths.csv` | prints a histogram of signed errors for each arc class and source with its count, medians and worst; `build/check/histo_tt.txt`, `build/check/histo_tt.csv`, and with `--report` the same text in PATH under a line naming the run; fails naming every miss, and on a missing or garbled input or an arc of no class |
 | `scripts/plot_histograms.py` | `build/check/histo_tt.csv` | `build/plots/histo_CLASS.png`, one panel a source |
 | `alcurve sample --cell C --run TEXT` | as `alcurve lib` | `docs/samples/CELL_tt.lib`: the library's header, the templates the cell uses and the cell, under a first line that names the command and the run |
-| `alcurve datasheet [--run TEXT]` | as `alcurve lib` | `docs/datasheet-tt.md`, whose first line names the command and the run; `build/check/datasheet_tt.csv`; fails naming every arc with a missing table |
+| `alcurve datasheet [--run TEXT] [--out PATH]` | as `alcurve lib` | `build/datasheet-tt.md` (or PATH), whose first line names the command and the run; `build/check/datasheet_tt.csv`; fails naming every arc with a missing table |
 | `scripts/plot_energy.py` | `build/check/datasheet_tt.csv` | `build/plots/energy_CLASS.png`, one panel an arc and edge |
 | `alcurve compare OLD NEW [--report PATH --run TEXT]` | two written libraries | prints, for each edge in both, the largest change of delay, transition and ECSM crossing with its point and how many entries changed, and names the edges of one library only; with `--report` the same text in PATH under a line naming the run; fails on a grid that differs, a table that one library lacks, time units that differ, and a missing or garbled library |
 | `alcurve verilog` | the written library | `build/verilog/CELL.v`, one model a cell of the library with its function and a `specify` block at the reference point of the datasheet |
 | `alcurve sdf [--netlist V] [--sdc SDC] [--out SDF] [--liberty LIB]` | the written library, `build/counter/counter_mapped.v`, `sta/counter.sdc` | `build/counter/counter.sdf` (with COND), `build/counter/counter_icarus.sdf` (without), `build/counter/counter.csv` (every instance arc and edge with its slew, load, delay and transition); prints each table lookup beyond a grid |
-| `alcurve check sta [--netlist V] [--sdf SDF]` | the written library, `docs/samples/*.lib`, the counter, both SDF files, `sta/*.tcl` | `build/check/sta_*.log`, `build/check/sdf_dcalc.csv`; fails on any OpenSTA warning or error, an arc not annotated, and an SDF delay more than 1 % from OpenSTA's own |
+| `alcurve check sta [--netlist V] [--top MODULE] [--sdf SDF] [--sdc SDC] [--out DIR]` | the written library, `docs/samples/*.lib`, the counter (or V, linked as its module or MODULE), both SDF files, `sta/counter.sdc` (or SDC), `sta/*.tcl` | `build/check/sta_*.log`, `build/check/sdf_dcalc.csv`; fails on any OpenSTA warning or error, an arc not annotated, an SDF delay more than 1 % from OpenSTA's own, and a netlist that cannot be read without `--top` |
 | `alcurve check icarus [--sdf SDF]` | `build/verilog/`, the counter, `build/counter/counter_icarus.sdf`, `tests/cases/counter.v`, `tests/cases/counter_tb.v`, `tests/cases/counter_sdf_probe.v` | `build/counter/icarus/` (image, logs, the shifted SDF); fails on an SDF error or warning, a mismatch against the RTL, a measured delay more than 1 ps from the SDF, or a shift that does not move the flop's delay by 10 ps |
 | `alcurve check paths [--netlist V] [--sdf SDF] [--sdc SDC] [--out DIR]` | the written library, the kit's netlists and models, the counter, `build/counter/counter.sdf`, `sta/counter.sdc`, `sta/paths.tcl` | `build/tt/paths/` (deck, subcircuits, log, waveforms, the run's key), `build/check/paths.csv`, `build/check/paths.txt`, `build/check/sta_paths_*.log`; prints each flop's output edges, each glitch, each path in each cycle with its ngspice and OpenSTA arrivals, OpenSTA's worst arrival at each endpoint for information, and one flop stage against its table; fails on any path more than 10 % from ngspice, a stage past 5 % or 2 ps, and a run, report or path that cannot be read |
 | `alcurve check power [--netlist V] [--sdf SDF] [--sdc SDC] [--out DIR]` | the written library, the kit's netlists and models, the counter, `build/verilog/`, `build/counter/counter_icarus.sdf`, `sta/counter.sdc`, `templates/power_tb.v`, `sta/power.tcl` | `build/tt/power/` (deck, subcircuits, log, waveforms, the run's key, the bench with its image and logs, `counter.vcd`, `sta_power.log`), `build/check/power_tt.csv`; prints each cell type's energy over the window from ngspice and from OpenSTA with their ratio, the total with its ratio, and each net whose toggles in the VCD differ from its threshold crossings in ngspice; fails past 10 % on the total, and on a run, VCD or report that cannot be read |
@@ -178,6 +183,16 @@ with `Warning` or `Error` fails the step. `report_annotated_delay` must list eve
 annotated, and exactly the arcs that the SDF names: the arc of each COND IOPATH, and every arc
 between the pins of a plain one. The last run prints `report_dcalc` for every instance arc, and
 each SDF delay must lie within 1 % of OpenSTA's delay of the same arc, input edge and sense.
+
+The same check runs on a user's own mapped design. OpenSTA links the module that the netlist
+defines, or the one that `--top` names, which a netlist the reader refuses (one with `assign`,
+for example) must be given. It reads the SDC of `--sdc`, whose clock must name a port of the
+design. `alcurve check paths` hands its own `--sdc` to OpenSTA in the same way. An example:
+
+```
+alcurve sdf --netlist tests/cases/sta_top/shift_pair.v --sdc tests/cases/sta_top/shift_pair.sdc --out build/shift_pair/shift_pair.sdf
+alcurve check sta --netlist tests/cases/sta_top/shift_pair.v --sdc tests/cases/sta_top/shift_pair.sdc --sdf build/shift_pair/shift_pair.sdf --out build/shift_pair
+```
 
 `alcurve check icarus` compiles the models of the netlist's cells, the netlist, the RTL and
 `counter_tb.v` with `iverilog -g2012 -gspecify`, beside `counter_sdf_probe.v`, which annotates
@@ -410,7 +425,8 @@ The netlist is one setting. `[library] extracted = "build/extracted/{cell}.spice
 `signoff/alcurve.toml` gives signoff the same files and makes them the default of every deck
 of the flow (sim, direct, refine, pin capacitance, input energy, leakage, check energy,
 playback, half TMAX, and the counter's paths and power decks). `alcurve --netlist plain` takes
-the kit's SPICE instead, for a comparison. On dfxbp_2 CLK->Q rise at 0.122474 ns and 12.0844 fF
+the kit's SPICE instead, for a comparison. This option goes before the command, because `sdf`
+and the checks of a mapped design take a `--netlist` of their own. On dfxbp_2 CLK->Q rise at 0.122474 ns and 12.0844 fF
 the 50 % delay is 382.67 ps on the extracted netlist and 271.93 ps on the kit's
 (`extracted::dfxbp_2_on_each_netlist_against_an_independent_deck`, within 0.1 % of an
 independent deck at reltol 1e-5, which gave 382.8 and 271.8 ps).
@@ -422,8 +438,9 @@ them in every state), `cell_leakage_power` and a
 `leakage_power` group with `when` for each state of its inputs and stored value. The written
 dlxtn_1 is kept in `docs/samples/sky130_fd_sc_hd__dlxtn_1_tt.lib`, generated by `alcurve sample`
 from the run that its first line names, so that every group can be read without running the
-flow. The datasheet `docs/datasheet-tt.md` gives delay, slew, energy and power-delay product of
-every arc, and names its run on its first line.
+flow. The datasheet gives delay, slew, energy and power-delay product of every arc, and names
+its run on its first line. `make` writes it as `build/datasheet-tt.md`, and the committed copy
+`docs/datasheet-tt.md` changes only through `make datasheet-doc`.
 
 dlxtn_1 carries a `latch ("IQ", "IQ_N")` group with enable `!GATE_N` and data_in `D`, and
 GATE_N is its clock pin. dlclkp_1 is written as Yosys's `clockgate -liberty` and OpenSTA read
