@@ -14,11 +14,14 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 | command | does |
 |---|---|
 | `make` | installs what is missing, builds, extracts every cell's layout into `build/extracted/`, characterises every cell in `cells/` at tt, writes `build/lib/tt/alcurve_tt.lib`, the Verilog models in `build/verilog/`, the mapped counter with its SDF in `build/counter/` and the datasheet `build/datasheet-tt.md`; a cell whose stored results were made by the same netlist, deck and grid is not simulated again |
-| `make datasheet-doc RUN="..."` | writes the committed datasheet `docs/datasheet-tt.md` from the library in `build/`, under a first line naming RUN, which must be given |
 | `make check` | the tests: the build of the tool and its test binaries, the RC proof, the Magic extraction and the characterisation of every cell in `cells/` (`CHECK_CELLS`), the direct runs of the six central cells at unseen points, the library, the Verilog models, the counter mapped onto it and simulated, its SDF, OpenSTA on every written file and Icarus with the SDF, the counter's timed paths against a transistor-level run, its power against OpenSTA (`check power`), the energy check, the datasheet, the ECSM check, the playback check, the half-TMAX proof, the plots, `cargo test`, `signoff run signoff/alcurve.toml`, the error histograms and their plots, then the pending list |
 
-Neither command modifies a committed file. The binary is `target/release/alcurve`, and the
-commands of section 3 call it from the project's root.
+Neither command modifies a committed file. The committed datasheet `docs/datasheet-tt.md` is
+written from the library in `build/` only by `make datasheet-doc RUN="..."`, whose RUN names
+the run on its first line and must be given. The binary is `target/release/alcurve`, and the
+commands of section 3 call it from the project's root. A second `make`, which found every
+cell's stored results up to date and wrote the same library byte for byte, took 13 s on two
+cores (commit f409b9a, cores 2 and 3 of the project's machine, shared with other jobs).
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`. The test binaries are compiled
