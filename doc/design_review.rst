@@ -191,3 +191,8 @@ built, not findings of a review. Status per finding is kept in the project's rev
      - high
      - alcurve extract under the kit's rc file with the extract path under build/, capacitors in a canonical order, netlists refused on ports, device count or no capacitor; one netlist setting read by every deck and given to signoff as [library] extracted; every grid refined again; quiet_ns raised for five cells; the doubled-length fault names its pfet by connection
      - extract::tests and the extract module of the suite; project::tests; extracted::dfxbp_2_on_each_netlist_against_an_independent_deck; run C1 of the CI budget, SIGNOFF PASS with the kit median at 6.644 %
+   * - Release 3 repair 4
+     - a new user's trial found no max_transition or max_capacitance for OpenSTA to check, a flop model left at x by a clear low from time zero, every cell simulated again by a second make, a committed datasheet rewritten by make, PDK_ROOT required against the README, check sta bound to the counter's top, Liberty faults reported at the wrong line, and a circle in the simulation stage
+     - medium
+     - pin limits from the tables' grids and the outputs' slowest transitions; latches and controlled flops evaluated at time zero; stored results reused by key with --force; the datasheet under build/ and make datasheet-doc; the default kit location; check sta --top and --sdc; the parser's own line of each value; leakage's deck and reading split as the other runs, the arc classes and header types moved down to data/
+     - library::limits::tests; limits, time_zero, reuse, pdk_root and sta_top modules of the suite; parse::tests; farm-studio look

@@ -6,7 +6,8 @@ part is not built yet names the part that will carry it; its row stands in `sign
 Section 6 lists changes to the plan that runs of Release 3 found, section 7 the repair that
 holds the NLDM tables to the bound at the unseen points, and section 8 the repair that closes
 every energy window on a quiet cell, with the counter's power check. Section 9 lists the repair
-of CI time, and section 10 Release 4, which moves every cell onto its extracted netlist.
+of CI time, section 10 Release 4, which moves every cell onto its extracted netlist, and
+section 11 the repairs of Release 3 that its use as a new user found.
 
 ## 1. Findings of round 1
 
@@ -168,3 +169,20 @@ simulates the same files. The runs named below are the `make check` run of the t
 | dlclkp_1's fall energy past a tenth of C·VDD² | `energy::falling_output_carries_no_load_term` lists GCLK-CLK fall as a miss: 49 to 50 fJ at every slew at 152.9 fF, 0.099 to 0.102 of C·VDD² (29 fJ on the kit's netlist), flat in slew, so no load term | listed miss |
 | the doubled-length fault by connection | the table of section 4 | built |
 | signoff on the extracted netlists | SIGNOFF PASS: arcs 243 of 243, reference 6.644 %, faults 6 of 6; `later:magic-extraction` taken off `signoff/pending` | built |
+
+## 11. Repairs of Release 3 found by use
+
+A fresh clone of Release 3 was used as a new user would use it, with a design that the project
+never saw. The repairs below answer what failed or surprised in that use, and a regression of
+the source layout.
+
+| repair | test or run | status |
+|---|---|---|
+| `max_transition` on every input, the least last slew of the tables that the input's transition indexes; `max_capacitance` on every output, the least last load of its tables; `max_transition` on every output, the slowest entry of its transition tables, because OpenSTA otherwise holds an output to the inputs' default; `default_max_transition`, the least input value; no value from the kit's Liberty | `library::limits::tests` (the least and the greatest in both orders, a pin with no table, garbled grids); `limits::a_slew_just_past_max_transition_is_reported`, `a_load_just_past_max_capacitance_is_reported`, `just_inside_both_limits_nothing_is_reported` (0.1 % either side, OpenSTA `report_check_types -max_slew -max_capacitance`), `three_ns_and_one_pf_report_three_violations` (the issue's case, three violations as with the kit's library), `every_pin_carries_the_least_end_of_its_grids`, `a_garbled_report_fails` | built |
+| every asynchronous control of the written models acts on its level from time zero: latches and the clock gate as `always_latch`, flops with a clear or preset as a master and a slave latch | `time_zero::dfrtp_4_cleared_from_time_zero_holds_q_low_until_its_first_edge`, `dlxtn_1_open_from_time_zero_follows_d`, `dlclkp_1_latches_gate_while_its_clock_is_low_from_time_zero`, each with and without `-gspecify`; each failed on the models of the old writer (x at 1 ns); `alcurve check icarus` and `check power` unchanged | built |
+| `alcurve sim` and `alcurve direct` reuse a cell's stored results while their key holds, say so on one line, and run again with `--force` | `reuse::a_second_sim_starts_no_ngspice_and_a_changed_grid_or_force_does`; `raw::tests` on the stored key; a second `make` wrote the same library in 13 s | built |
+| `make` writes the datasheet under `build/`; `make datasheet-doc RUN=...` alone refreshes the committed copy | `datasheet::tests`; `git status` clean after `make`, `make datasheet` and the check step | built |
+| the kit's default location `/opt/pdk` where PDK_ROOT is unset, as the README says | `pdk_root::an_unset_or_empty_pdk_root_takes_the_default_kit`, `a_pdk_root_without_the_kit_fails_naming_the_path` | built |
+| `alcurve check sta` takes the top module from the netlist or `--top`, and `--sdc` | `sta_top::the_top_module_is_taken_from_the_netlist`, `a_top_the_netlist_lacks_fails`, `the_sdc_given_is_the_one_read`, `a_netlist_that_cannot_be_read_needs_top` | built |
+| a garbled Liberty number is reported at its own line, and a group left open names the line where the fault was found and the line that opened it | `parse::tests::a_garbled_number_names_its_own_line`, `unclosed_group_names_line`, `stray_text_names_line` | built |
+| no circle in `src/simulation/` and no import back up a stage: leakage's deck in `deck.rs` and its reading in `measure.rs`, the arc classes in `data/classes.rs`, the header's types in `data/header.rs` | `farm-studio look`: 0 circles, 0 arrows that run back up; decks, raw results, library, models, datasheet and histograms written the same byte for byte before and after the move | built |
