@@ -150,8 +150,9 @@ Z' (368d786), side by side on two cores each.
 ## 10. Release 4: extracted netlists
 
 Every cell is now characterised on its own Magic extraction of the kit's layout, and signoff
-simulates the same files. The runs named below are the `make check` run of the tree of commit
-1f1c0d9 on eight cores and run C1 of the CI budget (commit 1f1c0d9, 2026-12-21), which ran the same tree.
+simulates the same files. The run named below is run C1 of the CI budget (`.ci/run` of commit
+1f1c0d9 on two cores, 2026-12-21). A `make check` on eight cores of the same cells, decks and
+code wrote the same raw results, direct runs, library and check files byte for byte.
 
 | finding or item | test or run | status |
 |---|---|---|
