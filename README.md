@@ -19,9 +19,12 @@ Two commands do all the set-up on a fresh machine of the project's kind.
 Neither command modifies a committed file. The committed datasheet `docs/datasheet-tt.md` is
 written from the library in `build/` only by `make datasheet-doc RUN="..."`, whose RUN names
 the run on its first line and must be given. The binary is `target/release/alcurve`, and the
-commands of section 3 call it from the project's root. A second `make`, which found every
-cell's stored results up to date and wrote the same library byte for byte, took 13 s on two
-cores (commit f409b9a, cores 2 and 3 of the project's machine, shared with other jobs).
+commands of section 3 call it from the project's root. On two cores `make check` took
+3099 s in run C1 of the CI budget (commit 1f1c0d9, with other jobs on the machine's other six
+cores), and the steps that `make` runs (build, extract, sim, lib, verilog, counter, sdf and
+datasheet) took 874 s of it. A second `make`, which found every cell's stored results up to
+date and wrote the same library byte for byte, took 13 s on two cores (commit f409b9a, cores 2
+and 3 of the project's machine, shared with other jobs).
 
 `make check` runs every step even after one fails, prints each step's status and wall time,
 and fails when any step failed. CI calls it through `.ci/run`. The test binaries are compiled

@@ -45,6 +45,7 @@ for 330 s, and run P overlapped runs O and O' for its first 9 and 25 minutes.
 | Z' | 368d786, the CI-time repair before its last two changes (section 6) | 2 | `/usr/local/bin:/usr/bin:/bin` | run Z | 2737 s | green, SIGNOFF PASS |
 | B1 | 63a7346, the CI-time repair of the previous stop | 2 | `/usr/local/bin:/usr/bin:/bin` | run A1, and the session's builds and ngspice runs on cores 4 to 7 | 2462 s | green, SIGNOFF PASS |
 | A1 | 8c8d0f8, the fault profile (section 6.1) | 2 | `/usr/local/bin:/usr/bin:/bin` | run B1, as run B1 | 2331 s | green, SIGNOFF PASS |
+| C1 | 1f1c0d9, Release 4 on the extracted netlists (section 7) | 2 | `/usr/local/bin:/usr/bin:/bin` | builds, tests and ngspice runs of the session on cores 2 to 7 throughout | 3099 s | green, SIGNOFF PASS |
 
 Runs D' and H put a virtual environment first on the PATH because cfa9d94 installs matplotlib
 with pip into whatever python3 the PATH gives, and Debian's python3 refuses that. The earlier
@@ -293,3 +294,31 @@ give an estimate: 0.876 times 0.947 is 0.83 of run Z, above the aim of two third
 steps left are simulations whose step rule has no room: the sim step (603 s in run A1), the
 playback step (547 s) and the fault copies (498 s), where the doubled-length fault
 characterises dfrtp_4 again in one ngspice session of about 250 s.
+
+## 7. Release 4: the extracted netlists
+
+Run C1 is the first CI run on the extracted netlists. Its steps are given beside those of run
+A1, the last run on the kit's plain netlists. The two did not run side by side, and other jobs
+of the session held cores 2 to 7 for the whole of run C1, so a step that does no more work (the
+build, at 116 s against 82 s for the same crate) took up to 1.4 times as long there. The
+growth that the netlists themselves cause is the part of each ratio above that.
+
+| step | A1 | C1 | ratio | what changed |
+|---|---|---|---|---|
+| build, build-fault | 82 s, 45 s | 116 s, 57 s | 1.41, 1.27 | the same crate |
+| extract | | 7 s | | eleven cells through Magic |
+| sim | 603 s | 748 s | 1.24 | extracted netlists, longer quiet windows (`quiet_ns`), grids refined again (dfrtp_4 clear 9x9 against 8x10, the NLDM-only cells 7x7 to 9x11) |
+| direct | 183 s | 190 s | 1.04 | extracted netlists |
+| check-power, check-paths | 62 s, 71 s | 93 s, 107 s | 1.50, 1.51 | the counter's decks on the extracted netlists |
+| check-energy | 71 s | 96 s | 1.35 | |
+| playback | 547 s | 764 s | 1.40 | |
+| check-tmax | 65 s | 95 s | 1.46 | |
+| plots, plot-energy | 37 s, 17 s | 50 s, 25 s | 1.35, 1.47 | the same scripts |
+| cargo-test | 46 s | 77 s | 1.67 | the extracted test's two ngspice sessions |
+| signoff | 538 s | 742 s | 1.38 | signoff simulates the extracted netlists; the doubled-length fault characterises the extracted dfrtp_4 |
+| total | 2331 s | 3099 s | 1.33 | |
+
+Run C1 took 52 minutes, within the limit of 60 minutes on two cores and past the aim of 45.
+The sim, playback and signoff steps grew most. Under the same load the build grew by 1.41 with
+no more work, so these figures bound the netlists' own cost from above, and the review's
+measure of 1.16 times a grid point is not separated from the load here.
