@@ -44,6 +44,21 @@ pub struct Timing {
     pub fall_energy: Option<Table>,
 }
 
+impl Timing {
+    /// The delay and transition tables present, in Liberty order.
+    pub fn tables(&self) -> Vec<(&'static str, &Table)> {
+        [
+            ("cell_rise", &self.cell_rise),
+            ("cell_fall", &self.cell_fall),
+            ("rise_transition", &self.rise_transition),
+            ("fall_transition", &self.fall_transition),
+        ]
+        .into_iter()
+        .filter_map(|(name, table)| table.as_ref().map(|t| (name, t)))
+        .collect()
+    }
+}
+
 /// internal_power group in the library's energy unit (voltage_unit times
 /// capacitive_load_unit). On an output, one a related input, on the timing
 /// grid; on an input, indexed by input transition alone (index_2 empty, one
@@ -56,6 +71,16 @@ pub struct InternalPower {
     pub when: Option<String>,
     pub rise_power: Option<Table>,
     pub fall_power: Option<Table>,
+}
+
+impl InternalPower {
+    /// The power tables present, in Liberty order.
+    pub fn tables(&self) -> Vec<(&'static str, &Table)> {
+        [("rise_power", &self.rise_power), ("fall_power", &self.fall_power)]
+            .into_iter()
+            .filter_map(|(name, table)| table.as_ref().map(|t| (name, t)))
+            .collect()
+    }
 }
 
 /// leakage_power group, in leakage_power_unit

@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Result, bail};
 
-use crate::data::model::{Cell, Direction, InternalPower, Library, Pin, Table, Timing};
+use crate::data::model::{Cell, Direction, Library, Pin, Table};
 
 /// max_transition of the inputs and outputs and max_capacitance of the
 /// outputs, in the library's own units, with the header's
@@ -65,45 +65,24 @@ impl Limits {
     }
 }
 
-// tables by axis
-
-fn timing_tables(timing: &Timing) -> Vec<(&'static str, &Table)> {
-    [
-        ("cell_rise", &timing.cell_rise),
-        ("cell_fall", &timing.cell_fall),
-        ("rise_transition", &timing.rise_transition),
-        ("fall_transition", &timing.fall_transition),
-    ]
-    .into_iter()
-    .filter_map(|(name, table)| table.as_ref().map(|t| (name, t)))
-    .collect()
-}
-
-fn power_tables(group: &InternalPower) -> Vec<(&'static str, &Table)> {
-    [("rise_power", &group.rise_power), ("fall_power", &group.fall_power)]
-        .into_iter()
-        .filter_map(|(name, table)| table.as_ref().map(|t| (name, t)))
-        .collect()
-}
-
 /// Every table whose index_1 is the input's own transition: the timing and
 /// internal_power groups related to it, and its own internal_power.
 fn transition_tables<'a>(cell: &'a Cell, input: &'a Pin) -> Vec<(String, &'a Table)> {
     let mut list = Vec::new();
     for pin in &cell.pins {
         for timing in pin.timing.iter().filter(|t| t.related_pin == input.name) {
-            for (name, table) in timing_tables(timing) {
+            for (name, table) in timing.tables() {
                 list.push((format!("{} timing {name}", pin.name), table));
             }
         }
         for group in pin.internal_power.iter().filter(|g| g.related_pin.as_deref() == Some(input.name.as_str())) {
-            for (name, table) in power_tables(group) {
+            for (name, table) in group.tables() {
                 list.push((format!("{} internal_power {name}", pin.name), table));
             }
         }
     }
     for group in &input.internal_power {
-        for (name, table) in power_tables(group) {
+        for (name, table) in group.tables() {
             list.push((format!("{} own internal_power {name}", input.name), table));
         }
     }
@@ -153,13 +132,13 @@ pub fn max_transition(cell: &Cell, input: &Pin) -> Result<Option<f64>> {
 pub fn max_capacitance(cell: &Cell, output: &Pin) -> Result<Option<f64>> {
     let mut tables = Vec::new();
     for group in &output.timing {
-        for (name, table) in timing_tables(group) {
+        for (name, table) in group.tables() {
             tables.push((format!("timing from {} {name}", group.related_pin), table));
         }
     }
     for group in &output.internal_power {
         let related = group.related_pin.as_deref().unwrap_or("no pin");
-        for (name, table) in power_tables(group) {
+        for (name, table) in group.tables() {
             tables.push((format!("internal_power from {related} {name}"), table));
         }
     }
@@ -188,7 +167,7 @@ pub fn output_max_transition(cell: &Cell, output: &Pin) -> Result<Option<f64>> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::data::model::Direction;
+    use crate::data::model::{Direction, InternalPower, Timing};
 
     fn grid(index_1: &[f64], index_2: &[f64]) -> Table {
         let width = index_2.len().max(1);

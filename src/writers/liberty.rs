@@ -6,7 +6,7 @@ use anyhow::{Context, Result};
 
 use crate::data::header::Header;
 use crate::data::logic;
-use crate::data::model::{Cell, Direction, EcsmWaveform, Ff, InternalPower, Library, Pin, Table, TestCell, Timing};
+use crate::data::model::{Cell, Direction, EcsmWaveform, Ff, Library, Pin, Table, TestCell, Timing};
 use crate::library::limits::Limits;
 
 const INDENT: &str = "    ";
@@ -220,12 +220,12 @@ impl Templates {
         for cell in &library.cells {
             for pin in &cell.pins {
                 for timing in &pin.timing {
-                    for (_, table) in tables(timing) {
+                    for (_, table) in timing.tables() {
                         templates.add(Kind::Delay, table);
                     }
                 }
                 for group in &pin.internal_power {
-                    for (_, table) in power_tables(group) {
+                    for (_, table) in group.tables() {
                         templates.add(Kind::Power, table);
                     }
                 }
@@ -294,27 +294,6 @@ fn write_template(out: &mut Out, template: &Template) {
         out.complex("index_2", &template.index_2);
     }
     out.close();
-}
-
-/// The timing's tables in Liberty order.
-fn tables(timing: &Timing) -> Vec<(&'static str, &Table)> {
-    [
-        ("cell_rise", &timing.cell_rise),
-        ("cell_fall", &timing.cell_fall),
-        ("rise_transition", &timing.rise_transition),
-        ("fall_transition", &timing.fall_transition),
-    ]
-    .into_iter()
-    .filter_map(|(name, table)| table.as_ref().map(|t| (name, t)))
-    .collect()
-}
-
-/// The internal_power group's tables in Liberty order.
-fn power_tables(group: &InternalPower) -> Vec<(&'static str, &Table)> {
-    [("rise_power", &group.rise_power), ("fall_power", &group.fall_power)]
-        .into_iter()
-        .filter_map(|(name, table)| table.as_ref().map(|t| (name, t)))
-        .collect()
 }
 
 // cells and pins
@@ -440,7 +419,7 @@ fn write_pin(out: &mut Out, templates: &Templates, limits: Vec<(&str, f64)>, pin
         out.open("internal_power ()");
         optional(out, "related_pin", &group.related_pin);
         optional(out, "when", &group.when);
-        for (name, table) in power_tables(group) {
+        for (name, table) in group.tables() {
             write_table(out, templates, Kind::Power, name, table, &[]);
         }
         out.close();
@@ -458,7 +437,7 @@ fn write_timing(out: &mut Out, templates: &Templates, timing: &Timing) {
     out.simple("timing_sense", &quote(&timing.timing_sense));
     optional(out, "when", &timing.when);
     optional(out, "sdf_cond", &timing.sdf_cond);
-    for (name, table) in tables(timing) {
+    for (name, table) in timing.tables() {
         let waveforms: &[EcsmWaveform] = match name {
             "rise_transition" => &timing.ecsm_rise,
             "fall_transition" => &timing.ecsm_fall,
@@ -512,7 +491,7 @@ fn write_ecsm(out: &mut Out, name: &str, waveform: &EcsmWaveform) {
 mod tests {
     use super::*;
     use crate::data::header::{OperatingConditions, Thresholds, Unit};
-    use crate::data::model::{Ff, LeakagePower, Latch, Statetable};
+    use crate::data::model::{Ff, InternalPower, LeakagePower, Latch, Statetable};
 
     fn unit(text: &str) -> Unit {
         Unit {
