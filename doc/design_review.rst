@@ -196,3 +196,8 @@ built, not findings of a review. Status per finding is kept in the project's rev
      - medium
      - pin limits from the tables' grids and the outputs' slowest transitions; latches and controlled flops evaluated at time zero; stored results reused by key with --force; the datasheet under build/ and make datasheet-doc; the default kit location; check sta --top and --sdc; the parser's own line of each value; leakage's deck and reading split as the other runs, the arc classes and header types moved down to data/
      - library::limits::tests; limits, time_zero, reuse, pdk_root and sta_top modules of the suite; parse::tests; farm-studio look
+   * - Documents
+     - README section 5 let the written pin capacitance read as the worst state, and left unsaid that a folded energy follows whichever tied state is slowest
+     - low
+     - the README says both; dlclkp_1's datasheet section says the second
+     - datasheet::tests::a_cell_note_stands_under_its_own_table

@@ -21,6 +21,13 @@ pub const LOAD_CELL: &str = "sky130_fd_sc_hd__buf_2";
 pub const LOAD_PIN: &str = "A";
 pub const LOAD_COUNT: f64 = 4.0;
 
+/// Fixed sentences written under a cell's table.
+pub const NOTES: &[(&str, &str)] = &[(
+    "sky130_fd_sc_hd__dlclkp_1",
+    "E_fall and E_int,fall follow the GATE state that is slowest at each grid point, and the two states' energies \
+     differ widely, so at the reference point they are those of neither state.",
+)];
+
 pub const CSV_HEADER: &str = "class,cell,pin,related_pin,timing_type,when,edge,slew_ps,load_ff,supply_fj,internal_fj";
 
 /// Sizes of the library's units in those of the datasheet.
@@ -454,6 +461,9 @@ pub fn markdown(header: &Header, library: &Library, corner: &str, run: &str, arc
                 out.push_str(&row(arc, "corner", &figures));
             }
         }
+        if let Some((_, note)) = NOTES.iter().find(|(name, _)| *name == cell.name) {
+            let _ = writeln!(out, "\n{note}");
+        }
         let _ = writeln!(out);
     }
 
@@ -837,6 +847,23 @@ mod tests {
         let table = csv(&arcs, Units::of(&header())).unwrap();
         assert!(table.lines().filter(|l| l.contains(",RESET_B,")).all(|l| l.contains(",fall,")));
         assert_eq!(table.lines().filter(|l| l.contains(",RESET_B,")).count(), 9);
+    }
+
+    #[test]
+    fn a_cell_note_stands_under_its_own_table() {
+        let write = |library: &Library| markdown(&header(), library, "tt", "hand", &arcs(library).unwrap()).unwrap();
+        let mut library = library();
+        let text = write(&library);
+        assert!(!text.contains("E_fall and E_int,fall follow"), "{text}");
+
+        library.cells[1].name = "sky130_fd_sc_hd__dlclkp_1".into();
+        let text = write(&library);
+        let section = text.split("### 2.2 sky130_fd_sc_hd__dlclkp_1").nth(1).unwrap();
+        let section = section.split("## 3.").next().unwrap();
+        let note = NOTES[0].1;
+        assert_eq!(text.matches(note).count(), 1, "{text}");
+        let last_row = section.lines().filter(|l| l.starts_with("| RESET_B->Q clear | corner")).last().unwrap();
+        assert!(section.contains(&format!("{last_row}\n\n{note}\n\n")), "{section}");
     }
 
     /// An output split by when on one related pin: each timing group takes

@@ -691,7 +691,11 @@ Where several side states give the same edge (the other inputs of a scan flop, t
 data while a clear is asserted, the enable while a clock gate's output falls), every state is
 run at every grid point in the cell's session. At each point the state whose output crosses the
 output threshold last is the slowest, and the point takes its delay, ECSM waveform and energy
-from that state. Its transition is the widest over the states, which may be another state's.
+from that state. Where states tie in delay but differ in energy, the written energy follows
+whichever state is slowest at each grid point, and between grid points it matches no state.
+dlclkp_1's GCLK fall is such a case, and draws far more with GATE low, where the latch opens,
+than with GATE high. The point's transition is the widest over the states, which may be another
+state's.
 States whose delays nearly tie can differ by a third in transition, so a transition taken from
 the slowest state would jump where that state changes. On dfrtp_4's clear into 1.6 fF, CLK high
 is slowest up to a slew of about 0.47 ns and D low beyond it, and at 0.4665 ns the two give
@@ -836,8 +840,10 @@ budget (commit 1f1c0d9) nand2_1 A took 1.792 fF with B low and 2.483 fF with B h
 B 1.649 fF with A high and 2.500 fF with A low. inv_1, buf_2 and xor2_1 have no state in which
 the output holds, so their inputs are taken with the output following alone. The state with the
 largest mean of rise and fall is written, its `rise_capacitance` and `fall_capacitance` with it,
-and every state stays in the raw results with the phases that set it. The states in which the
-output holds are also those of the pin's no-output energy.
+and every state stays in the raw results with the phases that set it. The other inputs keep the
+levels that the cell file lists, so a pin can draw more in a state that is not listed: edfxtp_1
+D is taken with DE low alone and draws more with DE high, and sdfxtp_1 SCE draws more with D and
+SCD unequal. The states in which the output holds are also those of the pin's no-output energy.
 
 Energy comes from the same runs as the timing tables. At every point the VPWR current is
 integrated from the start of the event's ramp to the end of its window, so that the supply
@@ -876,9 +882,9 @@ delivered into the load so far, so what a load still lacks at the window's end i
 as well. A falling output discharges its load into VGND, so nothing is taken off for it.
 `energy::falling_output_carries_no_load_term` holds the supply energy of every fall at the
 largest load, less the load term of any output that rose, under a tenth of C_load x VDD².
-dlclkp_1 CLK->GCLK fall is listed as a miss with its reason. In the raw results of run C1 of
-the CI budget (commit 1f1c0d9) it draws 0.099 to 0.102 of C_load x VDD² at 152.9 fF (49 to
-50 fJ at every slew, against 29 fJ on the kit's plain netlist).
+dlclkp_1 CLK->GCLK fall is listed as a miss with its reason in that test. In the raw results of
+run C1 of the CI budget (commit 1f1c0d9) it draws 0.099 to 0.102 of C_load x VDD² at 152.9 fF
+(49 to 50 fJ at every slew, against 29 fJ on the kit's plain netlist).
 Nothing is read from the kit's power tables.
 
 On the kit's plain netlists the quiet window raised every internal energy of the library. The

@@ -70,6 +70,8 @@ The arc of sky130_fd_sc_hd__dlclkp_1 is given below at the reference point and t
 | CLK->GCLK combinational | corner | 1500.0 | 0.50 | 234.4 | 512.6 | 52.0 | 49.9 | 19.06 | 10.51 | 31.65 | 11.10 | 373.5 | 67.9 | 25.35 | 9.469 |
 | CLK->GCLK combinational | corner | 1500.0 | 152.90 | 1384.4 | 1065.0 | 1622.1 | 659.4 | 513.55 | 11.33 | 50.36 | 29.82 | 1224.7 | 230.2 | 281.96 | 345.319 |
 
+E_fall and E_int,fall follow the GATE state that is slowest at each grid point, and the two states' energies differ widely, so at the reference point they are those of neither state.
+
 ### 2.5 sky130_fd_sc_hd__dlxtn_1
 
 The 2 arcs of sky130_fd_sc_hd__dlxtn_1 are given below at the reference point and the grid corners (run C1 of the CI budget (.ci/run of commit 1f1c0d9 on two cores, 2026-12-21)).
